@@ -1,0 +1,37 @@
+import argparse
+import sys
+from pathlib import Path
+
+from .char import characterise, jobs_default, write_cell
+from .corners import CornerError
+from .grid import CharError
+from .kit import KitError
+from .liberty import LibertyError
+from .merge import MergeError
+from .sim import RunFailed
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="spcorner")
+    commands = parser.add_subparsers(dest="command", required=True)
+    char = commands.add_parser("char", help="simulate a cell's arc groups at a corner")
+    char.add_argument("--cell", required=True)
+    char.add_argument("--corner", required=True)
+    char.add_argument("--group")
+    char.add_argument("-j", "--jobs", type=int, default=0)
+    char.add_argument("--build", type=Path, default=Path("build"))
+    write = commands.add_parser("write", help="write a cell's Liberty fragment from its measurements")
+    write.add_argument("--cell", required=True)
+    write.add_argument("--corner", required=True)
+    write.add_argument("--build", type=Path, default=Path("build"))
+    args = parser.parse_args(argv)
+
+    try:
+        if args.command == "char":
+            characterise(args.cell, args.corner, args.build, args.jobs or jobs_default(), args.group)
+        elif args.command == "write":
+            print(write_cell(args.cell, args.corner, args.build))
+    except (CharError, CornerError, KitError, LibertyError, MergeError, RunFailed) as error:
+        print(f"spcorner: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -1,0 +1,72 @@
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+NAME_RE = re.compile(r"^(tt|ss|ff|sf|fs)_(\d+)p(\d+)V_(m?)(\d+)C$")
+MODEL_RANGE_C = (-40.0, 125.0)
+
+
+class CornerError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    millivolts: int
+    temp: float
+    scale: float = 1.0  # delay scale k against 1.2 V
+
+    @property
+    def vdd(self) -> float:
+        return self.millivolts / 1000.0
+
+    @property
+    def extrapolated(self) -> bool:
+        low, high = MODEL_RANGE_C
+        return not (low <= self.temp <= high)
+
+    @property
+    def mos_lib(self) -> str:
+        return f"mos_{self.process}"
+
+
+def parse_name(name: str, scale: float = 1.0) -> Corner:
+    match = NAME_RE.match(name)
+    if not match:
+        raise CornerError(f"corner name '{name}' is not <process>_<volts>V_<temp>C, e.g. tt_0p30V_25C")
+    process, whole, frac, minus, degrees = match.groups()
+    millivolts = int(whole) * 1000 + int(frac.ljust(3, "0")[:3])
+    temp = -float(degrees) if minus else float(degrees)
+    return Corner(name, process, millivolts, temp, scale)
+
+
+def corner_name(process: str, millivolts: int, temp: int) -> str:
+    volts = f"{millivolts // 1000}p{millivolts % 1000:03d}"
+    while volts.endswith("0") and len(volts.split("p")[1]) > 2:
+        volts = volts[:-1]
+    sign = "m" if temp < 0 else ""
+    return f"{process}_{volts}V_{sign}{abs(temp)}C"
+
+
+NOMINAL = parse_name("tt_1p20V_25C")
+
+
+def load(name: str, table: Path | None = None) -> Corner:
+    """The named corner; its delay scale comes from corners.toml where listed."""
+    corner = parse_name(name)
+    if corner.name == NOMINAL.name:
+        return corner
+    if table is None or not table.exists():
+        raise CornerError(f"corner '{name}' is not the nominal one and {table} does not exist")
+    try:
+        entries = tomllib.loads(table.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CornerError(f"{table}: {error}") from None
+    for entry in entries.get("corner", []):
+        if entry.get("name") == name:
+            return parse_name(name, float(entry["scale"]))
+    raise CornerError(f"corner '{name}' is not listed in {table}")

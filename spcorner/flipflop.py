@@ -1,0 +1,485 @@
+from .deck import Instance
+from .grid import CharError, run_grid
+from .sequential import FlipFlop
+from .setup import Measures, Sequence, Setup, render
+from .sim import Check
+
+PICO = 1e12
+
+
+def internal_energy(vdd: float, charge: float, window: float, before: float, after: float,
+                    charged: float) -> float:
+    """Supply energy over a window, less leakage over it and the load energy the supply gave (J).
+
+    charge and the currents are those of the VDD source, negative while it delivers.
+    """
+    supply = -vdd * charge
+    leakage = -vdd * 0.5 * (before + after) * window
+    return supply - leakage - charged * vdd * vdd
+
+
+def arc_of(cell: dict, pin: str, related: str, timing_type: str | None = None) -> dict:
+    for arc in cell.get("arc", []):
+        if arc["pin"] == pin and arc["related_pin"] == related and (timing_type is None or arc["timing_type"] == timing_type):
+            return arc
+    raise CharError(f"{cell['name']}: the description has no arc {related} to {pin} ({timing_type or 'any type'})")
+
+
+class Group:
+    select: tuple = ()
+
+    def __init__(self, setup: Setup, model: FlipFlop):
+        self.setup = setup
+        self.model = model
+        self.cell = setup.name
+
+    def instances(self, load: float) -> list[Instance]:
+        """X1 loads every output; X2 loads the true output alone, to split shared energy."""
+        smallest = self.setup.loads[0] * 1e-12
+        true = [pin for pin, positive in self.model.outputs.items() if positive]
+        first = {pin: load * 1e-12 for pin in self.model.outputs}
+        second = {pin: (load * 1e-12 if pin in true else smallest) for pin in self.model.outputs}
+        return [Instance("X1", "vdd1", first), Instance("X2", "vdd2", second)]
+
+    def node(self, pin: str, instance: str = "X1") -> str:
+        return f"{pin.lower()}_{instance.lower()}"
+
+    def level_checks(self, measures: Measures, name: str, q: int, at: float, instances=("X1", "X2")) -> list[Check]:
+        checks = []
+        for instance in instances:
+            for pin, level in self.model.output_levels(q).items():
+                measure = measures.find(f"{name}_{pin}_{instance}".lower(), self.node(pin, instance), at)
+                checks.append(Check(measure, "high" if level else "low"))
+        return checks
+
+    def energy_measures(self, measures: Measures, tag: str, start: float, stop: float, instances=("X1", "X2")):
+        quiet = 0.5 * self.setup.unit
+        for instance in instances:
+            supply = f"vvdd{instance[1:]}"
+            measures.integral(f"q{tag}_{instance}".lower(), supply, start, stop)
+            measures.average(f"ib{tag}_{instance}".lower(), supply, start - quiet, start)
+            measures.average(f"ia{tag}_{instance}".lower(), supply, stop - quiet, stop)
+
+    def energy(self, values: dict, tag: str, instance: str, window: float, charged_pf: float) -> float:
+        key = lambda prefix: f"{prefix}{tag}_{instance}".lower()
+        return PICO * internal_energy(self.setup.corner.vdd, values[key("q")], window, values[key("ib")],
+                                      values[key("ia")], charged_pf * 1e-12)
+
+
+# CLOCK TO OUTPUT
+class EdgeGroup(Group):
+    """The clock edge that stores a new value, rise and fall in one transient."""
+    name = "clk"
+
+    def __init__(self, setup, model):
+        super().__init__(setup, model)
+        clock = model.clock
+        rise, fall = [], []
+        for levels, q in model.states():
+            if levels[clock] != 0 or model.forced(levels) is not None:
+                continue
+            stored = int(model.next_state(levels))
+            if q == 0 and stored == 1:
+                rise.append(levels)
+            if q == 1 and stored == 0:
+                fall.append(levels)
+        if not rise or not fall:
+            raise CharError(f"{self.cell}: no side state lets the clock store both values")
+        count = max(len(rise), len(fall))
+        self.variants = [(i % len(rise), i % len(fall)) for i in range(count)]
+        self.rise, self.fall = rise, fall
+        self.select = tuple(f"delay_{pin}_{edge}" for pin in model.outputs for edge in ("rise", "fall"))
+
+    def build(self, variant, point):
+        setup, model = self.setup, self.model
+        i, j = point
+        slew, load = setup.slews[i], setup.loads[j]
+        ramp = setup.ramp(slew)
+        window = ramp + setup.settle(load)
+        measures = Measures(setup)
+        rise, fall = self.rise[variant[0]], self.fall[variant[1]]
+        sequence = Sequence(setup, model, setup.slews[0], load)
+
+        sequence.reach(rise, 0)
+        prime = self.level_checks(measures, "prime", 0, sequence.time - sequence.gap / 2)
+        sequence.wait(setup.unit)
+        starts = []
+        for tag, target in (("1", fall), ("2", None)):
+            start, _ = sequence.toggle(model.clock, ramp, gap=window)
+            starts.append(start)
+            self.energy_measures(measures, tag, start, start + window)
+            if target is not None:
+                sequence.toggle(model.clock)
+                sequence.reach(target, 1)
+                middle = self.level_checks(measures, "middle", 1, sequence.time - sequence.gap / 2)
+                sequence.wait(setup.unit)
+        final = self.level_checks(measures, "final", 0, sequence.time - setup.unit / 4)
+
+        for tag, start, q_rising in (("1", starts[0], True), ("2", starts[1], False)):
+            for pin, positive in model.outputs.items():
+                rising = q_rising == positive
+                edge = "rise" if rising else "fall"
+                measures.delay(f"delay_{pin}_{edge}".lower(), model.clock, True, self.node(pin), rising, start)
+                measures.slew(f"slew_{pin}_{edge}".lower(), self.node(pin), rising, start)
+        name = f"{self.name}/v{variant[0]}_{variant[1]}_s{i}_l{j}"
+        return render(setup, sequence, name=name, title=f"{self.cell} {self.name} slew {slew} ns load {load} pF",
+                      instances=self.instances(load), measures=measures, stop=sequence.time, prime=prime,
+                      final=middle + final, info={"window": window, "load": load, "point": point})
+
+    def evaluate(self, deck, values):
+        metrics = {}
+        for pin in self.model.outputs:
+            for edge in ("rise", "fall"):
+                metrics[f"delay_{pin}_{edge}"] = values[f"delay_{pin}_{edge}".lower()] * 1e9
+                metrics[f"slew_{pin}_{edge}"] = values[f"slew_{pin}_{edge}".lower()] * 1e9 * self.setup.slew_scale()
+        load, window = deck.info["load"], deck.info["window"]
+        smallest = self.setup.loads[0]
+        true = next(pin for pin, positive in self.model.outputs.items() if positive)
+        complement = [pin for pin, positive in self.model.outputs.items() if not positive]
+        # edge 1 raises the true output, edge 2 raises the complement
+        whole_1 = self.energy(values, "1", "X1", window, load)
+        alone_1 = self.energy(values, "1", "X2", window, load)
+        whole_2 = self.energy(values, "2", "X1", window, load if complement else 0.0)
+        alone_2 = self.energy(values, "2", "X2", window, smallest if complement else 0.0)
+        metrics[f"energy_{true}_rise"] = alone_1
+        metrics[f"energy_{true}_fall"] = alone_2
+        for pin in complement:
+            metrics[f"energy_{pin}_fall"] = whole_1 - alone_1
+            metrics[f"energy_{pin}_rise"] = whole_2 - alone_2
+        return metrics
+
+    def assemble(self, grid, chosen):
+        setup = self.setup
+        rows, columns = len(setup.slews), len(setup.loads)
+        timing, power = [], []
+        for pin in self.model.outputs:
+            arc = arc_of(setup.cell, pin, self.model.clock, "rising_edge")
+            tables = {}
+            for edge in ("rise", "fall"):
+                metric = f"delay_{pin}_{edge}"
+                pick = lambda i, j: grid.get(chosen[((i, j), metric)], (i, j))
+                tables[f"cell_{edge}"] = [[pick(i, j)[metric] for j in range(columns)] for i in range(rows)]
+                tables[f"{edge}_transition"] = [[pick(i, j)[f"slew_{pin}_{edge}"] for j in range(columns)] for i in range(rows)]
+            timing.append({"pin": pin, "related_pin": self.model.clock, "timing_type": "rising_edge",
+                           "timing_sense": arc.get("timing_sense"), "when": None,
+                           "index_1": setup.slews, "index_2": setup.loads, "tables": tables})
+        for pin in self.model.outputs:
+            tables = {}
+            for edge in ("rise", "fall"):
+                pick = lambda i, j: grid.get(chosen[((i, j), f"delay_{pin}_{edge}")], (i, j))
+                tables[f"{edge}_power"] = [[pick(i, j)[f"energy_{pin}_{edge}"] for j in range(columns)] for i in range(rows)]
+            power.append({"pin": pin, "related_pin": self.model.clock, "when": None,
+                          "index_1": setup.slews, "index_2": setup.loads, "tables": tables})
+        return {"timing": timing, "internal_power": power}
+
+
+# ASYNCHRONOUS CLEAR AND PRESET
+class AsyncGroup(Group):
+    """Assertion of a clear or preset pin, which forces the stored value."""
+
+    def __init__(self, setup, model, pin: str):
+        super().__init__(setup, model)
+        self.pin = pin
+        self.name = f"async_{pin}"
+        self.variants = []
+        self.cases = []
+        for levels, q in model.states():
+            if model.forced(levels) is not None:
+                continue
+            moved = model.step(levels, q, pin)
+            if moved is None or moved[1] == q or model.forced(moved[0]) is None:
+                continue
+            self.cases.append((levels, q))
+        if not self.cases:
+            raise CharError(f"{self.cell}: {pin} never forces the stored value")
+        self.variants = list(range(len(self.cases)))
+        self.select = tuple(f"delay_{out}" for out in model.outputs)
+
+    def build(self, variant, point):
+        setup, model = self.setup, self.model
+        i, j = point
+        slew, load = setup.slews[i], setup.loads[j]
+        ramp = setup.ramp(slew)
+        window = ramp + setup.settle(load)
+        levels, q = self.cases[variant]
+        sequence = Sequence(setup, model, setup.slews[0], load)
+        measures = Measures(setup)
+        sequence.reach(levels, q)
+        prime = self.level_checks(measures, "prime", q, sequence.time - sequence.gap / 2)
+        sequence.wait(setup.unit)
+        assert_rising = levels[self.pin] == 0
+        start, _ = sequence.toggle(self.pin, ramp, gap=window)
+        self.energy_measures(measures, "1", start, start + window)
+        final = self.level_checks(measures, "final", sequence.q, sequence.time - setup.unit / 4)
+        for out, positive in model.outputs.items():
+            rising = (sequence.q == 1) == positive
+            measures.delay(f"delay_{out}".lower(), self.pin, assert_rising, self.node(out), rising, start)
+            measures.slew(f"slew_{out}".lower(), self.node(out), rising, start)
+        name = f"{self.name}/v{variant}_s{i}_l{j}"
+        return render(setup, sequence, name=name, title=f"{self.cell} {self.name} slew {slew} ns load {load} pF",
+                      instances=self.instances(load), measures=measures, stop=sequence.time, prime=prime,
+                      final=final, info={"window": window, "load": load, "after": sequence.q})
+
+    def evaluate(self, deck, values):
+        metrics = {}
+        for out in self.model.outputs:
+            metrics[f"delay_{out}"] = values[f"delay_{out}".lower()] * 1e9
+            metrics[f"slew_{out}"] = values[f"slew_{out}".lower()] * 1e9 * self.setup.slew_scale()
+        load, window, after = deck.info["load"], deck.info["window"], deck.info["after"]
+        smallest = self.setup.loads[0]
+        true = next(pin for pin, positive in self.model.outputs.items() if positive)
+        # the supply charges the true output when it rises, else the complement
+        charged_whole = load
+        charged_alone = load if after == 1 else smallest
+        whole = self.energy(values, "1", "X1", window, charged_whole)
+        alone = self.energy(values, "1", "X2", window, charged_alone)
+        metrics[f"energy_{true}"] = alone
+        for out in self.model.outputs:
+            if out != true:
+                metrics[f"energy_{out}"] = whole - alone
+        return metrics
+
+    def assemble(self, grid, chosen):
+        setup, model = self.setup, self.model
+        rows, columns = len(setup.slews), len(setup.loads)
+        after = None
+        timing, power = [], []
+        true = next(pin for pin, positive in model.outputs.items() if positive)
+        levels, q = self.cases[0]
+        after = 1 - q
+        for out, positive in model.outputs.items():
+            rising = (after == 1) == positive
+            edge = "rise" if rising else "fall"
+            timing_type = "preset" if rising else "clear"
+            arc = arc_of(setup.cell, out, self.pin, timing_type)
+            pick = lambda i, j: grid.get(chosen[((i, j), f"delay_{out}")], (i, j))
+            timing.append({"pin": out, "related_pin": self.pin, "timing_type": timing_type,
+                           "timing_sense": arc.get("timing_sense"), "when": None,
+                           "index_1": setup.slews, "index_2": setup.loads,
+                           "tables": {f"cell_{edge}": [[pick(i, j)[f"delay_{out}"] for j in range(columns)] for i in range(rows)],
+                                      f"{edge}_transition": [[pick(i, j)[f"slew_{out}"] for j in range(columns)] for i in range(rows)]}})
+            # energy follows the state chosen for the true output's delay, so the split adds up
+            pick_true = lambda i, j: grid.get(chosen[((i, j), f"delay_{true}")], (i, j))
+            power.append({"pin": out, "related_pin": self.pin, "when": None,
+                          "index_1": setup.slews, "index_2": setup.loads,
+                          "tables": {f"{edge}_power": [[pick_true(i, j)[f"energy_{out}"] for j in range(columns)] for i in range(rows)]}})
+        return {"timing": timing, "internal_power": power}
+
+
+# INPUT PINS
+def pin_cases(model: FlipFlop, pin: str):
+    """For every state of the other pins: the edges of pin that can start from it, and whether each is passive."""
+    cases = []
+    others = [name for name in model.inputs if name != pin]
+    for levels, q in model.states():
+        if levels[pin] != 0:
+            continue
+        low = (levels, q)
+        high = (dict(levels, **{pin: 1}), q)
+        edges = {}
+        for start, rising in ((low, True), (high, False)):
+            if not model.reachable(*start):
+                continue
+            moved = model.step(start[0], start[1], pin)
+            if moved is None:
+                continue
+            edges["rise" if rising else "fall"] = moved[1] == q
+        if edges:
+            cases.append(({name: levels[name] for name in others}, q, edges))
+    return cases
+
+
+class SingleGroup(Group):
+    """Groups simulated on one instance with the smallest load on every output."""
+
+    def instances(self, load=None):
+        smallest = self.setup.loads[0] * 1e-12
+        return [Instance("X1", "vdd1", {pin: smallest for pin in self.model.outputs})]
+
+
+class PassiveGroup(SingleGroup):
+    """Energy of input edges that move no output, per state of the other pins."""
+
+    def __init__(self, setup, model, pin: str):
+        super().__init__(setup, model)
+        self.pin = pin
+        self.name = f"passive_{pin}"
+        self.cases = [case for case in pin_cases(model, pin) if any(case[2].values())]
+        self.variants = list(range(len(self.cases)))
+
+    def build(self, variant, point):
+        setup, model = self.setup, self.model
+        i = point[0]
+        slew = setup.slews[i]
+        ramp = setup.ramp(slew)
+        window = ramp + setup.settle(setup.loads[0])
+        others, q, edges = self.cases[variant]
+        order = ["rise", "fall"] if edges.get("rise") else ["fall"]
+        first = order[0]
+        sequence = Sequence(setup, model, setup.slews[0])
+        measures = Measures(setup)
+        sequence.reach(dict(others, **{self.pin: 0 if first == "rise" else 1}), q)
+        prime = self.level_checks(measures, "prime", q, sequence.time - sequence.gap / 2, ("X1",))
+        sequence.wait(setup.unit)
+        measured = []
+        for edge in order:
+            if not edges.get(edge):
+                continue
+            start, _ = sequence.toggle(self.pin, ramp, gap=window)
+            self.energy_measures(measures, edge[0], start, start + window, ("X1",))
+            measured.append(edge)
+        final = self.level_checks(measures, "final", q, sequence.time - setup.unit / 4, ("X1",))
+        name = f"{self.name}/v{variant}_s{i}"
+        return render(setup, sequence, name=name, title=f"{self.cell} {self.name} slew {slew} ns",
+                      instances=self.instances(), measures=measures, stop=sequence.time, prime=prime,
+                      final=final, info={"window": window, "edges": measured})
+
+    def evaluate(self, deck, values):
+        window = deck.info["window"]
+        return {f"energy_{edge}": self.energy(values, edge[0], "X1", window, 0.0) for edge in deck.info["edges"]}
+
+    def run(self, runner, progress=None):
+        points = [(i, 0) for i in range(len(self.setup.slews))]
+        pairs = [(variant, point) for variant in self.variants for point in points]
+        decks = [self.build(variant, point) for variant, point in pairs]
+        results = runner.map(decks, progress)
+        power = []
+        for variant in self.variants:
+            others, q, edges = self.cases[variant]
+            tables = {}
+            for edge in ("rise", "fall"):
+                if not edges.get(edge):
+                    continue
+                row = []
+                for (v, point), deck, result in zip(pairs, decks, results):
+                    if v != variant:
+                        continue
+                    if not result.measured:
+                        raise CharError(f"{self.cell} {self.name}: {deck.name} did not settle ({result.reason})")
+                    row.append(self.evaluate(deck, result.values)[f"energy_{edge}"])
+                tables[f"{edge}_power"] = row
+            power.append({"pin": self.pin, "when": self.model.when(others, q, skip=self.pin), "index_1": self.setup.slews,
+                          "tables": tables})
+        return {"passive_power": power}
+
+
+class CapacitanceGroup(SingleGroup):
+    """Charge over swing of every input edge at the smallest slew, in every state of the other pins."""
+    name = "capacitance"
+
+    def __init__(self, setup, model):
+        super().__init__(setup, model)
+        self.cases = []
+        for pin in model.inputs:
+            for others, q, edges in pin_cases(model, pin):
+                for edge in edges:
+                    self.cases.append((pin, others, q, edge))
+        self.variants = list(range(len(self.cases)))
+
+    def build(self, variant, point=(0, 0)):
+        setup, model = self.setup, self.model
+        pin, others, q, edge = self.cases[variant]
+        ramp = setup.ramp(setup.slews[0])
+        sequence = Sequence(setup, model, setup.slews[0])
+        measures = Measures(setup)
+        sequence.reach(dict(others, **{pin: 0 if edge == "rise" else 1}), q)
+        prime = self.level_checks(measures, "prime", q, sequence.time - sequence.gap / 2, ("X1",))
+        sequence.wait(setup.unit)
+        start, _ = sequence.toggle(pin, ramp, gap=setup.settle(setup.loads[0]))
+        measures.integral("charge", f"v{pin.lower()}", start, start + ramp + setup.unit)
+        final = self.level_checks(measures, "final", sequence.q, sequence.time - setup.unit / 4, ("X1",))
+        name = f"{self.name}/{pin}_v{variant}_{edge}"
+        return render(setup, sequence, name=name, title=f"{self.cell} {pin} {edge} capacitance",
+                      instances=self.instances(), measures=measures, stop=sequence.time, prime=prime,
+                      final=final, info={"edge": edge})
+
+    def evaluate(self, deck, values):
+        sign = -1.0 if deck.info["edge"] == "rise" else 1.0
+        return sign * values["charge"] / self.setup.corner.vdd * 1e12
+
+    def run(self, runner, progress=None):
+        decks = [self.build(variant) for variant in self.variants]
+        results = runner.map(decks, progress)
+        found = {}
+        for (pin, others, q, edge), deck, result in zip(self.cases, decks, results):
+            if not result.measured:
+                raise CharError(f"{self.cell} {self.name}: {deck.name} did not settle ({result.reason})")
+            found.setdefault(pin, {}).setdefault(edge, []).append(self.evaluate(deck, result.values))
+        return {"capacitance": [{"pin": pin, "rise_capacitance": max(found[pin]["rise"]),
+                                 "fall_capacitance": max(found[pin]["fall"])} for pin in self.model.inputs]}
+
+
+class LeakageGroup(SingleGroup):
+    """Mean supply current at the end of a settling transient, in every reachable state."""
+    name = "leakage"
+    settle_units = 50000    # floating stack nodes take tens of microseconds to settle at 1.2 V
+    drift_share = 0.01
+
+    def __init__(self, setup, model):
+        super().__init__(setup, model)
+        self.cases = model.states()
+        self.variants = list(range(len(self.cases)))
+
+    def build(self, variant, point=(0, 0)):
+        setup, model = self.setup, self.model
+        levels, q = self.cases[variant]
+        sequence = Sequence(setup, model, setup.slews[0])
+        measures = Measures(setup)
+        sequence.reach(levels, q)
+        settle = self.settle_units * setup.unit
+        start = sequence.time
+        sequence.wait(settle)
+        stop = sequence.time
+        measures.average("current", "vvdd1", stop - 0.1 * settle, stop)
+        measures.average("earlier", "vvdd1", start + 0.5 * settle, start + 0.6 * settle)
+        prime = self.level_checks(measures, "state", q, stop - 0.01 * settle, ("X1",))
+        name = f"{self.name}/v{variant}"
+        return render(setup, sequence, name=name, title=f"{self.cell} leakage {model.when(levels, q)}",
+                      instances=self.instances(), measures=measures, stop=stop, prime=prime,
+                      max_step=settle / 200)
+
+    def run(self, runner, progress=None):
+        decks = [self.build(variant) for variant in self.variants]
+        results = runner.map(decks, progress)
+        states = []
+        for (levels, q), deck, result in zip(self.cases, decks, results):
+            if not result.measured:
+                raise CharError(f"{self.cell} {self.name}: {deck.name} gave no current ({result.reason})")
+            current, earlier = result.values["current"], result.values["earlier"]
+            if abs(earlier - current) > self.drift_share * abs(current):
+                raise CharError(f"{self.cell} {self.name}: {deck.name} did not settle "
+                                f"({earlier:.4g} A then {current:.4g} A)")
+            power = -self.setup.corner.vdd * current * 1e12
+            states.append({"when": self.model.when(levels, q), "value": power})
+        return {"leakage": states}
+
+
+class GridGroup:
+    """Adapter that runs a delay group over its side states and the whole grid."""
+
+    def __init__(self, group):
+        self.group = group
+        self.name = group.name
+
+    def run(self, runner, progress=None):
+        setup = self.group.setup
+        grid, chosen = run_grid(self.group, runner, len(setup.slews), len(setup.loads), progress)
+        return self.group.assemble(grid, chosen)
+
+
+def groups(setup: Setup) -> list:
+    model = FlipFlop.from_cell(setup.cell)
+    found = [GridGroup(EdgeGroup(setup, model))]
+    pins = set()
+    for expression in (model.clear, model.preset):
+        if expression is not None:
+            pins |= expression.names()
+    for pin in sorted(pins):
+        found.append(GridGroup(AsyncGroup(setup, model, pin)))
+    for pin in model.inputs:
+        passive = PassiveGroup(setup, model, pin)
+        if passive.cases:
+            found.append(passive)
+    found.append(CapacitanceGroup(setup, model))
+    found.append(LeakageGroup(setup, model))
+    return found

@@ -1,0 +1,118 @@
+from collections import deque
+from dataclasses import dataclass, field
+
+from .logic import Expression, assignments, when_text
+
+PICO = 1e12
+
+
+class PrimingError(RuntimeError):
+    pass
+
+
+@dataclass
+class FlipFlop:
+    """The logic of an edge-triggered cell, enough to plan priming and side states."""
+    inputs: list[str]
+    clock: str
+    next_state: Expression
+    clear: Expression | None = None
+    preset: Expression | None = None
+    outputs: dict = field(default_factory=dict)      # pin to True for Q, False for Q_N
+
+    @classmethod
+    def from_cell(cls, cell: dict) -> "FlipFlop":
+        ff = cell["ff"]
+        inputs = [pin["name"] for pin in cell["pin"] if pin["direction"] == "input"]
+        clocked_on = Expression(ff["clocked_on"])
+        if len(clocked_on.names()) != 1 or clocked_on({next(iter(clocked_on.names())): 1}) is not True:
+            raise ValueError(f"{cell['name']}: only a rising clocked_on on one pin is supported, not '{ff['clocked_on']}'")
+        variables = ff["variables"]
+        outputs = {}
+        for pin in cell["pin"]:
+            if pin["direction"] == "output":
+                function = pin.get("function", "").strip()
+                if function == variables[0]:
+                    outputs[pin["name"]] = True
+                elif len(variables) > 1 and function == variables[1]:
+                    outputs[pin["name"]] = False
+                else:
+                    raise ValueError(f"{cell['name']}: output {pin['name']} has an unsupported function '{function}'")
+        return cls(inputs=inputs, clock=next(iter(clocked_on.names())), next_state=Expression(ff["next_state"]),
+                   clear=Expression(ff["clear"]) if ff.get("clear") else None,
+                   preset=Expression(ff["preset"]) if ff.get("preset") else None, outputs=outputs)
+
+    # STATE MODEL
+    def forced(self, levels: dict) -> int | None:
+        clear = self.clear(levels) if self.clear else False
+        preset = self.preset(levels) if self.preset else False
+        if clear and preset:
+            return -1
+        if clear:
+            return 0
+        if preset:
+            return 1
+        return None
+
+    def step(self, levels: dict, q: int, pin: str) -> tuple[dict, int] | None:
+        after = dict(levels)
+        after[pin] = 1 - levels[pin]
+        forced = self.forced(after)
+        if forced == -1:
+            return None
+        if forced is not None:
+            return after, forced
+        if pin == self.clock and after[pin] == 1:
+            return after, int(self.next_state(levels))
+        return after, q
+
+    def reachable(self, levels: dict, q: int) -> bool:
+        forced = self.forced(levels)
+        return forced is None or forced == q
+
+    def output_levels(self, q: int) -> dict:
+        return {pin: q if true else 1 - q for pin, true in self.outputs.items()}
+
+    def start(self) -> tuple[dict, int]:
+        """A DC state that settles to a known Q: the clear (or preset) asserted, other inputs low."""
+        for forcing in (self.clear, self.preset):
+            if forcing is None:
+                continue
+            for levels in assignments(self.inputs):
+                if levels[self.clock] == 0 and self.forced(levels) in (0, 1):
+                    return levels, self.forced(levels)
+        raise PrimingError("the cell has no asynchronous clear or preset to start from")
+
+    def path(self, start: tuple[dict, int], target: tuple[dict, int]) -> list[str]:
+        """Fewest single-input toggles from one state to another."""
+        key = lambda levels, q: (tuple(levels[p] for p in self.inputs), q)
+        goal = key(*target)
+        seen = {key(*start): None}
+        queue = deque([start])
+        while queue:
+            levels, q = queue.popleft()
+            if key(levels, q) == goal:
+                toggles, node = [], goal
+                while seen[node] is not None:
+                    node, pin = seen[node]
+                    toggles.append(pin)
+                return toggles[::-1]
+            for pin in self.inputs:
+                moved = self.step(levels, q, pin)
+                if moved is None:
+                    continue
+                state = key(*moved)
+                if state not in seen:
+                    seen[state] = (key(levels, q), pin)
+                    queue.append(moved)
+        raise PrimingError(f"state {target} cannot be reached from {start}")
+
+    # STATES
+    def states(self) -> list[tuple[dict, int]]:
+        return [(levels, q) for levels in assignments(self.inputs) for q in (0, 1) if self.reachable(levels, q)]
+
+    def when(self, levels: dict, q: int, skip: str | None = None) -> str:
+        values = {pin: level for pin, level in levels.items() if pin != skip}
+        values.update(self.output_levels(q))
+        order = [pin for pin in self.inputs if pin != skip] + list(self.outputs)
+        return when_text(values, order)

@@ -1,0 +1,219 @@
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .kit import Kit, digest, ngspice_version
+
+RAIL_SHARE = 0.10
+MEASURED = "measured"
+NO_TRANSITION = "no transition"
+SENTINEL = "SPCORNER DECK END"
+
+VALUE_RE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(?:targ=|from=|$)")
+FAILED_RE = re.compile(r"^\s*meas\s+\w+\s+(\S+)\s.*failed!\s*$", re.I)
+MEAS_ERROR_RE = re.compile(r"^\s*Error:\s*measure\s+(\S+)\s", re.I)
+ABORT_RE = re.compile(r"timestep too small|aborted|singular matrix|no such vector|unknown (model|subckt|device)|"
+                      r"could ?n[o']t be loaded|error opening|fatal|segmentation", re.I)
+
+
+class RunFailed(RuntimeError):
+    def __init__(self, deck: Path, message: str):
+        super().__init__(f"{deck}: {message}")
+        self.deck = deck
+
+
+@dataclass(frozen=True)
+class Check:
+    measure: str
+    level: str            # "high" or "low"
+
+
+@dataclass
+class Deck:
+    name: str             # unique within a run, e.g. clk/s2_l5
+    text: str
+    measures: list[str]
+    vdd: float
+    prime: list[Check] = field(default_factory=list)
+    final: list[Check] = field(default_factory=list)
+    info: dict = field(default_factory=dict)
+
+
+@dataclass
+class Result:
+    deck: str
+    status: str
+    values: dict
+    reason: str = ""
+
+    @property
+    def measured(self) -> bool:
+        return self.status == MEASURED
+
+
+def at_rail(value: float, level: str, vdd: float) -> bool:
+    if level == "high":
+        return value >= (1.0 - RAIL_SHARE) * vdd
+    if level == "low":
+        return value <= RAIL_SHARE * vdd
+    raise ValueError(f"unknown level {level!r}")
+
+
+def parse_output(deck: Deck, path: Path, returncode: int, output: str) -> Result:
+    """Sort a finished ngspice run into measured, no transition, or a raised run failure."""
+    if returncode != 0:
+        raise RunFailed(path, f"ngspice exited with {returncode}: {last_lines(output)}")
+    abort = ABORT_RE.search(output)
+    if abort:
+        line = next(l for l in output.splitlines() if ABORT_RE.search(l))
+        raise RunFailed(path, f"ngspice reported: {line.strip()}")
+    if SENTINEL not in output:
+        raise RunFailed(path, f"the deck did not reach its end line: {last_lines(output)}")
+
+    values, failed = {}, set()
+    for line in output.splitlines():
+        match = VALUE_RE.match(line)
+        if match and match.group(1).lower() in {m.lower() for m in deck.measures}:
+            values[match.group(1).lower()] = float(match.group(2))
+            continue
+        match = FAILED_RE.match(line) or MEAS_ERROR_RE.match(line)
+        if match:
+            failed.add(match.group(1).lower())
+        elif line.lstrip().lower().startswith("error"):
+            if not re.match(r"^\s*Error:\s*&\w+: no such variable", line):
+                raise RunFailed(path, f"unexpected error line: {line.strip()}")
+
+    result = {}
+    for name in deck.measures:
+        key = name.lower()
+        if key in values:
+            result[name] = values[key]
+        elif key in failed:
+            result[name] = None
+        else:
+            raise RunFailed(path, f"measurement {name} was neither printed nor reported as failed")
+
+    for check in deck.prime:
+        value = result[check.measure]
+        if value is None or not at_rail(value, check.level, deck.vdd):
+            raise RunFailed(path, f"priming failed: {check.measure} = {value} is not {check.level}")
+    for check in deck.final:
+        value = result[check.measure]
+        if value is None or not at_rail(value, check.level, deck.vdd):
+            return Result(deck.name, NO_TRANSITION, result, f"{check.measure} = {value} is not {check.level}")
+    missing = [name for name, value in result.items() if value is None]
+    if missing:
+        return Result(deck.name, NO_TRANSITION, result, "no crossing for " + ", ".join(missing))
+    return Result(deck.name, MEASURED, result)
+
+
+def last_lines(text: str, count: int = 3) -> str:
+    lines = [line for line in text.strip().splitlines() if line.strip()]
+    return " | ".join(lines[-count:])
+
+
+def require_single_thread(deck: Deck) -> None:
+    control = re.search(r"^\.control\s*$(.*?)^\.endc\s*$", deck.text, re.M | re.S | re.I)
+    if not control or not re.search(r"^\s*set\s+num_threads\s*=\s*1\s*$", control.group(1), re.M):
+        raise ValueError(f"deck {deck.name} has no 'set num_threads=1' in its control block")
+
+
+class Runner:
+    """Runs decks in a pool of workers, one run folder each, with a content cache."""
+
+    def __init__(self, kit: Kit, build: Path, jobs: int = 1, timeout: int = 3600):
+        self.kit = kit
+        self.build = Path(build)
+        self.jobs = max(1, int(jobs))
+        self.timeout = timeout
+        self.cache = self.build / "cache"
+        self.runs = self.build / "run"
+        self.failed = self.build / "failed"
+        self._local = threading.local()
+        self._next = 0
+        self._lock = threading.Lock()
+        self.environment_key = self._environment_key()
+        self.simulated = 0
+        self.cached = 0
+
+    def _environment_key(self) -> str:
+        files = [self.kit.netlist, self.kit.spiceinit] + self.kit.model_files() + self.kit.osdi()
+        return digest(files) + ngspice_version()
+
+    def key(self, deck: Deck) -> str:
+        return hashlib.sha256((self.environment_key + "\n" + deck.text).encode()).hexdigest()
+
+    def _folder(self) -> Path:
+        folder = getattr(self._local, "folder", None)
+        if folder is None:
+            with self._lock:
+                folder = self.runs / f"worker{self._next}"
+                self._next += 1
+            self._local.folder = folder
+        return folder
+
+    def run(self, deck: Deck) -> Result:
+        require_single_thread(deck)
+        key = self.key(deck)
+        cached = self.cache / key[:2] / f"{key}.json"
+        if cached.exists():
+            data = json.loads(cached.read_text())
+            with self._lock:
+                self.cached += 1
+            return Result(deck.name, data["status"], data["values"], data.get("reason", ""))
+
+        folder = self._folder()
+        if folder.exists():
+            shutil.rmtree(folder)
+        self.kit.stage(folder)
+        path = folder / "deck.sp"
+        path.write_text(deck.text)
+        try:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=self.kit.environment(),
+                                  capture_output=True, text=True, timeout=self.timeout)
+            (folder / "deck.log").write_text(done.stdout + done.stderr)
+            result = parse_output(deck, path, done.returncode, done.stdout + "\n" + done.stderr)
+        except subprocess.TimeoutExpired:
+            raise self._keep(deck, folder, f"ngspice did not finish within {self.timeout} s") from None
+        except RunFailed as error:
+            raise self._keep(deck, folder, str(error).split(": ", 1)[1]) from None
+        with self._lock:
+            self.simulated += 1
+        cached.parent.mkdir(parents=True, exist_ok=True)
+        temporary = cached.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
+        temporary.write_text(json.dumps({"deck": deck.name, "status": result.status,
+                                         "values": result.values, "reason": result.reason}))
+        temporary.replace(cached)
+        return result
+
+    def _keep(self, deck: Deck, folder: Path, message: str) -> RunFailed:
+        keep = self.failed / deck.name
+        if keep.exists():
+            shutil.rmtree(keep)
+        keep.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copytree(folder, keep)
+        return RunFailed(keep / "deck.sp", message)
+
+    def map(self, decks: list[Deck], progress=None) -> list[Result]:
+        if self.jobs == 1:
+            results = []
+            for deck in decks:
+                results.append(self.run(deck))
+                if progress:
+                    progress()
+            return results
+        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
+            futures = [pool.submit(self.run, deck) for deck in decks]
+            results = []
+            for future in futures:
+                results.append(future.result())
+                if progress:
+                    progress()
+            return results
