@@ -110,3 +110,25 @@ def write_cell(cell_name: str, corner_name: str, build: Path, root: Path = ROOT)
 
 def jobs_default() -> int:
     return int(os.environ.get("JOBS", "0")) or max(1, (os.cpu_count() or 2))
+
+
+def merge_corner(corner_name: str, build: Path, root: Path = ROOT) -> Path:
+    """Join a corner's committed fragments, each replaced by a fresh one where build/frag holds it."""
+    from .merge import merge_fragments
+
+    fragments = {path.stem: path for path in sorted((root / "lib" / corner_name).glob("*.lib"))}
+    fresh = {path.stem: path for path in sorted((build / "frag" / corner_name).glob("*.lib"))}
+    fragments.update(fresh)
+    if not fragments:
+        raise CharError(f"corner {corner_name} has no fragment in lib/{corner_name} or {build}/frag/{corner_name}")
+    text = merge_fragments([fragments[name] for name in sorted(fragments)], corner_name)
+    out = build / "lib" / f"spcorner_sg13g2_{corner_name}.lib"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    write_fragment_file(out, text)
+    return out
+
+
+def corners_with_fragments(build: Path, root: Path = ROOT) -> list[str]:
+    names = {path.name for path in (root / "lib").glob("*") if path.is_dir()}
+    names |= {path.name for path in (build / "frag").glob("*") if path.is_dir()}
+    return sorted(names)

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .char import characterise, jobs_default, write_cell
+from .char import characterise, corners_with_fragments, jobs_default, merge_corner, write_cell
 from .corners import CornerError
 from .grid import CharError
 from .kit import KitError
@@ -24,6 +24,9 @@ def main(argv=None) -> int:
     write.add_argument("--cell", required=True)
     write.add_argument("--corner", required=True)
     write.add_argument("--build", type=Path, default=Path("build"))
+    merge = commands.add_parser("merge", help="merge each corner's fragments into one library")
+    merge.add_argument("--corner", action="append")
+    merge.add_argument("--build", type=Path, default=Path("build"))
     args = parser.parse_args(argv)
 
     try:
@@ -31,6 +34,9 @@ def main(argv=None) -> int:
             characterise(args.cell, args.corner, args.build, args.jobs or jobs_default(), args.group)
         elif args.command == "write":
             print(write_cell(args.cell, args.corner, args.build))
+        elif args.command == "merge":
+            for corner in args.corner or corners_with_fragments(args.build):
+                print(merge_corner(corner, args.build))
     except (CharError, CornerError, KitError, LibertyError, MergeError, RunFailed) as error:
         print(f"spcorner: {error}", file=sys.stderr)
         return 1

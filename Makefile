@@ -1,0 +1,57 @@
+PYTHON ?= python3
+BUILD ?= build
+JOBS ?= $(shell nproc)
+CELL ?= sg13g2_dfrbp_2
+CORNER ?= tt_1p20V_25C
+GROUP ?=
+SPCORNER = $(PYTHON) -m spcorner
+
+.PHONY: all merge char frag sample test check signoff faults pending bench install promote clean
+
+all: merge
+
+merge:
+	$(SPCORNER) merge --build $(BUILD)
+
+# Characterisation runs only when asked for, never from file timestamps
+char:
+	$(SPCORNER) char --cell $(CELL) --corner $(CORNER) $(if $(GROUP),--group $(GROUP)) -j $(JOBS) --build $(BUILD)
+
+frag:
+	$(SPCORNER) write --cell $(CELL) --corner $(CORNER) --build $(BUILD)
+
+# The CI sample, characterised afresh
+sample:
+	$(MAKE) char frag CELL=sg13g2_dfrbp_2 CORNER=tt_1p20V_25C GROUP=
+
+promote:
+	mkdir -p lib/$(CORNER)
+	cp $(BUILD)/frag/$(CORNER)/$(CELL).lib lib/$(CORNER)/$(CELL).lib
+
+install:
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/spcorner.toml
+
+faults:
+	signoff run signoff/faults.toml
+
+pending:
+	$(PYTHON) tools/pending.py signoff/pending
+
+check-energy:
+	$(PYTHON) -m spcorner.energy_check --lib $(BUILD)/lib/spcorner_sg13g2_tt_1p20V_25C.lib --build $(BUILD)
+
+check: install test sample merge check-energy pending
+	$(MAKE) signoff
+	$(MAKE) faults
+
+bench:
+	$(PYTHON) tools/bench.py --build $(BUILD)/bench
+
+clean:
+	rm -rf $(BUILD)

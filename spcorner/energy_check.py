@@ -1,0 +1,117 @@
+import argparse
+import sys
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from .deck import ENVIRONMENT
+from .kit import open_kit
+from .sim import Check, Deck, Runner
+from .table import interpolate
+
+CELL = "sg13g2_dfrbp_2"
+SLEW_NS = 0.25          # off the grid in both axes
+LOAD_PF = 0.05
+SHARE, FLOOR_PJ = 0.10, 0.001
+
+
+def within(table: float, direct: float) -> bool:
+    return abs(table - direct) <= max(SHARE * abs(direct), FLOOR_PJ)
+
+
+def table_energy(library_path: Path, cell: str, slew: float, load: float) -> dict:
+    """What a power tool adds up for each clock edge: every output's internal energy from CLK."""
+    library = parse_liberty(library_path.read_text())
+    found = [group for group in library.get_groups("cell") if group.args[0] == cell]
+    if not found:
+        raise SystemExit(f"energy check: {library_path} has no cell {cell}")
+    templates = {}
+    for template in library.get_groups("power_lut_template"):
+        templates[str(template.args[0])] = [[float(x) for x in template.get_array(key).flatten()]
+                                            for key in ("index_1", "index_2") if template.get(key) is not None]
+    edges = {"rise": 0.0, "fall": 0.0}      # named by Q's edge
+    seen = set()
+    for pin in found[0].get_groups("pin"):
+        name = str(pin.args[0])
+        for power in pin.get_groups("internal_power"):
+            if power.get("related_pin") != "CLK" or power.get("when") is not None:
+                continue
+            for group in power.groups:
+                if group.group_name not in ("rise_power", "fall_power"):
+                    continue
+                values = [list(row) for row in group.get_array("values")]
+                if group.get("index_1") is not None:
+                    index_1 = [float(x) for x in group.get_array("index_1").flatten()]
+                    index_2 = [float(x) for x in group.get_array("index_2").flatten()]
+                else:
+                    index_1, index_2 = templates[str(group.args[0])]
+                energy = interpolate(index_1, index_2, values, slew, load)
+                output_rises = group.group_name == "rise_power"
+                q_edge = "rise" if output_rises == (name == "Q") else "fall"
+                edges[q_edge] += energy
+                seen.add((name, group.group_name))
+    if len(seen) != 4:
+        raise SystemExit(f"energy check: {library_path} lacks CLK internal power of Q or Q_N ({sorted(seen)})")
+    return edges
+
+
+def direct_deck(kit, vdd: float, slew: float, load: float) -> Deck:
+    unit = 1e-9
+    ramp = slew * 1e-9 / 0.6
+    fast = 0.0186e-9 / 0.6
+    window = ramp + 5 * unit
+    release, first = 2 * unit, 5 * unit
+    clock_fall = first + window
+    data_fall = clock_fall + 3 * unit
+    second = data_fall + 3 * unit
+    stop = second + window
+    text = ENVIRONMENT.get_template("energy_check.sp.j2").render(
+        cell=CELL, mos_lib=str(kit.mos_lib), temp=25, netlist=kit.subckt(CELL), vdd=vdd, load=f"{load}p",
+        release=release, fast=fast, first=first, ramp=ramp, clock_fall=clock_fall, data_fall=data_fall,
+        second=second, window=window, quiet=0.5 * unit, stop=stop, step=0.02 * unit)
+    measures = ["charge_rise", "quiet_before_rise", "quiet_after_rise", "charge_fall", "quiet_before_fall",
+                "quiet_after_fall", "q_high", "q_low"]
+    return Deck("energy_check/direct", text, measures, vdd, final=[Check("q_high", "high"), Check("q_low", "low")],
+                info={"window": window})
+
+
+def direct_energy(values: dict, vdd: float, window: float, load: float) -> dict:
+    """Supply energy of each edge less leakage and the CV2 of the output the supply charges (pJ)."""
+    edges = {}
+    for edge in ("rise", "fall"):
+        supply = -vdd * values[f"charge_{edge}"]
+        leakage = -vdd * 0.5 * (values[f"quiet_before_{edge}"] + values[f"quiet_after_{edge}"]) * window
+        edges[edge] = (supply - leakage - load * 1e-12 * vdd * vdd) * 1e12
+    return edges
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="energy_check")
+    parser.add_argument("--lib", type=Path, required=True)
+    parser.add_argument("--build", type=Path, default=Path("build"))
+    args = parser.parse_args(argv)
+    if not args.lib.is_file():
+        print(f"energy check: {args.lib} not found", file=sys.stderr)
+        return 1
+    kit = open_kit()
+    vdd = 1.2
+    table = table_energy(args.lib, CELL, SLEW_NS, LOAD_PF)
+    deck = direct_deck(kit, vdd, SLEW_NS, LOAD_PF)
+    result = Runner(kit, args.build / "checks").run(deck)
+    if not result.measured:
+        print(f"energy check: the direct run did not switch ({result.reason})", file=sys.stderr)
+        return 1
+    direct = direct_energy(result.values, vdd, deck.info["window"], LOAD_PF)
+    passed = failed = 0
+    for edge in ("rise", "fall"):
+        good = within(table[edge], direct[edge])
+        passed, failed = passed + good, failed + (not good)
+        print(f"{'pass' if good else 'FAIL'} {CELL} clock edge with Q {edge}: Liberty Q plus Q_N "
+              f"{table[edge] * 1000:.3f} fJ, whole cell in ngspice {direct[edge] * 1000:.3f} fJ "
+              f"at slew {SLEW_NS} ns, load {LOAD_PF} pF on both outputs")
+    print(f"{passed} passed, {failed} failed")
+    return 0 if failed == 0 else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
