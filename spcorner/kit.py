@@ -96,7 +96,7 @@ class Kit:
                 continue
             files.append(path)
             text = path.read_text()
-            names = re.findall(r"^[ \t]*\.include[ \t]+['\"]?([^'\"\s]+)", text, re.M | re.I)
+            names = re.findall(r"^[ \t]*\.inc(?:lude)?[ \t]+['\"]?([^'\"\s]+)", text, re.M | re.I)
             names += re.findall(r"^[ \t]*\.lib[ \t]+['\"]?([^'\"\s]+)['\"]?[ \t]+\S+", text, re.M | re.I)
             for name in names:
                 child = _require(path.parent / name, f"model file included by {path}")

@@ -46,28 +46,28 @@ class Expression:
         return token
 
     def _or(self):
-        node = self._xor()
+        node = self._and()
         while self._peek() in ("|", "+"):
             self._take()
-            node = ("or", node, self._xor())
-        return node
-
-    def _xor(self):
-        node = self._and()
-        while self._peek() == "^":
-            self._take()
-            node = ("xor", node, self._and())
+            node = ("or", node, self._and())
         return node
 
     def _and(self):
-        node = self._not()
+        node = self._xor()
         while True:
             token = self._peek()
             if token in ("&", "*"):
                 self._take()
-            elif token is None or token in ("|", "+", "^", ")"):
+            elif token is None or token in ("|", "+", ")"):
                 return node
-            node = ("and", node, self._not())
+            node = ("and", node, self._xor())
+
+    def _xor(self):
+        node = self._not()
+        while self._peek() == "^":
+            self._take()
+            node = ("xor", node, self._not())
+        return node
 
     def _not(self):
         if self._peek() == "!":

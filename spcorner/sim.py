@@ -66,10 +66,11 @@ def at_rail(value: float, level: str, vdd: float) -> bool:
     raise ValueError(f"unknown level {level!r}")
 
 
-def parse_output(deck: Deck, path: Path, returncode: int, output: str) -> Result:
-    """Sort a finished ngspice run into measured, no transition, or a raised run failure."""
+def read_values(deck: Deck, path: Path, returncode: int, output: str) -> dict:
+    """Every named measurement of a finished run, None where ngspice reported it failed."""
     if returncode != 0:
-        raise RunFailed(path, f"ngspice exited with {returncode}: {last_lines(output)}")
+        cause = [line.strip() for line in output.splitlines() if re.search(r"error|unknown|abort", line, re.I)]
+        raise RunFailed(path, f"ngspice exited with {returncode}: " + (" | ".join(cause[:3]) or last_lines(output)))
     abort = ABORT_RE.search(output)
     if abort:
         line = next(l for l in output.splitlines() if ABORT_RE.search(l))
@@ -78,9 +79,10 @@ def parse_output(deck: Deck, path: Path, returncode: int, output: str) -> Result
         raise RunFailed(path, f"the deck did not reach its end line: {last_lines(output)}")
 
     values, failed = {}, set()
+    wanted = {name.lower() for name in deck.measures}
     for line in output.splitlines():
         match = VALUE_RE.match(line)
-        if match and match.group(1).lower() in {m.lower() for m in deck.measures}:
+        if match and match.group(1).lower() in wanted:
             values[match.group(1).lower()] = float(match.group(2))
             continue
         match = FAILED_RE.match(line) or MEAS_ERROR_RE.match(line)
@@ -99,7 +101,11 @@ def parse_output(deck: Deck, path: Path, returncode: int, output: str) -> Result
             result[name] = None
         else:
             raise RunFailed(path, f"measurement {name} was neither printed nor reported as failed")
+    return result
 
+
+def classify(deck: Deck, path: Path, result: dict) -> Result:
+    """Measured, no transition, or a raised failure when the primed state was not reached."""
     for check in deck.prime:
         value = result[check.measure]
         if value is None or not at_rail(value, check.level, deck.vdd):
@@ -112,6 +118,11 @@ def parse_output(deck: Deck, path: Path, returncode: int, output: str) -> Result
     if missing:
         return Result(deck.name, NO_TRANSITION, result, "no crossing for " + ", ".join(missing))
     return Result(deck.name, MEASURED, result)
+
+
+def parse_output(deck: Deck, path: Path, returncode: int, output: str) -> Result:
+    """Sort a finished ngspice run into measured, no transition, or a raised run failure."""
+    return classify(deck, path, read_values(deck, path, returncode, output))
 
 
 def last_lines(text: str, count: int = 3) -> str:
@@ -164,10 +175,12 @@ class Runner:
         key = self.key(deck)
         cached = self.cache / key[:2] / f"{key}.json"
         if cached.exists():
-            data = json.loads(cached.read_text())
+            values = json.loads(cached.read_text())["values"]
+            # the checks are applied again, so a change of rule never reuses an old verdict
+            result = classify(deck, cached, values)
             with self._lock:
                 self.cached += 1
-            return Result(deck.name, data["status"], data["values"], data.get("reason", ""))
+            return result
 
         folder = self._folder()
         if folder.exists():
@@ -179,7 +192,8 @@ class Runner:
             done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=self.kit.environment(),
                                   capture_output=True, text=True, timeout=self.timeout)
             (folder / "deck.log").write_text(done.stdout + done.stderr)
-            result = parse_output(deck, path, done.returncode, done.stdout + "\n" + done.stderr)
+            values = read_values(deck, path, done.returncode, done.stdout + "\n" + done.stderr)
+            result = classify(deck, path, values)
         except subprocess.TimeoutExpired:
             raise self._keep(deck, folder, f"ngspice did not finish within {self.timeout} s") from None
         except RunFailed as error:
@@ -188,8 +202,7 @@ class Runner:
             self.simulated += 1
         cached.parent.mkdir(parents=True, exist_ok=True)
         temporary = cached.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
-        temporary.write_text(json.dumps({"deck": deck.name, "status": result.status,
-                                         "values": result.values, "reason": result.reason}))
+        temporary.write_text(json.dumps({"deck": deck.name, "values": values}))
         temporary.replace(cached)
         return result
 

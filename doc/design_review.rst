@@ -1,0 +1,188 @@
+Design review
+=============
+
+Each row is a way the design could fail, with its severity, the fix or the reason for none, and the
+test or run that covers it. Rows 1 to 18 come from the review of the plan before any code. Rows S1
+to S6 come from the second review of the plan. A row whose part is not built yet names the part and
+its row in ``signoff/pending``.
+
+Severity: *high* gives wrong tables or a wrong sign-off, *medium* costs time or breaks a later
+corner, *low* is a nuisance.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 31 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The storage loop settles to a different state at 0.3 V than at 1.2 V, and ``op`` ignores
+       ``.ic``, so a deck that assumes a state misses its edge.
+     - high
+     - Every deck starts from the asserted clear, reaches its state by the fewest input toggles
+       (``FlipFlop.path``) and checks every output with ``FIND`` before the measured edge. A failed
+       check raises.
+     - ``tests/test_sim.py::test_failed_prime_check_raises_naming_deck``,
+       ``tests/test_sequential.py``, and every deck of ``make sample``
+   * - 2
+     - CI over its 60 minutes.
+     - medium
+     - Measurements per arc group, F4 re-simulates the ``clk`` group alone, the faults have their
+       own one-cell configuration.
+     - the time ``.ci/run`` prints at its end
+   * - 3
+     - A5 compared two RC models instead of judging the wire-load fit.
+     - high
+     - OpenROAD is to be given our layer RC with ``set_layer_rc``.
+     - not built: ``unbuilt:R14``
+   * - 4
+     - ``unlike_kit`` cannot be added to a locked corner.
+     - low
+     - New corners enter the lock after the minimal-energy-point study.
+     - not built: ``unbuilt:R3``
+   * - 5
+     - The MEP hand check counted every node instead of the rising ones, a factor of two.
+     - medium
+     - Rising-node count times C V^2 plus short-circuit energy, within 30 %.
+     - not built: ``unbuilt:R2``
+   * - 6
+     - A1 and A2 were to be a second implementation of signoff's checks.
+     - medium
+     - The kit median and the direct delay and slew runs are signoff's ``reference`` and ``arcs``.
+       The project makes no comparison of its own for them.
+     - ``signoff run signoff/spcorner.toml``
+   * - 7
+     - No Yosys mapping of a small design with each library.
+     - medium
+     - R15 gate with ``designs/map_check.v``.
+     - not built: ``unbuilt:R15``
+   * - 8
+     - A late edge leaves Q unchanged, its ``.meas`` never fires, and a failed trial looks like a
+       crash (or a crash like a failed trial).
+     - high
+     - Every deck ends with ``FIND`` checks and an end line. ``sim.py`` returns *measured* or
+       *no transition* (both cached) and raises on a run failure (never cached).
+     - ``tests/test_sim.py::test_runner_caches_no_transition``,
+       ``test_runner_abort_raises_and_is_not_cached``, ``test_failed_measure_is_no_transition``
+   * - 9
+     - Latch setup is undefined while the latch is transparent.
+     - high
+     - D-to-Q push-out of at most 1.10 times the transparent value, with the new value held after
+       the closing edge.
+     - not built: latches, ``spcorner:liberty:sg13g2_dlhrq_1/...`` and ``sg13g2_dllrq_1``
+   * - 10
+     - ``make merge`` refused a corner whose cells added points to a template.
+     - medium
+     - Templates are named by their index values and merged as a union; one name with other indices
+       is refused naming both files.
+     - ``tests/test_merge.py::test_template_with_other_indices_is_refused``
+   * - 11
+     - SET_B and RESET_B both active were left out.
+     - medium
+     - Non-sequential checks of SET_B against RESET_B with a stated criterion.
+     - not built: ``spcorner:liberty:sg13g2_sdfbbp_1/tt_1p20V_25C/present``
+   * - 12
+     - The MEP sweep reported the last supply that fired as a minimum.
+     - medium
+     - Stop time from the supply above, a defined chain failure, an MEP at the floor reported as such.
+     - not built: ``unbuilt:R2``
+   * - 13
+     - The cache key missed ``.spiceinit``, the OSDI binaries and the files ``cornerMOSlv.lib`` pulls in.
+     - high
+     - The key hashes the deck, the netlist, ``cornerMOSlv.lib`` and every file it includes, the
+       ``.spiceinit``, the OSDI files it loads and the ngspice version. Cached values are classified
+       again on every read, so a changed rule never reuses an old verdict.
+     - ``tests/test_sim.py::test_cache_key_follows_kit_files``
+   * - 14
+     - ngspice 45 ignores ``OMP_NUM_THREADS``; two default runs on two cores ran 17 to 40 times slower.
+     - high
+     - ``set num_threads=1`` in every deck's control block, and the runner refuses a deck without it.
+     - ``tests/test_sim.py::test_runner_refuses_deck_without_single_thread``, ``make bench``
+   * - 15
+     - A fault re-runs the whole arcs check of its configuration.
+     - medium
+     - ``signoff/faults.toml`` judges ``sg13g2_dfrbp_2`` at ``tt_1p20V_25C`` only.
+     - ``signoff run signoff/faults.toml``
+   * - 16
+     - All five cells at three corners did not fit one issue.
+     - medium
+     - Work split by cell kind and corner. Side states run in full only within 2 % of the slowest.
+     - ``tests/test_grid.py::test_close_to_worst_limit``, ``test_worst_picks_greatest``
+   * - 17
+     - Faults were defined at a corner that did not exist yet.
+     - medium
+     - F1, F2 and F4 and the CI sample sit at ``tt_1p20V_25C``.
+     - ``signoff run signoff/faults.toml``
+   * - 18
+     - A fixed 10 ps step made one deck at 0.3 V take 22 minutes.
+     - medium
+     - Maximum step, settling windows and priming gaps scale with the corner's delay scale
+       (``Setup.unit``).
+     - only the nominal corner runs so far: ``unbuilt:R4/V_near``
+   * - L1
+     - Wire net tables are the project's own inputs.
+     - low
+     - They go in ``tests/cases/wire/``.
+     - not built: ``unbuilt:R14``
+   * - L2
+     - A fresh clone's timestamps start a characterisation.
+     - medium
+     - ``make`` merges only, and ``make char`` is asked for by name.
+     - ``.ci/run`` (``make check`` characterises only through ``make sample``)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 31 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - For a falling enable of the clock gate the criterion asks for a GCLK pulse at setup and for
+       GCLK low at hold, the reverse of what is wanted, so the written setup lets a pulse through.
+     - high
+     - The criterion states the expected GCLK per enable edge. Rising enable: setup wants a pulse,
+       hold wants GCLK low. Falling enable: setup wants GCLK low, hold wants a full pulse.
+     - not built: ``unbuilt:R7/clock-gate-falling-enable``
+   * - S2
+     - One CLK edge moves Q and Q_N. With the whole cell energy under both outputs, a power tool adds
+       it twice. The split was run on ``sg13g2_dfrbp_2``: signoff's own deck gives 62.16 fJ for the
+       edge pair at 18.6 ps and 1 fF and expects that figure under each output.
+     - high
+     - Each ``clk`` and ``async`` deck simulates two instances on separate supplies: X1 with both
+       outputs loaded, X2 with Q_N at the smallest load. Q holds X2's energy and Q_N holds X1 less
+       X2, so the two add up to the whole cell.
+     - ``make check-energy`` (Q plus Q_N from the written library against a whole-cell ngspice run
+       off the grid, 10 % or 1 fJ), ``tests/test_energy_check.py::test_double_counted_energy_fails``,
+       and the ``tool:`` rows for signoff's ``energy/Q_N``
+   * - S3
+     - Hold is only tried with Q already equal to the captured value, never while the flip-flop
+       captures a new one, so the table is optimistic for a shift register.
+     - high
+     - Each hold trial also starts with Q opposite to the captured value, must reach it within 1.10
+       times the relaxed CK-to-Q delay, and the larger hold is written.
+     - not built: ``unbuilt:R7/hold-while-capturing``
+   * - S4
+     - Clock-gate setup accepts a late, shortened GCLK pulse, so STA times gated registers from an
+       edge that comes later.
+     - high
+     - Where a pulse is due, CLK-to-GCLK must stay within 1.10 times its settled-enable value, with a
+       matching bound on lost pulse width.
+     - not built: ``unbuilt:R7/clock-gate-late-pulse``
+   * - S6
+     - A resolution of max(1.25 ps k, 1.25 %) is coarser than the A3 bound at 0.3 V and than the
+       0.5 ps of ``[[rebuilt]]`` at 1.2 V.
+     - high
+     - Bisect to max(0.4 ps, 0.8 % of the value) at every corner, whatever the first bracket.
+     - not built: ``unbuilt:R7/resolution``
