@@ -1,0 +1,78 @@
+Characterisation method
+=======================
+
+This note gives the method as built for edge-triggered flip-flops (``kind = "flip_flop"``), where it
+departs from or adds to the plan. Numbers that a check depends on are stated once here.
+
+Decks
+-----
+
+- One Jinja2 template, ``spcorner/decks/transient.sp.j2``, serves every transient. It holds the
+  cell's subckt as prepared from ``sg13g2_stdcell.spice``, the ``.lib`` of ``cornerMOSlv.lib`` for
+  the corner's process, straight-ramp PWL inputs, and a control block with ``set num_threads=1``,
+  ``reltol=1e-4``, one ``tran`` and the ``.meas`` lines, ending in a fixed end line.
+- The time base is 1 ns times the corner's delay scale k. The maximum step is 0.02 of it. An edge is
+  followed by a window of its ramp plus (2 + 10 C/pF) time units, and priming toggles are spaced by
+  the same settling time at the deck's load.
+- A ramp's full length is the table slew times the slew derate over the share of the swing between
+  the slew thresholds, all three read from the kit Liberty header.
+
+Priming
+-------
+
+Every deck starts its DC solution with the clear asserted and the other inputs low, which fixes Q.
+A breadth-first search over single input toggles of the cell's logic (``FlipFlop.path``) then takes
+the cell to the state the measured edge needs. Every output of every instance is checked with
+``FIND`` half a settling time before the measured edge. Outside 10 % of its rail the deck is a run
+failure. The same check after the last edge makes a *no transition* result.
+
+Arc groups
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - what one deck does
+     - table values
+   * - ``clk``
+     - clock rise storing 1, then clock fall, data change, clock rise storing 0
+     - ``rising_edge`` delay and slew of every output, internal energy of every output
+   * - ``async_<pin>``
+     - assertion of the clear (or preset) from a state where it changes Q
+     - ``clear`` and ``preset`` arcs, internal energy
+   * - ``passive_<pin>``
+     - each edge of the pin that moves no output, in one state of the other pins
+     - passive energy with ``when``
+   * - ``capacitance``
+     - one edge of one input at the smallest slew, in one state of the other pins
+     - rise and fall capacitance, the largest over the states
+   * - ``leakage``
+     - one reachable state held for 50,000 time units (50 us at 1.2 V)
+     - leakage per state; a drift of over 1 % between 50-60 % and 90-100 % of the hold is an error
+
+Side states follow the plan: with several states, all run at the grid's four corners and centre,
+every state within 2 % of the slowest at any of those points runs the full grid, and each grid point
+takes the slowest. The energy of an ``async`` deck follows the state chosen for Q's delay.
+
+Energy of two outputs
+---------------------
+
+One clock or clear edge moves Q and Q_N together. A power tool adds the internal energy of every
+output that toggles, so the energy the edge costs is written once. Each ``clk`` and ``async`` deck
+holds two instances of the cell on separate supplies and shared inputs:
+
+- X1 has both outputs at the table load. Its delays and slews are written.
+- X2 has Q at the table load and Q_N at the smallest load.
+
+Q's internal energy is X2's, and Q_N's is X1's less X2's. The two add up to the whole cell's energy
+with both outputs loaded, and Q_N's entry at the smallest load is zero. Internal energy is the VDD
+supply energy over the window, less the mean of the quiet currents before and after it times its
+length, less C V^2 of each load that the supply charges on that edge.
+
+Leakage settling
+----------------
+
+Stack nodes of ``sg13g2_dfrbp_2`` settle through sub-threshold currents. At 1.2 V one state still
+drew 3.1 nA 8 ns after its last edge, 0.94 nA after 50 ns and 0.473 nA from 30 us on, so the
+leakage hold is long and its step grows to 1/200 of it.
