@@ -18,6 +18,11 @@ def internal_energy(vdd: float, charge: float, window: float, before: float, aft
     return supply - leakage - charged * vdd * vdd
 
 
+def settled(earlier: float, current: float, share: float) -> bool:
+    """True when a held state's supply current no longer drifts by more than share."""
+    return abs(earlier - current) <= share * abs(current)
+
+
 def arc_of(cell: dict, pin: str, related: str, timing_type: str | None = None) -> dict:
     for arc in cell.get("arc", []):
         if arc["pin"] == pin and arc["related_pin"] == related and (timing_type is None or arc["timing_type"] == timing_type):
@@ -446,7 +451,7 @@ class LeakageGroup(SingleGroup):
             if not result.measured:
                 raise CharError(f"{self.cell} {self.name}: {deck.name} gave no current ({result.reason})")
             current, earlier = result.values["current"], result.values["earlier"]
-            if abs(earlier - current) > self.drift_share * abs(current):
+            if not settled(earlier, current, self.drift_share):
                 raise CharError(f"{self.cell} {self.name}: {deck.name} did not settle "
                                 f"({earlier:.4g} A then {current:.4g} A)")
             power = -self.setup.corner.vdd * current * 1e12

@@ -1,0 +1,101 @@
+import re
+
+import pytest
+
+from spcorner.char import make_setup
+from spcorner.flipflop import AsyncGroup, CapacitanceGroup, EdgeGroup, LeakageGroup, PassiveGroup, settled
+from spcorner.grid import CharError
+from spcorner.sequential import FlipFlop
+from spcorner.sim import MEASURED, NO_TRANSITION, Result
+
+
+@pytest.fixture(scope="module")
+def setup():
+    return make_setup("sg13g2_dfrbp_2", "tt_1p20V_25C")
+
+
+@pytest.fixture(scope="module")
+def model(setup):
+    return FlipFlop.from_cell(setup.cell)
+
+
+class FakeRunner:
+    """Returns prepared values in deck order."""
+
+    def __init__(self, values, status=MEASURED):
+        self.values = list(values)
+        self.status = status
+
+    def map(self, decks, progress=None):
+        return [Result(deck.name, self.status, values) for deck, values in zip(decks, self.values)]
+
+
+def test_every_deck_is_single_threaded_and_primed(setup, model):
+    groups = [EdgeGroup(setup, model), AsyncGroup(setup, model, "RESET_B"), PassiveGroup(setup, model, "CLK"),
+              CapacitanceGroup(setup, model), LeakageGroup(setup, model)]
+    for group in groups:
+        deck = group.build(group.variants[-1], (len(setup.slews) - 1, len(setup.loads) - 1))
+        assert re.search(r"^\.control\n(.*\n)*set num_threads=1\n", deck.text, re.M)
+        assert deck.prime, deck.name
+        assert "FIND" in deck.text
+
+
+def test_edge_deck_has_two_instances_on_their_own_supplies(setup, model):
+    deck = EdgeGroup(setup, model).build((0, 0), (3, 5))
+    assert "X1 q_x1 q_n_x1 clk d reset_b vdd1 vss" in deck.text
+    assert "X2 q_x2 q_n_x2 clk d reset_b vdd2 vss" in deck.text
+    assert re.search(r"^cq_n_x2 q_n_x2 0 1e-15$", deck.text, re.M)
+    assert re.search(rf"^cq_n_x1 q_n_x1 0 {setup.loads[5] * 1e-12:.9g}$", deck.text, re.M)
+
+
+def test_reset_has_four_side_states(setup, model):
+    assert len(AsyncGroup(setup, model, "RESET_B").variants) == 4
+
+
+def capacitance_values(group, rise_first, rise_second):
+    values = []
+    seen = {}
+    for pin, others, q, edge in group.cases:
+        count = seen.get((pin, edge), 0)
+        seen[(pin, edge)] = count + 1
+        farads = (rise_first if count == 0 else rise_second) if edge == "rise" else 2e-15
+        sign = -1.0 if edge == "rise" else 1.0
+        values.append({"charge": sign * farads * group.setup.corner.vdd, "prime_q_x1": 0.0, "prime_q_n_x1": 1.2,
+                       "final_q_x1": 0.0, "final_q_n_x1": 1.2})
+    return values
+
+
+@pytest.mark.parametrize("first, second", [(3e-15, 4e-15), (4e-15, 3e-15)])
+def test_capacitance_takes_the_largest_state_in_either_order(setup, model, first, second):
+    group = CapacitanceGroup(setup, model)
+    data = group.run(FakeRunner(capacitance_values(group, first, second)))
+    clock = next(entry for entry in data["capacitance"] if entry["pin"] == "CLK")
+    assert clock["rise_capacitance"] == pytest.approx(4e-3)
+    assert clock["fall_capacitance"] == pytest.approx(2e-3)
+
+
+def test_capacitance_run_that_did_not_settle_fails(setup, model):
+    group = CapacitanceGroup(setup, model)
+    with pytest.raises(CharError):
+        group.run(FakeRunner(capacitance_values(group, 3e-15, 3e-15), status=NO_TRANSITION))
+
+
+def test_leakage_drift_limit():
+    assert settled(-1.01e-9, -1.0e-9, 0.01)
+    assert not settled(-1.0101e-9, -1.0e-9, 0.01)
+    assert not settled(-0.9899e-9, -1.0e-9, 0.01)
+
+
+def test_leakage_that_still_drifts_fails(setup, model):
+    group = LeakageGroup(setup, model)
+    values = [{"current": -1e-9, "earlier": -1.2e-9} for _ in group.cases]
+    with pytest.raises(CharError, match="did not settle"):
+        group.run(FakeRunner(values))
+
+
+def test_leakage_is_vdd_times_current(setup, model):
+    group = LeakageGroup(setup, model)
+    values = [{"current": -5e-10, "earlier": -5e-10} for _ in group.cases]
+    data = group.run(FakeRunner(values))
+    assert len(data["leakage"]) == 12
+    assert all(entry["value"] == pytest.approx(600.0) for entry in data["leakage"])
