@@ -46,6 +46,12 @@ class Group:
         second = {pin: (load * 1e-12 if pin in true else smallest) for pin in self.model.outputs}
         return [Instance("X1", "vdd1", first), Instance("X2", "vdd2", second)]
 
+    def edge_point(self, point) -> tuple[float, float, float, float]:
+        """Slew, load, ramp length and window of one grid point."""
+        slew, load = self.setup.slews[point[0]], self.setup.loads[point[1]]
+        ramp = self.setup.ramp(slew)
+        return slew, load, ramp, ramp + self.setup.settle(load)
+
     def node(self, pin: str, instance: str = "X1") -> str:
         return f"{pin.lower()}_{instance.lower()}"
 
@@ -98,9 +104,7 @@ class EdgeGroup(Group):
     def build(self, variant, point):
         setup, model = self.setup, self.model
         i, j = point
-        slew, load = setup.slews[i], setup.loads[j]
-        ramp = setup.ramp(slew)
-        window = ramp + setup.settle(load)
+        slew, load, ramp, window = self.edge_point(point)
         measures = Measures(setup)
         rise, fall = self.rise[variant[0]], self.fall[variant[1]]
         sequence = Sequence(setup, model, setup.slews[0], load)
@@ -203,9 +207,7 @@ class AsyncGroup(Group):
     def build(self, variant, point):
         setup, model = self.setup, self.model
         i, j = point
-        slew, load = setup.slews[i], setup.loads[j]
-        ramp = setup.ramp(slew)
-        window = ramp + setup.settle(load)
+        slew, load, ramp, window = self.edge_point(point)
         levels, q = self.cases[variant]
         sequence = Sequence(setup, model, setup.slews[0], load)
         measures = Measures(setup)

@@ -8,18 +8,8 @@ import tempfile
 from pathlib import Path
 
 from .corners import MODEL_RANGE_C
+from .kit import HEADER_KEYS
 
-HEADER_KEYS = (
-    "input_threshold_pct_rise",
-    "input_threshold_pct_fall",
-    "output_threshold_pct_rise",
-    "output_threshold_pct_fall",
-    "slew_lower_threshold_pct_rise",
-    "slew_lower_threshold_pct_fall",
-    "slew_upper_threshold_pct_rise",
-    "slew_upper_threshold_pct_fall",
-    "slew_derate_from_library",
-)
 
 UNITS = (
     'time_unit : "1ns";',

@@ -7,18 +7,13 @@ import pytest
 from liberty.parser import parse_liberty
 
 from spcorner.corners import parse_name
+from liberty_header import KIT_HEADER
 from spcorner.liberty import check_readers, write_fragment
 from spcorner.merge import MergeError, main, merge_fragments
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 CORNER = parse_name("tt_0p30V_25C")
-HEADER = {
-    "input_threshold_pct_rise": 50, "input_threshold_pct_fall": 50,
-    "output_threshold_pct_rise": 50, "output_threshold_pct_fall": 50,
-    "slew_lower_threshold_pct_rise": 20, "slew_lower_threshold_pct_fall": 20,
-    "slew_upper_threshold_pct_rise": 80, "slew_upper_threshold_pct_fall": 80,
-    "slew_derate_from_library": 1,
-}
+HEADER = dict(KIT_HEADER)
 WIRE_LOAD = """\
 wire_load ("test_zero") {
   resistance : 0;
