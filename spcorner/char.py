@@ -1,7 +1,10 @@
 import json
 import os
+import sys
 import tomllib
 from pathlib import Path
+
+from tqdm import tqdm
 
 from . import flipflop
 from .corners import load as load_corner
@@ -74,7 +77,8 @@ def characterise(cell_name: str, corner_name: str, build: Path, jobs: int = 1, o
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for group in groups:
-        data = group.run(runner)
+        with tqdm(desc=f"{cell_name} {group.name}", unit="deck", disable=not sys.stderr.isatty()) as bar:
+            data = group.run(runner, bar.update)
         data = {"cell": cell_name, "corner": corner_name, "group": group.name, **data}
         path = folder / f"{group.name}.json"
         write_fragment_file(path, json.dumps(data, indent=1) + "\n")

@@ -225,8 +225,13 @@ class Runner:
         with ThreadPoolExecutor(max_workers=self.jobs) as pool:
             futures = [pool.submit(self.run, deck) for deck in decks]
             results = []
-            for future in futures:
-                results.append(future.result())
-                if progress:
-                    progress()
+            try:
+                for future in futures:
+                    results.append(future.result())
+                    if progress:
+                        progress()
+            except BaseException:
+                for future in futures:
+                    future.cancel()
+                raise
             return results
