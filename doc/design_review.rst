@@ -186,3 +186,82 @@ Second review
      - high
      - Bisect to max(0.4 ps, 0.8 % of the value) at every corner, whatever the first bracket.
      - not built: ``unbuilt:R7/resolution``
+
+Review of the method as built
+-----------------------------
+
+The method note (``doc/method.rst``) was reviewed against the plan by one reviewer who had only the
+two documents. Rows M1 to M10 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 31 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - At V_near internal energy is a small difference of supply energy, leakage and C V^2, so the
+       mean of the quiet currents and a nominal C V^2 (outputs only within 10 % of a rail) can be
+       tens of percent off.
+     - high
+     - At the low corners subtract C VDD times each output's measured swing, and leakage piecewise
+       (the state before the edge, then the settled state after it).
+     - not built: ``unbuilt:R4/V_near``. At 1.2 V signoff's energy items agree within 0.1 %.
+   * - M2
+     - The Q_N share (X1 less X2) is small and can be negative, and equal loads never test that the
+       shares add up when Q and Q_N carry different loads. An edge that moves only one output would
+       give its energy to the wrong pin.
+     - high
+     - Negative shares are kept (-0.39 fJ at most in the ``clk`` group, read by OpenSTA without a
+       warning). The energy check loads Q with 0.05 pF and Q_N with 0.12 pF. For cells where one
+       edge moves one output, the whole energy goes to the output that moves.
+     - ``make check-energy``; single-output edges not built (``sg13g2_sdfbbp_1``)
+   * - M3
+     - X1 measures delay with both outputs at the table load, which may differ from a setup that
+       loads one output at a time.
+     - medium
+     - None: signoff's ``arcs`` decks load both outputs with the same capacitance, as the kit does.
+     - ``signoff run signoff/spcorner.toml``, every delay and slew item within 1 %
+   * - M4
+     - The settling time (2 + 10 C/pF units) may be too short for a weak output at a low corner, so
+       an energy window ends before the output settles.
+     - high
+     - Every measured window now ends with a ``FIND`` of each output, and an output off its rail
+       there is *no transition*, which stops the cell. Windows sized per cell are for the low corners.
+     - every ``clk`` and ``async`` deck of ``make sample``; low corners: ``unbuilt:R4/V_near``
+   * - M5
+     - The leakage hold scales with k, but stack-node settling follows off-currents, so at a cold or
+       low corner the 1 % drift rule may stop a cell.
+     - medium
+     - At 1.2 V the slowest state measured had settled by 30 us of the 50 us hold. An adaptive hold
+       is for the low corners.
+     - ``tests/test_flipflop.py::test_leakage_that_still_drifts_fails``; ``unbuilt:R4/V_near``
+   * - M6
+     - A 20 ps maximum step may be coarse for the fastest arcs at 1.2 V.
+     - medium
+     - None: with ``reltol=1e-4`` and ``chgtol=1e-17`` a 10, 20 or 40 ps step moved CLK-Q delay by
+       under 0.05 % in one deck at the smallest slew and load.
+     - ``signoff run signoff/spcorner.toml``
+   * - M7
+     - The start state could assert SET_B and RESET_B together on ``sg13g2_sdfbbp_1``.
+     - medium
+     - The start never asserts a clear and a preset together.
+     - ``tests/test_sequential.py::test_start_never_asserts_clear_and_preset_together``
+   * - M8
+     - The delay scale k is defined at tt 25 C only, so ss and ff corners would reuse it.
+     - medium
+     - A chain run per process, supply and temperature sets k when those corners are built.
+     - not built: ss and ff corners come after the first release
+   * - M9
+     - Two instances per deck and full-grid side states may break the CI budget.
+     - medium
+     - Measured: see the CI time printed by ``.ci/run``.
+     - ``.ci/run``, ``make bench``
+   * - M10
+     - Passive clock energy taken in one state only would undercount clock power.
+     - high
+     - One deck per reachable state of the other pins, each with its ``when``.
+     - ``tests/test_flipflop.py::test_passive_energy_has_one_deck_per_state_of_the_other_pins``

@@ -22,9 +22,10 @@ Priming
 
 Every deck starts its DC solution with the clear asserted and the other inputs low, which fixes Q.
 A breadth-first search over single input toggles of the cell's logic (``FlipFlop.path``) then takes
-the cell to the state the measured edge needs. Every output of every instance is checked with
-``FIND`` half a settling time before the measured edge. Outside 10 % of its rail the deck is a run
-failure. The same check after the last edge makes a *no transition* result.
+the cell to the state the measured edge needs. The start never asserts a clear and a preset
+together. Every output of every instance is checked with ``FIND`` half a settling time before the
+measured edge. Outside 10 % of its rail the deck is a run failure. The same check at the end of each
+measured window and after the last edge makes a *no transition* result, which stops the cell.
 
 Arc groups
 ----------
@@ -42,8 +43,9 @@ Arc groups
      - assertion of the clear (or preset) from a state where it changes Q
      - ``clear`` and ``preset`` arcs, internal energy
    * - ``passive_<pin>``
-     - each edge of the pin that moves no output, in one state of the other pins
-     - passive energy with ``when``
+     - each edge of the pin that moves no output, with the other pins in one of their reachable
+       states (one deck per state and slew, every state covered)
+     - passive energy with one ``when`` per state
    * - ``capacitance``
      - one edge of one input at the smallest slew, in one state of the other pins
      - rise and fall capacitance, the largest over the states

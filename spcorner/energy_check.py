@@ -11,7 +11,7 @@ from .table import interpolate
 
 CELL = "sg13g2_dfrbp_2"
 SLEW_NS = 0.25          # off the grid in both axes
-LOAD_PF = 0.05
+LOADS_PF = {"Q": 0.05, "Q_N": 0.12}     # unequal, so the split must add up across loads
 SHARE, FLOOR_PJ = 0.10, 0.001
 
 
@@ -19,7 +19,7 @@ def within(table: float, direct: float) -> bool:
     return abs(table - direct) <= max(SHARE * abs(direct), FLOOR_PJ)
 
 
-def table_energy(library_path: Path, cell: str, slew: float, load: float) -> dict:
+def table_energy(library_path: Path, cell: str, slew: float, loads: dict) -> dict:
     """What a power tool adds up for each clock edge: every output's internal energy from CLK."""
     library = parse_liberty(library_path.read_text())
     found = [group for group in library.get_groups("cell") if group.args[0] == cell]
@@ -45,7 +45,7 @@ def table_energy(library_path: Path, cell: str, slew: float, load: float) -> dic
                     index_2 = [float(x) for x in group.get_array("index_2").flatten()]
                 else:
                     index_1, index_2 = templates[str(group.args[0])]
-                energy = interpolate(index_1, index_2, values, slew, load)
+                energy = interpolate(index_1, index_2, values, slew, loads[name])
                 output_rises = group.group_name == "rise_power"
                 q_edge = "rise" if output_rises == (name == "Q") else "fall"
                 edges[q_edge] += energy
@@ -55,7 +55,7 @@ def table_energy(library_path: Path, cell: str, slew: float, load: float) -> dic
     return edges
 
 
-def direct_deck(kit, vdd: float, slew: float, load: float) -> Deck:
+def direct_deck(kit, vdd: float, slew: float, loads: dict) -> Deck:
     unit = 1e-9
     ramp = slew * 1e-9 / 0.6
     fast = 0.0186e-9 / 0.6
@@ -66,7 +66,8 @@ def direct_deck(kit, vdd: float, slew: float, load: float) -> Deck:
     second = data_fall + 3 * unit
     stop = second + window
     text = ENVIRONMENT.get_template("energy_check.sp.j2").render(
-        cell=CELL, mos_lib=str(kit.mos_lib), temp=25, netlist=kit.subckt(CELL), vdd=vdd, load=f"{load}p",
+        cell=CELL, mos_lib=str(kit.mos_lib), temp=25, netlist=kit.subckt(CELL), vdd=vdd,
+        load_q=f"{loads['Q']}p", load_qn=f"{loads['Q_N']}p",
         release=release, fast=fast, first=first, ramp=ramp, clock_fall=clock_fall, data_fall=data_fall,
         second=second, window=window, quiet=0.5 * unit, stop=stop, step=0.02 * unit)
     measures = ["charge_rise", "quiet_before_rise", "quiet_after_rise", "charge_fall", "quiet_before_fall",
@@ -75,13 +76,13 @@ def direct_deck(kit, vdd: float, slew: float, load: float) -> Deck:
                 info={"window": window})
 
 
-def direct_energy(values: dict, vdd: float, window: float, load: float) -> dict:
+def direct_energy(values: dict, vdd: float, window: float, loads: dict) -> dict:
     """Supply energy of each edge less leakage and the CV2 of the output the supply charges (pJ)."""
     edges = {}
-    for edge in ("rise", "fall"):
+    for edge, charged in (("rise", "Q"), ("fall", "Q_N")):
         supply = -vdd * values[f"charge_{edge}"]
         leakage = -vdd * 0.5 * (values[f"quiet_before_{edge}"] + values[f"quiet_after_{edge}"]) * window
-        edges[edge] = (supply - leakage - load * 1e-12 * vdd * vdd) * 1e12
+        edges[edge] = (supply - leakage - loads[charged] * 1e-12 * vdd * vdd) * 1e12
     return edges
 
 
@@ -95,20 +96,20 @@ def main(argv=None) -> int:
         return 1
     kit = open_kit()
     vdd = 1.2
-    table = table_energy(args.lib, CELL, SLEW_NS, LOAD_PF)
-    deck = direct_deck(kit, vdd, SLEW_NS, LOAD_PF)
+    table = table_energy(args.lib, CELL, SLEW_NS, LOADS_PF)
+    deck = direct_deck(kit, vdd, SLEW_NS, LOADS_PF)
     result = Runner(kit, args.build / "checks").run(deck)
     if not result.measured:
         print(f"energy check: the direct run did not switch ({result.reason})", file=sys.stderr)
         return 1
-    direct = direct_energy(result.values, vdd, deck.info["window"], LOAD_PF)
+    direct = direct_energy(result.values, vdd, deck.info["window"], LOADS_PF)
     passed = failed = 0
     for edge in ("rise", "fall"):
         good = within(table[edge], direct[edge])
         passed, failed = passed + good, failed + (not good)
         print(f"{'pass' if good else 'FAIL'} {CELL} clock edge with Q {edge}: Liberty Q plus Q_N "
               f"{table[edge] * 1000:.3f} fJ, whole cell in ngspice {direct[edge] * 1000:.3f} fJ "
-              f"at slew {SLEW_NS} ns, load {LOAD_PF} pF on both outputs")
+              f"at slew {SLEW_NS} ns, loads {LOADS_PF['Q']} pF on Q and {LOADS_PF['Q_N']} pF on Q_N")
     print(f"{passed} passed, {failed} failed")
     return 0 if failed == 0 else 1
 

@@ -112,11 +112,12 @@ class EdgeGroup(Group):
         sequence.reach(rise, 0)
         prime = self.level_checks(measures, "prime", 0, sequence.time - sequence.gap / 2)
         sequence.wait(setup.unit)
-        starts = []
+        starts, settled = [], []
         for tag, target in (("1", fall), ("2", None)):
             start, _ = sequence.toggle(model.clock, ramp, gap=window)
             starts.append(start)
             self.energy_measures(measures, tag, start, start + window)
+            settled += self.level_checks(measures, f"settled{tag}", sequence.q, start + window)
             if target is not None:
                 sequence.toggle(model.clock)
                 sequence.reach(target, 1)
@@ -133,7 +134,7 @@ class EdgeGroup(Group):
         name = f"{self.name}/v{variant[0]}_{variant[1]}_s{i}_l{j}"
         return render(setup, sequence, name=name, title=f"{self.cell} {self.name} slew {slew} ns load {load} pF",
                       instances=self.instances(load), measures=measures, stop=sequence.time, prime=prime,
-                      final=middle + final, info={"window": window, "load": load, "point": point})
+                      final=settled + middle + final, info={"window": window, "load": load, "point": point})
 
     def evaluate(self, deck, values):
         metrics = {}
@@ -217,7 +218,8 @@ class AsyncGroup(Group):
         assert_rising = levels[self.pin] == 0
         start, _ = sequence.toggle(self.pin, ramp, gap=window)
         self.energy_measures(measures, "1", start, start + window)
-        final = self.level_checks(measures, "final", sequence.q, sequence.time - setup.unit / 4)
+        final = self.level_checks(measures, "settled", sequence.q, start + window)
+        final += self.level_checks(measures, "final", sequence.q, sequence.time - setup.unit / 4)
         for out, positive in model.outputs.items():
             rising = (sequence.q == 1) == positive
             measures.delay(f"delay_{out}".lower(), self.pin, assert_rising, self.node(out), rising, start)

@@ -49,16 +49,16 @@ def test_double_counted_energy_fails():
 def test_table_sum_pairs_q_and_q_n_by_edge(tmp_path):
     path = tmp_path / "x.lib"
     path.write_text(LIB)
-    edges = table_energy(path, "sg13g2_dfrbp_2", 0.1, 0.01)
-    assert edges["rise"] == pytest.approx(1 + 0.01)     # Q rises while Q_N falls
-    assert edges["fall"] == pytest.approx(5 + 0.1)
+    edges = table_energy(path, "sg13g2_dfrbp_2", 0.1, {"Q": 0.01, "Q_N": 0.1})
+    assert edges["rise"] == pytest.approx(1 + 0.02)     # Q rises while Q_N falls
+    assert edges["fall"] == pytest.approx(5 + 0.2)
 
 
 def test_missing_cell_fails(tmp_path):
     path = tmp_path / "x.lib"
     path.write_text(LIB.replace("sg13g2_dfrbp_2", "other"))
     with pytest.raises(SystemExit):
-        table_energy(path, "sg13g2_dfrbp_2", 0.1, 0.01)
+        table_energy(path, "sg13g2_dfrbp_2", 0.1, {"Q": 0.01, "Q_N": 0.01})
 
 
 def test_missing_library_fails(tmp_path, capsys):
@@ -69,6 +69,6 @@ def test_missing_library_fails(tmp_path, capsys):
 def test_direct_energy_hand_calculation():
     values = {"charge_rise": -5e-14, "quiet_before_rise": -1e-9, "quiet_after_rise": -1e-9,
               "charge_fall": -2e-14, "quiet_before_fall": 0.0, "quiet_after_fall": 0.0}
-    edges = direct_energy(values, 1.2, 1e-9, 0.01)
+    edges = direct_energy(values, 1.2, 1e-9, {"Q": 0.01, "Q_N": 0.02})
     assert edges["rise"] == pytest.approx((6e-14 - 1.2e-18 - 1.44e-14) * 1e12)
-    assert edges["fall"] == pytest.approx((2.4e-14 - 1.44e-14) * 1e12)
+    assert edges["fall"] == pytest.approx((2.4e-14 - 2.88e-14) * 1e12)

@@ -99,3 +99,11 @@ def test_leakage_is_vdd_times_current(setup, model):
     data = group.run(FakeRunner(values))
     assert len(data["leakage"]) == 12
     assert all(entry["value"] == pytest.approx(600.0) for entry in data["leakage"])
+
+
+def test_passive_energy_has_one_deck_per_state_of_the_other_pins(setup, model):
+    whens = {pin: [model.when(others, q, skip=pin) for others, q, _ in PassiveGroup(setup, model, pin).cases]
+             for pin in model.inputs}
+    assert len(whens["CLK"]) == 6 and len(set(whens["CLK"])) == 6
+    assert len(whens["D"]) == 6
+    assert len(whens["RESET_B"]) == 4      # RESET_B moves Q whenever Q is 1

@@ -60,3 +60,18 @@ def test_clock_fall_and_reset_release_keep_state(dfrbp):
 def test_unreachable_target_fails(dfrbp):
     with pytest.raises(PrimingError, match="cannot be reached"):
         dfrbp.path(dfrbp.start(), ({"CLK": 0, "D": 0, "RESET_B": 0}, 1))
+
+
+def test_start_never_asserts_clear_and_preset_together():
+    cell = {"name": "set_reset_ff",
+            "ff": {"variables": ["IQ", "IQN"], "clocked_on": "CLK", "next_state": "D",
+                   "clear": "!RESET_B", "preset": "!SET_B"},
+            "pin": [{"name": "CLK", "direction": "input"}, {"name": "D", "direction": "input"},
+                    {"name": "RESET_B", "direction": "input"}, {"name": "SET_B", "direction": "input"},
+                    {"name": "Q", "direction": "output", "function": "IQ"},
+                    {"name": "Q_N", "direction": "output", "function": "IQN"}]}
+    model = FlipFlop.from_cell(cell)
+    levels, q = model.start()
+    assert (levels["RESET_B"], levels["SET_B"]) in ((0, 1), (1, 0))
+    assert q == (0 if levels["RESET_B"] == 0 else 1)
+    assert all(model.forced(state) != -1 for state, _ in model.states())

@@ -1,4 +1,4 @@
-* {{ cell }} whole-cell energy of two clock edges, both outputs loaded
+* {{ cell }} whole-cell energy of two clock edges, each output loaded
 .lib '{{ mos_lib }}' mos_tt
 .temp {{ temp }}
 
@@ -6,8 +6,8 @@
 vdd vdd 0 {{ vdd }}
 vss vss 0 0
 xdut q qn clk d rb vdd vss {{ cell }}
-cq q 0 {{ load }}
-cqn qn 0 {{ load }}
+cq q 0 {{ load_q }}
+cqn qn 0 {{ load_qn }}
 vrb rb 0 pwl(0 0 {{ release }} 0 {{ release + fast }} {{ vdd }})
 vd d 0 pwl(0 {{ vdd }} {{ data_fall }} {{ vdd }} {{ data_fall + fast }} 0)
 vclk clk 0 pwl(0 0 {{ first }} 0 {{ first + ramp }} {{ vdd }} {{ clock_fall }} {{ vdd }} {{ clock_fall + fast }} 0 {{ second }} 0 {{ second + ramp }} {{ vdd }})
