@@ -242,8 +242,8 @@ two documents. Rows M1 to M10 are its findings.
    * - M6
      - A 20 ps maximum step may be coarse for the fastest arcs at 1.2 V.
      - medium
-     - None: with ``reltol=1e-4`` and ``chgtol=1e-17`` a 10, 20 or 40 ps step moved CLK-Q delay by
-       under 0.05 % in one deck at the smallest slew and load.
+     - None: with ``reltol=1e-4`` a 10, 20 or 40 ps step moved CLK-Q delay by under 0.05 % in the
+       ``clk`` deck at the smallest slew and load of ``tt_1p20V_25C``.
      - ``signoff run signoff/spcorner.toml``
    * - M7
      - The start state could assert SET_B and RESET_B together on ``sg13g2_sdfbbp_1``.

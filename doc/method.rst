@@ -75,6 +75,8 @@ length, less C V^2 of each load that the supply charges on that edge.
 Leakage settling
 ----------------
 
-Stack nodes of ``sg13g2_dfrbp_2`` settle through sub-threshold currents. At 1.2 V one state still
-drew 3.1 nA 8 ns after its last edge, 0.94 nA after 50 ns and 0.473 nA from 30 us on, so the
-leakage hold is long and its step grows to 1/200 of it.
+Stack nodes of ``sg13g2_dfrbp_2`` settle through sub-threshold currents. The leakage deck of state
+``!CLK&D&!RESET_B&!Q&Q_N`` at ``tt_1p20V_25C`` was run with holds of 10 ns, 50 ns, 1 us, 10 us,
+30 us, 100 us and 1 ms. The mean current over the end of the hold fell from 3.1 nA and 0.94 nA to
+0.495 nA and 0.4736 nA, and was 0.4732 nA from 30 us on. The hold is therefore long, and its maximum
+step is 1/200 of it.
