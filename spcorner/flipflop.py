@@ -71,10 +71,13 @@ class Group:
             measures.average(f"ib{tag}_{instance}".lower(), supply, start - quiet, start)
             measures.average(f"ia{tag}_{instance}".lower(), supply, stop - quiet, stop)
 
-    def energy(self, values: dict, tag: str, instance: str, window: float, charged_pf: float) -> float:
-        key = lambda prefix: f"{prefix}{tag}_{instance}".lower()
+    def energy(self, values: dict, tag: str, instance: Instance, window: float, q_after: int | None) -> float:
+        """Internal energy of one instance over an edge that leaves Q at q_after, None for a passive edge (pJ)."""
+        key = lambda prefix: f"{prefix}{tag}_{instance.name}".lower()
+        rising = self.model.output_levels(q_after) if q_after is not None else {}
+        charged = sum(instance.loads[pin] for pin, level in rising.items() if level)
         return PICO * internal_energy(self.setup.corner.vdd, values[key("q")], window, values[key("ib")],
-                                      values[key("ia")], charged_pf * 1e-12)
+                                      values[key("ia")], charged)
 
 
 # CLOCK TO OUTPUT
@@ -142,20 +145,17 @@ class EdgeGroup(Group):
             for edge in ("rise", "fall"):
                 metrics[f"delay_{pin}_{edge}"] = values[f"delay_{pin}_{edge}".lower()] * 1e9
                 metrics[f"slew_{pin}_{edge}"] = values[f"slew_{pin}_{edge}".lower()] * 1e9 * self.setup.slew_scale()
-        load, window = deck.info["load"], deck.info["window"]
-        smallest = self.setup.loads[0]
+        whole, alone = self.instances(deck.info["load"])
+        window = deck.info["window"]
         true = next(pin for pin, positive in self.model.outputs.items() if positive)
-        complement = [pin for pin, positive in self.model.outputs.items() if not positive]
-        # edge 1 raises the true output, edge 2 raises the complement
-        whole_1 = self.energy(values, "1", "X1", window, load)
-        alone_1 = self.energy(values, "1", "X2", window, load)
-        whole_2 = self.energy(values, "2", "X1", window, load if complement else 0.0)
-        alone_2 = self.energy(values, "2", "X2", window, smallest if complement else 0.0)
-        metrics[f"energy_{true}_rise"] = alone_1
-        metrics[f"energy_{true}_fall"] = alone_2
-        for pin in complement:
-            metrics[f"energy_{pin}_fall"] = whole_1 - alone_1
-            metrics[f"energy_{pin}_rise"] = whole_2 - alone_2
+        # edge 1 stores 1 and edge 2 stores 0
+        for tag, q_after, edge in (("1", 1, "rise"), ("2", 0, "fall")):
+            total = self.energy(values, tag, whole, window, q_after)
+            shared = self.energy(values, tag, alone, window, q_after)
+            metrics[f"energy_{true}_{edge}"] = shared
+            for pin, positive in self.model.outputs.items():
+                if not positive:
+                    metrics[f"energy_{pin}_{'fall' if edge == 'rise' else 'rise'}"] = total - shared
         return metrics
 
     def assemble(self, grid, chosen):
@@ -234,28 +234,23 @@ class AsyncGroup(Group):
         for out in self.model.outputs:
             metrics[f"delay_{out}"] = values[f"delay_{out}".lower()] * 1e9
             metrics[f"slew_{out}"] = values[f"slew_{out}".lower()] * 1e9 * self.setup.slew_scale()
-        load, window, after = deck.info["load"], deck.info["window"], deck.info["after"]
-        smallest = self.setup.loads[0]
+        whole, alone = self.instances(deck.info["load"])
+        window, after = deck.info["window"], deck.info["after"]
         true = next(pin for pin, positive in self.model.outputs.items() if positive)
-        # the supply charges the true output when it rises, else the complement
-        charged_whole = load
-        charged_alone = load if after == 1 else smallest
-        whole = self.energy(values, "1", "X1", window, charged_whole)
-        alone = self.energy(values, "1", "X2", window, charged_alone)
-        metrics[f"energy_{true}"] = alone
+        total = self.energy(values, "1", whole, window, after)
+        shared = self.energy(values, "1", alone, window, after)
+        metrics[f"energy_{true}"] = shared
         for out in self.model.outputs:
             if out != true:
-                metrics[f"energy_{out}"] = whole - alone
+                metrics[f"energy_{out}"] = total - shared
         return metrics
 
     def assemble(self, grid, chosen):
         setup, model = self.setup, self.model
         rows, columns = len(setup.slews), len(setup.loads)
-        after = None
         timing, power = [], []
         true = next(pin for pin, positive in model.outputs.items() if positive)
-        levels, q = self.cases[0]
-        after = 1 - q
+        after = 1 - self.cases[0][1]
         for out, positive in model.outputs.items():
             rising = (after == 1) == positive
             edge = "rise" if rising else "fall"
@@ -345,7 +340,8 @@ class PassiveGroup(SingleGroup):
 
     def evaluate(self, deck, values):
         window = deck.info["window"]
-        return {f"energy_{edge}": self.energy(values, edge[0], "X1", window, 0.0) for edge in deck.info["edges"]}
+        instance = self.instances()[0]
+        return {f"energy_{edge}": self.energy(values, edge[0], instance, window, None) for edge in deck.info["edges"]}
 
     def run(self, runner, progress=None):
         points = [(i, 0) for i in range(len(self.setup.slews))]
