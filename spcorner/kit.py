@@ -172,9 +172,12 @@ def parse_subckts(path: Path) -> dict[str, str]:
             subckts[name] = "\n".join(lines) + "\n"
             name = None
         elif name is not None and line and not line.startswith("*"):
-            if not re.match(r"^[xXmMcCrR+]", line):
+            if line.startswith("+"):
+                lines[-1] += " " + line[1:].strip()
+            elif re.match(r"^[xXmMcCrR]", line):
+                lines.append(line)
+            else:
                 raise KitError(f"{path}:{number}: unexpected line in .subckt {name}: {line[:60]}")
-            lines.append(line)
     if name is not None:
         raise KitError(f"{path}: .subckt {name} has no .ends")
     return subckts

@@ -133,3 +133,11 @@ def test_area_of_cell_not_in_lef_fails(tiny):
     with pytest.raises(KitError, match="cell tiny_nand2_1 has no MACRO in") as caught:
         tiny.area("tiny_nand2_1")
     assert str(tiny.lef) in str(caught.value)
+
+
+def test_continued_subckt_line_keeps_every_port(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt two_port A\n+ Y VDD VSS\nXN0 Y A VSS VSS sg13_lv_nmos w=1u\n+ l=130n\n.ends\n")
+    subckts = parse_subckts(path)
+    assert subckts["two_port"].splitlines()[0].split()[2:] == ["A", "Y", "VDD", "VSS"]
+    assert "l=130n" in subckts["two_port"].splitlines()[1]
