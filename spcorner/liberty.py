@@ -37,7 +37,7 @@ POWER_PG_TYPES = ("primary_power", "backup_power", "internal_power")
 GROUND_PG_TYPES = ("primary_ground", "backup_ground", "internal_ground")
 KINDS = ("flip_flop", "latch", "clock_gate", "combinational")
 
-STATETABLE_INPUTS = {"L", "H", "-", "L/H", "H/L", "R", "F", "~R", "~F", "N"}
+STATETABLE_INPUTS = {"L", "H", "-", "L/H", "H/L", "R", "F", "~R", "~F"}
 STATETABLE_CURRENT = {"L", "H", "-", "L/H", "H/L"}
 STATETABLE_NEXT = {"L", "H", "-", "L/H", "H/L", "X", "N"}
 

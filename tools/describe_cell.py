@@ -9,6 +9,9 @@ from liberty.parser import LibertyParserError, parse_liberty
 from liberty.tokenized import InvalidLiteral, UnexpectedEndOfFile, UnexpectedToken
 from liberty.types import ArithExpression, EscapedString, WithUnit
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from spcorner.liberty import STATETABLE_CURRENT, STATETABLE_INPUTS, STATETABLE_NEXT  # noqa: E402
+
 REPO = Path(__file__).resolve().parent.parent
 KIT_CELLS = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell")
 KIT_FILES = {
@@ -16,11 +19,6 @@ KIT_FILES = {
     "lef": ("kit LEF", KIT_CELLS / "lef/sg13g2_stdcell.lef"),
     "spice": ("kit spice netlist", KIT_CELLS / "spice/sg13g2_stdcell.spice"),
 }
-
-# Statetable symbols allowed in each field of a row
-INPUT_SYMBOLS = {"L", "H", "-", "L/H", "H/L", "R", "F", "~R", "~F"}
-CURRENT_SYMBOLS = {"L", "H", "-", "L/H", "H/L"}
-NEXT_SYMBOLS = {"L", "H", "-", "L/H", "H/L", "X", "N"}
 
 PG_TYPES = {"POWER": "primary_power", "GROUND": "primary_ground"}
 DIRECTIONS = {"input", "output", "inout", "internal"}
@@ -216,9 +214,9 @@ def describe_statetable(cell, context: str):
                                 f"':'-separated fields, expected 3")
         parts = [field.split() for field in fields]
         for entries, width, allowed, label in (
-            (parts[0], len(inputs), INPUT_SYMBOLS, "input"),
-            (parts[1], len(internal), CURRENT_SYMBOLS, "current state"),
-            (parts[2], len(internal), NEXT_SYMBOLS, "next state"),
+            (parts[0], len(inputs), STATETABLE_INPUTS, "input"),
+            (parts[1], len(internal), STATETABLE_CURRENT, "current state"),
+            (parts[2], len(internal), STATETABLE_NEXT, "next state"),
         ):
             if len(entries) != width:
                 raise DescribeError(f"{context}: statetable row {number} '{text}' has {len(entries)} "
