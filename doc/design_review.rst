@@ -190,8 +190,8 @@ Second review
 Review of the method as built
 -----------------------------
 
-The method note (``doc/method.rst``) was reviewed against the plan by one reviewer who had only the
-two documents. Rows M1 to M10 are its findings.
+The method note (``doc/method.rst``) was reviewed against the plan in one review whose only inputs
+were those two documents, read in full. Rows M1 to M10 are its findings.
 
 .. list-table::
    :header-rows: 1
