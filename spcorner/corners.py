@@ -3,7 +3,6 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 NAME_RE = re.compile(r"^(tt|ss|ff|sf|fs)_(\d+)p(\d+)V_(m?)(\d+)C$")
 MODEL_RANGE_C = (-40.0, 125.0)
 

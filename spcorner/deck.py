@@ -38,10 +38,6 @@ class Timeline:
         self.levels[pin] = level
         return start, start + duration
 
-    def set(self, pin: str, start: float, duration: float, level: int):
-        if self.levels[pin] != level:
-            self.ramp(pin, start, duration, level)
-
     def sources(self) -> list[dict]:
         return [{"name": f"v{pin.lower()}", "node": pin.lower(),
                  "points": [(number(t), number(v)) for t, v in points]}

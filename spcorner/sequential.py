@@ -3,8 +3,6 @@ from dataclasses import dataclass, field
 
 from .logic import Expression, assignments, when_text
 
-PICO = 1e12
-
 
 class PrimingError(RuntimeError):
     pass

@@ -4,7 +4,6 @@ from functools import cached_property
 from .deck import Instance, Timeline, render_transient
 
 NANO = 1e-9
-PICO_FARAD = 1e-12
 
 
 @dataclass
