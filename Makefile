@@ -6,7 +6,7 @@ CORNER ?= tt_1p20V_25C
 GROUP ?=
 SPCORNER = $(PYTHON) -m spcorner
 
-.PHONY: all merge char frag sample test check signoff faults pending bench install promote clean
+.PHONY: all merge char frag sample test check signoff faults pending bench install promote clean check-energy check-offgrid
 
 all: merge
 
@@ -46,7 +46,12 @@ pending:
 check-energy:
 	$(PYTHON) -m spcorner.energy_check --lib $(BUILD)/lib/spcorner_sg13g2_tt_1p20V_25C.lib --build $(BUILD)
 
-check: install test sample merge check-energy pending
+# Own gate: checks read by OpenSTA at fixed off-grid points against a direct bisection
+check-offgrid:
+	$(PYTHON) -m spcorner.offgrid --corner tt_1p20V_25C --lib $(BUILD)/lib/spcorner_sg13g2_tt_1p20V_25C.lib \
+		--points tests/cases/checks/offgrid.toml --build $(BUILD) -j $(JOBS)
+
+check: install test sample merge check-energy check-offgrid pending
 	$(MAKE) signoff
 	$(MAKE) faults
 

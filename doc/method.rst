@@ -80,3 +80,54 @@ Stack nodes of ``sg13g2_dfrbp_2`` settle through sub-threshold currents. The lea
 30 us, 100 us and 1 ms. The mean current over the end of the hold fell from 3.1 nA and 0.94 nA to
 0.495 nA and 0.4736 nA, and was 0.4732 nA from 30 us on. The hold is therefore long, and its maximum
 step is 1/200 of it.
+
+Timing checks
+-------------
+
+Setup, hold, recovery, removal and minimum pulse width are found by bisection on the separation
+between the constrained and the related edge, or on the width of a pulse. Separations and widths are
+taken between the input threshold crossings, and every output carries the smallest table load. The
+criteria live in ``spcorner/constraints.py`` and are repeated in the header comment of every
+fragment:
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - a trial passes when
+   * - setup, recovery
+     - every output ends at the captured value, with a delay from the clock edge of at most 1.10 times
+       its delay at a relaxed separation
+   * - hold, removal
+     - the stored value is kept and no output moves more than 10 % of the swing
+   * - hold, capturing
+     - the outputs start opposite to the value the clock captures and reach it within 1.10 times the
+       relaxed delay; the hold written is the larger of this and the one above
+   * - minimum pulse width
+     - the pulse has its full effect, with a delay of at most 1.10 times that of a wide pulse
+
+- The trials of a table come from the cell's logic (``constraints.plan``). A data pin is tried in
+  every side state in which it decides the captured value, a clock pulse for both stored values,
+  and a clear pulse in every state of the other inputs that it can change. The largest value over
+  the trials is written.
+- Each trial primes the cell as every other deck does, checks the primed level, and then places
+  the two edges so that the earlier one starts one time unit after priming.
+- The relaxed reference is the same trial with the edges the sum of both ramps plus two settling
+  times apart, or a pulse that wide. A reference that fails the criterion stops the cell.
+- A pulse narrower than its ramp never reaches the far rail. It is drawn as two ramps that meet, so
+  that widths below the ramp can be tried, and the constrained slew still sets both edges.
+- The first bracket is the prior widened by 10 % of its value, or by four resolution steps where
+  that is wider. The prior is the committed table's entry when the committed fragment has the same
+  index, and otherwise the finished neighbouring point of the same trial (the point before it in
+  the row, or the one above it). A bracket whose upper end fails is moved up and doubled, at most
+  eight times, and likewise down. A pass below a fail is a run failure, never a default.
+- Bisection stops when the bracket is narrower than max(0.4 ps, 0.8 % of the value) at every
+  corner, and the passing end is written. A rebuilt table therefore lies within one step of the
+  committed one.
+- The index is the kit's ``CONSTRAINT_4x4`` (constrained-pin slew by related-pin slew) and the 1-D
+  ``mpw_CONSTRAINT_4x4`` for pulses, scaled with the corner's delay scale.
+
+The off-grid gate (``make check-offgrid``) reads each check table at one fixed point off the grid
+(``tests/cases/checks/offgrid.toml``) through OpenSTA, with a one-cell netlist and
+``sta/offgrid.tcl``, and bisects the same trials directly at those slews. Each point must agree
+within 5 % or 5 ps, whichever is larger.

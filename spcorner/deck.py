@@ -38,6 +38,31 @@ class Timeline:
         self.levels[pin] = level
         return start, start + duration
 
+    def pulse(self, pin: str, start: float, duration: float, width: float, threshold: float) -> float:
+        """A pulse away from the pin's level and back, width apart at the threshold share of the swing.
+
+        Both edges take the full ramp time. A pulse narrower than that never reaches the far rail,
+        and its peak is where the two ramps meet. Returns the time the pulse is over.
+        """
+        level = self.levels[pin]
+        last = self.points[pin][-1][0]
+        if start < last:
+            raise ValueError(f"pulse of {pin} at {start:.4g} s comes before its previous edge at {last:.4g} s")
+        if width <= 0:
+            raise ValueError(f"pulse of {pin} at {start:.4g} s has width {width:.4g} s")
+        away = 1 - level
+        back = start + width + (abs(level - threshold) - abs(away - threshold)) * duration
+        if back <= start:
+            raise ValueError(f"pulse of {pin} at {start:.4g} s is too narrow to cross the threshold")
+        origin, far = level * self.vdd, away * self.vdd
+        if back >= start + duration:
+            self.points[pin] += [(start, origin), (start + duration, far), (back, far), (back + duration, origin)]
+        else:
+            meet = 0.5 * (start + back + duration)
+            peak = origin + (far - origin) * (meet - start) / duration
+            self.points[pin] += [(start, origin), (meet, peak), (back + duration, origin)]
+        return back + duration
+
     def sources(self) -> list[dict]:
         return [{"name": f"v{pin.lower()}", "node": pin.lower(),
                  "points": [(number(t), number(v)) for t, v in points]}

@@ -15,6 +15,7 @@ class Setup:
     netlist: str
     slews: list[float]          # ns, the table index of input slews
     loads: list[float]          # pF
+    committed: object = None    # the committed fragment, whose check tables seed the bisections
 
     @cached_property
     def thresholds(self) -> dict:

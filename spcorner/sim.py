@@ -16,7 +16,7 @@ MEASURED = "measured"
 NO_TRANSITION = "no transition"
 SENTINEL = "SPCORNER DECK END"
 
-VALUE_RE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(?:targ=|from=|$)")
+VALUE_RE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(?:targ=|from=|at=|$)")
 FAILED_RE = re.compile(r"^\s*meas\s+\w+\s+(\S+)\s.*failed!\s*$", re.I)
 MEAS_ERROR_RE = re.compile(r"^\s*Error:\s*measure\s+(\S+)\s", re.I)
 ABORT_RE = re.compile(r"timestep too small|aborted|singular matrix|no such vector|unknown (model|subckt|device)|"

@@ -1,0 +1,469 @@
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .flipflop import SingleGroup
+from .grid import CharError
+from .logic import Expression, assignments
+from .sequential import FlipFlop
+from .setup import Measures, Sequence, render
+from .sim import RAIL_SHARE
+
+# FAILURE CRITERIA
+PUSH_OUT = 1.10             # delay at the trial over delay at a relaxed separation or wide pulse
+GLITCH_SHARE = RAIL_SHARE   # share of the swing an output may move while it keeps its value
+RESOLUTION_NS = 0.0004      # bisection ends within max(0.4 ps, 0.8 % of the value), at every corner
+RESOLUTION_SHARE = 0.008
+BRACKET_SHARE = 0.10        # the first bracket is the prior widened by 10 %
+WIDENINGS = 8               # doublings of the bracket before a point fails
+BISECTIONS = 40             # trials of one search at most, widenings included
+
+CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
+PULSE_TEMPLATE = "mpw_CONSTRAINT_4x4"
+
+CRITERIA = (
+    "Setup and recovery: a trial passes when every output reaches its new value and its delay from the "
+    "related edge is at most 1.10 times its delay at a relaxed separation.",
+    "Hold and removal: a trial passes when the stored value is kept and no output moves more than 10 % of "
+    "the swing. Hold is tried again with the outputs starting opposite to the captured value, which they "
+    "must reach within 1.10 times the relaxed delay, and the larger hold is written.",
+    "Minimum pulse width: a pulse passes when it has its full effect with a delay at most 1.10 times that of "
+    "a wide pulse.",
+    "Each check is the passing end of a bisection on the separation (or width) between input threshold "
+    "crossings, resolved to max(0.4 ps, 0.8 % of the value). Outputs carry the smallest table load.",
+)
+
+
+# BISECTION
+
+def resolution(value: float) -> float:
+    return max(RESOLUTION_NS, RESOLUTION_SHARE * abs(value))
+
+
+class BracketError(CharError):
+    pass
+
+
+def bisect(prior: float, floor: float | None = None):
+    """Search for the least passing separation; yields separations to try and is sent their verdicts.
+
+    A trial passes at and above the threshold. The bracket must show a fail below a pass in simulation,
+    else the search raises. floor is a separation known to fail without simulation (a zero-width pulse).
+    Returns the passing end.
+    """
+    half = max(BRACKET_SHARE * abs(prior), 4 * resolution(prior))
+    low, high = prior - half, prior + half
+    if floor is not None and low <= floor:
+        low = floor + 0.5 * (high - floor) if high > floor else floor
+    width = high - low
+    low_passes, high_passes = yield [low, high]
+    trials = 2
+    for widening in range(WIDENINGS + 1):
+        if high_passes:
+            break
+        if widening == WIDENINGS:
+            raise BracketError(f"no pass up to {high:.6g} ns after {WIDENINGS} widenings from {prior:.6g} ns")
+        if low_passes:
+            raise BracketError(f"a pass at {low:.6g} ns lies below a fail at {high:.6g} ns")
+        low, high, width = high, high + width, 2 * width
+        (high_passes,) = yield [high]
+        trials += 1
+    for widening in range(WIDENINGS + 1):
+        if not low_passes:
+            break
+        if widening == WIDENINGS or (floor is not None and low <= floor):
+            raise BracketError(f"no fail down to {low:.6g} ns after {widening} widenings from {prior:.6g} ns")
+        high, low, width = low, low - width, 2 * width
+        if floor is not None and low <= floor:
+            low = floor + 0.5 * (high - floor)
+        (low_passes,) = yield [low]
+        trials += 1
+    while high - low > resolution(high):
+        if trials >= BISECTIONS:
+            raise BracketError(f"not resolved within {BISECTIONS} trials ({low:.6g} to {high:.6g} ns)")
+        middle = 0.5 * (low + high)
+        (passes,) = yield [middle]
+        trials += 1
+        if passes:
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def run_searches(plans: dict, prior_of, trial_deck, verdict_of, runner, progress=None) -> dict:
+    """Run many bisections in lock step, one runner batch per round.
+
+    plans maps a key to its floor; prior_of(key, found) gives a prior or None while the prior is still
+    unknown; trial_deck(key, separation) builds a deck; verdict_of(key, deck, result) tells pass or fail.
+    """
+    found, active, waiting = {}, {}, dict(plans)
+    while waiting or active:
+        for key in list(waiting):
+            prior = prior_of(key, found)
+            if prior is not None:
+                search = bisect(prior, waiting.pop(key))
+                active[key] = (search, next(search))
+        if not active:
+            raise CharError(f"no prior can be found for {', '.join(map(str, waiting))}")
+        batch = [(key, separation) for key, (_, separations) in active.items() for separation in separations]
+        decks = [trial_deck(key, separation) for key, separation in batch]
+        results = runner.map(decks, progress)
+        verdicts = {}
+        for (key, _), deck, result in zip(batch, decks, results):
+            verdicts.setdefault(key, []).append(verdict_of(key, deck, result))
+        for key in list(active):
+            search = active[key][0]
+            try:
+                active[key] = (search, search.send(verdicts[key]))
+            except StopIteration as stop:
+                found[key] = stop.value
+                del active[key]
+            except BracketError as error:
+                raise BracketError(f"{key}: {error}") from None
+    return found
+
+
+# TRIALS
+
+@dataclass(frozen=True)
+class Trial:
+    """One way of trying a check: the start state, the edges, and what the outputs must do."""
+    levels: tuple               # start levels of the inputs, as (pin, level) pairs
+    q: int                      # start state
+    pin: str                    # constrained pin
+    related: str | None         # None for a pulse of the constrained pin
+    after: bool                 # constrained edge after the related one (hold, removal)
+    expect: int                 # state at the end of a passing trial
+    rule: str                   # "capture" or "keep"
+    timed_second: bool = False  # a pulse's effect is timed from its second edge
+
+    @property
+    def start(self) -> dict:
+        return dict(self.levels)
+
+
+def verdict(trial: Trial, values: dict, outputs: dict, vdd: float, reference: dict | None = None) -> bool:
+    """Pass or fail of one trial; outputs maps each output to its level in a passing trial."""
+    for out, level in outputs.items():
+        if trial.rule == "keep":
+            high, low = values.get(f"high_{out}".lower()), values.get(f"low_{out}".lower())
+            if high is None or low is None:
+                raise CharError(f"trial lacks the extremes of {out}")
+            if (low < (1 - GLITCH_SHARE) * vdd) if level else (high > GLITCH_SHARE * vdd):
+                return False
+        elif trial.rule == "capture":
+            final, delay = values.get(f"final_{out}".lower()), values.get(f"delay_{out}".lower())
+            if final is None:
+                raise CharError(f"trial lacks the final level of {out}")
+            if (final < (1 - RAIL_SHARE) * vdd) if level else (final > RAIL_SHARE * vdd):
+                return False
+            if delay is None or delay > PUSH_OUT * reference[out]:
+                return False
+        else:
+            raise ValueError(f"unknown rule {trial.rule!r}")
+    return True
+
+
+def largest(values: dict):
+    """The greatest of the trials' values; ties go to the first listed."""
+    if not values:
+        raise ValueError("no trials to take the largest of")
+    return max(values.values())
+
+
+def side_states(model: FlipFlop, fixed: dict, when: str | None = None):
+    """Levels of the inputs not in fixed, in every combination that forces nothing and meets when."""
+    others = [pin for pin in model.inputs if pin not in fixed]
+    condition = Expression(when) if when else None
+    for levels in assignments(others):
+        levels = dict(levels, **fixed)
+        if model.forced(levels) is not None:
+            continue
+        if condition is not None and not condition(levels):
+            continue
+        yield levels
+
+
+def plan(model: FlipFlop, arc: dict, table: str) -> list[Trial]:
+    """The trials of one check table of an edge-triggered cell."""
+    pin, related, timing_type = arc["pin"], arc.get("related_pin", arc["pin"]), arc["timing_type"]
+    rising = table.startswith("rise")
+    clock = model.clock
+    trials = []
+
+    def add(levels: dict, q: int, **rest):
+        if model.reachable(levels, q):
+            trials.append(Trial(tuple(sorted(levels.items())), q, pin, **rest))
+
+    if timing_type in ("setup_rising", "hold_rising") and related == clock:
+        before = 0 if rising else 1
+        for levels in side_states(model, {pin: before, clock: 0}, arc.get("when")):
+            old = int(model.next_state(levels))
+            new = int(model.next_state(dict(levels, **{pin: 1 - before})))
+            if old == new:
+                continue
+            if timing_type == "setup_rising":
+                add(levels, 1 - new, related=related, after=False, expect=new, rule="capture")
+            else:
+                add(levels, old, related=related, after=True, expect=old, rule="keep")
+                add(levels, 1 - old, related=related, after=True, expect=old, rule="capture")
+    elif timing_type in ("recovery_rising", "removal_rising") and related == clock:
+        for levels in assignments([name for name in model.inputs if name not in (pin, clock)]):
+            start = dict(levels, **{pin: 0 if rising else 1, clock: 0})
+            forced = model.forced(start)
+            released = dict(start, **{pin: 1 - start[pin]})
+            if forced not in (0, 1) or model.forced(released) is not None:
+                continue
+            captured = int(model.next_state(released))
+            if captured == forced:
+                continue
+            if timing_type == "recovery_rising":
+                add(start, forced, related=related, after=False, expect=captured, rule="capture")
+            else:
+                add(start, forced, related=related, after=True, expect=forced, rule="keep")
+    elif timing_type == "min_pulse_width" and pin == clock:
+        start_level = 0 if rising else 1
+        for levels in side_states(model, {clock: start_level}):
+            stored = int(model.next_state(levels))
+            add(levels, 1 - stored, related=None, after=False, expect=stored, rule="capture",
+                timed_second=not rising)
+    elif timing_type == "min_pulse_width":
+        start_level = 0 if rising else 1
+        for levels in side_states(model, {pin: start_level}):
+            forced = model.forced(dict(levels, **{pin: 1 - start_level}))
+            if forced not in (0, 1):
+                continue
+            add(levels, 1 - forced, related=None, after=False, expect=forced, rule="capture")
+    else:
+        raise CharError(f"{arc['pin']} {timing_type} against {related}: no trial is defined")
+    if not trials:
+        raise CharError(f"{pin} {timing_type} {table} against {related}: no state shows the check")
+    return trials
+
+
+# COMMITTED TABLES
+
+def committed_checks(path: Path | None, cell: str) -> dict:
+    """Check tables of a committed fragment, keyed by pin, related pin, timing type and table."""
+    if path is None or not Path(path).is_file():
+        return {}
+    from liberty.parser import parse_liberty
+
+    try:
+        library = parse_liberty(Path(path).read_text())
+    except Exception as error:
+        raise CharError(f"{path}: not a Liberty library ({str(error).splitlines()[0]})") from None
+    templates = {}
+    for template in library.get_groups("lu_table_template"):
+        templates[str(template.args[0])] = [[float(x) for x in template.get_array(f"index_{n}").flatten()]
+                                            for n in (1, 2) if template.get(f"index_{n}") is not None]
+    found = {}
+    for group in library.get_groups("cell"):
+        if str(group.args[0]).strip('"') != cell:
+            continue
+        for pin in group.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                timing_type = str(timing.get("timing_type"))
+                if timing_type != "min_pulse_width" and not timing_type.startswith(("setup_", "hold_", "recovery_", "removal_")):
+                    continue
+                related = str(timing.get("related_pin")).strip('"')
+                for table in timing.groups:
+                    values = [[float(x) for x in row] for row in table.get_array("values")]
+                    found[(str(pin.args[0]), related, timing_type, table.group_name)] = (templates[str(table.args[0])], values)
+    return found
+
+
+# CHECK GROUPS
+
+@dataclass
+class Table:
+    arc: dict
+    table: str
+    trials: list = field(default_factory=list)
+
+
+class CheckGroup(SingleGroup):
+    """Checks of one constrained pin and timing type, each table the largest over its trials."""
+
+    def __init__(self, setup, model: FlipFlop, name: str, tables: list[Table], committed: dict):
+        super().__init__(setup, model)
+        self.name = name
+        self.tables = tables
+        self.pulse = tables[0].arc["timing_type"] == "min_pulse_width"
+        self.committed = committed
+        template = setup.kit.template(PULSE_TEMPLATE if self.pulse else CONSTRAINT_TEMPLATE)
+        self.index = [[round(slew * setup.corner.scale, 6) for slew in axis] for axis in template]
+        rows = range(len(self.index[0]))
+        self.points = [(i, 0) for i in rows] if self.pulse else [(i, j) for i in rows for j in range(len(self.index[1]))]
+        self.load = setup.loads[0]
+
+    # GEOMETRY
+    def slews(self, point) -> tuple[float, float | None]:
+        """Constrained and related pin slews of a grid point (ns)."""
+        return self.index[0][point[0]], (None if self.pulse else self.index[1][point[1]])
+
+    def ramps(self, slews) -> tuple[float, float]:
+        return self.setup.ramp(slews[0]), (0.0 if slews[1] is None else self.setup.ramp(slews[1]))
+
+    def crossing(self, level: int, ramp: float) -> float:
+        """Time from the start of an edge away from level to its input threshold crossing."""
+        rising = level == 0
+        share = self.setup.input_level(rising) / self.setup.corner.vdd
+        return (share if rising else 1 - share) * ramp
+
+    def relaxed(self, slews) -> float:
+        """A separation or width far on the passing side (ns)."""
+        return (sum(self.ramps(slews)) + 2 * self.setup.settle(self.load)) * 1e9
+
+    def guess(self, slews) -> float:
+        """First prior of a table with nothing committed (ns)."""
+        unit = self.setup.unit * 1e9
+        return sum(self.ramps(slews)) * 1e9 + 0.1 * unit if self.pulse else 0.1 * unit
+
+    # DECKS
+    def build(self, trial: Trial, slews, separation_ns: float, tag: str):
+        setup = self.setup
+        vdd = setup.corner.vdd
+        sequence = Sequence(setup, self.model, setup.slews[0], self.load)
+        measures = Measures(setup)
+        sequence.reach(trial.start, trial.q)
+        prime = self.level_checks(measures, "prime", trial.q, sequence.time - sequence.gap / 2, ("X1",))
+        sequence.wait(setup.unit)
+        begin = sequence.time
+        con_ramp, rel_ramp = self.ramps(slews)
+        separation = separation_ns * 1e-9
+        level = trial.start[trial.pin]
+
+        if self.pulse:
+            threshold = setup.input_level(level == 0) / vdd
+            end = sequence.timeline.pulse(trial.pin, begin, con_ramp, separation, threshold)
+            timed_pin, timed_start = trial.pin, begin
+            timed_rising = (level == 1) if trial.timed_second else (level == 0)
+        else:
+            rel_level = trial.start[trial.related]
+            rel_cross, con_cross = self.crossing(rel_level, rel_ramp), self.crossing(level, con_ramp)
+            offset = separation if trial.after else -separation    # constrained crossing less related one
+            crossing = begin + max(rel_cross, con_cross - offset)   # the earlier edge starts at begin
+            rel_start, con_start = crossing - rel_cross, crossing + offset - con_cross
+            for start, pin, ramp in sorted([(con_start, trial.pin, con_ramp), (rel_start, trial.related, rel_ramp)]):
+                sequence.timeline.ramp(pin, start, ramp, 1 - sequence.timeline.levels[pin])
+            end = max(con_start + con_ramp, rel_start + rel_ramp)
+            timed_pin, timed_rising, timed_start = trial.related, rel_level == 0, rel_start
+
+        stop = end + setup.settle(self.load)
+        for out, out_level in self.model.output_levels(trial.expect).items():
+            node = self.node(out)
+            if trial.rule == "keep":
+                measures.add(f"high_{out.lower()} MAX v({node}) FROM={begin:.9g} TO={stop:.9g}")
+                measures.add(f"low_{out.lower()} MIN v({node}) FROM={begin:.9g} TO={stop:.9g}")
+            else:
+                measures.delay(f"delay_{out}".lower(), timed_pin, timed_rising, node, out_level == 1, timed_start)
+                measures.find(f"final_{out}".lower(), node, stop)
+        where = "_".join(f"{slew:.6g}" for slew in slews if slew is not None)
+        name = f"{self.name}/{tag}_{where}_{separation_ns:+.6f}"
+        return render(setup, sequence, name=name, title=f"{self.cell} {self.name} {tag} at {separation_ns:.6g} ns",
+                      instances=self.instances(), measures=measures, stop=stop + setup.unit / 4, prime=prime)
+
+    # RUN
+    def trial_tag(self, t: int, k: int) -> str:
+        table = self.tables[t]
+        return f"{table.table.split('_')[0]}{k}"
+
+    def references(self, cases: dict, runner, progress=None) -> dict:
+        """Output delays of every capture trial at a relaxed separation or a wide pulse.
+
+        cases maps a key to its table, trial and slews."""
+        keys = [key for key, (t, k, _) in cases.items() if self.tables[t].trials[k].rule == "capture"]
+        decks = []
+        for key in keys:
+            t, k, slews = cases[key]
+            decks.append(self.build(self.tables[t].trials[k], slews, self.relaxed(slews), f"{self.trial_tag(t, k)}_relaxed"))
+        found = {}
+        for key, deck, result in zip(keys, decks, runner.map(decks, progress)):
+            trial = self.tables[cases[key][0]].trials[cases[key][1]]
+            outputs = self.model.output_levels(trial.expect)
+            delays = {out: result.values.get(f"delay_{out}".lower()) for out in outputs}
+            if not result.measured or any(delay is None for delay in delays.values()) or \
+                    not verdict(trial, result.values, outputs, self.setup.corner.vdd, delays):
+                raise CharError(f"{self.cell} {self.name}: {deck.name} fails even when relaxed ({result.reason})")
+            found[key] = delays
+        return found
+
+    def prior(self, key, found: dict) -> float | None:
+        t, k, (i, j) = key
+        table = self.tables[t]
+        arc = table.arc
+        committed = self.committed.get((arc["pin"], arc.get("related_pin", arc["pin"]), arc["timing_type"], table.table))
+        if committed is not None:
+            index, values = committed
+            if index == self.index[:len(index)]:
+                return values[i][j] if not self.pulse else values[0][i]
+        if (i, j) == (0, 0):
+            return self.guess(self.slews((i, j)))
+        neighbour = (t, k, (i - 1, j) if i > 0 else (0, j - 1))
+        return found.get(neighbour)
+
+    def search(self, cases: dict, prior_of, runner, progress=None) -> dict:
+        """Bisect every case; cases maps a key to its table, trial and slews."""
+        references = self.references(cases, runner, progress)
+        vdd = self.setup.corner.vdd
+
+        def deck(key, separation):
+            t, k, slews = cases[key]
+            return self.build(self.tables[t].trials[k], slews, separation, self.trial_tag(t, k))
+
+        def judge(key, deck, result):
+            t, k, _ = cases[key]
+            trial = self.tables[t].trials[k]
+            return verdict(trial, result.values, self.model.output_levels(trial.expect), vdd, references.get(key))
+
+        plans = {key: (0.0 if self.pulse else None) for key in cases}
+        try:
+            return run_searches(plans, prior_of, deck, judge, runner, progress)
+        except CharError as error:
+            raise CharError(f"{self.cell} {self.name}: {error}") from None
+
+    def direct(self, t: int, slews, prior: float, runner, progress=None) -> float:
+        """The check of table t at any slews, the largest over its trials."""
+        cases = {(t, k, "direct"): (t, k, slews) for k in range(len(self.tables[t].trials))}
+        found = self.search(cases, lambda key, found: prior, runner, progress)
+        return largest({key[1]: value for key, value in found.items()})
+
+    def run(self, runner, progress=None):
+        cases = {(t, k, point): (t, k, self.slews(point))
+                 for t, table in enumerate(self.tables) for k in range(len(table.trials)) for point in self.points}
+        found = self.search(cases, self.prior, runner, progress)
+        rows = sorted({point[0] for point in self.points})
+        columns = sorted({point[1] for point in self.points})
+        entries = {}
+        for t, table in enumerate(self.tables):
+            values = [[largest({k: found[(t, k, (i, j))] for k in range(len(table.trials))}) for j in columns]
+                      for i in rows]
+            arc = table.arc
+            key = (arc["pin"], arc.get("related_pin"), arc["timing_type"], arc.get("when"))
+            entry = entries.setdefault(key, {"pin": arc["pin"], "timing_type": arc["timing_type"],
+                                             "when": arc.get("when"), "tables": {}})
+            if self.pulse:
+                entry["index_1"] = self.index[0]
+                entry["tables"][table.table] = [row[0] for row in values]
+            else:
+                entry.update(related_pin=arc["related_pin"], index_1=self.index[0], index_2=self.index[1])
+                entry["tables"][table.table] = values
+        return {("min_pulse_width" if self.pulse else "constraints"): list(entries.values())}
+
+
+CHECK_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width")
+
+
+def groups(setup, model: FlipFlop, committed: Path | None = None) -> list[CheckGroup]:
+    """One group per constrained pin and check type that the description lists."""
+    tables = committed_checks(committed, setup.name)
+    found = {}
+    for arc in setup.cell.get("arc", []):
+        if arc.get("timing_type") not in CHECK_TYPES:
+            continue
+        kind = "pulse" if arc["timing_type"] == "min_pulse_width" else arc["timing_type"].split("_")[0]
+        name = f"{kind}_{arc['pin']}"
+        for table in arc["tables"]:
+            found.setdefault(name, []).append(Table(arc, table, plan(model, arc, table)))
+    return [CheckGroup(setup, model, name, found[name], tables) for name in found]

@@ -1,0 +1,172 @@
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .char import ROOT, cell_groups, make_setup
+from .constraints import CheckGroup
+from .corners import CornerError
+from .grid import CharError
+from .kit import KitError
+from .sim import Runner, RunFailed
+
+SHARE, FLOOR_NS = 0.05, 0.005
+CHECKS = {"setup_rising": "setup", "hold_rising": "hold", "recovery_rising": "recovery",
+          "removal_rising": "removal", "min_pulse_width": "pulse"}
+LIBRARY_RE = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+(-?\d+(?:\.\d+)?)\s+library (setup|hold|recovery|removal) time\s*$")
+PULSE_RE = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+required pulse width \((high|low)\)\s*$")
+
+
+class GateError(RuntimeError):
+    pass
+
+
+def within(table: float, direct: float) -> bool:
+    return abs(table - direct) <= max(SHARE * abs(direct), FLOOR_NS)
+
+
+# POINTS
+
+def read_points(path: Path) -> list[dict]:
+    if not path.is_file():
+        raise GateError(f"{path} not found")
+    try:
+        points = tomllib.loads(path.read_text()).get("point")
+    except tomllib.TOMLDecodeError as error:
+        raise GateError(f"{path}: {error}") from None
+    if not isinstance(points, list) or not points:
+        raise GateError(f"{path} lists no [[point]]")
+    for number, point in enumerate(points, 1):
+        for key in ("cell", "pin", "related_pin", "timing_type", "table", "constrained_slew"):
+            if not isinstance(point.get(key), (str, float, int)) or isinstance(point.get(key), bool):
+                raise GateError(f"{path}: point {number} lacks {key}")
+        if point["timing_type"] not in CHECKS:
+            raise GateError(f"{path}: point {number} has timing type {point['timing_type']}, not a check")
+        if point["timing_type"] != "min_pulse_width" and not isinstance(point.get("related_slew"), (float, int)):
+            raise GateError(f"{path}: point {number} lacks related_slew")
+    return points
+
+
+def label(point: dict) -> str:
+    related = "" if point["timing_type"] == "min_pulse_width" else f" against {point['related_pin']}"
+    return f"{point['cell']} {point['timing_type']} {point['table']} of {point['pin']}{related}"
+
+
+# OPENSTA
+
+def parse_check(output: str, check: str, edge: str) -> float:
+    """The check value OpenSTA reports, in the library's sign: setup, hold and the rest as tabled."""
+    marker = output.find("SPCORNER POINT")
+    if marker < 0:
+        raise GateError("OpenSTA did not reach the check report")
+    found = []
+    for line in output[marker:].splitlines():
+        if check == "pulse":
+            match = PULSE_RE.match(line)
+            if match:
+                if match.group(2) != ("high" if edge == "rise" else "low"):
+                    raise GateError(f"OpenSTA reported the {match.group(2)} pulse, not the one asked for")
+                found.append(float(match.group(1)))
+        else:
+            match = LIBRARY_RE.match(line)
+            if match:
+                if match.group(3) != check:
+                    raise GateError(f"OpenSTA reported a {match.group(3)} time, not {check}")
+                value = float(match.group(1))
+                found.append(-value if check in ("setup", "recovery") else value)
+    if len(found) != 1:
+        raise GateError(f"OpenSTA reported {len(found)} {check} values, not one")
+    return found[0]
+
+
+def sta_check(library: Path, cell: str, point: dict, scale: float) -> float:
+    if shutil.which("sta") is None:
+        raise GateError("sta is not on PATH")
+    netlist = ROOT / "sta" / f"{cell}.v"
+    if not netlist.is_file():
+        raise GateError(f"{netlist} not found")
+    check = CHECKS[point["timing_type"]]
+    environment = dict(os.environ, SPCORNER_LIB=str(library.resolve()), SPCORNER_NETLIST=str(netlist),
+                       SPCORNER_TOP=f"one_{cell}", SPCORNER_CHECK=check, SPCORNER_PIN=point["pin"],
+                       SPCORNER_RELATED=point["related_pin"], SPCORNER_EDGE=point["table"].split("_")[0],
+                       SPCORNER_CONSTRAINED_SLEW=f"{point['constrained_slew'] * scale:.6g}",
+                       SPCORNER_RELATED_SLEW=f"{point.get('related_slew', 0.0) * scale:.6g}")
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(ROOT / "sta" / "offgrid.tcl")],
+                          env=environment, capture_output=True, text=True, timeout=600)
+    output = done.stdout + done.stderr
+    if done.returncode != 0 or re.search(r"^\s*(Warning|Error)", output, re.M):
+        raise GateError(f"OpenSTA failed on {label(point)}:\n{output.strip()}")
+    return parse_check(output, check, point["table"].split("_")[0])
+
+
+# DIRECT BISECTION
+
+def check_group(setup, point: dict) -> tuple[CheckGroup, int]:
+    for group in cell_groups(setup):
+        if not isinstance(group, CheckGroup):
+            continue
+        for number, table in enumerate(group.tables):
+            arc = table.arc
+            if (arc["pin"], arc.get("related_pin", arc["pin"]), arc["timing_type"], table.table) == \
+                    (point["pin"], point["related_pin"], point["timing_type"], point["table"]):
+                return group, number
+    raise GateError(f"{label(point)} is not a check the description lists")
+
+
+def measure(point: dict, corner: str, library: Path, runner: Runner) -> tuple[float, float]:
+    setup = make_setup(point["cell"], corner)
+    scale = setup.corner.scale
+    table = sta_check(library, point["cell"], point, scale)
+    group, number = check_group(setup, point)
+    related = None if group.pulse else round(point["related_slew"] * scale, 6)
+    slews = (round(point["constrained_slew"] * scale, 6), related)
+    return table, group.direct(number, slews, table, runner)
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m spcorner.offgrid",
+                                     description="Checks read by OpenSTA off the grid against direct bisection.")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--lib", type=Path, required=True)
+    parser.add_argument("--points", type=Path, required=True)
+    parser.add_argument("--build", type=Path, default=Path("build"))
+    parser.add_argument("-j", "--jobs", type=int, default=1)
+    args = parser.parse_args(argv)
+
+    try:
+        if not args.lib.is_file():
+            raise GateError(f"{args.lib} not found")
+        points = read_points(args.points)
+        runner = Runner(make_setup(points[0]["cell"], args.corner).kit, args.build / "checks", 1)
+        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            results = list(pool.map(lambda point: measure(point, args.corner, args.lib, runner), points))
+    except (GateError, CharError, CornerError, KitError, RunFailed) as error:
+        print(f"off-grid checks: {error}", file=sys.stderr)
+        return 1
+
+    passed = failed = 0
+    worst = (0.0, "")
+    for point, (table, direct) in zip(points, results):
+        good = within(table, direct)
+        passed, failed = passed + good, failed + (not good)
+        error = table - direct
+        share = error / abs(direct) * 100 if direct else float("inf")
+        if abs(error) > abs(worst[0]):
+            worst = (error, label(point))
+        slews = f"slew {point['constrained_slew']}" + ("" if point["timing_type"] == "min_pulse_width"
+                                                       else f" and {point['related_slew']}")
+        print(f"{'pass' if good else 'FAIL'} {label(point)} at {slews} ns: OpenSTA {table * 1000:.2f} ps, "
+              f"ngspice {direct * 1000:.2f} ps, error {error * 1000:+.2f} ps ({share:+.2f} %)")
+    print(f"off-grid checks at {args.corner}: worst error {worst[0] * 1000:+.2f} ps on {worst[1]}; "
+          f"bound {SHARE * 100:g} % or {FLOOR_NS * 1000:g} ps")
+    print(f"{passed} passed, {failed} failed")
+    return 0 if failed == 0 else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

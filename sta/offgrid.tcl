@@ -1,0 +1,36 @@
+# One timing check of one cell at the given slews, as OpenSTA interpolates it from the library.
+# The caller sets SPCORNER_LIB, SPCORNER_NETLIST, SPCORNER_TOP, SPCORNER_CHECK (setup, hold,
+# recovery, removal or pulse), SPCORNER_PIN, SPCORNER_RELATED, SPCORNER_EDGE (rise or fall) and
+# the slews SPCORNER_CONSTRAINED_SLEW and SPCORNER_RELATED_SLEW in ns.
+
+read_liberty $env(SPCORNER_LIB)
+read_verilog $env(SPCORNER_NETLIST)
+link_design $env(SPCORNER_TOP)
+
+set check $env(SPCORNER_CHECK)
+set pin $env(SPCORNER_PIN)
+set edge $env(SPCORNER_EDGE)
+
+# PULSE WIDTH
+# the pulse under test is made the narrow one, so that it has the least slack
+if {$check == "pulse"} {
+  if {$edge == "rise"} {
+    create_clock -name pulse -period 100 -waveform {0 10} [get_ports $pin]
+  } else {
+    create_clock -name pulse -period 100 -waveform {0 90} [get_ports $pin]
+  }
+  set_input_transition $env(SPCORNER_CONSTRAINED_SLEW) [get_ports $pin]
+  puts "SPCORNER POINT $check $pin $edge"
+  report_check_types -min_pulse_width -verbose -digits 6
+  exit
+}
+
+# SETUP, HOLD, RECOVERY AND REMOVAL
+set related $env(SPCORNER_RELATED)
+create_clock -name related -period 100 [get_ports $related]
+set_input_transition $env(SPCORNER_RELATED_SLEW) [get_ports $related]
+set_input_transition $env(SPCORNER_CONSTRAINED_SLEW) [get_ports $pin]
+set_input_delay 0 -clock related [get_ports $pin]
+set delay_type [expr {$check == "setup" || $check == "recovery" ? "max" : "min"}]
+puts "SPCORNER POINT $check $pin $edge"
+report_checks -path_delay $delay_type -${edge}_to [get_pins dut/$pin] -digits 6

@@ -1,0 +1,81 @@
+# Fixed off-grid points of the check gate, one per check table. Slews are in ns at a delay scale
+# of 1 and scale with the corner. Across the tables both axes are off the grid, and each axis has
+# points in its last interval (1.263 ns to 2.5074 ns).
+
+[[point]]
+cell = "sg13g2_dfrbp_2"
+pin = "D"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "rise_constraint"
+constrained_slew = 0.25
+related_slew = 0.9
+
+[[point]]
+cell = "sg13g2_dfrbp_2"
+pin = "D"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "fall_constraint"
+constrained_slew = 1.9
+related_slew = 0.3
+
+[[point]]
+cell = "sg13g2_dfrbp_2"
+pin = "D"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "rise_constraint"
+constrained_slew = 0.3
+related_slew = 1.9
+
+[[point]]
+cell = "sg13g2_dfrbp_2"
+pin = "D"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "fall_constraint"
+constrained_slew = 0.8
+related_slew = 0.15
+
+[[point]]
+cell = "sg13g2_dfrbp_2"
+pin = "RESET_B"
+related_pin = "CLK"
+timing_type = "recovery_rising"
+table = "rise_constraint"
+constrained_slew = 2.0
+related_slew = 2.2
+
+[[point]]
+cell = "sg13g2_dfrbp_2"
+pin = "RESET_B"
+related_pin = "CLK"
+timing_type = "removal_rising"
+table = "rise_constraint"
+constrained_slew = 0.1
+related_slew = 0.7
+
+[[point]]
+cell = "sg13g2_dfrbp_2"
+pin = "CLK"
+related_pin = "CLK"
+timing_type = "min_pulse_width"
+table = "rise_constraint"
+constrained_slew = 0.3
+
+[[point]]
+cell = "sg13g2_dfrbp_2"
+pin = "CLK"
+related_pin = "CLK"
+timing_type = "min_pulse_width"
+table = "fall_constraint"
+constrained_slew = 1.9
+
+[[point]]
+cell = "sg13g2_dfrbp_2"
+pin = "RESET_B"
+related_pin = "RESET_B"
+timing_type = "min_pulse_width"
+table = "fall_constraint"
+constrained_slew = 0.8

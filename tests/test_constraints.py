@@ -1,0 +1,269 @@
+import re
+
+import pytest
+
+from spcorner.char import cell_groups, make_setup
+from spcorner.constraints import (PUSH_OUT, BracketError, CheckGroup, Trial, bisect, committed_checks, largest,
+                                  plan, resolution, verdict)
+from spcorner.deck import Timeline
+from spcorner.sequential import FlipFlop
+
+VDD = 1.2
+OUTPUTS_HIGH = {"Q": 1, "Q_N": 0}
+
+
+@pytest.fixture(scope="module")
+def setup():
+    return make_setup("sg13g2_dfrbp_2", "tt_1p20V_25C")
+
+
+@pytest.fixture(scope="module")
+def checks(setup):
+    return {group.name: group for group in cell_groups(setup) if isinstance(group, CheckGroup)}
+
+
+def drive(search, threshold):
+    """Run a bisection against a cell whose trials pass at and above threshold."""
+    separations = next(search)
+    count = len(separations)
+    try:
+        while True:
+            separations = search.send([separation >= threshold for separation in separations])
+            count += len(separations)
+    except StopIteration as stop:
+        return stop.value, count
+
+
+# BISECTION
+
+@pytest.mark.parametrize("threshold", [0.1234, -0.0567, 0.00021, 0.9])
+def test_bisection_ends_on_the_passing_side_within_resolution(threshold):
+    value, _ = drive(bisect(0.1), threshold)
+    assert threshold <= value <= threshold + resolution(value)
+
+
+def test_resolution_floor_and_share():
+    assert resolution(0.01) == pytest.approx(0.0004)
+    assert resolution(-0.2) == pytest.approx(0.0016)
+    assert resolution(0.05) == pytest.approx(0.0004)
+    assert resolution(0.051) == pytest.approx(0.000408)
+
+
+def test_good_prior_needs_few_trials():
+    _, near = drive(bisect(0.3), 0.2995)
+    _, far = drive(bisect(0.3), 0.05)
+    assert near <= 7
+    assert far > near
+
+
+def test_bracket_that_never_passes_raises():
+    with pytest.raises(BracketError, match="no pass"):
+        drive(bisect(0.1), 1e6)
+
+
+def test_bracket_that_never_fails_raises():
+    with pytest.raises(BracketError, match="no fail"):
+        drive(bisect(0.1), -1e6)
+
+
+def test_pass_below_fail_raises():
+    search = bisect(0.1)
+    next(search)
+    with pytest.raises(BracketError, match="lies below"):
+        search.send([True, False])
+
+
+def test_pulse_bisection_never_tries_at_or_below_its_floor():
+    search = bisect(0.001, floor=0.0)
+    tried = list(next(search))
+    try:
+        while True:
+            step = search.send([separation >= 0.0002 for separation in tried[-2:]] if len(tried) == 2 else
+                               [tried[-1] >= 0.0002])
+            tried += step
+    except StopIteration:
+        pass
+    assert min(tried) > 0.0
+
+
+# CRITERIA
+
+def captured(delay_q, delay_q_n, final_q=VDD, final_q_n=0.0):
+    return {"delay_q": delay_q, "delay_q_n": delay_q_n, "final_q": final_q, "final_q_n": final_q_n}
+
+
+CAPTURE = Trial((("CLK", 0), ("D", 0), ("RESET_B", 1)), 0, "D", "CLK", False, 1, "capture")
+KEEP = Trial((("CLK", 0), ("D", 0), ("RESET_B", 1)), 0, "D", "CLK", True, 0, "keep")
+REFERENCE = {"Q": 0.3e-9, "Q_N": 0.35e-9}
+
+
+def test_capture_at_exactly_the_push_out_limit_passes():
+    values = captured(PUSH_OUT * 0.3e-9, PUSH_OUT * 0.35e-9)
+    assert verdict(CAPTURE, values, OUTPUTS_HIGH, VDD, REFERENCE)
+
+
+def test_capture_just_past_the_push_out_limit_fails_on_either_output():
+    assert not verdict(CAPTURE, captured(1.1001 * 0.3e-9, 0.35e-9), OUTPUTS_HIGH, VDD, REFERENCE)
+    assert not verdict(CAPTURE, captured(0.3e-9, 1.1001 * 0.35e-9), OUTPUTS_HIGH, VDD, REFERENCE)
+
+
+def test_capture_that_never_crosses_or_ends_off_the_rail_fails():
+    assert not verdict(CAPTURE, captured(None, 0.35e-9), OUTPUTS_HIGH, VDD, REFERENCE)
+    assert not verdict(CAPTURE, captured(0.3e-9, 0.35e-9, final_q=0.89 * VDD), OUTPUTS_HIGH, VDD, REFERENCE)
+
+
+def kept(high_q, low_q_n):
+    return {"high_q": high_q, "low_q": 0.0, "high_q_n": VDD, "low_q_n": low_q_n}
+
+
+def test_keep_at_exactly_ten_percent_passes_and_just_past_fails():
+    outputs = {"Q": 0, "Q_N": 1}
+    assert verdict(KEEP, kept(0.10 * VDD, 0.90 * VDD), outputs, VDD)
+    assert not verdict(KEEP, kept(0.1001 * VDD, VDD), outputs, VDD)
+    assert not verdict(KEEP, kept(0.0, 0.8999 * VDD), outputs, VDD)
+
+
+def test_trial_with_a_missing_measurement_raises():
+    with pytest.raises(RuntimeError, match="extremes"):
+        verdict(KEEP, {"high_q": 0.0}, {"Q": 0}, VDD)
+    with pytest.raises(RuntimeError, match="final level"):
+        verdict(CAPTURE, {"delay_q": 0.3e-9}, {"Q": 1}, VDD, REFERENCE)
+
+
+def test_largest_trial_is_written_in_either_order():
+    assert largest({0: 0.021, 1: 0.034}) == 0.034
+    assert largest({0: 0.034, 1: 0.021}) == 0.034
+    assert largest({0: -0.05, 1: -0.02}) == -0.02
+
+
+# TRIALS OF THE FLIP-FLOP
+
+def test_hold_is_tried_keeping_and_capturing(setup):
+    model = FlipFlop.from_cell(setup.cell)
+    arc = next(arc for arc in setup.cell["arc"] if arc["timing_type"] == "hold_rising")
+    trials = plan(model, arc, "rise_constraint")
+    assert [(trial.rule, trial.q, trial.expect) for trial in trials] == [("keep", 0, 0), ("capture", 1, 0)]
+    assert all(trial.start["D"] == 0 and trial.after for trial in trials)
+
+
+def test_setup_recovery_and_removal_trials(setup):
+    model = FlipFlop.from_cell(setup.cell)
+    arcs = {arc["timing_type"]: arc for arc in setup.cell["arc"] if arc["pin"] in ("D", "RESET_B")}
+    setup_fall = plan(model, arcs["setup_rising"], "fall_constraint")
+    assert [(trial.start["D"], trial.q, trial.expect, trial.after) for trial in setup_fall] == [(1, 1, 0, False)]
+    recovery = plan(model, arcs["recovery_rising"], "rise_constraint")
+    assert [(trial.start, trial.q, trial.expect, trial.rule) for trial in recovery] == \
+        [({"CLK": 0, "D": 1, "RESET_B": 0}, 0, 1, "capture")]
+    removal = plan(model, arcs["removal_rising"], "rise_constraint")
+    assert [(trial.q, trial.expect, trial.rule, trial.after) for trial in removal] == [(0, 0, "keep", True)]
+
+
+def test_pulse_trials_cover_both_stored_values_and_every_reset_state(checks):
+    clock = checks["pulse_CLK"].tables
+    assert [(table.table, len(table.trials)) for table in clock] == [("rise_constraint", 2), ("fall_constraint", 2)]
+    assert all(trial.timed_second for trial in clock[1].trials)
+    reset = checks["pulse_RESET_B"].tables[0].trials
+    assert len(reset) == 4 and all((trial.q, trial.expect) == (1, 0) for trial in reset)
+
+
+def crossings(text: str, node: str, level: float) -> list[float]:
+    block = re.search(rf"^v{node} {node} 0 pwl\((.*?)\+ \)", text, re.M | re.S).group(1)
+    points = [tuple(map(float, line.lstrip("+ ").split()[:2])) for line in block.splitlines() if line.strip()]
+    found = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 - level) * (v1 - level) < 0:
+            found.append(t0 + (level - v0) / (v1 - v0) * (t1 - t0))
+    return found
+
+
+@pytest.mark.parametrize("separation", [0.15, -0.04])
+def test_setup_deck_puts_data_the_separation_before_the_clock(checks, separation):
+    group = checks["setup_D"]
+    deck = group.build(group.tables[0].trials[0], (0.51636, 1.263), separation, "test")
+    clock = crossings(deck.text, "clk", 0.6)[-1]
+    data = crossings(deck.text, "d", 0.6)[-1]
+    assert clock - data == pytest.approx(separation * 1e-9, abs=1e-15)
+    assert "set num_threads=1" in deck.text and deck.prime
+
+
+def test_hold_deck_puts_data_the_separation_after_the_clock(checks):
+    group = checks["hold_D"]
+    deck = group.build(group.tables[1].trials[1], (0.0186, 2.5074), 0.07, "test")
+    assert crossings(deck.text, "d", 0.6)[-1] - crossings(deck.text, "clk", 0.6)[-1] == \
+        pytest.approx(0.07e-9, abs=1e-15)
+
+
+# PULSES
+
+@pytest.mark.parametrize("level, width, ramp", [(0, 0.5e-9, 0.2e-9), (0, 0.1e-9, 0.4e-9), (1, 0.3e-9, 0.8e-9)])
+def test_pulse_width_at_the_threshold(level, width, ramp):
+    timeline = Timeline(1.2, {"CLK": level})
+    end = timeline.pulse("CLK", 1e-9, ramp, width, 0.5)
+    points = timeline.points["CLK"]
+    times = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 - 0.6) * (v1 - 0.6) < 0:
+            times.append(t0 + (0.6 - v0) / (v1 - v0) * (t1 - t0))
+    assert times[1] - times[0] == pytest.approx(width, abs=1e-18)
+    assert points[-1] == (end, level * 1.2)
+    assert timeline.levels["CLK"] == level
+
+
+def test_pulse_too_narrow_to_cross_is_refused():
+    with pytest.raises(ValueError, match="width"):
+        Timeline(1.2, {"CLK": 0}).pulse("CLK", 1e-9, 0.2e-9, 0.0, 0.5)
+
+
+# PRIORS
+
+def test_committed_tables_seed_the_bisection(checks, tmp_path):
+    group = checks["setup_D"]
+    index = ", ".join(f"{value:g}" for value in group.index[0])
+    rows = ", ".join(f'"{", ".join(str(0.1 * i + 0.01 * j) for j in range(4))}"' for i in range(4))
+    library = tmp_path / "cell.lib"
+    library.write_text(f"""library (test) {{
+  lu_table_template (c) {{ variable_1 : constrained_pin_transition; variable_2 : related_pin_transition;
+    index_1 ("{index}"); index_2 ("{index}"); }}
+  cell (sg13g2_dfrbp_2) {{
+    pin (D) {{ direction : input;
+      timing () {{ related_pin : "CLK"; timing_type : setup_rising;
+        rise_constraint (c) {{ values ({rows}); }} }} }} }} }}
+""")
+    found = committed_checks(library, "sg13g2_dfrbp_2")
+    assert found[("D", "CLK", "setup_rising", "rise_constraint")][1][2][3] == pytest.approx(0.23)
+    seeded = CheckGroup(group.setup, group.model, group.name, group.tables, found)
+    assert seeded.prior((0, 0, (2, 3)), {}) == pytest.approx(0.23)
+    assert seeded.prior((1, 0, (2, 3)), {}) is None
+
+
+def test_without_a_committed_table_each_point_waits_for_its_neighbour(checks):
+    group = checks["setup_D"]
+    assert group.prior((0, 0, (0, 0)), {}) == pytest.approx(0.1)
+    assert group.prior((0, 0, (0, 1)), {}) is None
+    assert group.prior((0, 0, (0, 1)), {(0, 0, (0, 0)): 0.12}) == 0.12
+    assert group.prior((0, 0, (2, 1)), {(0, 0, (1, 1)): 0.3, (0, 0, (2, 0)): 0.5}) == 0.3
+
+
+def test_garbled_committed_fragment_fails(tmp_path):
+    library = tmp_path / "cell.lib"
+    library.write_text("library (test) { cell (x) { pin (D) { \n")
+    with pytest.raises(RuntimeError, match="cell.lib"):
+        committed_checks(library, "x")
+
+
+# DELAY SCALE
+
+def test_slews_steps_and_windows_scale_with_the_corner_but_resolution_does_not(setup, checks):
+    from dataclasses import replace
+
+    from spcorner.corners import parse_name
+
+    slow = replace(setup, corner=parse_name("tt_0p30V_25C", scale=40.0))
+    nominal = checks["setup_D"]
+    scaled = CheckGroup(slow, nominal.model, nominal.name, nominal.tables, {})
+    assert scaled.index[0] == pytest.approx([40 * slew for slew in nominal.index[0]])
+    assert scaled.guess(scaled.slews((0, 0))) == pytest.approx(40 * nominal.guess(nominal.slews((0, 0))))
+    step = lambda deck: float(re.search(r"^tran \S+ \S+ 0 (\S+)$", deck.text, re.M).group(1))
+    trial = nominal.tables[0].trials[0]
+    assert step(scaled.build(trial, (1.0, 1.0), 0.1, "t")) == pytest.approx(40 * step(nominal.build(trial, (1.0, 1.0), 0.1, "t")))
+    assert resolution(40 * 0.01) == pytest.approx(0.0032)

@@ -1,0 +1,90 @@
+from pathlib import Path
+
+import pytest
+
+from spcorner.offgrid import GateError, parse_check, read_points, within
+
+POINTS = Path(__file__).parent / "cases" / "checks" / "offgrid.toml"
+SETUP = """SPCORNER POINT setup D rise
+  10.000000   10.000000   clock related (rise edge)
+  -0.112640    9.887360   library setup time
+               9.887360   data required time
+"""
+HOLD = """SPCORNER POINT hold D fall
+   0.000000    0.000000 ^ dut/CLK (sg13g2_dfrbp_2)
+  -0.035580   -0.035580   library hold time
+"""
+PULSE = """SPCORNER POINT pulse CLK fall
+Pin: dut/CLK
+               0.131073   required pulse width (low)
+               5.000000   actual pulse width
+"""
+
+
+def test_setup_and_recovery_change_sign_hold_and_removal_do_not():
+    assert parse_check(SETUP, "setup", "rise") == pytest.approx(0.11264)
+    assert parse_check(SETUP.replace("setup", "recovery"), "recovery", "rise") == pytest.approx(0.11264)
+    assert parse_check(HOLD, "hold", "fall") == pytest.approx(-0.03558)
+    assert parse_check(HOLD.replace("hold", "removal"), "removal", "rise") == pytest.approx(-0.03558)
+
+
+def test_pulse_of_the_level_asked_for():
+    assert parse_check(PULSE, "pulse", "fall") == pytest.approx(0.131073)
+    with pytest.raises(GateError, match="low pulse"):
+        parse_check(PULSE, "pulse", "rise")
+
+
+@pytest.mark.parametrize("text", [SETUP.replace("library setup time", "library setup"),
+                                  SETUP.replace("-0.112640", "-0.11x640"),
+                                  SETUP.replace("SPCORNER POINT", "POINT"),
+                                  SETUP + SETUP.split("\n", 1)[1], ""])
+def test_missing_garbled_or_doubled_report_lines_fail(text):
+    with pytest.raises(GateError):
+        parse_check(text, "setup", "rise")
+
+
+def test_report_of_another_check_fails():
+    with pytest.raises(GateError, match="not setup"):
+        parse_check(HOLD, "setup", "rise")
+
+
+def test_bound_is_five_percent_or_five_ps_whichever_is_larger():
+    assert within(0.1049, 0.1)
+    assert within(0.0951, 0.1)
+    assert not within(0.10501, 0.1)
+    assert not within(0.09499, 0.1)
+    assert within(0.0249, 0.02)
+    assert not within(0.02501, 0.02)
+    assert not within(0.01499, 0.02)
+    assert within(-0.0455, -0.05)
+    assert not within(-0.0449, -0.05)
+
+
+def test_fixed_points_cover_every_check_table_once():
+    points = read_points(POINTS)
+    tables = [(point["pin"], point["timing_type"], point["table"]) for point in points]
+    assert len(tables) == len(set(tables)) == 9
+
+
+def test_fixed_points_lie_off_the_grid_and_reach_the_last_interval():
+    index = [0.0186, 0.51636, 1.263, 2.5074]
+    points = read_points(POINTS)
+    slews = [point["constrained_slew"] for point in points] + \
+        [point["related_slew"] for point in points if "related_slew" in point]
+    assert not set(slews) & set(index)
+    assert all(index[0] < slew < index[-1] for slew in slews)
+    assert any(slew > index[-2] for slew in (point["constrained_slew"] for point in points))
+    assert any(slew > index[-2] for slew in (point.get("related_slew", 0) for point in points))
+
+
+def test_missing_or_garbled_points_file_fails(tmp_path):
+    with pytest.raises(GateError, match="not found"):
+        read_points(tmp_path / "none.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[point]\ncell = 1\n")
+    with pytest.raises(GateError, match="garbled.toml"):
+        read_points(garbled)
+    partial = tmp_path / "partial.toml"
+    partial.write_text('[[point]]\ncell = "sg13g2_dfrbp_2"\npin = "D"\n')
+    with pytest.raises(GateError, match="lacks"):
+        read_points(partial)
