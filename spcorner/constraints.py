@@ -17,8 +17,7 @@ BRACKET_SHARE = 0.10        # the first bracket is the prior widened by 10 %
 WIDENINGS = 8               # doublings of the bracket before a point fails
 BISECTIONS = 40             # trials of one search at most, widenings included
 
-CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
-PULSE_TEMPLATE = "mpw_CONSTRAINT_4x4"
+RELATED_TEMPLATE = "CONSTRAINT_4x4"     # the kit's check index; its related-pin slews are kept
 
 CRITERIA = (
     "Setup and recovery: a trial passes when every output reaches its new value and its delay from the "
@@ -291,8 +290,11 @@ class CheckGroup(SingleGroup):
         self.tables = tables
         self.pulse = tables[0].arc["timing_type"] == "min_pulse_width"
         self.committed = committed
-        template = setup.kit.template(PULSE_TEMPLATE if self.pulse else CONSTRAINT_TEMPLATE)
-        self.index = [[round(slew * setup.corner.scale, 6) for slew in axis] for axis in template]
+        # The constrained pin takes the seven delay slews, because checks bend too much along that
+        # axis for the kit's four points to interpolate within the off-grid bound.
+        self.index = [list(setup.slews)]
+        if not self.pulse:
+            self.index.append([round(slew * setup.corner.scale, 6) for slew in setup.kit.template(RELATED_TEMPLATE)[1]])
         rows = range(len(self.index[0]))
         self.points = [(i, 0) for i in rows] if self.pulse else [(i, j) for i in rows for j in range(len(self.index[1]))]
         self.load = setup.loads[0]

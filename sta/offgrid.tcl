@@ -11,6 +11,9 @@ set check $env(SPCORNER_CHECK)
 set pin $env(SPCORNER_PIN)
 set edge $env(SPCORNER_EDGE)
 
+# An ideal clock's edges have the slew of set_clock_transition at a setup or hold check, and
+# the pin's own slew at a pulse-width check, so both are set.
+
 # PULSE WIDTH
 # the pulse under test is made the narrow one, so that it has the least slack
 if {$check == "pulse"} {
@@ -19,6 +22,7 @@ if {$check == "pulse"} {
   } else {
     create_clock -name pulse -period 100 -waveform {0 90} [get_ports $pin]
   }
+  set_clock_transition $env(SPCORNER_CONSTRAINED_SLEW) [get_clocks pulse]
   set_input_transition $env(SPCORNER_CONSTRAINED_SLEW) [get_ports $pin]
   puts "SPCORNER POINT $check $pin $edge"
   report_check_types -min_pulse_width -verbose -digits 6
@@ -28,6 +32,7 @@ if {$check == "pulse"} {
 # SETUP, HOLD, RECOVERY AND REMOVAL
 set related $env(SPCORNER_RELATED)
 create_clock -name related -period 100 [get_ports $related]
+set_clock_transition $env(SPCORNER_RELATED_SLEW) [get_clocks related]
 set_input_transition $env(SPCORNER_RELATED_SLEW) [get_ports $related]
 set_input_transition $env(SPCORNER_CONSTRAINED_SLEW) [get_ports $pin]
 set_input_delay 0 -clock related [get_ports $pin]

@@ -218,12 +218,13 @@ def test_pulse_too_narrow_to_cross_is_refused():
 
 def test_committed_tables_seed_the_bisection(checks, tmp_path):
     group = checks["setup_D"]
-    index = ", ".join(f"{value:g}" for value in group.index[0])
-    rows = ", ".join(f'"{", ".join(str(0.1 * i + 0.01 * j) for j in range(4))}"' for i in range(4))
+    index_1 = ", ".join(f"{value:g}" for value in group.index[0])
+    index_2 = ", ".join(f"{value:g}" for value in group.index[1])
+    rows = ", ".join(f'"{", ".join(str(0.1 * i + 0.01 * j) for j in range(4))}"' for i in range(7))
     library = tmp_path / "cell.lib"
     library.write_text(f"""library (test) {{
   lu_table_template (c) {{ variable_1 : constrained_pin_transition; variable_2 : related_pin_transition;
-    index_1 ("{index}"); index_2 ("{index}"); }}
+    index_1 ("{index_1}"); index_2 ("{index_2}"); }}
   cell (sg13g2_dfrbp_2) {{
     pin (D) {{ direction : input;
       timing () {{ related_pin : "CLK"; timing_type : setup_rising;
@@ -258,10 +259,11 @@ def test_slews_steps_and_windows_scale_with_the_corner_but_resolution_does_not(s
 
     from spcorner.corners import parse_name
 
-    slow = replace(setup, corner=parse_name("tt_0p30V_25C", scale=40.0))
+    slow = replace(setup, corner=parse_name("tt_0p30V_25C", scale=40.0), slews=[40 * slew for slew in setup.slews])
     nominal = checks["setup_D"]
     scaled = CheckGroup(slow, nominal.model, nominal.name, nominal.tables, {})
     assert scaled.index[0] == pytest.approx([40 * slew for slew in nominal.index[0]])
+    assert scaled.index[1] == pytest.approx([40 * slew for slew in nominal.index[1]])
     assert scaled.guess(scaled.slews((0, 0))) == pytest.approx(40 * nominal.guess(nominal.slews((0, 0))))
     step = lambda deck: float(re.search(r"^tran \S+ \S+ 0 (\S+)$", deck.text, re.M).group(1))
     trial = nominal.tables[0].trials[0]

@@ -67,14 +67,14 @@ def test_fixed_points_cover_every_check_table_once():
 
 
 def test_fixed_points_lie_off_the_grid_and_reach_the_last_interval():
-    index = [0.0186, 0.51636, 1.263, 2.5074]
+    constrained = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
+    related = [0.0186, 0.51636, 1.263, 2.5074]
     points = read_points(POINTS)
-    slews = [point["constrained_slew"] for point in points] + \
-        [point["related_slew"] for point in points if "related_slew" in point]
-    assert not set(slews) & set(index)
-    assert all(index[0] < slew < index[-1] for slew in slews)
-    assert any(slew > index[-2] for slew in (point["constrained_slew"] for point in points))
-    assert any(slew > index[-2] for slew in (point.get("related_slew", 0) for point in points))
+    for index, slews in ((constrained, [point["constrained_slew"] for point in points]),
+                         (related, [point["related_slew"] for point in points if "related_slew" in point])):
+        assert not set(slews) & set(index)
+        assert all(index[0] < slew < index[-1] for slew in slews)
+        assert any(slew > index[-2] for slew in slews)
 
 
 def test_missing_or_garbled_points_file_fails(tmp_path):
