@@ -69,7 +69,9 @@ First review
      - Every deck ends with ``FIND`` checks and an end line. ``sim.py`` returns *measured* or
        *no transition* (both cached) and raises on a run failure (never cached).
      - ``tests/test_sim.py::test_runner_caches_no_transition``,
-       ``test_runner_abort_raises_and_is_not_cached``, ``test_failed_measure_is_no_transition``
+       ``test_runner_abort_raises_and_is_not_cached``, ``test_failed_measure_is_no_transition``; for
+       check trials, ``tests/test_constraints.py::test_capture_that_never_crosses_or_ends_off_the_rail_fails``
+       and ``test_trial_with_a_missing_measurement_raises``
    * - 9
      - Latch setup is undefined while the latch is transparent.
      - high
@@ -124,7 +126,8 @@ First review
      - medium
      - Maximum step, settling windows and priming gaps scale with the corner's delay scale
        (``Setup.unit``).
-     - only the nominal corner runs so far: ``unbuilt:R4/V_near``
+     - ``tests/test_constraints.py::test_slews_steps_and_windows_scale_with_the_corner_but_resolution_does_not``;
+       only the nominal corner runs so far: ``unbuilt:R4/V_near``
    * - L1
      - Wire net tables are the project's own inputs.
      - low
@@ -172,7 +175,8 @@ Second review
      - high
      - Each hold trial also starts with Q opposite to the captured value, must reach it within 1.10
        times the relaxed CK-to-Q delay, and the larger hold is written.
-     - not built: ``unbuilt:R7/hold-while-capturing``
+     - ``tests/test_constraints.py::test_hold_is_tried_keeping_and_capturing``,
+       ``test_largest_trial_is_written_in_either_order``
    * - S4
      - Clock-gate setup accepts a late, shortened GCLK pulse, so STA times gated registers from an
        edge that comes later.
@@ -185,7 +189,8 @@ Second review
        0.5 ps of ``[[rebuilt]]`` at 1.2 V.
      - high
      - Bisect to max(0.4 ps, 0.8 % of the value) at every corner, whatever the first bracket.
-     - not built: ``unbuilt:R7/resolution``
+     - ``tests/test_constraints.py::test_bisection_ends_on_the_passing_side_within_resolution``,
+       ``test_resolution_floor_and_share``; ``[[rebuilt]]`` in ``signoff run signoff/spcorner.toml``
 
 Review of the method as built
 -----------------------------
