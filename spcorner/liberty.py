@@ -9,6 +9,7 @@ from pathlib import Path
 
 from .corners import MODEL_RANGE_C
 from .kit import HEADER_KEYS
+from .logic import Expression, ExpressionError
 
 
 UNITS = (
@@ -154,6 +155,42 @@ def measured_tables(entry: dict, where: str) -> dict:
     return tables
 
 
+# OUTPUT PAIRS
+
+def output_literals(cell: dict) -> dict[str, tuple[str, bool]]:
+    """Each output whose function is one state variable or its inverse: the variable and whether inverted."""
+    inverse_of = {}
+    for keyword in ("ff", "latch"):
+        variables = cell.get(keyword, {}).get("variables")
+        if isinstance(variables, list) and len(variables) == 2:
+            inverse_of[variables[1]] = variables[0]
+    found = {}
+    for pin in cell.get("pin", []):
+        if pin.get("direction") not in ("output", "inout") or not isinstance(pin.get("function"), str):
+            continue
+        try:
+            node = Expression(pin["function"]).tree
+        except ExpressionError as error:
+            raise LibertyError(f"{cell.get('name')} pin {pin.get('name')}: function {pin['function']!r}: {error}") from None
+        inverted = False
+        while node[0] == "not":
+            node, inverted = node[1], not inverted
+        if node[0] != "var":
+            continue
+        name = node[1]
+        if name in inverse_of:
+            name, inverted = inverse_of[name], not inverted
+        found[pin["name"]] = (name, inverted)
+    return found
+
+
+def inverse_pairs(cell: dict) -> list[tuple[str, str]]:
+    literals = list(output_literals(cell).items())
+    return [(first, second) for n, (first, (name, inverted)) in enumerate(literals)
+            for second, (other, other_inverted) in literals[n + 1:]
+            if name == other and inverted != other_inverted]
+
+
 # MEASUREMENTS
 
 def arc_kind(timing_type: str) -> str:
@@ -263,6 +300,7 @@ class CellWriter:
         self.pins = self.measured.pins
         self.allow_missing = set(allow_missing)
         self.power_pin, self.ground_pin = self.supply_pins()
+        self.inverse_pairs = inverse_pairs(cell)
         self.slews: dict[str, list[float]] = {name: [] for name in self.pins}
         self.loads: dict[str, list[float]] = {name: [] for name in self.pins}
         self.timing_groups: dict[str, list[str]] = {name: [] for name in self.pins}
@@ -314,6 +352,19 @@ class CellWriter:
             self.internal_power_group(entry, where)
         for entry, where in self.measured.passive_power:
             self.passive_power_group(entry, where)
+
+    def checked_when(self, when: str, where: str) -> str:
+        """A power when must not name an output and its inverse, which a power tool would take as independent."""
+        text = quoted(when, where)
+        try:
+            names = Expression(when).names()
+        except ExpressionError as error:
+            raise LibertyError(f"{where}: when {when!r}: {error}") from None
+        for first, second in self.inverse_pairs:
+            if first in names and second in names:
+                raise LibertyError(f"{where}: when {when!r} names both {first} and its inverse {second}; "
+                                   f"a power tool weighs the pins of a when as independent, so name {first} alone")
+        return text
 
     def timing_group(self, arc: dict, key: tuple, kind: str, entry: dict, label: str):
         pin, related_pin, timing_type, when = key
@@ -378,7 +429,7 @@ class CellWriter:
         self.loads[pin] += [float(indices[1][-1])]
         body = [f"related_pin : {quoted(related_pin, where)};"]
         if when:
-            body.append(f"when : {quoted(when, where)};")
+            body.append(f"when : {self.checked_when(when, where)};")
         body += self.power_tables(entry, template, indices, where)
         self.power_groups[pin] += group("internal_power ()", body)
 
@@ -388,7 +439,7 @@ class CellWriter:
         indices = measured_indices(entry, 1, where)
         template = self.templates.name("passive", indices)
         self.slews[pin] += [float(indices[0][-1])]
-        body = [f"when : {quoted(when, where)};"] if when else []
+        body = [f"when : {self.checked_when(when, where)};"] if when else []
         body += self.power_tables(entry, template, indices, where)
         self.power_groups[pin] += group("internal_power ()", body)
 
@@ -489,7 +540,7 @@ class CellWriter:
             values.append(entry["value"])
             body = [f"value : {value};"]
             if entry.get("when"):
-                body.append(f"when : {quoted(entry['when'], where)};")
+                body.append(f"when : {self.checked_when(entry['when'], where)};")
             body.append(f"related_pg_pin : {self.power_pin};")
             lines += group("leakage_power ()", body)
         mean = number(sum(values) / len(values), f"{self.name} cell_leakage_power")

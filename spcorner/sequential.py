@@ -109,8 +109,15 @@ class FlipFlop:
     def states(self) -> list[tuple[dict, int]]:
         return [(levels, q) for levels in assignments(self.inputs) for q in (0, 1) if self.reachable(levels, q)]
 
+    @property
+    def named_output(self) -> str:
+        """The one output a when names: Q rather than Q_N."""
+        return next((pin for pin, true in self.outputs.items() if true), next(iter(self.outputs)))
+
     def when(self, levels: dict, q: int, skip: str | None = None) -> str:
+        # OpenSTA weighs the pins of a when as independent, so Q and Q_N together would halve the weights
         values = {pin: level for pin, level in levels.items() if pin != skip}
-        values.update(self.output_levels(q))
-        order = [pin for pin in self.inputs if pin != skip] + list(self.outputs)
+        output = self.named_output
+        values[output] = self.output_levels(q)[output]
+        order = [pin for pin in self.inputs if pin != skip] + [output]
         return when_text(values, order)

@@ -107,3 +107,10 @@ def test_passive_energy_has_one_deck_per_state_of_the_other_pins(setup, model):
     assert len(whens["CLK"]) == 6 and len(set(whens["CLK"])) == 6
     assert len(whens["D"]) == 6
     assert len(whens["RESET_B"]) == 4      # RESET_B moves Q whenever Q is 1
+
+
+def test_power_whens_name_q_alone(setup, model):
+    for pin in model.inputs:
+        for others, q, _ in PassiveGroup(setup, model, pin).cases:
+            when = model.when(others, q, skip=pin)
+            assert when.endswith("Q") and "Q_N" not in when

@@ -1,6 +1,7 @@
 import copy
 import json
 import os
+import re
 import tomllib
 from pathlib import Path
 
@@ -164,6 +165,42 @@ def test_garbled_statetable_row_is_named():
     cell["statetable"]["table"][2] = "L H : - : H"
     with pytest.raises(LibertyError, match="sg13g2_slgcp_1 statetable: row 'L H : - : H'"):
         write_fragment(cell, CORNER, HEADER, 12.5, measurements("sg13g2_slgcp_1"))
+
+
+# POWER WHEN
+
+def test_inverse_outputs_are_paired():
+    assert liberty.inverse_pairs(description()) == [("Q", "Q_N")]
+    assert liberty.inverse_pairs(description("sg13g2_dlhq_1")) == []
+    cell = description()
+    cell["pin"][1]["function"] = "!IQ"
+    assert liberty.inverse_pairs(cell) == [("Q", "Q_N")]
+    cell["pin"][1]["function"] = "IQ"
+    assert liberty.inverse_pairs(cell) == []
+
+
+@pytest.mark.parametrize("kind, when", [("passive_power", "D&RESET_B&Q&!Q_N"), ("passive_power", "!Q_N&Q"),
+                                        ("leakage", "!CLK&!D&RESET_B&Q&!Q_N"), ("internal_power", "RESET_B&!Q&Q_N")])
+def test_power_when_with_q_and_q_n_is_refused(kind, when):
+    groups = measurements()
+    entries = group_named(groups, "clk_q" if kind == "internal_power" else "static")[kind]
+    entries[0]["when"] = when
+    with pytest.raises(LibertyError, match=f"when '{re.escape(when)}' names both Q and its inverse Q_N"):
+        fragment(groups=groups)
+
+
+@pytest.mark.parametrize("when", ["D&RESET_B&!Q_N", "D&RESET_B&Q"])
+def test_power_when_with_one_output_is_written(when):
+    groups = measurements()
+    group_named(groups, "static")["passive_power"][0]["when"] = when
+    assert f'when : "{when}";' in fragment(groups=groups)
+
+
+def test_garbled_power_when_is_refused():
+    groups = measurements()
+    group_named(groups, "static")["leakage"][0]["when"] = "CLK&&D"
+    with pytest.raises(LibertyError, match=r"leakage: when 'CLK&&D'"):
+        fragment(groups=groups)
 
 
 # NUMBERS

@@ -75,3 +75,25 @@ def test_start_never_asserts_clear_and_preset_together():
     assert (levels["RESET_B"], levels["SET_B"]) in ((0, 1), (1, 0))
     assert q == (0 if levels["RESET_B"] == 0 else 1)
     assert all(model.forced(state) != -1 for state, _ in model.states())
+
+
+def test_when_names_q_and_never_q_n(dfrbp):
+    assert dfrbp.named_output == "Q"
+    assert dfrbp.when({"CLK": 0, "D": 1, "RESET_B": 1}, 1) == "!CLK&D&RESET_B&Q"
+    assert dfrbp.when({"CLK": 1, "D": 0, "RESET_B": 0}, 0, skip="CLK") == "!D&!RESET_B&!Q"
+
+
+def test_leakage_whens_stay_distinct(dfrbp):
+    whens = [dfrbp.when(levels, q) for levels, q in dfrbp.states()]
+    assert len(set(whens)) == len(whens) == 12
+    assert not any("Q_N" in when for when in whens)
+
+
+def test_when_of_an_inverted_output_alone_names_it():
+    cell = {"name": "inverted_ff", "ff": {"variables": ["IQ", "IQN"], "clocked_on": "CLK", "next_state": "D",
+                                          "clear": "!RESET_B"},
+            "pin": [{"name": "CLK", "direction": "input"}, {"name": "D", "direction": "input"},
+                    {"name": "RESET_B", "direction": "input"},
+                    {"name": "Q_N", "direction": "output", "function": "IQN"}]}
+    model = FlipFlop.from_cell(cell)
+    assert model.when({"CLK": 0, "D": 0, "RESET_B": 1}, 1) == "!CLK&!D&RESET_B&!Q_N"
