@@ -6,7 +6,7 @@ CORNER ?= tt_1p20V_25C
 GROUP ?=
 SPCORNER = $(PYTHON) -m spcorner
 
-.PHONY: all merge char frag sample test check signoff faults pending bench install promote clean
+.PHONY: all merge char frag sample test check signoff faults pending bench install promote clean check-power other-output-load
 
 all: merge
 
@@ -46,7 +46,14 @@ pending:
 check-energy:
 	$(PYTHON) -m spcorner.energy_check --lib $(BUILD)/lib/spcorner_sg13g2_tt_1p20V_25C.lib --build $(BUILD)
 
-check: install test sample merge check-energy pending
+check-power:
+	$(PYTHON) -m spcorner.power_check --lib $(BUILD)/lib/spcorner_sg13g2_tt_1p20V_25C.lib --build $(BUILD)
+
+# A study of delay against the other output's load, not a gate
+other-output-load:
+	$(PYTHON) tools/other_output_load.py -j $(JOBS) --build $(BUILD) --out reports/other_output_load.md
+
+check: install test sample merge check-power check-energy pending
 	$(MAKE) signoff
 	$(MAKE) faults
 
