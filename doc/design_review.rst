@@ -3,7 +3,8 @@ Design review
 
 Each row is a way the design could fail, with its severity, the fix or the reason for none, and the
 test or run that covers it. Rows 1 to 18 come from the review of the plan before any code. Rows S1
-to S6 come from the second review of the plan. A row whose part is not built yet names the part and
+to S6 come from the second review of the plan. Rows P1 and P2 come from a run of the written library
+through OpenSTA. A row whose part is not built yet names the part and
 its row in ``signoff/pending``.
 
 Severity: *high* gives wrong tables or a wrong sign-off, *medium* costs time or breaks a later
@@ -265,3 +266,39 @@ were those two documents, read in full. Rows M1 to M10 are its findings.
      - high
      - One deck per reachable state of the other pins, each with its ``when``.
      - ``tests/test_flipflop.py::test_passive_energy_has_one_deck_per_state_of_the_other_pins``
+
+Review of the library in OpenSTA
+--------------------------------
+
+The ``sg13g2_dfrbp_2`` library at ``tt_1p20V_25C`` was read into OpenSTA for a one-flop netlist and
+compared with separately written ngspice decks. Rows P1 and P2 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 31 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - OpenSTA's power for one flop is 15 % low, its internal part 26 % low. It weighs each ``when`` as
+       if its pins were independent, and the passive and leakage ``when`` named Q and Q_N, which are
+       never equal, so the weights added up to 0.5.
+     - high
+     - A power or leakage ``when`` names the inputs and Q, never Q_N as well, and the writer refuses a
+       ``when`` that names an output with its inverse. ``make check-power`` compares ``report_power``
+       with ngspice for D toggling and D held low, within 10 % or 1 fJ per clock period, in CI.
+     - ``make check-power``,
+       ``tests/test_liberty.py::test_power_when_with_q_and_q_n_is_refused``,
+       ``tests/test_sequential.py::test_leakage_whens_stay_distinct``,
+       ``tests/test_power_check.py``
+   * - P2
+     - Q's delay depends on Q_N's load. A lightly loaded Q_N swings faster and slows Q, and an open Q_N
+       is the common case in a synthesised netlist, while the tables hold both outputs at the table load.
+     - medium
+     - None in the tables, which hold one load per arc as signoff's direct runs do. The convention is
+       stated in the method note and the Liberty header, and ``reports/other_output_load.md`` gives the
+       difference per arc and corner to derate by.
+     - ``make other-output-load``, ``tests/test_other_output_load.py``

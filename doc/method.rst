@@ -72,6 +72,105 @@ with both outputs loaded, and Q_N's entry at the smallest load is zero. Internal
 supply energy over the window, less the mean of the quiet currents before and after it times its
 length, less C V^2 of each load that the supply charges on that edge.
 
+Output loads
+------------
+
+Every output carries the table load while an arc is measured (X1 above), as signoff's direct runs load
+them. The driver of Q_N shares its input node with Q's path, so a lightly loaded Q_N swings faster and
+delays Q. A table indexed by one load cannot hold that, and an open Q_N is common in a synthesised
+netlist, so the sensitivity is kept on record instead.
+
+``make other-output-load`` runs each output arc again with every other output at the grid's smallest
+load, at the grid's four corners and centre, and writes ``reports/other_output_load.md`` with the worst
+difference per arc in ps and in %. For ``sg13g2_dfrbp_2`` at ``tt_1p20V_25C`` that run gives at most
++22.3 ps (CLK to Q rise at 2.51 ns and 0.3 pF) and +4.6 % (CLK to Q rise at 0.33 ns and 0.065 pF).
+Q_N's arcs move by less than 0.5 ps with Q's load. Clock-to-Q of a flip-flop with Q_N open should be
+derated by these figures. The five points do not bound the grid, and a difference between them can be
+larger.
+
+States in ``when``
+------------------
+
+Passive energy and leakage are written per state of the cell, and each ``when`` names the other inputs
+and Q, never Q_N as well. OpenSTA weighs a ``when`` by multiplying the probabilities of its pins as if
+they were independent. Q and Q_N are never equal, so with both named the weights of the states added up
+to 0.5 instead of 1. The power check below, run on the library written before this rule, gave -15.3 %
+total and -25.8 % internal power for the toggling stimulus. The writer now refuses a power or leakage
+``when`` that names an output together with its inverse. ``cell_leakage_power`` is the mean over the
+states.
+
+Power check
+-----------
+
+``make check-power`` compares OpenSTA's ``report_power`` with ngspice for one ``sg13g2_dfrbp_2``
+(``sta/one_flop.v``, ``sta/power.tcl``) read from the merged ``tt_1p20V_25C`` library.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - stimulus
+   * - CLK
+     - period 10 ns, slew 0.1 ns
+   * - D, toggling
+     - moves every second cycle, a quarter period after a CLK rise (activity 0.5 per period, duty 0.5)
+   * - D, held low
+     - activity 0, duty 0
+   * - RESET_B
+     - high
+   * - loads
+     - 0.02 pF on Q, 0.05 pF on Q_N
+
+- OpenSTA takes the stimulus from ``set_power_activity``, and the clock slew from
+  ``set_clock_transition``. An ideal clock ignores ``set_input_transition``, and without it CLK's
+  energy is looked up at a slew of 0. Total and internal power are read from the ``Total`` line. A
+  missing or garbled line, a warning or error from ``sta`` or a missing ``sta`` fails the check.
+- The ngspice deck (``spcorner/decks/power_check.sp.j2``) runs through the project's runner, so it is
+  cached and single-threaded. After one D period it integrates the VDD current over six D periods
+  (240 ns), from a quarter period before a CLK rise, where the cell is quiet. Q and Q_N are checked at
+  both ends of the window and twice inside it.
+- The ngspice total is the supply energy over the window. Its internal part is the total less C V^2
+  for every rising output edge and less the library's leakage, which OpenSTA reports (0.6 nW, 0.01 % of
+  the total).
+- The input pins' own charge comes from their drivers and is counted on neither side. OpenSTA gives no
+  switching power to a net driven by a top-level port, and in the deck ideal sources drive the inputs,
+  so that charge never passes through the measured VDD source.
+- Each figure must agree within 10 %, or 1 fJ per clock period (0.1 uW), whichever is larger.
+
+``make check-power`` on the library of this revision gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - stimulus
+     - power
+     - OpenSTA (uW)
+     - ngspice (uW)
+     - difference
+   * - D toggling
+     - total
+     - 6.3363
+     - 6.1590
+     - +2.88 %
+   * - D toggling
+     - internal
+     - 3.8156
+     - 3.6384
+     - +4.87 %
+   * - D held low
+     - total
+     - 1.9361
+     - 1.9121
+     - +1.26 %
+   * - D held low
+     - internal
+     - 1.9356
+     - 1.9116
+     - +1.26 %
+
+The deck moves D only while CLK is high, while OpenSTA weighs D's energy in both CLK states by CLK's
+duty.
+
 Leakage settling
 ----------------
 

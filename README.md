@@ -67,11 +67,12 @@ Q, and Q_N holds only the extra energy its own load causes, because a power tool
 
 ## Checks
 
-`make check` runs the unit tests, the CI sample (`sg13g2_dfrbp_2` at `tt_1p20V_25C`), the own energy
-check, the pending list and then `signoff run signoff/spcorner.toml` (every check, with `[[rebuilt]]`
+`make check` runs the unit tests, the CI sample (`sg13g2_dfrbp_2` at `tt_1p20V_25C`), the own power
+check (OpenSTA's `report_power` on one flop against ngspice) and energy check, the pending list and then `signoff run signoff/spcorner.toml` (every check, with `[[rebuilt]]`
 comparing the fresh fragment with the committed one) and `signoff run signoff/faults.toml` (the
 planted faults, each a patch in `tests/faults/`). `make bench` reports CPU seconds per table value and
-the speed-up of two workers over one.
+the speed-up of two workers over one. `make other-output-load` writes `reports/other_output_load.md`,
+the change of each output's delay when the other outputs are lightly loaded.
 
 `signoff/pending` lists every figure not yet met and every part of the specification not built yet.
 Accuracy gates never stand on it.
