@@ -128,13 +128,14 @@ Power check
 - The ngspice deck (``spcorner/decks/power_check.sp.j2``) runs through the project's runner, so it is
   cached and single-threaded. After one D period it integrates the VDD current over six D periods
   (240 ns), from a quarter period before a CLK rise, where the cell is quiet. Q and Q_N are checked at
-  both ends of the window and twice inside it.
+  both ends of the window and three times inside it.
 - The ngspice total is the supply energy over the window. Its internal part is the total less C V^2
   for every rising output edge and less the library's leakage, which OpenSTA reports (0.6 nW, 0.01 % of
   the total).
 - The input pins' own charge comes from their drivers and is counted on neither side. OpenSTA gives no
-  switching power to a net driven by a top-level port, and in the deck ideal sources drive the inputs,
-  so that charge never passes through the measured VDD source.
+  switching power to a net driven by a top-level port. In the deck ideal sources drive the inputs, so
+  that charge is drawn from them and not from the measured VDD source, and what the gates couple into
+  VDD returns within each whole period of the window.
 - Each figure must agree within 10 %, or 1 fJ per clock period (0.1 uW), whichever is larger.
 
 ``make check-power`` on the library of this revision gave:

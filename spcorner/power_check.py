@@ -146,7 +146,7 @@ def spice_deck(setup, stimulus: Stimulus) -> Deck:
         name = f"{pin.lower()}_start"
         measures.append(f"{name} FIND v({pin.lower()}) AT={start}n")
         prime.append(Check(name, "high" if level(start) else "low"))
-        # one low and one high stretch at each end of the window, and the end itself
+        # a high and a low stretch near the start, a high one near the end, and the end itself
         for count, time in enumerate((start + 2.75 * PERIOD_NS, start + 4.75 * PERIOD_NS,
                                       stop - 1.25 * PERIOD_NS, stop)):
             name = f"{pin.lower()}_at{count}"
