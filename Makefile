@@ -6,7 +6,7 @@ CORNER ?= tt_1p20V_25C
 GROUP ?=
 SPCORNER = $(PYTHON) -m spcorner
 
-.PHONY: all merge char frag sample test check signoff faults pending bench install promote clean
+.PHONY: all merge char frag sample test check signoff faults pending bench install promote clean mep check-mep
 
 all: merge
 
@@ -46,7 +46,14 @@ pending:
 check-energy:
 	$(PYTHON) -m spcorner.energy_check --lib $(BUILD)/lib/spcorner_sg13g2_tt_1p20V_25C.lib --build $(BUILD)
 
-check: install test sample merge check-energy pending
+# The minimal-energy-point sweep; it rewrites corners.toml and reports/mep.*
+mep:
+	$(SPCORNER) mep -j $(JOBS) --build $(BUILD)
+
+check-mep:
+	$(SPCORNER) mep-check -j $(JOBS) --build $(BUILD)
+
+check: install test sample merge check-energy check-mep pending
 	$(MAKE) signoff
 	$(MAKE) faults
 

@@ -45,12 +45,18 @@ First review
      - ``unlike_kit`` cannot be added to a locked corner.
      - low
      - New corners enter the lock after the minimal-energy-point study.
-     - not built: ``unbuilt:R3``
+     - the study has chosen them (``corners.toml``); they enter the lock with their libraries:
+       ``unbuilt:R4/tt_0p30V_25C``, ``unbuilt:R4/tt_0p50V_25C``
    * - 5
      - The MEP hand check counted every node instead of the rising ones, a factor of two.
      - medium
-     - Rising-node count times C V^2 plus short-circuit energy, within 30 %.
-     - not built: ``unbuilt:R2``
+     - Rising-node count times C V^2 plus short-circuit energy, within 30 %. C is one inverter's
+       input charge over the swing plus its small-signal output capacitance. The short-circuit energy
+       is the forward charge through the device that turns off, for each stage's own output edge.
+     - ``make check-mep`` (each edge at 1.2 V against fresh runs, 7.0 % and 8.7 % under the hand
+       figure in ``reports/mep.md``),
+       ``tests/test_mep.py::test_hand_check_passes_near_and_fails_on_factor_of_two``,
+       ``test_hand_check_counting_every_node_fails``, ``test_agrees_just_past_thirty_percent``
    * - 6
      - A1 and A2 were to be a second implementation of signoff's checks.
      - medium
@@ -91,7 +97,10 @@ First review
      - The MEP sweep reported the last supply that fired as a minimum.
      - medium
      - Stop time from the supply above, a defined chain failure, an MEP at the floor reported as such.
-     - not built: ``unbuilt:R2``
+     - ``tests/test_mep.py::test_stop_time_is_ten_times_the_delay_above``,
+       ``test_sweep_stops_at_first_failing_supply``, ``test_stage_20_just_past_the_rail_check``,
+       ``test_minimum_at_floor_is_reported_as_such``, ``test_run_failure_is_an_error_naming_the_supply``,
+       ``test_round_up_to_50_mv``, and ``make mep`` (floor at 90 mV, every MEP above it)
    * - 13
      - The cache key missed ``.spiceinit``, the OSDI binaries and the files ``cornerMOSlv.lib`` pulls in.
      - high
@@ -124,7 +133,7 @@ First review
      - medium
      - Maximum step, settling windows and priming gaps scale with the corner's delay scale
        (``Setup.unit``).
-     - only the nominal corner runs so far: ``unbuilt:R4/V_near``
+     - only the nominal corner runs so far: ``unbuilt:R4/tt_0p30V_25C``
    * - L1
      - Wire net tables are the project's own inputs.
      - low
@@ -209,7 +218,7 @@ were those two documents, read in full. Rows M1 to M10 are its findings.
      - high
      - At the low corners subtract C VDD times each output's measured swing, and leakage piecewise
        (the state before the edge, then the settled state after it).
-     - not built: ``unbuilt:R4/V_near``. At 1.2 V signoff's energy items agree within 0.1 %.
+     - not built: ``unbuilt:R4/tt_0p30V_25C``. At 1.2 V signoff's energy items agree within 0.1 %.
    * - M2
      - The Q_N share (X1 less X2) is small and can be negative, and equal loads never test that the
        shares add up when Q and Q_N carry different loads. An edge that moves only one output would
@@ -231,14 +240,14 @@ were those two documents, read in full. Rows M1 to M10 are its findings.
      - high
      - Every measured window now ends with a ``FIND`` of each output, and an output off its rail
        there is *no transition*, which stops the cell. Windows sized per cell are for the low corners.
-     - every ``clk`` and ``async`` deck of ``make sample``; low corners: ``unbuilt:R4/V_near``
+     - every ``clk`` and ``async`` deck of ``make sample``; low corners: ``unbuilt:R4/tt_0p30V_25C``
    * - M5
      - The leakage hold scales with k, but stack-node settling follows off-currents, so at a cold or
        low corner the 1 % drift rule may stop a cell.
      - medium
      - At 1.2 V the slowest state measured had settled by 30 us of the 50 us hold. An adaptive hold
        is for the low corners.
-     - ``tests/test_flipflop.py::test_leakage_that_still_drifts_fails``; ``unbuilt:R4/V_near``
+     - ``tests/test_flipflop.py::test_leakage_that_still_drifts_fails``; ``unbuilt:R4/tt_0p30V_25C``
    * - M6
      - A 20 ps maximum step may be coarse for the fastest arcs at 1.2 V.
      - medium

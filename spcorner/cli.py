@@ -27,7 +27,16 @@ def main(argv=None) -> int:
     merge = commands.add_parser("merge", help="merge each corner's fragments into one library")
     merge.add_argument("--corner", action="append")
     merge.add_argument("--build", type=Path, default=Path("build"))
+    for name, text in (("mep", "sweep the inverter chain and choose V_near and V_mid"),
+                       ("mep-check", "re-simulate the MEP neighbourhood and the hand check")):
+        study = commands.add_parser(name, help=text)
+        study.add_argument("-j", "--jobs", type=int, default=2)
+        study.add_argument("--build", type=Path, default=Path("build"))
     args = parser.parse_args(argv)
+
+    if args.command in ("mep", "mep-check"):
+        from .mep import command
+        return command(args.command == "mep-check", args.build, args.jobs)
 
     try:
         if args.command == "char":

@@ -21,7 +21,7 @@ Two commands do all the set-up on a fresh machine:
 | OpenSTA (`sta`) and Yosys | reading every written library |
 | OpenROAD | wire-load designs (not built yet) |
 | `signoff` | the project's sign-off; its last line is the verdict, and only `SIGNOFF PASS` is signed off |
-| Python 3.11 | numpy, scipy, jinja2, liberty-parser, tqdm and pytest, installed by `make install` |
+| Python 3.11 | numpy, scipy, jinja2, liberty-parser, tqdm, matplotlib and pytest, installed by `make install` |
 
 ## Characterising
 
@@ -62,13 +62,21 @@ Q, and Q_N holds only the extra energy its own load causes, because a power tool
 - A corner: names follow `<process>_<volts>V_<temp>C` (for example `tt_0p30V_25C`). The nominal
   corner `tt_1p20V_25C` needs nothing more. Any other corner must be listed in `corners.toml` with
   its delay scale, which the minimal-energy-point study writes.
+
+## Low supplies
+
+`make mep` sweeps a 20-stage `sg13g2_inv_1` chain from 1.2 V down in 10 mV steps, finds the minimal
+energy point per activity, and writes `corners.toml` (V_near and V_mid with their delay scales),
+`reports/mep.md` and `reports/mep.png`. All three are generated, so they are rewritten, never edited.
+The sweep runs one deck at a time, because each stop time comes from the delay at the supply above.
 - Add the library's `lib` to `signoff/spcorner.toml` and, while the cell or corner misses, a row in
   `signoff/pending`.
 
 ## Checks
 
 `make check` runs the unit tests, the CI sample (`sg13g2_dfrbp_2` at `tt_1p20V_25C`), the own energy
-check, the pending list and then `signoff run signoff/spcorner.toml` (every check, with `[[rebuilt]]`
+check, the MEP sample (`make check-mep`: the chain afresh at MEP(0.1) and 10 mV either side, and the
+switching-energy hand check at 1.2 V), the pending list and then `signoff run signoff/spcorner.toml` (every check, with `[[rebuilt]]`
 comparing the fresh fragment with the committed one) and `signoff run signoff/faults.toml` (the
 planted faults, each a patch in `tests/faults/`). `make bench` reports CPU seconds per table value and
 the speed-up of two workers over one.
