@@ -111,10 +111,10 @@ def chain_deck(kit, millivolts: int, stop: float) -> Deck:
                 vdd=vdd, final=checks, info={"millivolts": millivolts, "stop": stop})
 
 
-def inverter_deck(kit, millivolts: int = TOP_MV, stop: float | None = None) -> Deck:
+def inverter_deck(kit, millivolts: int = TOP_MV) -> Deck:
     """One sg13g2_inv_1 between two others: input charge, crowbar energy, and AC output capacitance."""
     vdd = millivolts / 1000
-    stop = stop or stop_time(SEED_DELAY)
+    stop = stop_time(SEED_DELAY)
     plan = edges(stop)
     rise, fall, window, quiet = plan["rise"], plan["fall"], plan["window"], plan["quiet"]
     stages = [{"name": "xdrive", "nodes": stage_nodes(kit, "drive", "in")},
