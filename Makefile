@@ -6,7 +6,7 @@ CORNER ?= tt_1p20V_25C
 GROUP ?=
 SPCORNER = $(PYTHON) -m spcorner
 
-.PHONY: all merge char frag sample test check signoff faults pending bench install promote clean check-energy check-offgrid check-power other-output-load
+.PHONY: all merge char frag sample test check signoff faults pending bench install promote clean check-energy check-offgrid check-power other-output-load mep check-mep
 
 all: merge
 
@@ -58,7 +58,14 @@ check-offgrid:
 	$(PYTHON) -m spcorner.offgrid --corner tt_1p20V_25C --lib $(BUILD)/lib/spcorner_sg13g2_tt_1p20V_25C.lib \
 		--points tests/cases/checks/offgrid.toml --build $(BUILD) -j $(JOBS)
 
-check: install test sample merge check-power check-energy check-offgrid pending
+# The minimal-energy-point sweep; it rewrites corners.toml and reports/mep.*
+mep:
+	$(SPCORNER) mep -j $(JOBS) --build $(BUILD)
+
+check-mep:
+	$(SPCORNER) mep-check -j $(JOBS) --build $(BUILD)
+
+check: install test sample merge check-power check-energy check-offgrid check-mep pending
 	$(MAKE) signoff
 	$(MAKE) faults
 
