@@ -6,7 +6,7 @@ CORNER ?= tt_1p20V_25C
 GROUP ?=
 SPCORNER = $(PYTHON) -m spcorner
 
-.PHONY: all merge char frag sample test check signoff faults pending bench install promote clean
+.PHONY: all merge char frag sample test check signoff faults pending bench install promote clean kit-histograms
 
 all: merge
 
@@ -40,6 +40,10 @@ signoff:
 faults:
 	signoff run signoff/faults.toml
 
+# Reads the last signoff run of signoff/spcorner.toml
+kit-histograms:
+	$(PYTHON) tools/kit_histograms.py --signoff build/signoff/spcorner --out reports/kit_nominal.md --png $(BUILD)/kit_nominal.png
+
 pending:
 	$(PYTHON) tools/pending.py signoff/pending
 
@@ -48,6 +52,7 @@ check-energy:
 
 check: install test sample merge check-energy pending
 	$(MAKE) signoff
+	$(MAKE) kit-histograms
 	$(MAKE) faults
 
 bench:

@@ -1,0 +1,183 @@
+import pytest
+
+from spcorner.char import make_setup
+from spcorner.flipflop import GridGroup
+from spcorner.grid import sample_points
+from spcorner.latch import Latch, OutputGroup, QuietGroup, groups, passive_cases
+from spcorner.sim import MEASURED, Result
+
+
+@pytest.fixture(scope="module")
+def dlhrq():
+    return make_setup("sg13g2_dlhrq_1", "tt_1p20V_25C")
+
+
+@pytest.fixture(scope="module")
+def dllrq():
+    return make_setup("sg13g2_dllrq_1", "tt_1p20V_25C")
+
+
+def model_of(setup) -> Latch:
+    return Latch.from_cell(setup.cell)
+
+
+# MODEL
+
+def test_model_of_dlhrq(dlhrq):
+    model = model_of(dlhrq)
+    assert model.inputs == ["D", "GATE", "RESET_B"]
+    assert model.clock == "GATE" and model.opens_on_rise()
+    assert model.outputs == {"Q": True}
+    assert model.preset is None
+
+
+def test_dllrq_opens_on_the_falling_enable(dllrq):
+    model = model_of(dllrq)
+    assert model.clock == "GATE_N" and not model.opens_on_rise()
+    assert model.transparent({"D": 0, "GATE_N": 0, "RESET_B": 1})
+    assert not model.transparent({"D": 0, "GATE_N": 1, "RESET_B": 1})
+
+
+def test_open_latch_follows_data(dlhrq):
+    model = model_of(dlhrq)
+    assert model.step({"D": 0, "GATE": 1, "RESET_B": 1}, 0, "D") == ({"D": 1, "GATE": 1, "RESET_B": 1}, 1)
+    assert model.step({"D": 1, "GATE": 1, "RESET_B": 1}, 1, "D") == ({"D": 0, "GATE": 1, "RESET_B": 1}, 0)
+
+
+def test_closed_latch_holds(dlhrq):
+    model = model_of(dlhrq)
+    assert model.step({"D": 0, "GATE": 0, "RESET_B": 1}, 1, "D") == ({"D": 1, "GATE": 0, "RESET_B": 1}, 1)
+    assert model.step({"D": 1, "GATE": 1, "RESET_B": 1}, 1, "GATE") == ({"D": 1, "GATE": 0, "RESET_B": 1}, 1)
+
+
+def test_opening_edge_loads_data(dlhrq, dllrq):
+    assert model_of(dlhrq).step({"D": 1, "GATE": 0, "RESET_B": 1}, 0, "GATE")[1] == 1
+    assert model_of(dllrq).step({"D": 0, "GATE_N": 1, "RESET_B": 1}, 1, "GATE_N")[1] == 0
+    assert model_of(dllrq).step({"D": 0, "GATE_N": 0, "RESET_B": 1}, 0, "GATE_N")[1] == 0
+
+
+def test_clear_forces_and_its_release_lets_data_through_an_open_latch(dlhrq):
+    model = model_of(dlhrq)
+    assert model.step({"D": 1, "GATE": 1, "RESET_B": 1}, 1, "RESET_B") == ({"D": 1, "GATE": 1, "RESET_B": 0}, 0)
+    assert model.step({"D": 1, "GATE": 1, "RESET_B": 0}, 0, "RESET_B")[1] == 1
+    assert model.step({"D": 1, "GATE": 0, "RESET_B": 0}, 0, "RESET_B")[1] == 0
+
+
+def test_ten_reachable_states_as_the_kit_lists(dlhrq):
+    model = model_of(dlhrq)
+    whens = {model.when(levels, q) for levels, q in model.states()}
+    assert len(whens) == 10
+    assert "D&GATE&RESET_B&!Q" not in whens and "!D&GATE&RESET_B&!Q" in whens
+    assert "D&GATE&!RESET_B&!Q" in whens and "D&GATE&!RESET_B&Q" not in whens
+
+
+def test_start_asserts_clear_with_the_latch_closed(dlhrq, dllrq):
+    assert model_of(dlhrq).start() == ({"D": 0, "GATE": 0, "RESET_B": 0}, 0)
+    assert model_of(dllrq).start() == ({"D": 0, "GATE_N": 1, "RESET_B": 0}, 0)
+
+
+# GROUPS
+
+def test_groups_of_a_latch(dlhrq, dllrq):
+    assert [group.name for group in groups(dlhrq)] == [
+        "data_D", "enable_GATE", "async_RESET_B", "passive_D", "passive_GATE", "passive_RESET_B",
+        "capacitance", "leakage"]
+    assert [group.name for group in groups(dllrq)][:3] == ["data_D", "enable_GATE_N", "async_RESET_B"]
+
+
+def test_clear_group_has_three_states_for_the_fall_and_one_for_the_rise(dlhrq):
+    group = OutputGroup(dlhrq, model_of(dlhrq), "async_RESET_B", "RESET_B", "Q", {"rise": "preset", "fall": "clear"})
+    assert len(group.cases["fall"]) == 3 and len(group.cases["rise"]) == 1
+    assert group.rising == {"rise": True, "fall": False}
+    levels, q = group.cases["rise"][0]
+    assert levels == {"D": 1, "GATE": 1, "RESET_B": 0} and q == 0
+
+
+def test_passive_edges_move_no_output(dlhrq):
+    model = model_of(dlhrq)
+    for pin in model.inputs:
+        for others, q, edges in passive_cases(model, pin):
+            levels = dict(others, **{pin: 0 if "rise" in edges else 1})
+            for edge in edges:
+                after, q_after = model.step(levels, q, pin)
+                assert q_after == q
+                levels, q = after, q_after
+
+
+def test_every_deck_is_primed_and_single_threaded(dlhrq):
+    for group in groups(dlhrq):
+        inner = getattr(group, "group", group)
+        deck = inner.build(inner.variants[-1], (6, 6))
+        assert deck.prime, deck.name
+        assert "set num_threads=1" in deck.text
+
+
+# WORST SIDE STATE
+
+class FakeRunner:
+    """Answers every deck from a function of its variant and grid point, and counts the decks."""
+
+    def __init__(self, delays):
+        self.delays = delays
+        self.decks = []
+
+    def map(self, decks, progress=None):
+        results = []
+        for deck in decks:
+            self.decks.append(deck)
+            variant, point = deck.info["variant"], deck.info["point"]
+            values = {name: 0.0 for name in deck.measures}
+            for check in deck.prime + deck.final:
+                values[check.measure] = deck.vdd if check.level == "high" else 0.0
+            for edge in ("rise", "fall"):
+                values[f"delay_{edge}"] = self.delays(edge, variant, point) * 1e-9
+                values[f"slew_{edge}"] = 0.05e-9
+            for tag in ("1", "2"):
+                values[f"q{tag}_x1"] = -1e-14 * (1 + variant[1])
+                values[f"ib{tag}_x1"] = values[f"ia{tag}_x1"] = 0.0
+            results.append(Result(deck.name, MEASURED, values))
+        return results
+
+
+@pytest.mark.parametrize("slowest, middle", [(1, 2), (2, 1)])
+def test_clear_takes_the_slowest_state_in_either_order(dlhrq, slowest, middle):
+    group = OutputGroup(dlhrq, model_of(dlhrq), "async_RESET_B", "RESET_B", "Q", {"rise": "preset", "fall": "clear"})
+    fall = {0: 0.10, slowest: 0.20, middle: 0.197}       # middle lies within 2 % of the slowest
+
+    def delays(edge, variant, point):
+        if edge == "rise":
+            return 0.3 if variant[1] == slowest else 0.25
+        return fall[variant[1]] + 0.001 * point[0]
+
+    runner = FakeRunner(delays)
+    data = GridGroup(group).run(runner)
+    (clear,) = [entry for entry in data["timing"] if entry["timing_type"] == "clear"]
+    assert clear["tables"]["cell_fall"][6][6] == pytest.approx(0.206)
+    assert clear["tables"]["cell_fall"][0][0] == pytest.approx(0.200)
+    power = data["internal_power"][0]["tables"]["fall_power"][0][0]
+    assert power == pytest.approx(1e-2 * (1 + slowest) * 1.2)
+    full = {deck.info["variant"] for deck in runner.decks if deck.info["point"] == (1, 2)}
+    assert full == {(0, slowest), (0, middle)}
+    assert len(runner.decks) == 3 * len(sample_points(7, 7)) + 2 * (49 - 5)
+
+
+def test_latch_without_preset_arc_writes_only_the_clear(dlhrq, dllrq):
+    def delays(edge, variant, point):
+        return 0.2
+
+    written = {}
+    for setup in (dlhrq, dllrq):
+        group = OutputGroup(setup, model_of(setup), "async_RESET_B", "RESET_B", "Q", {"rise": "preset", "fall": "clear"})
+        data = GridGroup(group).run(FakeRunner(delays))
+        written[setup.name] = sorted(entry["timing_type"] for entry in data["timing"])
+        assert set(data["internal_power"][0]["tables"]) == {"rise_power", "fall_power"}
+    assert written == {"sg13g2_dlhrq_1": ["clear"], "sg13g2_dllrq_1": ["clear", "preset"]}
+
+
+def test_passive_when_collision_is_refused(dlhrq, monkeypatch):
+    import spcorner.latch as latch
+    model = model_of(dlhrq)
+    monkeypatch.setattr(latch, "passive_cases", lambda model, pin: [({"GATE": 0, "RESET_B": 1}, 0, {"rise": True}),
+                                                                     ({"GATE": 0, "RESET_B": 1}, 0, {"fall": True})])
+    with pytest.raises(Exception, match="share one when"):
+        QuietGroup(dlhrq, model, "D")

@@ -1,0 +1,123 @@
+import re
+
+import pytest
+from liberty.parser import parse_liberty
+
+from liberty_header import KIT_HEADER
+from spcorner.char import UNBUILT_TYPES, cell_groups, make_setup
+from spcorner.liberty import check_readers, write_fragment, write_fragment_file
+from spcorner.sim import MEASURED, Result
+
+CELLS = ["sg13g2_dlhrq_1", "sg13g2_dllrq_1", "sg13g2_slgcp_1"]
+
+
+class AnswerAll:
+    """Plausible values for every measurement of every deck, outputs at the rails the deck expects."""
+
+    def map(self, decks, progress=None):
+        results = []
+        for deck in decks:
+            values = {}
+            for name in deck.measures:
+                if name.startswith(("delay", "slew")):
+                    values[name] = 0.1e-9
+                elif name == "charge":
+                    values[name] = (-2e-15 if deck.info["edge"] == "rise" else 2e-15) * deck.vdd
+                elif name in ("current", "earlier"):
+                    values[name] = -5e-10
+                elif name.startswith("q"):
+                    values[name] = -1e-14
+                else:
+                    values[name] = 0.0
+            for check in deck.prime + deck.final:
+                values[check.measure] = deck.vdd if check.level == "high" else 0.0
+            results.append(Result(deck.name, MEASURED, values))
+        return results
+
+
+@pytest.fixture(scope="module")
+def fragments():
+    texts = {}
+    for name in CELLS:
+        setup = make_setup(name, "tt_1p20V_25C")
+        measured = [{"cell": name, "corner": setup.corner.name, "group": group.name, **group.run(AnswerAll())}
+                    for group in cell_groups(setup)]
+        texts[name] = write_fragment(setup.cell, setup.corner, KIT_HEADER, 20.0, measured, ["test"],
+                                     allow_missing=UNBUILT_TYPES)
+    return texts
+
+
+def bare(value) -> str:
+    return str(value).strip("\"")
+
+
+def cell_of(text: str):
+    return parse_liberty(text).get_groups("cell")[0]
+
+
+def arcs(cell, pin: str) -> dict:
+    found = {}
+    for timing in cell.get_group("pin", pin).get_groups("timing"):
+        tables = sorted(group.group_name for group in timing.groups)
+        found[(bare(timing["related_pin"]), bare(timing.get("timing_type", "")))] = tables
+    return found
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_fragment_is_read_cleanly(tmp_path, fragments, name):
+    path = tmp_path / f"{name}.lib"
+    write_fragment_file(path, fragments[name])
+    check_readers(path)
+
+
+def test_latch_group_of_the_high_enable_latch(fragments):
+    cell = cell_of(fragments["sg13g2_dlhrq_1"])
+    latch = cell.get_groups("latch")[0]
+    assert [bare(arg) for arg in latch.args] == ["IQ", "IQN"]
+    assert (bare(latch["enable"]), bare(latch["data_in"]), bare(latch["clear"])) == ("GATE", "D", "!RESET_B")
+    assert arcs(cell, "Q") == {
+        ("D", "combinational"): ["cell_fall", "cell_rise", "fall_transition", "rise_transition"],
+        ("GATE", "rising_edge"): ["cell_fall", "cell_rise", "fall_transition", "rise_transition"],
+        ("RESET_B", "clear"): ["cell_fall", "fall_transition"]}
+
+
+def test_low_enable_latch_keeps_the_kit_preset_arc(fragments):
+    cell = cell_of(fragments["sg13g2_dllrq_1"])
+    assert bare(cell.get_groups("latch")[0]["enable"]) == "!GATE_N"
+    found = arcs(cell, "Q")
+    assert found[("GATE_N", "falling_edge")] == ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]
+    assert found[("RESET_B", "preset")] == ["cell_rise", "rise_transition"]
+    assert found[("RESET_B", "clear")] == ["cell_fall", "fall_transition"]
+
+
+@pytest.mark.parametrize("name", CELLS[:2])
+def test_latch_checks_are_left_out_for_now(fragments, name):
+    types = re.findall(r"timing_type : (\w+);", fragments[name])
+    assert set(types) <= {"combinational", "rising_edge", "falling_edge", "clear", "preset"}
+
+
+def test_clock_gate_structure(fragments):
+    cell = cell_of(fragments["sg13g2_slgcp_1"])
+    assert bare(cell["clock_gating_integrated_cell"]) == "latch_posedge_precontrol"
+    assert str(cell["dont_use"]) == "true" and str(cell["dont_touch"]) == "true"
+    table = cell.get_groups("statetable")[0]
+    assert [bare(arg) for arg in table.args] == ["CLK GATE SCE", "int_GATE"]
+    assert "H - - : - : N" in str(table["table"])
+    assert str(cell.get_group("pin", "int_GATE")["direction"]) == "internal"
+    gclk = cell.get_group("pin", "GCLK")
+    assert bare(gclk["state_function"]) == "CLK * int_GATE"
+    assert str(gclk["clock_gate_out_pin"]) == "true"
+    for pin, attribute in (("CLK", "clock_gate_clock_pin"), ("GATE", "clock_gate_enable_pin"),
+                           ("SCE", "clock_gate_test_pin")):
+        assert str(cell.get_group("pin", pin)[attribute]) == "true"
+    assert arcs(cell, "GCLK") == {("CLK", ""): ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]}
+
+
+def test_clock_gate_energy_groups(fragments):
+    cell = cell_of(fragments["sg13g2_slgcp_1"])
+    gclk = cell.get_group("pin", "GCLK").get_groups("internal_power")
+    assert [bare(power["related_pin"]) for power in gclk] == ["CLK"]
+    clock = cell.get_group("pin", "CLK").get_groups("internal_power")
+    assert sorted(bare(power["when"]) for power in clock) == [
+        "!GATE&!SCE&!GCLK", "!GATE&SCE&!GCLK", "GATE&!SCE&!GCLK", "GATE&SCE&!GCLK"]
+    assert len(cell.get_groups("leakage_power")) == 12
