@@ -1,8 +1,9 @@
 Characterisation method
 =======================
 
-This note gives the method as built for edge-triggered flip-flops (``kind = "flip_flop"``), where it
-departs from or adds to the plan. Numbers that a check depends on are stated once here.
+This note gives the method as built for edge-triggered flip-flops (``kind = "flip_flop"``), latches
+(``kind = "latch"``) and the clock gate (``kind = "clock_gate"``), where it departs from or adds to the
+plan. Numbers that a check depends on are stated once here.
 
 Decks
 -----
@@ -80,3 +81,97 @@ Stack nodes of ``sg13g2_dfrbp_2`` settle through sub-threshold currents. The lea
 30 us, 100 us and 1 ms. The mean current over the end of the hold fell from 3.1 nA and 0.94 nA to
 0.495 nA and 0.4736 nA, and was 0.4732 nA from 30 us on. The hold is therefore long, and its maximum
 step is 1/200 of it.
+
+Latches and the clock gate
+--------------------------
+
+``sg13g2_dlhrq_1``, ``sg13g2_dllrq_1`` and ``sg13g2_slgcp_1`` reuse the deck template, the priming
+search, the side-state selection, the energy measurement and the runner of the flip-flops. Their
+models and groups are in ``spcorner/latch.py`` and ``spcorner/clockgate.py``.
+
+A latch is modelled from its ``latch`` group. It is transparent while ``enable`` is true, and the clear
+or preset forces the stored value. Every input toggle evaluates the state again, so releasing the clear
+on an open latch loads D. Decks start with RESET_B low and the latch closed (GATE low for
+``sg13g2_dlhrq_1``, GATE_N high for ``sg13g2_dllrq_1``).
+
+The clock gate is modelled from its ``statetable`` and the output's ``state_function``. We accept the
+symbols of a level-sensitive table only: L, H and - for inputs and current state, and L, H and N for
+the next state. A row that does not fit the nodes or holds another symbol, an input and state
+combination that no row covers, and two matching rows that disagree all stop characterisation with
+an error naming the cell. Decks start with CLK, GATE and SCE low. CLK low makes the internal latch
+transparent, so int_GATE is low whatever the DC solution picks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - what one deck does
+     - table values
+   * - ``data_D``
+     - with the latch open, D rises and then falls
+     - ``combinational`` D to Q, Q's energy from D
+   * - ``enable_GATE``, ``enable_GATE_N``
+     - the opening edge stores 1, the latch is closed and D changes, the opening edge stores 0
+     - ``rising_edge`` (GATE) or ``falling_edge`` (GATE_N) to Q, Q's energy from the enable
+   * - ``async_RESET_B``
+     - RESET_B falls with Q high, then rises on an open latch with D high
+     - ``clear`` arc, the ``preset`` arc where the description has one, Q's rise and fall energy
+       from RESET_B
+   * - ``clk``
+     - CLK rises with the enable latched high, then falls
+     - ``combinational`` CLK to GCLK, GCLK's energy from CLK
+   * - ``passive_<pin>``, ``capacitance``, ``leakage``
+     - as for the flip-flops, over every reachable state
+     - passive energy per ``when``, capacitance, leakage per state
+
+Each cell has one output, so every delay deck holds one instance with the output at the table load,
+and no energy is split. A deck pairs one state for the output's rise with one for its fall, and the
+group has as many decks per grid point as the larger of the two state counts. The clear of a latch
+has three states for the fall (open with D high, closed with D low or high) and one for the rise. The
+clock gate has three for the rise (GATE, SCE or both high before CLK rises) and four for the fall
+(any GATE and SCE while CLK is high). Each edge's table and energy take that edge's slowest state.
+The state repeated to fill the pairs ties with itself within 2 %, so every pair of these two groups
+runs the whole grid.
+
+The flip-flop pairing of passive edges assumes that both levels of a pin hold the same stored
+value. That fails for the clock gate, where CLK falling with int_GATE low and GATE or SCE high opens
+the latch and raises int_GATE while GCLK stays low. Passive edges are therefore found from every
+reachable state. A rise is paired with the fall back where both move no output, and any other
+quiet edge gets a deck of its own. Capacitance likewise takes both edges of every input from every
+reachable state. A ``when`` names the inputs and the output, and never the internal node.
+
+The latch checks (``setup_falling``, ``hold_falling``, ``recovery_falling`` and ``removal_falling``
+against GATE, their ``_rising`` forms against GATE_N, minimum pulse widths) and the clock gate's setup,
+hold and CLK pulse width are not simulated yet. The writer leaves them out through the allow-missing
+list of ``spcorner/char.py``, and ``signoff/pending`` holds a row for each cell.
+
+Arc types
+~~~~~~~~~
+
+*CLK to GCLK is combinational.* The description gives the arc no ``timing_type``, and the written
+Liberty keeps it so, which readers take as ``combinational``. GCLK is CLK ANDed with the latched
+enable, and each GCLK edge follows the CLK edge of the same direction. A static timing tool must carry
+the clock through the cell to the gated registers, and it propagates clocks through combinational
+arcs but not through edge arcs, which start data paths. The gating itself is timed by the setup and
+hold arcs of GATE and SCE against CLK, which are not built yet.
+
+*The preset arc of sg13g2_dllrq_1 is kept.* The kit lists RESET_B to Q with ``timing_type : preset``
+and ``positive_unate`` on ``sg13g2_dllrq_1``. The edge is real: RESET_B rising on an open latch with D
+high raises Q through the reset NAND and the output inverter. A ``preset`` or ``clear`` arc puts
+that path in the asynchronous class, which an STA tool times only when asked (OpenSTA's
+``sta_preset_clear_arcs_enabled``). That is what a timing engineer expects of a reset path, and a
+``combinational`` label would instead put the reset tree on every data path through the latch. We keep
+the kit's name, so that a netlist timed with the kit library sees the same arcs with ours, and we time
+it at its one state. ``sg13g2_dlhrq_1`` has the same edge, but its kit description has no arc for it
+and we add none. signoff's liberty check notes "RESET_B rise to Q rise" as left out on that cell. Both
+cells write the edge's energy as Q's ``rise_power`` from RESET_B.
+
+Leakage hold of the latches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the clear asserted on an open latch and D low, both series pull-downs of the reset NAND in
+``sg13g2_dlhrq_1`` are off and the node between them floats. The leakage deck of state ``!D&GATE&!RESET_B&!Q`` at ``tt_1p20V_25C`` was run
+with holds of 50 us, 100 us, 200 us and 1 ms. With 50 us the mean VDD current moved from 268.5 pA to
+272.2 pA between 50-60 % and 90-100 % of the hold, which the 1 % drift limit refuses. From about 80 us on
+it stays at 273.84 pA, the value of the 1 ms run. The latches and the clock gate therefore hold each
+state for 200,000 time units (200 us at 1.2 V).

@@ -246,8 +246,8 @@ class StateCapacitanceGroup(CapacitanceGroup):
 
 
 class HeldLeakageGroup(LeakageGroup):
-    """Leakage after a longer hold: with the clear asserted on an open latch, the node between the clear and
-    data pull-downs floats and took about 80 us to settle at 1.2 V."""
+    """Leakage after a longer hold: with the clear asserted on an open latch and D low, the node between
+    the two series pull-downs of the reset NAND floats, and it took about 80 us to settle at 1.2 V."""
     settle_units = 200000
 
 
@@ -269,7 +269,10 @@ def input_groups(setup, model) -> list:
 
 
 def groups(setup) -> list:
-    model = Latch.from_cell(setup.cell)
+    try:
+        model = Latch.from_cell(setup.cell)
+    except (KeyError, ValueError) as error:
+        raise CharError(f"{setup.name}: the latch group cannot be read ({error})") from None
     output = single_output(setup, model)
     data = model.next_state.names()
     if len(data) != 1:

@@ -1,8 +1,9 @@
 import pytest
 
 from spcorner.char import make_setup
+from spcorner.clockgate import groups as clockgate_groups
 from spcorner.flipflop import GridGroup
-from spcorner.grid import sample_points
+from spcorner.grid import CharError, sample_points
 from spcorner.latch import Latch, OutputGroup, QuietGroup, groups, passive_cases
 from spcorner.sim import MEASURED, Result
 
@@ -139,10 +140,20 @@ class FakeRunner:
         return results
 
 
-@pytest.mark.parametrize("slowest, middle", [(1, 2), (2, 1)])
-def test_clear_takes_the_slowest_state_in_either_order(dlhrq, slowest, middle):
-    group = OutputGroup(dlhrq, model_of(dlhrq), "async_RESET_B", "RESET_B", "Q", {"rise": "preset", "fall": "clear"})
-    fall = {0: 0.10, slowest: 0.20, middle: 0.197}       # middle lies within 2 % of the slowest
+def delay_group(name: str):
+    setup = make_setup(name, "tt_1p20V_25C")
+    if name == "sg13g2_slgcp_1":
+        return next(group.group for group in clockgate_groups(setup) if group.name == "clk")
+    return OutputGroup(setup, model_of(setup), "async_RESET_B", "RESET_B", "Q", {"rise": "preset", "fall": "clear"})
+
+
+@pytest.mark.parametrize("name, slowest, middle", [
+    ("sg13g2_dlhrq_1", 1, 2), ("sg13g2_dlhrq_1", 2, 1),
+    ("sg13g2_slgcp_1", 2, 3), ("sg13g2_slgcp_1", 3, 2)])
+def test_fall_takes_the_slowest_state_in_either_order(name, slowest, middle):
+    group = delay_group(name)
+    fall = {index: 0.10 for index in range(len(group.cases["fall"]))}
+    fall.update({slowest: 0.20, middle: 0.197})       # middle lies within 2 % of the slowest
 
     def delays(edge, variant, point):
         if edge == "rise":
@@ -151,14 +162,15 @@ def test_clear_takes_the_slowest_state_in_either_order(dlhrq, slowest, middle):
 
     runner = FakeRunner(delays)
     data = GridGroup(group).run(runner)
-    (clear,) = [entry for entry in data["timing"] if entry["timing_type"] == "clear"]
-    assert clear["tables"]["cell_fall"][6][6] == pytest.approx(0.206)
-    assert clear["tables"]["cell_fall"][0][0] == pytest.approx(0.200)
+    (timing,) = [entry for entry in data["timing"] if "cell_fall" in entry["tables"]]
+    assert timing["tables"]["cell_fall"][6][6] == pytest.approx(0.206)
+    assert timing["tables"]["cell_fall"][0][0] == pytest.approx(0.200)
     power = data["internal_power"][0]["tables"]["fall_power"][0][0]
     assert power == pytest.approx(1e-2 * (1 + slowest) * 1.2)
+    close = {variant for variant in group.variants if variant[1] in (slowest, middle)}
     full = {deck.info["variant"] for deck in runner.decks if deck.info["point"] == (1, 2)}
-    assert full == {(0, slowest), (0, middle)}
-    assert len(runner.decks) == 3 * len(sample_points(7, 7)) + 2 * (49 - 5)
+    assert full == close and len(close) == 2
+    assert len(runner.decks) == len(group.variants) * len(sample_points(7, 7)) + 2 * (49 - 5)
 
 
 def test_latch_without_preset_arc_writes_only_the_clear(dlhrq, dllrq):
@@ -181,3 +193,12 @@ def test_passive_when_collision_is_refused(dlhrq, monkeypatch):
                                                                      ({"GATE": 0, "RESET_B": 1}, 0, {"fall": True})])
     with pytest.raises(Exception, match="share one when"):
         QuietGroup(dlhrq, model, "D")
+
+
+def test_enable_on_two_pins_stops_characterisation(dlhrq):
+    import copy
+    broken = copy.copy(dlhrq)
+    broken.cell = copy.deepcopy(dlhrq.cell)
+    broken.cell["latch"]["enable"] = "GATE & D"
+    with pytest.raises(CharError, match="sg13g2_dlhrq_1: the latch group cannot be read"):
+        groups(broken)

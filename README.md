@@ -50,6 +50,9 @@ The arc groups of a flip-flop are:
 | `capacitance` | every state and edge at the smallest slew | charge over swing |
 | `leakage` | every reachable state | VDD times the mean supply current after a 50 us settle |
 
+Latches have `data_D`, `enable_<pin>` and `async_RESET_B` in place of `clk`, and the clock gate has a
+`clk` group for CLK to GCLK; `doc/method.rst` describes them.
+
 Internal energy is the supply energy over the window less leakage over it and the C V^2 of the load
 that the supply charges. Where one edge moves Q and Q_N, the shared energy is written once, under
 Q, and Q_N holds only the extra energy its own load causes, because a power tool adds both outputs.
@@ -58,7 +61,7 @@ Q, and Q_N holds only the extra energy its own load causes, because a power tool
 
 - A cell: `python3 tools/describe_cell.py <cell> --out cells/` writes `cells/<cell>.toml` from the
   kit Liberty's non-numeric attributes, the LEF and the subckt. Cells of a kind that has arc groups
-  (`flip_flop` today) can then be characterised; other kinds stop with an error naming the kind.
+  (`flip_flop`, `latch` and `clock_gate`) can then be characterised; other kinds stop with an error naming the kind.
 - A corner: names follow `<process>_<volts>V_<temp>C` (for example `tt_0p30V_25C`). The nominal
   corner `tt_1p20V_25C` needs nothing more. Any other corner must be listed in `corners.toml` with
   its delay scale, which the minimal-energy-point study writes.
@@ -70,7 +73,8 @@ Q, and Q_N holds only the extra energy its own load causes, because a power tool
 `make check` runs the unit tests, the CI sample (`sg13g2_dfrbp_2` at `tt_1p20V_25C`), the own energy
 check, the pending list and then `signoff run signoff/spcorner.toml` (every check, with `[[rebuilt]]`
 comparing the fresh fragment with the committed one) and `signoff run signoff/faults.toml` (the
-planted faults, each a patch in `tests/faults/`). `make bench` reports CPU seconds per table value and
+planted faults, each a patch in `tests/faults/`). `make kit-histograms` writes `reports/kit_nominal.md`
+from the last signoff run, with the error of every table entry against the kit. `make bench` reports CPU seconds per table value and
 the speed-up of two workers over one.
 
 `signoff/pending` lists every figure not yet met and every part of the specification not built yet.
