@@ -1,9 +1,9 @@
 import itertools
 from dataclasses import dataclass
 
+from .flipflop import GridGroup
 from .grid import CharError
 from .latch import OutputGroup, input_groups, single_output
-from .flipflop import GridGroup
 from .logic import Expression, ExpressionError, assignments, when_text
 from .sequential import FlipFlop, PrimingError
 
