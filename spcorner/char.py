@@ -1,12 +1,13 @@
 import json
 import os
+import resource
 import sys
 import tomllib
 from pathlib import Path
 
 from tqdm import tqdm
 
-from . import constraints, flipflop
+from . import clockgate, constraints, flipflop, latch
 from .corners import load as load_corner
 from .grid import CharError
 from .kit import KitError, open_kit
@@ -23,7 +24,10 @@ CONVENTIONS = (
     "A power or leakage when names at most one of two outputs that are each other's inverse, because a power "
     "tool weighs the pins of a when as independent.",
 )
-UNBUILT_TYPES = {"flip_flop": frozenset({"non_seq_setup_rising", "non_seq_hold_rising"})}
+UNBUILT_CHECKS = frozenset({"setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width",
+                            "setup_falling", "hold_falling", "recovery_falling", "removal_falling"})
+UNBUILT_TYPES = {"flip_flop": frozenset({"non_seq_setup_rising", "non_seq_hold_rising"}),
+                 "latch": UNBUILT_CHECKS, "clock_gate": UNBUILT_CHECKS}
 
 
 def flip_flop_groups(setup) -> list:
@@ -31,7 +35,7 @@ def flip_flop_groups(setup) -> list:
     return flipflop.groups(setup) + constraints.groups(setup, model, setup.committed)
 
 
-BUILDERS = {"flip_flop": flip_flop_groups}
+BUILDERS = {"flip_flop": flip_flop_groups, "latch": latch.groups, "clock_gate": clockgate.groups}
 
 
 def read_cell(name: str, folder: Path = ROOT / "cells") -> dict:
@@ -74,6 +78,11 @@ def cell_groups(setup: Setup) -> list:
     return BUILDERS[kind](setup)
 
 
+def children_cpu() -> float:
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def meas_folder(build: Path, corner: str, cell: str) -> Path:
     return build / "meas" / corner / cell
 
@@ -91,13 +100,15 @@ def characterise(cell_name: str, corner_name: str, build: Path, jobs: int = 1, o
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for group in groups:
+        simulated, cached, cpu = runner.simulated, runner.cached, children_cpu()
         with tqdm(desc=f"{cell_name} {group.name}", unit="deck", disable=not sys.stderr.isatty()) as bar:
             data = group.run(runner, bar.update)
         data = {"cell": cell_name, "corner": corner_name, "group": group.name, **data}
         path = folder / f"{group.name}.json"
         write_fragment_file(path, json.dumps(data, indent=1) + "\n")
         written.append(path)
-        log(f"{cell_name} {corner_name} {group.name}: {runner.simulated} simulated, {runner.cached} cached")
+        log(f"{cell_name} {corner_name} {group.name}: {runner.simulated - simulated} simulated "
+            f"({children_cpu() - cpu:.1f} CPU s), {runner.cached - cached} cached")
     return written
 
 
