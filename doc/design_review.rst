@@ -316,3 +316,42 @@ compared with separately written ngspice decks. Rows P1 and P2 are its findings.
        stated in the method note and the Liberty header, and ``reports/other_output_load.md`` gives the
        difference per arc and corner to derate by.
      - ``make other-output-load``, ``tests/test_other_output_load.py``
+
+Timing checks as built
+----------------------
+
+Rows C1 to C3 were found while the checks of ``sg13g2_dfrbp_2`` were built, by the off-grid gate and
+by signoff's ``arcs`` check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 31 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - On the kit's four check slews (0.0186, 0.516, 1.263 and 2.507 ns) the checks bend along the
+       constrained-pin axis, so OpenSTA's interpolation between grid points was up to 12.6 ps off a
+       direct bisection (hold of D rising at 0.3 ns and 1.9 ns).
+     - high
+     - The constrained pin takes the seven delay slews of the kit. The related pin keeps the four
+       check slews, along which the checks are close to straight.
+     - ``make check-offgrid``
+   * - C2
+     - A pulse-width trial drawn with full ramps cannot be narrower than its ramp, so at large slews the
+       smallest pulse tried still works and the written width is the ramp, not the cell's.
+     - medium
+     - A pulse narrower than its ramp is drawn as two ramps that meet below the far rail, so that the
+       bisection can reach the cell's own limit. signoff finds the cell disturbed 30 % short of it.
+     - ``tests/test_constraints.py::test_pulse_width_at_the_threshold``,
+       ``signoff run signoff/spcorner.toml`` (pulse items)
+   * - C3
+     - An ideal clock in OpenSTA takes its edge slew from ``set_clock_transition`` at a setup or hold
+       check and from the pin's input transition at a pulse-width check. With only one set, the gate
+       read the table at a zero slew and reported errors of up to 440 ps that were not the library's.
+     - medium
+     - ``sta/offgrid.tcl`` sets both for the clock under test.
+     - ``make check-offgrid`` (on-grid reads agree with the tables)
