@@ -354,4 +354,4 @@ by signoff's ``arcs`` check.
        read the table at a zero slew and reported errors of up to 440 ps that were not the library's.
      - medium
      - ``sta/offgrid.tcl`` sets both for the clock under test.
-     - ``make check-offgrid`` (on-grid reads agree with the tables)
+     - ``make check-offgrid``, ``tests/test_offgrid.py::test_opensta_reads_a_grid_point_as_its_table_entry``

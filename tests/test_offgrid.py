@@ -88,3 +88,18 @@ def test_missing_or_garbled_points_file_fails(tmp_path):
     partial.write_text('[[point]]\ncell = "sg13g2_dfrbp_2"\npin = "D"\n')
     with pytest.raises(GateError, match="lacks"):
         read_points(partial)
+
+
+def test_opensta_reads_a_grid_point_as_its_table_entry():
+    from liberty.parser import parse_liberty
+
+    from spcorner.offgrid import ROOT, sta_check
+
+    library = ROOT / "lib" / "tt_1p20V_25C" / "sg13g2_dfrbp_2.lib"
+    cell = parse_liberty(library.read_text()).get_groups("cell")[0]
+    timing = next(group for group in cell.get_group("pin", "D").get_groups("timing")
+                  if str(group["timing_type"]) == "hold_rising")
+    table = [list(row) for row in timing.get_group("fall_constraint").get_array("values")]
+    point = {"pin": "D", "related_pin": "CLK", "timing_type": "hold_rising", "table": "fall_constraint",
+             "constrained_slew": 0.3294, "related_slew": 1.263}
+    assert sta_check(library, "sg13g2_dfrbp_2", point, 1.0) == pytest.approx(table[3][2], abs=1e-6)
