@@ -1,37 +1,46 @@
-PYTHON ?= python3
+VENV = .venv
+PYTHON = $(VENV)/bin/python
 BUILD ?= build
 JOBS ?= $(shell nproc)
 CELL ?= sg13g2_dfrbp_2
 CORNER ?= tt_1p20V_25C
 GROUP ?=
 SPCORNER = $(PYTHON) -m spcorner
+CELLS = $(basename $(notdir $(wildcard cells/*.toml)))
 
-.PHONY: all merge char frag sample test check signoff faults pending bench install promote clean
+# The checkout's own environment, made when PYTHON is left at its default
+INSTALLED = $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
+
+.PHONY: all merge char frag sample test check check-cells signoff faults pending bench install promote clean
 
 all: merge
 
-merge:
+# pip keeps no cache, so nothing is written outside the checkout
+$(VENV)/installed: pyproject.toml
+	test -x $(VENV)/bin/python || python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --no-cache-dir --disable-pip-version-check -e '.[test]'
+	touch $@
+
+install: $(INSTALLED)
+
+merge: $(INSTALLED)
 	$(SPCORNER) merge --build $(BUILD)
 
 # Characterisation runs only when asked for, never from file timestamps
-char:
+char: $(INSTALLED)
 	$(SPCORNER) char --cell $(CELL) --corner $(CORNER) $(if $(GROUP),--group $(GROUP)) -j $(JOBS) --build $(BUILD)
 
-frag:
+frag: $(INSTALLED)
 	$(SPCORNER) write --cell $(CELL) --corner $(CORNER) --build $(BUILD)
 
 # The CI sample, characterised afresh
 sample:
 	$(MAKE) char frag CELL=sg13g2_dfrbp_2 CORNER=tt_1p20V_25C GROUP=
 
-promote:
-	mkdir -p lib/$(CORNER)
-	cp $(BUILD)/frag/$(CORNER)/$(CELL).lib lib/$(CORNER)/$(CELL).lib
+promote: $(INSTALLED)
+	$(SPCORNER) promote --cell $(CELL) --corner $(CORNER) --build $(BUILD)
 
-install:
-	$(PYTHON) -m pip install --quiet -e '.[test]'
-
-test:
+test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -40,17 +49,24 @@ signoff:
 faults:
 	signoff run signoff/faults.toml
 
-pending:
+pending: $(INSTALLED)
 	$(PYTHON) tools/pending.py signoff/pending
 
-check-energy:
+# Every cell description regenerated from the kit must equal the committed one
+check-cells: $(INSTALLED)
+	rm -rf $(BUILD)/cells
+	mkdir -p $(BUILD)/cells
+	$(PYTHON) tools/describe_cell.py $(CELLS) --out $(BUILD)/cells > /dev/null
+	diff -r cells $(BUILD)/cells
+
+check-energy: $(INSTALLED)
 	$(PYTHON) -m spcorner.energy_check --lib $(BUILD)/lib/spcorner_sg13g2_tt_1p20V_25C.lib --build $(BUILD)
 
-check: install test sample merge check-energy pending
+check: install test check-cells sample merge check-energy pending
 	$(MAKE) signoff
 	$(MAKE) faults
 
-bench:
+bench: $(INSTALLED)
 	$(PYTHON) tools/bench.py --build $(BUILD)/bench
 
 clean:

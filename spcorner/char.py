@@ -1,5 +1,6 @@
 import json
 import os
+import shutil
 import sys
 import tomllib
 from pathlib import Path
@@ -12,7 +13,7 @@ from .grid import CharError
 from .kit import KitError, open_kit
 from .liberty import write_fragment, write_fragment_file
 from .setup import Setup
-from .sim import Runner
+from .sim import Interrupted, Runner
 
 ROOT = Path(__file__).resolve().parent.parent
 NOMINAL_TEMPLATE = "TIMING_DELAY_7x7ds1"
@@ -64,26 +65,80 @@ def meas_folder(build: Path, corner: str, cell: str) -> Path:
     return build / "meas" / corner / cell
 
 
+class Progress:
+    """Deck counts of one group: a bar on a terminal, else a line at every tenth of the decks asked for."""
+
+    def __init__(self, label: str, stream=None):
+        self.label = label
+        self.stream = stream or sys.stdout
+        self.total = self.done = self.cached = self.shown = 0
+        terminal = self.stream.isatty()
+        self.bar = tqdm(desc=label, unit="deck", disable=not sys.stderr.isatty()) if terminal else None
+
+    def expect(self, count: int):
+        # A grid group asks for its full-grid decks after the sample points, so the total can grow.
+        self.total += count
+        self.shown = self.done * 10 // max(self.total, 1)
+        if self.bar:
+            self.bar.total = self.total
+            self.bar.refresh()
+
+    def __call__(self, result=None):
+        self.done += 1
+        self.cached += bool(result is not None and result.cached)
+        if self.bar:
+            self.bar.update()
+            return
+        tenth = self.done * 10 // max(self.total, self.done)
+        if tenth > self.shown:
+            self.shown = tenth
+            print(f"{self.label}: {self.done} of {self.total} decks done, {self.cached} from the cache",
+                  file=self.stream, flush=True)
+
+    def close(self):
+        if self.bar:
+            self.bar.close()
+
+
+def failed_folder(build: Path, corner: str, cell: str) -> Path:
+    return build / "failed" / corner / cell
+
+
+def group_names(cell_name: str, corner_name: str, root: Path = ROOT) -> list[str]:
+    return [group.name for group in cell_groups(make_setup(cell_name, corner_name, root))]
+
+
 def characterise(cell_name: str, corner_name: str, build: Path, jobs: int = 1, only: str | None = None,
                  root: Path = ROOT, log=print) -> list[Path]:
     setup = make_setup(cell_name, corner_name, root)
     groups = cell_groups(setup)
     if only:
+        names = [group.name for group in groups]
         groups = [group for group in groups if group.name == only]
         if not groups:
-            raise CharError(f"{cell_name} has no group {only}")
-    runner = Runner(setup.kit, build, jobs)
+            raise CharError(f"{cell_name} has no group {only}; its groups are {', '.join(names)}")
+    failed = failed_folder(build, corner_name, cell_name)
+    runner = Runner(setup.kit, build, jobs, failed=failed)
     folder = meas_folder(build, corner_name, cell_name)
     folder.mkdir(parents=True, exist_ok=True)
     written = []
-    for group in groups:
-        with tqdm(desc=f"{cell_name} {group.name}", unit="deck", disable=not sys.stderr.isatty()) as bar:
-            data = group.run(runner, bar.update)
-        data = {"cell": cell_name, "corner": corner_name, "group": group.name, **data}
-        path = folder / f"{group.name}.json"
-        write_fragment_file(path, json.dumps(data, indent=1) + "\n")
-        written.append(path)
-        log(f"{cell_name} {corner_name} {group.name}: {runner.simulated} simulated, {runner.cached} cached")
+    try:
+        for group in groups:
+            progress = Progress(f"{cell_name} {corner_name} {group.name}")
+            try:
+                data = group.run(runner, progress)
+            finally:
+                progress.close()
+            data = {"cell": cell_name, "corner": corner_name, "group": group.name, **data}
+            path = folder / f"{group.name}.json"
+            write_fragment_file(path, json.dumps(data, indent=1) + "\n")
+            written.append(path)
+            shutil.rmtree(failed / group.name, ignore_errors=True)
+            log(f"{cell_name} {corner_name} {group.name}: {runner.simulated} simulated, {runner.cached} cached")
+    except (KeyboardInterrupt, Interrupted):
+        done = runner.simulated + runner.cached
+        raise Interrupted(f"interrupted, {done} decks done ({runner.cached} of them from the cache); "
+                          "nothing was filed as failed") from None
     return written
 
 
@@ -118,14 +173,14 @@ def jobs_default() -> int:
 
 def merge_corner(corner_name: str, build: Path, root: Path = ROOT) -> Path:
     """Join a corner's committed fragments, each replaced by a fresh one where build/frag holds it."""
-    from .merge import merge_fragments
+    from .merge import kit_header, merge_fragments
 
     fragments = {path.stem: path for path in sorted((root / "lib" / corner_name).glob("*.lib"))}
     fresh = {path.stem: path for path in sorted((build / "frag" / corner_name).glob("*.lib"))}
     fragments.update(fresh)
     if not fragments:
         raise CharError(f"corner {corner_name} has no fragment in lib/{corner_name} or {build}/frag/{corner_name}")
-    text = merge_fragments([fragments[name] for name in sorted(fragments)], corner_name)
+    text = merge_fragments([fragments[name] for name in sorted(fragments)], corner_name, kit_header=kit_header(open_kit()))
     out = build / "lib" / f"spcorner_sg13g2_{corner_name}.lib"
     out.parent.mkdir(parents=True, exist_ok=True)
     write_fragment_file(out, text)
@@ -136,3 +191,21 @@ def corners_with_fragments(build: Path, root: Path = ROOT) -> list[str]:
     names = {path.name for path in (root / "lib").glob("*") if path.is_dir()}
     names |= {path.name for path in (build / "frag").glob("*") if path.is_dir()}
     return sorted(names)
+
+
+def promote(cell_name: str, corner_name: str, build: Path, root: Path = ROOT) -> Path:
+    """Copy a fresh fragment into lib/<corner>/ once the corner still merges with it in place."""
+    from .merge import kit_header, merge_fragments
+
+    fresh = build / "frag" / corner_name / f"{cell_name}.lib"
+    if not fresh.is_file():
+        raise CharError(f"{fresh} does not exist (make char frag CELL={cell_name} CORNER={corner_name}); "
+                        "nothing was promoted")
+    folder = root / "lib" / corner_name
+    fragments = {path.stem: path for path in sorted(folder.glob("*.lib"))}
+    fragments[cell_name] = fresh
+    merge_fragments([fragments[name] for name in sorted(fragments)], corner_name, kit_header=kit_header(open_kit()))
+    folder.mkdir(parents=True, exist_ok=True)
+    out = folder / f"{cell_name}.lib"
+    write_fragment_file(out, fresh.read_text())
+    return out

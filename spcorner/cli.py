@@ -2,13 +2,13 @@ import argparse
 import sys
 from pathlib import Path
 
-from .char import characterise, corners_with_fragments, jobs_default, merge_corner, write_cell
-from .corners import CornerError
+from .char import characterise, corners_with_fragments, group_names, jobs_default, merge_corner, promote, write_cell
+from .corners import NOMINAL, CornerError
 from .grid import CharError
-from .kit import KitError
+from .kit import KitError, pdk_notice
 from .liberty import LibertyError
 from .merge import MergeError
-from .sim import RunFailed
+from .sim import Interrupted, RunFailed
 
 
 def main(argv=None) -> int:
@@ -27,11 +27,25 @@ def main(argv=None) -> int:
     merge = commands.add_parser("merge", help="merge each corner's fragments into one library")
     merge.add_argument("--corner", action="append")
     merge.add_argument("--build", type=Path, default=Path("build"))
+    groups = commands.add_parser("groups", help="list a cell's arc groups")
+    groups.add_argument("--cell", required=True)
+    groups.add_argument("--corner", default=NOMINAL.name)
+    promoted = commands.add_parser("promote", help="copy a fresh fragment to lib/<corner>/ after checking it")
+    promoted.add_argument("--cell", required=True)
+    promoted.add_argument("--corner", required=True)
+    promoted.add_argument("--build", type=Path, default=Path("build"))
     args = parser.parse_args(argv)
 
     try:
         if args.command == "char":
+            notice = pdk_notice()
+            if notice:
+                print(f"spcorner: {notice}", file=sys.stderr)
             characterise(args.cell, args.corner, args.build, args.jobs or jobs_default(), args.group)
+        elif args.command == "groups":
+            print("\n".join(group_names(args.cell, args.corner)))
+        elif args.command == "promote":
+            print(promote(args.cell, args.corner, args.build))
         elif args.command == "write":
             print(write_cell(args.cell, args.corner, args.build))
         elif args.command == "merge":
@@ -40,4 +54,10 @@ def main(argv=None) -> int:
     except (CharError, CornerError, KitError, LibertyError, MergeError, RunFailed) as error:
         print(f"spcorner: {error}", file=sys.stderr)
         return 1
+    except Interrupted as error:
+        print(f"spcorner: {error}", file=sys.stderr)
+        return 130
+    except KeyboardInterrupt:
+        print("spcorner: interrupted", file=sys.stderr)
+        return 130
     return 0

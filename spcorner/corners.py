@@ -1,3 +1,4 @@
+import math
 import re
 import tomllib
 from dataclasses import dataclass
@@ -61,11 +62,56 @@ def load(name: str, table: Path | None = None) -> Corner:
         return corner
     if table is None or not table.exists():
         raise CornerError(f"corner '{name}' is not the nominal one and {table} does not exist")
+    scales = read_table(table)
+    if name not in scales:
+        raise CornerError(f"corner '{name}' is not listed in {table}")
+    return parse_name(name, scales[name])
+
+
+def read_table(table: Path) -> dict[str, float]:
+    """Delay scale per corner from corners.toml; every entry is checked, not only the one asked for."""
     try:
         entries = tomllib.loads(table.read_text())
     except tomllib.TOMLDecodeError as error:
         raise CornerError(f"{table}: {error}") from None
-    for entry in entries.get("corner", []):
-        if entry.get("name") == name:
-            return parse_name(name, float(entry["scale"]))
-    raise CornerError(f"corner '{name}' is not listed in {table}")
+    listed = entries.get("corner", [])
+    if not isinstance(listed, list):
+        raise CornerError(f"{table}: 'corner' must be an array of tables ([[corner]]), not a single value or table")
+    scales = {}
+    for number, entry in enumerate(listed, 1):
+        if not isinstance(entry, dict):
+            raise CornerError(f"{table}: corner entry {number} is not a table")
+        name = entry.get("name")
+        if not isinstance(name, str):
+            raise CornerError(f"{table}: corner entry {number} has no name string")
+        where = f"{table}: corner '{name}'"
+        try:
+            corner = parse_name(name)
+        except CornerError as error:
+            raise CornerError(f"{table}: {error}") from None
+        if name in scales:
+            raise CornerError(f"{where} is listed twice")
+        scales[name] = check_scale(entry.get("scale"), where)
+        for key, value in entry.items():
+            if key in ("name", "scale"):
+                continue
+            if not scalar(value) and not (isinstance(value, list) and all(map(scalar, value))):
+                raise CornerError(f"{where}: {key} must be a string, number, boolean or a list of those")
+        millivolts = entry.get("millivolts", corner.millivolts)
+        if isinstance(millivolts, bool) or millivolts != corner.millivolts:
+            raise CornerError(f"{where}: millivolts = {millivolts!r} does not match the name's {corner.millivolts}")
+    return scales
+
+
+def check_scale(scale, where: str) -> float:
+    if scale is None:
+        raise CornerError(f"{where} has no scale")
+    if isinstance(scale, bool) or not isinstance(scale, (int, float)):
+        raise CornerError(f"{where}: scale = {scale!r} is not a number")
+    if not math.isfinite(scale) or scale <= 0:
+        raise CornerError(f"{where}: scale = {scale!r} must be a finite number above zero")
+    return float(scale)
+
+
+def scalar(value) -> bool:
+    return isinstance(value, (str, int, float, bool))

@@ -19,6 +19,14 @@ HEADER_KEYS = (
     "slew_upper_threshold_pct_fall",
     "slew_derate_from_library",
 )
+UNIT_KEYS = (
+    "time_unit",
+    "voltage_unit",
+    "current_unit",
+    "pulling_resistance_unit",
+    "leakage_power_unit",
+    "capacitive_load_unit",
+)
 STDCELL = "libs.ref/sg13g2_stdcell"
 MODELS = "libs.tech/ngspice/models"
 
@@ -109,6 +117,10 @@ class Kit:
     def thresholds(self) -> dict:
         return read_header(self.liberty())[0]
 
+    @cached_property
+    def units(self) -> dict:
+        return read_units(self.liberty())
+
     def template(self, name: str) -> list[list[float]]:
         """The index vectors of one of the kit Liberty's table templates."""
         templates = read_header(self.liberty())[1]
@@ -138,6 +150,14 @@ class Kit:
         env["PDK_ROOT"] = str(self.root)
         env["PDK"] = self.name
         return env
+
+
+def pdk_notice() -> str | None:
+    """A line for the user when PDK names another kit, which ngspice runs never see."""
+    pdk = os.environ.get("PDK")
+    if pdk and pdk != KIT:
+        return f"PDK={pdk} is ignored: spcorner characterises {KIT} only and runs ngspice with PDK={KIT}"
+    return None
 
 
 def open_kit(root: str | os.PathLike | None = None, name: str = KIT) -> Kit:
@@ -186,19 +206,24 @@ def parse_subckts(path: Path) -> dict[str, str]:
 _HEADERS: dict = {}
 
 
-def read_header(path: Path) -> tuple[dict, dict]:
-    """Thresholds, slew derate and table templates from the header of a kit Liberty."""
-    if path in _HEADERS:
-        return _HEADERS[path]
+def parse_head(path: Path):
+    """The library group of a kit Liberty, cut before its first cell."""
     from liberty.parser import parse_liberty
 
     text = path.read_text()
     cut = re.search(r"^\s*cell\s*\(", text, re.M)
     head = text[: cut.start()] + "}\n" if cut else text
     try:
-        library = parse_liberty(head)
+        return parse_liberty(head)
     except Exception as error:
         raise KitError(f"{path}: Liberty header cannot be parsed: {str(error).splitlines()[0]}") from None
+
+
+def read_header(path: Path) -> tuple[dict, dict]:
+    """Thresholds, slew derate and table templates from the header of a kit Liberty."""
+    if path in _HEADERS:
+        return _HEADERS[path]
+    library = parse_head(path)
     values = {}
     for key in HEADER_KEYS:
         try:
@@ -224,6 +249,20 @@ def read_header(path: Path) -> tuple[dict, dict]:
             templates[str(group.args[0])] = indices
     _HEADERS[path] = (values, templates)
     return values, templates
+
+
+def read_units(path: Path) -> dict[str, str]:
+    """The unit attributes of a kit Liberty header, as text in the form liberty-parser gives it."""
+    library = parse_head(path)
+    units = {}
+    for key in UNIT_KEYS:
+        found = [attribute.value for attribute in library.attributes if attribute.name == key]
+        if not found:
+            raise KitError(f"{path}: header has no {key}")
+        if len(found) > 1:
+            raise KitError(f"{path}: header gives {key} more than once")
+        units[key] = str(found[0])
+    return units
 
 
 def ngspice_version() -> str:

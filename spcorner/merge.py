@@ -7,6 +7,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from .kit import KitError, open_kit
 from .liberty import INDENT, LibertyError, library_text, write_fragment_file
 
 TEMPLATE_GROUPS = ("lu_table_template", "power_lut_template")
@@ -169,6 +170,24 @@ def check_header(first: Fragment, other: Fragment):
             raise MergeError(f"{first.path} and {other.path} differ in {name}")
 
 
+def check_kit_header(fragment: Fragment, kit_header: dict):
+    """Units and thresholds of one fragment against the kit Liberty header."""
+    for name, expected in kit_header.items():
+        shown = f"{expected:g}" if isinstance(expected, float) else str(expected)
+        found = fragment.attributes.get(name)
+        if not found:
+            raise MergeError(f"{fragment.path}: {name} is missing, the kit header gives {shown}")
+        if len(found) > 1 or not same_value(found[0], expected):
+            raise MergeError(f"{fragment.path}: {name} is {', '.join(found)}, the kit header gives {shown}")
+
+
+def same_value(text: str, expected) -> bool:
+    try:
+        return float(text) == float(expected)
+    except ValueError:
+        return text == str(expected)
+
+
 def wire_load_lines(wire_load: str) -> list[str]:
     try:
         parse_liberty(f"library (wire_load_check) {{\n{wire_load}\n}}\n")
@@ -179,12 +198,17 @@ def wire_load_lines(wire_load: str) -> list[str]:
 
 # MERGE
 
+def kit_header(kit) -> dict:
+    return {**kit.units, **kit.thresholds}
+
+
 def outdent(statement: str) -> list[str]:
     first, *rest = statement.split("\n")
     return [first] + [line[len(INDENT):] if line.startswith(INDENT) else line for line in rest]
 
 
-def merge_fragments(paths: list[Path], corner_name: str, wire_load: str | None = None) -> str:
+def merge_fragments(paths: list[Path], corner_name: str, wire_load: str | None = None, *, kit_header: dict) -> str:
+    """One library from a corner's fragments; kit_header holds the kit's units and thresholds."""
     if not paths:
         raise MergeError(f"no fragments given for corner {corner_name}")
     library_name = f"spcorner_sg13g2_{corner_name}"
@@ -195,6 +219,7 @@ def merge_fragments(paths: list[Path], corner_name: str, wire_load: str | None =
     cells: dict[str, tuple] = {}
     comments: list[str] = []
     for fragment in fragments:
+        check_kit_header(fragment, kit_header)
         check_header(first, fragment)
         for name, definition in fragment.templates.items():
             if name in templates and templates[name][1] != definition:
@@ -230,10 +255,10 @@ def main(argv: list[str] | None = None) -> int:
         print(f"error: {arguments.wire_load}: cannot read ({error.strerror})", file=sys.stderr)
         return 1
     try:
-        text = merge_fragments(arguments.fragments, arguments.corner, wire_load)
+        text = merge_fragments(arguments.fragments, arguments.corner, wire_load, kit_header=kit_header(open_kit()))
         arguments.out.parent.mkdir(parents=True, exist_ok=True)
         write_fragment_file(arguments.out, text)
-    except (MergeError, LibertyError) as error:
+    except (MergeError, LibertyError, KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,9 +1,12 @@
+import atexit
 import hashlib
 import json
 import os
 import re
 import shutil
+import signal
 import subprocess
+import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -15,6 +18,7 @@ RAIL_SHARE = 0.10
 MEASURED = "measured"
 NO_TRANSITION = "no transition"
 SENTINEL = "SPCORNER DECK END"
+CACHE_FORMAT = "2"      # entries carry a digest of their own content
 
 VALUE_RE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*(?:targ=|from=|$)")
 FAILED_RE = re.compile(r"^\s*meas\s+\w+\s+(\S+)\s.*failed!\s*$", re.I)
@@ -27,6 +31,10 @@ class RunFailed(RuntimeError):
     def __init__(self, deck: Path, message: str):
         super().__init__(f"{deck}: {message}")
         self.deck = deck
+
+
+class Interrupted(RuntimeError):
+    pass
 
 
 @dataclass(frozen=True)
@@ -52,6 +60,7 @@ class Result:
     status: str
     values: dict
     reason: str = ""
+    cached: bool = False
 
     @property
     def measured(self) -> bool:
@@ -136,30 +145,38 @@ def require_single_thread(deck: Deck) -> None:
         raise ValueError(f"deck {deck.name} has no 'set num_threads=1' in its control block")
 
 
+def entry_digest(key: str, content: dict) -> str:
+    return hashlib.sha256((key + "\n" + json.dumps(content, sort_keys=True)).encode()).hexdigest()
+
+
 class Runner:
     """Runs decks in a pool of workers, one run folder each, with a content cache."""
 
-    def __init__(self, kit: Kit, build: Path, jobs: int = 1, timeout: int = 3600):
+    def __init__(self, kit: Kit, build: Path, jobs: int = 1, timeout: int = 3600, failed: Path | None = None):
         self.kit = kit
         self.build = Path(build)
         self.jobs = max(1, int(jobs))
         self.timeout = timeout
         self.cache = self.build / "cache"
-        self.runs = self.build / "run"
-        self.failed = self.build / "failed"
+        self.runs = self.build / "run" / str(os.getpid())
+        self.failed = Path(failed) if failed else self.build / "failed"
         self._local = threading.local()
         self._next = 0
         self._lock = threading.Lock()
+        self._processes = set()
+        self.stopping = threading.Event()
         self.environment_key = self._environment_key()
         self.simulated = 0
         self.cached = 0
+        atexit.register(shutil.rmtree, self.runs, ignore_errors=True)
 
     def _environment_key(self) -> str:
         files = [self.kit.netlist, self.kit.spiceinit] + self.kit.model_files() + self.kit.osdi()
         return digest(files) + ngspice_version()
 
     def key(self, deck: Deck) -> str:
-        return hashlib.sha256((self.environment_key + "\n" + deck.text).encode()).hexdigest()
+        text = f"{CACHE_FORMAT}\n{self.environment_key}\n{deck.text}"
+        return hashlib.sha256(text.encode()).hexdigest()
 
     def _folder(self) -> Path:
         folder = getattr(self._local, "folder", None)
@@ -170,14 +187,28 @@ class Runner:
             self._local.folder = folder
         return folder
 
+    def _read_entry(self, path: Path, key: str) -> dict | None:
+        """The cached values, or None after a line on stderr when the entry is damaged."""
+        try:
+            entry = json.loads(path.read_text())
+            content = {"deck": entry["deck"], "values": entry["values"]}
+            if entry["digest"] == entry_digest(key, content) and isinstance(content["values"], dict):
+                return content["values"]
+            problem = "does not match its digest"
+        except (OSError, UnicodeDecodeError, ValueError, KeyError, TypeError):
+            problem = "cannot be parsed"
+        print(f"spcorner: cache entry {path} {problem}; simulating the deck again", file=sys.stderr)
+        return None
+
     def run(self, deck: Deck) -> Result:
         require_single_thread(deck)
         key = self.key(deck)
         cached = self.cache / key[:2] / f"{key}.json"
-        if cached.exists():
-            values = json.loads(cached.read_text())["values"]
+        values = self._read_entry(cached, key) if cached.exists() else None
+        if values is not None:
             # the checks are applied again, so a change of rule never reuses an old verdict
             result = classify(deck, cached, values)
+            result.cached = True
             with self._lock:
                 self.cached += 1
             return result
@@ -188,21 +219,43 @@ class Runner:
         self.kit.stage(folder)
         path = folder / "deck.sp"
         path.write_text(deck.text)
+        # Start and register under the lock, so that stop() sees every process started before it.
+        with self._lock:
+            if self.stopping.is_set():
+                raise Interrupted(f"{deck.name} was not started")
+            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=self.kit.environment(),
+                                       stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+            self._processes.add(process)
         try:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=self.kit.environment(),
-                                  capture_output=True, text=True, timeout=self.timeout)
-            (folder / "deck.log").write_text(done.stdout + done.stderr)
-            values = read_values(deck, path, done.returncode, done.stdout + "\n" + done.stderr)
-            result = classify(deck, path, values)
+            stdout, stderr = process.communicate(timeout=self.timeout)
         except subprocess.TimeoutExpired:
+            process.kill()
+            process.communicate()
             raise self._keep(deck, folder, f"ngspice did not finish within {self.timeout} s") from None
+        except BaseException:
+            process.kill()
+            process.wait()
+            raise
+        finally:
+            with self._lock:
+                self._processes.discard(process)
+
+        # A run cut short by an interrupt is neither a result nor a failure. From a terminal, SIGINT
+        # can reach ngspice before this process has seen it, so its own exit by SIGINT counts too.
+        if self.stopping.is_set() or process.returncode == -signal.SIGINT:
+            raise Interrupted(f"{deck.name}: ngspice was stopped by an interrupt")
+        (folder / "deck.log").write_text(stdout + stderr)
+        try:
+            values = read_values(deck, path, process.returncode, stdout + "\n" + stderr)
+            result = classify(deck, path, values)
         except RunFailed as error:
             raise self._keep(deck, folder, str(error).split(": ", 1)[1]) from None
         with self._lock:
             self.simulated += 1
+        content = {"deck": deck.name, "values": values}
         cached.parent.mkdir(parents=True, exist_ok=True)
         temporary = cached.with_suffix(f".{os.getpid()}.{threading.get_ident()}.tmp")
-        temporary.write_text(json.dumps({"deck": deck.name, "values": values}))
+        temporary.write_text(json.dumps(dict(content, digest=entry_digest(key, content))))
         temporary.replace(cached)
         return result
 
@@ -214,24 +267,40 @@ class Runner:
         shutil.copytree(folder, keep)
         return RunFailed(keep / "deck.sp", message)
 
+    def stop(self) -> None:
+        """Stop every running ngspice; runs cut short are neither cached nor filed as failed."""
+        with self._lock:
+            self.stopping.set()
+            for process in self._processes:
+                process.kill()
+
     def map(self, decks: list[Deck], progress=None) -> list[Result]:
+        """Results in deck order; progress, when given, has expect(count) and is called with each result."""
+        if progress:
+            progress.expect(len(decks))
+        results = []
         if self.jobs == 1:
-            results = []
-            for deck in decks:
-                results.append(self.run(deck))
-                if progress:
-                    progress()
-            return results
-        with ThreadPoolExecutor(max_workers=self.jobs) as pool:
-            futures = [pool.submit(self.run, deck) for deck in decks]
-            results = []
             try:
-                for future in futures:
-                    results.append(future.result())
+                for deck in decks:
+                    results.append(self.run(deck))
                     if progress:
-                        progress()
-            except BaseException:
-                for future in futures:
-                    future.cancel()
+                        progress(results[-1])
+            except (KeyboardInterrupt, Interrupted):
+                self.stop()
                 raise
             return results
+
+        pool = ThreadPoolExecutor(max_workers=self.jobs)
+        futures = [pool.submit(self.run, deck) for deck in decks]
+        try:
+            for future in futures:
+                results.append(future.result())
+                if progress:
+                    progress(results[-1])
+        except BaseException as error:
+            if isinstance(error, (KeyboardInterrupt, Interrupted)):
+                self.stop()
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
+        pool.shutdown()
+        return results

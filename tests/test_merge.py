@@ -6,14 +6,16 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
+from spcorner.char import merge_corner
 from spcorner.corners import parse_name
-from liberty_header import KIT_HEADER
+from liberty_header import KIT_HEADER, KIT_UNITS
 from spcorner.liberty import check_readers, write_fragment
 from spcorner.merge import MergeError, main, merge_fragments
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 CORNER = parse_name("tt_0p30V_25C")
 HEADER = dict(KIT_HEADER)
+KIT = {**KIT_UNITS, **KIT_HEADER}
 WIRE_LOAD = """\
 wire_load ("test_zero") {
   resistance : 0;
@@ -41,7 +43,7 @@ def pair(tmp_path) -> list[Path]:
 
 def test_merge_is_read_cleanly(tmp_path, pair):
     merged = tmp_path / "merged.lib"
-    merged.write_text(merge_fragments(pair, "tt_0p30V_25C"))
+    merged.write_text(merge_fragments(pair, "tt_0p30V_25C", kit_header=KIT))
     check_readers(merged)
 
     library = parse_liberty(merged.read_text())
@@ -53,7 +55,7 @@ def test_merge_is_read_cleanly(tmp_path, pair):
 
 
 def test_merge_keeps_cells_exactly(pair):
-    merged = merge_fragments(pair, "tt_0p30V_25C")
+    merged = merge_fragments(pair, "tt_0p30V_25C", kit_header=KIT)
     for path in pair:
         text = path.read_text()
         cell = text[text.index("  cell ("):text.rindex("}")]
@@ -62,14 +64,14 @@ def test_merge_keeps_cells_exactly(pair):
 
 def test_merge_inserts_the_wire_load(tmp_path, pair):
     merged = tmp_path / "merged.lib"
-    merged.write_text(merge_fragments(pair, "tt_0p30V_25C", WIRE_LOAD))
+    merged.write_text(merge_fragments(pair, "tt_0p30V_25C", WIRE_LOAD, kit_header=KIT))
     check_readers(merged)
     assert parse_liberty(merged.read_text())["default_wire_load"] == "test_zero"
 
 
 def test_garbled_wire_load_is_refused(pair):
     with pytest.raises(MergeError, match="wire_load text is not Liberty"):
-        merge_fragments(pair, "tt_0p30V_25C", "wire_load (broken {")
+        merge_fragments(pair, "tt_0p30V_25C", "wire_load (broken {", kit_header=KIT)
 
 
 def test_template_with_other_indices_is_refused(pair):
@@ -79,23 +81,23 @@ def test_template_with_other_indices_is_refused(pair):
     assert changed != template.group(0)
     second.write_text(second.read_text().replace(template.group(0), changed))
     with pytest.raises(MergeError, match=f"{first} and {second} define template {template.group(1)}"):
-        merge_fragments(pair, "tt_0p30V_25C")
+        merge_fragments(pair, "tt_0p30V_25C", kit_header=KIT)
 
 
-def test_other_threshold_is_refused(tmp_path):
-    first = fragment_file(tmp_path, "sg13g2_dfrbp_2")
-    second = fragment_file(tmp_path, "sg13g2_dlhq_1", dict(HEADER, input_threshold_pct_rise=40))
-    with pytest.raises(MergeError, match=f"{first} and {second} differ in input_threshold_pct_rise: 50 against 40"):
-        merge_fragments([first, second], "tt_0p30V_25C")
-    with pytest.raises(MergeError, match=f"{second} and {first} differ in input_threshold_pct_rise: 40 against 50"):
-        merge_fragments([second, first], "tt_0p30V_25C")
+def test_other_nominal_voltage_is_refused(pair):
+    first, second = pair
+    second.write_text(second.read_text().replace("  nom_voltage : 0.3;", "  nom_voltage : 0.31;"))
+    with pytest.raises(MergeError, match=f"{first} and {second} differ in nom_voltage: 0.3 against 0.31"):
+        merge_fragments([first, second], "tt_0p30V_25C", kit_header=KIT)
+    with pytest.raises(MergeError, match=f"{second} and {first} differ in nom_voltage: 0.31 against 0.3"):
+        merge_fragments([second, first], "tt_0p30V_25C", kit_header=KIT)
 
 
 def test_other_operating_conditions_are_refused(pair):
     first, second = pair
     second.write_text(second.read_text().replace("    temperature : 25;", "    temperature : 26;"))
     with pytest.raises(MergeError, match=rf"{first} and {second} differ in operating_conditions \(tt_0p30V_25C\)"):
-        merge_fragments(pair, "tt_0p30V_25C")
+        merge_fragments(pair, "tt_0p30V_25C", kit_header=KIT)
 
 
 @pytest.mark.parametrize("damage", [
@@ -107,35 +109,72 @@ def test_garbled_fragment_is_named(pair, damage):
     first, second = pair
     second.write_text(damage(second.read_text()))
     with pytest.raises(MergeError, match=re.escape(str(second))):
-        merge_fragments(pair, "tt_0p30V_25C")
+        merge_fragments(pair, "tt_0p30V_25C", kit_header=KIT)
 
 
 def test_missing_fragment_is_named(tmp_path, pair):
     missing = tmp_path / "sg13g2_nothere_1.lib"
     with pytest.raises(MergeError, match=f"{missing}: cannot read"):
-        merge_fragments(pair + [missing], "tt_0p30V_25C")
+        merge_fragments(pair + [missing], "tt_0p30V_25C", kit_header=KIT)
 
 
 def test_fragment_of_another_corner_is_refused(pair):
     with pytest.raises(MergeError, match=f"{pair[0]}: library spcorner_sg13g2_tt_0p30V_25C is not "
                                          "spcorner_sg13g2_tt_0p40V_25C"):
-        merge_fragments(pair, "tt_0p40V_25C")
+        merge_fragments(pair, "tt_0p40V_25C", kit_header=KIT)
 
 
 def test_cell_in_two_fragments_is_refused(tmp_path, pair):
     copy = tmp_path / "again.lib"
     copy.write_text(pair[0].read_text())
     with pytest.raises(MergeError, match=f"cell sg13g2_dfrbp_2 is in both {pair[0]} and {copy}"):
-        merge_fragments(pair + [copy], "tt_0p30V_25C")
+        merge_fragments(pair + [copy], "tt_0p30V_25C", kit_header=KIT)
 
 
 def test_main_writes_the_library(tmp_path, pair, capsys):
     out = tmp_path / "lib" / "spcorner_sg13g2_tt_0p30V_25C.lib"
     assert main(["--corner", "tt_0p30V_25C", "--out", str(out), *map(str, pair)]) == 0
     written = out.read_text()
-    assert written == merge_fragments(pair, "tt_0p30V_25C")
+    assert written == merge_fragments(pair, "tt_0p30V_25C", kit_header=KIT)
 
     pair[1].write_text("garbled\n")
     assert main(["--corner", "tt_0p30V_25C", "--out", str(out), *map(str, pair)]) == 1
     assert str(pair[1]) in capsys.readouterr().err
     assert out.read_text() == written
+
+
+# AGAINST THE KIT HEADER
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace('time_unit : "1ns";', 'time_unit : "1ps";'), 'time_unit is "1ps", the kit header gives "1ns"'),
+    (lambda text: text.replace("capacitive_load_unit (1, pf);", "capacitive_load_unit (1, ff);"),
+     "capacitive_load_unit is [1, 'ff'], the kit header gives [1, 'pf']"),
+    (lambda text: text.replace("  slew_upper_threshold_pct_fall : 80;\n", ""),
+     "slew_upper_threshold_pct_fall is missing, the kit header gives 80"),
+    (lambda text: text.replace("slew_derate_from_library : 1;", "slew_derate_from_library : 0.5;"),
+     "slew_derate_from_library is 0.5, the kit header gives 1"),
+], ids=["time unit", "load unit", "missing threshold", "slew derate"])
+def test_fragment_alone_is_checked_against_the_kit(tmp_path, edit, message):
+    path = fragment_file(tmp_path, "sg13g2_dfrbp_2")
+    path.write_text(edit(path.read_text()))
+    with pytest.raises(MergeError, match=re.escape(f"{path}: {message}")):
+        merge_fragments([path], "tt_0p30V_25C", kit_header=KIT)
+
+
+def test_agreeing_fragments_off_the_kit_are_refused(tmp_path):
+    low = dict(HEADER, input_threshold_pct_rise=40)
+    first = fragment_file(tmp_path, "sg13g2_dfrbp_2", low)
+    second = fragment_file(tmp_path, "sg13g2_dlhq_1", low)
+    for order in ([first, second], [second, first]):
+        with pytest.raises(MergeError, match=re.escape(f"{order[0]}: input_threshold_pct_rise is 40, the kit header gives 50")):
+            merge_fragments(order, "tt_0p30V_25C", kit_header=KIT)
+
+
+def test_make_merge_checks_a_committed_fragment_against_the_kit(tmp_path):
+    root, build = tmp_path / "root", tmp_path / "build"
+    (root / "lib" / "tt_0p30V_25C").mkdir(parents=True)
+    path = fragment_file(root / "lib" / "tt_0p30V_25C", "sg13g2_dfrbp_2")
+    path.write_text(path.read_text().replace('current_unit : "1uA";', 'current_unit : "1mA";'))
+    with pytest.raises(MergeError, match=re.escape(f"{path}: current_unit is \"1mA\", the kit header gives \"1uA\"")):
+        merge_corner("tt_0p30V_25C", build, root)
+    assert not (build / "lib").exists()

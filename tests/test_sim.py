@@ -1,4 +1,6 @@
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -229,3 +231,67 @@ def test_cache_key_follows_kit_files(tmp_path, target):
     after = Runner(kit, tmp_path / "build")
     assert after.environment_key != before.environment_key
     assert after.key(deck) != before.key(deck)
+
+
+# CACHE ENTRIES
+
+def cache_entry(runner: Runner, deck: Deck) -> Path:
+    key = runner.key(deck)
+    return runner.cache / key[:2] / f"{key}.json"
+
+
+@pytest.mark.parametrize("damage, problem", [
+    (lambda text: text[:len(text) // 2], "cannot be parsed"),
+    (lambda text: "", "cannot be parsed"),
+    (lambda text: text.replace('"digest": ', '"sum": '), "cannot be parsed"),
+    (lambda text: text.replace("1.2", "1.7", 1), "does not match its digest"),
+    (lambda text: text.replace("9.982478e-12", "9.982479e-12"), "does not match its digest"),
+], ids=["truncated", "empty", "no digest", "level changed", "delay changed"])
+def test_damaged_cache_entry_is_named_and_simulated_again(kit, tmp_path, capsys, damage, problem):
+    deck = rc_deck("rc_step.sp")
+    first = Runner(kit, tmp_path / "build").run(deck)
+    entry = cache_entry(Runner(kit, tmp_path / "build"), deck)
+    damaged = damage(entry.read_text())
+    assert damaged != entry.read_text()
+    entry.write_text(damaged)
+    capsys.readouterr()
+
+    runner = Runner(kit, tmp_path / "build")
+    again = runner.run(deck)
+    assert (runner.simulated, runner.cached) == (1, 0)
+    assert again.values == first.values
+    assert f"cache entry {entry} {problem}" in capsys.readouterr().err
+
+    repaired = Runner(kit, tmp_path / "build")
+    assert repaired.run(deck).values == first.values
+    assert (repaired.simulated, repaired.cached) == (0, 1)
+
+
+# RUN FOLDERS
+
+RUN_ONE_DECK = """
+import os, sys
+sys.path.insert(0, {tests!r})
+from test_sim import CASES, rc_deck
+from spcorner.kit import open_kit
+from spcorner.sim import Runner
+runner = Runner(open_kit(), {build!r})
+text = (CASES / "rc_step.sp").read_text().replace("* rc step", "* rc step {name}")
+runner.run(rc_deck("rc_step.sp", name="rc/{name}", text=text))
+print(os.getpid(), runner.runs, (runner.runs / "worker0" / "deck.sp").is_file())
+"""
+
+
+def test_run_folder_is_per_process_and_removed_at_exit(tmp_path):
+    build = tmp_path / "build"
+    seen = set()
+    for name in ("first", "second"):
+        script = RUN_ONE_DECK.format(tests=str(Path(__file__).parent), build=str(build), name=name)
+        child = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, timeout=300)
+        assert child.returncode == 0, child.stderr
+        pid, runs, staged = child.stdout.split()
+        assert (runs, staged) == (str(build / "run" / pid), "True")
+        assert not Path(runs).exists()
+        seen.add(runs)
+    assert len(seen) == 2
+    assert build.joinpath("run").is_dir()

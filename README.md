@@ -5,12 +5,41 @@ those of the kit's Liberty corners, and writes Liberty that OpenSTA and Yosys re
 kit's own transistor netlists (`sg13g2_stdcell.spice`) with the MOS corners of `cornerMOSlv.lib`, so
 every table comes from the project's own runs.
 
-Two commands do all the set-up on a fresh machine:
+## Setting up
+
+The kit must be installed, with `PDK_ROOT` naming the folder that holds `ihp-sg13g2`. The tools
+listed below must be on `PATH`. Then two commands do the rest on a fresh machine:
+
+```
+export PDK_ROOT=<folder that holds ihp-sg13g2>
+make
+make check JOBS=2
+```
 
 | command | what it does |
 |---|---|
-| `make` | installs nothing, merges the committed Liberty fragments (and any fresh ones in `build/frag`) into `build/lib/spcorner_sg13g2_<corner>.lib` |
-| `make check` | installs the Python package, runs every test, characterises the CI sample afresh, merges, runs the own checks, prints the pending list and runs `signoff` on both configurations |
+| `make` | makes `.venv` in the checkout when it is missing, installs the package and its dependencies there, and merges the committed Liberty fragments (and any fresh ones in `build/frag`) into `build/lib/spcorner_sg13g2_<corner>.lib` |
+| `make check` | runs every test, regenerates the cell descriptions, characterises the CI sample afresh, merges, runs the own checks, prints the pending list and runs `signoff` on both configurations |
+| `make test` | runs the unit tests alone |
+
+Every target runs the checkout's own `.venv/bin/python`, and pip keeps no cache, so nothing is
+written outside the checkout and two checkouts never share an install. A changed `pyproject.toml`
+is installed again by the next `make`. `make PYTHON=python3` uses another interpreter and installs
+nothing.
+
+The kit name is fixed. spcorner characterises `ihp-sg13g2` only and gives every ngspice run
+`PDK=ihp-sg13g2`, because the kit's `.spiceinit` finds its OSDI models through `PDK`. When the shell
+sets `PDK` to another kit, `make char` says on one line that it is ignored and goes on.
+
+Characterising one cell at one corner takes tens of minutes. The CI sample, `sg13g2_dfrbp_2` at
+`tt_1p20V_25C` (401 decks), was run with an empty `build/cache` by
+`python3 -m spcorner char --cell sg13g2_dfrbp_2 --corner tt_1p20V_25C -j N` on an 8-core machine
+shared with other jobs:
+
+| workers | wall time |
+|---|---|
+| `-j 1` | J1_TIME |
+| `-j 2` | J2_TIME |
 
 ## Tools the project needs
 
@@ -21,7 +50,7 @@ Two commands do all the set-up on a fresh machine:
 | OpenSTA (`sta`) and Yosys | reading every written library |
 | OpenROAD | wire-load designs (not built yet) |
 | `signoff` | the project's sign-off; its last line is the verdict, and only `SIGNOFF PASS` is signed off |
-| Python 3.11 | numpy, scipy, jinja2, liberty-parser, tqdm and pytest, installed by `make install` |
+| Python 3.11 | numpy, scipy, jinja2, liberty-parser, tqdm and pytest, installed into `.venv` by `make` |
 
 ## Characterising
 
@@ -33,12 +62,25 @@ make frag CELL=sg13g2_dfrbp_2 CORNER=tt_1p20V_25C
 make merge
 ```
 
-`make char` writes one JSON file per arc group to `build/meas/<corner>/<cell>/`. Decks run in
-`build/run/worker<N>`, one folder per worker, and each result is cached under `build/cache` by the
-SHA-256 of the deck, the netlist, `cornerMOSlv.lib` and every file it pulls in, the `.spiceinit`, the
-OSDI binaries and the ngspice version. A run that fails keeps its deck and log in `build/failed/`.
+`make char` writes one JSON file per arc group to `build/meas/<corner>/<cell>/`.
+`python3 -m spcorner groups --cell <cell>` lists a cell's groups. Decks run in
+`build/run/<pid>/worker<N>`, one folder per worker of each process, removed when the process ends.
+Each result is cached under `build/cache` by the SHA-256 of the deck, the netlist, `cornerMOSlv.lib`
+and every file it pulls in, the `.spiceinit`, the OSDI binaries and the ngspice version. An entry
+also holds a digest of its own content, and one that does not parse or does not match its digest
+is named on stderr and simulated again. A run that fails keeps its deck and log in
+`build/failed/<corner>/<cell>/<group>/<deck>`, which is cleared for the group once the group
+completes. An interrupt (Ctrl-C) stops every ngspice run, prints one line with the decks done and
+those taken from the cache, files nothing as failed and exits with 130.
+
+On a terminal each group shows a progress bar. Otherwise a line with the decks done, those from the
+cache and the total is printed at every tenth of the group's decks. A grid group adds its full-grid
+decks once the side states are sampled, so its total can grow during the run.
+
 `make frag` writes the cell's Liberty fragment to `build/frag/<corner>/<cell>.lib`, and
-`make promote` copies it to `lib/<corner>/`, where committed fragments live.
+`make promote` copies it to `lib/<corner>/`, where committed fragments live, once the corner still
+merges with it in place. A missing or refused fragment leaves `lib/` as it was. Every fragment's
+units and thresholds must equal the kit Liberty header's, at merge and at promotion.
 
 The arc groups of a flip-flop are:
 
@@ -61,16 +103,22 @@ Q, and Q_N holds only the extra energy its own load causes, because a power tool
   (`flip_flop` today) can then be characterised; other kinds stop with an error naming the kind.
 - A corner: names follow `<process>_<volts>V_<temp>C` (for example `tt_0p30V_25C`). The nominal
   corner `tt_1p20V_25C` needs nothing more. Any other corner must be listed in `corners.toml` with
-  its delay scale, which the minimal-energy-point study writes.
+  its delay scale, which the minimal-energy-point study writes, as a `[[corner]]` table with `name`
+  and `scale`. Other keys may hold a string, a number, a boolean or a list of those, and
+  `millivolts`, when given, must match the name. A scale that is missing, not a number, zero or
+  negative, or an entry of another shape, is refused with an error naming `corners.toml` and the
+  corner.
 - Add the library's `lib` to `signoff/spcorner.toml` and, while the cell or corner misses, a row in
   `signoff/pending`.
 
 ## Checks
 
-`make check` runs the unit tests, the CI sample (`sg13g2_dfrbp_2` at `tt_1p20V_25C`), the own energy
-check, the pending list and then `signoff run signoff/spcorner.toml` (every check, with `[[rebuilt]]`
-comparing the fresh fragment with the committed one) and `signoff run signoff/faults.toml` (the
-planted faults, each a patch in `tests/faults/`). `make bench` reports CPU seconds per table value and
+`make check` runs the unit tests, `make check-cells` (every `cells/<cell>.toml` regenerated by
+`tools/describe_cell.py` into `build/cells` must equal the committed one), the CI sample
+(`sg13g2_dfrbp_2` at `tt_1p20V_25C`), the own energy check, the pending list and then
+`signoff run signoff/spcorner.toml` (every check, with `[[rebuilt]]` comparing the fresh fragment
+with the committed one) and `signoff run signoff/faults.toml` (the planted faults, each a patch in
+`tests/faults/`). `make bench` reports CPU seconds per table value and
 the speed-up of two workers over one.
 
 `signoff/pending` lists every figure not yet met and every part of the specification not built yet.
