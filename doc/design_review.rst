@@ -265,3 +265,69 @@ were those two documents, read in full. Rows M1 to M10 are its findings.
      - high
      - One deck per reachable state of the other pins, each with its ``when``.
      - ``tests/test_flipflop.py::test_passive_energy_has_one_deck_per_state_of_the_other_pins``
+
+Review of a first run by a new user
+-----------------------------------
+
+spcorner was set up from the README on a fresh machine with an empty HOME, then fed bad input and
+faults. Of its fourteen findings, the six below are faults of the design. The others (the README,
+errors for bad ``corners.toml`` entries and unknown groups, the interrupt, ``build/failed``,
+``make promote`` and progress off a terminal) are fixed with their own tests and are not repeated here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 31 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - ``make`` installed nothing, so it ran only where the dependencies happened to be installed,
+       and ``make install`` put the package into the machine's shared Python, so a second checkout
+       re-pointed every other one.
+     - medium
+     - ``make`` makes ``.venv`` in the checkout when it is missing and installs the package and its
+       dependencies there, with no pip cache. Every target, ``make check`` and ``.ci/run`` run
+       ``.venv/bin/python``, and a ``PYTHON`` in the environment does not bypass it.
+     - ``tests/test_make.py::test_make_creates_the_checkouts_own_environment_first``,
+       ``test_every_python_step_of_check_uses_the_environment``,
+       ``test_python_in_the_environment_does_not_bypass_the_checkouts_own``, and ``make`` then
+       ``make check`` on a fresh clone with an empty HOME
+   * - U2
+     - A truncated cache entry stopped the run with a ``JSONDecodeError`` that named no file.
+     - medium
+     - Each entry holds a SHA-256 digest of its key and content. An entry that does not parse is
+       named on stderr and simulated again.
+     - ``tests/test_sim.py::test_damaged_cache_entry_is_named_and_simulated_again``
+       (truncated, empty, no digest)
+   * - U3
+     - A cached result with one number changed was used silently and reached the written
+       measurement.
+     - high
+     - As U2: an entry that does not match its digest is named and simulated again, never used.
+     - ``tests/test_sim.py::test_damaged_cache_entry_is_named_and_simulated_again``
+       (level changed, delay changed)
+   * - U4
+     - Two ``make char`` in one build folder both ran decks in ``build/run/worker0``, which is
+       emptied before each run, so one process could read the other's output.
+     - high
+     - Run folders are ``build/run/<pid>/worker<N>``, removed when the process ends.
+     - ``tests/test_sim.py::test_run_folder_is_per_process_and_removed_at_exit``
+   * - U5
+     - A fragment whose units differed from the kit's merged silently, because fragments were only
+       compared with each other.
+     - high
+     - Every fragment's units and thresholds are compared with the kit Liberty header at merge and
+       at promotion, alone or with others.
+     - ``tests/test_merge.py::test_fragment_alone_is_checked_against_the_kit``,
+       ``test_agreeing_fragments_off_the_kit_are_refused``,
+       ``test_make_merge_checks_a_committed_fragment_against_the_kit``
+   * - U6
+     - A ``cells/<cell>.toml`` cut at a line boundary is still valid TOML and was accepted.
+     - medium
+     - ``make check-cells``, part of ``make check``, regenerates every description with
+       ``tools/describe_cell.py`` into ``build/cells`` and fails on any difference from the
+       committed one.
+     - ``tests/test_make.py::test_check_cells_fails_on_a_description_cut_at_a_line``

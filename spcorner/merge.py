@@ -7,7 +7,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from .kit import KitError, open_kit
+from .kit import HEADER_KEYS, UNIT_KEYS, KitError, open_kit
 from .liberty import INDENT, LibertyError, library_text, write_fragment_file
 
 TEMPLATE_GROUPS = ("lu_table_template", "power_lut_template")
@@ -172,6 +172,9 @@ def check_header(first: Fragment, other: Fragment):
 
 def check_kit_header(fragment: Fragment, kit_header: dict):
     """Units and thresholds of one fragment against the kit Liberty header."""
+    missing = [name for name in UNIT_KEYS + HEADER_KEYS if name not in kit_header]
+    if missing:
+        raise MergeError(f"the kit header given to the merge lacks {', '.join(missing)}")
     for name, expected in kit_header.items():
         shown = f"{expected:g}" if isinstance(expected, float) else str(expected)
         found = fragment.attributes.get(name)

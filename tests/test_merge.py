@@ -178,3 +178,10 @@ def test_make_merge_checks_a_committed_fragment_against_the_kit(tmp_path):
     with pytest.raises(MergeError, match=re.escape(f"{path}: current_unit is \"1mA\", the kit header gives \"1uA\"")):
         merge_corner("tt_0p30V_25C", build, root)
     assert not (build / "lib").exists()
+
+
+@pytest.mark.parametrize("drop", ["time_unit", "slew_derate_from_library"])
+def test_merge_without_the_whole_kit_header_fails(pair, drop):
+    partial = {name: value for name, value in KIT.items() if name != drop}
+    with pytest.raises(MergeError, match=f"the kit header given to the merge lacks {drop}"):
+        merge_fragments(pair, "tt_0p30V_25C", kit_header=partial)

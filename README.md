@@ -28,18 +28,21 @@ is installed again by the next `make`. `make PYTHON=python3` uses another interp
 nothing.
 
 The kit name is fixed. spcorner characterises `ihp-sg13g2` only and gives every ngspice run
-`PDK=ihp-sg13g2`, because the kit's `.spiceinit` finds its OSDI models through `PDK`. When the shell
-sets `PDK` to another kit, `make char` says on one line that it is ignored and goes on.
+`PDK=ihp-sg13g2`, because the kit's `.spiceinit` finds its models and OSDI files through `PDK`.
+When the shell sets `PDK` to another kit, `make char` says on one line that it is ignored and goes
+on.
 
 Characterising one cell at one corner takes tens of minutes. The CI sample, `sg13g2_dfrbp_2` at
 `tt_1p20V_25C` (401 decks), was run with an empty `build/cache` by
 `python3 -m spcorner char --cell sg13g2_dfrbp_2 --corner tt_1p20V_25C -j N` on an 8-core machine
 shared with other jobs:
 
-| workers | wall time |
-|---|---|
-| `-j 1` | J1_TIME |
-| `-j 2` | J2_TIME |
+| workers | wall time | CPU time of the process and its ngspice runs |
+|---|---|---|
+| `-j 1` | 18 min 30 s | 1,096 s |
+| `-j 2` | 8 min 43 s | 1,028 s |
+
+The two runs wrote identical measurements to `build/meas`.
 
 ## Tools the project needs
 
