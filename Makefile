@@ -15,10 +15,11 @@ INSTALLED = $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 
 all: merge
 
-# pip keeps no cache, so nothing is written outside the checkout
+# pip keeps no cache and gets a HOME inside .venv, because it runs rustc for its user agent and a
+# rustup proxy writes its settings to HOME. So nothing is written outside the checkout.
 $(VENV)/installed: pyproject.toml
-	test -x $(VENV)/bin/python || python3 -m venv $(VENV)
-	$(VENV)/bin/python -m pip install --quiet --no-cache-dir --disable-pip-version-check -e '.[test]'
+	test -x $(VENV)/bin/python || HOME=$(CURDIR)/$(VENV) python3 -m venv $(VENV)
+	HOME=$(CURDIR)/$(VENV) $(VENV)/bin/python -m pip install --quiet --no-cache-dir --disable-pip-version-check -e '.[test]'
 	touch $@
 
 install: $(INSTALLED)

@@ -30,8 +30,9 @@ def test_make_creates_the_checkouts_own_environment_first(tmp_path):
     copy = checkout(tmp_path, "pyproject.toml")
     lines = make(copy, "-n").stdout.splitlines()
     assert lines == [
-        "test -x .venv/bin/python || python3 -m venv .venv",
-        ".venv/bin/python -m pip install --quiet --no-cache-dir --disable-pip-version-check -e '.[test]'",
+        f"test -x .venv/bin/python || HOME={copy}/.venv python3 -m venv .venv",
+        f"HOME={copy}/.venv .venv/bin/python -m pip install --quiet --no-cache-dir --disable-pip-version-check "
+        "-e '.[test]'",
         "touch .venv/installed",
         ".venv/bin/python -m spcorner merge --build build",
     ]
@@ -40,7 +41,7 @@ def test_make_creates_the_checkouts_own_environment_first(tmp_path):
 def test_every_python_step_of_check_uses_the_environment(tmp_path):
     copy = checkout(tmp_path, "pyproject.toml")
     lines = make(copy, "-n", "check", "JOBS=2").stdout.splitlines()
-    python = [line for line in lines if "python" in line and "-m venv" not in line]
+    python = [line.removeprefix(f"HOME={copy}/.venv ") for line in lines if "python" in line and "-m venv" not in line]
     assert len(python) >= 8
     assert all(line.startswith(".venv/bin/python ") for line in python), python
     assert lines.count(".venv/bin/python -m pytest -q tests") == 1
