@@ -20,8 +20,12 @@ def checkout(tmp_path, *names) -> Path:
     return copy
 
 
-def make(copy: Path, *arguments) -> subprocess.CompletedProcess:
-    return subprocess.run(["make", "--no-print-directory", *arguments], cwd=copy, capture_output=True, text=True)
+def make(copy: Path, *arguments, **environment) -> subprocess.CompletedProcess:
+    # Drop the settings of a make that runs these tests, so that they do not reach the copy's make.
+    outer = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")
+    clean = {name: value for name, value in os.environ.items() if name not in outer}
+    return subprocess.run(["make", "--no-print-directory", *arguments], cwd=copy, capture_output=True, text=True,
+                          env=dict(clean, **environment))
 
 
 # SET-UP ON A FRESH MACHINE
@@ -51,8 +55,7 @@ def test_every_python_step_of_check_uses_the_environment(tmp_path):
 
 def test_python_in_the_environment_does_not_bypass_the_checkouts_own(tmp_path):
     copy = checkout(tmp_path, "pyproject.toml")
-    done = subprocess.run(["make", "-n"], cwd=copy, capture_output=True, text=True, env=dict(os.environ, PYTHON="python3"))
-    assert done.stdout.splitlines()[-1] == ".venv/bin/python -m spcorner merge --build build"
+    assert make(copy, "-n", PYTHON="python3").stdout.splitlines()[-1] == ".venv/bin/python -m spcorner merge --build build"
 
 
 def test_installed_environment_is_reused_until_pyproject_changes(tmp_path):
