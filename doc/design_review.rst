@@ -289,8 +289,10 @@ errors for bad ``corners.toml`` entries and unknown groups, the interrupt, ``bui
        re-pointed every other one.
      - medium
      - ``make`` makes ``.venv`` in the checkout when it is missing and installs the package and its
-       dependencies there, with no pip cache. Every target, ``make check`` and ``.ci/run`` run
-       ``.venv/bin/python``, and a ``PYTHON`` in the environment does not bypass it.
+       dependencies there, with no pip cache and with HOME inside ``.venv`` (pip runs ``rustc`` for
+       its user agent, and a rustup proxy writes its settings to HOME). Every target, ``make check``
+       and ``.ci/run`` run ``.venv/bin/python``, and a ``PYTHON`` in the environment does not bypass
+       it.
      - ``tests/test_make.py::test_make_creates_the_checkouts_own_environment_first``,
        ``test_every_python_step_of_check_uses_the_environment``,
        ``test_python_in_the_environment_does_not_bypass_the_checkouts_own``, and ``make`` then
