@@ -1,37 +1,48 @@
-PYTHON ?= python3
+VENV = .venv
+PYTHON = $(VENV)/bin/python
 BUILD ?= build
 JOBS ?= $(shell nproc)
 CELL ?= sg13g2_dfrbp_2
 CORNER ?= tt_1p20V_25C
 GROUP ?=
 SPCORNER = $(PYTHON) -m spcorner
+CELLS = $(basename $(notdir $(wildcard cells/*.toml)))
 
-.PHONY: all merge char frag sample test check signoff faults pending bench install promote clean check-energy check-offgrid check-power other-output-load mep check-mep kit-histograms
+# The checkout's own environment, made when PYTHON is left at its default
+INSTALLED = $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
+
+.PHONY: all merge char frag sample test check check-cells signoff faults pending bench install promote clean \
+	check-energy check-offgrid check-power other-output-load mep check-mep kit-histograms
 
 all: merge
 
-merge:
+# pip keeps no cache and gets a HOME inside .venv, because it runs rustc for its user agent and a
+# rustup proxy writes its settings to HOME. So nothing is written outside the checkout.
+$(VENV)/installed: pyproject.toml
+	test -x $(VENV)/bin/python || HOME=$(CURDIR)/$(VENV) python3 -m venv $(VENV)
+	HOME=$(CURDIR)/$(VENV) $(VENV)/bin/python -m pip install --quiet --no-cache-dir --disable-pip-version-check -e '.[test]'
+	touch $@
+
+install: $(INSTALLED)
+
+merge: $(INSTALLED)
 	$(SPCORNER) merge --build $(BUILD)
 
 # Characterisation runs only when asked for, never from file timestamps
-char:
+char: $(INSTALLED)
 	$(SPCORNER) char --cell $(CELL) --corner $(CORNER) $(if $(GROUP),--group $(GROUP)) -j $(JOBS) --build $(BUILD)
 
-frag:
+frag: $(INSTALLED)
 	$(SPCORNER) write --cell $(CELL) --corner $(CORNER) --build $(BUILD)
 
 # The CI sample, characterised afresh
 sample:
 	$(MAKE) char frag CELL=sg13g2_dfrbp_2 CORNER=tt_1p20V_25C GROUP=
 
-promote:
-	mkdir -p lib/$(CORNER)
-	cp $(BUILD)/frag/$(CORNER)/$(CELL).lib lib/$(CORNER)/$(CELL).lib
+promote: $(INSTALLED)
+	$(SPCORNER) promote --cell $(CELL) --corner $(CORNER) --build $(BUILD)
 
-install:
-	$(PYTHON) -m pip install --quiet -e '.[test]'
-
-test:
+test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -41,40 +52,47 @@ faults:
 	signoff run signoff/faults.toml
 
 # Reads the last signoff run of signoff/spcorner.toml
-kit-histograms:
+kit-histograms: $(INSTALLED)
 	$(PYTHON) tools/kit_histograms.py --signoff build/signoff/spcorner --out reports/kit_nominal.md --png $(BUILD)/kit_nominal.png
 
-pending:
+pending: $(INSTALLED)
 	$(PYTHON) tools/pending.py signoff/pending
 
-check-energy:
+# Every cell description regenerated from the kit must equal the committed one
+check-cells: $(INSTALLED)
+	rm -rf $(BUILD)/cells
+	mkdir -p $(BUILD)/cells
+	$(PYTHON) tools/describe_cell.py $(CELLS) --out $(BUILD)/cells > /dev/null
+	diff -r cells $(BUILD)/cells
+
+check-energy: $(INSTALLED)
 	$(PYTHON) -m spcorner.energy_check --lib $(BUILD)/lib/spcorner_sg13g2_tt_1p20V_25C.lib --build $(BUILD)
 
-check-power:
+check-power: $(INSTALLED)
 	$(PYTHON) -m spcorner.power_check --lib $(BUILD)/lib/spcorner_sg13g2_tt_1p20V_25C.lib --build $(BUILD)
 
 # A study of delay against the other output's load, not a gate
-other-output-load:
+other-output-load: $(INSTALLED)
 	$(PYTHON) tools/other_output_load.py -j $(JOBS) --build $(BUILD) --out reports/other_output_load.md
 
 # Own gate: checks read by OpenSTA at fixed off-grid points against a direct bisection
-check-offgrid:
+check-offgrid: $(INSTALLED)
 	$(PYTHON) -m spcorner.offgrid --corner tt_1p20V_25C --lib $(BUILD)/lib/spcorner_sg13g2_tt_1p20V_25C.lib \
 		--points tests/cases/checks/offgrid.toml --build $(BUILD) -j $(JOBS)
 
 # The minimal-energy-point sweep; it rewrites corners.toml and reports/mep.*
-mep:
+mep: $(INSTALLED)
 	$(SPCORNER) mep -j $(JOBS) --build $(BUILD)
 
-check-mep:
+check-mep: $(INSTALLED)
 	$(SPCORNER) mep-check -j $(JOBS) --build $(BUILD)
 
-check: install test sample merge check-power check-energy check-offgrid check-mep pending
+check: install test check-cells sample merge check-power check-energy check-offgrid check-mep pending
 	$(MAKE) signoff
 	$(MAKE) kit-histograms
 	$(MAKE) faults
 
-bench:
+bench: $(INSTALLED)
 	$(PYTHON) tools/bench.py --build $(BUILD)/bench
 
 clean:

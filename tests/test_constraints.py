@@ -238,7 +238,8 @@ def test_committed_tables_seed_the_bisection(checks, tmp_path):
 
 
 def test_without_a_committed_table_each_point_waits_for_its_neighbour(checks):
-    group = checks["setup_D"]
+    seeded = checks["setup_D"]
+    group = CheckGroup(seeded.setup, seeded.model, seeded.name, seeded.tables, {})
     assert group.prior((0, 0, (0, 0)), {}) == pytest.approx(0.1)
     assert group.prior((0, 0, (0, 1)), {}) is None
     assert group.prior((0, 0, (0, 1)), {(0, 0, (0, 0)): 0.12}) == 0.12
