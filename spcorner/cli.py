@@ -1,4 +1,5 @@
 import argparse
+import signal
 import sys
 from pathlib import Path
 
@@ -47,6 +48,9 @@ def main(argv=None) -> int:
 
     try:
         if args.command == "char":
+            # A shell starts background jobs with SIGINT ignored, and Python then keeps it so; take it
+            # back, so that an interrupt always stops the runs and files nothing.
+            signal.signal(signal.SIGINT, signal.default_int_handler)
             notice = pdk_notice()
             if notice:
                 print(f"spcorner: {notice}", file=sys.stderr)

@@ -131,7 +131,7 @@ exec sleep 120
 """
 
 
-@pytest.mark.parametrize("jobs, target", [(1, "group"), (2, "group"), (2, "process")])
+@pytest.mark.parametrize("jobs, target", [(1, "group"), (2, "group"), (2, "process"), (2, "background")])
 def test_interrupt_prints_one_line_files_nothing_and_exits_130(tmp_path, jobs, target):
     bin_folder = tmp_path / "bin"
     bin_folder.mkdir()
@@ -142,7 +142,10 @@ def test_interrupt_prints_one_line_files_nothing_and_exits_130(tmp_path, jobs, t
     environment = dict(os.environ, PATH=f"{bin_folder}:{os.environ['PATH']}", PDK=KIT)
     child = subprocess.Popen([sys.executable, "-m", "spcorner", "char", "--cell", CELL, "--corner", CORNER,
                               "-j", str(jobs), "--build", str(build)], cwd=REPO, env=environment,
-                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True)
+                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True, start_new_session=True,
+                             # a shell starts a background job with SIGINT ignored
+                             preexec_fn=(lambda: signal.signal(signal.SIGINT, signal.SIG_IGN))
+                             if target == "background" else None)
     # Wait by count, not by time, for every worker to be inside a run.
     for _ in range(6000):
         if len(list(build.glob("run/*/worker*/started"))) == jobs or child.poll() is not None:
