@@ -1,3 +1,5 @@
+from dataclasses import dataclass
+
 from .deck import Instance
 from .grid import CharError, run_grid
 from .sequential import FlipFlop
@@ -30,6 +32,35 @@ def arc_of(cell: dict, pin: str, related: str, timing_type: str | None = None) -
     raise CharError(f"{cell['name']}: the description has no arc {related} to {pin} ({timing_type or 'any type'})")
 
 
+@dataclass(frozen=True)
+class At:
+    """A point given by value rather than by grid index: slew in ns at the corner, load in pF."""
+    slew: float
+    load: float
+
+
+@dataclass(frozen=True)
+class PowerTable:
+    """One internal-power table a group writes, and how a deck's metrics give its value.
+
+    select names the delay whose slowest side state the energy follows, None for a passive table,
+    whose variant is fixed by its when.
+    """
+    pin: str
+    related_pin: str | None
+    when: str | None
+    table: str
+    energy: str
+    select: str | None = None
+    variant: object = None
+
+
+def point_name(point) -> str:
+    if isinstance(point, At):
+        return f"at_s{point.slew:g}_l{point.load:g}"
+    return f"s{point[0]}_l{point[1]}"
+
+
 class Group:
     select: tuple = ()
 
@@ -46,11 +77,30 @@ class Group:
         second = {pin: (load * 1e-12 if pin in true else smallest) for pin in self.model.outputs}
         return [Instance("X1", "vdd1", first), Instance("X2", "vdd2", second)]
 
+    def point_values(self, point) -> tuple[float, float]:
+        """Slew and load of a grid point (i, j) or of an At point."""
+        if isinstance(point, At):
+            return point.slew, point.load
+        return self.setup.slews[point[0]], self.setup.loads[point[1]]
+
     def edge_point(self, point) -> tuple[float, float, float, float]:
-        """Slew, load, ramp length and window of one grid point."""
-        slew, load = self.setup.slews[point[0]], self.setup.loads[point[1]]
+        """Slew, load, ramp length and window of one point."""
+        slew, load = self.point_values(point)
         ramp = self.setup.ramp(slew)
         return slew, load, ramp, ramp + self.setup.settle(load)
+
+    def power_entries(self, grid, chosen) -> list[dict]:
+        """The group's internal-power tables over the grid, each from the state its select delay chose."""
+        setup = self.setup
+        rows, columns = len(setup.slews), len(setup.loads)
+        entries = {}
+        for table in self.power_tables():
+            entry = entries.setdefault((table.pin, table.related_pin), {
+                "pin": table.pin, "related_pin": table.related_pin, "when": None,
+                "index_1": setup.slews, "index_2": setup.loads, "tables": {}})
+            pick = lambda i, j: grid.get(chosen[((i, j), table.select)], (i, j))
+            entry["tables"][table.table] = [[pick(i, j)[table.energy] for j in range(columns)] for i in range(rows)]
+        return list(entries.values())
 
     def node(self, pin: str, instance: str = "X1") -> str:
         return f"{pin.lower()}_{instance.lower()}"
@@ -106,7 +156,6 @@ class EdgeGroup(Group):
 
     def build(self, variant, point):
         setup, model = self.setup, self.model
-        i, j = point
         slew, load, ramp, window = self.edge_point(point)
         measures = Measures(setup)
         rise, fall = self.rise[variant[0]], self.fall[variant[1]]
@@ -134,7 +183,7 @@ class EdgeGroup(Group):
                 edge = "rise" if rising else "fall"
                 measures.delay(f"delay_{pin}_{edge}".lower(), model.clock, True, self.node(pin), rising, start)
                 measures.slew(f"slew_{pin}_{edge}".lower(), self.node(pin), rising, start)
-        name = f"{self.name}/v{variant[0]}_{variant[1]}_s{i}_l{j}"
+        name = f"{self.name}/v{variant[0]}_{variant[1]}_{point_name(point)}"
         return render(setup, sequence, name=name, title=f"{self.cell} {self.name} slew {slew} ns load {load} pF",
                       instances=self.instances(load), measures=measures, stop=sequence.time, prime=prime,
                       final=settled + middle + final, info={"window": window, "load": load, "point": point})
@@ -161,7 +210,7 @@ class EdgeGroup(Group):
     def assemble(self, grid, chosen):
         setup = self.setup
         rows, columns = len(setup.slews), len(setup.loads)
-        timing, power = [], []
+        timing = []
         for pin in self.model.outputs:
             arc = arc_of(setup.cell, pin, self.model.clock, "rising_edge")
             tables = {}
@@ -173,14 +222,11 @@ class EdgeGroup(Group):
             timing.append({"pin": pin, "related_pin": self.model.clock, "timing_type": "rising_edge",
                            "timing_sense": arc.get("timing_sense"), "when": None,
                            "index_1": setup.slews, "index_2": setup.loads, "tables": tables})
-        for pin in self.model.outputs:
-            tables = {}
-            for edge in ("rise", "fall"):
-                pick = lambda i, j: grid.get(chosen[((i, j), f"delay_{pin}_{edge}")], (i, j))
-                tables[f"{edge}_power"] = [[pick(i, j)[f"energy_{pin}_{edge}"] for j in range(columns)] for i in range(rows)]
-            power.append({"pin": pin, "related_pin": self.model.clock, "when": None,
-                          "index_1": setup.slews, "index_2": setup.loads, "tables": tables})
-        return {"timing": timing, "internal_power": power}
+        return {"timing": timing, "internal_power": self.power_entries(grid, chosen)}
+
+    def power_tables(self) -> list[PowerTable]:
+        return [PowerTable(pin, self.model.clock, None, f"{edge}_power", f"energy_{pin}_{edge}", f"delay_{pin}_{edge}")
+                for pin in self.model.outputs for edge in ("rise", "fall")]
 
 
 # ASYNCHRONOUS CLEAR AND PRESET
@@ -207,7 +253,6 @@ class AsyncGroup(Group):
 
     def build(self, variant, point):
         setup, model = self.setup, self.model
-        i, j = point
         slew, load, ramp, window = self.edge_point(point)
         levels, q = self.cases[variant]
         sequence = Sequence(setup, model, setup.slews[0], load)
@@ -224,7 +269,7 @@ class AsyncGroup(Group):
             rising = (sequence.q == 1) == positive
             measures.delay(f"delay_{out}".lower(), self.pin, assert_rising, self.node(out), rising, start)
             measures.slew(f"slew_{out}".lower(), self.node(out), rising, start)
-        name = f"{self.name}/v{variant}_s{i}_l{j}"
+        name = f"{self.name}/v{variant}_{point_name(point)}"
         return render(setup, sequence, name=name, title=f"{self.cell} {self.name} slew {slew} ns load {load} pF",
                       instances=self.instances(load), measures=measures, stop=sequence.time, prime=prime,
                       final=final, info={"window": window, "load": load, "after": sequence.q})
@@ -248,8 +293,7 @@ class AsyncGroup(Group):
     def assemble(self, grid, chosen):
         setup, model = self.setup, self.model
         rows, columns = len(setup.slews), len(setup.loads)
-        timing, power = [], []
-        true = next(pin for pin, positive in model.outputs.items() if positive)
+        timing = []
         after = 1 - self.cases[0][1]
         for out, positive in model.outputs.items():
             rising = (after == 1) == positive
@@ -262,12 +306,17 @@ class AsyncGroup(Group):
                            "index_1": setup.slews, "index_2": setup.loads,
                            "tables": {f"cell_{edge}": [[pick(i, j)[f"delay_{out}"] for j in range(columns)] for i in range(rows)],
                                       f"{edge}_transition": [[pick(i, j)[f"slew_{out}"] for j in range(columns)] for i in range(rows)]}})
-            # energy follows the state chosen for the true output's delay, so the split adds up
-            pick_true = lambda i, j: grid.get(chosen[((i, j), f"delay_{true}")], (i, j))
-            power.append({"pin": out, "related_pin": self.pin, "when": None,
-                          "index_1": setup.slews, "index_2": setup.loads,
-                          "tables": {f"{edge}_power": [[pick_true(i, j)[f"energy_{out}"] for j in range(columns)] for i in range(rows)]}})
-        return {"timing": timing, "internal_power": power}
+        return {"timing": timing, "internal_power": self.power_entries(grid, chosen)}
+
+    def power_tables(self) -> list[PowerTable]:
+        # energy follows the state chosen for the true output's delay, so the split adds up
+        true = next(pin for pin, positive in self.model.outputs.items() if positive)
+        after = 1 - self.cases[0][1]
+        tables = []
+        for out, positive in self.model.outputs.items():
+            edge = "rise" if (after == 1) == positive else "fall"
+            tables.append(PowerTable(out, self.pin, None, f"{edge}_power", f"energy_{out}", f"delay_{true}"))
+        return tables
 
 
 # INPUT PINS
@@ -313,8 +362,7 @@ class PassiveGroup(SingleGroup):
 
     def build(self, variant, point):
         setup, model = self.setup, self.model
-        i = point[0]
-        slew = setup.slews[i]
+        slew = point.slew if isinstance(point, At) else setup.slews[point[0]]
         ramp = setup.ramp(slew)
         window = ramp + setup.settle(setup.loads[0])
         others, q, edges = self.cases[variant]
@@ -333,7 +381,7 @@ class PassiveGroup(SingleGroup):
             self.energy_measures(measures, edge[0], start, start + window, ("X1",))
             measured.append(edge)
         final = self.level_checks(measures, "final", q, sequence.time - setup.unit / 4, ("X1",))
-        name = f"{self.name}/v{variant}_s{i}"
+        name = f"{self.name}/v{variant}_" + (f"at_s{slew:g}" if isinstance(point, At) else f"s{point[0]}")
         return render(setup, sequence, name=name, title=f"{self.cell} {self.name} slew {slew} ns",
                       instances=self.instances(), measures=measures, stop=sequence.time, prime=prime,
                       final=final, info={"window": window, "edges": measured})
@@ -363,9 +411,16 @@ class PassiveGroup(SingleGroup):
                         raise CharError(f"{self.cell} {self.name}: {deck.name} did not settle ({result.reason})")
                     row.append(self.evaluate(deck, result.values)[f"energy_{edge}"])
                 tables[f"{edge}_power"] = row
-            power.append({"pin": self.pin, "when": self.model.when(others, q, skip=self.pin), "index_1": self.setup.slews,
-                          "tables": tables})
+            power.append({"pin": self.pin, "when": self.when(variant), "index_1": self.setup.slews, "tables": tables})
         return {"passive_power": power}
+
+    def when(self, variant) -> str:
+        others, q, _ = self.cases[variant]
+        return self.model.when(others, q, skip=self.pin)
+
+    def power_tables(self) -> list[PowerTable]:
+        return [PowerTable(self.pin, None, self.when(variant), f"{edge}_power", f"energy_{edge}", variant=variant)
+                for variant, (_, _, edges) in enumerate(self.cases) for edge in ("rise", "fall") if edges.get(edge)]
 
 
 class CapacitanceGroup(SingleGroup):

@@ -1,7 +1,8 @@
 from dataclasses import dataclass
 
 from .deck import Instance
-from .flipflop import PICO, CapacitanceGroup, GridGroup, Group, LeakageGroup, PassiveGroup, internal_energy
+from .flipflop import (PICO, CapacitanceGroup, GridGroup, Group, LeakageGroup, PassiveGroup, PowerTable,
+                       internal_energy, point_name)
 from .grid import CharError
 from .logic import Expression, assignments
 from .sequential import FlipFlop, PrimingError
@@ -158,7 +159,6 @@ class OutputGroup(Group):
 
     def build(self, variant, point):
         setup, model = self.setup, self.model
-        i, j = point
         slew, load, ramp, window = self.edge_point(point)
         measures = Measures(setup)
         sequence = Sequence(setup, model, setup.slews[0], load)
@@ -175,7 +175,7 @@ class OutputGroup(Group):
             measures.delay(f"delay_{edge}", self.pin, self.rising[edge], self.node(self.output), edge == "rise", start)
             measures.slew(f"slew_{edge}", self.node(self.output), edge == "rise", start)
         final += self.level_checks(measures, "final", sequence.q, sequence.time - setup.unit / 4, ("X1",))
-        name = f"{self.name}/v{variant[0]}_{variant[1]}_s{i}_l{j}"
+        name = f"{self.name}/v{variant[0]}_{variant[1]}_{point_name(point)}"
         return render(setup, sequence, name=name, title=f"{self.cell} {self.name} slew {slew} ns load {load} pF",
                       instances=self.instances(load), measures=measures, stop=sequence.time, prime=prime,
                       final=final, info={"window": window, "load": load, "variant": variant, "point": point})
@@ -213,11 +213,12 @@ class OutputGroup(Group):
             timing.append({"pin": self.output, "related_pin": self.pin, "timing_type": timing_type,
                            "timing_sense": arc.get("timing_sense"), "when": None,
                            "index_1": setup.slews, "index_2": setup.loads, "tables": tables})
+        return {"timing": timing, "internal_power": self.power_entries(grid, chosen)}
+
+    def power_tables(self) -> list[PowerTable]:
         # each edge's energy follows the state chosen for that edge's delay
-        power = {"pin": self.output, "related_pin": self.pin, "when": None,
-                 "index_1": setup.slews, "index_2": setup.loads,
-                 "tables": {f"{edge}_power": table(f"delay_{edge}", f"energy_{edge}") for edge in ("rise", "fall")}}
-        return {"timing": timing, "internal_power": [power]}
+        return [PowerTable(self.output, self.pin, None, f"{edge}_power", f"energy_{edge}", f"delay_{edge}")
+                for edge in ("rise", "fall")]
 
 
 # INPUT PINS IN EVERY STATE

@@ -17,3 +17,9 @@ def interpolate(index_1: list[float], index_2: list[float], values: list[list[fl
     low = values[row][column] * (1 - share_y) + values[row][column + 1] * share_y
     high = values[row + 1][column] * (1 - share_y) + values[row + 1][column + 1] * share_y
     return low * (1 - share_x) + high * share_x
+
+
+def linear(index: list[float], values: list[float], x: float) -> float:
+    """Linear lookup of a one-dimensional Liberty table."""
+    position, share = _segment(index, x)
+    return values[position] * (1 - share) + values[position + 1] * share
