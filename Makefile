@@ -6,7 +6,7 @@ CORNER ?= tt_1p20V_25C
 GROUP ?=
 SPCORNER = $(PYTHON) -m spcorner
 
-.PHONY: all merge char frag sample test check signoff faults pending bench install promote clean check-energy check-offgrid check-power other-output-load mep check-mep kit-histograms
+.PHONY: all merge char frag sample test check signoff faults pending bench install promote clean check-energy check-offgrid check-offgrid-energy check-power other-output-load mep check-mep kit-histograms
 
 all: merge
 
@@ -62,6 +62,11 @@ check-offgrid:
 	$(PYTHON) -m spcorner.offgrid --corner tt_1p20V_25C --lib $(BUILD)/lib/spcorner_sg13g2_tt_1p20V_25C.lib \
 		--points tests/cases/checks/offgrid.toml --build $(BUILD) -j $(JOBS)
 
+# Own gate: internal energy read from the library at fixed off-grid points against direct runs
+check-offgrid-energy:
+	$(PYTHON) -m spcorner.offgrid_energy --corner tt_1p20V_25C --lib $(BUILD)/lib/spcorner_sg13g2_tt_1p20V_25C.lib \
+		--points tests/cases/energy/offgrid.toml --build $(BUILD) -j $(JOBS)
+
 # The minimal-energy-point sweep; it rewrites corners.toml and reports/mep.*
 mep:
 	$(SPCORNER) mep -j $(JOBS) --build $(BUILD)
@@ -69,7 +74,7 @@ mep:
 check-mep:
 	$(SPCORNER) mep-check -j $(JOBS) --build $(BUILD)
 
-check: install test sample merge check-power check-energy check-offgrid check-mep pending
+check: install test sample merge check-offgrid-energy check-power check-energy check-offgrid check-mep pending
 	$(MAKE) signoff
 	$(MAKE) kit-histograms
 	$(MAKE) faults

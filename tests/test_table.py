@@ -1,6 +1,6 @@
 import pytest
 
-from spcorner.table import interpolate
+from spcorner.table import interpolate, linear
 
 SLEWS = [0.1, 0.2, 0.4]
 LOADS = [0.01, 0.02, 0.05, 0.1]
@@ -32,3 +32,17 @@ def test_axes_are_not_swapped():
 def test_single_point_index_fails():
     with pytest.raises(ValueError):
         interpolate([0.1], LOADS, [VALUES[0]], 0.1, 0.02)
+
+
+# ONE-DIMENSIONAL TABLES
+PASSIVE = [0.5, 0.2, 0.9]       # every value differs and the slope changes sign
+
+
+@pytest.mark.parametrize("slew, expected", [(0.1, 0.5), (0.15, 0.35), (0.2, 0.2), (0.35, 0.725), (0.4, 0.9)])
+def test_linear_on_and_off_the_grid_and_in_the_last_interval(slew, expected):
+    assert linear(SLEWS, PASSIVE, slew) == pytest.approx(expected)
+
+
+def test_linear_single_point_index_fails():
+    with pytest.raises(ValueError):
+        linear([0.1], [0.5], 0.1)
