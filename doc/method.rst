@@ -173,6 +173,37 @@ Power check
 The deck moves D only while CLK is high, while OpenSTA weighs D's energy in both CLK states by CLK's
 duty.
 
+Energy off the grid
+-------------------
+
+``make check-offgrid-energy`` reads every internal-power table of the merged library at one fixed
+point off the grid and compares it with a direct run. The 123 points in
+``tests/cases/energy/offgrid.toml`` were drawn by ``tools/energy_points.py`` (seed 5) for every
+``rise_power`` and ``fall_power`` table of the four cells at ``tt_1p20V_25C``. Each point lies inside
+an interval of every axis, and across the tables every interval of both axes is used, the last one
+included. Slews are given at a delay scale of 1 and scale with the corner.
+
+- The table value is taken from the library's own ``values`` and index (the table's, or else its
+  template's, placed by ``variable_1`` and ``variable_2``). The group is found by pin, ``related_pin``
+  and the exact ``when`` text. It is interpolated bilinearly, or linearly for a passive table, by
+  ``spcorner/table.py``.
+- The direct run is the deck of the group that wrote the table, built at the point's slew and load
+  instead of a grid point. A delay group runs every side state there and takes the energy of the state
+  with the slowest delay, as the grid does at each point. A passive table runs the state of its
+  ``when`` at the smallest load. Q_N's share is X1 less X2, as in the tables.
+- A deck built at a grid point given by value is the same text as the grid's own deck, so the decks of
+  the committed tables are unchanged. ``make sample`` and ``make char`` of the other three cells
+  reported 0 simulated from a cache filled by the code before this change, and wrote the same
+  fragments byte for byte.
+- Each point must agree within 10 % or 1 fJ, whichever is larger. A missing table or ``when``, an
+  unparsed value, a run failure or a deck that did not switch fails the point.
+
+On this revision the gate passed all 123 points with 143 decks (190 CPU s, 98 s on 2 workers). The
+worst error against the bound was +0.240 fJ (+1.12 %) on the RESET_B fall energy of
+``sg13g2_dlhrq_1`` at 2.083 ns and 0.01198 pF. The largest share, +43 %, was 0.010 fJ on a passive GATE
+table of ``sg13g2_slgcp_1`` whose value is 0.023 fJ. The same gate run with every point at a grid point
+agreed with each table to within 0.0005 fJ.
+
 Leakage settling
 ----------------
 

@@ -123,16 +123,16 @@ def table_value(library, point: dict, slew: float, load: float | None) -> float:
         raise PointError(f"{where}: template {', '.join(map(str, table.args))} is not defined once")
     template = templates[0]
     variables = [text_of(template.get(f"variable_{axis}")) for axis in (1, 2)]
+    if variables[0] is None:
+        raise PointError(f"{where}: template {template.args[0]} has no variable_1")
+    variables = [variable for variable in variables if variable is not None]
     indices = []
-    for axis in (1, 2):
+    for axis in range(1, len(variables) + 1):
         owner = table if any(a.name == f"index_{axis}" for a in table.attributes) else template
-        if variables[axis - 1] is None:
-            continue
         indices.append(one(numbers(owner, f"index_{axis}", where), f"index_{axis} row of {where}"))
     values = numbers(table, "values", where)
 
     wanted = {SLEW: slew, LOAD: load}
-    variables = [variable for variable in variables if variable is not None]
     if any(variable not in wanted for variable in variables) or len(set(variables)) != len(variables):
         raise PointError(f"{where}: template variables {', '.join(variables)} are not {SLEW} and {LOAD}")
     if (load is None) != (variables == [SLEW]):

@@ -128,9 +128,23 @@ def test_values_that_do_not_fit_the_index_fail():
         table_value(parsed(library_text(passive='"1, 2"')), PASSIVE, 0.15, None)
 
 
-def test_undefined_template_fails():
+def test_undefined_template_or_template_variable_fails():
     with pytest.raises(PointError, match="template"):
         table_value(parsed(library_text(template="p9")), ACTIVE, 0.15, 0.015)
+    no_variable = library_text().replace("variable_1 : input_transition_time;\n    variable_2", "variable_2", 1)
+    with pytest.raises(PointError, match="no variable_1"):
+        table_value(parsed(no_variable), ACTIVE, 0.15, 0.015)
+    other = library_text().replace("total_output_net_capacitance", "related_pin_transition", 1)
+    with pytest.raises(PointError, match="template variables"):
+        table_value(parsed(other), ACTIVE, 0.15, 0.015)
+
+
+def test_index_in_the_table_group_overrides_the_template():
+    text = library_text().replace("rise_power (p2) {", f"rise_power (p2) {{\n          index_1 ({row([0.1, 0.3, 0.5])});", 1)
+    values = [[plane(s, c) for c in INDEX_2] for s in INDEX_1]
+    # the table's own slews 0.1, 0.3 and 0.5 put 0.2 half way between its first two rows
+    expected = 0.5 * (values[0][1] + values[1][1])
+    assert table_value(parsed(text), ACTIVE, 0.2, 0.02) == pytest.approx(expected)
 
 
 def test_point_of_the_wrong_dimension_fails():
