@@ -129,7 +129,10 @@ def table_value(library, point: dict, slew: float, load: float | None) -> float:
     indices = []
     for axis in range(1, len(variables) + 1):
         owner = table if any(a.name == f"index_{axis}" for a in table.attributes) else template
-        indices.append(one(numbers(owner, f"index_{axis}", where), f"index_{axis} row of {where}"))
+        index = one(numbers(owner, f"index_{axis}", where), f"index_{axis} row of {where}")
+        if len(index) < 2 or any(high <= low for low, high in zip(index, index[1:])):
+            raise PointError(f"{where}: index_{axis} is not increasing")
+        indices.append(index)
     values = numbers(table, "values", where)
 
     wanted = {SLEW: slew, LOAD: load}
@@ -141,7 +144,7 @@ def table_value(library, point: dict, slew: float, load: float | None) -> float:
     if len(variables) == 1:
         if len(values) != 1 or len(values[0]) != len(indices[0]):
             raise PointError(f"{where}: values do not fit index_1")
-        return linear(indices[0], values[0], slew)
+        return linear(indices[0], values[0], wanted[variables[0]])
     if len(values) != len(indices[0]) or any(len(row) != len(indices[1]) for row in values):
         raise PointError(f"{where}: values do not fit index_1 by index_2")
     return interpolate(indices[0], indices[1], values, wanted[variables[0]], wanted[variables[1]])

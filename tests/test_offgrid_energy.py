@@ -1,4 +1,5 @@
 import bisect
+import importlib.util
 from pathlib import Path
 
 import pytest
@@ -128,6 +129,12 @@ def test_values_that_do_not_fit_the_index_fail():
         table_value(parsed(library_text(passive='"1, 2"')), PASSIVE, 0.15, None)
 
 
+def test_index_that_does_not_increase_fails():
+    text = library_text().replace(f"index_1 ({row(INDEX_1)});", f"index_1 ({row([0.1, 0.4, 0.2])});", 1)
+    with pytest.raises(PointError, match="not increasing"):
+        table_value(parsed(text), ACTIVE, 0.15, 0.015)
+
+
 def test_undefined_template_or_template_variable_fails():
     with pytest.raises(PointError, match="template"):
         table_value(parsed(library_text(template="p9")), ACTIVE, 0.15, 0.015)
@@ -229,6 +236,13 @@ def test_points_lie_off_the_grid_and_reach_every_interval_of_both_axes():
     active = [point for point in points if "load" in point]
     assert any(point["slew"] > SLEWS[-2] for point in active)
     assert any(point["load"] > LOADS[-2] for point in active)
+
+
+def test_point_list_is_what_its_generator_writes():
+    spec = importlib.util.spec_from_file_location("energy_points", ROOT / "tools" / "energy_points.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    assert generator.toml_text(generator.draw(generator.tables(CORNER)), CORNER) == POINTS.read_text()
 
 
 def test_missing_or_garbled_point_list_fails(tmp_path):
