@@ -316,28 +316,3 @@ compared with separately written ngspice decks. Rows P1 and P2 are its findings.
        stated in the method note and the Liberty header, and ``reports/other_output_load.md`` gives the
        difference per arc and corner to derate by.
      - ``make other-output-load``, ``tests/test_other_output_load.py``
-
-Off-grid energy gate
---------------------
-
-Row E1 was found by ``make check-offgrid-energy``.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 28 7 31 30
-
-   * - #
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
-   * - E1
-     - The committed ``sg13g2_dfrbp_2`` fragment at ``tt_1p20V_25C`` predates row P1 and the denser
-       check grid. Its passive and leakage ``when`` name Q and Q_N, so a library merged from the
-       committed fragments alone, as ``make`` builds it on a fresh clone, still carries the P1 error.
-       The gate fails its 30 passive points there, each as a missing ``when``.
-     - medium
-     - Promote the fragment that ``make sample`` writes. In ``make check`` the fresh fragment takes the
-       committed one's place, and all 123 points pass.
-     - ``make check-offgrid-energy`` on a merge of ``lib/tt_1p20V_25C`` alone (93 passed, 30 failed);
-       open until the fragment is promoted

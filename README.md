@@ -77,9 +77,7 @@ The sweep runs one deck at a time, because each stop time comes from the delay a
 
 ## Checks
 
-`make check` runs the unit tests, the CI sample (`sg13g2_dfrbp_2` at `tt_1p20V_25C`), the off-grid
-energy gate (`make check-offgrid-energy`: every internal-power table at one fixed point off the grid
-against a direct run of its group's deck), the own power
+`make check` runs the unit tests, the CI sample (`sg13g2_dfrbp_2` at `tt_1p20V_25C`), the own power
 check (OpenSTA's `report_power` on one flop against ngspice), the energy check, the off-grid check gate
 (`make check-offgrid`), the MEP sample (`make check-mep`: the chain afresh at MEP(0.1) and 10 mV either side, and the
 switching-energy hand check at 1.2 V), the pending list and then `signoff run signoff/spcorner.toml` (every check, with `[[rebuilt]]`
