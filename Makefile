@@ -12,7 +12,7 @@ CELLS = $(basename $(notdir $(wildcard cells/*.toml)))
 INSTALLED = $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 
 .PHONY: all merge char frag sample test check check-cells signoff faults pending bench install promote clean \
-	check-energy check-offgrid check-power other-output-load mep check-mep kit-histograms
+	check-energy check-offgrid check-offgrid-energy check-power other-output-load mep check-mep kit-histograms
 
 all: merge
 
@@ -80,6 +80,11 @@ check-offgrid: $(INSTALLED)
 	$(PYTHON) -m spcorner.offgrid --corner tt_1p20V_25C --lib $(BUILD)/lib/spcorner_sg13g2_tt_1p20V_25C.lib \
 		--points tests/cases/checks/offgrid.toml --build $(BUILD) -j $(JOBS)
 
+# Own gate: internal energy read from the library at fixed off-grid points against direct runs
+check-offgrid-energy: $(INSTALLED)
+	$(PYTHON) -m spcorner.offgrid_energy --corner tt_1p20V_25C --lib $(BUILD)/lib/spcorner_sg13g2_tt_1p20V_25C.lib \
+		--points tests/cases/energy/offgrid.toml --build $(BUILD) -j $(JOBS)
+
 # The minimal-energy-point sweep; it rewrites corners.toml and reports/mep.*
 mep: $(INSTALLED)
 	$(SPCORNER) mep -j $(JOBS) --build $(BUILD)
@@ -87,7 +92,7 @@ mep: $(INSTALLED)
 check-mep: $(INSTALLED)
 	$(SPCORNER) mep-check -j $(JOBS) --build $(BUILD)
 
-check: install test check-cells sample merge check-power check-energy check-offgrid check-mep pending
+check: install test check-cells sample merge check-offgrid-energy check-power check-energy check-offgrid check-mep pending
 	$(MAKE) signoff
 	$(MAKE) kit-histograms
 	$(MAKE) faults

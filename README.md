@@ -138,6 +138,7 @@ The sweep runs one deck at a time, because each stop time comes from the delay a
 | `make sample` | the CI sample, `sg13g2_dfrbp_2` at `tt_1p20V_25C`, characterised afresh |
 | `make check-power` | OpenSTA's `report_power` for one flop against ngspice, D toggling and D held low |
 | `make check-energy` | Q plus Q_N internal energy from the library against a whole-cell ngspice run |
+| `make check-offgrid-energy` | every internal-power table read from the merged library at a fixed off-grid point against a direct run of its group's deck |
 | `make check-offgrid` | each check table read by OpenSTA at a fixed off-grid point against a direct bisection |
 | `make check-mep` | the inverter chain afresh at MEP(0.1) and 10 mV either side, and the switching-energy hand check |
 | `make pending` | prints `signoff/pending` and fails if an accuracy gate stands on it |
