@@ -423,3 +423,81 @@ errors for bad ``corners.toml`` entries and unknown groups, the interrupt, ``bui
        ``tools/describe_cell.py`` into ``build/cells`` and fails on any difference from the
        committed one.
      - ``tests/test_make.py::test_check_cells_fails_on_a_description_cut_at_a_line``
+
+Review of the check method
+--------------------------
+
+One review whose only inputs were the plan and the method note, read in full, tried to break the
+timing checks, the scan flip-flop and its non-sequential checks with concrete cases and ngspice and
+OpenSTA probes of its own. The method note it read was the one on the branch that adds
+``sg13g2_sdfbbp_1``, which has not landed, so rows V4 to V6 and V8 concern that branch. Rows V1 to V8
+are its findings. The figures of V1 are from the project's own direct bisection (``CheckGroup.direct``)
+against the committed tables; the others are the review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 31 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The related-pin axis of the flip-flop's checks has the kit's four slews, and ordinary clock
+       slews all lie in its first interval (0.0186 to 0.516 ns). Between them the checks bend: against
+       a direct bisection the committed tables of ``sg13g2_dfrbp_2`` are off by +19.5 ps (setup of D
+       rising at D 0.0186 ns, CLK 0.2 ns), +20.6 ps (setup falling, 0.0186 and 0.25 ns), -15.2 ps (hold
+       of D falling at 0.0966 and 0.2 ns, optimistic), +19.1 ps (recovery) and -13.0 ps (removal, both
+       at 0.0186 and 0.2 ns). The fixed off-grid list has no point there, so the gate passed.
+     - high
+     - Seven related-pin slews, as the latch checks on their branch already have, with a fixed point
+       in the first clock-slew interval. Not built: the CI time on two cores must first come down.
+       Leaving the four tables out of the library was tried and made OpenSTA report a required width
+       of zero for CLK, so the tables stay in and the miss stands in the pending list.
+     - ``signoff/pending`` (``miss:sg13g2_dfrbp_2/tt_1p20V_25C/checks-between-clock-slews``)
+   * - V2
+     - The latches and the clock gate have no checks, and OpenSTA reads their library and reports
+       no path to a latch D pin or to the gate's enable without a warning.
+     - high
+     - Their checks are built on a branch that has not landed.
+     - ``unbuilt:R7/sg13g2_dlhrq_1``, ``unbuilt:R7/sg13g2_dllrq_1``, ``unbuilt:R7/sg13g2_slgcp_1``
+   * - V3
+     - At a new corner with nothing committed, a first bracket that does not scale with the delay
+       scale could never reach the answer.
+     - medium
+     - None: the first prior is 0.1 time unit (and the ramps for a pulse), which scales with k, and
+       the bracket is 10 % of it.
+     - ``tests/test_constraints.py::test_slews_steps_and_windows_scale_with_the_corner_but_resolution_does_not``
+   * - V4
+     - OpenSTA judges a non-sequential table and a reset pulse width only where the related pin
+       carries a clock, so an ordinary run says nothing about them.
+     - medium
+     - The off-grid gate declares a clock on the pulsed pin. The header comment and the method note
+       are to say so for the non-sequential tables of ``sg13g2_sdfbbp_1``.
+     - open: ``spcorner:liberty:sg13g2_sdfbbp_1/tt_1p20V_25C/present``
+   * - V5
+     - A SET_B pulse while RESET_B is held low leaves nothing behind, so a pulse trial in that state
+       has no failing end.
+     - low
+     - Leave states in which the other asynchronous pin is asserted out of the pulse trials.
+     - open: ``spcorner:liberty:sg13g2_sdfbbp_1/tt_1p20V_25C/present``
+   * - V6
+     - The non-sequential check differs with CLK low and high (0.1045 ns against 0.0898 ns at 1.2 V
+       in the review's probe), and the note does not say which levels are trials.
+     - low
+     - State that both CLK levels are trials.
+     - open: ``spcorner:liberty:sg13g2_sdfbbp_1/tt_1p20V_25C/present``
+   * - V7
+     - The time step limits a check's accuracy more than the bisection: with a 1 ps maximum step the
+       review found the setup of D 1.1 ps larger than with 0.02 time units.
+     - low
+     - None yet. A 0.05-unit step gave the same values as 0.02 units at eight of nine points and one
+       resolution step apart at the ninth, so the coarser step was not taken.
+     - open
+   * - V8
+     - The 2 % band that picks side states is narrower than one resolution step near zero and is
+       undefined for negative checks.
+     - low
+     - A band on the absolute value with a floor of two resolution steps.
+     - open: applies to the side states of checks on the unlanded branch
