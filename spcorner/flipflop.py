@@ -2,6 +2,7 @@ from dataclasses import dataclass
 
 from .deck import Instance
 from .grid import CharError, run_grid
+from .logic import Expression
 from .sequential import FlipFlop
 from .setup import Measures, Sequence, Setup, render
 from .sim import Check
@@ -55,6 +56,18 @@ class PowerTable:
     variant: object = None
 
 
+def partition(whens: list) -> list:
+    """Power whens that cover every state once: the arcs' conditions and, for a default arc, the rest."""
+    named = [when for when in whens if when]
+    if not named:
+        return [None]
+    if None not in whens:
+        return named
+    rest = " | ".join(f"({when})" for when in named)
+    single = len(named) == 1 and len(Expression(named[0]).names()) == 1 and Expression(named[0]).tree[0] == "var"
+    return named + [f"!{named[0]}" if single else f"!({rest})"]
+
+
 def point_name(point) -> str:
     if isinstance(point, At):
         return f"at_s{point.slew:g}_l{point.load:g}"
@@ -68,6 +81,10 @@ class Group:
         self.setup = setup
         self.model = model
         self.cell = setup.name
+
+    def picks(self) -> dict:
+        """Key to the metric it picks the slowest state by and the variants allowed, None for all."""
+        return {metric: (metric, None) for metric in self.select}
 
     def instances(self, load: float) -> list[Instance]:
         """X1 loads every output; X2 loads the true output alone, to split shared energy."""
@@ -95,8 +112,8 @@ class Group:
         rows, columns = len(setup.slews), len(setup.loads)
         entries = {}
         for table in self.power_tables():
-            entry = entries.setdefault((table.pin, table.related_pin), {
-                "pin": table.pin, "related_pin": table.related_pin, "when": None,
+            entry = entries.setdefault((table.pin, table.related_pin, table.when), {
+                "pin": table.pin, "related_pin": table.related_pin, "when": table.when,
                 "index_1": setup.slews, "index_2": setup.loads, "tables": {}})
             pick = lambda i, j: grid.get(chosen[((i, j), table.select)], (i, j))
             entry["tables"][table.table] = [[pick(i, j)[table.energy] for j in range(columns)] for i in range(rows)]
@@ -153,6 +170,37 @@ class EdgeGroup(Group):
         self.variants = [(i % len(rise), i % len(fall)) for i in range(count)]
         self.rise, self.fall = rise, fall
         self.select = tuple(f"delay_{pin}_{edge}" for pin in model.outputs for edge in ("rise", "fall"))
+        self.arcs = {}
+        for pin in model.outputs:
+            arcs = [arc for arc in setup.cell.get("arc", []) if arc["pin"] == pin and
+                    arc["related_pin"] == model.clock and arc.get("timing_type") == "rising_edge"]
+            if not arcs:
+                raise CharError(f"{self.cell}: the description has no rising_edge arc {model.clock} to {pin}")
+            self.arcs[pin] = arcs
+        self.whens = list(dict.fromkeys(arc.get("when") for arcs in self.arcs.values() for arc in arcs))
+        self.power_whens = partition(self.whens)
+
+    # SIDE STATES PER WHEN
+    def stored(self, pin: str, edge: str) -> int:
+        """The value the clock stores on the edge where pin moves that way."""
+        return int((edge == "rise") == self.model.outputs[pin])
+
+    def key(self, pin: str, edge: str, when: str | None):
+        metric = f"delay_{pin}_{edge}"
+        return metric if when is None else (metric, when)
+
+    def picks(self) -> dict:
+        found = {}
+        for when in dict.fromkeys(self.whens + self.power_whens):
+            condition = Expression(when) if when else None
+            for pin in self.model.outputs:
+                for edge in ("rise", "fall"):
+                    states = self.rise if self.stored(pin, edge) else self.fall
+                    position = 0 if self.stored(pin, edge) else 1
+                    allowed = None if condition is None else \
+                        [variant for variant in self.variants if condition(states[variant[position]])]
+                    found[self.key(pin, edge, when)] = (f"delay_{pin}_{edge}", allowed)
+        return found
 
     def build(self, variant, point):
         setup, model = self.setup, self.model
@@ -211,27 +259,41 @@ class EdgeGroup(Group):
         setup = self.setup
         rows, columns = len(setup.slews), len(setup.loads)
         timing = []
-        for pin in self.model.outputs:
-            arc = arc_of(setup.cell, pin, self.model.clock, "rising_edge")
-            tables = {}
-            for edge in ("rise", "fall"):
-                metric = f"delay_{pin}_{edge}"
-                pick = lambda i, j: grid.get(chosen[((i, j), metric)], (i, j))
-                tables[f"cell_{edge}"] = [[pick(i, j)[metric] for j in range(columns)] for i in range(rows)]
-                tables[f"{edge}_transition"] = [[pick(i, j)[f"slew_{pin}_{edge}"] for j in range(columns)] for i in range(rows)]
-            timing.append({"pin": pin, "related_pin": self.model.clock, "timing_type": "rising_edge",
-                           "timing_sense": arc.get("timing_sense"), "when": None,
-                           "index_1": setup.slews, "index_2": setup.loads, "tables": tables})
+        for pin, arcs in self.arcs.items():
+            for arc in arcs:
+                when = arc.get("when")
+                tables = {}
+                for edge in ("rise", "fall"):
+                    metric, key = f"delay_{pin}_{edge}", self.key(pin, edge, when)
+                    pick = lambda i, j: grid.get(chosen[((i, j), key)], (i, j))
+                    tables[f"cell_{edge}"] = [[pick(i, j)[metric] for j in range(columns)] for i in range(rows)]
+                    tables[f"{edge}_transition"] = [[pick(i, j)[f"slew_{pin}_{edge}"] for j in range(columns)] for i in range(rows)]
+                timing.append({"pin": pin, "related_pin": self.model.clock, "timing_type": "rising_edge",
+                               "timing_sense": arc.get("timing_sense"), "when": when,
+                               "index_1": setup.slews, "index_2": setup.loads, "tables": tables})
         return {"timing": timing, "internal_power": self.power_entries(grid, chosen)}
 
     def power_tables(self) -> list[PowerTable]:
-        return [PowerTable(pin, self.model.clock, None, f"{edge}_power", f"energy_{pin}_{edge}", f"delay_{pin}_{edge}")
-                for pin in self.model.outputs for edge in ("rise", "fall")]
+        # both outputs' energy of one edge follows the state chosen for the true output's delay, so the
+        # split adds up to the whole cell
+        true = next(pin for pin, positive in self.model.outputs.items() if positive)
+        tables = []
+        for when in self.power_whens:
+            for pin in self.model.outputs:
+                for edge in ("rise", "fall"):
+                    true_edge = edge if self.stored(pin, edge) == self.stored(true, edge) else \
+                        ("fall" if edge == "rise" else "rise")
+                    tables.append(PowerTable(pin, self.model.clock, when, f"{edge}_power", f"energy_{pin}_{edge}",
+                                             self.key(true, true_edge, when)))
+        return tables
 
 
 # ASYNCHRONOUS CLEAR AND PRESET
 class AsyncGroup(Group):
-    """Assertion of a clear or preset pin, which forces the stored value."""
+    """Assertion of a clear or preset pin, which forces the stored value.
+
+    Its side states include the other asynchronous pin asserted, where the two together force a value.
+    """
 
     def __init__(self, setup, model, pin: str):
         super().__init__(setup, model)
@@ -239,11 +301,14 @@ class AsyncGroup(Group):
         self.name = f"async_{pin}"
         self.variants = []
         self.cases = []
+        own = next((forcing for forcing in (model.clear, model.preset) if forcing and pin in forcing.names()), None)
+        if own is None:
+            raise CharError(f"{self.cell}: {pin} is neither a clear nor a preset")
         for levels, q in model.states():
-            if model.forced(levels) is not None:
+            if own(levels):
                 continue
             moved = model.step(levels, q, pin)
-            if moved is None or moved[1] == q or model.forced(moved[0]) is None:
+            if moved is None or moved[1] == q or not own(moved[0]):
                 continue
             self.cases.append((levels, q))
         if not self.cases:

@@ -15,12 +15,13 @@ def sample_points(rows: int, columns: int) -> list[tuple[int, int]]:
     return list(dict.fromkeys(points))
 
 
-def close_to_worst(values: dict, share: float = CLOSE_SHARE) -> set:
-    """Variants whose value lies within share of the greatest; values maps variant to a number."""
+def close_to_worst(values: dict, share: float = CLOSE_SHARE, floor: float = 0.0) -> set:
+    """Variants within a band below the greatest value: share of its magnitude, at least floor wide."""
     if not values:
         raise ValueError("no values to pick a worst from")
     worst = max(values.values())
-    return {variant for variant, value in values.items() if value >= worst - share * abs(worst)}
+    band = max(share * abs(worst), floor)
+    return {variant for variant, value in values.items() if value >= worst - band}
 
 
 def worst(values: dict):
@@ -60,6 +61,11 @@ def run_grid(group, runner, rows: int, columns: int, progress=None) -> tuple[Gri
             grid.values[(variant, point)] = group.evaluate(deck, result.values)
 
     variants = list(group.variants)
+    picks = {key: (metric, [v for v in variants if allowed is None or v in allowed])
+             for key, (metric, allowed) in selections(group).items()}
+    for key, (_, pool) in picks.items():
+        if not pool:
+            raise CharError(f"{group.cell} {group.name}: no side state allows {key}")
     if len(variants) == 1:
         simulate([(variants[0], point) for point in points])
         full = set(variants)
@@ -67,15 +73,26 @@ def run_grid(group, runner, rows: int, columns: int, progress=None) -> tuple[Gri
         sample = sample_points(rows, columns)
         simulate([(variant, point) for variant in variants for point in sample])
         full = set()
-        for metric in group.select:
+        for metric, pool in picks.values():
             for point in sample:
-                full |= close_to_worst({v: grid.get(v, point)[metric] for v in variants})
+                full |= close_to_worst({v: grid.get(v, point)[metric] for v in pool})
         ordered = [variant for variant in variants if variant in full]
         simulate([(variant, point) for variant in ordered for point in points
                   if (variant, point) not in grid.values])
 
     chosen = {}
     for point in points:
-        for metric in group.select:
-            chosen[(point, metric)] = worst({v: grid.get(v, point)[metric] for v in variants if v in full})
+        for key, (metric, pool) in picks.items():
+            chosen[(point, key)] = worst({v: grid.get(v, point)[metric] for v in pool if v in full})
     return grid, chosen
+
+
+def selections(group) -> dict:
+    """Each pick a group makes: key to the metric and the variants it may choose from (None for all).
+
+    A plain metric key picks among every variant; a group whose arcs carry a when narrows the pool.
+    """
+    picks = getattr(group, "picks", None)
+    if picks is not None:
+        return picks()
+    return {metric: (metric, None) for metric in group.select}

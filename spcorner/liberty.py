@@ -443,20 +443,47 @@ class CellWriter:
         body += self.power_tables(entry, template, indices, where)
         self.power_groups[pin] += group("internal_power ()", body)
 
-    def state_lines(self) -> list[str]:
+    def state_lines(self, description: dict | None = None, where: str | None = None) -> list[str]:
+        description = self.cell if description is None else description
+        where = where or self.name
         lines = []
         for keyword in ("ff", "latch"):
-            if keyword in self.cell:
-                state = dict(self.cell[keyword])
+            if keyword in description:
+                state = dict(description[keyword])
                 variables = state.pop("variables", None)
                 if not isinstance(variables, list) or len(variables) != 2:
-                    raise LibertyError(f"{self.name}: [{keyword}] needs variables = [state, inverted state]")
-                body = [f"{attribute} : {attribute_value(value, f'{self.name} {keyword}')};"
+                    raise LibertyError(f"{where}: [{keyword}] needs variables = [state, inverted state]")
+                body = [f"{attribute} : {attribute_value(value, f'{where} {keyword}')};"
                         for attribute, value in state.items()]
                 lines += group(f"{keyword} ({variables[0]}, {variables[1]})", body)
-        if "statetable" in self.cell:
-            lines += self.statetable_lines(self.cell["statetable"])
+        if "statetable" in description:
+            lines += self.statetable_lines(description["statetable"])
         return lines
+
+    def test_cell_lines(self) -> list[str]:
+        """The scan view: pins with their signal_type and the ff of the cell in test mode."""
+        test_cell = self.cell.get("test_cell")
+        if test_cell is None:
+            return []
+        where = f"{self.name} test_cell"
+        if not isinstance(test_cell, dict) or not test_cell.get("pin"):
+            raise LibertyError(f"{where}: no pins")
+        body = []
+        for pin in test_cell["pin"]:
+            name = pin.get("name")
+            if name not in self.pins:
+                raise LibertyError(f"{where}: pin {name!r} is not a pin of the cell")
+            if pin.get("direction") != self.pins[name].get("direction"):
+                raise LibertyError(f"{where}: pin {name} is {pin.get('direction')}, "
+                                   f"not {self.pins[name].get('direction')} as in the cell")
+            lines = [f"direction : {pin['direction']};"]
+            lines += [f"{attribute} : {attribute_value(value, f'{where} pin {name}')};"
+                      for attribute, value in pin.items() if attribute not in ("name", "direction")]
+            body += group(f"pin ({name})", lines)
+        state = self.state_lines(test_cell, where)
+        if not state:
+            raise LibertyError(f"{where}: no ff or latch")
+        return group("test_cell ()", body + state)
 
     def statetable_lines(self, statetable: dict) -> list[str]:
         where = f"{self.name} statetable"
@@ -565,6 +592,7 @@ class CellWriter:
         body += self.state_lines()
         for pin in cell.get("pin", []):
             body += self.pin_lines(pin)
+        body += self.test_cell_lines()
         return group(f"cell ({self.name})", body)
 
 

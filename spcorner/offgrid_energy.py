@@ -10,7 +10,7 @@ from .char import cell_groups, children_cpu, make_setup
 from .corners import CornerError, load as load_corner
 from .energy_check import FLOOR_PJ, SHARE, within
 from .flipflop import At
-from .grid import CharError, worst
+from .grid import CharError, selections, worst
 from .kit import KitError
 from .sim import Runner, RunFailed
 from .table import interpolate, linear
@@ -189,7 +189,9 @@ class Plan:
         if self.table.select is None:
             chosen = self.variants[0]
         else:
-            chosen = worst({variant: values[self.table.select] for variant, values in metrics.items()})
+            metric, allowed = selections(self.group)[self.table.select]
+            chosen = worst({variant: values[metric] for variant, values in metrics.items()
+                            if allowed is None or variant in allowed})
         return metrics[chosen][self.table.energy], chosen
 
 

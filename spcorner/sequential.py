@@ -8,6 +8,10 @@ class PrimingError(RuntimeError):
     pass
 
 
+# clear_preset_var1 and clear_preset_var2 to the stored value with both asserted
+BOTH_ASSERTED = {("H", "L"): 1, ("L", "H"): 0}
+
+
 @dataclass
 class FlipFlop:
     """The logic of an edge-triggered cell, enough to plan priming and side states."""
@@ -17,6 +21,7 @@ class FlipFlop:
     clear: Expression | None = None
     preset: Expression | None = None
     outputs: dict = field(default_factory=dict)      # pin to True for Q, False for Q_N
+    both: int | None = None     # stored value with clear and preset asserted together, None if undefined
 
     @classmethod
     def from_cell(cls, cell: dict) -> "FlipFlop":
@@ -36,16 +41,27 @@ class FlipFlop:
                     outputs[pin["name"]] = False
                 else:
                     raise ValueError(f"{cell['name']}: output {pin['name']} has an unsupported function '{function}'")
+        both = None
+        if "clear_preset_var1" in ff or "clear_preset_var2" in ff:
+            pair = (ff.get("clear_preset_var1"), ff.get("clear_preset_var2"))
+            if pair not in BOTH_ASSERTED:
+                raise ValueError(f"{cell['name']}: clear_preset_var1 and clear_preset_var2 {pair} are not "
+                                 "supported, only H and L in either order")
+            both = BOTH_ASSERTED[pair]
         return cls(inputs=inputs, clock=next(iter(clocked_on.names())), next_state=Expression(ff["next_state"]),
                    clear=Expression(ff["clear"]) if ff.get("clear") else None,
-                   preset=Expression(ff["preset"]) if ff.get("preset") else None, outputs=outputs)
+                   preset=Expression(ff["preset"]) if ff.get("preset") else None, outputs=outputs, both=both)
 
     # STATE MODEL
+    def asserts_both(self, levels: dict) -> bool:
+        return bool(self.clear and self.preset and self.clear(levels) and self.preset(levels))
+
     def forced(self, levels: dict) -> int | None:
+        """The stored value the asynchronous pins force, None if free, -1 if both assert an undefined one."""
         clear = self.clear(levels) if self.clear else False
         preset = self.preset(levels) if self.preset else False
         if clear and preset:
-            return -1
+            return -1 if self.both is None else self.both
         if clear:
             return 0
         if preset:
@@ -77,14 +93,19 @@ class FlipFlop:
             if forcing is None:
                 continue
             for levels in assignments(self.inputs):
-                if levels[self.clock] == 0 and self.forced(levels) in (0, 1):
+                if levels[self.clock] == 0 and not self.asserts_both(levels) and self.forced(levels) in (0, 1):
                     return levels, self.forced(levels)
         raise PrimingError("the cell has no asynchronous clear or preset to start from")
 
     def path(self, start: tuple[dict, int], target: tuple[dict, int]) -> list[str]:
-        """Fewest single-input toggles from one state to another."""
+        """Fewest single-input toggles from one state to another.
+
+        The path passes through no state with clear and preset both asserted; only the target may be one.
+        """
         key = lambda levels, q: (tuple(levels[p] for p in self.inputs), q)
         goal = key(*target)
+        # the clock gate borrows this search and has no asynchronous pins
+        asserts_both = getattr(self, "asserts_both", lambda levels: False)
         seen = {key(*start): None}
         queue = deque([start])
         while queue:
@@ -100,6 +121,8 @@ class FlipFlop:
                 if moved is None:
                     continue
                 state = key(*moved)
+                if state != goal and asserts_both(moved[0]):
+                    continue
                 if state not in seen:
                     seen[state] = (key(levels, q), pin)
                     queue.append(moved)
