@@ -158,9 +158,26 @@ def verdict(trial: Trial, values: dict, outputs: dict, vdd: float, reference: di
                 return False
             if delay is None or delay > PUSH_OUT * reference[out]:
                 return False
+        elif trial.rule == "settle":
+            if not settles(values, out, level, vdd):
+                return False
         else:
             raise ValueError(f"unknown rule {trial.rule!r}")
     return True
+
+
+def settles(values: dict, out: str, level: int, vdd: float) -> bool:
+    """The output ends within 10 % of its rail, never leaves that band once in it, and crosses the
+    threshold once."""
+    final = values.get(f"final_{out}".lower())
+    if final is None:
+        raise CharError(f"trial lacks the final level of {out}")
+    for name in (f"back_{out}".lower(), f"again_{out}".lower()):
+        if name not in values:
+            raise CharError(f"trial lacks {name}")
+    if (final < (1 - RAIL_SHARE) * vdd) if level else (final > RAIL_SHARE * vdd):
+        return False
+    return values[f"back_{out}".lower()] is None and values[f"again_{out}".lower()] is None
 
 
 def largest(values: dict):
@@ -227,16 +244,62 @@ def plan(model: FlipFlop, arc: dict, table: str) -> list[Trial]:
             add(levels, 1 - stored, related=None, after=False, expect=stored, rule="capture",
                 timed_second=not rising)
     elif timing_type == "min_pulse_width":
-        start_level = 0 if rising else 1
-        for levels in side_states(model, {pin: start_level}):
-            forced = model.forced(dict(levels, **{pin: 1 - start_level}))
-            if forced not in (0, 1):
-                continue
-            add(levels, 1 - forced, related=None, after=False, expect=forced, rule="capture")
+        trials += asynchronous_pulse_trials(model, pin, rising)
+    elif timing_type in NON_SEQUENTIAL:
+        trials += non_sequential_trials(model, arc, table)
     else:
         raise CharError(f"{arc['pin']} {timing_type} against {related}: no trial is defined")
     if not trials:
         raise CharError(f"{pin} {timing_type} {table} against {related}: no state shows the check")
+    return trials
+
+
+def asynchronous_pulse_trials(model: FlipFlop, pin: str, rising: bool) -> list[Trial]:
+    """A clear or preset pulse from every state of the other inputs in which it changes the outputs.
+
+    States with the other asynchronous pin asserted are left out: there the pulse leaves nothing behind,
+    so no width fails.
+    """
+    start_level = 0 if rising else 1
+    trials = []
+    for levels in side_states(model, {pin: start_level}):
+        pulsed = dict(levels, **{pin: 1 - start_level})
+        forced = model.forced(pulsed)
+        if forced not in (0, 1) or model.asserts_both(pulsed):
+            continue
+        if model.reachable(levels, 1 - forced):
+            trials.append(Trial(tuple(sorted(levels.items())), 1 - forced, pin, None, False, forced, "capture"))
+    return trials
+
+
+NON_SEQUENTIAL = ("non_seq_setup_rising", "non_seq_hold_rising")
+
+
+def non_sequential_trials(model: FlipFlop, arc: dict, table: str) -> list[Trial]:
+    """Release of two asynchronous pins from both asserted; the later release sets the outputs.
+
+    Setup releases the constrained pin first, hold releases the related pin first. Every level of the
+    other inputs is a trial, both clock levels included, because the race differs with the clock.
+    """
+    pin, related, timing_type = arc["pin"], arc["related_pin"], arc["timing_type"]
+    if model.both is None:
+        raise CharError(f"{pin} {timing_type} against {related}: the description gives no stored value with "
+                        "both asynchronous pins asserted (clear_preset_var1)")
+    setup = timing_type.startswith("non_seq_setup")
+    start_levels = {pin: 0 if table.startswith("rise") else 1, related: 0 if timing_type.endswith("_rising") else 1}
+    trials = []
+    for levels in assignments([name for name in model.inputs if name not in start_levels]):
+        start = dict(levels, **start_levels)
+        if not model.asserts_both(start):
+            continue
+        first = pin if setup else related
+        between = dict(start, **{first: 1 - start[first]})
+        released = dict(between, **{({pin, related} - {first}).pop(): 1 - start[related if setup else pin]})
+        expect = model.forced(between)
+        if expect not in (0, 1) or model.asserts_both(between) or model.forced(released) is not None:
+            continue
+        rule = "keep" if expect == model.both else "settle"
+        trials.append(Trial(tuple(sorted(start.items())), model.both, pin, related, not setup, expect, rule))
     return trials
 
 
@@ -358,6 +421,8 @@ class CheckGroup(SingleGroup):
             if trial.rule == "keep":
                 measures.add(f"high_{out.lower()} MAX v({node}) FROM={begin:.9g} TO={stop:.9g}")
                 measures.add(f"low_{out.lower()} MIN v({node}) FROM={begin:.9g} TO={stop:.9g}")
+            elif trial.rule == "settle":
+                self.settle_measures(measures, out, node, out_level, begin, stop)
             else:
                 measures.delay(f"delay_{out}".lower(), timed_pin, timed_rising, node, out_level == 1, timed_start)
                 measures.find(f"final_{out}".lower(), node, stop)
@@ -365,6 +430,15 @@ class CheckGroup(SingleGroup):
         name = f"{self.name}/{tag}_{where}_{separation_ns:+.6f}"
         return render(setup, sequence, name=name, title=f"{self.cell} {self.name} {tag} at {separation_ns:.6g} ns",
                       instances=self.instances(), measures=measures, stop=stop + setup.unit / 4, prime=prime)
+
+    def settle_measures(self, measures: Measures, out: str, node: str, level: int, begin: float, stop: float):
+        """Final level, a return out of the band within 10 % of the final rail, and a second threshold crossing."""
+        vdd = self.setup.corner.vdd
+        band = (1 - GLITCH_SHARE) * vdd if level else GLITCH_SHARE * vdd
+        measures.find(f"final_{out}".lower(), node, stop)
+        measures.add(f"back_{out.lower()} WHEN v({node})={band:.6g} {'FALL' if level else 'RISE'}=1 TD={begin:.9g}")
+        measures.add(f"again_{out.lower()} WHEN v({node})={self.setup.output_level(level == 1):.6g} CROSS=2 "
+                     f"TD={begin:.9g}")
 
     # RUN
     def trial_tag(self, t: int, k: int) -> str:
@@ -454,7 +528,15 @@ class CheckGroup(SingleGroup):
         return {("min_pulse_width" if self.pulse else "constraints"): list(entries.values())}
 
 
-CHECK_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width")
+CHECK_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width") + NON_SEQUENTIAL
+
+
+def group_kind(timing_type: str) -> str:
+    if timing_type == "min_pulse_width":
+        return "pulse"
+    if timing_type in NON_SEQUENTIAL:
+        return "nonseq_" + timing_type.split("_")[2]
+    return timing_type.split("_")[0]
 
 
 def groups(setup, model: FlipFlop, committed: Path | None = None) -> list[CheckGroup]:
@@ -464,8 +546,7 @@ def groups(setup, model: FlipFlop, committed: Path | None = None) -> list[CheckG
     for arc in setup.cell.get("arc", []):
         if arc.get("timing_type") not in CHECK_TYPES:
             continue
-        kind = "pulse" if arc["timing_type"] == "min_pulse_width" else arc["timing_type"].split("_")[0]
-        name = f"{kind}_{arc['pin']}"
+        name = f"{group_kind(arc['timing_type'])}_{arc['pin']}"
         for table in arc["tables"]:
             found.setdefault(name, []).append(Table(arc, table, plan(model, arc, table)))
     return [CheckGroup(setup, model, name, found[name], tables) for name in found]

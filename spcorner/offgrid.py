@@ -16,8 +16,10 @@ from .kit import KitError
 from .sim import Runner, RunFailed
 
 SHARE, FLOOR_NS = 0.05, 0.005
+# OpenSTA names a non-sequential check setup or hold, and judges it only with a clock on the related pin
 CHECKS = {"setup_rising": "setup", "hold_rising": "hold", "recovery_rising": "recovery",
-          "removal_rising": "removal", "min_pulse_width": "pulse"}
+          "removal_rising": "removal", "min_pulse_width": "pulse",
+          "non_seq_setup_rising": "setup", "non_seq_hold_rising": "hold"}
 LIBRARY_RE = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+(-?\d+(?:\.\d+)?)\s+library (setup|hold|recovery|removal) time\s*$")
 PULSE_RE = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+required pulse width \((high|low)\)\s*$")
 

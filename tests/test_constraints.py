@@ -270,3 +270,99 @@ def test_slews_steps_and_windows_scale_with_the_corner_but_resolution_does_not(s
     trial = nominal.tables[0].trials[0]
     assert step(scaled.build(trial, (1.0, 1.0), 0.1, "t")) == pytest.approx(40 * step(nominal.build(trial, (1.0, 1.0), 0.1, "t")))
     assert resolution(40 * 0.01) == pytest.approx(0.0032)
+
+
+# SCAN FLIP-FLOP WITH SET AND RESET
+
+@pytest.fixture(scope="module")
+def scan():
+    setup = make_setup("sg13g2_sdfbbp_1", "tt_1p20V_25C")
+    return setup, FlipFlop.from_cell(setup.cell)
+
+
+def scan_arc(setup, pin, timing_type):
+    return next(arc for arc in setup.cell["arc"] if arc["pin"] == pin and arc["timing_type"] == timing_type)
+
+
+def test_data_and_scan_data_are_tried_where_the_mux_selects_them(scan):
+    setup, model = scan
+    for pin, select in (("D", 0), ("SCD", 1)):
+        for timing_type in ("setup_rising", "hold_rising"):
+            for table in ("rise_constraint", "fall_constraint"):
+                trials = plan(model, scan_arc(setup, pin, timing_type), table)
+                assert {trial.start["SCE"] for trial in trials} == {select}
+
+
+def test_scan_enable_is_tried_in_both_directions_of_the_mux(scan):
+    setup, model = scan
+    for table, expected in (("rise_constraint", [(0, 1, 1), (1, 0, 0)]), ("fall_constraint", [(0, 1, 0), (1, 0, 1)])):
+        trials = plan(model, scan_arc(setup, "SCE", "setup_rising"), table)
+        assert sorted((trial.start["D"], trial.start["SCD"], trial.expect) for trial in trials) == expected
+    hold = plan(model, scan_arc(setup, "SCE", "hold_rising"), "rise_constraint")
+    assert sorted((trial.rule, trial.q, trial.expect) for trial in hold) == \
+        [("capture", 0, 1), ("capture", 1, 0), ("keep", 0, 0), ("keep", 1, 1)]
+
+
+def test_asynchronous_pulses_leave_out_the_other_pin_asserted(scan):
+    setup, model = scan
+    for pin, other in (("SET_B", "RESET_B"), ("RESET_B", "SET_B")):
+        trials = plan(model, scan_arc(setup, pin, "min_pulse_width"), "fall_constraint")
+        assert len(trials) == 16 and all(trial.start[other] == 1 for trial in trials)
+
+
+def test_non_sequential_trials_release_both_at_either_clock_level(scan):
+    setup, model = scan
+    setup_trials = plan(model, scan_arc(setup, "SET_B", "non_seq_setup_rising"), "rise_constraint")
+    hold_trials = plan(model, scan_arc(setup, "SET_B", "non_seq_hold_rising"), "rise_constraint")
+    for trials, after, expect, rule in ((setup_trials, False, 0, "settle"), (hold_trials, True, 1, "keep")):
+        assert len(trials) == 16
+        assert {trial.start["CLK"] for trial in trials} == {0, 1}
+        assert all(trial.start["SET_B"] == trial.start["RESET_B"] == 0 and trial.q == 1 for trial in trials)
+        assert all((trial.related, trial.after, trial.expect, trial.rule) == ("RESET_B", after, expect, rule)
+                   for trial in trials)
+
+
+def test_non_sequential_check_needs_the_both_asserted_value(scan):
+    setup, model = scan
+    from dataclasses import replace
+
+    with pytest.raises(RuntimeError, match="clear_preset_var1"):
+        plan(replace(model, both=None), scan_arc(setup, "SET_B", "non_seq_setup_rising"), "rise_constraint")
+
+
+SETTLE = Trial((("RESET_B", 0), ("SET_B", 0)), 1, "SET_B", "RESET_B", False, 0, "settle")
+OUTPUTS_LOW = {"Q": 0, "Q_N": 1}
+
+
+def settled_values(final_q=0.0, final_q_n=VDD, back_q=None, again_q_n=None):
+    return {"final_q": final_q, "back_q": back_q, "again_q": None,
+            "final_q_n": final_q_n, "back_q_n": None, "again_q_n": again_q_n}
+
+
+def test_settle_at_exactly_ten_percent_passes_and_just_past_fails():
+    assert verdict(SETTLE, settled_values(final_q=0.10 * VDD, final_q_n=0.90 * VDD), OUTPUTS_LOW, VDD)
+    assert not verdict(SETTLE, settled_values(final_q=0.1001 * VDD), OUTPUTS_LOW, VDD)
+    assert not verdict(SETTLE, settled_values(final_q_n=0.8999 * VDD), OUTPUTS_LOW, VDD)
+
+
+def test_settle_with_a_glitch_or_a_second_crossing_fails():
+    assert not verdict(SETTLE, settled_values(back_q=5.4e-9), OUTPUTS_LOW, VDD)
+    assert not verdict(SETTLE, settled_values(again_q_n=5.5e-9), OUTPUTS_LOW, VDD)
+
+
+def test_settle_with_a_missing_measurement_raises():
+    values = settled_values()
+    del values["back_q_n"]
+    with pytest.raises(RuntimeError, match="back_q_n"):
+        verdict(SETTLE, values, OUTPUTS_LOW, VDD)
+    with pytest.raises(RuntimeError, match="final level"):
+        verdict(SETTLE, {"back_q": None, "again_q": None}, OUTPUTS_LOW, VDD)
+
+
+def test_non_sequential_deck_releases_set_the_separation_before_reset(scan):
+    setup, model = scan
+    group = next(group for group in cell_groups(setup) if getattr(group, "name", "") == "nonseq_setup_SET_B")
+    deck = group.build(group.tables[0].trials[0], (0.0186, 0.0186), 0.1, "test")
+    assert crossings(deck.text, "reset_b", 0.6)[-1] - crossings(deck.text, "set_b", 0.6)[-1] == \
+        pytest.approx(0.1e-9, abs=1e-15)
+    assert "back_q WHEN v(q_x1)=0.12 RISE=1" in deck.text and "again_q_n WHEN v(q_n_x1)=0.6 CROSS=2" in deck.text

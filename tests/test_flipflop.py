@@ -114,3 +114,62 @@ def test_power_whens_name_q_alone(setup, model):
         for others, q, _ in PassiveGroup(setup, model, pin).cases:
             when = model.when(others, q, skip=pin)
             assert when.endswith("Q") and "Q_N" not in when
+
+
+# SCAN FLIP-FLOP WITH SET AND RESET
+
+@pytest.fixture(scope="module")
+def scan():
+    setup = make_setup("sg13g2_sdfbbp_1", "tt_1p20V_25C")
+    return setup, FlipFlop.from_cell(setup.cell)
+
+
+def test_clock_arcs_pick_within_their_when(scan):
+    setup, model = scan
+    group = EdgeGroup(setup, model)
+    assert group.whens == ["SCE", None] and group.power_whens == ["SCE", "!SCE"]
+    picks = group.picks()
+    for edge, states in (("rise", group.rise), ("fall", group.fall)):
+        position = 0 if edge == "rise" else 1
+        scan_pool = picks[(f"delay_Q_{edge}", "SCE")][1]
+        data_pool = picks[(f"delay_Q_{edge}", "!SCE")][1]
+        assert {states[v[position]]["SCE"] for v in scan_pool} == {1}
+        assert {states[v[position]]["SCE"] for v in data_pool} == {0}
+        assert sorted(scan_pool + data_pool) == sorted(group.variants)
+        assert picks[f"delay_Q_{edge}"][1] is None
+
+
+def test_clock_energy_is_written_per_when_and_follows_q(scan):
+    setup, model = scan
+    tables = EdgeGroup(setup, model).power_tables()
+    assert {table.when for table in tables} == {"SCE", "!SCE"}
+    q_n_rise = next(table for table in tables if (table.pin, table.table, table.when) == ("Q_N", "rise_power", "SCE"))
+    assert q_n_rise.select == ("delay_Q_fall", "SCE")
+
+
+def test_preset_side_states_include_the_clear_asserted(scan):
+    setup, model = scan
+    preset = AsyncGroup(setup, model, "SET_B")
+    clear = AsyncGroup(setup, model, "RESET_B")
+    assert len(preset.variants) == 32
+    assert sum(levels["RESET_B"] == 0 for levels, _ in preset.cases) == 16
+    assert all(q == 0 and levels["SET_B"] == 1 for levels, q in preset.cases)
+    assert len(clear.variants) == 16
+    assert all(q == 1 and levels["SET_B"] == 1 for levels, q in clear.cases)
+
+
+def test_passive_and_leakage_states_of_the_scan_flip_flop(scan):
+    setup, model = scan
+    assert len(LeakageGroup(setup, model).cases) == 80
+    whens = [PassiveGroup(setup, model, "RESET_B").when(v) for v in PassiveGroup(setup, model, "RESET_B").variants]
+    assert len(set(whens)) == len(whens) == 32
+    assert not any("Q_N" in when for when in whens)
+
+
+def test_partition_of_power_whens():
+    from spcorner.flipflop import partition
+
+    assert partition([None]) == [None]
+    assert partition(["SCE", None]) == ["SCE", "!SCE"]
+    assert partition(["A&B", None]) == ["A&B", "!((A&B))"]
+    assert partition(["A", "!A"]) == ["A", "!A"]

@@ -283,3 +283,42 @@ def test_write_fragment_file_keeps_the_old_file_when_writing_fails(tmp_path, mon
         write_fragment_file(path, "new\n")
     assert path.read_text() == "old\n"
     assert [entry.name for entry in tmp_path.iterdir()] == ["cell.lib"]
+
+
+# SCAN VIEW
+
+def with_test_cell() -> dict:
+    cell = description()
+    cell["ff"].update(clear_preset_var1="L", clear_preset_var2="H")
+    cell["test_cell"] = {
+        "ff": {"variables": ["IQ", "IQN"], "clear": "!RESET_B", "clocked_on": "CLK", "next_state": "D"},
+        "pin": [{"name": "Q", "direction": "output", "function": "IQ", "signal_type": "test_scan_out"},
+                {"name": "CLK", "direction": "input"},
+                {"name": "D", "direction": "input", "signal_type": "test_scan_in"},
+                {"name": "RESET_B", "direction": "input"}]}
+    return cell
+
+
+def test_test_cell_and_clear_preset_vars_are_written_and_read_cleanly(tmp_path):
+    text = write_fragment(with_test_cell(), CORNER, HEADER, 12.5, measurements(), COMMENTS)
+    cell = parse_liberty(text).get_groups("cell")[0]
+    test_cell = cell.get_groups("test_cell")[0]
+    assert test_cell.get_group("pin", "Q")["signal_type"] == "test_scan_out"
+    assert test_cell.get_groups("ff")[0]["next_state"] == "D"
+    assert cell.get_groups("ff")[0]["clear_preset_var1"] == "L"
+    path = tmp_path / "scan.lib"
+    write_fragment_file(path, text)
+    check_readers(path)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda test_cell: test_cell["pin"].append({"name": "SCE", "direction": "input"}), "not a pin of the cell"),
+    (lambda test_cell: test_cell["pin"][1].update(direction="output"), "is output, not input"),
+    (lambda test_cell: test_cell.pop("ff"), "no ff or latch"),
+    (lambda test_cell: test_cell.pop("pin"), "no pins"),
+])
+def test_garbled_test_cell_fails(change, message):
+    cell = with_test_cell()
+    change(cell["test_cell"])
+    with pytest.raises(LibertyError, match=message):
+        write_fragment(cell, CORNER, HEADER, 12.5, measurements(), COMMENTS)

@@ -97,3 +97,69 @@ def test_when_of_an_inverted_output_alone_names_it():
                     {"name": "Q_N", "direction": "output", "function": "IQN"}]}
     model = FlipFlop.from_cell(cell)
     assert model.when({"CLK": 0, "D": 0, "RESET_B": 1}, 1) == "!CLK&!D&RESET_B&!Q_N"
+
+
+# SCAN FLIP-FLOP WITH SET AND RESET
+
+@pytest.fixture(scope="module")
+def sdfbbp() -> FlipFlop:
+    return FlipFlop.from_cell(tomllib.loads((CELLS / "sg13g2_sdfbbp_1.toml").read_text()))
+
+
+def walk(model, start, toggles):
+    """Every state a path passes through, the start included."""
+    states = [start]
+    for pin in toggles:
+        states.append(model.step(*states[-1], pin))
+    return states
+
+
+def test_scan_data_is_stored_through_the_mux(sdfbbp):
+    target = ({"CLK": 0, "D": 0, "RESET_B": 1, "SCD": 1, "SCE": 1, "SET_B": 1}, 1)
+    states = walk(sdfbbp, sdfbbp.start(), sdfbbp.path(sdfbbp.start(), target))
+    assert states[-1] == target
+    edges = [(before, after) for before, after in zip(states, states[1:])
+             if before[0]["CLK"] == 0 and after[0]["CLK"] == 1 and after[1] == 1]
+    assert edges and all(before[0]["SCE"] == 1 and before[0]["SCD"] == 1 for before, _ in edges)
+
+
+def test_mux_selects_data_or_scan_data(sdfbbp):
+    released = {"CLK": 0, "RESET_B": 1, "SET_B": 1}
+    assert sdfbbp.step(dict(released, D=1, SCD=0, SCE=0), 0, "CLK")[1] == 1
+    assert sdfbbp.step(dict(released, D=1, SCD=0, SCE=1), 1, "CLK")[1] == 0
+    assert sdfbbp.step(dict(released, D=0, SCD=1, SCE=1), 0, "CLK")[1] == 1
+
+
+def test_both_asserted_hold_the_preset_value_and_count_as_states(sdfbbp):
+    assert sdfbbp.both == 1
+    both = [(levels, q) for levels, q in sdfbbp.states() if sdfbbp.asserts_both(levels)]
+    assert len(both) == 16 and all(q == 1 for _, q in both)
+    assert len(sdfbbp.states()) == 80
+
+
+def test_priming_asserts_both_only_where_the_deck_measures_that_state(sdfbbp):
+    start = sdfbbp.start()
+    assert not sdfbbp.asserts_both(start[0])
+    for target in sdfbbp.states():
+        states = walk(sdfbbp, start, sdfbbp.path(start, target))
+        assert not any(sdfbbp.asserts_both(levels) for levels, _ in states[:-1]), target
+
+
+@pytest.mark.parametrize("pair, stored", [(("H", "L"), 1), (("L", "H"), 0)])
+def test_clear_preset_vars_in_either_order(pair, stored):
+    cell = tomllib.loads((CELLS / "sg13g2_sdfbbp_1.toml").read_text())
+    cell["ff"]["clear_preset_var1"], cell["ff"]["clear_preset_var2"] = pair
+    model = FlipFlop.from_cell(cell)
+    assert model.forced({"CLK": 0, "D": 0, "RESET_B": 0, "SCD": 0, "SCE": 0, "SET_B": 0}) == stored
+
+
+@pytest.mark.parametrize("pair", [("N", "N"), ("H", "H"), ("L", None), ("X", "L")])
+def test_unsupported_or_garbled_clear_preset_vars_fail(pair):
+    cell = tomllib.loads((CELLS / "sg13g2_sdfbbp_1.toml").read_text())
+    cell["ff"]["clear_preset_var1"] = pair[0]
+    if pair[1] is None:
+        del cell["ff"]["clear_preset_var2"]
+    else:
+        cell["ff"]["clear_preset_var2"] = pair[1]
+    with pytest.raises(ValueError, match="clear_preset_var"):
+        FlipFlop.from_cell(cell)
