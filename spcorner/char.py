@@ -27,8 +27,7 @@ CONVENTIONS = (
 )
 UNBUILT_CHECKS = frozenset({"setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width",
                             "setup_falling", "hold_falling", "recovery_falling", "removal_falling"})
-UNBUILT_TYPES = {"flip_flop": frozenset({"non_seq_setup_rising", "non_seq_hold_rising"}),
-                 "latch": UNBUILT_CHECKS, "clock_gate": UNBUILT_CHECKS}
+UNBUILT_TYPES = {"flip_flop": frozenset(), "latch": UNBUILT_CHECKS, "clock_gate": UNBUILT_CHECKS}
 
 
 def flip_flop_groups(setup) -> list:
@@ -184,7 +183,7 @@ def write_cell(cell_name: str, corner_name: str, build: Path, root: Path = ROOT)
         except json.JSONDecodeError as error:
             raise CharError(f"{path}: {error}") from None
     comments = [GENERATOR, f"Cell {cell_name} at {corner_name}: tt models of cornerMOSlv.lib, kit netlist sg13g2_stdcell.spice.",
-                *CONVENTIONS, *constraints.CRITERIA]
+                *CONVENTIONS, *constraints.CRITERIA, *constraints.notes(cell)]
     text = write_fragment(cell, corner, kit.thresholds, kit.area(cell_name), groups, comments,
                           allow_missing=UNBUILT_TYPES.get(cell["kind"], frozenset()))
     out = build / "frag" / corner_name / f"{cell_name}.lib"

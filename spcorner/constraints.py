@@ -18,6 +18,7 @@ WIDENINGS = 8               # doublings of the bracket before a point fails
 BISECTIONS = 40             # trials of one search at most, widenings included
 
 RELATED_TEMPLATE = "CONSTRAINT_4x4"     # the kit's check index; its related-pin slews are kept
+NON_SEQUENTIAL = ("non_seq_setup_rising", "non_seq_hold_rising")
 
 CRITERIA = (
     "Setup and recovery: a trial passes when every output reaches its new value and its delay from the "
@@ -30,6 +31,21 @@ CRITERIA = (
     "Each check is the passing end of a bisection on the separation (or width) between input threshold "
     "crossings, resolved to max(0.4 ps, 0.8 % of the value). Outputs carry the smallest table load.",
 )
+
+NON_SEQUENTIAL_NOTES = (
+    "Non-sequential setup and hold: both asynchronous pins start asserted and are released in turn, with the "
+    "clock low and high as trials. A trial passes when every output ends as the later release sets it, "
+    "within 10 % of its rail, and once in that band neither leaves it nor crosses the threshold again.",
+    "OpenSTA checks a non-sequential table, and the minimum pulse width of an asynchronous pin, only where the "
+    "related pin carries a clock; declare one on it (create_clock) to have them judged.",
+)
+
+
+def notes(cell: dict) -> tuple:
+    """Criteria a cell needs in its header beyond CRITERIA."""
+    if any(arc.get("timing_type") in NON_SEQUENTIAL for arc in cell.get("arc", [])):
+        return NON_SEQUENTIAL_NOTES
+    return ()
 
 
 # BISECTION
@@ -270,9 +286,6 @@ def asynchronous_pulse_trials(model: FlipFlop, pin: str, rising: bool) -> list[T
         if model.reachable(levels, 1 - forced):
             trials.append(Trial(tuple(sorted(levels.items())), 1 - forced, pin, None, False, forced, "capture"))
     return trials
-
-
-NON_SEQUENTIAL = ("non_seq_setup_rising", "non_seq_hold_rising")
 
 
 def non_sequential_trials(model: FlipFlop, arc: dict, table: str) -> list[Trial]:
