@@ -23,8 +23,15 @@ Priming
 
 Every deck starts its DC solution with the clear asserted and the other inputs low, which fixes Q.
 A breadth-first search over single input toggles of the cell's logic (``FlipFlop.path``) then takes
-the cell to the state the measured edge needs. The start never asserts a clear and a preset
-together. Every output of every instance is checked with ``FIND`` half a settling time before the
+the cell to the state the measured edge needs. The search follows the whole ``next_state``, so the
+scan mux of ``sg13g2_sdfbbp_1`` is part of it, and a value can be stored through D or SCD.
+
+The start never asserts a clear and a preset together, and no search passes through such a state.
+Only a deck that measures that state (leakage, a passive edge from it, a preset with the clear held,
+the non-sequential checks) ends its search there. With both asserted the cell holds what
+``clear_preset_var1`` and ``clear_preset_var2`` give (H and L on ``sg13g2_sdfbbp_1``, so Q is 1). A
+description with another pair stops characterisation, and a cell without the pair never reaches
+that state. Every output of every instance is checked with ``FIND`` half a settling time before the
 measured edge. Outside 10 % of its rail the deck is a run failure. The same check at the end of each
 measured window and after the last edge makes a *no transition* result, which stops the cell.
 
@@ -57,6 +64,17 @@ Arc groups
 Side states follow the plan: with several states, all run at the grid's four corners and centre,
 every state within 2 % of the slowest at any of those points runs the full grid, and each grid point
 takes the slowest. The energy of an ``async`` deck follows the state chosen for Q's delay.
+
+Where the description gives a clock arc a ``when``, each arc takes the slowest state its ``when``
+allows, and the arc without one the slowest of all. The states within 2 % are found separately for
+each. On ``sg13g2_sdfbbp_1`` the arcs are ``when : "SCE"`` and the default arc, from two rise and two
+fall states each with SCE high and low, all in one ``clk`` group. Its clock energy is written for
+``SCE`` and ``!SCE``, which cover every state once, and both outputs' energy of an edge follows the
+state chosen for Q's delay on that edge, so that the split adds up.
+
+The side states of a preset include the clear asserted. SET_B falling with RESET_B low raises Q to
+the both-asserted value, and on ``sg13g2_sdfbbp_1`` it is the slowest state of the preset arcs.
+RESET_B falling with SET_B low moves no output, so it is a passive edge there.
 
 Energy of two outputs
 ---------------------
