@@ -234,14 +234,17 @@ fragment:
      - the stored value is kept and no output moves more than 10 % of the swing
    * - hold, capturing
      - the outputs start opposite to the value the clock captures and reach it within 1.10 times the
-       relaxed delay; the hold written is the larger of this and the one above
+       relaxed delay
    * - minimum pulse width
      - the pulse has its full effect, with a delay of at most 1.10 times that of a wide pulse
 
 - The trials of a table come from the cell's logic (``constraints.plan``). A data pin is tried in
   every side state in which it decides the captured value, a clock pulse for both stored values,
-  and a clear pulse in every state of the other inputs that it can change. The largest value over
-  the trials is written.
+  and a clear pulse in every state of the other inputs that it can change. Hold has both trials
+  above in each side state.
+- A separation passes when every trial of the table passes there, so one bisection serves a table
+  entry. The trials of a separation run one a round, the one that failed last first, and the first
+  fail decides. A failing separation then costs one deck in most rounds.
 - Each trial primes the cell as every other deck does, checks the primed level, and then places
   the two edges so that the earlier one starts one time unit after priming.
 - The relaxed reference is the same trial with the edges the sum of both ramps plus two settling
@@ -250,14 +253,16 @@ fragment:
   that widths below the ramp can be tried, and the constrained slew still sets both edges.
 - The first bracket is the prior widened by 10 % of its value, or by four resolution steps where
   that is wider. The prior is the committed table's entry when the committed fragment has the same
-  index, and otherwise the finished neighbouring point of the same trial (the point before it in
+  index, and otherwise the finished neighbouring point of the same table (the point before it in
   the row, or the one above it). A bracket whose upper end fails is moved up and doubled, at most
   eight times, and likewise down. A pass below a fail is a run failure, never a default.
 - Bisection stops when the bracket is narrower than max(0.4 ps, 0.8 % of the value) at every
   corner, and the passing end is written. A rebuilt table therefore lies within one step of the
   committed one.
-- The index is the kit's ``CONSTRAINT_4x4`` (constrained-pin slew by related-pin slew) and the 1-D
-  ``mpw_CONSTRAINT_4x4`` for pulses, scaled with the corner's delay scale.
+- Both axes (constrained-pin slew by related-pin slew) take the seven delay slews, and pulses take
+  the same seven, scaled with the corner's delay scale. The related-pin points of the kit's
+  ``CONSTRAINT_4x4`` are 0.0186, 0.516, 1.263 and 2.5074 ns, so every ordinary clock slew lies in
+  its first interval, where the checks of ``sg13g2_dfrbp_2`` bend by up to 20 ps (design review V1).
 
 The off-grid gate (``make check-offgrid``) reads each check table at one fixed point off the grid
 (``tests/cases/checks/offgrid.toml``) through OpenSTA, with a one-cell netlist and

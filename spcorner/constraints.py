@@ -17,18 +17,17 @@ BRACKET_SHARE = 0.10        # the first bracket is the prior widened by 10 %
 WIDENINGS = 8               # doublings of the bracket before a point fails
 BISECTIONS = 40             # trials of one search at most, widenings included
 
-RELATED_TEMPLATE = "CONSTRAINT_4x4"     # the kit's check index; its related-pin slews are kept
-
 CRITERIA = (
     "Setup and recovery: a trial passes when every output reaches its new value and its delay from the "
     "related edge is at most 1.10 times its delay at a relaxed separation.",
     "Hold and removal: a trial passes when the stored value is kept and no output moves more than 10 % of "
     "the swing. Hold is tried again with the outputs starting opposite to the captured value, which they "
-    "must reach within 1.10 times the relaxed delay, and the larger hold is written.",
+    "must reach within 1.10 times the relaxed delay.",
     "Minimum pulse width: a pulse passes when it has its full effect with a delay at most 1.10 times that of "
     "a wide pulse.",
     "Each check is the passing end of a bisection on the separation (or width) between input threshold "
-    "crossings, resolved to max(0.4 ps, 0.8 % of the value). Outputs carry the smallest table load.",
+    "crossings, resolved to max(0.4 ps, 0.8 % of the value). A separation passes when every trial of the "
+    "table passes: every side state, and for hold both starting states. Outputs carry the smallest table load.",
 )
 
 
@@ -92,34 +91,58 @@ def bisect(prior: float, floor: float | None = None):
 def run_searches(plans: dict, prior_of, trial_deck, verdict_of, runner, progress=None) -> dict:
     """Run many bisections in lock step, one runner batch per round.
 
-    plans maps a key to its floor; prior_of(key, found) gives a prior or None while the prior is still
-    unknown; trial_deck(key, separation) builds a deck; verdict_of(key, deck, result) tells pass or fail.
+    plans maps a key to its floor and its number of trials. A separation passes when every trial
+    passes. Trials run one a round and the first fail decides, so the trial that failed last for a
+    key is tried first at its next separation. prior_of(key, found) gives a prior or None while the
+    prior is still unknown; trial_deck(key, trial, separation) builds a deck; verdict_of(key, trial,
+    deck, result) tells pass or fail.
     """
     found, active, waiting = {}, {}, dict(plans)
+    order = {key: list(range(count)) for key, (_, count) in plans.items()}
     while waiting or active:
         for key in list(waiting):
             prior = prior_of(key, found)
             if prior is not None:
-                search = bisect(prior, waiting.pop(key))
-                active[key] = (search, next(search))
+                search = bisect(prior, waiting.pop(key)[0])
+                active[key] = Pending(search, next(search), order[key])
         if not active:
             raise CharError(f"no prior can be found for {', '.join(map(str, waiting))}")
-        batch = [(key, separation) for key, (_, separations) in active.items() for separation in separations]
-        decks = [trial_deck(key, separation) for key, separation in batch]
+        batch = [(key, place, trials[0]) for key, pending in active.items()
+                 for place, trials in enumerate(pending.trials) if pending.verdicts[place] is None]
+        decks = [trial_deck(key, trial, active[key].separations[place]) for key, place, trial in batch]
         results = runner.map(decks, progress)
-        verdicts = {}
-        for (key, _), deck, result in zip(batch, decks, results):
-            verdicts.setdefault(key, []).append(verdict_of(key, deck, result))
+        for (key, place, trial), deck, result in zip(batch, decks, results):
+            pending = active[key]
+            if verdict_of(key, trial, deck, result):
+                pending.trials[place].pop(0)
+                if not pending.trials[place]:
+                    pending.verdicts[place] = True
+            else:
+                pending.verdicts[place] = False
+                order[key].remove(trial)
+                order[key].insert(0, trial)
         for key in list(active):
-            search = active[key][0]
+            pending = active[key]
+            if None in pending.verdicts:
+                continue
             try:
-                active[key] = (search, search.send(verdicts[key]))
+                active[key] = Pending(pending.search, pending.search.send(pending.verdicts), order[key])
             except StopIteration as stop:
                 found[key] = stop.value
                 del active[key]
             except BracketError as error:
                 raise BracketError(f"{key}: {error}") from None
     return found
+
+
+class Pending:
+    """The separations a search waits on, the trials each has still to pass, and their verdicts."""
+
+    def __init__(self, search, separations: list, order: list):
+        self.search = search
+        self.separations = list(separations)
+        self.trials = [list(order) for _ in self.separations]
+        self.verdicts = [None] * len(self.separations)
 
 
 # TRIALS
@@ -161,13 +184,6 @@ def verdict(trial: Trial, values: dict, outputs: dict, vdd: float, reference: di
         else:
             raise ValueError(f"unknown rule {trial.rule!r}")
     return True
-
-
-def largest(values: dict):
-    """The greatest of the trials' values; ties go to the first listed."""
-    if not values:
-        raise ValueError("no trials to take the largest of")
-    return max(values.values())
 
 
 def side_states(model: FlipFlop, fixed: dict, when: str | None = None):
@@ -282,7 +298,7 @@ class Table:
 
 
 class CheckGroup(SingleGroup):
-    """Checks of one constrained pin and timing type, each table the largest over its trials."""
+    """Checks of one constrained pin and timing type, each entry where every trial of its table passes."""
 
     def __init__(self, setup, model: FlipFlop, name: str, tables: list[Table], committed: dict):
         super().__init__(setup, model)
@@ -290,11 +306,10 @@ class CheckGroup(SingleGroup):
         self.tables = tables
         self.pulse = tables[0].arc["timing_type"] == "min_pulse_width"
         self.committed = committed
-        # The constrained pin takes the seven delay slews, because checks bend too much along that
-        # axis for the kit's four points to interpolate within the off-grid bound.
-        self.index = [list(setup.slews)]
-        if not self.pulse:
-            self.index.append([round(slew * setup.corner.scale, 6) for slew in setup.kit.template(RELATED_TEMPLATE)[1]])
+        # Both pins take the seven delay slews. Checks bend too much along either axis for the kit's
+        # four points to interpolate within the off-grid bound, and ordinary clock slews all lie in
+        # the first interval of the kit's related-pin index.
+        self.index = [list(setup.slews)] if self.pulse else [list(setup.slews), list(setup.slews)]
         rows = range(len(self.index[0]))
         self.points = [(i, 0) for i in rows] if self.pulse else [(i, j) for i in rows for j in range(len(self.index[1]))]
         self.load = setup.loads[0]
@@ -374,25 +389,26 @@ class CheckGroup(SingleGroup):
     def references(self, cases: dict, runner, progress=None) -> dict:
         """Output delays of every capture trial at a relaxed separation or a wide pulse.
 
-        cases maps a key to its table, trial and slews."""
-        keys = [key for key, (t, k, _) in cases.items() if self.tables[t].trials[k].rule == "capture"]
+        cases maps a key to its table and slews; the delays are keyed by key and trial."""
+        keys = [(key, k) for key, (t, _) in cases.items()
+                for k, trial in enumerate(self.tables[t].trials) if trial.rule == "capture"]
         decks = []
-        for key in keys:
-            t, k, slews = cases[key]
+        for key, k in keys:
+            t, slews = cases[key]
             decks.append(self.build(self.tables[t].trials[k], slews, self.relaxed(slews), f"{self.trial_tag(t, k)}_relaxed"))
         found = {}
-        for key, deck, result in zip(keys, decks, runner.map(decks, progress)):
-            trial = self.tables[cases[key][0]].trials[cases[key][1]]
+        for (key, k), deck, result in zip(keys, decks, runner.map(decks, progress)):
+            trial = self.tables[cases[key][0]].trials[k]
             outputs = self.model.output_levels(trial.expect)
             delays = {out: result.values.get(f"delay_{out}".lower()) for out in outputs}
             if not result.measured or any(delay is None for delay in delays.values()) or \
                     not verdict(trial, result.values, outputs, self.setup.corner.vdd, delays):
                 raise CharError(f"{self.cell} {self.name}: {deck.name} fails even when relaxed ({result.reason})")
-            found[key] = delays
+            found[(key, k)] = delays
         return found
 
     def prior(self, key, found: dict) -> float | None:
-        t, k, (i, j) = key
+        t, (i, j) = key
         table = self.tables[t]
         arc = table.arc
         committed = self.committed.get((arc["pin"], arc.get("related_pin", arc["pin"]), arc["timing_type"], table.table))
@@ -402,45 +418,41 @@ class CheckGroup(SingleGroup):
                 return values[i][j] if not self.pulse else values[0][i]
         if (i, j) == (0, 0):
             return self.guess(self.slews((i, j)))
-        neighbour = (t, k, (i - 1, j) if i > 0 else (0, j - 1))
+        neighbour = (t, (i - 1, j) if i > 0 else (0, j - 1))
         return found.get(neighbour)
 
     def search(self, cases: dict, prior_of, runner, progress=None) -> dict:
-        """Bisect every case; cases maps a key to its table, trial and slews."""
+        """Bisect every case, all trials of its table at once; cases maps a key to its table and slews."""
         references = self.references(cases, runner, progress)
         vdd = self.setup.corner.vdd
 
-        def deck(key, separation):
-            t, k, slews = cases[key]
+        def deck(key, k, separation):
+            t, slews = cases[key]
             return self.build(self.tables[t].trials[k], slews, separation, self.trial_tag(t, k))
 
-        def judge(key, deck, result):
-            t, k, _ = cases[key]
-            trial = self.tables[t].trials[k]
-            return verdict(trial, result.values, self.model.output_levels(trial.expect), vdd, references.get(key))
+        def judge(key, k, deck, result):
+            trial = self.tables[cases[key][0]].trials[k]
+            return verdict(trial, result.values, self.model.output_levels(trial.expect), vdd, references.get((key, k)))
 
-        plans = {key: (0.0 if self.pulse else None) for key in cases}
+        plans = {key: (0.0 if self.pulse else None, len(self.tables[t].trials)) for key, (t, _) in cases.items()}
         try:
             return run_searches(plans, prior_of, deck, judge, runner, progress)
         except CharError as error:
             raise CharError(f"{self.cell} {self.name}: {error}") from None
 
     def direct(self, t: int, slews, prior: float, runner, progress=None) -> float:
-        """The check of table t at any slews, the largest over its trials."""
-        cases = {(t, k, "direct"): (t, k, slews) for k in range(len(self.tables[t].trials))}
-        found = self.search(cases, lambda key, found: prior, runner, progress)
-        return largest({key[1]: value for key, value in found.items()})
+        """The check of table t at any slews."""
+        found = self.search({(t, "direct"): (t, slews)}, lambda key, found: prior, runner, progress)
+        return found[(t, "direct")]
 
     def run(self, runner, progress=None):
-        cases = {(t, k, point): (t, k, self.slews(point))
-                 for t, table in enumerate(self.tables) for k in range(len(table.trials)) for point in self.points}
+        cases = {(t, point): (t, self.slews(point)) for t in range(len(self.tables)) for point in self.points}
         found = self.search(cases, self.prior, runner, progress)
         rows = sorted({point[0] for point in self.points})
         columns = sorted({point[1] for point in self.points})
         entries = {}
         for t, table in enumerate(self.tables):
-            values = [[largest({k: found[(t, k, (i, j))] for k in range(len(table.trials))}) for j in columns]
-                      for i in rows]
+            values = [[found[(t, (i, j))] for j in columns] for i in rows]
             arc = table.arc
             key = (arc["pin"], arc.get("related_pin"), arc["timing_type"], arc.get("when"))
             entry = entries.setdefault(key, {"pin": arc["pin"], "timing_type": arc["timing_type"],

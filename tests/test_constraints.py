@@ -3,8 +3,8 @@ import re
 import pytest
 
 from spcorner.char import cell_groups, make_setup
-from spcorner.constraints import (PUSH_OUT, BracketError, CheckGroup, Trial, bisect, committed_checks, largest,
-                                  plan, resolution, verdict)
+from spcorner.constraints import (PUSH_OUT, BracketError, CheckGroup, Trial, bisect, committed_checks, plan,
+                                  resolution, run_searches, verdict)
 from spcorner.deck import Timeline
 from spcorner.sequential import FlipFlop
 
@@ -130,10 +130,54 @@ def test_trial_with_a_missing_measurement_raises():
         verdict(CAPTURE, {"delay_q": 0.3e-9}, {"Q": 1}, VDD, REFERENCE)
 
 
-def test_largest_trial_is_written_in_either_order():
-    assert largest({0: 0.021, 1: 0.034}) == 0.034
-    assert largest({0: 0.034, 1: 0.021}) == 0.034
-    assert largest({0: -0.05, 1: -0.02}) == -0.02
+class Echo:
+    """A runner whose result is the deck itself, counting what it ran."""
+
+    def __init__(self):
+        self.decks = []
+
+    def map(self, decks, progress=None):
+        self.decks += decks
+        return decks
+
+
+def search_all(thresholds, prior=0.03):
+    """One search over trials that pass at and above their own thresholds."""
+    runner = Echo()
+    found = run_searches({"point": (None, len(thresholds))}, lambda key, found: prior,
+                         lambda key, k, separation: (k, separation),
+                         lambda key, k, deck, result: result[1] >= thresholds[k], runner)
+    return found["point"], runner.decks
+
+
+@pytest.mark.parametrize("thresholds", [(0.021, 0.034), (0.034, 0.021), (-0.05, -0.02), (-0.02, -0.05)])
+def test_a_separation_passes_only_when_every_trial_passes_in_either_order(thresholds):
+    value, _ = search_all(thresholds)
+    assert max(thresholds) <= value <= max(thresholds) + resolution(value)
+
+
+def test_a_failed_separation_stops_at_its_first_failing_trial():
+    _, decks = search_all((0.021, 0.034, 0.010))
+    separations = {}
+    for k, separation in decks:
+        separations.setdefault(separation, []).append(k)
+    failed = [trials for separation, trials in separations.items() if separation < 0.034]
+    assert failed[:2] == [[0, 1], [0, 1]]
+    assert len(failed) > 2 and all(trials == [1] for trials in failed[2:])
+    assert all(sorted(trials) == [0, 1, 2] for separation, trials in separations.items() if separation >= 0.034)
+
+
+def test_trials_of_separate_points_run_in_one_batch():
+    batches = []
+
+    class Recorder(Echo):
+        def map(self, decks, progress=None):
+            batches.append(len(decks))
+            return super().map(decks, progress)
+
+    run_searches({"a": (None, 2), "b": (None, 2)}, lambda key, found: 0.03, lambda key, k, s: (k, s),
+                 lambda key, k, deck, result: result[1] >= 0.025, Recorder())
+    assert batches[0] == 4
 
 
 # TRIALS OF THE FLIP-FLOP
@@ -220,7 +264,7 @@ def test_committed_tables_seed_the_bisection(checks, tmp_path):
     group = checks["setup_D"]
     index_1 = ", ".join(f"{value:g}" for value in group.index[0])
     index_2 = ", ".join(f"{value:g}" for value in group.index[1])
-    rows = ", ".join(f'"{", ".join(str(0.1 * i + 0.01 * j) for j in range(4))}"' for i in range(7))
+    rows = ", ".join(f'"{", ".join(str(0.1 * i + 0.01 * j) for j in range(7))}"' for i in range(7))
     library = tmp_path / "cell.lib"
     library.write_text(f"""library (test) {{
   lu_table_template (c) {{ variable_1 : constrained_pin_transition; variable_2 : related_pin_transition;
@@ -233,17 +277,17 @@ def test_committed_tables_seed_the_bisection(checks, tmp_path):
     found = committed_checks(library, "sg13g2_dfrbp_2")
     assert found[("D", "CLK", "setup_rising", "rise_constraint")][1][2][3] == pytest.approx(0.23)
     seeded = CheckGroup(group.setup, group.model, group.name, group.tables, found)
-    assert seeded.prior((0, 0, (2, 3)), {}) == pytest.approx(0.23)
-    assert seeded.prior((1, 0, (2, 3)), {}) is None
+    assert seeded.prior((0, (2, 3)), {}) == pytest.approx(0.23)
+    assert seeded.prior((1, (2, 3)), {}) is None
 
 
 def test_without_a_committed_table_each_point_waits_for_its_neighbour(checks):
     seeded = checks["setup_D"]
     group = CheckGroup(seeded.setup, seeded.model, seeded.name, seeded.tables, {})
-    assert group.prior((0, 0, (0, 0)), {}) == pytest.approx(0.1)
-    assert group.prior((0, 0, (0, 1)), {}) is None
-    assert group.prior((0, 0, (0, 1)), {(0, 0, (0, 0)): 0.12}) == 0.12
-    assert group.prior((0, 0, (2, 1)), {(0, 0, (1, 1)): 0.3, (0, 0, (2, 0)): 0.5}) == 0.3
+    assert group.prior((0, (0, 0)), {}) == pytest.approx(0.1)
+    assert group.prior((0, (0, 1)), {}) is None
+    assert group.prior((0, (0, 1)), {(0, (0, 0)): 0.12}) == 0.12
+    assert group.prior((0, (2, 1)), {(0, (1, 1)): 0.3, (0, (2, 0)): 0.5}) == 0.3
 
 
 def test_garbled_committed_fragment_fails(tmp_path):

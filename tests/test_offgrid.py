@@ -60,21 +60,23 @@ def test_bound_is_five_percent_or_five_ps_whichever_is_larger():
     assert not within(-0.0449, -0.05)
 
 
-def test_fixed_points_cover_every_check_table_once():
+def test_fixed_points_cover_every_check_table():
     points = read_points(POINTS)
-    tables = [(point["pin"], point["timing_type"], point["table"]) for point in points]
-    assert len(tables) == len(set(tables)) == 9
+    tables = {(point["pin"], point["timing_type"], point["table"]) for point in points}
+    assert len(tables) == 9
 
 
 def test_fixed_points_lie_off_the_grid_and_reach_the_last_interval():
-    constrained = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
-    related = [0.0186, 0.51636, 1.263, 2.5074]
+    index = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
     points = read_points(POINTS)
-    for index, slews in ((constrained, [point["constrained_slew"] for point in points]),
-                         (related, [point["related_slew"] for point in points if "related_slew" in point])):
-        assert not set(slews) & set(index)
-        assert all(index[0] < slew < index[-1] for slew in slews)
+    constrained = [point["constrained_slew"] for point in points]
+    related = [point["related_slew"] for point in points if "related_slew" in point]
+    for point in points:
+        assert point["constrained_slew"] not in index or point.get("related_slew") not in index + [None]
+    for slews in (constrained, related):
+        assert all(index[0] <= slew < index[-1] for slew in slews)
         assert any(slew > index[-2] for slew in slews)
+        assert any(index[0] < slew < index[1] for slew in slews)
 
 
 def test_missing_or_garbled_points_file_fails(tmp_path):

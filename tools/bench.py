@@ -66,15 +66,15 @@ def check_bench(setup, folder: Path) -> None:
     if folder.exists():
         shutil.rmtree(folder)
     runner = Runner(setup.kit, folder, 2)
-    cases = {(t, 0, point): (t, 0, group.slews(point)) for t in range(len(group.tables)) for point in CHECK_POINTS}
+    cases = {(t, point): (t, group.slews(point)) for t in range(len(group.tables)) for point in CHECK_POINTS}
     cpu = children_cpu()
     found = group.search(cases, group.prior, runner)
     cpu = children_cpu() - cpu
     steps = []
-    for t, k, point in cases:
-        prior = group.prior((t, k, point), {})
+    for key in cases:
+        prior = group.prior(key, {})
         bracket = 2 * max(BRACKET_SHARE * abs(prior), 4 * resolution(prior))
-        steps.append(2 + math.log2(bracket / resolution(found[(t, k, point)])))
+        steps.append(2 + math.log2(bracket / resolution(found[key])))
     print(f"bench: {group.name}, {len(cases)} values: {runner.simulated / len(cases):.1f} simulations per value "
           f"(references included), against 2 + log2(bracket / resolution) = {sum(steps) / len(steps):.1f}; "
           f"{cpu / len(cases):.1f} CPU s per value")

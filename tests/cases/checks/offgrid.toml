@@ -1,6 +1,6 @@
-# Fixed off-grid points of the check gate, one per check table. Slews are in ns at a delay scale
-# of 1 and scale with the corner. Across the tables both axes are off the grid, and each axis has
-# points in its last interval (1.263 ns to 2.5074 ns).
+# Fixed off-grid points of the check gate, one or more per check table. Slews are in ns at a delay
+# scale of 1 and scale with the corner. Across the tables both axes are off the grid, and each axis
+# has points in its last interval (1.263 ns to 2.5074 ns).
 
 [[point]]
 cell = "sg13g2_dfrbp_2"
@@ -79,3 +79,62 @@ related_pin = "RESET_B"
 timing_type = "min_pulse_width"
 table = "fall_constraint"
 constrained_slew = 0.8
+
+# Where the flip-flop's tables on the kit's four clock slews missed (design review V1): small data
+# slews and clock slews inside the kit's first interval.
+
+[[point]]
+cell = "sg13g2_dfrbp_2"
+pin = "D"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "rise_constraint"
+constrained_slew = 0.0186
+related_slew = 0.2
+
+[[point]]
+cell = "sg13g2_dfrbp_2"
+pin = "D"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "fall_constraint"
+constrained_slew = 0.0186
+related_slew = 0.25
+
+[[point]]
+cell = "sg13g2_dfrbp_2"
+pin = "D"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "fall_constraint"
+constrained_slew = 0.0966
+related_slew = 0.2
+
+[[point]]
+cell = "sg13g2_dfrbp_2"
+pin = "RESET_B"
+related_pin = "CLK"
+timing_type = "recovery_rising"
+table = "rise_constraint"
+constrained_slew = 0.0186
+related_slew = 0.2
+
+[[point]]
+cell = "sg13g2_dfrbp_2"
+pin = "RESET_B"
+related_pin = "CLK"
+timing_type = "removal_rising"
+table = "rise_constraint"
+constrained_slew = 0.0186
+related_slew = 0.2
+
+# Both axes inside their first interval
+
+[[point]]
+cell = "sg13g2_dfrbp_2"
+pin = "D"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "rise_constraint"
+constrained_slew = 0.05
+related_slew = 0.06

@@ -94,9 +94,9 @@ The arc groups of a flip-flop are:
 | `passive_<pin>` | slew, per state of the other pins | energy of input edges that move no output |
 | `capacitance` | every state and edge at the smallest slew | charge over swing |
 | `leakage` | every reachable state | VDD times the mean supply current after a 50 us settle |
-| `setup_<pin>`, `hold_<pin>` | constrained-pin slew by related-pin slew, one bisection per table entry and trial | setup and hold against the clock |
+| `setup_<pin>`, `hold_<pin>` | constrained-pin slew by related-pin slew (seven each), one bisection per table entry over all its trials | setup and hold against the clock |
 | `recovery_<pin>`, `removal_<pin>` | as above | recovery and removal of the clear or preset |
-| `pulse_<pin>` | slew, one bisection per entry and trial | minimum pulse width |
+| `pulse_<pin>` | slew, one bisection per entry over all its trials | minimum pulse width |
 
 Latches have `data_D`, `enable_<pin>` and `async_RESET_B` in place of `clk`, and the clock gate has a
 `clk` group for CLK to GCLK; `doc/method.rst` describes them and the failure criteria of the checks.
