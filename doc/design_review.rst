@@ -184,9 +184,9 @@ Second review
        captures a new one, so the table is optimistic for a shift register.
      - high
      - Each hold trial also starts with Q opposite to the captured value, must reach it within 1.10
-       times the relaxed CK-to-Q delay, and the larger hold is written.
+       times the relaxed CK-to-Q delay. A hold separation passes only when both trials pass.
      - ``tests/test_constraints.py::test_hold_is_tried_keeping_and_capturing``,
-       ``test_largest_trial_is_written_in_either_order``
+       ``test_a_separation_passes_only_when_every_trial_passes_in_either_order``
    * - S4
      - Clock-gate setup accepts a late, shortened GCLK pulse, so STA times gated registers from an
        edge that comes later.
@@ -337,8 +337,8 @@ by signoff's ``arcs`` check.
        constrained-pin axis, so OpenSTA's interpolation between grid points was up to 12.6 ps off a
        direct bisection (hold of D rising at 0.3 ns and 1.9 ns).
      - high
-     - The constrained pin takes the seven delay slews of the kit. The related pin keeps the four
-       check slews, along which the checks are close to straight.
+     - The constrained pin takes the seven delay slews of the kit. The related pin kept the four
+       check slews at first, which row V1 found too few, so it now takes the seven as well.
      - ``make check-offgrid``
    * - C2
      - A pulse-width trial drawn with full ramps cannot be narrower than its ramp, so at large slews the
@@ -451,11 +451,15 @@ against the committed tables; the others are the review's.
        of D falling at 0.0966 and 0.2 ns, optimistic), +19.1 ps (recovery) and -13.0 ps (removal, both
        at 0.0186 and 0.2 ns). The fixed off-grid list has no point there, so the gate passed.
      - high
-     - Seven related-pin slews, as the latch checks on their branch already have, with a fixed point
-       in the first clock-slew interval. Not built: the CI time on two cores must first come down.
-       Leaving the four tables out of the library was tried and made OpenSTA report a required width
-       of zero for CLK, so the tables stay in and the miss stands in the pending list.
-     - ``signoff/pending`` (``miss:sg13g2_dfrbp_2/tt_1p20V_25C/checks-between-clock-slews``)
+     - Seven related-pin slews, the delay slews, on every check table. To pay for the larger tables
+       one bisection now serves a table entry: a separation passes when every trial passes, and the
+       trial that failed last runs first. The five slews of the failing cases are fixed points of the
+       off-grid gate, with one more point inside the first interval of both axes. On the rebuilt
+       fragment the gate gave +0.49, +1.66, -0.80, +0.54 and -0.42 ps at the five cases.
+     - ``make check-offgrid`` (the points under "design review V1" in
+       ``tests/cases/checks/offgrid.toml``),
+       ``tests/test_constraints.py::test_a_separation_passes_only_when_every_trial_passes_in_either_order``,
+       ``test_a_failed_separation_stops_at_its_first_failing_trial``
    * - V2
      - The latches and the clock gate have no checks, and OpenSTA reads their library and reports
        no path to a latch D pin or to the gate's enable without a warning.
