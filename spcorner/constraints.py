@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .flipflop import SingleGroup
-from .grid import CharError
+from .grid import CLOSE_SHARE, CharError, close_to_worst
 from .logic import Expression, assignments
 from .sequential import FlipFlop
 from .setup import Measures, Sequence, render
@@ -16,6 +16,7 @@ RESOLUTION_SHARE = 0.008
 BRACKET_SHARE = 0.10        # the first bracket is the prior widened by 10 %
 WIDENINGS = 8               # doublings of the bracket before a point fails
 BISECTIONS = 40             # trials of one search at most, widenings included
+PICKED_ABOVE = 4            # a table of more trials keeps those close to its largest at the sample points
 
 NON_SEQUENTIAL = ("non_seq_setup_rising", "non_seq_hold_rising")
 
@@ -160,6 +161,19 @@ class Pending:
         self.separations = list(separations)
         self.trials = [list(order) for _ in self.separations]
         self.verdicts = [None] * len(self.separations)
+
+
+# SIDE STATES OF A CHECK
+
+def close_trials(values: dict) -> set:
+    """Trials within the band below the largest check: 2 % of its magnitude, at least two resolution steps.
+
+    The floor keeps the band wider than the bisection's own error near zero, and the magnitude makes
+    it defined for negative checks.
+    """
+    if not values:
+        raise ValueError("no trials to pick from")
+    return close_to_worst(values, CLOSE_SHARE, 2 * resolution(max(values.values())))
 
 
 # TRIALS
@@ -533,9 +547,53 @@ class CheckGroup(SingleGroup):
         found = self.search({(t, "direct"): (t, slews)}, lambda key, found: prior, runner, progress)
         return found[(t, "direct")]
 
+    # SIDE STATES
+    def sample_order(self) -> list:
+        """The grid's four corners and centre, each after a neighbour it can take its prior from."""
+        rows, columns = len(self.index[0]), 1 if self.pulse else len(self.index[1])
+        order = [(0, 0), (rows // 2, columns // 2), (rows - 1, columns - 1), (0, columns - 1), (rows - 1, 0)]
+        return list(dict.fromkeys(order))
+
+    def narrowed(self, runner, progress=None) -> tuple["CheckGroup", dict]:
+        """Cut each table of many trials to those close to its largest at a sample point.
+
+        Every trial of such a table is bisected alone at the sample points. Returns the group with
+        those tables cut, and each such table's value at its sample points (the largest of its trials).
+        """
+        many = [t for t, table in enumerate(self.tables) if len(table.trials) > PICKED_ABOVE]
+        if not many:
+            return self, {}
+        owner = [(t, k) for t in many for k in range(len(self.tables[t].trials))]
+        alone = CheckGroup(self.setup, self.model, self.name,
+                           [Table(self.tables[t].arc, self.tables[t].table, [self.tables[t].trials[k]]) for t, k in owner],
+                           self.committed)
+        order = self.sample_order()
+        values = {}
+        for n, point in enumerate(order):
+            def prior_of(key, found, before=order[n - 1] if n else None):
+                prior = alone.prior(key, {})
+                return prior if prior is not None or before is None else values[(key[0], before)]
+            cases = {(u, point): (u, self.slews(point)) for u in range(len(owner))}
+            values.update(alone.search(cases, prior_of, runner, progress))
+
+        kept, sampled = {}, {}
+        for t in many:
+            members = [(u, k) for u, (owner_t, k) in enumerate(owner) if owner_t == t]
+            chosen = set()
+            for point in order:
+                at_point = {k: values[(u, point)] for u, k in members}
+                chosen |= close_trials(at_point)
+                sampled[(t, point)] = max(at_point.values())
+            kept[t] = [trial for k, trial in enumerate(self.tables[t].trials) if k in chosen]
+        tables = [Table(table.arc, table.table, kept[t]) if t in kept else table for t, table in enumerate(self.tables)]
+        return CheckGroup(self.setup, self.model, self.name, tables, self.committed), sampled
+
     def run(self, runner, progress=None):
-        cases = {(t, point): (t, self.slews(point)) for t in range(len(self.tables)) for point in self.points}
-        found = self.search(cases, self.prior, runner, progress)
+        narrowed, sampled = self.narrowed(runner, progress)
+        cases = {(t, point): (t, self.slews(point)) for t in range(len(self.tables)) for point in self.points
+                 if (t, point) not in sampled}
+        found = narrowed.search(cases, lambda key, found: narrowed.prior(key, {**sampled, **found}), runner, progress)
+        found.update(sampled)
         rows = sorted({point[0] for point in self.points})
         columns = sorted({point[1] for point in self.points})
         entries = {}

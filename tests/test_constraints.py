@@ -3,7 +3,7 @@ import re
 import pytest
 
 from spcorner.char import cell_groups, make_setup
-from spcorner.constraints import (PUSH_OUT, BracketError, CheckGroup, Trial, bisect, committed_checks, plan,
+from spcorner.constraints import (PUSH_OUT, BracketError, CheckGroup, Trial, bisect, close_trials, committed_checks, plan,
                                   resolution, run_searches, verdict)
 from spcorner.deck import Timeline
 from spcorner.sequential import FlipFlop
@@ -410,3 +410,49 @@ def test_non_sequential_deck_releases_set_the_separation_before_reset(scan):
     assert crossings(deck.text, "reset_b", 0.6)[-1] - crossings(deck.text, "set_b", 0.6)[-1] == \
         pytest.approx(0.1e-9, abs=1e-15)
     assert "back_q WHEN v(q_x1)=0.12 RISE=1" in deck.text and "again_q_n WHEN v(q_n_x1)=0.6 CROSS=2" in deck.text
+
+
+# SIDE STATES OF A CHECK
+
+@pytest.mark.parametrize("values, kept", [
+    ({0: 0.0010, 1: 0.0003, 2: 0.0001}, {0, 1}),
+    ({2: 0.0001, 1: 0.0003, 0: 0.0010}, {0, 1}),
+    ({0: -0.0500, 1: -0.0510, 2: -0.0511}, {0, 1}),
+    ({2: -0.0511, 1: -0.0510, 0: -0.0500}, {0, 1}),
+    ({0: 0.2000, 1: 0.1960, 2: 0.1959}, {0, 1}),
+])
+def test_trials_close_to_the_largest_check(values, kept):
+    assert close_trials(values) == kept
+
+
+def test_close_trials_of_nothing_fails():
+    with pytest.raises(ValueError):
+        close_trials({})
+
+
+@pytest.mark.parametrize("slow", [0, 15])
+def test_tables_of_many_trials_keep_the_close_ones_and_write_the_largest(scan, monkeypatch, slow):
+    setup, _ = scan
+    group = next(group for group in cell_groups(setup) if getattr(group, "name", "") == "nonseq_setup_SET_B")
+    trials = group.tables[0].trials
+    check = {trial: 0.100 if k == slow else 0.080 + 0.0001 * k for k, trial in enumerate(trials)}
+    searched = []
+
+    def search(self, cases, prior_of, runner, progress=None):
+        searched.append(len(self.tables[0].trials))
+        return {key: max(check[trial] for trial in self.tables[t].trials) for key, (t, _) in cases.items()}
+
+    monkeypatch.setattr(CheckGroup, "search", search)
+    narrowed, sampled = group.narrowed(None)
+    assert narrowed.tables[0].trials == [trials[slow]]
+    assert set(sampled) == {(0, point) for point in group.sample_order()}
+    assert all(value == pytest.approx(0.100) for value in sampled.values())
+    table = group.run(None)["constraints"][0]["tables"]["rise_constraint"]
+    assert all(value == pytest.approx(0.100) for row in table for value in row)
+    assert searched[-1] == 1
+
+
+def test_tables_of_few_trials_are_bisected_whole(checks):
+    group = checks["hold_D"]
+    assert all(len(table.trials) <= 4 for table in group.tables)
+    assert group.narrowed(None) == (group, {})
