@@ -255,11 +255,18 @@ fragment:
        relaxed delay
    * - minimum pulse width
      - the pulse has its full effect, with a delay of at most 1.10 times that of a wide pulse
+   * - non-sequential setup, hold
+     - every output ends as the later release sets it, within 10 % of its rail, and once in that band
+       neither leaves it nor crosses the threshold a second time
 
 - The trials of a table come from the cell's logic (``constraints.plan``). A data pin is tried in
   every side state in which it decides the captured value, a clock pulse for both stored values,
   and a clear pulse in every state of the other inputs that it can change. Hold has both trials
   above in each side state.
+- The trials of a data pin follow the scan mux: D is tried with SCE low, SCD with SCE high, and SCE
+  where D and SCD differ, in both directions of the mux.
+- A clear or preset pulse is not tried with the other asynchronous pin asserted. The pulse leaves
+  nothing behind there, so no width fails and the bisection would have no failing end.
 - A separation passes when every trial of the table passes there, so one bisection serves a table
   entry. The trials of a separation run one a round, the one that failed last first, and the first
   fail decides. A failing separation then costs one deck in most rounds.
@@ -281,6 +288,30 @@ fragment:
   the same seven, scaled with the corner's delay scale. The related-pin points of the kit's
   ``CONSTRAINT_4x4`` are 0.0186, 0.516, 1.263 and 2.5074 ns, so every ordinary clock slew lies in
   its first interval, where the checks of ``sg13g2_dfrbp_2`` bend by up to 20 ps (design review V1).
+
+A table of more than four trials first picks its side states. Each trial is bisected alone at the
+grid's four corners and centre, and the table keeps the trials within a band below the largest at
+any of them: 2 % of the largest check's magnitude, and at least two resolution steps. The floor keeps
+a check near zero from dropping trials that differ by less than the bisection's own error, and the
+magnitude makes the band defined for negative checks. The sample points take the largest of the
+trials, and the other points bisect the kept trials together. Tables of four trials or fewer are
+bisected whole, because the sample runs would cost more than they save there.
+
+Non-sequential checks
+~~~~~~~~~~~~~~~~~~~~~
+
+``sg13g2_sdfbbp_1`` has ``non_seq_setup_rising`` and ``non_seq_hold_rising`` of SET_B against
+RESET_B. Each trial starts with both pins asserted (Q high, from ``clear_preset_var1``) and releases
+them in turn, separated between their threshold crossings. Setup releases SET_B first, so the clear
+holds last and Q must end low. Hold releases RESET_B first, so the preset holds last and Q must stay
+high, which is the hold rule. Every level of CLK, D, SCD and SCE is a trial, and so both CLK levels
+are. The race differs with the clock: at the smallest slews the setup of SET_B is 104.4 ps with CLK
+low and 90.0 ps with CLK high in a direct bisection of those two trials.
+
+OpenSTA judges a non-sequential check, and the minimum pulse width of RESET_B and SET_B, only where
+the related pin carries a clock. An ordinary run without a clock on RESET_B says nothing about them.
+The fragment's header comment says so, and the off-grid gate declares a clock on RESET_B for the
+non-sequential points and on the pulsed pin for pulse widths.
 
 The off-grid gate (``make check-offgrid``) reads each check table at one fixed point off the grid
 (``tests/cases/checks/offgrid.toml``) through OpenSTA, with a one-cell netlist and
