@@ -95,7 +95,9 @@ First review
      - SET_B and RESET_B both active were left out.
      - medium
      - Non-sequential checks of SET_B against RESET_B with a stated criterion.
-     - not built: ``spcorner:liberty:sg13g2_sdfbbp_1/tt_1p20V_25C/present``
+     - ``tests/test_constraints.py::test_non_sequential_trials_release_both_at_either_clock_level``,
+       ``test_settle_at_exactly_ten_percent_passes_and_just_past_fails``, and ``make check-offgrid``
+       (the non-sequential points of ``sg13g2_sdfbbp_1``)
    * - 12
      - The MEP sweep reported the last supply that fired as a minimum.
      - medium
@@ -233,7 +235,8 @@ were those two documents, read in full. Rows M1 to M10 are its findings.
      - Negative shares are kept (-0.39 fJ at most in the ``clk`` group, read by OpenSTA without a
        warning). The energy check loads Q with 0.05 pF and Q_N with 0.12 pF. For cells where one
        edge moves one output, the whole energy goes to the output that moves.
-     - ``make check-energy``; single-output edges not built (``sg13g2_sdfbbp_1``)
+     - ``make check-energy``. ``sg13g2_sdfbbp_1`` has no single-output edge: with both asynchronous
+       pins asserted its Q and Q_N are H and L, so every edge moves both outputs or neither.
    * - M3
      - X1 measures delay with both outputs at the table load, which may differ from a setup that
        loads one output at a time.
@@ -263,8 +266,10 @@ were those two documents, read in full. Rows M1 to M10 are its findings.
    * - M7
      - The start state could assert SET_B and RESET_B together on ``sg13g2_sdfbbp_1``.
      - medium
-     - The start never asserts a clear and a preset together.
-     - ``tests/test_sequential.py::test_start_never_asserts_clear_and_preset_together``
+     - The start never asserts a clear and a preset together, and no priming path passes through
+       that state. Only a deck that measures it ends there.
+     - ``tests/test_sequential.py::test_start_never_asserts_clear_and_preset_together``,
+       ``test_priming_asserts_both_only_where_the_deck_measures_that_state``
    * - M8
      - The delay scale k is defined at tt 25 C only, so ss and ff corners would reuse it.
      - medium
@@ -477,21 +482,23 @@ against the committed tables; the others are the review's.
      - OpenSTA judges a non-sequential table and a reset pulse width only where the related pin
        carries a clock, so an ordinary run says nothing about them.
      - medium
-     - The off-grid gate declares a clock on the pulsed pin. The header comment and the method note
-       are to say so for the non-sequential tables of ``sg13g2_sdfbbp_1``.
-     - open: ``spcorner:liberty:sg13g2_sdfbbp_1/tt_1p20V_25C/present``
+     - The off-grid gate declares a clock on the related pin of a non-sequential check and on the
+       pulsed pin of a pulse width. The header comment of ``sg13g2_sdfbbp_1`` and the method note
+       say that OpenSTA needs that clock to judge them.
+     - ``make check-offgrid`` (the non-sequential and RESET_B and SET_B pulse points of
+       ``sg13g2_sdfbbp_1``)
    * - V5
      - A SET_B pulse while RESET_B is held low leaves nothing behind, so a pulse trial in that state
        has no failing end.
      - low
      - Leave states in which the other asynchronous pin is asserted out of the pulse trials.
-     - open: ``spcorner:liberty:sg13g2_sdfbbp_1/tt_1p20V_25C/present``
+     - ``tests/test_constraints.py::test_asynchronous_pulses_leave_out_the_other_pin_asserted``
    * - V6
      - The non-sequential check differs with CLK low and high (0.1045 ns against 0.0898 ns at 1.2 V
        in the review's probe), and the note does not say which levels are trials.
      - low
-     - State that both CLK levels are trials.
-     - open: ``spcorner:liberty:sg13g2_sdfbbp_1/tt_1p20V_25C/present``
+     - Both CLK levels are trials, with every level of D, SCD and SCE, and the method note says so.
+     - ``tests/test_constraints.py::test_non_sequential_trials_release_both_at_either_clock_level``
    * - V7
      - The time step limits a check's accuracy more than the bisection: with a 1 ps maximum step the
        review found the setup of D 1.1 ps larger than with 0.02 time units.
@@ -503,5 +510,10 @@ against the committed tables; the others are the review's.
      - The 2 % band that picks side states is narrower than one resolution step near zero and is
        undefined for negative checks.
      - low
-     - A band on the absolute value with a floor of two resolution steps.
-     - open: applies to the side states of checks on the unlanded branch
+     - A band on the absolute value with a floor of two resolution steps. On the landed check
+       method a table of four trials or fewer bisects them all together, so the band picks side
+       states only for the larger tables (the clock, clear, preset and non-sequential tables of
+       ``sg13g2_sdfbbp_1``).
+     - ``tests/test_constraints.py::test_trials_close_to_the_largest_check``,
+       ``test_tables_of_many_trials_keep_the_close_ones_and_write_the_largest``,
+       ``tests/test_grid.py::test_band_floor_keeps_states_near_zero``

@@ -62,8 +62,8 @@ def test_bound_is_five_percent_or_five_ps_whichever_is_larger():
 
 def test_fixed_points_cover_every_check_table():
     points = read_points(POINTS)
-    tables = {(point["pin"], point["timing_type"], point["table"]) for point in points}
-    assert len(tables) == 9
+    tables = {(point["cell"], point["pin"], point["timing_type"], point["table"]) for point in points}
+    assert len(tables) == 9 + 22
 
 
 def test_fixed_points_lie_off_the_grid_and_reach_the_last_interval():

@@ -138,3 +138,201 @@ timing_type = "hold_rising"
 table = "rise_constraint"
 constrained_slew = 0.05
 related_slew = 0.06
+
+# The scan flip-flop, one point per check table. The non-sequential points and the pulse widths of
+# RESET_B and SET_B are read with a clock on RESET_B or on the pulsed pin, without which OpenSTA
+# does not judge them.
+
+[[point]]
+cell = "sg13g2_sdfbbp_1"
+pin = "D"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "rise_constraint"
+constrained_slew = 0.05
+related_slew = 0.9
+
+[[point]]
+cell = "sg13g2_sdfbbp_1"
+pin = "D"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "fall_constraint"
+constrained_slew = 1.9
+related_slew = 0.12
+
+[[point]]
+cell = "sg13g2_sdfbbp_1"
+pin = "D"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "rise_constraint"
+constrained_slew = 0.14
+related_slew = 1.8
+
+[[point]]
+cell = "sg13g2_sdfbbp_1"
+pin = "D"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "fall_constraint"
+constrained_slew = 0.45
+related_slew = 0.06
+
+[[point]]
+cell = "sg13g2_sdfbbp_1"
+pin = "SCD"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "rise_constraint"
+constrained_slew = 0.22
+related_slew = 0.5
+
+[[point]]
+cell = "sg13g2_sdfbbp_1"
+pin = "SCD"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "fall_constraint"
+constrained_slew = 0.85
+related_slew = 0.25
+
+[[point]]
+cell = "sg13g2_sdfbbp_1"
+pin = "SCD"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "rise_constraint"
+constrained_slew = 2.1
+related_slew = 0.8
+
+[[point]]
+cell = "sg13g2_sdfbbp_1"
+pin = "SCD"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "fall_constraint"
+constrained_slew = 0.07
+related_slew = 0.13
+
+[[point]]
+cell = "sg13g2_sdfbbp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "rise_constraint"
+constrained_slew = 0.12
+related_slew = 0.04
+
+[[point]]
+cell = "sg13g2_sdfbbp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "fall_constraint"
+constrained_slew = 0.5
+related_slew = 2.0
+
+[[point]]
+cell = "sg13g2_sdfbbp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "rise_constraint"
+constrained_slew = 1.0
+related_slew = 0.4
+
+[[point]]
+cell = "sg13g2_sdfbbp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "fall_constraint"
+constrained_slew = 0.26
+related_slew = 0.22
+
+[[point]]
+cell = "sg13g2_sdfbbp_1"
+pin = "RESET_B"
+related_pin = "CLK"
+timing_type = "recovery_rising"
+table = "rise_constraint"
+constrained_slew = 1.6
+related_slew = 0.05
+
+[[point]]
+cell = "sg13g2_sdfbbp_1"
+pin = "RESET_B"
+related_pin = "CLK"
+timing_type = "removal_rising"
+table = "rise_constraint"
+constrained_slew = 0.04
+related_slew = 0.26
+
+[[point]]
+cell = "sg13g2_sdfbbp_1"
+pin = "SET_B"
+related_pin = "CLK"
+timing_type = "recovery_rising"
+table = "rise_constraint"
+constrained_slew = 0.2
+related_slew = 1.5
+
+[[point]]
+cell = "sg13g2_sdfbbp_1"
+pin = "SET_B"
+related_pin = "CLK"
+timing_type = "removal_rising"
+table = "rise_constraint"
+constrained_slew = 0.75
+related_slew = 0.15
+
+[[point]]
+cell = "sg13g2_sdfbbp_1"
+pin = "SET_B"
+related_pin = "RESET_B"
+timing_type = "non_seq_setup_rising"
+table = "rise_constraint"
+constrained_slew = 0.15
+related_slew = 0.45
+
+[[point]]
+cell = "sg13g2_sdfbbp_1"
+pin = "SET_B"
+related_pin = "RESET_B"
+timing_type = "non_seq_hold_rising"
+table = "rise_constraint"
+constrained_slew = 0.4
+related_slew = 0.75
+
+[[point]]
+cell = "sg13g2_sdfbbp_1"
+pin = "CLK"
+related_pin = "CLK"
+timing_type = "min_pulse_width"
+table = "rise_constraint"
+constrained_slew = 0.24
+
+[[point]]
+cell = "sg13g2_sdfbbp_1"
+pin = "CLK"
+related_pin = "CLK"
+timing_type = "min_pulse_width"
+table = "fall_constraint"
+constrained_slew = 1.7
+
+[[point]]
+cell = "sg13g2_sdfbbp_1"
+pin = "RESET_B"
+related_pin = "RESET_B"
+timing_type = "min_pulse_width"
+table = "fall_constraint"
+constrained_slew = 0.06
+
+[[point]]
+cell = "sg13g2_sdfbbp_1"
+pin = "SET_B"
+related_pin = "SET_B"
+timing_type = "min_pulse_width"
+table = "fall_constraint"
+constrained_slew = 0.95
