@@ -305,8 +305,8 @@ RESET_B. Each trial starts with both pins asserted (Q high, from ``clear_preset_
 them in turn, separated between their threshold crossings. Setup releases SET_B first, so the clear
 holds last and Q must end low. Hold releases RESET_B first, so the preset holds last and Q must stay
 high, which is the hold rule. Every level of CLK, D, SCD and SCE is a trial, and so both CLK levels
-are. The race differs with the clock: at the smallest slews the setup of SET_B is 104.4 ps with CLK
-low and 90.0 ps with CLK high in a direct bisection of those two trials.
+are. The race differs with the clock, by 0.1045 ns against 0.0898 ns with CLK low and high in the
+review's probe (design review V6).
 
 OpenSTA judges a non-sequential check, and the minimum pulse width of RESET_B and SET_B, only where
 the related pin carries a clock. An ordinary run without a clock on RESET_B says nothing about them.
