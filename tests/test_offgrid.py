@@ -104,4 +104,4 @@ def test_opensta_reads_a_grid_point_as_its_table_entry():
     table = [list(row) for row in timing.get_group("fall_constraint").get_array("values")]
     point = {"pin": "D", "related_pin": "CLK", "timing_type": "hold_rising", "table": "fall_constraint",
              "constrained_slew": 0.3294, "related_slew": 1.263}
-    assert sta_check(library, "sg13g2_dfrbp_2", point, 1.0) == pytest.approx(table[3][2], abs=1e-6)
+    assert sta_check(library, "sg13g2_dfrbp_2", point, 1.0) == pytest.approx(table[3][5], abs=1e-6)
