@@ -89,7 +89,7 @@ The arc groups of a flip-flop are:
 
 | group | decks | measures |
 |---|---|---|
-| `clk` | slew by load, side states where the function allows several | CLK to Q and Q_N delay and slew, internal energy |
+| `clk` | slew by load, side states where the function allows several, the slowest picked for each arc's `when` | CLK to Q and Q_N delay and slew, internal energy |
 | `async_<pin>` | slew by load, every side state at the four corners and centre, the full grid for states within 2 % of the slowest | clear and preset arcs, internal energy |
 | `passive_<pin>` | slew, per state of the other pins | energy of input edges that move no output |
 | `capacitance` | every state and edge at the smallest slew | charge over swing |
@@ -97,6 +97,10 @@ The arc groups of a flip-flop are:
 | `setup_<pin>`, `hold_<pin>` | constrained-pin slew by related-pin slew (seven each), one bisection per table entry over all its trials | setup and hold against the clock |
 | `recovery_<pin>`, `removal_<pin>` | as above | recovery and removal of the clear or preset |
 | `pulse_<pin>` | slew, one bisection per entry over all its trials | minimum pulse width |
+| `nonseq_setup_<pin>`, `nonseq_hold_<pin>` | as `setup_<pin>`, from both asynchronous pins asserted | non-sequential setup and hold of the preset against the clear |
+
+A check table of more than four trials first bisects each trial alone at the grid's corners and
+centre, and keeps the trials close to the largest for the rest of the grid.
 
 Latches have `data_D`, `enable_<pin>` and `async_RESET_B` in place of `clk`, and the clock gate has a
 `clk` group for CLK to GCLK; `doc/method.rst` describes them and the failure criteria of the checks.
