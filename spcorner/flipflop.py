@@ -539,42 +539,55 @@ class LeakageGroup(SingleGroup):
     name = "leakage"
     settle_units = 50000    # floating stack nodes take tens of microseconds to settle at 1.2 V
     drift_share = 0.01
+    longer = (4, 20)        # hold multiples tried in turn for a state that still drifts
 
     def __init__(self, setup, model):
         super().__init__(setup, model)
         self.cases = model.states()
         self.variants = list(range(len(self.cases)))
 
-    def build(self, variant, point=(0, 0)):
+    def build(self, variant, point=(0, 0), factor: int = 1):
         setup, model = self.setup, self.model
         levels, q = self.cases[variant]
         sequence = Sequence(setup, model, setup.slews[0])
         measures = Measures(setup)
         sequence.reach(levels, q)
-        settle = self.settle_units * setup.unit
+        settle = self.settle_units * factor * setup.unit
         start = sequence.time
         sequence.wait(settle)
         stop = sequence.time
         measures.average("current", "vvdd1", stop - 0.1 * settle, stop)
         measures.average("earlier", "vvdd1", start + 0.5 * settle, start + 0.6 * settle)
         prime = self.level_checks(measures, "state", q, stop - 0.01 * settle, ("X1",))
-        name = f"{self.name}/v{variant}"
+        name = f"{self.name}/v{variant}" + (f"_hold{factor}" if factor != 1 else "")
         return render(setup, sequence, name=name, title=f"{self.cell} leakage {model.when(levels, q)}",
                       instances=self.instances(), measures=measures, stop=stop, prime=prime,
                       max_step=settle / 200)
 
     def run(self, runner, progress=None):
-        decks = [self.build(variant) for variant in self.variants]
-        results = runner.map(decks, progress)
+        currents = {}
+        waiting = list(self.variants)
+        for factor in (1,) + tuple(self.longer):
+            decks = [self.build(variant, factor=factor) for variant in waiting]
+            drifting = []
+            for variant, deck, result in zip(waiting, decks, runner.map(decks, progress)):
+                if not result.measured:
+                    raise CharError(f"{self.cell} {self.name}: {deck.name} gave no current ({result.reason})")
+                current, earlier = result.values["current"], result.values["earlier"]
+                if settled(earlier, current, self.drift_share):
+                    currents[variant] = current
+                else:
+                    drifting.append((variant, deck, earlier, current))
+            waiting = [variant for variant, *_ in drifting]
+            if not waiting:
+                break
+        if waiting:
+            _, deck, earlier, current = drifting[0]
+            raise CharError(f"{self.cell} {self.name}: {deck.name} did not settle "
+                            f"({earlier:.4g} A then {current:.4g} A)")
         states = []
-        for (levels, q), deck, result in zip(self.cases, decks, results):
-            if not result.measured:
-                raise CharError(f"{self.cell} {self.name}: {deck.name} gave no current ({result.reason})")
-            current, earlier = result.values["current"], result.values["earlier"]
-            if not settled(earlier, current, self.drift_share):
-                raise CharError(f"{self.cell} {self.name}: {deck.name} did not settle "
-                                f"({earlier:.4g} A then {current:.4g} A)")
-            power = -self.setup.corner.vdd * current * 1e12
+        for variant, (levels, q) in zip(self.variants, self.cases):
+            power = -self.setup.corner.vdd * currents[variant] * 1e12
             states.append({"when": self.model.when(levels, q), "value": power})
         return {"leakage": states}
 

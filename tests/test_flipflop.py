@@ -173,3 +173,31 @@ def test_partition_of_power_whens():
     assert partition(["SCE", None]) == ["SCE", "!SCE"]
     assert partition(["A&B", None]) == ["A&B", "!((A&B))"]
     assert partition(["A", "!A"]) == ["A", "!A"]
+
+
+class HoldRunner:
+    """Leakage values by hold: each deck name ends in its hold multiple, and one state drifts at the shorter."""
+
+    def __init__(self, drifting, settles_at):
+        self.drifting, self.settles_at = drifting, settles_at
+
+    def map(self, decks, progress=None):
+        results = []
+        for deck in decks:
+            factor = int(deck.name.split("_hold")[1]) if "_hold" in deck.name else 1
+            current = -1e-9 * (1 + factor / 100)
+            steady = not deck.name.startswith(f"leakage/v{self.drifting}") or factor >= self.settles_at
+            results.append(Result(deck.name, MEASURED, {"current": current, "earlier": current if steady else 1.05 * current}))
+        return results
+
+
+def test_a_drifting_state_is_held_longer(setup, model):
+    group = LeakageGroup(setup, model)
+    data = group.run(HoldRunner(drifting=3, settles_at=4))
+    assert data["leakage"][3]["value"] == pytest.approx(1.2e12 * 1.04e-9)
+    assert data["leakage"][2]["value"] == pytest.approx(1.2e12 * 1.01e-9)
+
+
+def test_a_state_still_drifting_at_the_longest_hold_fails(setup, model):
+    with pytest.raises(CharError, match="v3_hold20 did not settle"):
+        LeakageGroup(setup, model).run(HoldRunner(drifting=3, settles_at=21))
