@@ -233,7 +233,7 @@ step is 1/200 of it.
 
 A state whose current still drifts by more than 1 % is held again 4 times longer, then 20 times,
 before it stops the cell. On ``sg13g2_sdfbbp_1`` at ``tt_1p20V_25C`` five of the 80 states drifted
-by 1.6 % to 2.4 % over the 50 us hold (``!CLK&!D&RESET_B&SCD&SCE&SET_B&Q`` from 538.2 pA to
+by 1.6 % to 2.3 % over the 50 us hold (``!CLK&!D&RESET_B&SCD&SCE&SET_B&Q`` from 538.2 pA to
 550.7 pA). Held for 200 us, all five were steady, and the end of the 200 us hold lay within 0.1 % of
 the end of the 50 us one (551.2 pA for that state).
 
