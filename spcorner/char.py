@@ -8,7 +8,7 @@ from pathlib import Path
 
 from tqdm import tqdm
 
-from . import clockgate, constraints, flipflop, latch
+from . import clockgate, constraints, flipflop, latch, level_checks
 from .corners import load as load_corner
 from .grid import CharError
 from .kit import KitError, open_kit
@@ -25,10 +25,7 @@ CONVENTIONS = (
     "A power or leakage when names at most one of two outputs that are each other's inverse, because a power "
     "tool weighs the pins of a when as independent.",
 )
-UNBUILT_CHECKS = frozenset({"setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width",
-                            "setup_falling", "hold_falling", "recovery_falling", "removal_falling"})
-UNBUILT_TYPES = {"flip_flop": frozenset({"non_seq_setup_rising", "non_seq_hold_rising"}),
-                 "latch": UNBUILT_CHECKS, "clock_gate": UNBUILT_CHECKS}
+UNBUILT_TYPES = {"flip_flop": frozenset({"non_seq_setup_rising", "non_seq_hold_rising"})}
 
 
 def flip_flop_groups(setup) -> list:
@@ -36,7 +33,18 @@ def flip_flop_groups(setup) -> list:
     return flipflop.groups(setup) + constraints.groups(setup, model, setup.committed)
 
 
-BUILDERS = {"flip_flop": flip_flop_groups, "latch": latch.groups, "clock_gate": clockgate.groups}
+def latch_groups(setup) -> list:
+    found = latch.groups(setup)
+    return found + level_checks.groups(setup, latch.Latch.from_cell(setup.cell), setup.committed)
+
+
+def clock_gate_groups(setup) -> list:
+    found = clockgate.groups(setup)
+    return found + level_checks.groups(setup, clockgate.ClockGate.from_cell(setup.cell), setup.committed)
+
+
+BUILDERS = {"flip_flop": flip_flop_groups, "latch": latch_groups, "clock_gate": clock_gate_groups}
+CRITERIA = {"flip_flop": constraints.CRITERIA, "latch": level_checks.CRITERIA, "clock_gate": level_checks.CRITERIA}
 
 
 def read_cell(name: str, folder: Path = ROOT / "cells") -> dict:
@@ -184,7 +192,7 @@ def write_cell(cell_name: str, corner_name: str, build: Path, root: Path = ROOT)
         except json.JSONDecodeError as error:
             raise CharError(f"{path}: {error}") from None
     comments = [GENERATOR, f"Cell {cell_name} at {corner_name}: tt models of cornerMOSlv.lib, kit netlist sg13g2_stdcell.spice.",
-                *CONVENTIONS, *constraints.CRITERIA]
+                *CONVENTIONS, *CRITERIA[cell["kind"]]]
     text = write_fragment(cell, corner, kit.thresholds, kit.area(cell_name), groups, comments,
                           allow_missing=UNBUILT_TYPES.get(cell["kind"], frozenset()))
     out = build / "frag" / corner_name / f"{cell_name}.lib"

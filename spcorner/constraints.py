@@ -375,7 +375,7 @@ class CheckGroup(SingleGroup):
         """Output delays of every capture trial at a relaxed separation or a wide pulse.
 
         cases maps a key to its table, trial and slews."""
-        keys = [key for key, (t, k, _) in cases.items() if self.tables[t].trials[k].rule == "capture"]
+        keys = [key for key, (t, k, _) in cases.items() if self.tables[t].trials[k].rule != "keep"]
         decks = []
         for key in keys:
             t, k, slews = cases[key]
@@ -383,13 +383,20 @@ class CheckGroup(SingleGroup):
         found = {}
         for key, deck, result in zip(keys, decks, runner.map(decks, progress)):
             trial = self.tables[cases[key][0]].trials[cases[key][1]]
-            outputs = self.model.output_levels(trial.expect)
-            delays = {out: result.values.get(f"delay_{out}".lower()) for out in outputs}
-            if not result.measured or any(delay is None for delay in delays.values()) or \
-                    not verdict(trial, result.values, outputs, self.setup.corner.vdd, delays):
+            reference = self.reference_values(trial, result.values)
+            if not result.measured or any(value is None for value in reference.values()) or \
+                    not self.judge(trial, result.values, reference):
                 raise CharError(f"{self.cell} {self.name}: {deck.name} fails even when relaxed ({result.reason})")
-            found[key] = delays
+            found[key] = reference
         return found
+
+    # CRITERIA
+    def judge(self, trial: Trial, values: dict, reference: dict | None) -> bool:
+        return verdict(trial, values, self.model.output_levels(trial.expect), self.setup.corner.vdd, reference)
+
+    def reference_values(self, trial: Trial, values: dict) -> dict:
+        """What a trial at a relaxed separation or a wide pulse gives the others to be judged against."""
+        return {out: values.get(f"delay_{out}".lower()) for out in self.model.outputs}
 
     def prior(self, key, found: dict) -> float | None:
         t, k, (i, j) = key
@@ -408,7 +415,6 @@ class CheckGroup(SingleGroup):
     def search(self, cases: dict, prior_of, runner, progress=None) -> dict:
         """Bisect every case; cases maps a key to its table, trial and slews."""
         references = self.references(cases, runner, progress)
-        vdd = self.setup.corner.vdd
 
         def deck(key, separation):
             t, k, slews = cases[key]
@@ -416,8 +422,7 @@ class CheckGroup(SingleGroup):
 
         def judge(key, deck, result):
             t, k, _ = cases[key]
-            trial = self.tables[t].trials[k]
-            return verdict(trial, result.values, self.model.output_levels(trial.expect), vdd, references.get(key))
+            return self.judge(self.tables[t].trials[k], result.values, references.get(key))
 
         plans = {key: (0.0 if self.pulse else None) for key in cases}
         try:

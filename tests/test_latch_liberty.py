@@ -1,5 +1,3 @@
-import re
-
 import pytest
 from liberty.parser import parse_liberty
 
@@ -11,6 +9,30 @@ from spcorner.sim import MEASURED, Result
 CELLS = ["sg13g2_dlhrq_1", "sg13g2_dllrq_1", "sg13g2_slgcp_1"]
 
 
+LIMIT_NS = 0.05     # check trials pass from this separation or width up
+
+
+def check_values(deck) -> dict:
+    """A check trial that passes from LIMIT_NS up and fails below it by losing every crossing."""
+    passes = deck.info["separation"] >= LIMIT_NS
+    level = next(iter(deck.info["expect"].values())) * deck.vdd
+    values = {}
+    for name in deck.measures:
+        prefix = name.split("_")[0]
+        if prefix in ("delay", "width"):
+            values[name] = (0.1e-9 if prefix == "delay" else 2e-9) if passes else None
+        elif prefix == "peak":
+            values[name] = deck.vdd - level
+        elif prefix in ("final", "end", "back"):
+            values[name] = level
+        else:
+            values[name] = {"high": 0.0, "low": deck.vdd}.get(prefix, 0.0)
+    if not passes:
+        values.update({name: deck.vdd if name.startswith("high") else 0.0
+                       for name in deck.measures if name.startswith(("high", "low"))})
+    return values
+
+
 class AnswerAll:
     """Plausible values for every measurement of every deck, outputs at the rails the deck expects."""
 
@@ -18,6 +40,9 @@ class AnswerAll:
         results = []
         for deck in decks:
             values = {}
+            if "separation" in deck.info:
+                results.append(Result(deck.name, MEASURED, check_values(deck)))
+                continue
             for name in deck.measures:
                 if name.startswith(("delay", "slew")):
                     values[name] = 0.1e-9
@@ -43,7 +68,7 @@ def fragments():
         measured = [{"cell": name, "corner": setup.corner.name, "group": group.name, **group.run(AnswerAll())}
                     for group in cell_groups(setup)]
         texts[name] = write_fragment(setup.cell, setup.corner, KIT_HEADER, 20.0, measured, ["test"],
-                                     allow_missing=UNBUILT_TYPES[setup.cell["kind"]])
+                                     allow_missing=UNBUILT_TYPES.get(setup.cell["kind"], ()))
     return texts
 
 
@@ -90,10 +115,17 @@ def test_low_enable_latch_keeps_the_kit_preset_arc(fragments):
     assert found[("RESET_B", "clear")] == ["cell_fall", "fall_transition"]
 
 
-@pytest.mark.parametrize("name", CELLS[:2])
-def test_latch_checks_are_left_out_for_now(fragments, name):
-    types = re.findall(r"timing_type : (\w+);", fragments[name])
-    assert set(types) <= {"combinational", "rising_edge", "falling_edge", "clear", "preset"}
+@pytest.mark.parametrize("name, enable, edge", [("sg13g2_dlhrq_1", "GATE", "falling"),
+                                                ("sg13g2_dllrq_1", "GATE_N", "rising")])
+def test_latch_checks_against_the_closing_edge(fragments, name, enable, edge):
+    cell = cell_of(fragments[name])
+    assert arcs(cell, "D") == {(enable, f"setup_{edge}"): ["fall_constraint", "rise_constraint"],
+                               (enable, f"hold_{edge}"): ["fall_constraint", "rise_constraint"]}
+    assert arcs(cell, "RESET_B") == {(enable, f"recovery_{edge}"): ["rise_constraint"],
+                                     (enable, f"removal_{edge}"): ["rise_constraint"],
+                                     ("RESET_B", "min_pulse_width"): ["fall_constraint"]}
+    assert arcs(cell, enable) == {(enable, "min_pulse_width"): ["rise_constraint" if edge == "falling"
+                                                                else "fall_constraint"]}
 
 
 def test_clock_gate_structure(fragments):
@@ -111,6 +143,10 @@ def test_clock_gate_structure(fragments):
                            ("SCE", "clock_gate_test_pin")):
         assert str(cell.get_group("pin", pin)[attribute]) == "true"
     assert arcs(cell, "GCLK") == {("CLK", ""): ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]}
+    both = ["fall_constraint", "rise_constraint"]
+    for pin in ("GATE", "SCE"):
+        assert arcs(cell, pin) == {("CLK", "setup_rising"): both, ("CLK", "hold_rising"): both}
+    assert arcs(cell, "CLK") == {("CLK", "min_pulse_width"): both}
 
 
 def test_clock_gate_energy_groups(fragments):
