@@ -16,9 +16,10 @@ from .kit import KitError
 from .sim import Runner, RunFailed
 
 SHARE, FLOOR_NS = 0.05, 0.005
-CHECKS = {"setup_rising": "setup", "hold_rising": "hold", "recovery_rising": "recovery",
-          "removal_rising": "removal", "min_pulse_width": "pulse"}
+CHECKS = {f"{check}_{edge}": check for check in ("setup", "hold", "recovery", "removal") for edge in ("rising", "falling")}
+CHECKS["min_pulse_width"] = "pulse"
 LIBRARY_RE = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+(-?\d+(?:\.\d+)?)\s+library (setup|hold|recovery|removal) time\s*$")
+BORROW_RE = re.compile(r"^\s*library (setup) time\s+(-?\d+(?:\.\d+)?)\s*$")     # a latch's time borrowing
 PULSE_RE = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+required pulse width \((high|low)\)\s*$")
 
 
@@ -74,10 +75,14 @@ def parse_check(output: str, check: str, edge: str) -> float:
                 found.append(float(match.group(1)))
         else:
             match = LIBRARY_RE.match(line)
+            kind, value = (match.group(3), match.group(1)) if match else (None, None)
+            match = BORROW_RE.match(line)
             if match:
-                if match.group(3) != check:
-                    raise GateError(f"OpenSTA reported a {match.group(3)} time, not {check}")
-                value = float(match.group(1))
+                kind, value = match.groups()
+            if kind:
+                if kind != check:
+                    raise GateError(f"OpenSTA reported a {kind} time, not {check}")
+                value = float(value)
                 found.append(-value if check in ("setup", "recovery") else value)
     if len(found) != 1:
         raise GateError(f"OpenSTA reported {len(found)} {check} values, not one")

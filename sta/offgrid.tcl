@@ -17,6 +17,11 @@ set edge $env(SPCORNER_EDGE)
 # PULSE WIDTH
 # the pulse under test is made the narrow one, so that it has the least slack
 if {$check == "pulse"} {
+  # OpenSTA checks a pulse width only where the clock ends, and a clock gate passes CLK on to GCLK,
+  # so the arcs from the pulsed pin to the outputs are disabled
+  foreach out [get_pins -of_objects [get_cells dut] -filter "direction==output"] {
+    set_disable_timing -from $pin -to [get_property $out lib_pin_name] [get_cells dut]
+  }
   if {$edge == "rise"} {
     create_clock -name pulse -period 100 -waveform {0 10} [get_ports $pin]
   } else {
@@ -30,6 +35,7 @@ if {$check == "pulse"} {
 }
 
 # SETUP, HOLD, RECOVERY AND REMOVAL
+# A latch's setup is reported with its time borrowing, against the closing edge.
 set related $env(SPCORNER_RELATED)
 create_clock -name related -period 100 [get_ports $related]
 set_clock_transition $env(SPCORNER_RELATED_SLEW) [get_clocks related]

@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from spcorner.offgrid import GateError, parse_check, read_points, within
+from spcorner.char import read_cell
+from spcorner.offgrid import CHECKS, GateError, parse_check, read_points, within
 
 POINTS = Path(__file__).parent / "cases" / "checks" / "offgrid.toml"
 SETUP = """SPCORNER POINT setup D rise
@@ -13,6 +14,14 @@ SETUP = """SPCORNER POINT setup D rise
 HOLD = """SPCORNER POINT hold D fall
    0.000000    0.000000 ^ dut/CLK (sg13g2_dfrbp_2)
   -0.035580   -0.035580   library hold time
+"""
+LATCH_SETUP = """SPCORNER POINT setup D rise
+   0.000000    0.000000   time borrowed from endpoint
+               0.000000   data required time
+Time Borrowing Information
+related pulse width                    50.000000
+library setup time                     -0.110000
+max time borrow                        49.889999
 """
 PULSE = """SPCORNER POINT pulse CLK fall
 Pin: dut/CLK
@@ -26,6 +35,14 @@ def test_setup_and_recovery_change_sign_hold_and_removal_do_not():
     assert parse_check(SETUP.replace("setup", "recovery"), "recovery", "rise") == pytest.approx(0.11264)
     assert parse_check(HOLD, "hold", "fall") == pytest.approx(-0.03558)
     assert parse_check(HOLD.replace("hold", "removal"), "removal", "rise") == pytest.approx(-0.03558)
+
+
+def test_latch_setup_is_read_from_its_time_borrowing():
+    assert parse_check(LATCH_SETUP, "setup", "rise") == pytest.approx(0.11)
+    with pytest.raises(GateError, match="not hold"):
+        parse_check(LATCH_SETUP, "hold", "rise")
+    with pytest.raises(GateError, match="2 setup values"):
+        parse_check(LATCH_SETUP + "library setup time   -0.2\n", "setup", "rise")
 
 
 def test_pulse_of_the_level_asked_for():
@@ -61,9 +78,14 @@ def test_bound_is_five_percent_or_five_ps_whichever_is_larger():
 
 
 def test_fixed_points_cover_every_check_table_once():
+    expected = []
+    for cell in ("sg13g2_dfrbp_2", "sg13g2_dlhrq_1", "sg13g2_dllrq_1", "sg13g2_slgcp_1"):
+        for arc in read_cell(cell).get("arc", []):
+            if arc.get("timing_type") in CHECKS:
+                expected += [(cell, arc["pin"], arc["timing_type"], table) for table in arc["tables"]]
     points = read_points(POINTS)
-    tables = [(point["pin"], point["timing_type"], point["table"]) for point in points]
-    assert len(tables) == len(set(tables)) == 9
+    tables = [(point["cell"], point["pin"], point["timing_type"], point["table"]) for point in points]
+    assert sorted(tables) == sorted(expected) and len(tables) == 35
 
 
 def test_fixed_points_lie_off_the_grid_and_reach_the_last_interval():

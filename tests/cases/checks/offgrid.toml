@@ -79,3 +79,234 @@ related_pin = "RESET_B"
 timing_type = "min_pulse_width"
 table = "fall_constraint"
 constrained_slew = 0.8
+
+# Latches and the clock gate. Many related-pin slews lie in the first intervals, where ordinary
+# clock slews are.
+
+[[point]]
+cell = "sg13g2_dlhrq_1"
+pin = "D"
+related_pin = "GATE"
+timing_type = "setup_falling"
+table = "rise_constraint"
+constrained_slew = 0.05
+related_slew = 0.25
+
+[[point]]
+cell = "sg13g2_dlhrq_1"
+pin = "D"
+related_pin = "GATE"
+timing_type = "setup_falling"
+table = "fall_constraint"
+constrained_slew = 1.9
+related_slew = 0.05
+
+[[point]]
+cell = "sg13g2_dlhrq_1"
+pin = "D"
+related_pin = "GATE"
+timing_type = "hold_falling"
+table = "rise_constraint"
+constrained_slew = 0.45
+related_slew = 1.9
+
+[[point]]
+cell = "sg13g2_dlhrq_1"
+pin = "D"
+related_pin = "GATE"
+timing_type = "hold_falling"
+table = "fall_constraint"
+constrained_slew = 0.13
+related_slew = 0.9
+
+[[point]]
+cell = "sg13g2_dlhrq_1"
+pin = "RESET_B"
+related_pin = "GATE"
+timing_type = "recovery_falling"
+table = "rise_constraint"
+constrained_slew = 0.9
+related_slew = 0.13
+
+[[point]]
+cell = "sg13g2_dlhrq_1"
+pin = "RESET_B"
+related_pin = "GATE"
+timing_type = "removal_falling"
+table = "rise_constraint"
+constrained_slew = 0.25
+related_slew = 0.45
+
+[[point]]
+cell = "sg13g2_dlhrq_1"
+pin = "GATE"
+related_pin = "GATE"
+timing_type = "min_pulse_width"
+table = "rise_constraint"
+constrained_slew = 0.13
+
+[[point]]
+cell = "sg13g2_dlhrq_1"
+pin = "RESET_B"
+related_pin = "RESET_B"
+timing_type = "min_pulse_width"
+table = "fall_constraint"
+constrained_slew = 1.9
+
+[[point]]
+cell = "sg13g2_dllrq_1"
+pin = "D"
+related_pin = "GATE_N"
+timing_type = "setup_rising"
+table = "rise_constraint"
+constrained_slew = 0.25
+related_slew = 0.05
+
+[[point]]
+cell = "sg13g2_dllrq_1"
+pin = "D"
+related_pin = "GATE_N"
+timing_type = "setup_rising"
+table = "fall_constraint"
+constrained_slew = 0.9
+related_slew = 1.9
+
+[[point]]
+cell = "sg13g2_dllrq_1"
+pin = "D"
+related_pin = "GATE_N"
+timing_type = "hold_rising"
+table = "rise_constraint"
+constrained_slew = 1.9
+related_slew = 0.45
+
+[[point]]
+cell = "sg13g2_dllrq_1"
+pin = "D"
+related_pin = "GATE_N"
+timing_type = "hold_rising"
+table = "fall_constraint"
+constrained_slew = 0.05
+related_slew = 0.13
+
+[[point]]
+cell = "sg13g2_dllrq_1"
+pin = "RESET_B"
+related_pin = "GATE_N"
+timing_type = "recovery_rising"
+table = "rise_constraint"
+constrained_slew = 0.45
+related_slew = 0.9
+
+[[point]]
+cell = "sg13g2_dllrq_1"
+pin = "RESET_B"
+related_pin = "GATE_N"
+timing_type = "removal_rising"
+table = "rise_constraint"
+constrained_slew = 0.13
+related_slew = 0.25
+
+[[point]]
+cell = "sg13g2_dllrq_1"
+pin = "GATE_N"
+related_pin = "GATE_N"
+timing_type = "min_pulse_width"
+table = "fall_constraint"
+constrained_slew = 0.45
+
+[[point]]
+cell = "sg13g2_dllrq_1"
+pin = "RESET_B"
+related_pin = "RESET_B"
+timing_type = "min_pulse_width"
+table = "fall_constraint"
+constrained_slew = 0.05
+
+[[point]]
+cell = "sg13g2_slgcp_1"
+pin = "GATE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "rise_constraint"
+constrained_slew = 0.13
+related_slew = 0.05
+
+[[point]]
+cell = "sg13g2_slgcp_1"
+pin = "GATE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "fall_constraint"
+constrained_slew = 0.45
+related_slew = 0.25
+
+[[point]]
+cell = "sg13g2_slgcp_1"
+pin = "GATE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "rise_constraint"
+constrained_slew = 0.9
+related_slew = 0.05
+
+[[point]]
+cell = "sg13g2_slgcp_1"
+pin = "GATE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "fall_constraint"
+constrained_slew = 0.05
+related_slew = 1.9
+
+[[point]]
+cell = "sg13g2_slgcp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "rise_constraint"
+constrained_slew = 1.9
+related_slew = 0.13
+
+[[point]]
+cell = "sg13g2_slgcp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "fall_constraint"
+constrained_slew = 0.25
+related_slew = 0.9
+
+[[point]]
+cell = "sg13g2_slgcp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "rise_constraint"
+constrained_slew = 0.05
+related_slew = 0.45
+
+[[point]]
+cell = "sg13g2_slgcp_1"
+pin = "SCE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "fall_constraint"
+constrained_slew = 0.9
+related_slew = 0.13
+
+[[point]]
+cell = "sg13g2_slgcp_1"
+pin = "CLK"
+related_pin = "CLK"
+timing_type = "min_pulse_width"
+table = "rise_constraint"
+constrained_slew = 0.9
+
+[[point]]
+cell = "sg13g2_slgcp_1"
+pin = "CLK"
+related_pin = "CLK"
+timing_type = "min_pulse_width"
+table = "fall_constraint"
+constrained_slew = 0.25
