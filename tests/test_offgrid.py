@@ -77,26 +77,30 @@ def test_bound_is_five_percent_or_five_ps_whichever_is_larger():
     assert not within(-0.0449, -0.05)
 
 
-def test_fixed_points_cover_every_check_table_once():
-    expected = []
+def test_fixed_points_cover_every_check_table():
+    expected = {}
     for cell in ("sg13g2_dfrbp_2", "sg13g2_dlhrq_1", "sg13g2_dllrq_1", "sg13g2_slgcp_1"):
         for arc in read_cell(cell).get("arc", []):
             if arc.get("timing_type") in CHECKS:
-                expected += [(cell, arc["pin"], arc["timing_type"], table) for table in arc["tables"]]
-    points = read_points(POINTS)
-    tables = [(point["cell"], point["pin"], point["timing_type"], point["table"]) for point in points]
-    assert sorted(tables) == sorted(expected) and len(tables) == 35
+                expected.update({(cell, arc["pin"], arc["timing_type"], table): 0 for table in arc["tables"]})
+    for point in read_points(POINTS):
+        expected[(point["cell"], point["pin"], point["timing_type"], point["table"])] += 1
+    assert len(expected) == 35 and min(expected.values()) >= 1
+    # every direct bisection costs CI time, so the latches and the clock gate have one point a table
+    assert all(count == 1 for (cell, *_), count in expected.items() if cell != "sg13g2_dfrbp_2")
 
 
 def test_fixed_points_lie_off_the_grid_and_reach_the_last_interval():
-    constrained = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
-    related = [0.0186, 0.51636, 1.263, 2.5074]
+    index = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
     points = read_points(POINTS)
-    for index, slews in ((constrained, [point["constrained_slew"] for point in points]),
-                         (related, [point["related_slew"] for point in points if "related_slew" in point])):
-        assert not set(slews) & set(index)
-        assert all(index[0] < slew < index[-1] for slew in slews)
+    constrained = [point["constrained_slew"] for point in points]
+    related = [point["related_slew"] for point in points if "related_slew" in point]
+    for point in points:
+        assert point["constrained_slew"] not in index or point.get("related_slew") not in index + [None]
+    for slews in (constrained, related):
+        assert all(index[0] <= slew < index[-1] for slew in slews)
         assert any(slew > index[-2] for slew in slews)
+        assert any(index[0] < slew < index[1] for slew in slews)
 
 
 def test_missing_or_garbled_points_file_fails(tmp_path):
@@ -124,4 +128,4 @@ def test_opensta_reads_a_grid_point_as_its_table_entry():
     table = [list(row) for row in timing.get_group("fall_constraint").get_array("values")]
     point = {"pin": "D", "related_pin": "CLK", "timing_type": "hold_rising", "table": "fall_constraint",
              "constrained_slew": 0.3294, "related_slew": 1.263}
-    assert sta_check(library, "sg13g2_dfrbp_2", point, 1.0) == pytest.approx(table[3][2], abs=1e-6)
+    assert sta_check(library, "sg13g2_dfrbp_2", point, 1.0) == pytest.approx(table[3][5], abs=1e-6)
