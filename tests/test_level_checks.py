@@ -4,8 +4,10 @@ import pytest
 
 from spcorner.char import cell_groups, make_setup
 from spcorner.clockgate import State
+from spcorner.constraints import resolution
 from spcorner.grid import CharError
 from spcorner.level_checks import LevelCheckGroup, LevelTrial, gate_plan, latch_plan, verdict
+from spcorner.sim import MEASURED, Result
 
 VDD = 1.2
 REFERENCE = {"delay_q": 0.2e-9, "delay_gclk": 0.07e-9, "width_gclk": 2.0e-9}
@@ -226,3 +228,41 @@ def test_pulse_deck_judges_the_output_after_the_second_crossing(checks):
     first, second = crossings(deck.text, "reset_b", 0.6)[-2:]
     assert second - first == pytest.approx(0.2e-9, abs=1e-15)
     assert re.search(rf"meas tran back_q MAX v\(q_x1\) FROM={second:.9g} ", deck.text)
+
+
+# WORST TRIAL
+
+class Thresholds:
+    """A cell whose trial k passes from thresholds[k] up, and at every relaxed separation."""
+
+    def __init__(self, thresholds):
+        self.thresholds = thresholds
+
+    def map(self, decks, progress=None):
+        results = []
+        for deck in decks:
+            k = int(re.search(r"/(?:rise|fall)(\d+)_", deck.name).group(1))
+            passes = "_relaxed_" in deck.name or deck.info["separation"] >= self.thresholds[k]
+            level = next(iter(deck.info["expect"].values())) * deck.vdd
+            values = {}
+            for name in deck.measures:
+                prefix = name.split("_")[0]
+                values[name] = {"delay": 0.1e-9 if passes else None, "width": 2e-9 if passes else None,
+                                "peak": deck.vdd - level if passes else level,
+                                "high": 0.0 if passes else deck.vdd,
+                                "low": deck.vdd if passes else 0.0}.get(prefix, level if passes else deck.vdd - level)
+            results.append(Result(deck.name, MEASURED, values))
+        return results
+
+
+@pytest.mark.parametrize("cell, group, table_number, thresholds", [
+    ("sg13g2_slgcp_1", "pulse_CLK", 1, (0.05, 0.12, 0.08, 0.1)),
+    ("sg13g2_slgcp_1", "pulse_CLK", 1, (0.1, 0.08, 0.12, 0.05)),
+    ("sg13g2_dlhrq_1", "pulse_RESET_B", 0, (0.07, 0.09)),
+    ("sg13g2_dlhrq_1", "pulse_RESET_B", 0, (0.09, 0.07)),
+])
+def test_the_written_check_is_that_of_the_worst_trial_in_either_order(checks, cell, group, table_number, thresholds):
+    check = checks[(cell, group)]
+    assert len(check.tables[table_number].trials) == len(thresholds)
+    value = check.direct(table_number, (0.1, None), 0.1, Thresholds(thresholds))
+    assert max(thresholds) <= value <= max(thresholds) + resolution(value)
