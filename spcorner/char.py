@@ -44,7 +44,7 @@ def clock_gate_groups(setup) -> list:
 
 
 BUILDERS = {"flip_flop": flip_flop_groups, "latch": latch_groups, "clock_gate": clock_gate_groups}
-CRITERIA = {"flip_flop": constraints.CRITERIA, "latch": level_checks.CRITERIA, "clock_gate": level_checks.CRITERIA}
+CRITERIA = {"flip_flop": constraints.CRITERIA, **level_checks.CRITERIA}
 
 
 def read_cell(name: str, folder: Path = ROOT / "cells") -> dict:

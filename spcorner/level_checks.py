@@ -9,21 +9,27 @@ from .setup import Measures, Sequence, render
 # FAILURE CRITERIA
 LOST_SHARE = 0.10       # share of the settled-enable GCLK pulse width a trial may lose
 
-CRITERIA = (
+LATCH_RULES = (
     "Latch setup and recovery: a trial passes when the output keeps the new value after the closing edge and "
     "its delay from the constrained edge is at most 1.10 times its value while the latch is transparent.",
     "Latch hold and removal: a trial passes when the output keeps the old value after the closing edge and "
     "never moves more than 10 % of the swing.",
+)
+GATE_RULES = (
     "Clock gate setup and hold against CLK rising: where the enable lets the CLK rise through (a rising enable "
     "at setup, a falling enable at hold), GCLK must pulse to its high rail with CLK-to-GCLK at most 1.10 times "
     "and a width at least 0.90 times their settled-enable values; where it blocks the rise (a falling enable at "
     "setup, a rising enable at hold), GCLK must stay low and never move more than 10 % of the swing.",
+)
+COMMON_RULES = (
     "Minimum pulse width: a pulse is tried in every state in which it leaves a new stored value, and where it "
     "never does, in every state in which the output follows it. The output must reach its new rail with a "
     "delay at most 1.10 times that of a wide pulse and, once set, never move back more than 10 % of the swing.",
     "Each check is the passing end of a bisection on the separation (or width) between input threshold "
-    "crossings, resolved to max(0.4 ps, 0.8 % of the value). The output carries the smallest table load.",
+    "crossings, resolved to max(0.4 ps, 0.8 % of the value). A separation passes when every trial of the "
+    "table passes. The output carries the smallest table load.",
 )
+CRITERIA = {"latch": LATCH_RULES + COMMON_RULES, "clock_gate": GATE_RULES + COMMON_RULES}
 
 
 @dataclass(frozen=True)
