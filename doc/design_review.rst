@@ -83,8 +83,12 @@ First review
      - Latch setup is undefined while the latch is transparent.
      - high
      - D-to-Q push-out of at most 1.10 times the transparent value, with the new value held after
-       the closing edge.
-     - not built: latches, ``spcorner:liberty:sg13g2_dlhrq_1/...`` and ``sg13g2_dllrq_1``
+       the closing edge. Each trial starts with the latch open, and the delay is timed from D's edge
+       (from RESET_B's for recovery).
+     - ``tests/test_level_checks.py::test_latch_setup_at_exactly_the_push_out_limit_passes_and_just_past_fails``,
+       ``test_latch_setup_fails_when_the_new_value_is_lost_after_closing``,
+       ``test_latch_hold_at_exactly_ten_percent_passes_and_just_past_fails``,
+       ``test_latch_setup_deck_times_q_from_d``; ``make check-offgrid`` (the latch points)
    * - 10
      - ``make merge`` refused a corner whose cells added points to a template.
      - medium
@@ -166,8 +170,10 @@ Second review
        GCLK low at hold, the reverse of what is wanted, so the written setup lets a pulse through.
      - high
      - The criterion states the expected GCLK per enable edge. Rising enable: setup wants a pulse,
-       hold wants GCLK low. Falling enable: setup wants GCLK low, hold wants a full pulse.
-     - not built: ``unbuilt:R7/clock-gate-falling-enable``
+       hold wants GCLK low. Falling enable: setup wants GCLK low, hold wants a full pulse. The trials
+       take what GCLK must do on the CLK rise from the statetable, with the enable edge before and
+       after the clock edge.
+     - ``tests/test_level_checks.py::test_clock_gate_expects_gclk_per_enable_edge``
    * - S2
      - One CLK edge moves Q and Q_N. With the whole cell energy under both outputs, a power tool adds
        it twice. The split was run on ``sg13g2_dfrbp_2``: signoff's own deck gives 62.16 fJ for the
@@ -192,8 +198,11 @@ Second review
        edge that comes later.
      - high
      - Where a pulse is due, CLK-to-GCLK must stay within 1.10 times its settled-enable value, with a
-       matching bound on lost pulse width.
-     - not built: ``unbuilt:R7/clock-gate-late-pulse``
+       matching bound on lost pulse width. CLK falls back a fixed time after its rise, and the GCLK
+       pulse must reach its high rail and keep at least 0.90 of its settled-enable width.
+     - ``tests/test_level_checks.py::test_gclk_pulse_late_just_past_the_push_out_limit_fails``,
+       ``test_gclk_pulse_losing_just_past_ten_percent_of_its_width_fails``,
+       ``test_gclk_pulse_short_of_the_rail_fails``, ``test_clock_gate_pulse_deck_drops_clk_after_a_fixed_high_time``
    * - S6
      - A resolution of max(1.25 ps k, 1.25 %) is coarser than the A3 bound at 0.3 V and than the
        0.5 ps of ``[[rebuilt]]`` at 1.2 V.
@@ -464,8 +473,15 @@ against the committed tables; the others are the review's.
      - The latches and the clock gate have no checks, and OpenSTA reads their library and reports
        no path to a latch D pin or to the gate's enable without a warning.
      - high
-     - Their checks are built on a branch that has not landed.
-     - ``unbuilt:R7/sg13g2_dlhrq_1``, ``unbuilt:R7/sg13g2_dllrq_1``, ``unbuilt:R7/sg13g2_slgcp_1``
+     - Setup, hold, recovery, removal and pulse widths of both latches, and setup, hold and the CLK
+       pulse widths of the clock gate, on seven by seven slews with the criteria of rows 9, S1 and
+       S4. OpenSTA now reports a latch's setup in the time borrowing of the path to D and the gating
+       checks of GATE and SCE. It checks the gate's CLK pulse width only where CLK is a clock end, so
+       an ordinary run, which passes the clock on to GCLK, does not.
+     - ``make check-offgrid`` (one point per new table, 26 passed), ``signoff run
+       signoff/spcorner.toml`` (every check item of the three cells passed; it has none for the high
+       CLK pulse of ``sg13g2_slgcp_1``), ``tests/test_level_checks.py``,
+       ``tests/test_latch_liberty.py::test_latch_checks_against_the_closing_edge``
    * - V3
      - At a new corner with nothing committed, a first bracket that does not scale with the delay
        scale could never reach the answer.

@@ -219,8 +219,8 @@ Timing checks
 Setup, hold, recovery, removal and minimum pulse width are found by bisection on the separation
 between the constrained and the related edge, or on the width of a pulse. Separations and widths are
 taken between the input threshold crossings, and every output carries the smallest table load. The
-criteria live in ``spcorner/constraints.py`` and are repeated in the header comment of every
-fragment:
+criteria of the flip-flops live in ``spcorner/constraints.py`` and are repeated in the header comment
+of every flip-flop fragment (those of the latches and the clock gate follow below):
 
 .. list-table::
    :header-rows: 1
@@ -327,10 +327,89 @@ reachable state. A rise is paired with the fall back where both move no output, 
 quiet edge gets a deck of its own. Capacitance likewise takes both edges of every input from every
 reachable state. A ``when`` names the inputs and the output, and never the internal node.
 
-The latch checks (``setup_falling``, ``hold_falling``, ``recovery_falling`` and ``removal_falling``
-against GATE, their ``_rising`` forms against GATE_N, minimum pulse widths) and the clock gate's setup,
-hold and CLK pulse width are not simulated yet. The writer leaves them out through the allow-missing
-list of ``spcorner/char.py``, and ``signoff/pending`` holds a row for each cell.
+Checks of latches and the clock gate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The latch and clock-gate checks use the bisection, the priors, the seven-by-seven index and the
+one-search-per-entry rule of the flip-flop checks. Their trials and criteria are in
+``spcorner/level_checks.py``, and the header comment of each fragment repeats the criteria:
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - a trial passes when
+   * - latch setup, recovery
+     - the output ends at the new value after the closing edge, with a delay from the constrained edge
+       of at most 1.10 times its value while the latch is open (the relaxed separation)
+   * - latch hold, removal
+     - the output keeps the old value after the closing edge and never moves more than 10 % of the swing
+   * - clock gate, the enable lets the CLK rise through (a rising enable at setup, a falling one at hold)
+     - GCLK pulses to its high rail, with CLK-to-GCLK at most 1.10 times and a width at least 0.90 times
+       their settled-enable values
+   * - clock gate, the enable blocks the CLK rise (a falling enable at setup, a rising one at hold)
+     - GCLK stays low and never moves more than 10 % of the swing
+   * - minimum pulse width
+     - the output reaches its new rail with a delay at most 1.10 times that of a wide pulse, and once
+       set by the first edge of the pulse it never moves back by more than 10 % of the swing
+
+- Latch checks are taken against the closing edge (``_falling`` against GATE, ``_rising`` against
+  GATE_N), and a description with a check against the opening edge is refused. Each trial starts
+  with the latch open, in every state of the other inputs in which the constrained edge changes Q.
+  Setup and hold of D have one trial each (RESET_B high), and so have recovery and removal (D high).
+- A clock-gate trial starts with CLK low. What GCLK must do on the CLK rise comes from the
+  statetable, with the enable edge stepped before the CLK rise for setup and after it for hold. A
+  state counts where the two orders give different GCLK levels, so GATE is tried with SCE low and SCE
+  with GATE low.
+- Where GCLK must pulse, CLK falls back one ramp and one settling time (2 time units at the smallest
+  load) after it rises. The GCLK width is taken between its output threshold crossings.
+- A pulse is tried in every state in which it leaves a new stored value. The enable pulse of a latch
+  loads either value of D into a closed latch, and the RESET_B pulse clears a closed latch that
+  holds 1. On an open latch Q follows D again once the clear ends, so those states are left out. A low
+  CLK pulse of the clock gate loads the enable, which is timed from the rising edge when it becomes
+  high and from the falling edge when it becomes low. A high CLK pulse never stores anything, so it
+  is tried in every enabled state, where GCLK must follow it to its high rail.
+- Movement after a pulse is counted from the output's level at the second threshold crossing of the
+  pulse, toward the old level and only up to that level's rail. In a probe at the smallest slew the
+  latch output rose 77 mV beyond VDD by coupling when the enable pulse ended before Q moved, which is
+  not an output that moves back.
+
+OpenSTA reports a latch's setup in the time-borrowing part of the path to D, against the closing
+edge, and the off-grid gate reads it there. It checks a minimum pulse width only on a pin where the
+clock ends. The clock gate passes CLK on to GCLK, so an ordinary OpenSTA run reports no pulse-width
+check on the gate's CLK pin. The off-grid gate disables the arcs from the pulsed pin to the outputs
+before it reads a pulse width.
+
+The fragments in ``lib/tt_1p20V_25C`` come from ``make char CELL=<cell> JOBS=3`` on this revision, on
+an 8-core machine shared with other jobs. The delay, energy, capacitance and leakage groups gave
+the same numbers as the fragments they replace.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - other groups, decks (CPU s)
+     - check groups, decks (CPU s)
+     - check decks from the cache of earlier runs
+   * - ``sg13g2_dlhrq_1``
+     - 362 (230)
+     - 2,908 (1,598)
+     - 320
+   * - ``sg13g2_dllrq_1``
+     - 362 (287)
+     - 3,171 (1,749)
+     - 0
+   * - ``sg13g2_slgcp_1``
+     - 356 (281)
+     - 4,034 (1,884)
+     - 447
+
+On the merged library the off-grid gate passed the 26 points of these cells with 246 decks, 138 CPU s
+with OpenSTA and 59 s on 3 workers. The worst error was -5.40 ps (-1.23 %, the RESET_B pulse width of
+``sg13g2_dlhrq_1`` at 1.9 ns) and the largest share -4.76 % (-4.34 ps, hold of a falling GATE on
+``sg13g2_slgcp_1`` at 0.05 ns against CLK at 1.9 ns). In the signoff run of that library every
+setup, hold, recovery, removal and pulse item of the three cells passed. signoff has no item for the
+high pulse width of CLK on ``sg13g2_slgcp_1``, which it notes as shown by no allowed input sequence.
 
 Arc types
 ~~~~~~~~~
@@ -340,7 +419,7 @@ Liberty keeps it so, which readers take as ``combinational``. GCLK is CLK ANDed 
 enable, and each GCLK edge follows the CLK edge of the same direction. A static timing tool must carry
 the clock through the cell to the gated registers, and it propagates clocks through combinational
 arcs but not through edge arcs, which start data paths. The gating itself is timed by the setup and
-hold arcs of GATE and SCE against CLK, which are not built yet.
+hold arcs of GATE and SCE against CLK, which OpenSTA reports as clock-gating checks.
 
 *The preset arc of sg13g2_dllrq_1 is kept.* The kit lists RESET_B to Q with ``timing_type : preset``
 and ``positive_unate`` on ``sg13g2_dllrq_1``. The edge is real: RESET_B rising on an open latch with D

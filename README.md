@@ -100,6 +100,19 @@ The arc groups of a flip-flop are:
 
 Latches have `data_D`, `enable_<pin>` and `async_RESET_B` in place of `clk`, and the clock gate has a
 `clk` group for CLK to GCLK; `doc/method.rst` describes them and the failure criteria of the checks.
+Their check groups are named as above (`setup_D`, `hold_D`, `recovery_RESET_B`, `removal_RESET_B` and
+`pulse_<pin>` on a latch, `setup_GATE`, `hold_GATE`, `setup_SCE`, `hold_SCE` and `pulse_CLK` on the
+clock gate), and they are taken against the closing edge of a latch and against CLK rising on the gate.
+
+The latch and clock-gate fragments in `lib/tt_1p20V_25C` were made by `make char CELL=<cell> JOBS=3`
+on the same shared machine, with the delay, energy, capacitance and leakage decks already in
+`build/cache` and a few hundred check decks from earlier runs:
+
+| cell | wall time | CPU time of the process and its ngspice runs |
+|---|---|---|
+| `sg13g2_dlhrq_1` | 11 min 42 s | 1,611 s |
+| `sg13g2_dllrq_1` | 13 min 0 s | 1,764 s |
+| `sg13g2_slgcp_1` | 13 min 52 s | 1,902 s |
 
 Internal energy is the supply energy over the window less leakage over it and the C V^2 of the load
 that the supply charges. Where one edge moves Q and Q_N, the shared energy is written once, under
