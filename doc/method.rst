@@ -264,10 +264,11 @@ of every flip-flop fragment (those of the latches and the clock gate follow belo
   ``CONSTRAINT_4x4`` are 0.0186, 0.516, 1.263 and 2.5074 ns, so every ordinary clock slew lies in
   its first interval, where the checks of ``sg13g2_dfrbp_2`` bend by up to 20 ps (design review V1).
 
-The off-grid gate (``make check-offgrid``) reads each check table at one fixed point off the grid
+The off-grid gate (``make check-offgrid``) reads each check table at fixed points off the grid
 (``tests/cases/checks/offgrid.toml``) through OpenSTA, with a one-cell netlist and
 ``sta/offgrid.tcl``, and bisects the same trials directly at those slews. Each point must agree
-within 5 % or 5 ps, whichever is larger.
+within 5 % or 5 ps, whichever is larger. Every table has one point, and the flip-flop's setup, hold,
+recovery and removal have more, at the slews where their tables on four clock slews missed.
 
 Latches and the clock gate
 --------------------------
