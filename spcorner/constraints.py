@@ -19,6 +19,7 @@ BISECTIONS = 40             # trials of one search at most, widenings included
 PICKED_ABOVE = 4            # a table of more trials keeps those close to its largest at the sample points
 
 NON_SEQUENTIAL = ("non_seq_setup_rising", "non_seq_hold_rising")
+UNTIMED = ("keep", "settle")    # rules judged without a reference at a relaxed separation
 
 CRITERIA = (
     "Setup and recovery: a trial passes when every output reaches its new value and its delay from the "
@@ -489,11 +490,11 @@ class CheckGroup(SingleGroup):
         return f"{table.table.split('_')[0]}{k}"
 
     def references(self, cases: dict, runner, progress=None) -> dict:
-        """Output delays of every capture trial at a relaxed separation or a wide pulse.
+        """What every timed trial gives at a relaxed separation or a wide pulse.
 
-        cases maps a key to its table and slews; the delays are keyed by key and trial."""
+        cases maps a key to its table and slews; the references are keyed by key and trial."""
         keys = [(key, k) for key, (t, _) in cases.items()
-                for k, trial in enumerate(self.tables[t].trials) if trial.rule == "capture"]
+                for k, trial in enumerate(self.tables[t].trials) if trial.rule not in UNTIMED]
         decks = []
         for key, k in keys:
             t, slews = cases[key]
@@ -501,13 +502,20 @@ class CheckGroup(SingleGroup):
         found = {}
         for (key, k), deck, result in zip(keys, decks, runner.map(decks, progress)):
             trial = self.tables[cases[key][0]].trials[k]
-            outputs = self.model.output_levels(trial.expect)
-            delays = {out: result.values.get(f"delay_{out}".lower()) for out in outputs}
-            if not result.measured or any(delay is None for delay in delays.values()) or \
-                    not verdict(trial, result.values, outputs, self.setup.corner.vdd, delays):
+            reference = self.reference_values(trial, result.values)
+            if not result.measured or any(value is None for value in reference.values()) or \
+                    not self.judge(trial, result.values, reference):
                 raise CharError(f"{self.cell} {self.name}: {deck.name} fails even when relaxed ({result.reason})")
-            found[(key, k)] = delays
+            found[(key, k)] = reference
         return found
+
+    # CRITERIA
+    def judge(self, trial: Trial, values: dict, reference: dict | None) -> bool:
+        return verdict(trial, values, self.model.output_levels(trial.expect), self.setup.corner.vdd, reference)
+
+    def reference_values(self, trial: Trial, values: dict) -> dict:
+        """What a trial at a relaxed separation or a wide pulse gives the others to be judged against."""
+        return {out: values.get(f"delay_{out}".lower()) for out in self.model.outputs}
 
     def prior(self, key, found: dict) -> float | None:
         t, (i, j) = key
@@ -526,15 +534,13 @@ class CheckGroup(SingleGroup):
     def search(self, cases: dict, prior_of, runner, progress=None) -> dict:
         """Bisect every case, all trials of its table at once; cases maps a key to its table and slews."""
         references = self.references(cases, runner, progress)
-        vdd = self.setup.corner.vdd
 
         def deck(key, k, separation):
             t, slews = cases[key]
             return self.build(self.tables[t].trials[k], slews, separation, self.trial_tag(t, k))
 
         def judge(key, k, deck, result):
-            trial = self.tables[cases[key][0]].trials[k]
-            return verdict(trial, result.values, self.model.output_levels(trial.expect), vdd, references.get((key, k)))
+            return self.judge(self.tables[cases[key][0]].trials[k], result.values, references.get((key, k)))
 
         plans = {key: (0.0 if self.pulse else None, len(self.tables[t].trials)) for key, (t, _) in cases.items()}
         try:

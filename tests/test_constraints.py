@@ -456,3 +456,17 @@ def test_tables_of_few_trials_are_bisected_whole(checks):
     group = checks["hold_D"]
     assert all(len(table.trials) <= 4 for table in group.tables)
     assert group.narrowed(None) == (group, {})
+
+
+def test_settle_and_keep_trials_need_no_relaxed_reference(scan):
+    setup, _ = scan
+    groups = {group.name: group for group in cell_groups(setup) if isinstance(group, CheckGroup)}
+
+    class Refusing:
+        def map(self, decks, progress=None):
+            assert not decks
+            return []
+
+    for name in ("nonseq_setup_SET_B", "nonseq_hold_SET_B"):
+        group = groups[name]
+        assert group.references({(0, (0, 0)): (0, group.slews((0, 0)))}, Refusing()) == {}
