@@ -513,7 +513,8 @@ against the committed tables; the others are the review's.
      - The non-sequential check differs with CLK low and high (0.1045 ns against 0.0898 ns at 1.2 V
        in the review's probe), and the note does not say which levels are trials.
      - low
-     - Both CLK levels are trials, with every level of D, SCD and SCE, and the method note says so.
+     - Both CLK levels are trials, each with both values of the scan mux (row N4), and the method
+       note says so.
      - ``tests/test_constraints.py::test_non_sequential_trials_release_both_at_either_clock_level``
    * - V7
      - The time step limits a check's accuracy more than the bisection: with a 1 ps maximum step the
@@ -528,8 +529,88 @@ against the committed tables; the others are the review's.
      - low
      - A band on the absolute value with a floor of two resolution steps. On the landed check
        method a table of four trials or fewer bisects them all together, so the band picks side
-       states only for the larger tables (the clock, clear, preset and non-sequential tables of
+       states only for the larger tables (the CLK, RESET_B and SET_B pulse tables of
        ``sg13g2_sdfbbp_1``).
      - ``tests/test_constraints.py::test_trials_close_to_the_largest_check``,
        ``test_tables_of_many_trials_keep_the_close_ones_and_write_the_largest``,
        ``tests/test_grid.py::test_band_floor_keeps_states_near_zero``
+
+Review of the scan flip-flop and the non-sequential check
+---------------------------------------------------------
+
+The scan mux, the non-sequential check, one bisection per table entry over all its trials, and the
+side-state band of large check tables changed the method, so one fresh helper got only the
+requirements and plan and the method note, and tried to break them with concrete cases. It ran its
+own ngspice probes at tt 1.2 V 25 C (one instance, 1 fF on both outputs, a 20 ps maximum step).
+Rows N1 to N7 are its findings. It found the scan-mux trials, the both-asserted state, the pulse
+trials without the other pin asserted, the lazy all-trials bisection and the side-state band sound
+on its probes, the band on the full 7 by 7 grid of the non-sequential checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 31 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The non-sequential setup of SET_B against RESET_B depends on how long both pins were held
+       asserted: with CLK low 105.00 ps after 3 ns, 106.56 ps after 100 ns and 107.42 ps from a DC
+       start, because the stack nodes under the SET_B devices settle over microseconds. The trials
+       entered the state by a toggle 3 time units before the check, so the written setup was 2.4 to
+       3.1 ps optimistic.
+     - medium
+     - A deck that starts in the both-asserted state takes its DC solution there, where both latches
+       are forced. A direct bisection of the four trials at the smallest slews then gave 108.94 ps
+       (setup) and -50.70 ps (hold).
+     - ``tests/test_constraints.py::test_non_sequential_decks_start_from_both_asserted_in_dc``,
+       ``test_a_deck_entering_both_asserted_after_a_toggle_is_primed_by_toggles``
+   * - N2
+     - SET_B falling with RESET_B held low was a side state of the preset arcs and the slowest at
+       every probed point (549.0 ps against 509.9 ps with RESET_B high, Q rise at 2.5074 ns and
+       1 fF), so every entry of SET_B to Q and Q_N came from the overlap.
+     - medium
+     - The side states of a clear or preset arc leave the other asynchronous pin released. The
+       overlap is what the non-sequential checks govern.
+     - ``tests/test_flipflop.py::test_preset_side_states_leave_the_clear_released``
+   * - N3
+     - The non-sequential criterion judges only the outputs. Released at the written setup, pre_q
+       hangs near 0.55 V for 0.49 ns while Q_N reads 1.09 V, and a CLK rise 70 to 200 ps later
+       captures D with a CK-Q of 179 to 191 ps against 273 to 280 ps when settled, a hold hazard
+       downstream.
+     - medium
+     - Not built: a probe clock edge at the recovery time after the later release, whose CK-Q must
+       lie within 10 % of its settled value. The edge's time depends on the recovery table, which
+       the non-sequential group does not read yet.
+     - ``signoff/pending`` (``unbuilt:R7/non-seq-probe-clock-edge``)
+   * - N4
+     - With both asynchronous pins asserted, D, SCD and SCE reach the storage only through the scan
+       mux, so the sixteen pin-level trials of a non-sequential table were four: with CLK high all
+       eight gave the same check, with CLK low only the mux value moved it. The band kept most of
+       them, for about 6,300 decks a table.
+     - low
+     - The trials are the two CLK levels by the two mux values.
+     - ``tests/test_constraints.py::test_non_sequential_trials_release_both_at_either_clock_level``
+   * - N5
+     - SET_B rising while RESET_B is held moves Q and Q_N and belongs to no group, so its energy is
+       never written.
+     - low
+     - None: the edge ends an overlap of the two asynchronous pins, which a reset sequence passes
+       once, and the description has no arc for it. The method note names it as left out.
+     - the method note, section Priming
+   * - N6
+     - The four rise and four fall states of the scan flip-flop's clock group agree within 0.3 ps
+       and 0.01 fJ, so which one is slowest is decided by solver noise.
+     - low
+     - None: any of them gives the same tables within that noise. The method note states that the
+       energy of a ``when`` follows the slowest state the ``when`` allows.
+     - the method note, section Arc groups
+   * - N7
+     - The method note said that decks start with the clear asserted and the other inputs low (which
+       asserts SET_B as well), that a *no transition* result stops the cell (a failing trial ends that
+       way), and that the non-sequential outputs end as the later release sets them.
+     - low
+     - The three passages are corrected.
+     - the method note

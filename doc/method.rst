@@ -21,19 +21,27 @@ Decks
 Priming
 -------
 
-Every deck starts its DC solution with the clear asserted and the other inputs low, which fixes Q.
+Every deck starts its DC solution with the clear asserted, the preset released and the other inputs
+low, which fixes Q.
 A breadth-first search over single input toggles of the cell's logic (``FlipFlop.path``) then takes
 the cell to the state the measured edge needs. The search follows the whole ``next_state``, so the
 scan mux of ``sg13g2_sdfbbp_1`` is part of it, and a value can be stored through D or SCD.
 
 The start never asserts a clear and a preset together, and no search passes through such a state.
-Only a deck that measures that state (leakage, a passive edge from it, a preset with the clear held,
-the non-sequential checks) ends its search there. With both asserted the cell holds what
+A deck that begins in that state (leakage, a passive edge from it, the non-sequential checks) takes
+its DC solution there, because entered by a toggle it leaves stack nodes under the preset devices
+settling for microseconds, which moved the non-sequential setup by 2.4 ps (design review N1). A deck
+that toggles into it later (RESET_B falling with SET_B low) ends its search there. With both
+asserted the cell holds what
 ``clear_preset_var1`` and ``clear_preset_var2`` give (H and L on ``sg13g2_sdfbbp_1``, so Q is 1). A
 description with another pair stops characterisation, and a cell without the pair never reaches
-that state. Every output of every instance is checked with ``FIND`` half a settling time before the
-measured edge. Outside 10 % of its rail the deck is a run failure. The same check at the end of each
-measured window and after the last edge makes a *no transition* result, which stops the cell.
+that state. SET_B rising while RESET_B is held moves both outputs and belongs to no group, so its
+energy is left out (design review N5).
+
+Every output of every instance is checked with ``FIND`` half a settling time before the measured
+edge. Outside 10 % of its rail the deck is a run failure. The same check at the end of each measured
+window and after the last edge makes a *no transition* result, which stops the cell in an arc group.
+In a check trial it is a failing trial.
 
 Arc groups
 ----------
@@ -69,12 +77,15 @@ Where the description gives a clock arc a ``when``, each arc takes the slowest s
 allows, and the arc without one the slowest of all. The states within 2 % are found separately for
 each. On ``sg13g2_sdfbbp_1`` the arcs are ``when : "SCE"`` and the default arc, from two rise and two
 fall states each with SCE high and low, all in one ``clk`` group. Its clock energy is written for
-``SCE`` and ``!SCE``, which cover every state once, and both outputs' energy of an edge follows the
-state chosen for Q's delay on that edge, so that the split adds up.
+``SCE`` and ``!SCE``, which cover every state once. The energy of each ``when`` follows the slowest
+state that ``when`` allows, and both outputs' energy of an edge follows the state chosen for Q's delay
+on that edge, so that the split adds up. The states agree within 0.3 ps there, so which one is
+slowest is decided by solver noise and does not change the tables (design review N6).
 
-The side states of a preset include the clear asserted. SET_B falling with RESET_B low raises Q to
-the both-asserted value, and on ``sg13g2_sdfbbp_1`` it is the slowest state of the preset arcs.
-RESET_B falling with SET_B low moves no output, so it is a passive edge there.
+The side states of a clear or preset leave the other asynchronous pin released. SET_B falling with
+RESET_B low is the overlap that the non-sequential checks govern, and it was the slowest state of
+the preset arcs by up to 7.7 % (design review N2). RESET_B falling with SET_B low moves no output,
+so it is a passive edge there.
 
 Energy of two outputs
 ---------------------
@@ -262,8 +273,8 @@ of every flip-flop fragment (those of the latches and the clock gate follow belo
    * - minimum pulse width
      - the pulse has its full effect, with a delay of at most 1.10 times that of a wide pulse
    * - non-sequential setup, hold
-     - every output ends as the later release sets it, within 10 % of its rail, and once in that band
-       neither leaves it nor crosses the threshold a second time
+     - every output ends as the pin released last sets it, within 10 % of its rail, and once in that
+       band neither leaves it nor crosses the threshold a second time
 
 - The trials of a table come from the cell's logic (``constraints.plan``). A data pin is tried in
   every side state in which it decides the captured value, a clock pulse for both stored values,
@@ -310,9 +321,12 @@ Non-sequential checks
 RESET_B. Each trial starts with both pins asserted (Q high, from ``clear_preset_var1``) and releases
 them in turn, separated between their threshold crossings. Setup releases SET_B first, so the clear
 holds last and Q must end low. Hold releases RESET_B first, so the preset holds last and Q must stay
-high, which is the hold rule. Every level of CLK, D, SCD and SCE is a trial, and so both CLK levels
-are. The race differs with the clock, by 0.1045 ns against 0.0898 ns with CLK low and high in the
-review's probe (design review V6).
+high, which is the hold rule. With both pins asserted D, SCD and SCE reach the storage only through
+the scan mux, so the trials are both CLK levels by both mux values (design review N4). The race
+differs with the clock, by 0.1045 ns against 0.0898 ns with CLK low and high in the review's probe
+(design review V6). The criterion judges the outputs only. A storage node can hang near mid-rail
+after a release at the written setup and speed up a clock edge that follows at the recovery time
+(design review N3). A probe clock edge for that is not built yet and stands in the pending list.
 
 OpenSTA judges a non-sequential check, and the minimum pulse width of RESET_B and SET_B, only where
 the related pin carries a clock. An ordinary run without a clock on RESET_B says nothing about them.

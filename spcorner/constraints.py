@@ -36,7 +36,7 @@ CRITERIA = (
 
 NON_SEQUENTIAL_NOTES = (
     "Non-sequential setup and hold: both asynchronous pins start asserted and are released in turn, with the "
-    "clock low and high as trials. A trial passes when every output ends as the later release sets it, "
+    "clock low and high as trials. A trial passes when every output ends as the pin released last sets it, "
     "within 10 % of its rail, and once in that band neither leaves it nor crosses the threshold again.",
     "OpenSTA checks a non-sequential table, and the minimum pulse width of an asynchronous pin, only where the "
     "related pin carries a clock; declare one on it (create_clock) to have them judged.",
@@ -321,10 +321,11 @@ def asynchronous_pulse_trials(model: FlipFlop, pin: str, rising: bool) -> list[T
 
 
 def non_sequential_trials(model: FlipFlop, arc: dict, table: str) -> list[Trial]:
-    """Release of two asynchronous pins from both asserted; the later release sets the outputs.
+    """Release of two asynchronous pins from both asserted; the pin released last sets the outputs.
 
-    Setup releases the constrained pin first, hold releases the related pin first. Every level of the
-    other inputs is a trial, both clock levels included, because the race differs with the clock.
+    Setup releases the constrained pin first, hold releases the related pin first. The trials are the
+    two clock levels by the two values the data path offers, because with clear and preset asserted the
+    data pins reach the storage only through the scan mux, and the race differs with the clock.
     """
     pin, related, timing_type = arc["pin"], arc["related_pin"], arc["timing_type"]
     if model.both is None:
@@ -332,11 +333,15 @@ def non_sequential_trials(model: FlipFlop, arc: dict, table: str) -> list[Trial]
                         "both asynchronous pins asserted (clear_preset_var1)")
     setup = timing_type.startswith("non_seq_setup")
     start_levels = {pin: 0 if table.startswith("rise") else 1, related: 0 if timing_type.endswith("_rising") else 1}
-    trials = []
+    trials, seen = [], set()
     for levels in assignments([name for name in model.inputs if name not in start_levels]):
         start = dict(levels, **start_levels)
         if not model.asserts_both(start):
             continue
+        kind = (start[model.clock], int(model.next_state(start)))
+        if kind in seen:
+            continue
+        seen.add(kind)
         first = pin if setup else related
         between = dict(start, **{first: 1 - start[first]})
         released = dict(between, **{({pin, related} - {first}).pop(): 1 - start[related if setup else pin]})

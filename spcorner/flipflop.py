@@ -292,7 +292,8 @@ class EdgeGroup(Group):
 class AsyncGroup(Group):
     """Assertion of a clear or preset pin, which forces the stored value.
 
-    Its side states include the other asynchronous pin asserted, where the two together force a value.
+    Its side states leave the other asynchronous pin released. An assertion onto the other one is the
+    overlap that the non-sequential checks govern, and it would set the slowest entries of every table.
     """
 
     def __init__(self, setup, model, pin: str):
@@ -308,7 +309,7 @@ class AsyncGroup(Group):
             if own(levels):
                 continue
             moved = model.step(levels, q, pin)
-            if moved is None or moved[1] == q or not own(moved[0]):
+            if moved is None or moved[1] == q or not own(moved[0]) or model.asserts_both(moved[0]):
                 continue
             self.cases.append((levels, q))
         if not self.cases:

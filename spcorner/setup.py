@@ -113,6 +113,7 @@ class Sequence:
         self.fast = setup.ramp(fast_slew)
         self.gap = setup.settle(load)
         self.time = self.gap
+        self.moved = False
 
     def toggle(self, pin: str, ramp: float | None = None, gap: float | None = None) -> tuple[float, float]:
         moved = self.model.step(self.levels, self.q, pin)
@@ -123,9 +124,18 @@ class Sequence:
         self.timeline.ramp(pin, start, ramp, moved[0][pin])
         self.levels, self.q = moved
         self.time = start + ramp + (self.gap if gap is None else gap)
+        self.moved = True
         return start, start + ramp
 
     def reach(self, levels: dict, q: int) -> None:
+        # A state with clear and preset both asserted is the DC start of a deck that begins there. Entered
+        # by a toggle, it leaves stack nodes under the preset devices settling for microseconds.
+        if not self.moved and getattr(self.model, "asserts_both", lambda levels: False)(levels):
+            if self.model.forced(levels) != q:
+                raise ValueError(f"{levels} forces {self.model.forced(levels)}, not {q}")
+            self.levels, self.q = dict(levels), q
+            self.timeline = Timeline(self.setup.corner.vdd, self.levels)
+            return
         for pin in self.model.path((self.levels, self.q), (levels, q)):
             self.toggle(pin)
 

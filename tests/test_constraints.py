@@ -359,8 +359,8 @@ def test_non_sequential_trials_release_both_at_either_clock_level(scan):
     setup_trials = plan(model, scan_arc(setup, "SET_B", "non_seq_setup_rising"), "rise_constraint")
     hold_trials = plan(model, scan_arc(setup, "SET_B", "non_seq_hold_rising"), "rise_constraint")
     for trials, after, expect, rule in ((setup_trials, False, 0, "settle"), (hold_trials, True, 1, "keep")):
-        assert len(trials) == 16
-        assert {trial.start["CLK"] for trial in trials} == {0, 1}
+        assert sorted((trial.start["CLK"], int(model.next_state(trial.start))) for trial in trials) == \
+            [(0, 0), (0, 1), (1, 0), (1, 1)]
         assert all(trial.start["SET_B"] == trial.start["RESET_B"] == 0 and trial.q == 1 for trial in trials)
         assert all((trial.related, trial.after, trial.expect, trial.rule) == ("RESET_B", after, expect, rule)
                    for trial in trials)
@@ -433,8 +433,9 @@ def test_close_trials_of_nothing_fails():
 @pytest.mark.parametrize("slow", [0, 15])
 def test_tables_of_many_trials_keep_the_close_ones_and_write_the_largest(scan, monkeypatch, slow):
     setup, _ = scan
-    group = next(group for group in cell_groups(setup) if getattr(group, "name", "") == "nonseq_setup_SET_B")
+    group = next(group for group in cell_groups(setup) if getattr(group, "name", "") == "pulse_SET_B")
     trials = group.tables[0].trials
+    assert len(trials) == 16
     check = {trial: 0.100 if k == slow else 0.080 + 0.0001 * k for k, trial in enumerate(trials)}
     searched = []
 
@@ -447,8 +448,8 @@ def test_tables_of_many_trials_keep_the_close_ones_and_write_the_largest(scan, m
     assert narrowed.tables[0].trials == [trials[slow]]
     assert set(sampled) == {(0, point) for point in group.sample_order()}
     assert all(value == pytest.approx(0.100) for value in sampled.values())
-    table = group.run(None)["constraints"][0]["tables"]["rise_constraint"]
-    assert all(value == pytest.approx(0.100) for row in table for value in row)
+    table = group.run(None)["min_pulse_width"][0]["tables"]["fall_constraint"]
+    assert all(value == pytest.approx(0.100) for value in table)
     assert searched[-1] == 1
 
 
@@ -470,3 +471,29 @@ def test_settle_and_keep_trials_need_no_relaxed_reference(scan):
     for name in ("nonseq_setup_SET_B", "nonseq_hold_SET_B"):
         group = groups[name]
         assert group.references({(0, (0, 0)): (0, group.slews((0, 0)))}, Refusing()) == {}
+
+
+def test_non_sequential_decks_start_from_both_asserted_in_dc(scan):
+    setup, _ = scan
+    group = next(group for group in cell_groups(setup) if getattr(group, "name", "") == "nonseq_setup_SET_B")
+    for trial in group.tables[0].trials:
+        text = group.build(trial, (0.0186, 0.0186), 0.1, "t").text
+        for pin in ("set_b", "reset_b"):
+            points = [word for word in re.search(rf"^v{pin} {pin} 0 pwl\((.*?)\+ \)", text, re.M | re.S).group(1).split()
+                      if word != "+"]
+            assert points[:2] == ["0", "0"] and len(points) == 6      # low from DC, then one release
+        for pin in ("clk", "d", "scd", "sce"):
+            points = [word for word in re.search(rf"^v{pin} {pin} 0 pwl\((.*?)\+ \)", text, re.M | re.S).group(1).split()
+                      if word != "+"]
+            assert len(points) == 2 and float(points[1]) == trial.start[pin.upper()] * setup.corner.vdd
+
+
+def test_a_deck_entering_both_asserted_after_a_toggle_is_primed_by_toggles(scan):
+    from spcorner.setup import Sequence
+
+    setup, model = scan
+    sequence = Sequence(setup, model, setup.slews[0])
+    sequence.toggle("D")
+    target = dict(sequence.levels, RESET_B=0, SET_B=0)
+    sequence.reach(target, 1)
+    assert sequence.timeline.levels["SET_B"] == 0 and len(sequence.timeline.points["SET_B"]) > 1

@@ -147,13 +147,12 @@ def test_clock_energy_is_written_per_when_and_follows_q(scan):
     assert q_n_rise.select == ("delay_Q_fall", "SCE")
 
 
-def test_preset_side_states_include_the_clear_asserted(scan):
+def test_preset_side_states_leave_the_clear_released(scan):
     setup, model = scan
     preset = AsyncGroup(setup, model, "SET_B")
     clear = AsyncGroup(setup, model, "RESET_B")
-    assert len(preset.variants) == 32
-    assert sum(levels["RESET_B"] == 0 for levels, _ in preset.cases) == 16
-    assert all(q == 0 and levels["SET_B"] == 1 for levels, q in preset.cases)
+    assert len(preset.variants) == 16
+    assert all(q == 0 and levels["SET_B"] == 1 and levels["RESET_B"] == 1 for levels, q in preset.cases)
     assert len(clear.variants) == 16
     assert all(q == 1 and levels["SET_B"] == 1 for levels, q in clear.cases)
 
