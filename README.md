@@ -44,6 +44,10 @@ shared with other jobs:
 
 The two runs wrote identical measurements to `build/meas`.
 
+With its timing checks on seven by seven slews, the CI sample takes 3,259 decks and 2,869 CPU s,
+seeded by the committed fragment. That was the sample of a `.ci/run` on two cores (`taskset -c 0,1`,
+clean clone, empty HOME, commit 1cc7b4f), whose `make check` took 1,851 s in all.
+
 ## Tools the project needs
 
 | tool | used for |
