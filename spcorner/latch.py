@@ -48,17 +48,8 @@ class Latch(FlipFlop):
     def opens_on_rise(self) -> bool:
         return self.transparent({self.clock: 1})
 
-    def step(self, levels: dict, q: int, pin: str) -> tuple[dict, int] | None:
-        after = dict(levels)
-        after[pin] = 1 - levels[pin]
-        forced = self.forced(after)
-        if forced == -1:
-            return None
-        if forced is not None:
-            return after, forced
-        if self.transparent(after):
-            return after, int(self.next_state(after))
-        return after, q
+    def free(self, levels: dict, after: dict, q: int, pin: str) -> int:
+        return int(self.next_state(after)) if self.transparent(after) else q
 
     def reachable(self, levels: dict, q: int) -> bool:
         forced = self.forced(levels)

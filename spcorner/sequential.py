@@ -60,9 +60,13 @@ class FlipFlop:
             return None
         if forced is not None:
             return after, forced
+        return after, self.free(levels, after, q, pin)
+
+    def free(self, levels: dict, after: dict, q: int, pin: str) -> int:
+        """The stored value after a toggle of pin that no asynchronous pin forces."""
         if pin == self.clock and after[pin] == 1:
-            return after, int(self.next_state(levels))
-        return after, q
+            return int(self.next_state(levels))
+        return q
 
     def reachable(self, levels: dict, q: int) -> bool:
         forced = self.forced(levels)
