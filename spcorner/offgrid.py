@@ -18,9 +18,10 @@ from .sim import Runner, RunFailed
 SHARE, FLOOR_NS = 0.05, 0.005
 CHECKS = {f"{check}_{edge}": check for check in ("setup", "hold", "recovery", "removal") for edge in ("rising", "falling")}
 CHECKS["min_pulse_width"] = "pulse"
-# OpenSTA names a non-sequential check setup or hold, and judges it only with a clock on the related pin
-CHECKS.update(non_seq_setup_rising="setup", non_seq_hold_rising="hold")
-LIBRARY_RE = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+(-?\d+(?:\.\d+)?)\s+library (setup|hold|recovery|removal) time\s*$")
+# OpenSTA judges a non-sequential check only with a clock on the related pin, and reports it by this name
+CHECKS.update(non_seq_setup_rising="non-sequential setup", non_seq_hold_rising="non-sequential hold")
+LIBRARY_RE = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+(-?\d+(?:\.\d+)?)\s+"
+                        r"library ((?:non-sequential )?(?:setup|hold|recovery|removal)) time\s*$")
 BORROW_RE = re.compile(r"^\s*library (setup) time\s+(-?\d+(?:\.\d+)?)\s*$")     # a latch's time borrowing
 PULSE_RE = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+required pulse width \((high|low)\)\s*$")
 
@@ -85,7 +86,7 @@ def parse_check(output: str, check: str, edge: str) -> float:
                 if kind != check:
                     raise GateError(f"OpenSTA reported a {kind} time, not {check}")
                 value = float(value)
-                found.append(-value if check in ("setup", "recovery") else value)
+                found.append(-value if check.endswith(("setup", "recovery")) else value)
     if len(found) != 1:
         raise GateError(f"OpenSTA reported {len(found)} {check} values, not one")
     return found[0]
@@ -99,7 +100,7 @@ def sta_check(library: Path, cell: str, point: dict, scale: float) -> float:
         raise GateError(f"{netlist} not found")
     check = CHECKS[point["timing_type"]]
     environment = dict(os.environ, SPCORNER_LIB=str(library.resolve()), SPCORNER_NETLIST=str(netlist),
-                       SPCORNER_TOP=f"one_{cell}", SPCORNER_CHECK=check, SPCORNER_PIN=point["pin"],
+                       SPCORNER_TOP=f"one_{cell}", SPCORNER_CHECK=check.split()[-1], SPCORNER_PIN=point["pin"],
                        SPCORNER_RELATED=point["related_pin"], SPCORNER_EDGE=point["table"].split("_")[0],
                        SPCORNER_CONSTRAINED_SLEW=f"{point['constrained_slew'] * scale:.6g}",
                        SPCORNER_RELATED_SLEW=f"{point.get('related_slew', 0.0) * scale:.6g}")

@@ -129,3 +129,20 @@ def test_opensta_reads_a_grid_point_as_its_table_entry():
     point = {"pin": "D", "related_pin": "CLK", "timing_type": "hold_rising", "table": "fall_constraint",
              "constrained_slew": 0.3294, "related_slew": 1.263}
     assert sta_check(library, "sg13g2_dfrbp_2", point, 1.0) == pytest.approx(table[3][5], abs=1e-6)
+
+
+NON_SEQUENTIAL = """SPCORNER POINT setup SET_B rise
+               0.000000 ^ dut/RESET_B (sg13g2_sdfbbp_1)
+  -0.133281   -0.133281   library non-sequential setup time
+              -0.133281   data required time
+"""
+
+
+def test_non_sequential_checks_are_read_by_their_own_name():
+    assert parse_check(NON_SEQUENTIAL, "non-sequential setup", "rise") == pytest.approx(0.133281)
+    hold = NON_SEQUENTIAL.replace("setup", "hold")
+    assert parse_check(hold, "non-sequential hold", "rise") == pytest.approx(-0.133281)
+    with pytest.raises(GateError, match="non-sequential setup time, not setup"):
+        parse_check(NON_SEQUENTIAL, "setup", "rise")
+    with pytest.raises(GateError, match="setup time, not non-sequential setup"):
+        parse_check(SETUP, "non-sequential setup", "rise")
