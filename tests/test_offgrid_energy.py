@@ -223,7 +223,8 @@ def test_points_name_every_internal_power_table_once():
     tables = written_tables()
     assert len(named) == len(set(named))
     assert sorted(named) == sorted(tables)
-    assert {cell for cell, *_ in named} == {"sg13g2_dfrbp_2", "sg13g2_dlhrq_1", "sg13g2_dllrq_1", "sg13g2_slgcp_1"}
+    assert {cell for cell, *_ in named} == {"sg13g2_dfrbp_2", "sg13g2_dlhrq_1", "sg13g2_dllrq_1", "sg13g2_sdfbbp_1",
+                                            "sg13g2_slgcp_1"}
 
 
 def test_points_lie_off_the_grid_and_reach_every_interval_of_both_axes():
