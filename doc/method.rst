@@ -102,6 +102,14 @@ with both outputs loaded, and Q_N's entry at the smallest load is zero. Internal
 supply energy over the window, less the mean of the quiet currents before and after it times its
 length, less C V^2 of each load that the supply charges on that edge.
 
+``make check-energy`` adds Q's and Q_N's CLK energy from the merged library at 0.25 ns, with 0.05 pF
+on Q and 0.12 pF on Q_N, and compares the sum with a whole-cell ngspice run of the same two edges,
+within 10 % or 1 fJ. It runs ``sg13g2_dfrbp_2`` and ``sg13g2_sdfbbp_1``, the latter with SCD and
+SCE low and SET_B high against its ``!SCE`` tables. On the library of this revision the scan
+flip-flop gave 29.928 fJ against 30.019 fJ (Q rising) and 27.984 fJ against 28.052 fJ (Q falling).
+signoff's ``energy/Q_N`` items expect the whole edge under each output, so they stand in
+``signoff/pending`` as 'tool:' rows, one per cell, with this check in their place.
+
 Output loads
 ------------
 
@@ -206,9 +214,10 @@ Energy off the grid
 -------------------
 
 ``make check-offgrid-energy`` reads every internal-power table of the merged library at one fixed
-point off the grid and compares it with a direct run. The 123 points in
+point off the grid and compares it with a direct run. The 543 points in
 ``tests/cases/energy/offgrid.toml`` were drawn by ``tools/energy_points.py`` (seed 5) for every
-``rise_power`` and ``fall_power`` table of the four cells at ``tt_1p20V_25C``. Each point lies inside
+``rise_power`` and ``fall_power`` table of the five cells at ``tt_1p20V_25C``, 420 of them for
+``sg13g2_sdfbbp_1``, whose passive tables are one per state. Each point lies inside
 an interval of every axis, and across the tables every interval of both axes is used, the last one
 included. Slews are given at a delay scale of 1 and scale with the corner.
 
@@ -227,11 +236,16 @@ included. Slews are given at a delay scale of 1 and scale with the corner.
 - Each point must agree within 10 % or 1 fJ, whichever is larger. A missing table or ``when``, an
   unparsed value, a run failure or a deck that did not switch fails the point.
 
-On this revision the gate passed all 123 points with 143 decks (190 CPU s, 98 s on 2 workers). The
-worst error against the bound was +0.240 fJ (+1.12 %) on the RESET_B fall energy of
-``sg13g2_dlhrq_1`` at 2.083 ns and 0.01198 pF. The largest share, +43 %, was 0.010 fJ on a passive GATE
-table of ``sg13g2_slgcp_1`` whose value is 0.023 fJ. The same gate run with every point at a grid point
-agreed with each table to within 0.0005 fJ.
+With the four cells before the scan flip-flop the gate passed all 123 points with 143 decks (190 CPU
+s, 98 s on 2 workers). The worst error against the bound was +0.240 fJ (+1.12 %) on the RESET_B fall
+energy of ``sg13g2_dlhrq_1`` at 2.083 ns and 0.01198 pF. The largest share, +43 %, was 0.010 fJ on a
+passive GATE table of ``sg13g2_slgcp_1`` whose value is 0.023 fJ. The same gate run with every point
+at a grid point agreed with each table to within 0.0005 fJ.
+
+With the scan flip-flop the gate passed all 543 points with 647 decks, 541 of them simulated in
+906.8 CPU s (5 min 8 s on 3 workers). The worst error against the bound was -0.188 fJ on the Q_N
+rise energy of ``sg13g2_sdfbbp_1`` from CLK when SCE at 0.2697 ns and 0.267 pF, a table value of
+-0.444 fJ against -0.256 fJ, where the 1 fJ floor governs.
 
 Leakage settling
 ----------------
@@ -338,6 +352,67 @@ The off-grid gate (``make check-offgrid``) reads each check table at fixed point
 ``sta/offgrid.tcl``, and bisects the same trials directly at those slews. Each point must agree
 within 5 % or 5 ps, whichever is larger. Every table has one point, and the flip-flop's setup, hold,
 recovery and removal have more, at the slews where their tables on four clock slews missed.
+
+The scan flip-flop at tt 1.2 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``sg13g2_sdfbbp_1`` at ``tt_1p20V_25C`` took 28,296 decks. The groups were run in several
+``make char`` processes on a machine shared with other runs (load 4 to 9 on 8 cores), some of them
+stopped and continued from the cache. A CPU figure with ``~`` is the group's decks times the mean
+CPU time per deck of the part whose time was printed, and the others are the printed times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - decks
+     - CPU s
+   * - ``clk``
+     - 196
+     - ~791
+   * - ``async_RESET_B``, ``async_SET_B``
+     - 784, 784
+     - 2,456, ~1,623
+   * - ``passive_CLK``, ``_D``, ``_RESET_B``, ``_SCD``, ``_SCE``, ``_SET_B``
+     - 280, 280, 224, 280, 280, 112
+     - ~295, ~292, ~191, ~318, ~333, 156
+   * - ``capacitance``, ``leakage``
+     - 432, 85
+     - ~401, ~43
+   * - ``setup_D``, ``hold_D``
+     - 1,580, 3,015
+     - 1,869, ~4,298
+   * - ``setup_SCD``, ``hold_SCD``
+     - 1,560, 3,095
+     - 2,293, 4,138
+   * - ``setup_SCE``, ``hold_SCE``
+     - 1,550, 3,156
+     - ~1,926, 4,216
+   * - ``recovery_RESET_B``, ``removal_RESET_B``
+     - 1,472, 1,472
+     - 1,600, 1,552
+   * - ``recovery_SET_B``, ``removal_SET_B``
+     - 1,431, 1,361
+     - 1,864, 1,593
+   * - ``nonseq_setup_SET_B``, ``nonseq_hold_SET_B``
+     - 1,021, 1,200
+     - 733, 879
+   * - ``pulse_CLK``, ``pulse_RESET_B``, ``pulse_SET_B``
+     - 842, 809, 995
+     - 996, 1,245, 1,057
+   * - all
+     - 28,296
+     - ~37,160
+
+The arc groups took 3,737 decks (about 6,900 CPU s) and the checks 24,559 (about 30,260 CPU s).
+With no committed table every check entry starts from its neighbour, so a hold table of four trials
+costs about 30 decks an entry.
+
+On the merged library the off-grid gate passed its 22 points of this cell, among 63 passed and none
+failed. The worst error was -8.45 ps (-1.84 %, the SET_B pulse width at 0.95 ns) and the largest
+share -6.98 % (-1.44 ps, removal of RESET_B at 0.04 ns against CLK at 0.26 ns), inside the 5 ps
+floor. The non-sequential points read 133.28 ps (setup at 0.15 ns and 0.45 ns) and -110.76 ps (hold
+at 0.4 ns and 0.75 ns), each equal to its direct bisection within the resolution.
 
 Latches and the clock gate
 --------------------------

@@ -9,7 +9,11 @@ from .kit import open_kit
 from .sim import Check, Deck, Runner
 from .table import interpolate
 
-CELL = "sg13g2_dfrbp_2"
+# Each cell with the when of its CLK energy and the pins held through the run: the scan flip-flop takes
+# its data path with the preset released.
+CELLS = {"sg13g2_dfrbp_2": (None, {}),
+         "sg13g2_sdfbbp_1": ("!SCE", {"SCD": 0, "SCE": 0, "SET_B": 1})}
+NODES = {"Q": "q", "Q_N": "qn", "CLK": "clk", "D": "d", "RESET_B": "rb", "VDD": "vdd", "VSS": "vss"}
 SLEW_NS = 0.25          # off the grid in both axes
 LOADS_PF = {"Q": 0.05, "Q_N": 0.12}     # unequal, so the split must add up across loads
 SHARE, FLOOR_PJ = 0.10, 0.001
@@ -19,8 +23,8 @@ def within(table: float, direct: float) -> bool:
     return abs(table - direct) <= max(SHARE * abs(direct), FLOOR_PJ)
 
 
-def table_energy(library_path: Path, cell: str, slew: float, loads: dict) -> dict:
-    """What a power tool adds up for each clock edge: every output's internal energy from CLK."""
+def table_energy(library_path: Path, cell: str, slew: float, loads: dict, when: str | None = None) -> dict:
+    """What a power tool adds up for each clock edge: every output's internal energy from CLK under when."""
     library = parse_liberty(library_path.read_text())
     found = [group for group in library.get_groups("cell") if group.args[0] == cell]
     if not found:
@@ -34,7 +38,8 @@ def table_energy(library_path: Path, cell: str, slew: float, loads: dict) -> dic
     for pin in found[0].get_groups("pin"):
         name = str(pin.args[0])
         for power in pin.get_groups("internal_power"):
-            if power.get("related_pin") != "CLK" or power.get("when") is not None:
+            written = power.get("when")
+            if power.get("related_pin") != "CLK" or (None if written is None else str(written).strip('"')) != when:
                 continue
             for group in power.groups:
                 if group.group_name not in ("rise_power", "fall_power"):
@@ -51,11 +56,12 @@ def table_energy(library_path: Path, cell: str, slew: float, loads: dict) -> dic
                 edges[q_edge] += energy
                 seen.add((name, group.group_name))
     if len(seen) != 4:
-        raise SystemExit(f"energy check: {library_path} lacks CLK internal power of Q or Q_N ({sorted(seen)})")
+        raise SystemExit(f"energy check: {library_path} lacks CLK internal power of Q or Q_N of {cell}"
+                         f"{f' when {when}' if when else ''} ({sorted(seen)})")
     return edges
 
 
-def direct_deck(kit, vdd: float, slew: float, loads: dict) -> Deck:
+def direct_deck(kit, vdd: float, slew: float, loads: dict, cell: str = "sg13g2_dfrbp_2", held=None) -> Deck:
     unit = 1e-9
     ramp = slew * 1e-9 / 0.6
     fast = 0.0186e-9 / 0.6
@@ -65,14 +71,21 @@ def direct_deck(kit, vdd: float, slew: float, loads: dict) -> Deck:
     data_fall = clock_fall + 3 * unit
     second = data_fall + 3 * unit
     stop = second + window
+    held = held or {}
+    ports = kit.ports(cell)
+    unknown = [port for port in ports if port not in NODES and port not in held]
+    if unknown:
+        raise SystemExit(f"energy check: {cell} has ports {', '.join(unknown)} that the deck does not drive")
+    sources = [{"name": f"v{pin.lower()}", "node": pin.lower(), "volts": vdd * level} for pin, level in held.items()]
     text = ENVIRONMENT.get_template("energy_check.sp.j2").render(
-        cell=CELL, mos_lib=str(kit.mos_lib), temp=25, netlist=kit.subckt(CELL), vdd=vdd,
+        cell=cell, mos_lib=str(kit.mos_lib), temp=25, netlist=kit.subckt(cell), vdd=vdd,
+        nodes=" ".join(NODES.get(port, port.lower()) for port in ports), held=sources,
         load_q=f"{loads['Q']}p", load_qn=f"{loads['Q_N']}p",
         release=release, fast=fast, first=first, ramp=ramp, clock_fall=clock_fall, data_fall=data_fall,
         second=second, window=window, quiet=0.5 * unit, stop=stop, step=0.02 * unit)
     measures = ["charge_rise", "quiet_before_rise", "quiet_after_rise", "charge_fall", "quiet_before_fall",
                 "quiet_after_fall", "q_high", "q_low"]
-    return Deck("energy_check/direct", text, measures, vdd, final=[Check("q_high", "high"), Check("q_low", "low")],
+    return Deck(f"energy_check/{cell}", text, measures, vdd, final=[Check("q_high", "high"), Check("q_low", "low")],
                 info={"window": window})
 
 
@@ -96,20 +109,23 @@ def main(argv=None) -> int:
         return 1
     kit = open_kit()
     vdd = 1.2
-    table = table_energy(args.lib, CELL, SLEW_NS, LOADS_PF)
-    deck = direct_deck(kit, vdd, SLEW_NS, LOADS_PF)
-    result = Runner(kit, args.build / "checks").run(deck)
-    if not result.measured:
-        print(f"energy check: the direct run did not switch ({result.reason})", file=sys.stderr)
-        return 1
-    direct = direct_energy(result.values, vdd, deck.info["window"], LOADS_PF)
+    runner = Runner(kit, args.build / "checks")
     passed = failed = 0
-    for edge in ("rise", "fall"):
-        good = within(table[edge], direct[edge])
-        passed, failed = passed + good, failed + (not good)
-        print(f"{'pass' if good else 'FAIL'} {CELL} clock edge with Q {edge}: Liberty Q plus Q_N "
-              f"{table[edge] * 1000:.3f} fJ, whole cell in ngspice {direct[edge] * 1000:.3f} fJ "
-              f"at slew {SLEW_NS} ns, loads {LOADS_PF['Q']} pF on Q and {LOADS_PF['Q_N']} pF on Q_N")
+    for cell, (when, held) in CELLS.items():
+        table = table_energy(args.lib, cell, SLEW_NS, LOADS_PF, when)
+        deck = direct_deck(kit, vdd, SLEW_NS, LOADS_PF, cell, held)
+        result = runner.run(deck)
+        if not result.measured:
+            print(f"energy check: the direct run of {cell} did not switch ({result.reason})", file=sys.stderr)
+            return 1
+        direct = direct_energy(result.values, vdd, deck.info["window"], LOADS_PF)
+        for edge in ("rise", "fall"):
+            good = within(table[edge], direct[edge])
+            passed, failed = passed + good, failed + (not good)
+            print(f"{'pass' if good else 'FAIL'} {cell} clock edge with Q {edge}: Liberty Q plus Q_N "
+                  f"{f'when {when} ' if when else ''}{table[edge] * 1000:.3f} fJ, whole cell in ngspice "
+                  f"{direct[edge] * 1000:.3f} fJ at slew {SLEW_NS} ns, loads {LOADS_PF['Q']} pF on Q and "
+                  f"{LOADS_PF['Q_N']} pF on Q_N")
     print(f"{passed} passed, {failed} failed")
     return 0 if failed == 0 else 1
 

@@ -72,3 +72,27 @@ def test_direct_energy_hand_calculation():
     edges = direct_energy(values, 1.2, 1e-9, {"Q": 0.01, "Q_N": 0.02})
     assert edges["rise"] == pytest.approx((6e-14 - 1.2e-18 - 1.44e-14) * 1e12)
     assert edges["fall"] == pytest.approx((2.4e-14 - 2.88e-14) * 1e12)
+
+
+@pytest.mark.parametrize("when, rise", [("!SCE", 1 + 0.02), ("SCE", None)])
+def test_table_sum_takes_the_when_asked_for(tmp_path, when, rise):
+    path = tmp_path / "x.lib"
+    path.write_text(LIB.replace('related_pin : "CLK";', 'related_pin : "CLK"; when : "!SCE";'))
+    if rise is None:
+        with pytest.raises(SystemExit, match="when SCE"):
+            table_energy(path, "sg13g2_dfrbp_2", 0.1, {"Q": 0.01, "Q_N": 0.1}, when)
+    else:
+        assert table_energy(path, "sg13g2_dfrbp_2", 0.1, {"Q": 0.01, "Q_N": 0.1}, when)["rise"] == pytest.approx(rise)
+        with pytest.raises(SystemExit, match="lacks CLK internal power"):
+            table_energy(path, "sg13g2_dfrbp_2", 0.1, {"Q": 0.01, "Q_N": 0.1})
+
+
+def test_scan_flip_flop_deck_holds_its_other_pins():
+    from spcorner.kit import open_kit
+
+    deck = energy_check.direct_deck(open_kit(), 1.2, 0.25, {"Q": 0.05, "Q_N": 0.12}, "sg13g2_sdfbbp_1",
+                                    energy_check.CELLS["sg13g2_sdfbbp_1"][1])
+    assert "xdut q qn clk d rb scd sce set_b vdd vss sg13g2_sdfbbp_1" in deck.text
+    assert "vset_b set_b 0 1.2" in deck.text and "vsce sce 0 0" in deck.text
+    with pytest.raises(SystemExit, match="SCD, SCE, SET_B"):
+        energy_check.direct_deck(open_kit(), 1.2, 0.25, {"Q": 0.05, "Q_N": 0.12}, "sg13g2_sdfbbp_1")

@@ -5,7 +5,10 @@
 {{ netlist }}
 vdd vdd 0 {{ vdd }}
 vss vss 0 0
-xdut q qn clk d rb vdd vss {{ cell }}
+xdut {{ nodes }} {{ cell }}
+{% for source in held -%}
+{{ source.name }} {{ source.node }} 0 {{ source.volts }}
+{% endfor -%}
 cq q 0 {{ load_q }}
 cqn qn 0 {{ load_qn }}
 vrb rb 0 pwl(0 0 {{ release }} 0 {{ release + fast }} {{ vdd }})
