@@ -581,10 +581,15 @@ on its probes, the band on the full 7 by 7 grid of the non-sequential checks.
        captures D with a CK-Q of 179 to 191 ps against 273 to 280 ps when settled, a hold hazard
        downstream.
      - medium
-     - Not built: a probe clock edge at the recovery time after the later release, whose CK-Q must
-       lie within 10 % of its settled value. The edge's time depends on the recovery table, which
-       the non-sequential group does not read yet.
-     - ``signoff/pending`` (``unbuilt:R7/non-seq-probe-clock-edge``)
+     - Built: where the data differs from the value the later release sets, a probe trial follows
+       the releases with the earliest clock rise that the recovery times allow, and both outputs
+       must take the data with a delay of at least 0.90 times the settled one and at most 1.10
+       times the one at a relaxed separation. The setup at the smallest slews rose from 108.8 ps to
+       131.3 ps and by 2 to 30 ps elsewhere. The hold moved by at most 0.7 ps.
+     - ``tests/test_constraints.py::test_the_probe_rise_follows_each_release_by_its_recovery_time``,
+       ``test_probe_from_ninety_percent_of_settled_to_the_push_out_of_relaxed_passes``;
+       ``tests/test_non_sequential_cases.py::test_a_release_at_120_ps_makes_the_probe_edge_short_of_its_settled_delay``;
+       the non-sequential points of the off-grid gate
    * - N4
      - With both asynchronous pins asserted, D, SCD and SCE reach the storage only through the scan
        mux, so the sixteen pin-level trials of a non-sequential table were four: with CLK high all
@@ -614,3 +619,71 @@ on its probes, the band on the full 7 by 7 grid of the non-sequential checks.
      - low
      - The three passages are corrected.
      - the method note
+
+Review of the non-sequential probe edge
+---------------------------------------
+
+The probe edge of row N3 changed the non-sequential criterion, so one fresh helper got only the
+requirements and plan and the method note and tried to break it with its own ngspice decks at tt
+1.2 V 25 C (one instance, 1 fF on both outputs, a 5 ps maximum step, about 1,370 decks). Its
+release-only setup came out at 109.0 ps (CLK low) and its probe setup at 130.8 ps, against 108.8 ps
+and 131.3 ps in the project's run. Rows E1 to E4 are its findings. It found no hazard in the hold
+probe, the rising probe at slow clock slews, or the scan path, which gives the same results as D.
+Q_N was the first output to fail in every case, so both outputs must be judged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 31 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A CLK fall near the later release, with the clock then held low, closes the slave while the
+       master still races, so Q ends high where the clear must set it low. Setup direction, CLK high
+       at the releases, the fall's crossing at the worst offset from RESET_B's: 120.5 ps needed at a
+       0.0186 ns fall (offset -35 ps), 158.7 ps at 0.5164 ns (-115 ps), 189.5 ps at 1.263 ns
+       (-170 ps) and about 219 ps at 2.5074 ns (about -230 ps), against the written 131.3 ps. With D
+       equal to the released value, where no probe runs, 190.1 ps at 2.5074 ns. The hold moves by
+       1.8 ps at most.
+     - high
+     - Not built: release trials with the clock falling at offsets from the later release and held
+       low, at the fastest and slowest clock slews, for both data values, with the worst offset
+       taken per table entry. The table has no clock-slew axis, so the header must say that the
+       entry holds for every clock slew of the index.
+     - ``signoff/pending`` (``unbuilt:R7/non-seq-clock-fall``);
+       ``tests/test_non_sequential_cases.py::test_a_slow_clock_fall_before_the_later_release_leaves_the_clear_in_place``,
+       a listed miss
+   * - E2
+     - Only the probe's lower bound makes it bite. At the smallest slews every failing probe had
+       correct outputs that arrived early (at 109 ps -32.6 % on Q and -39.7 % on Q_N, pre_q at 0.29
+       VDD at the clock edge; at 130 ps -8.9 % and -10.6 %). A late CK-Q never passed +8.8 %.
+     - medium
+     - The method note says that an early CK-Q is the hazard and that the lower bound is taken
+       against the settled delay. The upper bound is the recovery rule's, against the same trial at
+       a relaxed separation.
+     - ``tests/test_non_sequential_cases.py::test_a_release_at_120_ps_makes_the_probe_edge_short_of_its_settled_delay``
+   * - E3
+     - A deck that starts in reset from its DC solution makes the RESET_B removal optimistic. Removal
+       against CLK (D=1, 0.0186 ns both) is -41.9 ps from a DC start, -36.3 ps after Q=1 and a reset
+       held 1 ns, -40.1 ps after 200 ns, and -34.3 to -38.1 ps after both pins were asserted, so up to
+       5.6 ps and 7.6 ps optimistic, beyond the off-grid gate's 5 ps floor, which compares against
+       the same DC start.
+     - medium
+     - Not built: removal (and recovery) taken as the worse of the DC start and a reset entered by a
+       toggle and held for a short time, such as the pin's least pulse.
+     - ``signoff/pending`` (``unbuilt:R7/reset-history``);
+       ``tests/test_non_sequential_cases.py::test_a_reset_held_one_nanosecond_keeps_q_at_the_written_removal``,
+       a listed miss
+   * - E4
+     - A probe at the recovery time after a clean release is itself up to 10 % slow by the recovery
+       rule, and more after a toggled-in state (+11.3 % on Q_N in the helper's hold probe at +50 ps).
+       Judged against the settled delay alone, the hold probe failed at every separation up to
+       5.21 ns in the project's first run of the group.
+     - medium
+     - The upper bound is taken against the same trial at a relaxed separation, whose probe stands
+       at the same place after the later release, so the relaxed trial passes by construction.
+     - ``tests/test_constraints.py::test_probe_from_ninety_percent_of_settled_to_the_push_out_of_relaxed_passes``;
+       the run of ``nonseq_hold_SET_B``

@@ -338,9 +338,25 @@ holds last and Q must end low. Hold releases RESET_B first, so the preset holds 
 high, which is the hold rule. With both pins asserted D, SCD and SCE reach the storage only through
 the scan mux, so the trials are both CLK levels by both mux values (design review N4). The race
 differs with the clock, by 0.1045 ns against 0.0898 ns with CLK low and high in the review's probe
-(design review V6). The criterion judges the outputs only. A storage node can hang near mid-rail
-after a release at the written setup and speed up a clock edge that follows at the recovery time
-(design review N3). A probe clock edge for that is not built yet and stands in the pending list.
+(design review V6).
+
+Judged on the outputs alone, a release at the written setup could leave a storage node near
+mid-rail, and a clock edge that followed at the recovery time then captured with a CK-Q a third
+short of its settled value (design review N3). So where the data differs from the value the later
+release sets, a probe trial follows the releases with a clock rise, at both clock levels. Its
+threshold crossing follows each release's crossing by at least that pin's recovery time, at the
+fastest clock slew, so it is the earliest rise that the recovery tables allow. With the clock high
+at the releases, the clock falls as the later release crosses and rises no sooner than its least
+low pulse. The trial passes when both outputs take the data and their delays from the probe edge are
+within 10 % either way of their settled values. Those come from the trial at a relaxed separation
+with the probe two settling times after the releases. A probe at the recovery time of one clean
+release is up to 10 % slow by the recovery criterion itself, so the relaxed trial passes too. A
+reference taken with the probe at the recovery time would not do: in the hold table that probe
+follows whichever release its recovery time puts last, so it moved against its own reference and
+the written hold rose by up to 0.43 ns, the difference of the two recovery times, with no hazard in
+the cell. The recovery times and the least low pulse
+are bisected with their own groups' trials at the slews the probes need, seeded by the committed
+tables where those have the slew, so a non-sequential group needs nothing from another group's run.
 
 OpenSTA judges a non-sequential check, and the minimum pulse width of RESET_B and SET_B, only where
 the related pin carries a clock. An ordinary run without a clock on RESET_B says nothing about them.

@@ -10,6 +10,7 @@ from .sim import RAIL_SHARE
 
 # FAILURE CRITERIA
 PUSH_OUT = 1.10             # delay at the trial over delay at a relaxed separation or wide pulse
+PROBE_SHARE = 0.10          # a probe edge's delay may be this share short of its settled value
 GLITCH_SHARE = RAIL_SHARE   # share of the swing an output may move while it keeps its value
 RESOLUTION_NS = 0.0004      # bisection ends within max(0.4 ps, 0.8 % of the value), at every corner
 RESOLUTION_SHARE = 0.008
@@ -38,6 +39,13 @@ NON_SEQUENTIAL_NOTES = (
     "Non-sequential setup and hold: both asynchronous pins start asserted and are released in turn, with the "
     "clock low and high as trials. A trial passes when every output ends as the pin released last sets it, "
     "within 10 % of its rail, and once in that band neither leaves it nor crosses the threshold again.",
+    "Where the data would change the outputs, a probe trial follows the releases with the earliest clock rise "
+    "that the recovery tables allow (a clock high at the releases falls as the later one crosses and stays low "
+    "for its least low pulse). It passes when every output takes the data with a delay from the probe edge at "
+    "most 1.10 times its value at a relaxed separation and at least 0.90 times its settled value, which a probe "
+    "edge long after the releases gives.",
+    "The clock stays still through the releases. A clock fall close to the later release is not among the trials "
+    "and can need a longer non-sequential setup.",
     "OpenSTA checks a non-sequential table, and the minimum pulse width of an asynchronous pin, only where the "
     "related pin carries a clock; declare one on it (create_clock) to have them judged.",
 )
@@ -190,6 +198,7 @@ class Trial:
     expect: int                 # state at the end of a passing trial
     rule: str                   # "capture" or "keep"
     timed_second: bool = False  # a pulse's effect is timed from its second edge
+    probe: int | None = None    # level a probe clock edge after the later release captures (non-sequential)
 
     @property
     def start(self) -> dict:
@@ -215,6 +224,15 @@ def verdict(trial: Trial, values: dict, outputs: dict, vdd: float, reference: di
                 return False
         elif trial.rule == "settle":
             if not settles(values, out, level, vdd):
+                return False
+        elif trial.rule == "probe":
+            final, delay = values.get(f"final_{out}".lower()), values.get(f"delay_{out}".lower())
+            if final is None:
+                raise CharError(f"trial lacks the final level of {out}")
+            if (final < (1 - RAIL_SHARE) * vdd) if level else (final > RAIL_SHARE * vdd):
+                return False
+            settled, relaxed = reference[out]
+            if delay is None or not (1 - PROBE_SHARE) * settled <= delay <= PUSH_OUT * relaxed:
                 return False
         else:
             raise ValueError(f"unknown rule {trial.rule!r}")
@@ -325,7 +343,8 @@ def non_sequential_trials(model: FlipFlop, arc: dict, table: str) -> list[Trial]
 
     Setup releases the constrained pin first, hold releases the related pin first. The trials are the
     two clock levels by the two values the data path offers, because with clear and preset asserted the
-    data pins reach the storage only through the scan mux, and the race differs with the clock.
+    data pins reach the storage only through the scan mux, and the race differs with the clock. Where
+    the data differs from the released value, a probe trial also times the clock edge that follows.
     """
     pin, related, timing_type = arc["pin"], arc["related_pin"], arc["timing_type"]
     if model.both is None:
@@ -350,6 +369,10 @@ def non_sequential_trials(model: FlipFlop, arc: dict, table: str) -> list[Trial]
             continue
         rule = "keep" if expect == model.both else "settle"
         trials.append(Trial(tuple(sorted(start.items())), model.both, pin, related, not setup, expect, rule))
+        if kind[1] != expect:
+            # design review N3: a storage node left near mid-rail shows in the next clock edge's delay
+            trials.append(Trial(tuple(sorted(start.items())), model.both, pin, related, not setup, expect, "probe",
+                                probe=kind[1]))
     return trials
 
 
@@ -397,10 +420,11 @@ class Table:
 class CheckGroup(SingleGroup):
     """Checks of one constrained pin and timing type, each entry where every trial of its table passes."""
 
-    def __init__(self, setup, model: FlipFlop, name: str, tables: list[Table], committed: dict):
+    def __init__(self, setup, model: FlipFlop, name: str, tables: list[Table], committed: dict, probes=None):
         super().__init__(setup, model)
         self.name = name
         self.tables = tables
+        self.probe_times = probes     # ProbeTimes of a non-sequential group
         self.pulse = tables[0].arc["timing_type"] == "min_pulse_width"
         self.committed = committed
         # Both pins take the seven delay slews. Checks bend too much along either axis for the kit's
@@ -435,7 +459,7 @@ class CheckGroup(SingleGroup):
         return sum(self.ramps(slews)) * 1e9 + 0.1 * unit if self.pulse else 0.1 * unit
 
     # DECKS
-    def build(self, trial: Trial, slews, separation_ns: float, tag: str):
+    def build(self, trial: Trial, slews, separation_ns: float, tag: str, settled: bool = False):
         setup = self.setup
         vdd = setup.corner.vdd
         sequence = Sequence(setup, self.model, setup.slews[0], self.load)
@@ -465,7 +489,15 @@ class CheckGroup(SingleGroup):
             timed_pin, timed_rising, timed_start = trial.related, rel_level == 0, rel_start
 
         stop = end + setup.settle(self.load)
-        for out, out_level in self.model.output_levels(trial.expect).items():
+        if trial.rule == "probe":
+            crossings = {trial.pin: con_start + self.crossing(level, con_ramp),
+                         trial.related: rel_start + self.crossing(rel_level, rel_ramp)}
+            stop, probe_start = self.probe_edges(sequence, crossings, slews, end, settled)
+            for out, out_level in self.model.output_levels(trial.probe).items():
+                node = self.node(out)
+                measures.delay(f"delay_{out}".lower(), self.model.clock, True, node, out_level == 1, probe_start)
+                measures.find(f"final_{out}".lower(), node, stop)
+        for out, out_level in ({} if trial.rule == "probe" else self.model.output_levels(trial.expect)).items():
             node = self.node(out)
             if trial.rule == "keep":
                 measures.add(f"high_{out.lower()} MAX v({node}) FROM={begin:.9g} TO={stop:.9g}")
@@ -479,6 +511,31 @@ class CheckGroup(SingleGroup):
         name = f"{self.name}/{tag}_{where}_{separation_ns:+.6f}"
         return render(setup, sequence, name=name, title=f"{self.cell} {self.name} {tag} at {separation_ns:.6g} ns",
                       instances=self.instances(), measures=measures, stop=stop + setup.unit / 4, prime=prime)
+
+    def probe_edges(self, sequence: Sequence, crossings: dict, slews, end: float, settled: bool) -> tuple[float, float]:
+        """The earliest clock rise that the recovery times allow after both releases, or a settled one.
+
+        Its threshold crossing follows each release's crossing by at least that pin's recovery time.
+        With the clock high at the releases, it falls as the later release crosses its threshold and
+        rises no sooner than its least low pulse. A settled probe rises two settling times after the
+        releases end. Returns the time the probe is over and settled, and the start of its rising edge.
+        """
+        setup, clock = self.setup, self.model.clock
+        ramp = setup.ramp(setup.slews[0])
+        times = self.probe_times.found
+        rise = max(crossing + times[(pin, slew)] * 1e-9 for (pin, crossing), slew in zip(crossings.items(), slews))
+        timeline = sequence.timeline
+        if timeline.levels[clock]:
+            later = max(crossings.values())
+            timeline.ramp(clock, later - self.crossing(1, ramp), ramp, 0)
+            rise = max(rise, later + times[(clock, None)] * 1e-9)
+        if settled:
+            rise = end + 2 * setup.settle(self.load) + self.crossing(0, ramp)
+        start = rise - self.crossing(0, ramp)
+        timeline.ramp(clock, start, ramp, 1)
+        stop = max(end, start + ramp) + setup.settle(self.load)
+        sequence.time = stop
+        return stop, start
 
     def settle_measures(self, measures: Measures, out: str, node: str, level: int, begin: float, stop: float):
         """Final level, a return out of the band within 10 % of the final rail, and a second threshold crossing."""
@@ -497,26 +554,44 @@ class CheckGroup(SingleGroup):
     def references(self, cases: dict, runner, progress=None) -> dict:
         """What every timed trial gives at a relaxed separation or a wide pulse.
 
-        cases maps a key to its table and slews; the references are keyed by key and trial."""
+        cases maps a key to its table and slews; the references are keyed by key and trial. A probe
+        trial's reference pairs its settled delays, from a probe long after the releases, with its
+        delays at a relaxed separation."""
         keys = [(key, k) for key, (t, _) in cases.items()
                 for k, trial in enumerate(self.tables[t].trials) if trial.rule not in UNTIMED]
+        settled_keys = [(key, k) for key, k in keys if self.tables[cases[key][0]].trials[k].rule == "probe"]
         decks = []
         for key, k in keys:
             t, slews = cases[key]
             decks.append(self.build(self.tables[t].trials[k], slews, self.relaxed(slews), f"{self.trial_tag(t, k)}_relaxed"))
+        for key, k in settled_keys:
+            t, slews = cases[key]
+            decks.append(self.build(self.tables[t].trials[k], slews, self.relaxed(slews), f"{self.trial_tag(t, k)}_settled",
+                                    settled=True))
+        results = runner.map(decks, progress)
+        settled = {}
+        for (key, k), deck, result in zip(settled_keys, decks[len(keys):], results[len(keys):]):
+            delays = self.reference_values(self.tables[cases[key][0]].trials[k], result.values)
+            if not result.measured or any(value is None for value in delays.values()):
+                raise CharError(f"{self.cell} {self.name}: {deck.name} gives no delay ({result.reason})")
+            settled[(key, k)] = delays
         found = {}
-        for (key, k), deck, result in zip(keys, decks, runner.map(decks, progress)):
+        for (key, k), deck, result in zip(keys, decks, results):
             trial = self.tables[cases[key][0]].trials[k]
             reference = self.reference_values(trial, result.values)
-            if not result.measured or any(value is None for value in reference.values()) or \
-                    not self.judge(trial, result.values, reference):
+            if not result.measured or any(value is None for value in reference.values()):
+                raise CharError(f"{self.cell} {self.name}: {deck.name} fails even when relaxed ({result.reason})")
+            if (key, k) in settled:
+                reference = {out: (settled[(key, k)][out], value) for out, value in reference.items()}
+            if not self.judge(trial, result.values, reference):
                 raise CharError(f"{self.cell} {self.name}: {deck.name} fails even when relaxed ({result.reason})")
             found[(key, k)] = reference
         return found
 
     # CRITERIA
     def judge(self, trial: Trial, values: dict, reference: dict | None) -> bool:
-        return verdict(trial, values, self.model.output_levels(trial.expect), self.setup.corner.vdd, reference)
+        level = trial.probe if trial.rule == "probe" else trial.expect
+        return verdict(trial, values, self.model.output_levels(level), self.setup.corner.vdd, reference)
 
     def reference_values(self, trial: Trial, values: dict) -> dict:
         """What a trial at a relaxed separation or a wide pulse gives the others to be judged against."""
@@ -538,6 +613,9 @@ class CheckGroup(SingleGroup):
 
     def search(self, cases: dict, prior_of, runner, progress=None) -> dict:
         """Bisect every case, all trials of its table at once; cases maps a key to its table and slews."""
+        probed = [(trial, slews) for t, slews in cases.values() for trial in self.tables[t].trials if trial.rule == "probe"]
+        if probed:
+            self.probe_times.need(probed, runner, progress)
         references = self.references(cases, runner, progress)
 
         def deck(key, k, separation):
@@ -575,9 +653,9 @@ class CheckGroup(SingleGroup):
         if not many:
             return self, {}
         owner = [(t, k) for t in many for k in range(len(self.tables[t].trials))]
-        alone = CheckGroup(self.setup, self.model, self.name,
+        alone = type(self)(self.setup, self.model, self.name,
                            [Table(self.tables[t].arc, self.tables[t].table, [self.tables[t].trials[k]]) for t, k in owner],
-                           self.committed)
+                           self.committed, self.probe_times)
         order = self.sample_order()
         values = {}
         for n, point in enumerate(order):
@@ -597,7 +675,7 @@ class CheckGroup(SingleGroup):
                 sampled[(t, point)] = max(at_point.values())
             kept[t] = [trial for k, trial in enumerate(self.tables[t].trials) if k in chosen]
         tables = [Table(table.arc, table.table, kept[t]) if t in kept else table for t, table in enumerate(self.tables)]
-        return CheckGroup(self.setup, self.model, self.name, tables, self.committed), sampled
+        return type(self)(self.setup, self.model, self.name, tables, self.committed, self.probe_times), sampled
 
     def run(self, runner, progress=None):
         narrowed, sampled = self.narrowed(runner, progress)
@@ -644,4 +722,67 @@ def groups(setup, model: FlipFlop, committed: Path | None = None) -> list[CheckG
         name = f"{group_kind(arc['timing_type'])}_{arc['pin']}"
         for table in arc["tables"]:
             found.setdefault(name, []).append(Table(arc, table, plan(model, arc, table)))
-    return [CheckGroup(setup, model, name, found[name], tables) for name in found]
+    made = {name: CheckGroup(setup, model, name, found[name], tables) for name in found}
+    for name, group in made.items():
+        if any(trial.rule == "probe" for table in group.tables for trial in table.trials):
+            group.probe_times = ProbeTimes.of(made, model, group)
+    return list(made.values())
+
+
+class ProbeTimes:
+    """Recovery times of the asynchronous pins and the clock's least low pulse, where probe edges need them.
+
+    Each is bisected with its own group's trials at the fastest clock slew, which the probe edge takes,
+    and kept for the run, keyed (pin, slew) and (clock, None).
+    """
+
+    def __init__(self, recovery: dict, low_pulse: tuple):
+        self.recovery = recovery        # pin to its recovery group and the table of its release
+        self.low_pulse = low_pulse      # the clock's pulse group and its low-pulse table
+        self.found = {}
+
+    @classmethod
+    def of(cls, made: dict, model: FlipFlop, group: CheckGroup) -> "ProbeTimes":
+        recovery = {}
+        for table in group.tables:
+            for trial in table.trials:
+                for pin in (trial.pin, trial.related):
+                    edge = "fall_constraint" if trial.start[pin] else "rise_constraint"
+                    recovery[pin] = cls.table_of(made, f"recovery_{pin}", edge, group)
+        return cls(recovery, cls.table_of(made, f"pulse_{model.clock}", "fall_constraint", group))
+
+    @staticmethod
+    def table_of(made: dict, name: str, edge: str, group: CheckGroup) -> tuple:
+        found = made.get(name)
+        for t, table in enumerate(found.tables if found else []):
+            if table.table == edge:
+                return found, t
+        raise CharError(f"{group.cell} {group.name}: a probe edge needs the {edge} table of {name}, which the "
+                        "description does not list")
+
+    def need(self, probed: list, runner, progress=None) -> None:
+        """Bisect what the probe trials at these slews need and is not known yet."""
+        clock = self.low_pulse[0].model.clock
+        wanted = {}
+        for trial, slews in probed:
+            for pin, slew in zip((trial.pin, trial.related), slews):
+                wanted.setdefault(pin, set()).add(slew)
+            if trial.start[clock]:
+                wanted[clock] = {None}
+        for pin, slews in wanted.items():
+            group, t = self.low_pulse if pin == clock else self.recovery[pin]
+            clock_slew = group.setup.slews[0]
+            cases = {(pin, slew): (t, (clock_slew, None) if slew is None else (slew, clock_slew))
+                     for slew in slews if (pin, slew) not in self.found}
+            if not cases:
+                continue
+
+            def prior_of(key, found, group=group, cases=cases):
+                t, slews = cases[key]
+                if slews[0] in group.index[0]:
+                    prior = group.prior((t, (group.index[0].index(slews[0]), 0)), {})
+                    if prior is not None:
+                        return prior
+                return group.guess(slews)
+
+            self.found.update(group.search(cases, prior_of, runner, progress))

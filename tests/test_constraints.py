@@ -3,8 +3,8 @@ import re
 import pytest
 
 from spcorner.char import cell_groups, make_setup
-from spcorner.constraints import (PUSH_OUT, BracketError, CheckGroup, Trial, bisect, close_trials, committed_checks, plan,
-                                  resolution, run_searches, verdict)
+from spcorner.constraints import (PROBE_SHARE, PUSH_OUT, BracketError, CheckGroup, ProbeTimes, Table, Trial, bisect,
+                                  close_trials, committed_checks, plan, resolution, run_searches, verdict)
 from spcorner.deck import Timeline
 from spcorner.sequential import FlipFlop
 
@@ -359,11 +359,16 @@ def test_non_sequential_trials_release_both_at_either_clock_level(scan):
     setup_trials = plan(model, scan_arc(setup, "SET_B", "non_seq_setup_rising"), "rise_constraint")
     hold_trials = plan(model, scan_arc(setup, "SET_B", "non_seq_hold_rising"), "rise_constraint")
     for trials, after, expect, rule in ((setup_trials, False, 0, "settle"), (hold_trials, True, 1, "keep")):
-        assert sorted((trial.start["CLK"], int(model.next_state(trial.start))) for trial in trials) == \
+        releases = [trial for trial in trials if trial.rule != "probe"]
+        assert sorted((trial.start["CLK"], int(model.next_state(trial.start))) for trial in releases) == \
             [(0, 0), (0, 1), (1, 0), (1, 1)]
         assert all(trial.start["SET_B"] == trial.start["RESET_B"] == 0 and trial.q == 1 for trial in trials)
         assert all((trial.related, trial.after, trial.expect, trial.rule) == ("RESET_B", after, expect, rule)
-                   for trial in trials)
+                   for trial in releases)
+        # design review N3: where the data differs from the released value, a probe edge takes it
+        probes = [trial for trial in trials if trial.rule == "probe"]
+        assert sorted((trial.start["CLK"], int(model.next_state(trial.start)), trial.probe) for trial in probes) == \
+            [(0, 1 - expect, 1 - expect), (1, 1 - expect, 1 - expect)]
 
 
 def test_non_sequential_check_needs_the_both_asserted_value(scan):
@@ -470,13 +475,15 @@ def test_settle_and_keep_trials_need_no_relaxed_reference(scan):
 
     for name in ("nonseq_setup_SET_B", "nonseq_hold_SET_B"):
         group = groups[name]
+        releases = [trial for trial in group.tables[0].trials if trial.rule != "probe"]
+        group = CheckGroup(setup, group.model, name, [Table(group.tables[0].arc, "rise_constraint", releases)], {})
         assert group.references({(0, (0, 0)): (0, group.slews((0, 0)))}, Refusing()) == {}
 
 
 def test_non_sequential_decks_start_from_both_asserted_in_dc(scan):
     setup, _ = scan
     group = next(group for group in cell_groups(setup) if getattr(group, "name", "") == "nonseq_setup_SET_B")
-    for trial in group.tables[0].trials:
+    for trial in (trial for trial in group.tables[0].trials if trial.rule != "probe"):
         text = group.build(trial, (0.0186, 0.0186), 0.1, "t").text
         for pin in ("set_b", "reset_b"):
             points = [word for word in re.search(rf"^v{pin} {pin} 0 pwl\((.*?)\+ \)", text, re.M | re.S).group(1).split()
@@ -497,3 +504,134 @@ def test_a_deck_entering_both_asserted_after_a_toggle_is_primed_by_toggles(scan)
     target = dict(sequence.levels, RESET_B=0, SET_B=0)
     sequence.reach(target, 1)
     assert sequence.timeline.levels["SET_B"] == 0 and len(sequence.timeline.points["SET_B"]) > 1
+
+
+# PROBE EDGE AFTER THE RELEASES (design review N3)
+
+PROBE = Trial((("CLK", 0), ("RESET_B", 0), ("SET_B", 0)), 1, "SET_B", "RESET_B", False, 0, "probe", probe=1)
+
+
+PROBE_REFERENCE = {"Q": (0.3e-9, 0.32e-9), "Q_N": (0.35e-9, 0.37e-9)}    # settled, relaxed separation
+
+
+def test_probe_from_ninety_percent_of_settled_to_the_push_out_of_relaxed_passes():
+    for q, q_n in ((0.9 * 0.3e-9, 0.9 * 0.35e-9), (PUSH_OUT * 0.32e-9, PUSH_OUT * 0.37e-9)):
+        assert verdict(PROBE, captured(q, q_n), OUTPUTS_HIGH, VDD, PROBE_REFERENCE)
+    short = 1 - 1.0001 * PROBE_SHARE
+    assert not verdict(PROBE, captured(short * 0.3e-9, 0.35e-9), OUTPUTS_HIGH, VDD, PROBE_REFERENCE)
+    assert not verdict(PROBE, captured(0.3e-9, short * 0.35e-9), OUTPUTS_HIGH, VDD, PROBE_REFERENCE)
+    assert not verdict(PROBE, captured(1.1001 * 0.32e-9, 0.35e-9), OUTPUTS_HIGH, VDD, PROBE_REFERENCE)
+    assert not verdict(PROBE, captured(0.3e-9, 1.1001 * 0.37e-9), OUTPUTS_HIGH, VDD, PROBE_REFERENCE)
+
+
+def test_probe_that_never_takes_the_data_fails_and_a_missing_level_raises():
+    assert not verdict(PROBE, captured(None, 0.35e-9), OUTPUTS_HIGH, VDD, PROBE_REFERENCE)
+    assert not verdict(PROBE, captured(0.3e-9, 0.35e-9, final_q_n=0.11 * VDD), OUTPUTS_HIGH, VDD, PROBE_REFERENCE)
+    with pytest.raises(RuntimeError, match="final level"):
+        verdict(PROBE, {"delay_q": 0.3e-9}, {"Q": 1}, VDD, PROBE_REFERENCE)
+
+
+def probe_group(scan, name, times):
+    setup, _ = scan
+    group = next(group for group in cell_groups(setup) if getattr(group, "name", "") == name)
+    group.probe_times.found = dict(times)
+    return group
+
+
+def probe_deck(group, clock, slews, separation):
+    trial = next(trial for trial in group.tables[0].trials if trial.rule == "probe" and trial.start["CLK"] == clock)
+    return group.build(trial, slews, separation, "t").text
+
+
+@pytest.mark.parametrize("reset, set_, later", [(0.075, 0.030, "reset_b"), (0.010, 0.200, "set_b")])
+def test_the_probe_rise_follows_each_release_by_its_recovery_time(scan, reset, set_, later):
+    # hold at -0.05 ns: SET_B crosses before RESET_B, so which release the probe follows depends on the times
+    group = probe_group(scan, "nonseq_hold_SET_B", {("SET_B", 0.0186): set_, ("RESET_B", 0.0966): reset})
+    text = probe_deck(group, 0, (0.0186, 0.0966), -0.05)
+    release = {pin: crossings(text, pin, 0.6)[-1] for pin in ("set_b", "reset_b")}
+    assert release["reset_b"] - release["set_b"] == pytest.approx(0.05e-9, abs=1e-15)
+    (rise,) = crossings(text, "clk", 0.6)
+    assert rise - release[later] == pytest.approx({"reset_b": reset, "set_b": set_}[later] * 1e-9, abs=1e-15)
+    assert "delay_q TRIG v(clk) VAL=0.6" in text and "TARG v(q_x1) VAL=0.6" in text
+
+
+@pytest.mark.parametrize("low, recovery, gap", [(0.18, 0.075, 0.18), (0.05, 0.075, 0.075)])
+def test_a_probe_from_clock_high_falls_at_the_later_release_and_stays_low_its_least_pulse(scan, low, recovery, gap):
+    group = probe_group(scan, "nonseq_setup_SET_B",
+                        {("SET_B", 0.0186): 0.03, ("RESET_B", 0.0186): recovery, ("CLK", None): low})
+    text = probe_deck(group, 1, (0.0186, 0.0186), 0.12)
+    fall, rise = crossings(text, "clk", 0.6)
+    assert fall == pytest.approx(crossings(text, "reset_b", 0.6)[-1], abs=1e-15)
+    assert rise - fall == pytest.approx(gap * 1e-9, abs=1e-15)
+    assert "delay_q TRIG v(clk) VAL=0.6" in text and "TARG v(q_x1) VAL=0.6" in text
+
+
+def test_probe_times_are_bisected_once_for_what_the_trials_need(scan, monkeypatch):
+    setup, _ = scan
+    group = next(group for group in cell_groups(setup) if getattr(group, "name", "") == "nonseq_setup_SET_B")
+    asked = []
+
+    def search(self, cases, prior_of, runner, progress=None):
+        keys = sorted(cases, key=str)
+        asked.append((self.name, keys, [prior_of(key, {}) for key in keys]))
+        return {key: 0.1 for key in cases}
+
+    monkeypatch.setattr(CheckGroup, "search", search)
+    trials = {trial.start["CLK"]: trial for trial in group.tables[0].trials if trial.rule == "probe"}
+    group.probe_times.need([(trials[0], (0.0186, 0.3)), (trials[0], (0.0186, 0.0966))], None)
+    group.probe_times.need([(trials[0], (0.0186, 0.3))], None)
+    group.probe_times.need([(trials[1], (0.0186, 0.3))], None)
+    assert [(name, keys) for name, keys, _ in asked] == [
+        ("recovery_SET_B", [("SET_B", 0.0186)]),
+        ("recovery_RESET_B", [("RESET_B", 0.0966), ("RESET_B", 0.3)]),
+        ("pulse_CLK", [("CLK", None)]),
+    ]
+    # a grid slew takes the committed table's value as its prior, an off-grid one the group's guess
+    committed = committed_checks(setup.committed, setup.name)
+    recovery = committed[("RESET_B", "CLK", "recovery_rising", "rise_constraint")][1]
+    assert asked[1][2] == [recovery[1][0], pytest.approx(0.1)]
+
+
+def test_a_probe_without_the_recovery_table_fails_naming_it(scan):
+    setup, model = scan
+    made = {group.name: group for group in cell_groups(setup) if isinstance(group, CheckGroup)}
+    del made["recovery_RESET_B"]
+    with pytest.raises(RuntimeError, match="rise_constraint table of recovery_RESET_B"):
+        ProbeTimes.of(made, model, made["nonseq_setup_SET_B"])
+
+
+def test_the_settled_reference_probe_rises_two_settling_times_after_the_releases(scan):
+    setup, _ = scan
+    group = probe_group(scan, "nonseq_setup_SET_B",
+                        {("SET_B", 0.0186): 0.03, ("RESET_B", 0.0186): 0.075, ("CLK", None): 0.18})
+    trial = next(trial for trial in group.tables[0].trials if trial.rule == "probe" and trial.start["CLK"] == 0)
+    text = group.build(trial, (0.0186, 0.0186), 0.12, "t", settled=True).text
+    (rise,) = crossings(text, "clk", 0.6)
+    release = crossings(text, "reset_b", 0.6)[-1]
+    ramp = setup.ramp(0.0186)
+    assert rise - release == pytest.approx(0.5 * ramp + 2 * setup.settle(setup.loads[0]) + 0.5 * ramp, abs=1e-15)
+
+
+def test_a_probe_reference_pairs_the_settled_delay_with_the_relaxed_one(scan):
+    setup, _ = scan
+    group = probe_group(scan, "nonseq_setup_SET_B",
+                        {("SET_B", 0.0186): 0.03, ("RESET_B", 0.0186): 0.075, ("CLK", None): 0.18})
+    table = group.tables[0]
+    trial = next(trial for trial in table.trials if trial.rule == "probe" and trial.start["CLK"] == 0)
+    one = CheckGroup(setup, group.model, group.name, [Table(table.arc, table.table, [trial])], {}, group.probe_times)
+
+    class Result:
+        measured, reason = True, ""
+
+        def __init__(self, deck):
+            slow = "_relaxed_" in deck.name
+            self.values = {"delay_q": 0.33e-9 if slow else 0.30e-9, "delay_q_n": 0.37e-9 if slow else 0.35e-9,
+                           "final_q": VDD, "final_q_n": 0.0}
+
+    class Fake:
+        def map(self, decks, progress=None):
+            assert [deck.name.split("/")[1].split("_")[1] for deck in decks] == ["relaxed", "settled"]
+            return [Result(deck) for deck in decks]
+
+    reference = one.references({"p": (0, (0.0186, 0.0186))}, Fake())
+    assert reference == {("p", 0): {"Q": (0.30e-9, 0.33e-9), "Q_N": (0.35e-9, 0.37e-9)}}
