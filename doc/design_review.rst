@@ -652,7 +652,10 @@ Q_N was the first output to fail in every case, so both outputs must be judged.
      - Not built: release trials with the clock falling at offsets from the later release and held
        low, at the fastest and slowest clock slews, for both data values, with the worst offset
        taken per table entry. The table has no clock-slew axis, so the header must say that the
-       entry holds for every clock slew of the index.
+       entry holds for every clock slew of the index. Measured from the earlier release, the worst
+       falls of the four cases lie 85.5, 43.7, 19.5 and about -11 ps after the SET_B crossing, so
+       offsets from that release span less than offsets from the later one. Until then the
+       fragment's header says that a clock fall close to the later release is not among the trials.
      - ``signoff/pending`` (``unbuilt:R7/non-seq-clock-fall``);
        ``tests/test_non_sequential_cases.py::test_a_slow_clock_fall_before_the_later_release_leaves_the_clear_in_place``,
        a listed miss
