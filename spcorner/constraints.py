@@ -214,25 +214,21 @@ def verdict(trial: Trial, values: dict, outputs: dict, vdd: float, reference: di
                 raise CharError(f"trial lacks the extremes of {out}")
             if (low < (1 - GLITCH_SHARE) * vdd) if level else (high > GLITCH_SHARE * vdd):
                 return False
-        elif trial.rule == "capture":
+        elif trial.rule in ("capture", "probe"):
             final, delay = values.get(f"final_{out}".lower()), values.get(f"delay_{out}".lower())
             if final is None:
                 raise CharError(f"trial lacks the final level of {out}")
             if (final < (1 - RAIL_SHARE) * vdd) if level else (final > RAIL_SHARE * vdd):
                 return False
-            if delay is None or delay > PUSH_OUT * reference[out]:
+            if trial.rule == "capture":
+                shortest, longest = float("-inf"), PUSH_OUT * reference[out]
+            else:
+                settled, relaxed = reference[out]
+                shortest, longest = (1 - PROBE_SHARE) * settled, PUSH_OUT * relaxed
+            if delay is None or not shortest <= delay <= longest:
                 return False
         elif trial.rule == "settle":
             if not settles(values, out, level, vdd):
-                return False
-        elif trial.rule == "probe":
-            final, delay = values.get(f"final_{out}".lower()), values.get(f"delay_{out}".lower())
-            if final is None:
-                raise CharError(f"trial lacks the final level of {out}")
-            if (final < (1 - RAIL_SHARE) * vdd) if level else (final > RAIL_SHARE * vdd):
-                return False
-            settled, relaxed = reference[out]
-            if delay is None or not (1 - PROBE_SHARE) * settled <= delay <= PUSH_OUT * relaxed:
                 return False
         else:
             raise ValueError(f"unknown rule {trial.rule!r}")
@@ -459,33 +455,48 @@ class CheckGroup(SingleGroup):
         return sum(self.ramps(slews)) * 1e9 + 0.1 * unit if self.pulse else 0.1 * unit
 
     # DECKS
-    def build(self, trial: Trial, slews, separation_ns: float, tag: str, settled: bool = False):
+    def primed(self, trial) -> tuple[Sequence, Measures, list]:
+        """A sequence primed into the trial's start state and rested one time unit."""
         setup = self.setup
-        vdd = setup.corner.vdd
         sequence = Sequence(setup, self.model, setup.slews[0], self.load)
         measures = Measures(setup)
         sequence.reach(trial.start, trial.q)
         prime = self.level_checks(measures, "prime", trial.q, sequence.time - sequence.gap / 2, ("X1",))
         sequence.wait(setup.unit)
+        return sequence, measures, prime
+
+    def place(self, sequence: Sequence, trial, slews, separation_ns: float) -> tuple[float, float, float]:
+        """The checked edges from the sequence's time: a pulse of the constrained pin separation_ns wide,
+        or both edges separation_ns apart at their threshold crossings, the earlier one starting first.
+
+        Returns the constrained and related edges' starts (equal for a pulse) and the time they end."""
         begin = sequence.time
         con_ramp, rel_ramp = self.ramps(slews)
         separation = separation_ns * 1e-9
         level = trial.start[trial.pin]
-
         if self.pulse:
-            threshold = setup.input_level(level == 0) / vdd
-            end = sequence.timeline.pulse(trial.pin, begin, con_ramp, separation, threshold)
+            threshold = self.setup.input_level(level == 0) / self.setup.corner.vdd
+            return begin, begin, sequence.timeline.pulse(trial.pin, begin, con_ramp, separation, threshold)
+        rel_cross, con_cross = self.crossing(trial.start[trial.related], rel_ramp), self.crossing(level, con_ramp)
+        offset = separation if trial.after else -separation    # constrained crossing less related one
+        crossing = begin + max(rel_cross, con_cross - offset)
+        rel_start, con_start = crossing - rel_cross, crossing + offset - con_cross
+        for start, pin, ramp in sorted([(con_start, trial.pin, con_ramp), (rel_start, trial.related, rel_ramp)]):
+            sequence.timeline.ramp(pin, start, ramp, 1 - sequence.timeline.levels[pin])
+        return con_start, rel_start, max(con_start + con_ramp, rel_start + rel_ramp)
+
+    def build(self, trial: Trial, slews, separation_ns: float, tag: str, settled: bool = False):
+        setup = self.setup
+        sequence, measures, prime = self.primed(trial)
+        begin = sequence.time
+        con_start, rel_start, end = self.place(sequence, trial, slews, separation_ns)
+        con_ramp, rel_ramp = self.ramps(slews)
+        level = trial.start[trial.pin]
+        if self.pulse:
             timed_pin, timed_start = trial.pin, begin
             timed_rising = (level == 1) if trial.timed_second else (level == 0)
         else:
             rel_level = trial.start[trial.related]
-            rel_cross, con_cross = self.crossing(rel_level, rel_ramp), self.crossing(level, con_ramp)
-            offset = separation if trial.after else -separation    # constrained crossing less related one
-            crossing = begin + max(rel_cross, con_cross - offset)   # the earlier edge starts at begin
-            rel_start, con_start = crossing - rel_cross, crossing + offset - con_cross
-            for start, pin, ramp in sorted([(con_start, trial.pin, con_ramp), (rel_start, trial.related, rel_ramp)]):
-                sequence.timeline.ramp(pin, start, ramp, 1 - sequence.timeline.levels[pin])
-            end = max(con_start + con_ramp, rel_start + rel_ramp)
             timed_pin, timed_rising, timed_start = trial.related, rel_level == 0, rel_start
 
         stop = end + setup.settle(self.load)

@@ -4,7 +4,7 @@ from .clockgate import ClockGate
 from .constraints import GLITCH_SHARE, PUSH_OUT, CheckGroup, Table, Trial, committed_checks
 from .grid import CharError
 from .latch import Latch
-from .setup import Measures, Sequence, render
+from .setup import render
 
 # FAILURE CRITERIA
 LOST_SHARE = 0.10       # share of the settled-enable GCLK pulse width a trial may lose
@@ -181,33 +181,19 @@ class LevelCheckGroup(CheckGroup):
 
     def build(self, trial: LevelTrial, slews, separation_ns: float, tag: str):
         setup = self.setup
-        vdd = setup.corner.vdd
         settle = setup.settle(self.load)
-        sequence = Sequence(setup, self.model, setup.slews[0], self.load)
-        measures = Measures(setup)
-        sequence.reach(trial.start, trial.q)
-        prime = self.level_checks(measures, "prime", trial.q, sequence.time - sequence.gap / 2, ("X1",))
-        sequence.wait(setup.unit)
+        sequence, measures, prime = self.primed(trial)
         begin = sequence.time
         timeline = sequence.timeline
+        con_start, rel_start, end = self.place(sequence, trial, slews, separation_ns)
         con_ramp, rel_ramp = self.ramps(slews)
-        separation = separation_ns * 1e-9
         level = trial.start[trial.pin]
 
         if self.pulse:
-            threshold = setup.input_level(level == 0) / vdd
-            end = timeline.pulse(trial.pin, begin, con_ramp, separation, threshold)
-            second = begin + self.crossing(level, con_ramp) + separation
+            second = begin + self.crossing(level, con_ramp) + separation_ns * 1e-9
             edges = {"first": (trial.pin, level == 0, begin), "second": (trial.pin, level == 1, begin)}
         else:
             rel_level = trial.start[trial.related]
-            rel_cross, con_cross = self.crossing(rel_level, rel_ramp), self.crossing(level, con_ramp)
-            offset = separation if trial.after else -separation    # constrained crossing less related one
-            crossing = begin + max(rel_cross, con_cross - offset)   # the earlier edge starts at begin
-            rel_start, con_start = crossing - rel_cross, crossing + offset - con_cross
-            for start, pin, ramp in sorted([(con_start, trial.pin, con_ramp), (rel_start, trial.related, rel_ramp)]):
-                timeline.ramp(pin, start, ramp, 1 - timeline.levels[pin])
-            end = max(con_start + con_ramp, rel_start + rel_ramp)
             if trial.width:
                 back = rel_start + rel_ramp + settle
                 timeline.ramp(trial.related, back, rel_ramp, rel_level)

@@ -1,6 +1,7 @@
 import re
 
 import pytest
+from waveforms import crossings
 
 from spcorner.char import cell_groups, make_setup
 from spcorner.constraints import (PROBE_SHARE, PUSH_OUT, BracketError, CheckGroup, ProbeTimes, Table, Trial, bisect,
@@ -208,16 +209,6 @@ def test_pulse_trials_cover_both_stored_values_and_every_reset_state(checks):
     assert all(trial.timed_second for trial in clock[1].trials)
     reset = checks["pulse_RESET_B"].tables[0].trials
     assert len(reset) == 4 and all((trial.q, trial.expect) == (1, 0) for trial in reset)
-
-
-def crossings(text: str, node: str, level: float) -> list[float]:
-    block = re.search(rf"^v{node} {node} 0 pwl\((.*?)\+ \)", text, re.M | re.S).group(1)
-    points = [tuple(map(float, line.lstrip("+ ").split()[:2])) for line in block.splitlines() if line.strip()]
-    found = []
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        if (v0 - level) * (v1 - level) < 0:
-            found.append(t0 + (level - v0) / (v1 - v0) * (t1 - t0))
-    return found
 
 
 @pytest.mark.parametrize("separation", [0.15, -0.04])

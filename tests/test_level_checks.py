@@ -1,6 +1,7 @@
 import re
 
 import pytest
+from waveforms import crossings
 
 from spcorner.char import cell_groups, make_setup
 from spcorner.clockgate import State
@@ -183,16 +184,6 @@ def test_clock_gate_check_against_clk_falling_is_refused(checks):
 
 
 # DECKS
-
-def crossings(text: str, node: str, level: float) -> list[float]:
-    block = re.search(rf"^v{node} {node} 0 pwl\((.*?)\+ \)", text, re.M | re.S).group(1)
-    points = [tuple(map(float, line.lstrip("+ ").split()[:2])) for line in block.splitlines() if line.strip()]
-    found = []
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        if (v0 - level) * (v1 - level) < 0:
-            found.append(t0 + (level - v0) / (v1 - v0) * (t1 - t0))
-    return found
-
 
 @pytest.mark.parametrize("separation", [0.12, -0.03])
 def test_latch_setup_deck_times_q_from_d(checks, separation):
