@@ -347,16 +347,26 @@ release sets, a probe trial follows the releases with a clock rise, at both cloc
 threshold crossing follows each release's crossing by at least that pin's recovery time, at the
 fastest clock slew, so it is the earliest rise that the recovery tables allow. With the clock high
 at the releases, the clock falls as the later release crosses and rises no sooner than its least
-low pulse. The trial passes when both outputs take the data and their delays from the probe edge are
-within 10 % either way of their settled values. Those come from the trial at a relaxed separation
-with the probe two settling times after the releases. A probe at the recovery time of one clean
-release is up to 10 % slow by the recovery criterion itself, so the relaxed trial passes too. A
-reference taken with the probe at the recovery time would not do: in the hold table that probe
-follows whichever release its recovery time puts last, so it moved against its own reference and
-the written hold rose by up to 0.43 ns, the difference of the two recovery times, with no hazard in
-the cell. The recovery times and the least low pulse
-are bisected with their own groups' trials at the slews the probes need, seeded by the committed
-tables where those have the slew, so a non-sequential group needs nothing from another group's run.
+low pulse. The recovery times and the least low pulse are bisected with their own groups' trials at
+the slews the probes need, seeded by the committed tables where those have the slew, so a
+non-sequential group needs nothing from another group's run.
+
+The probe trial passes when both outputs take the data with a delay from the probe edge of at
+least 0.90 times the settled delay and at most 1.10 times the delay of the same trial at a relaxed
+separation. The settled delay comes from a relaxed separation with the probe two settling times
+after the releases. An early CK-Q is the hazard, and only the lower bound failed in the fresh
+review's probes (design review E2). The upper bound is the recovery rule, and the relaxed trial
+passes it by construction. Neither reference serves for both bounds. Against the settled delay
+alone, a probe at the recovery time is slow by the recovery rule's own allowance, and the first run
+of the hold group failed at every separation up to 5.21 ns (design review E4). Against the relaxed
+trial alone, the hold probe follows whichever release its recovery time puts last, so it moved
+against its reference, and a run of the hold group with that reference raised the hold by up to
+0.43 ns, the difference of the two recovery times, with no hazard in the cell.
+
+The clock stays still through the releases. A clock fall close to the later release, with the clock
+then held low, can need a longer setup (design review E1, 120.5 ps to about 219 ps at the smallest
+release slews in the fresh review's probes). Trials for it are not built, and the fragment's header
+says so.
 
 OpenSTA judges a non-sequential check, and the minimum pulse width of RESET_B and SET_B, only where
 the related pin carries a clock. An ordinary run without a clock on RESET_B says nothing about them.
