@@ -434,11 +434,55 @@ The arc groups took 3,737 decks (about 6,900 CPU s) and the checks 24,559 (about
 With no committed table every check entry starts from its neighbour, so a hold table of four trials
 costs about 30 decks an entry.
 
+After the probe trial (design review N3) the cell was characterised again in one ``make char`` run
+with eight workers, seeded by the committed tables as a rebuild is. Its tables other than the
+non-sequential setup came within 2.3 ps of the first run's. The groups other than the two
+non-sequential ones took 16,936 decks and 23,424 CPU s, and their decks came from the cache only
+where a non-sequential group's recovery bisections had run them first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - decks
+     - CPU s
+   * - ``clk``
+     - 196
+     - 821
+   * - ``async_RESET_B``, ``async_SET_B``
+     - 784, 784
+     - 2,664, 1,928
+   * - ``passive_CLK``, ``_D``, ``_RESET_B``, ``_SCD``, ``_SCE``, ``_SET_B``
+     - 280, 280, 224, 280, 280, 112
+     - 348, 317, 204, 309, 337, 165
+   * - ``capacitance``, ``leakage``
+     - 432, 85
+     - 506, 72
+   * - ``setup_D``, ``hold_D``
+     - 1,077, 1,575
+     - 1,293, 1,748
+   * - ``setup_SCD``, ``hold_SCD``
+     - 1,088, 1,745
+     - 1,338, 2,152
+   * - ``setup_SCE``, ``hold_SCE``
+     - 1,115, 1,726
+     - 1,341, 2,262
+   * - ``recovery_RESET_B``, ``removal_RESET_B``
+     - 891 (123 cached), 636
+     - 799, 662
+   * - ``recovery_SET_B``, ``removal_SET_B``
+     - 829 (118 cached), 639
+     - 837, 775
+   * - ``pulse_CLK``, ``pulse_RESET_B``, ``pulse_SET_B``
+     - 642 (8 cached), 616, 620
+     - 983, 908, 656
+
 On the merged library the off-grid gate passed its 22 points of this cell, among 63 passed and none
 failed. The worst error was -8.45 ps (-1.84 %, the SET_B pulse width at 0.95 ns) and the largest
 share -6.98 % (-1.44 ps, removal of RESET_B at 0.04 ns against CLK at 0.26 ns), inside the 5 ps
-floor. The non-sequential points read 133.28 ps (setup at 0.15 ns and 0.45 ns) and -110.76 ps (hold
-at 0.4 ns and 0.75 ns), each equal to its direct bisection within the resolution.
+floor. The non-sequential points read 144.51 ps against 143.60 ps bisected directly (setup at
+0.15 ns and 0.45 ns, 133.28 ps before the probe) and -110.76 ps against the same (hold at 0.4 ns and
+0.75 ns).
 
 Latches and the clock gate
 --------------------------
