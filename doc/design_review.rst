@@ -684,7 +684,7 @@ Q_N was the first output to fail in every case, so both outputs must be judged.
      - A probe at the recovery time after a clean release is itself up to 10 % slow by the recovery
        rule, and more after a toggled-in state (+11.3 % on Q_N in the helper's hold probe at +50 ps).
        Judged against the settled delay alone, the hold probe failed at every separation up to
-       5.21 ns in the project's first run of the group.
+       5.21 ns in a run of the group with that reference.
      - medium
      - The upper bound is taken against the same trial at a relaxed separation, whose probe stands
        at the same place after the later release, so the relaxed trial passes by construction.

@@ -357,8 +357,8 @@ separation. The settled delay comes from a relaxed separation with the probe two
 after the releases. An early CK-Q is the hazard, and only the lower bound failed in the fresh
 review's probes (design review E2). The upper bound is the recovery rule, and the relaxed trial
 passes it by construction. Neither reference serves for both bounds. Against the settled delay
-alone, a probe at the recovery time is slow by the recovery rule's own allowance, and the first run
-of the hold group failed at every separation up to 5.21 ns (design review E4). Against the relaxed
+alone, a probe at the recovery time is slow by the recovery rule's own allowance, and a run of the
+hold group with that reference failed at every separation up to 5.21 ns (design review E4). Against the relaxed
 trial alone, the hold probe follows whichever release its recovery time puts last, so it moved
 against its reference, and a run of the hold group with that reference raised the hold by up to
 0.43 ns, the difference of the two recovery times, with no hazard in the cell.
