@@ -438,7 +438,10 @@ After the probe trial (design review N3) the cell was characterised again in one
 with eight workers, seeded by the committed tables as a rebuild is. Its tables other than the
 non-sequential setup came within 2.3 ps of the first run's. The groups other than the two
 non-sequential ones took 16,936 decks and 23,424 CPU s, and their decks came from the cache only
-where a non-sequential group's recovery bisections had run them first.
+where a non-sequential group's recovery bisections had run them first. The two non-sequential
+groups, run again together in an empty build, gave the same tables with 3,365 decks and 2,762 CPU
+s, against 2,221 decks and 1,612 CPU s before the probe. So the cell took 20,301 decks and about
+26,190 CPU s.
 
 .. list-table::
    :header-rows: 1
@@ -476,6 +479,9 @@ where a non-sequential group's recovery bisections had run them first.
    * - ``pulse_CLK``, ``pulse_RESET_B``, ``pulse_SET_B``
      - 642 (8 cached), 616, 620
      - 983, 908, 656
+   * - ``nonseq_setup_SET_B``, ``nonseq_hold_SET_B``
+     - 1,760, 1,605 (18 cached)
+     - 1,592, 1,170
 
 On the merged library the off-grid gate passed its 22 points of this cell, among 63 passed and none
 failed. The worst error was -8.45 ps (-1.84 %, the SET_B pulse width at 0.95 ns) and the largest
