@@ -647,7 +647,12 @@ Q_N was the first output to fail in every case, so both outputs must be judged.
        0.0186 ns fall (offset -35 ps), 158.7 ps at 0.5164 ns (-115 ps), 189.5 ps at 1.263 ns
        (-170 ps) and about 219 ps at 2.5074 ns (about -230 ps), against the written 131.3 ps. With D
        equal to the released value, where no probe runs, 190.1 ps at 2.5074 ns. The hold moves by
-       1.8 ps at most.
+       1.8 ps at most. The clock-fall study (``make clock-fall-study``, 3,234 decks) found that a
+       2.5074 ns fall needs more than the written entry at each of the four grid points it ran, by
+       90, 36, 22 and 75 ps at release slews of 0.0186, 0.3294 and 2.5074 ns on both pins and of
+       2.5074 ns on SET_B with 0.0186 ns on RESET_B, for either data value. Its worst falls lie from
+       10 ps before to 380 ps after the SET_B crossing. A 0.0186 ns fall stays below the written
+       entry at all four.
      - high
      - Not built: release trials with the clock falling at offsets from the later release and held
        low, at the fastest and slowest clock slews, for both data values, with the worst offset

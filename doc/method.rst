@@ -364,9 +364,10 @@ against its reference, and a run of the hold group with that reference raised th
 0.43 ns, the difference of the two recovery times, with no hazard in the cell.
 
 The clock stays still through the releases. A clock fall close to the later release, with the clock
-then held low, can need a longer setup (design review E1, 120.5 ps to about 219 ps at the smallest
-release slews in the fresh review's probes). Trials for it are not built, and the fragment's header
-says so.
+then held low, can need a longer setup (design review E1). At the smallest release slews the fresh
+review's probes needed 120.5 ps with a 0.0186 ns fall and about 219 ps with a 2.5074 ns one, and the
+clock-fall study (``make clock-fall-study``) found the slow fall 22 to 90 ps above the written entry
+at each of its four grid points. Trials for it are not built, and the fragment's header says so.
 
 OpenSTA judges a non-sequential check, and the minimum pulse width of RESET_B and SET_B, only where
 the related pin carries a clock. An ordinary run without a clock on RESET_B says nothing about them.
