@@ -3,7 +3,7 @@ import re
 import pytest
 
 from spcorner.char import cell_groups, make_setup
-from spcorner.constraints import PROBE_SHARE, CheckGroup, Table, committed_checks
+from spcorner.constraints import PROBE_SHARE, CheckGroup, Table, Trial, committed_checks
 from spcorner.setup import Measures, Sequence, render
 from spcorner.sim import Runner
 
@@ -27,30 +27,22 @@ def committed_non_sequential(setup, timing_type):
     return float(block.group(1).split(",")[0])
 
 
-def release(setup, model, start, separation_ns, clock=None):
-    """SET_B released, then RESET_B separation_ns later at the smallest slew, and a clock edge after it.
-
-    clock is (offset from the RESET_B crossing in ns, slew in ns) of a CLK fall. Returns the sequence,
-    its measures and the RESET_B crossing.
-    """
-    sequence = Sequence(setup, model, setup.slews[0], setup.loads[0])
-    sequence.reach(start, model.both)
+def release(setup, group, start, separation_ns, fall):
+    """SET_B released, RESET_B separation_ns later, both at the smallest slew, as the group places them,
+    and CLK falling with its crossing offset ns from RESET_B's at slew ns, where fall is (offset, slew)."""
+    trial = next(trial for trial in group.tables[0].trials if trial.rule == "settle")
+    trial = Trial(tuple(sorted(start.items())), trial.q, trial.pin, trial.related, trial.after, trial.expect, trial.rule)
+    sequence = Sequence(setup, group.model, setup.slews[0], setup.loads[0])
+    sequence.reach(start, group.model.both)
     sequence.wait(setup.unit)
-    ramp = setup.ramp(setup.slews[0])
-    set_start = sequence.time
-    reset_start = set_start + separation_ns * 1e-9
-    sequence.timeline.ramp("SET_B", set_start, ramp, 1)
-    sequence.timeline.ramp("RESET_B", reset_start, ramp, 1)
-    crossing = reset_start + 0.5 * ramp
-    end = reset_start + ramp
-    if clock:
-        offset, slew = clock
-        clock_ramp = setup.ramp(slew)
-        fall = crossing + offset * 1e-9 - 0.5 * clock_ramp
-        sequence.timeline.ramp("CLK", fall, clock_ramp, 0)
-        end = max(end, fall + clock_ramp)
-    sequence.time = end + 2 * setup.settle(setup.loads[0])
-    return sequence, Measures(setup), crossing
+    slews = (setup.slews[0], setup.slews[0])
+    _, reset_start, end = group.place(sequence, trial, slews, separation_ns)
+    offset, slew = fall
+    ramp = setup.ramp(slew)
+    start = reset_start + group.crossing(0, group.ramps(slews)[1]) + offset * 1e-9 - group.crossing(1, ramp)
+    sequence.timeline.ramp("CLK", start, ramp, 0)
+    sequence.time = max(end, start + ramp) + 2 * setup.settle(setup.loads[0])
+    return sequence
 
 
 def final_levels(setup, runner, sequence, measures, name):
@@ -91,11 +83,10 @@ def test_a_release_at_120_ps_makes_the_probe_edge_short_of_its_settled_delay(sca
                    reason="design review E1, signoff/pending unbuilt:R7/non-seq-clock-fall")
 def test_a_slow_clock_fall_before_the_later_release_leaves_the_clear_in_place(scan):
     setup, groups, runner = scan
-    model = groups["nonseq_setup_SET_B"].model
     start = {"CLK": 1, "D": 1, "SCD": 0, "SCE": 0, "RESET_B": 0, "SET_B": 0}
     written = committed_non_sequential(setup, "non_seq_setup_rising")
-    sequence, measures, _ = release(setup, model, start, written, clock=(-0.15, 2.5074))
-    values = final_levels(setup, runner, sequence, measures, "e1")
+    sequence = release(setup, groups["nonseq_setup_SET_B"], start, written, (-0.15, 2.5074))
+    values = final_levels(setup, runner, sequence, Measures(setup), "e1")
     assert values["final_q"] < 0.1 * setup.corner.vdd and values["final_q_n"] > 0.9 * setup.corner.vdd
 
 
