@@ -12,7 +12,7 @@ CELLS = $(basename $(notdir $(wildcard cells/*.toml)))
 INSTALLED = $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 
 .PHONY: all merge char frag sample test check check-cells signoff faults pending bench install promote clean \
-	check-energy check-offgrid check-offgrid-energy check-power other-output-load clock-fall-study mep check-mep kit-histograms
+	check-energy check-offgrid check-offgrid-delay check-offgrid-energy check-power index-study other-output-load clock-fall-study mep check-mep kit-histograms
 
 all: merge
 
@@ -84,6 +84,15 @@ check-offgrid: $(INSTALLED)
 	$(PYTHON) -m spcorner.offgrid --corner tt_1p20V_25C --lib $(BUILD)/lib/spcorner_sg13g2_tt_1p20V_25C.lib \
 		--points tests/cases/checks/offgrid.toml --build $(BUILD) -j $(JOBS)
 
+# Own gate: delay and slew read by OpenSTA at fixed off-grid points against direct runs
+check-offgrid-delay: $(INSTALLED)
+	$(PYTHON) -m spcorner.offgrid_delay --corner tt_1p20V_25C --lib $(BUILD)/lib/spcorner_sg13g2_tt_1p20V_25C.lib \
+		--points tests/cases/delay/offgrid.toml --points tests/cases/delay/review.toml --build $(BUILD) -j $(JOBS)
+
+# The study that places the delay index points; it rewrites spcorner/index.toml and reports/index_study.md
+index-study: $(INSTALLED)
+	$(PYTHON) tools/index_study.py -j $(JOBS) --build $(BUILD)
+
 # Own gate: internal energy read from the library at fixed off-grid points against direct runs
 check-offgrid-energy: $(INSTALLED)
 	$(PYTHON) -m spcorner.offgrid_energy --corner tt_1p20V_25C --lib $(BUILD)/lib/spcorner_sg13g2_tt_1p20V_25C.lib \
@@ -96,7 +105,7 @@ mep: $(INSTALLED)
 check-mep: $(INSTALLED)
 	$(SPCORNER) mep-check -j $(JOBS) --build $(BUILD)
 
-check: install test check-cells sample merge check-offgrid-energy check-power check-energy check-offgrid check-mep pending
+check: install test check-cells sample merge check-offgrid-delay check-offgrid-energy check-power check-energy check-offgrid check-mep pending
 	$(MAKE) signoff
 	$(MAKE) kit-histograms
 	$(MAKE) faults

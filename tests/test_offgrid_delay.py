@@ -1,0 +1,113 @@
+from pathlib import Path
+
+import pytest
+
+from spcorner.offgrid_delay import GateError, PointError, parse_dcalc, read_points, sta_value, within
+
+CASES = Path(__file__).parent / "cases" / "delay"
+
+POINT = """
+[[point]]
+cell = "sg13g2_dfrbp_2"
+pin = "Q"
+related_pin = "CLK"
+timing_type = "rising_edge"
+table = "cell_rise"
+slew = 0.05
+load = 0.01
+"""
+
+
+def write(tmp_path, text):
+    path = tmp_path / "points.toml"
+    path.write_text(text)
+    return path
+
+
+# POINT LISTS
+def test_committed_point_lists_read():
+    for path in sorted(CASES.glob("*.toml")):
+        assert read_points(path)
+
+
+def test_missing_point_list_fails_naming_it(tmp_path):
+    with pytest.raises(GateError, match="nothere.toml not found"):
+        read_points(tmp_path / "nothere.toml")
+
+
+def test_garbled_point_list_fails_naming_it(tmp_path):
+    path = write(tmp_path, POINT + "slew = = 3\n")
+    with pytest.raises(GateError, match="points.toml"):
+        read_points(path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('table = "cell_rise"', 'table = "rise_power"', "names table rise_power"),
+    ("slew = 0.05", "slew = 0", "positive slew"),
+    ("load = 0.01", "load = -0.01", "positive load"),
+    ('timing_type = "rising_edge"\n', "", "lacks timing_type"),
+    ('pin = "Q"', 'pin = "Q"\nwhen = ""', "empty or non-text when"),
+    ('pin = "Q"', 'pin = "Q"\nweight = 2', "unknown keys weight"),
+])
+def test_bad_point_fails(tmp_path, old, new, message):
+    with pytest.raises(GateError, match=message):
+        read_points(write(tmp_path, POINT.replace(old, new)))
+
+
+# BOUND
+def test_bound_is_five_percent_above_forty_picoseconds():
+    assert within(0.1 * 1.0499, 0.1)
+    assert not within(0.1 * 1.0501, 0.1)
+    assert not within(0.1 * 0.9499, 0.1)
+
+
+def test_bound_is_two_picoseconds_below_forty():
+    assert within(0.020 + 0.001999, 0.020)
+    assert not within(0.020 + 0.002001, 0.020)
+    assert not within(0.020 - 0.002001, 0.020)
+
+
+# OPENSTA'S REPORT
+def test_report_of_two_whens_parses_both_arc_sets():
+    arcs = parse_dcalc((CASES / "dcalc_two_whens.txt").read_text())["p7"]
+    assert [arc["edge"] for arc in arcs] == ["rise", "fall", "rise", "fall"]
+    assert [arc["slew"] for arc in arcs if arc["edge"] == "fall"] == [0.041029, 0.041093]
+    assert arcs[1]["tables"][1][(0.0186, 0.001)] == 0.030462
+
+
+@pytest.mark.parametrize("first, second", [(0.030462, 0.030342), (0.030342, 0.030462)])
+def test_arc_is_the_one_whose_printed_entries_are_the_table(first, second):
+    arcs = parse_dcalc((CASES / "dcalc_two_whens.txt").read_text())["p7"]
+    point = {"cell": "c", "pin": "Q_N", "related_pin": "CLK", "timing_type": "rising_edge", "table": "fall_transition"}
+    table = {(0.0186, 0.001): first, (0.0186, 0.0234): 0.096613, (0.0966, 0.001): 0.030385, (0.0966, 0.0234): 0.096497}
+    other = {(0.0186, 0.001): 0.030342, (0.0186, 0.0234): 0.096513, (0.0966, 0.001): 0.030477, (0.0966, 0.0234): 0.096523}
+    wanted = table if first == 0.030462 else other
+    expected = 0.041029 if first == 0.030462 else 0.041093
+    assert sta_value(arcs, point, wanted) == expected
+
+
+def test_no_arc_holding_the_table_fails():
+    arcs = parse_dcalc((CASES / "dcalc_two_whens.txt").read_text())["p7"]
+    point = {"cell": "c", "pin": "Q_N", "related_pin": "CLK", "timing_type": "rising_edge", "table": "fall_transition"}
+    with pytest.raises(PointError, match="no arcs"):
+        sta_value(arcs, point, {(0.0186, 0.001): 0.5})
+
+
+def test_clear_and_preset_are_told_apart_by_edge():
+    arcs = parse_dcalc((CASES / "dcalc_clear_preset.txt").read_text())["p11"]
+    rises = [arc for arc in arcs if arc["edge"] == "rise"]
+    falls = [arc for arc in arcs if arc["edge"] == "fall"]
+    assert len(rises) == 1 and len(falls) == 1
+    point = {"cell": "c", "pin": "Q", "related_pin": "RESET_B", "timing_type": "clear", "table": "cell_fall"}
+    assert sta_value(arcs, point, falls[0]["tables"][0]) == falls[0]["delay"]
+
+
+@pytest.mark.parametrize("cut, message", [
+    (lambda text: text.replace("SPCORNER END p7\n", ""), "ends before the point does"),
+    (lambda text: text.replace("Slew = 0.041029", "Slew = 0.04x"), "unparsed line"),
+    (lambda text: text.replace("0.018600 | 0.230041     0.312970", "0.018600 | 0.230041"), "fits no index"),
+    (lambda text: "SPCORNER UNREAD p1 CLK\n" + text, "could not read"),
+])
+def test_garbled_report_fails(cut, message):
+    with pytest.raises(GateError, match=message):
+        parse_dcalc(cut((CASES / "dcalc_two_whens.txt").read_text()))
