@@ -47,7 +47,7 @@ First review
      - low
      - New corners enter the lock after the minimal-energy-point study.
      - the study has chosen them (``corners.toml``); they enter the lock with their libraries:
-       ``unbuilt:R4/tt_0p30V_25C``, ``unbuilt:R4/tt_0p50V_25C``
+       ``spcorner:liberty:tt_0p30V_25C/present``, ``spcorner:liberty:tt_0p50V_25C/present``
    * - 5
      - The MEP hand check counted every node instead of the rising ones, a factor of two.
      - medium
@@ -143,7 +143,7 @@ First review
      - Maximum step, settling windows and priming gaps scale with the corner's delay scale
        (``Setup.unit``).
      - ``tests/test_constraints.py::test_slews_steps_and_windows_scale_with_the_corner_but_resolution_does_not``;
-       only the nominal corner runs so far: ``unbuilt:R4/tt_0p30V_25C``
+       only the nominal corner runs so far: ``spcorner:liberty:tt_0p30V_25C/present``
    * - L1
      - Wire net tables are the project's own inputs.
      - low
@@ -235,7 +235,7 @@ were those two documents, read in full. Rows M1 to M10 are its findings.
      - high
      - At the low corners subtract C VDD times each output's measured swing, and leakage piecewise
        (the state before the edge, then the settled state after it).
-     - not built: ``unbuilt:R4/tt_0p30V_25C``. At 1.2 V signoff's energy items agree within 0.1 %.
+     - not built: ``spcorner:liberty:tt_0p30V_25C/present``. At 1.2 V signoff's energy items agree within 0.1 %.
    * - M2
      - The Q_N share (X1 less X2) is small and can be negative, and equal loads never test that the
        shares add up when Q and Q_N carry different loads. An edge that moves only one output would
@@ -258,14 +258,14 @@ were those two documents, read in full. Rows M1 to M10 are its findings.
      - high
      - Every measured window now ends with a ``FIND`` of each output, and an output off its rail
        there is *no transition*, which stops the cell. Windows sized per cell are for the low corners.
-     - every ``clk`` and ``async`` deck of ``make sample``; low corners: ``unbuilt:R4/tt_0p30V_25C``
+     - every ``clk`` and ``async`` deck of ``make sample``; low corners: ``spcorner:liberty:tt_0p30V_25C/present``
    * - M5
      - The leakage hold scales with k, but stack-node settling follows off-currents, so at a cold or
        low corner the 1 % drift rule may stop a cell.
      - medium
      - At 1.2 V the slowest state measured had settled by 30 us of the 50 us hold. An adaptive hold
        is for the low corners.
-     - ``tests/test_flipflop.py::test_leakage_that_still_drifts_fails``; ``unbuilt:R4/tt_0p30V_25C``
+     - ``tests/test_flipflop.py::test_leakage_that_still_drifts_fails``; ``spcorner:liberty:tt_0p30V_25C/present``
    * - M6
      - A 20 ps maximum step may be coarse for the fastest arcs at 1.2 V.
      - medium
