@@ -12,7 +12,8 @@ CELLS = $(basename $(notdir $(wildcard cells/*.toml)))
 INSTALLED = $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 
 .PHONY: all merge char frag sample test check check-cells signoff faults pending bench install promote clean \
-	check-energy check-offgrid check-offgrid-energy check-power other-output-load clock-fall-study mep check-mep kit-histograms
+	check-energy check-offgrid check-offgrid-energy check-power other-output-load clock-fall-study mep check-mep kit-histograms \
+	corners-report check-corners-report check-map
 
 all: merge
 
@@ -89,14 +90,24 @@ check-offgrid-energy: $(INSTALLED)
 	$(PYTHON) -m spcorner.offgrid_energy --corner tt_1p20V_25C --lib $(BUILD)/lib/spcorner_sg13g2_tt_1p20V_25C.lib \
 		--points tests/cases/energy/offgrid.toml --build $(BUILD) -j $(JOBS)
 
-# The minimal-energy-point sweep; it rewrites corners.toml and reports/mep.*
+# The minimal-energy-point sweep; it rewrites corners.toml and reports/mep.*, then the corner report
 mep: $(INSTALLED)
 	$(SPCORNER) mep -j $(JOBS) --build $(BUILD)
+	$(PYTHON) tools/corner_report.py --corners corners.toml --out reports/corners.md
+
+corners-report: $(INSTALLED)
+	$(PYTHON) tools/corner_report.py --corners corners.toml --out reports/corners.md
+
+# The committed corner report must equal one regenerated from corners.toml
+check-corners-report: $(INSTALLED)
+	mkdir -p $(BUILD)
+	$(PYTHON) tools/corner_report.py --corners corners.toml --out $(BUILD)/corners.md
+	diff reports/corners.md $(BUILD)/corners.md
 
 check-mep: $(INSTALLED)
 	$(SPCORNER) mep-check -j $(JOBS) --build $(BUILD)
 
-check: install test check-cells sample merge check-offgrid-energy check-power check-energy check-offgrid check-mep pending
+check: install test check-cells check-corners-report sample merge check-offgrid-energy check-power check-energy check-offgrid check-mep pending
 	$(MAKE) signoff
 	$(MAKE) kit-histograms
 	$(MAKE) faults

@@ -9,7 +9,7 @@ from pathlib import Path
 from tqdm import tqdm
 
 from . import clockgate, constraints, flipflop, latch, level_checks
-from .corners import load as load_corner
+from .corners import MODEL_RANGE_C, load as load_corner
 from .grid import CharError
 from .kit import KitError, open_kit
 from .liberty import write_fragment, write_fragment_file
@@ -43,6 +43,10 @@ def clock_gate_groups(setup) -> list:
     return found + level_checks.groups(setup, clockgate.ClockGate.from_cell(setup.cell), setup.committed)
 
 
+# Parts of a description in the order tools/describe_cell.py writes them
+PARTS = ("name", "kind", "ports", "pg_pin", "pin", "state", "arc", "internal_power", "leakage_power")
+STATE_PARTS = {"flip_flop": "ff", "latch": "latch", "clock_gate": "statetable"}
+
 BUILDERS = {"flip_flop": flip_flop_groups, "latch": latch_groups, "clock_gate": clock_gate_groups}
 CRITERIA = {"flip_flop": constraints.CRITERIA, **level_checks.CRITERIA}
 
@@ -55,6 +59,12 @@ def read_cell(name: str, folder: Path = ROOT / "cells") -> dict:
         cell = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise CharError(f"{path}: {error}") from None
+    state = STATE_PARTS.get(cell.get("kind"))
+    wanted = [state if part == "state" else part for part in PARTS if part != "state" or state]
+    missing = [part for part in wanted if part not in cell]
+    if missing:
+        raise CharError(f"{path}: the description has no {', '.join(missing)}; it was cut short or edited, "
+                        "so regenerate it with tools/describe_cell.py")
     if cell.get("name") != name:
         raise CharError(f"{path} describes {cell.get('name')!r}, not {name}")
     return cell
@@ -72,7 +82,7 @@ def grid_for(kit, corner) -> tuple[list[float], list[float]]:
 
 def make_setup(cell_name: str, corner_name: str, root: Path = ROOT, kit=None) -> Setup:
     kit = kit or open_kit()
-    corner = load_corner(corner_name, root / "corners.toml")
+    corner = load_corner(corner_name, root / "corners.toml", kit.highest_supply)
     cell = read_cell(cell_name, root / "cells")
     slews, loads = grid_for(kit, corner)
     committed = root / "lib" / corner_name / f"{cell_name}.lib"
@@ -139,9 +149,17 @@ def group_names(cell_name: str, corner_name: str, root: Path = ROOT) -> list[str
     return [group.name for group in cell_groups(make_setup(cell_name, corner_name, root))]
 
 
+def extrapolation_line(corner) -> str:
+    low, high = MODEL_RANGE_C
+    return (f"{corner.name}: {corner.temp:g} C lies outside the device models' {low:g} C to {high:g} C range, "
+            "so every figure at this corner is model extrapolation")
+
+
 def characterise(cell_name: str, corner_name: str, build: Path, jobs: int = 1, only: str | None = None,
                  root: Path = ROOT, log=print) -> list[Path]:
     setup = make_setup(cell_name, corner_name, root)
+    if setup.corner.extrapolated:
+        log(extrapolation_line(setup.corner))
     groups = cell_groups(setup)
     if only:
         names = [group.name for group in groups]
@@ -177,7 +195,7 @@ def characterise(cell_name: str, corner_name: str, build: Path, jobs: int = 1, o
 
 def write_cell(cell_name: str, corner_name: str, build: Path, root: Path = ROOT) -> Path:
     kit = open_kit()
-    corner = load_corner(corner_name, root / "corners.toml")
+    corner = load_corner(corner_name, root / "corners.toml", kit.highest_supply)
     cell = read_cell(cell_name, root / "cells")
     setup = make_setup(cell_name, corner_name, root, kit)
     expected = [group.name for group in cell_groups(setup)]

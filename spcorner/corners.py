@@ -6,6 +6,9 @@ from pathlib import Path
 
 NAME_RE = re.compile(r"^(tt|ss|ff|sf|fs)_(\d+)p(\d+)V_(m?)(\d+)C$")
 MODEL_RANGE_C = (-40.0, 125.0)
+# Table slews are kept in 1 fs steps. At this scale the kit's smallest slew (18.6 ps) becomes 186 fs,
+# which the rounding moves by at most 0.27 %; below 2.7e-5 it rounds to zero and ngspice stops.
+MIN_SCALE = 0.01
 
 
 class CornerError(ValueError):
@@ -55,20 +58,23 @@ def corner_name(process: str, millivolts: int, temp: int) -> str:
 NOMINAL = parse_name("tt_1p20V_25C")
 
 
-def load(name: str, table: Path | None = None) -> Corner:
-    """The named corner; its delay scale comes from corners.toml where listed."""
+def load(name: str, table: Path | None = None, highest: tuple[int, str] | None = None) -> Corner:
+    """The named corner; its delay scale comes from corners.toml where listed.
+
+    highest is the kit's highest Liberty supply in millivolts and the file that gives it.
+    """
     corner = parse_name(name)
     if corner.name == NOMINAL.name:
         return corner
     if table is None or not table.exists():
         raise CornerError(f"corner '{name}' is not the nominal one and {table} does not exist")
-    scales = read_table(table)
+    scales = read_table(table, highest)
     if name not in scales:
         raise CornerError(f"corner '{name}' is not listed in {table}")
     return parse_name(name, scales[name])
 
 
-def read_table(table: Path) -> dict[str, float]:
+def read_table(table: Path, highest: tuple[int, str] | None = None) -> dict[str, float]:
     """Delay scale per corner from corners.toml; every entry is checked, not only the one asked for."""
     try:
         entries = tomllib.loads(table.read_text())
@@ -100,6 +106,9 @@ def read_table(table: Path) -> dict[str, float]:
         millivolts = entry.get("millivolts", corner.millivolts)
         if isinstance(millivolts, bool) or millivolts != corner.millivolts:
             raise CornerError(f"{where}: millivolts = {millivolts!r} does not match the name's {corner.millivolts}")
+        if highest and corner.millivolts > highest[0]:
+            raise CornerError(f"{where}: {corner.vdd:g} V is above {highest[0] / 1000:g} V, the highest supply of "
+                              f"the kit's Liberty corners ({highest[1]})")
     return scales
 
 
@@ -110,6 +119,9 @@ def check_scale(scale, where: str) -> float:
         raise CornerError(f"{where}: scale = {scale!r} is not a number")
     if not math.isfinite(scale) or scale <= 0:
         raise CornerError(f"{where}: scale = {scale!r} must be a finite number above zero")
+    if scale < MIN_SCALE:
+        raise CornerError(f"{where}: scale = {scale!r} is below {MIN_SCALE:g}, under which the decks' 1 fs slew "
+                          "steps round the smallest slews out of shape")
     return float(scale)
 
 

@@ -121,6 +121,21 @@ class Kit:
     def units(self) -> dict:
         return read_units(self.liberty())
 
+    @cached_property
+    def liberty_supplies(self) -> dict[str, float]:
+        """nom_voltage of every Liberty corner the kit ships, by file name."""
+        folder = self.base / STDCELL / "lib"
+        paths = sorted(folder.glob("sg13g2_stdcell_*.lib"))
+        if not paths:
+            raise KitError(f"no kit Liberty (sg13g2_stdcell_*.lib) in {folder}")
+        return {path.name: read_nominal_voltage(path) for path in paths}
+
+    @property
+    def highest_supply(self) -> tuple[int, str]:
+        """The highest supply of the kit's Liberty corners, in millivolts, and the file that gives it."""
+        name, volts = max(self.liberty_supplies.items(), key=lambda item: (item[1], item[0]))
+        return round(volts * 1000), name
+
     def template(self, name: str) -> list[list[float]]:
         """The index vectors of one of the kit Liberty's table templates."""
         templates = read_header(self.liberty())[1]
@@ -249,6 +264,23 @@ def read_header(path: Path) -> tuple[dict, dict]:
             templates[str(group.args[0])] = indices
     _HEADERS[path] = (values, templates)
     return values, templates
+
+
+def read_nominal_voltage(path: Path) -> float:
+    """nom_voltage from the library group of a kit Liberty, ahead of its first cell."""
+    text = path.read_text()
+    cut = re.search(r"^\s*cell\s*\(", text, re.M)
+    head = text[: cut.start()] if cut else text
+    found = re.findall(r"^\s*nom_voltage\s*:\s*([^;\n]*);", head, re.M)
+    if len(found) != 1:
+        raise KitError(f"{path}: header gives nom_voltage {len(found)} times, not once")
+    try:
+        volts = float(found[0])
+    except ValueError:
+        raise KitError(f"{path}: header nom_voltage is not a number: {found[0]!r}") from None
+    if not volts > 0:
+        raise KitError(f"{path}: header nom_voltage {volts:g} is not above zero")
+    return volts
 
 
 def read_units(path: Path) -> dict[str, str]:

@@ -1,4 +1,5 @@
 import argparse
+import math
 import re
 import sys
 import textwrap
@@ -7,6 +8,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from .corners import CornerError, parse_name
 from .kit import HEADER_KEYS, UNIT_KEYS, KitError, open_kit
 from .liberty import INDENT, LibertyError, library_text, write_fragment_file
 
@@ -28,6 +30,8 @@ class Fragment:
     templates: dict[str, tuple] = field(default_factory=dict)
     template_texts: dict[str, str] = field(default_factory=dict)
     cells: dict[str, str] = field(default_factory=dict)
+    voltages: list[tuple[str, str]] = field(default_factory=list)       # where, value
+    temperatures: list[tuple[str, str]] = field(default_factory=list)
 
 
 # SPLITTING
@@ -129,6 +133,17 @@ def read_fragment(path: Path, library_name: str) -> Fragment:
     for attribute in library.attributes:
         if attribute.name != "comment":
             fragment.attributes.setdefault(attribute.name, []).append(str(attribute.value))
+        if attribute.name == "nom_voltage":
+            fragment.voltages.append(("nom_voltage", str(attribute.value)))
+        elif attribute.name == "nom_temperature":
+            fragment.temperatures.append(("nom_temperature", str(attribute.value)))
+        elif attribute.name == "voltage_map" and len(attribute.value) == 2 and str(attribute.value[1]) != "0":
+            fragment.voltages.append((f"voltage_map of {attribute.value[0]}", str(attribute.value[1])))
+    for conditions in library.get_groups("operating_conditions"):
+        label = f"operating_conditions ({' '.join(map(str, conditions.args))})"
+        for name, found in (("voltage", fragment.voltages), ("temperature", fragment.temperatures)):
+            for value in conditions.get_attributes(name):
+                found.append((f"{label} {name}", str(value)))
     for parsed in library.groups:
         name = str(parsed.args[0]).strip('"') if parsed.args else ""
         if parsed.group_name in TEMPLATE_GROUPS:
@@ -168,6 +183,21 @@ def check_header(first: Fragment, other: Fragment):
     for name in sorted(set(first.header_groups) | set(other.header_groups)):
         if first.header_groups.get(name) != other.header_groups.get(name):
             raise MergeError(f"{first.path} and {other.path} differ in {name}")
+
+
+def check_corner(fragment: Fragment, corner):
+    """Supply and temperature of one fragment against the corner it is merged into."""
+    for label, found, expected, unit in (("nom_voltage", fragment.voltages, corner.vdd, "V"),
+                                         ("nom_temperature", fragment.temperatures, corner.temp, "C")):
+        if not any(where == label for where, _ in found):
+            raise MergeError(f"{fragment.path}: {label} is missing, corner {corner.name} is at {expected:g} {unit}")
+        for where, value in found:
+            try:
+                equal = math.isclose(float(value), expected, rel_tol=1e-9, abs_tol=1e-9)
+            except ValueError:
+                equal = False
+            if not equal:
+                raise MergeError(f"{fragment.path}: {where} is {value}, corner {corner.name} is at {expected:g} {unit}")
 
 
 def check_kit_header(fragment: Fragment, kit_header: dict):
@@ -214,6 +244,10 @@ def merge_fragments(paths: list[Path], corner_name: str, wire_load: str | None =
     """One library from a corner's fragments; kit_header holds the kit's units and thresholds."""
     if not paths:
         raise MergeError(f"no fragments given for corner {corner_name}")
+    try:
+        corner = parse_name(corner_name)
+    except CornerError as error:
+        raise MergeError(str(error)) from None
     library_name = f"spcorner_sg13g2_{corner_name}"
     fragments = [read_fragment(Path(path), library_name) for path in paths]
     first = fragments[0]
@@ -222,6 +256,7 @@ def merge_fragments(paths: list[Path], corner_name: str, wire_load: str | None =
     cells: dict[str, tuple] = {}
     comments: list[str] = []
     for fragment in fragments:
+        check_corner(fragment, corner)
         check_kit_header(fragment, kit_header)
         check_header(first, fragment)
         for name, definition in fragment.templates.items():

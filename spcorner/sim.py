@@ -149,6 +149,15 @@ def entry_digest(key: str, content: dict) -> str:
     return hashlib.sha256((key + "\n" + json.dumps(content, sort_keys=True)).encode()).hexdigest()
 
 
+def remove_runs(runs: Path):
+    shutil.rmtree(runs, ignore_errors=True)
+    # Another process may still hold its own folder in build/run, so only an empty one goes.
+    try:
+        runs.parent.rmdir()
+    except OSError:
+        pass
+
+
 class Runner:
     """Runs decks in a pool of workers, one run folder each, with a content cache."""
 
@@ -168,7 +177,7 @@ class Runner:
         self.environment_key = self._environment_key()
         self.simulated = 0
         self.cached = 0
-        atexit.register(shutil.rmtree, self.runs, ignore_errors=True)
+        atexit.register(remove_runs, self.runs)
 
     def _environment_key(self) -> str:
         files = [self.kit.netlist, self.kit.spiceinit] + self.kit.model_files() + self.kit.osdi()

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from spcorner.corners import CornerError, corner_name, load, parse_name
+from spcorner.corners import MIN_SCALE, CornerError, corner_name, load, parse_name
 
 
 # NAMES
@@ -98,3 +98,49 @@ def test_wrong_shape_names_file(tmp_path, text, message):
     with pytest.raises(CornerError, match=re.escape(message)) as caught:
         load("tt_0p30V_25C", path)
     assert str(path) in str(caught.value)
+
+
+# LIMITS
+
+KIT_HIGHEST = (1650, "sg13g2_stdcell_fast_1p65V_m40C.lib")
+
+
+@pytest.mark.parametrize("name, refused", [("tt_1p65V_25C", False), ("tt_1p66V_25C", True), ("tt_5p00V_25C", True)])
+def test_supply_above_the_kits_highest_is_refused(tmp_path, name, refused):
+    path = corners_file(tmp_path, f'[[corner]]\nname = "{name}"\nscale = 0.5\n')
+    if not refused:
+        assert load(name, path, KIT_HIGHEST).millivolts <= 1650
+        return
+    with pytest.raises(CornerError, match=re.escape(f"{path}: corner '{name}': ")) as caught:
+        load(name, path, KIT_HIGHEST)
+    assert "above 1.65 V, the highest supply of the kit's Liberty corners (sg13g2_stdcell_fast_1p65V_m40C.lib)" \
+        in str(caught.value)
+
+
+def test_another_entry_above_the_kit_is_refused_too(tmp_path):
+    path = corners_file(tmp_path, GOOD_ENTRY + '[[corner]]\nname = "tt_1p80V_25C"\nscale = 0.5\n')
+    with pytest.raises(CornerError, match="corner 'tt_1p80V_25C': 1.8 V is above 1.65 V"):
+        load("tt_0p30V_25C", path, KIT_HIGHEST)
+
+
+@pytest.mark.parametrize("scale, refused", [(MIN_SCALE, False), (MIN_SCALE * 0.999, True), (1e-9, True)])
+def test_scale_just_below_the_least_is_refused(tmp_path, scale, refused):
+    path = corners_file(tmp_path, f'[[corner]]\nname = "ff_1p32V_m40C"\nscale = {scale!r}\n')
+    if not refused:
+        assert load("ff_1p32V_m40C", path).scale == scale
+        return
+    with pytest.raises(CornerError, match=re.escape(f"{path}: corner 'ff_1p32V_m40C': scale = {scale!r} is below 0.01")):
+        load("ff_1p32V_m40C", path)
+
+
+def test_least_scale_keeps_every_slew_of_the_kit_grid():
+    from spcorner.char import grid_for
+    from spcorner.kit import open_kit
+
+    kit = open_kit()
+    nominal, _ = kit.template("TIMING_DELAY_7x7ds1")
+    slews, _ = grid_for(kit, parse_name("ff_1p32V_m40C", MIN_SCALE))
+    assert all(abs(slew / (nominal_slew * MIN_SCALE) - 1) < 0.003 for slew, nominal_slew in zip(slews, nominal))
+    # the rounding that made ngspice stop: the smallest slew is gone below 2.7e-5
+    assert grid_for(kit, parse_name("ff_1p32V_m40C", 2.7e-5))[0][0] > 0
+    assert grid_for(kit, parse_name("ff_1p32V_m40C", 2.6e-5))[0][0] == 0

@@ -141,3 +141,44 @@ def test_continued_subckt_line_keeps_every_port(tmp_path):
     subckts = parse_subckts(path)
     assert subckts["two_port"].splitlines()[0].split()[2:] == ["A", "Y", "VDD", "VSS"]
     assert "l=130n" in subckts["two_port"].splitlines()[1]
+
+
+# SUPPLIES OF THE KIT'S LIBERTY CORNERS
+
+def kit_with_libraries(tmp_path, texts: dict[str, str]) -> Kit:
+    folder = tmp_path / KIT / "libs.ref/sg13g2_stdcell/lib"
+    folder.mkdir(parents=True)
+    for name, text in texts.items():
+        (folder / name).write_text(text)
+    return Kit(root=tmp_path, name=KIT)
+
+
+def library(volts: str) -> str:
+    return f"library (x) {{\n  nom_voltage : {volts};\n  cell (a) {{\n    nom_voltage : 9;\n  }}\n}}\n"
+
+
+def test_highest_supply_is_the_greatest_of_the_kits_corners(tmp_path):
+    for order in (("1.65", "1.08"), ("1.08", "1.65")):
+        kit = kit_with_libraries(tmp_path / "_".join(order), {"sg13g2_stdcell_a.lib": library(order[0]),
+                                                                  "sg13g2_stdcell_b.lib": library(order[1])})
+        highest = "sg13g2_stdcell_a.lib" if order[0] == "1.65" else "sg13g2_stdcell_b.lib"
+        assert kit.highest_supply == (1650, highest)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("library (x) {\n  cell (a) {\n  }\n}\n", "header gives nom_voltage 0 times, not once"),
+    ("library (x) {\n  nom_voltage : 1.2;\n  nom_voltage : 1.3;\n}\n", "header gives nom_voltage 2 times, not once"),
+    (library("high"), "header nom_voltage is not a number: 'high'"),
+    (library("0"), "header nom_voltage 0 is not above zero"),
+], ids=["missing", "twice", "garbled", "zero"])
+def test_bad_nominal_voltage_names_the_file(tmp_path, text, message):
+    kit = kit_with_libraries(tmp_path, {"sg13g2_stdcell_typ_1p20V_25C.lib": library("1.2"),
+                                        "sg13g2_stdcell_bad.lib": text})
+    with pytest.raises(KitError, match=re.escape(f"{kit.base}/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_bad.lib: {message}")):
+        kit.highest_supply
+
+
+def test_kit_without_liberty_fails_naming_the_folder(tmp_path):
+    kit = kit_with_libraries(tmp_path, {})
+    with pytest.raises(KitError, match=re.escape(f"no kit Liberty (sg13g2_stdcell_*.lib) in {kit.base}")):
+        kit.highest_supply

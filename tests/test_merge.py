@@ -84,20 +84,40 @@ def test_template_with_other_indices_is_refused(pair):
         merge_fragments(pair, "tt_0p30V_25C", kit_header=KIT)
 
 
-def test_other_nominal_voltage_is_refused(pair):
+def test_other_nominal_process_is_refused(pair):
     first, second = pair
-    second.write_text(second.read_text().replace("  nom_voltage : 0.3;", "  nom_voltage : 0.31;"))
-    with pytest.raises(MergeError, match=f"{first} and {second} differ in nom_voltage: 0.3 against 0.31"):
+    second.write_text(second.read_text().replace("  nom_process : 1;", "  nom_process : 2;"))
+    with pytest.raises(MergeError, match=f"{first} and {second} differ in nom_process: 1 against 2"):
         merge_fragments([first, second], "tt_0p30V_25C", kit_header=KIT)
-    with pytest.raises(MergeError, match=f"{second} and {first} differ in nom_voltage: 0.31 against 0.3"):
+    with pytest.raises(MergeError, match=f"{second} and {first} differ in nom_process: 2 against 1"):
         merge_fragments([second, first], "tt_0p30V_25C", kit_header=KIT)
 
 
-def test_other_operating_conditions_are_refused(pair):
+@pytest.mark.parametrize("old, new, message", [
+    ("  nom_voltage : 0.3;", "  nom_voltage : 0.31;", "nom_voltage is 0.31, corner tt_0p30V_25C is at 0.3 V"),
+    ("  nom_voltage : 0.3;", "  nom_voltage : 0.2999;", "nom_voltage is 0.2999, corner tt_0p30V_25C is at 0.3 V"),
+    ("  nom_temperature : 25;", "  nom_temperature : 26;", "nom_temperature is 26, corner tt_0p30V_25C is at 25 C"),
+    ("    temperature : 25;", "    temperature : 26;",
+     "operating_conditions (tt_0p30V_25C) temperature is 26, corner tt_0p30V_25C is at 25 C"),
+    ("    voltage : 0.3;", "    voltage : 1.2;", "operating_conditions (tt_0p30V_25C) voltage is 1.2, corner tt_0p30V_25C is at 0.3 V"),
+    ("voltage_map (VDD, 0.3);", "voltage_map (VDD, 0.5);", "voltage_map of VDD is 0.5, corner tt_0p30V_25C is at 0.3 V"),
+    ("  nom_temperature : 25;\n", "", "nom_temperature is missing, corner tt_0p30V_25C is at 25 C"),
+], ids=["voltage above", "voltage below", "temperature", "conditions temperature", "conditions voltage", "voltage map",
+        "no temperature"])
+def test_fragment_off_the_corner_is_refused_in_either_order(pair, old, new, message):
     first, second = pair
-    second.write_text(second.read_text().replace("    temperature : 25;", "    temperature : 26;"))
-    with pytest.raises(MergeError, match=rf"{first} and {second} differ in operating_conditions \(tt_0p30V_25C\)"):
-        merge_fragments(pair, "tt_0p30V_25C", kit_header=KIT)
+    text = second.read_text()
+    assert old in text
+    second.write_text(text.replace(old, new))
+    for order in ([first, second], [second, first]):
+        with pytest.raises(MergeError, match=re.escape(f"{second}: {message}")):
+            merge_fragments(order, "tt_0p30V_25C", kit_header=KIT)
+
+
+def test_fragment_at_the_corner_merges_with_its_values_written_otherwise(pair):
+    first, second = pair
+    second.write_text(second.read_text().replace("  nom_voltage : 0.3;", "  nom_voltage : 0.30000;"))
+    merge_fragments(pair, "tt_0p30V_25C", kit_header=KIT)
 
 
 @pytest.mark.parametrize("damage", [

@@ -294,4 +294,14 @@ def test_run_folder_is_per_process_and_removed_at_exit(tmp_path):
         assert not Path(runs).exists()
         seen.add(runs)
     assert len(seen) == 2
-    assert build.joinpath("run").is_dir()
+    assert not build.joinpath("run").exists()
+
+
+def test_run_folder_of_another_process_is_kept(tmp_path):
+    build = tmp_path / "build"
+    other = build / "run" / "1" / "worker0"
+    other.mkdir(parents=True)
+    script = RUN_ONE_DECK.format(tests=str(Path(__file__).parent), build=str(build), name="first")
+    child = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, timeout=300)
+    assert child.returncode == 0, child.stderr
+    assert sorted(build.joinpath("run").iterdir()) == [build / "run" / "1"]
