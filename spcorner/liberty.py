@@ -43,6 +43,7 @@ STATETABLE_CURRENT = {"L", "H", "-", "L/H", "H/L"}
 STATETABLE_NEXT = {"L", "H", "-", "L/H", "H/L", "X", "N"}
 
 INDENT = "  "
+FANOUT_LOAD = 1
 
 
 class LibertyError(ValueError):
@@ -555,7 +556,15 @@ class CellWriter:
                 raise LibertyError(f"{where}: no measurement uses a load on this pin, so max_capacitance "
                                    "is unknown")
             body.append(f"max_capacitance : {number(max(self.loads[name]), where)};")
+            body.append(f"max_transition : {number(self.max_slew(), where)};")
         return group(f"pin ({name})", body + self.timing_groups[name] + self.power_groups[name])
+
+    def max_slew(self) -> float:
+        """The largest slew of any table index of the cell, past which no table of the corner reaches."""
+        slews = [slew for found in self.slews.values() for slew in found]
+        if not slews:
+            raise LibertyError(f"{self.name}: no measurement uses a slew, so max_transition is unknown")
+        return max(slews)
 
     def leakage_lines(self) -> list[str]:
         if not self.measured.leakage:
@@ -608,6 +617,12 @@ def header_lines(header: dict) -> list[str]:
     return [f"{key} : {number(header[key], f'header {key}')};" for key in HEADER_KEYS]
 
 
+def design_rule_lines(writer: CellWriter) -> list[str]:
+    """Fanout and transition defaults of the header; each input pin counts as one fanout unit."""
+    return [f"default_fanout_load : {number(FANOUT_LOAD, 'default_fanout_load')};",
+            f"default_max_transition : {number(writer.max_slew(), 'default_max_transition')};"]
+
+
 def comment_lines(corner, comments) -> list[str]:
     lines = []
     for line in comments:
@@ -636,6 +651,7 @@ def write_fragment(cell: dict, corner, header: dict, area: float, groups: list[d
     temp = number(corner.temp, "corner temperature")
     body = ["delay_model : table_lookup;", *UNITS, *thresholds,
             "nom_process : 1;", f"nom_voltage : {vdd};", f"nom_temperature : {temp};",
+            *design_rule_lines(writer),
             *writer.voltage_map(vdd),
             *group(f"operating_conditions ({corner.name})",
                    ["process : 1;", f"voltage : {vdd};", f"temperature : {temp};"]),

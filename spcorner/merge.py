@@ -10,9 +10,12 @@ from liberty.parser import parse_liberty
 
 from .corners import CornerError, parse_name
 from .kit import HEADER_KEYS, UNIT_KEYS, KitError, open_kit
-from .liberty import INDENT, LibertyError, library_text, write_fragment_file
+from .liberty import INDENT, LibertyError, library_text, number, write_fragment_file
 
 TEMPLATE_GROUPS = ("lu_table_template", "power_lut_template")
+# Header attributes that may differ between fragments, and how the merged header joins them. A
+# default applies to every cell, so the merged one is the least that every fragment allows.
+JOINED = {"default_max_transition": min}
 HEAD_RE = re.compile(r"(\w+)\s*(\(([^)]*)\))?")
 
 
@@ -177,6 +180,8 @@ def read_fragment(path: Path, library_name: str) -> Fragment:
 def check_header(first: Fragment, other: Fragment):
     for name in sorted(set(first.attributes) | set(other.attributes)):
         ours, theirs = first.attributes.get(name), other.attributes.get(name)
+        if name in JOINED and ours and theirs:
+            continue
         if ours != theirs:
             raise MergeError(f"{first.path} and {other.path} differ in {name}: "
                              f"{', '.join(ours or ['missing'])} against {', '.join(theirs or ['missing'])}")
@@ -235,6 +240,19 @@ def kit_header(kit) -> dict:
     return {**kit.units, **kit.thresholds}
 
 
+def joined(statement: str, fragments: list[Fragment]) -> str:
+    name, _ = statement_key(statement, fragments[0].path)
+    if name not in JOINED:
+        return statement
+    values = []
+    for fragment in fragments:
+        texts = fragment.attributes[name]
+        if len(texts) != 1:
+            raise MergeError(f"{fragment.path}: {name} is given {len(texts)} times")
+        values.append(numbers(texts, fragment.path, name)[0])
+    return f"{name} : {number(JOINED[name](values), name)};"
+
+
 def outdent(statement: str) -> list[str]:
     first, *rest = statement.split("\n")
     return [first] + [line[len(INDENT):] if line.startswith(INDENT) else line for line in rest]
@@ -270,7 +288,7 @@ def merge_fragments(paths: list[Path], corner_name: str, wire_load: str | None =
             cells[name] = (fragment, text)
         comments += [line for line in fragment.comments if line not in comments]
 
-    body = list(first.header)
+    body = [joined(statement, fragments) for statement in first.header]
     if wire_load:
         body += wire_load_lines(wire_load)
     body += [templates[name][0].template_texts[name] for name in sorted(templates)]

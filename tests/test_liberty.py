@@ -2,6 +2,7 @@ import copy
 import json
 import os
 import re
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -228,6 +229,46 @@ def test_max_capacitance_is_the_largest_load(power_loads, expected):
     for entry in group_named(groups, "clk_q")["internal_power"]:
         entry["index_2"] = power_loads
     assert pin_attribute(fragment(groups=groups), "Q", "max_capacitance") == expected
+
+
+# DESIGN RULES
+
+@pytest.mark.parametrize("pulse_slews, expected", [([0.02, 1.5], 1.5), ([0.02, 0.5], 1.0)])
+def test_design_rules_follow_the_largest_slew_and_load(pulse_slews, expected):
+    groups = measurements()
+    for entry in group_named(groups, "checks")["min_pulse_width"]:
+        entry["index_1"] = pulse_slews
+    text = fragment(groups=groups)
+    library = parse_liberty(text)
+    assert library["default_fanout_load"] == 1
+    assert library["default_max_transition"] == expected
+    for pin in ("Q", "Q_N"):
+        assert pin_attribute(text, pin, "max_transition") == expected
+        assert pin_attribute(text, pin, "max_capacitance") == 0.05
+
+
+FANOUT_NETLIST = """module fan (clk, d, rst_n, q);
+  input clk, d, rst_n;
+  output [8:0] q;
+{instances}
+endmodule
+"""
+
+
+@pytest.mark.parametrize("loads, verdict", [(8, "(MET)"), (9, "(VIOLATED)")])
+def test_opensta_counts_each_input_pin_as_one_fanout(tmp_path, loads, verdict):
+    library = tmp_path / "fragment.lib"
+    write_fragment_file(library, fragment())
+    instances = "\n".join(f"  sg13g2_dfrbp_2 r{n} (.CLK(clk), .D(d), .RESET_B(rst_n), .Q(q[{n}]), .Q_N());"
+                          for n in range(loads))
+    (tmp_path / "fan.v").write_text(FANOUT_NETLIST.format(instances=instances))
+    script = tmp_path / "fan.tcl"
+    script.write_text(f"read_liberty {library}\nread_verilog {tmp_path / 'fan.v'}\nlink_design fan\n"
+                      "set_max_fanout 8 [current_design]\nreport_check_types -max_fanout\n")
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    # OpenSTA 3.1 leaves a slack of -1 blank, so the verdict is read and not the slack
+    assert re.search(rf"^clk\s+8\s+{loads}\s+(-?\d+\s+)?{re.escape(verdict)}$", done.stdout, re.M), done.stdout
 
 
 def test_numbers_have_six_significant_digits():

@@ -205,3 +205,38 @@ def test_merge_without_the_whole_kit_header_fails(pair, drop):
     partial = {name: value for name, value in KIT.items() if name != drop}
     with pytest.raises(MergeError, match=f"the kit header given to the merge lacks {drop}"):
         merge_fragments(pair, "tt_0p30V_25C", kit_header=partial)
+
+
+# DESIGN RULES
+
+def test_design_rules_are_kept(pair):
+    library = parse_liberty(merge_fragments(pair, "tt_0p30V_25C", kit_header=KIT))
+    assert library["default_fanout_load"] == 1
+    assert library["default_max_transition"] == max(parse_liberty(path.read_text())["default_max_transition"]
+                                                    for path in pair)
+
+
+def test_least_max_transition_is_taken_in_either_order(pair):
+    first, second = pair
+    second.write_text(re.sub(r"default_max_transition : [\d.]+;", "default_max_transition : 0.75;", second.read_text()))
+    for order in ([first, second], [second, first]):
+        assert parse_liberty(merge_fragments(order, "tt_0p30V_25C", kit_header=KIT))["default_max_transition"] == 0.75
+
+
+@pytest.mark.parametrize("name, value", [("default_fanout_load", "1"), ("default_max_transition", "1.5")])
+def test_fragment_without_a_design_rule_is_refused_in_either_order(pair, name, value):
+    first, second = pair
+    line = f"  {name} : {value};\n"
+    assert line in second.read_text()
+    second.write_text(second.read_text().replace(line, ""))
+    with pytest.raises(MergeError, match=f"{first} and {second} differ in {name}: {value} against missing"):
+        merge_fragments([first, second], "tt_0p30V_25C", kit_header=KIT)
+    with pytest.raises(MergeError, match=f"{second} and {first} differ in {name}: missing against {value}"):
+        merge_fragments([second, first], "tt_0p30V_25C", kit_header=KIT)
+
+
+def test_other_fanout_load_is_refused(pair):
+    first, second = pair
+    second.write_text(second.read_text().replace("default_fanout_load : 1;", "default_fanout_load : 2;"))
+    with pytest.raises(MergeError, match=f"{first} and {second} differ in default_fanout_load: 1 against 2"):
+        merge_fragments(pair, "tt_0p30V_25C", kit_header=KIT)
