@@ -90,6 +90,10 @@ check-offgrid-energy: $(INSTALLED)
 	$(PYTHON) -m spcorner.offgrid_energy --corner tt_1p20V_25C --lib $(BUILD)/lib/spcorner_sg13g2_tt_1p20V_25C.lib \
 		--points tests/cases/energy/offgrid.toml --build $(BUILD) -j $(JOBS)
 
+# Yosys maps designs/map_check.v with our sequential cells and the kit's logic, and OpenSTA times it
+check-map: $(INSTALLED)
+	$(PYTHON) -m spcorner.map_check --lib $(BUILD)/lib/spcorner_sg13g2_tt_1p20V_25C.lib --build $(BUILD)
+
 # The minimal-energy-point sweep; it rewrites corners.toml and reports/mep.*, then the corner report
 mep: $(INSTALLED)
 	$(SPCORNER) mep -j $(JOBS) --build $(BUILD)
