@@ -46,8 +46,9 @@ First review
      - ``unlike_kit`` cannot be added to a locked corner.
      - low
      - New corners enter the lock after the minimal-energy-point study.
-     - the study has chosen them (``corners.toml``); they enter the lock with their libraries:
-       ``spcorner:liberty:tt_0p30V_25C/present``, ``spcorner:liberty:tt_0p50V_25C/present``
+     - the study has chosen them (``corners.toml``) and they are in the lock; until their libraries
+       exist they stand as ``spcorner:liberty:tt_0p30V_25C/present`` and
+       ``spcorner:liberty:tt_0p50V_25C/present``
    * - 5
      - The MEP hand check counted every node instead of the rising ones, a factor of two.
      - medium
@@ -68,7 +69,8 @@ First review
      - No Yosys mapping of a small design with each library.
      - medium
      - R15 gate with ``designs/map_check.v``.
-     - not built: ``unbuilt:R15``
+     - ``make check-map`` at ``tt_1p20V_25C`` and ``tests/test_map_check.py``; the low corners and
+       ``make check``: ``unbuilt:R15``
    * - 8
      - A late edge leaves Q unchanged, its ``.meas`` never fires, and a failed trial looks like a
        crash (or a crash like a failed trial).
@@ -695,3 +697,118 @@ Q_N was the first output to fail in every case, so both outputs must be judged.
        at the same place after the later release, so the relaxed trial passes by construction.
      - ``tests/test_constraints.py::test_probe_from_ninety_percent_of_settled_to_the_push_out_of_relaxed_passes``;
        the run of ``nonseq_hold_SET_B``
+
+Review by a new user and a chip team
+------------------------------------
+
+spcorner was tried as a new user would (the README on a fresh clone with an empty HOME, 23 bad
+inputs) and as the chip team would (a 137-line always-on design synthesised with Yosys, our flip-flops
+and latches mapped by ``dfflibmap`` and the kit's logic by ``abc``, then timed in OpenSTA at 100 MHz).
+Yosys and OpenSTA read the library with no warning, every check type of the cells appeared in
+``report_checks``, and the worst register path played back in ngspice landed within 1.5 %; those
+figures are the review's. Rows B1 to B7 are the bad inputs that were taken or that failed badly,
+rows D1 and D2 come from the design, and rows R1 to R3 from the README. Each test of rows B1 to B7
+was written first and failed on the code before its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 31 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - A ``tt_5p00V_25C`` entry in ``corners.toml`` was characterised (the review's leakage was
+       3.2e7 pW).
+     - high
+     - A corner above the highest ``nom_voltage`` of the kit's Liberty corners, read from the kit's
+       ``lib`` folder, is refused naming ``corners.toml``.
+     - ``tests/test_bad_input.py::test_corner_above_the_kits_highest_supply_is_refused``,
+       ``tests/test_corners.py::test_supply_above_the_kits_highest_is_refused`` (1.65 V taken,
+       1.66 V refused), ``test_another_entry_above_the_kit_is_refused_too``,
+       ``tests/test_kit.py::test_highest_supply_is_the_greatest_of_the_kits_corners``,
+       ``test_bad_nominal_voltage_names_the_file``
+   * - B2
+     - A 1.2 V fragment in ``lib/tt_0p50V_25C/`` merged into a 0.5 V library with ``nom_voltage``
+       1.2.
+     - high
+     - Every fragment's ``nom_voltage``, ``nom_temperature``, ``operating_conditions`` and supply
+       ``voltage_map`` must equal the corner's, at merge and at promotion.
+     - ``tests/test_bad_input.py::test_fragment_of_another_supply_or_temperature_is_not_merged``,
+       ``tests/test_merge.py::test_fragment_off_the_corner_is_refused_in_either_order``
+   * - B3
+     - ``make promote`` copied a 1.2 V fragment to ``tt_0p50V_25C``.
+     - high
+     - As B2, because promotion merges the corner first.
+     - ``tests/test_bad_input.py::test_fragment_of_another_supply_is_not_promoted``
+   * - B4
+     - A cell description cut before its power part was accepted.
+     - medium
+     - A description must hold every part ``tools/describe_cell.py`` writes, and a missing one is an
+       error naming the file and the parts.
+     - ``tests/test_bad_input.py::test_description_cut_before_its_power_part_is_refused`` (all five
+       cells)
+   * - B5
+     - A cell description cut before ``[ff]`` stopped with a ``KeyError`` traceback.
+     - low
+     - As B4, in one line.
+     - ``tests/test_bad_input.py::test_description_cut_before_its_state_is_one_line_naming_the_file``
+       (``ff``, ``latch``, ``statetable``)
+   * - B6
+     - A delay scale of 1e-9 rounded the slews to zero and ngspice aborted.
+     - medium
+     - A scale below 0.01 is refused naming ``corners.toml``. The smallest slew rounds to zero below
+       2.7e-5, and at 0.01 the 1 fs rounding moves it by at most 0.27 %.
+     - ``tests/test_bad_input.py::test_scale_that_rounds_slews_to_zero_is_refused``,
+       ``tests/test_corners.py::test_scale_just_below_the_least_is_refused``,
+       ``test_least_scale_keeps_every_slew_of_the_kit_grid``
+   * - B7
+     - A corner at 150 C gave no run-log line and no report row (R12).
+     - medium
+     - ``make char`` prints a model-extrapolation line, and ``reports/corners.md``, written by
+       ``tools/corner_report.py``, lists every corner with its process, supply, temperature, delay
+       scale and whether its models are extrapolated. ``unbuilt:R12`` left ``signoff/pending``.
+     - ``tests/test_bad_input.py::test_corner_at_150_c_is_logged_and_reported``,
+       ``tests/test_corner_report.py::test_row_just_past_each_end_of_the_model_range``,
+       ``make check-corners-report``
+   * - D1
+     - The header had no ``default_fanout_load``, so OpenSTA counted our input pins as zero fanout,
+       and a reset net with 66 loads on our cells was not flagged (-58 with the kit's cells).
+     - high
+     - The writer gives ``default_fanout_load``, ``default_max_transition`` and each output's
+       ``max_transition`` from the fragment's own index (method note, design rules in the library).
+       The merge keeps the fanout load when the fragments agree and takes the least default
+       transition. The committed fragments predate this and must be written again.
+     - ``tests/test_liberty.py::test_design_rules_follow_the_largest_slew_and_load``,
+       ``test_opensta_counts_each_input_pin_as_one_fanout``,
+       ``tests/test_merge.py::test_least_max_transition_is_taken_in_either_order``,
+       ``test_fragment_without_a_design_rule_is_refused_in_either_order``, and the fanout line of
+       ``make check-map``, which fails on the committed fragments
+   * - D2
+     - Reading the library beside the kit's took the kit's cells without a word, because the first
+       library read wins, and the flows exclude ``sg13g2_dfrbp_2`` from synthesis.
+     - medium
+     - The README's section on using the library, and ``make check-map``, which reads the kit's
+       Liberty less our cells (made in ``build/map`` at run time) and fails on a warning while a
+       library is read.
+     - ``tests/test_map_check.py``, ``make check-map``
+   * - R1
+     - ``python3 -m spcorner`` and ``python3 tools/describe_cell.py`` in the README failed with
+       ``ModuleNotFoundError``.
+     - low
+     - The README gives ``.venv/bin/python``.
+     - ``tests/test_char.py::test_readme_commands_use_the_checkouts_own_python``
+   * - R2
+     - The README did not say that ``JOBS`` defaults to the core count or that ``make frag`` needs
+       every group of the cell, and its "two commands" were three lines.
+     - low
+     - Said, and the two commands stand on two lines.
+     - ``tests/test_char.py::test_readme_set_up_is_two_commands_on_two_lines``
+   * - R3
+     - A run left an empty ``build/run/``.
+     - low
+     - Each process removes its own folder and then ``build/run`` when it is empty.
+     - ``tests/test_sim.py::test_run_folder_is_per_process_and_removed_at_exit``,
+       ``test_run_folder_of_another_process_is_kept``

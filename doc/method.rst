@@ -663,3 +663,75 @@ with holds of 50 us, 100 us, 200 us and 1 ms. With 50 us the mean VDD current mo
 272.2 pA between 50-60 % and 90-100 % of the hold, which the 1 % drift limit refuses. From about 80 us on
 it stays at 273.84 pA, the value of the 1 ms run. The latches and the clock gate therefore hold each
 state for 200,000 time units (200 us at 1.2 V).
+
+Corners
+-------
+
+A corner is accepted from ``corners.toml`` only within what the kit and the decks can carry.
+
+- Its supply must not exceed the highest ``nom_voltage`` of the kit's Liberty corners, read at run
+  time from every ``sg13g2_stdcell_*.lib`` in the kit's ``lib`` folder (1.65 V, from
+  ``sg13g2_stdcell_fast_1p65V_m40C.lib``, in the installed kit). Above it the device models are used
+  outside any corner the kit characterised itself. A ``tt_5p00V_25C`` entry had been characterised
+  without complaint (design review B1).
+- Its delay scale must be at least 0.01. Table slews are the kit's index times the scale, rounded
+  to 1 fs (6 decimals in ns). The kit's smallest slew is 18.6 ps, so it rounds to zero below a scale
+  of 2.7e-5, and ngspice stopped on the zero-length ramp at a scale of 1e-9 (design review B6). At
+  0.01 it is 186 fs, which the rounding moves by at most 0.27 %.
+- A temperature outside the device models' -40 C to 125 C makes every figure model extrapolation,
+  and -40 C and 125 C themselves are inside. ``make char`` prints a line saying so before the first group, the fragment's header
+  comment says so, and ``reports/corners.md`` lists every corner of ``corners.toml`` and the nominal
+  one with its process, supply, temperature, delay scale and whether its models are extrapolated.
+  ``tools/corner_report.py`` writes it (``make corners-report``), ``make mep`` rewrites it with
+  ``corners.toml``, and ``make check`` compares the committed one with a fresh one
+  (``make check-corners-report``).
+
+A cell description must hold every part that ``tools/describe_cell.py`` writes: ``name``, ``kind``,
+``ports``, ``pg_pin``, ``pin``, the state group of its kind (``ff``, ``latch`` or ``statetable``),
+``arc``, ``internal_power`` and ``leakage_power``. The characteriser reads no power part, so a file
+cut before it had been taken, and one cut before ``[ff]`` stopped with a ``KeyError``. A missing part
+is now an error naming the file and the parts. A cut inside a list of tables is still valid TOML
+with every part present, and ``make check-cells`` catches it.
+
+Design rules in the library
+---------------------------
+
+Each fragment's header and pins carry the design-rule attributes a kit library carries, from the
+fragment's own index:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attribute
+     - value
+     - reason
+   * - ``default_fanout_load``
+     - 1
+     - each input pin counts as one fanout unit against a driver's ``max_fanout``. Without it OpenSTA
+       counted our pins as zero fanout.
+   * - ``default_max_transition``
+     - the largest slew of any index of the fragment
+     - no table of the corner reaches beyond it
+   * - ``max_transition`` of an output
+     - the same largest slew
+     - a slower net would drive the inputs it feeds beyond their tables
+   * - ``max_transition`` of an input
+     - the largest slew of the pin's own tables
+     - as before
+   * - ``max_capacitance`` of an output
+     - the largest load of the pin's own tables
+     - as before
+
+No value comes from a kit table. At ``tt_1p20V_25C`` the largest slew is the top of the kit's
+index (2.5074 ns) because our index starts from it, and at another corner it is that top times the
+corner's delay scale.
+
+``make merge`` and ``make promote`` keep ``default_fanout_load`` only when every fragment gives the
+same value, and take the least ``default_max_transition`` of the fragments, because a default applies
+to every cell. A fragment without either attribute does not merge with one that has it, so a corner
+is written again whole once its fragments are regenerated. Pins keep their own values.
+
+Every fragment's ``nom_voltage``, ``nom_temperature``, ``operating_conditions`` voltage and
+temperature, and the ``voltage_map`` of its supply pins must also equal the corner it is merged
+into or promoted to. A 1.2 V fragment renamed into ``tt_0p50V_25C`` had been merged into a 0.5 V
+library whose ``nom_voltage`` was 1.2.

@@ -54,6 +54,21 @@ def test_readme_set_up_names_what_a_new_user_needs():
         assert needed in set_up, needed
 
 
+def test_readme_commands_use_the_checkouts_own_python():
+    text = (REPO / "README.md").read_text()
+    assert re.findall(r"python3 (?:-m spcorner|tools/)", text) == []
+    assert ".venv/bin/python -m spcorner groups --cell" in text
+
+
+def test_readme_set_up_is_two_commands_on_two_lines():
+    text = (REPO / "README.md").read_text()
+    set_up = text[text.index("## Setting up"):text.index("\n## ", text.index("## Setting up") + 1)]
+    blocks = re.findall(r"```\n(.*?)```", set_up, re.S)
+    assert "two commands do the rest" in set_up
+    assert blocks[1].splitlines() == ["make", "make check JOBS=2"]
+    assert "defaults to the number of cores" in set_up
+
+
 # GROUPS
 
 def test_unknown_group_lists_the_cells_groups(tmp_path):

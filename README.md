@@ -7,14 +7,22 @@ every table comes from the project's own runs.
 
 ## Setting up
 
-The kit must be installed, with `PDK_ROOT` naming the folder that holds `ihp-sg13g2`. The tools
-listed below must be on `PATH`. Then two commands do the rest on a fresh machine:
+The kit must be installed, with `PDK_ROOT` naming the folder that holds `ihp-sg13g2`, and the tools
+listed below must be on `PATH`:
 
 ```
 export PDK_ROOT=<folder that holds ihp-sg13g2>
+```
+
+Then two commands do the rest on a fresh machine:
+
+```
 make
 make check JOBS=2
 ```
+
+`JOBS` is the number of ngspice runs at a time. It defaults to the number of cores (`nproc`), so
+give it on a machine shared with other work.
 
 | command | what it does |
 |---|---|
@@ -22,7 +30,9 @@ make check JOBS=2
 | `make check` | runs every test, regenerates the cell descriptions, characterises the CI sample afresh, merges, runs the own checks, prints the pending list and runs `signoff` on both configurations |
 | `make test` | runs the unit tests alone |
 
-Every target runs the checkout's own `.venv/bin/python`, and pip keeps no cache, so nothing is
+Every target runs the checkout's own `.venv/bin/python`, and so must a command typed by hand
+(`.venv/bin/python -m spcorner ...`), because the package and its dependencies are installed there
+and nowhere else. pip keeps no cache, so nothing is
 written outside the checkout and two checkouts never share an install. A changed `pyproject.toml`
 is installed again by the next `make`. `make PYTHON=python3` uses another interpreter and installs
 nothing.
@@ -34,7 +44,7 @@ on.
 
 Characterising one cell at one corner takes tens of minutes. The CI sample, `sg13g2_dfrbp_2` at
 `tt_1p20V_25C` before its timing checks were added (401 decks), was run with an empty `build/cache` by
-`python3 -m spcorner char --cell sg13g2_dfrbp_2 --corner tt_1p20V_25C -j N` on an 8-core machine
+`.venv/bin/python -m spcorner char --cell sg13g2_dfrbp_2 --corner tt_1p20V_25C -j N` on an 8-core machine
 shared with other jobs:
 
 | workers | wall time | CPU time of the process and its ngspice runs |
@@ -59,6 +69,63 @@ clean clone, empty HOME, commit 1cc7b4f), whose `make check` took 1,851 s in all
 | `signoff` | the project's sign-off; its last line is the verdict, and only `SIGNOFF PASS` is signed off |
 | Python 3.11 | numpy, scipy, jinja2, liberty-parser, tqdm, matplotlib and pytest, installed into `.venv` by `make` |
 
+## Using the library
+
+`make` writes `build/lib/spcorner_sg13g2_<corner>.lib`, which holds the five sequential cells and
+nothing else. A design takes its logic from the kit's Liberty of the same corner, which at
+`tt_1p20V_25C` is `sg13g2_stdcell_typ_1p20V_25C.lib`. The kit ships no Liberty below 1.08 V, so at
+`tt_0p50V_25C` and `tt_0p30V_25C` the kit's logic has no tables and only our cells can be timed.
+
+Our five cells must first be taken out of the kit's Liberty. Two libraries that hold the same cell
+are not merged, and the tools pick one without saying so: OpenSTA links the cell of the library it
+read first, and with the kit's Liberty read first all five of our cells were linked to the kit's
+tables, with a warning only about the supply pins of `sg13g2_slgcp_1`. `make check-map` writes the
+kit's Liberty less our cells to `build/map/sg13g2_stdcell_typ_1p20V_25C_logic.lib` at every run, and
+never commits it. With that copy, Yosys maps the sequential cells to ours and the logic to the kit's:
+
+```
+read_liberty -lib build/lib/spcorner_sg13g2_tt_1p20V_25C.lib
+read_liberty -lib build/map/sg13g2_stdcell_typ_1p20V_25C_logic.lib
+read_verilog my_block.v
+synth -top my_block -flatten
+dfflibmap -liberty build/lib/spcorner_sg13g2_tt_1p20V_25C.lib
+abc -liberty build/map/sg13g2_stdcell_typ_1p20V_25C_logic.lib
+```
+
+OpenSTA then reads both libraries and the mapped netlist:
+
+```
+read_liberty build/map/sg13g2_stdcell_typ_1p20V_25C_logic.lib
+read_liberty build/lib/spcorner_sg13g2_tt_1p20V_25C.lib
+read_verilog my_block_mapped.v
+link_design my_block
+```
+
+A flow must be told that it may use the cells. The ihp-sg13g2 platform of OpenROAD-flow-scripts
+lists `sg13g2_dfrbp_2` and `sg13g2_slgcp_1` in `DONT_USE_CELLS`, and the kit's LibreLane
+configuration lists `sg13g2_dfrbp_2`, `sg13g2_sdfbbp_1` and `sg13g2_slgcp_1` in its synthesis and
+placement exclusions. A flow that is to use them must take them off those lists:
+
+```
+grep -A5 'DONT_USE_CELLS +=' $FLOW_HOME/platforms/ihp-sg13g2/config.mk
+cat $PDK_ROOT/ihp-sg13g2/libs.tech/librelane/sg13g2_stdcell/synth_exclude.cells
+```
+
+The header gives `default_fanout_load : 1`, so that OpenSTA counts each of our input pins as one
+fanout unit against a driver's `max_fanout`, and `default_max_transition` at the largest slew of
+the corner's index. Every output has `max_capacitance` at the largest load and `max_transition` at
+the largest slew of the index, and every input has `max_transition` at the largest slew its tables
+use. `doc/method.rst` gives the conventions. Fragments written before these attributes lack them,
+and a corner whose fragments disagree about them does not merge.
+
+`make check-map` runs `designs/map_check.v`, a small always-on block (a gated counter, its period
+register, a sticky wake flag on `sg13g2_sdfbbp_1` and two status latches), through Yosys
+(`designs/map_check.ys.tcl`) and OpenSTA at 100 MHz (`designs/map_check.sta.tcl`) with the
+`tt_1p20V_25C` library. It prints one line per item it checked: no warning from either tool while
+reading a library, the mapped cell counts with none of the kit's sequential cells, the check types
+each of our cells shows, a minimum pulse width, and the fanout OpenSTA counts on the reset net
+against its load pins. It takes about 2 s and is not part of `make check` yet.
+
 ## Characterising
 
 Characterisation never starts from file timestamps. It is asked for by name:
@@ -70,8 +137,9 @@ make merge
 ```
 
 `make char` writes one JSON file per arc group to `build/meas/<corner>/<cell>/`.
-`python3 -m spcorner groups --cell <cell>` lists a cell's groups. Decks run in
-`build/run/<pid>/worker<N>`, one folder per worker of each process, removed when the process ends.
+`.venv/bin/python -m spcorner groups --cell <cell>` lists a cell's groups. Decks run in
+`build/run/<pid>/worker<N>`, one folder per worker of each process, removed when the process ends
+(and `build/run` with them once no other process uses it).
 Each result is cached under `build/cache` by the SHA-256 of the deck, the netlist, `cornerMOSlv.lib`
 and every file it pulls in, the `.spiceinit`, the OSDI binaries and the ngspice version. An entry
 also holds a digest of its own content, and one that does not parse or does not match its digest
@@ -84,10 +152,13 @@ On a terminal each group shows a progress bar. Otherwise a line with the decks d
 cache and the total is printed at every tenth of the group's decks. A grid group adds its full-grid
 decks once the side states are sampled, so its total can grow during the run.
 
-`make frag` writes the cell's Liberty fragment to `build/frag/<corner>/<cell>.lib`, and
-`make promote` copies it to `lib/<corner>/`, where committed fragments live, once the corner still
-merges with it in place. A missing or refused fragment leaves `lib/` as it was. Every fragment's
-units and thresholds must equal the kit Liberty header's, at merge and at promotion.
+`make frag` writes the cell's Liberty fragment to `build/frag/<corner>/<cell>.lib`. It needs the
+measurements of every group of the cell, so after `make char ... GROUP=<group>` it refuses, naming
+the first missing group, until the others are measured too. `make promote` copies
+the fragment to `lib/<corner>/`, where committed fragments live, once the corner still merges with
+it in place. A missing or refused fragment leaves `lib/` as it was. At merge and at promotion every
+fragment's units and thresholds must equal the kit Liberty header's, and its `nom_voltage`,
+`nom_temperature`, `operating_conditions` and supply `voltage_map` must equal the corner's.
 
 The arc groups of a flip-flop are:
 
@@ -128,16 +199,24 @@ Q, and Q_N holds only the extra energy its own load causes, because a power tool
 
 ## Adding a cell or a corner
 
-- A cell: `python3 tools/describe_cell.py <cell> --out cells/` writes `cells/<cell>.toml` from the
+- A cell: `.venv/bin/python tools/describe_cell.py <cell> --out cells/` writes `cells/<cell>.toml` from the
   kit Liberty's non-numeric attributes, the LEF and the subckt. Cells of a kind that has arc groups
   (`flip_flop`, `latch` and `clock_gate`) can then be characterised; other kinds stop with an error naming the kind.
 - A corner: names follow `<process>_<volts>V_<temp>C` (for example `tt_0p30V_25C`). The nominal
   corner `tt_1p20V_25C` needs nothing more. Any other corner must be listed in `corners.toml` with
   its delay scale, which the minimal-energy-point study writes, as a `[[corner]]` table with `name`
   and `scale`. Other keys may hold a string, a number, a boolean or a list of those, and
-  `millivolts`, when given, must match the name. A scale that is missing, not a number, zero or
-  negative, or an entry of another shape, is refused with an error naming `corners.toml` and the
-  corner.
+  `millivolts`, when given, must match the name. A scale that is missing, not a number or below
+  0.01, a supply above the highest `nom_voltage` of the kit's Liberty corners (read from
+  `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib`, 1.65 V in the installed kit), or an entry of
+  another shape, is refused with an error naming `corners.toml` and the corner. A cell description
+  that lacks a part that `tools/describe_cell.py` writes is refused with an error naming the file and
+  the part.
+- A temperature outside the device models' -40 C to 125 C is characterised as model extrapolation.
+  `make char` prints a line saying so, the fragment's header says so, and `reports/corners.md` lists
+  every corner with its process, supply, temperature, delay scale and whether its models are
+  extrapolated. `make corners-report` writes that report from `corners.toml`, `make mep` rewrites it
+  with `corners.toml`, and `make check` fails when the committed one differs from a fresh one.
 - Add the library's `lib` to `signoff/spcorner.toml` and, while the cell or corner misses, a row in
   `signoff/pending`.
 
@@ -156,6 +235,7 @@ The sweep runs one deck at a time, because each stop time comes from the delay a
 |---|---|
 | `make test` | the unit tests |
 | `make check-cells` | every `cells/<cell>.toml` regenerated by `tools/describe_cell.py` into `build/cells` equals the committed one |
+| `make check-corners-report` | `reports/corners.md` regenerated from `corners.toml` into `build` equals the committed one |
 | `make sample` | the CI sample, `sg13g2_dfrbp_2` at `tt_1p20V_25C`, characterised afresh |
 | `make check-power` | OpenSTA's `report_power` for one flop against ngspice, D toggling and D held low |
 | `make check-energy` | Q plus Q_N internal energy from the library against a whole-cell ngspice run, for both flip-flops |
@@ -167,6 +247,7 @@ The sweep runs one deck at a time, because each stop time comes from the delay a
 | `make kit-histograms` | writes `reports/kit_nominal.md` from that signoff run, the error of every table entry against the kit |
 | `make faults` | `signoff run signoff/faults.toml`, the planted faults, each a patch in `tests/faults/` |
 
+`make check-map` maps and times a small design with the library (see Using the library).
 `make bench` reports CPU seconds per table value, simulations per check value and the speed-up of
 two workers over one. `make other-output-load` writes `reports/other_output_load.md`, the change of
 each output's delay when the other outputs are lightly loaded. `make clock-fall-study` writes
