@@ -1,4 +1,5 @@
 import argparse
+import math
 import re
 import sys
 import textwrap
@@ -7,10 +8,14 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from .corners import CornerError, parse_name
 from .kit import HEADER_KEYS, UNIT_KEYS, KitError, open_kit
-from .liberty import INDENT, LibertyError, library_text, write_fragment_file
+from .liberty import INDENT, LibertyError, library_text, number, write_fragment_file
 
 TEMPLATE_GROUPS = ("lu_table_template", "power_lut_template")
+# Header attributes that may differ between fragments, and how the merged header joins them. A
+# default applies to every cell, so the merged one is the least that every fragment allows.
+JOINED = {"default_max_transition": min}
 HEAD_RE = re.compile(r"(\w+)\s*(\(([^)]*)\))?")
 
 
@@ -28,6 +33,8 @@ class Fragment:
     templates: dict[str, tuple] = field(default_factory=dict)
     template_texts: dict[str, str] = field(default_factory=dict)
     cells: dict[str, str] = field(default_factory=dict)
+    voltages: list[tuple[str, str]] = field(default_factory=list)       # where, value
+    temperatures: list[tuple[str, str]] = field(default_factory=list)
 
 
 # SPLITTING
@@ -129,6 +136,17 @@ def read_fragment(path: Path, library_name: str) -> Fragment:
     for attribute in library.attributes:
         if attribute.name != "comment":
             fragment.attributes.setdefault(attribute.name, []).append(str(attribute.value))
+        if attribute.name == "nom_voltage":
+            fragment.voltages.append(("nom_voltage", str(attribute.value)))
+        elif attribute.name == "nom_temperature":
+            fragment.temperatures.append(("nom_temperature", str(attribute.value)))
+        elif attribute.name == "voltage_map" and len(attribute.value) == 2 and str(attribute.value[1]) != "0":
+            fragment.voltages.append((f"voltage_map of {attribute.value[0]}", str(attribute.value[1])))
+    for conditions in library.get_groups("operating_conditions"):
+        label = f"operating_conditions ({' '.join(map(str, conditions.args))})"
+        for name, found in (("voltage", fragment.voltages), ("temperature", fragment.temperatures)):
+            for value in conditions.get_attributes(name):
+                found.append((f"{label} {name}", str(value)))
     for parsed in library.groups:
         name = str(parsed.args[0]).strip('"') if parsed.args else ""
         if parsed.group_name in TEMPLATE_GROUPS:
@@ -162,12 +180,29 @@ def read_fragment(path: Path, library_name: str) -> Fragment:
 def check_header(first: Fragment, other: Fragment):
     for name in sorted(set(first.attributes) | set(other.attributes)):
         ours, theirs = first.attributes.get(name), other.attributes.get(name)
+        if name in JOINED and ours and theirs:
+            continue
         if ours != theirs:
             raise MergeError(f"{first.path} and {other.path} differ in {name}: "
                              f"{', '.join(ours or ['missing'])} against {', '.join(theirs or ['missing'])}")
     for name in sorted(set(first.header_groups) | set(other.header_groups)):
         if first.header_groups.get(name) != other.header_groups.get(name):
             raise MergeError(f"{first.path} and {other.path} differ in {name}")
+
+
+def check_corner(fragment: Fragment, corner):
+    """Supply and temperature of one fragment against the corner it is merged into."""
+    for label, found, expected, unit in (("nom_voltage", fragment.voltages, corner.vdd, "V"),
+                                         ("nom_temperature", fragment.temperatures, corner.temp, "C")):
+        if not any(where == label for where, _ in found):
+            raise MergeError(f"{fragment.path}: {label} is missing, corner {corner.name} is at {expected:g} {unit}")
+        for where, value in found:
+            try:
+                equal = math.isclose(float(value), expected, rel_tol=1e-9, abs_tol=1e-9)
+            except ValueError:
+                equal = False
+            if not equal:
+                raise MergeError(f"{fragment.path}: {where} is {value}, corner {corner.name} is at {expected:g} {unit}")
 
 
 def check_kit_header(fragment: Fragment, kit_header: dict):
@@ -205,6 +240,19 @@ def kit_header(kit) -> dict:
     return {**kit.units, **kit.thresholds}
 
 
+def joined(statement: str, fragments: list[Fragment]) -> str:
+    name, _ = statement_key(statement, fragments[0].path)
+    if name not in JOINED:
+        return statement
+    values = []
+    for fragment in fragments:
+        texts = fragment.attributes[name]
+        if len(texts) != 1:
+            raise MergeError(f"{fragment.path}: {name} is given {len(texts)} times")
+        values.append(numbers(texts, fragment.path, name)[0])
+    return f"{name} : {number(JOINED[name](values), name)};"
+
+
 def outdent(statement: str) -> list[str]:
     first, *rest = statement.split("\n")
     return [first] + [line[len(INDENT):] if line.startswith(INDENT) else line for line in rest]
@@ -214,6 +262,10 @@ def merge_fragments(paths: list[Path], corner_name: str, wire_load: str | None =
     """One library from a corner's fragments; kit_header holds the kit's units and thresholds."""
     if not paths:
         raise MergeError(f"no fragments given for corner {corner_name}")
+    try:
+        corner = parse_name(corner_name)
+    except CornerError as error:
+        raise MergeError(str(error)) from None
     library_name = f"spcorner_sg13g2_{corner_name}"
     fragments = [read_fragment(Path(path), library_name) for path in paths]
     first = fragments[0]
@@ -222,6 +274,7 @@ def merge_fragments(paths: list[Path], corner_name: str, wire_load: str | None =
     cells: dict[str, tuple] = {}
     comments: list[str] = []
     for fragment in fragments:
+        check_corner(fragment, corner)
         check_kit_header(fragment, kit_header)
         check_header(first, fragment)
         for name, definition in fragment.templates.items():
@@ -235,7 +288,7 @@ def merge_fragments(paths: list[Path], corner_name: str, wire_load: str | None =
             cells[name] = (fragment, text)
         comments += [line for line in fragment.comments if line not in comments]
 
-    body = list(first.header)
+    body = [joined(statement, fragments) for statement in first.header]
     if wire_load:
         body += wire_load_lines(wire_load)
     body += [templates[name][0].template_texts[name] for name in sorted(templates)]
