@@ -117,7 +117,7 @@ def study_group(group_name: str, setup, runner, slew_intervals: set[int], load_i
     assembled = fine.assemble(fine_grid, fine_chosen)["timing"]
     for entry in assembled:
         coarse = tables[(entry["pin"], entry["related_pin"], entry.get("when"))]
-        for table in TIMING:
+        for table in [name for name in TIMING if name in entry["tables"]]:
             for I, J in wanted:
                 direct = entry["tables"][table][I][J]
                 value = interpolate(setup.slews, setup.loads, coarse[table], slews[I], loads[J])
