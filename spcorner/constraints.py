@@ -1,4 +1,4 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from .flipflop import SingleGroup
@@ -199,6 +199,7 @@ class Trial:
     rule: str                   # "capture" or "keep"
     timed_second: bool = False  # a pulse's effect is timed from its second edge
     probe: int | None = None    # level a probe clock edge after the later release captures (non-sequential)
+    toggled: bool = False       # the constrained pin is released and asserted again ahead of the checked edges
 
     @property
     def start(self) -> dict:
@@ -299,6 +300,7 @@ def plan(model: FlipFlop, arc: dict, table: str) -> list[Trial]:
                 add(start, forced, related=related, after=False, expect=captured, rule="capture")
             else:
                 add(start, forced, related=related, after=True, expect=forced, rule="keep")
+        trials += toggled_copies(trials)
     elif timing_type == "min_pulse_width" and pin == clock:
         start_level = 0 if rising else 1
         for levels in side_states(model, {clock: start_level}):
@@ -314,6 +316,11 @@ def plan(model: FlipFlop, arc: dict, table: str) -> list[Trial]:
     if not trials:
         raise CharError(f"{pin} {timing_type} {table} against {related}: no state shows the check")
     return trials
+
+
+def toggled_copies(trials: list) -> list:
+    """Each recovery or removal trial again with its asserted state entered by a toggle (design review E3)."""
+    return [replace(trial, toggled=True) for trial in trials]
 
 
 def asynchronous_pulse_trials(model: FlipFlop, pin: str, rising: bool) -> list[Trial]:
@@ -416,11 +423,13 @@ class Table:
 class CheckGroup(SingleGroup):
     """Checks of one constrained pin and timing type, each entry where every trial of its table passes."""
 
-    def __init__(self, setup, model: FlipFlop, name: str, tables: list[Table], committed: dict, probes=None):
+    def __init__(self, setup, model: FlipFlop, name: str, tables: list[Table], committed: dict, probes=None,
+                 pulses=None):
         super().__init__(setup, model)
         self.name = name
         self.tables = tables
         self.probe_times = probes     # ProbeTimes of a non-sequential group
+        self.pulses = pulses          # LeastPulses of a group with toggled trials
         self.pulse = tables[0].arc["timing_type"] == "min_pulse_width"
         self.committed = committed
         # Both pins take the seven delay slews. Checks bend too much along either axis for the kit's
@@ -463,6 +472,8 @@ class CheckGroup(SingleGroup):
         sequence.reach(trial.start, trial.q)
         prime = self.level_checks(measures, "prime", trial.q, sequence.time - sequence.gap / 2, ("X1",))
         sequence.wait(setup.unit)
+        if trial.toggled:
+            sequence.wait(self.toggle_room(trial))
         return sequence, measures, prime
 
     def place(self, sequence: Sequence, trial, slews, separation_ns: float) -> tuple[float, float, float]:
@@ -472,18 +483,63 @@ class CheckGroup(SingleGroup):
         Returns the constrained and related edges' starts (equal for a pulse) and the time they end."""
         begin = sequence.time
         con_ramp, rel_ramp = self.ramps(slews)
-        separation = separation_ns * 1e-9
         level = trial.start[trial.pin]
         if self.pulse:
             threshold = self.setup.input_level(level == 0) / self.setup.corner.vdd
-            return begin, begin, sequence.timeline.pulse(trial.pin, begin, con_ramp, separation, threshold)
-        rel_cross, con_cross = self.crossing(trial.start[trial.related], rel_ramp), self.crossing(level, con_ramp)
-        offset = separation if trial.after else -separation    # constrained crossing less related one
-        crossing = begin + max(rel_cross, con_cross - offset)
-        rel_start, con_start = crossing - rel_cross, crossing + offset - con_cross
+            return begin, begin, sequence.timeline.pulse(trial.pin, begin, con_ramp, separation_ns * 1e-9, threshold)
+        con_start, rel_start = self.edge_starts(begin, trial, slews, separation_ns)
+        if trial.toggled:
+            self.toggle_in(sequence, trial, slews, con_start, rel_start)
         for start, pin, ramp in sorted([(con_start, trial.pin, con_ramp), (rel_start, trial.related, rel_ramp)]):
             sequence.timeline.ramp(pin, start, ramp, 1 - sequence.timeline.levels[pin])
         return con_start, rel_start, max(con_start + con_ramp, rel_start + rel_ramp)
+
+    def edge_starts(self, begin: float, trial, slews, separation_ns: float) -> tuple[float, float]:
+        """Starts of the constrained and related edges, separation_ns apart at their threshold crossings,
+        the earlier one starting at begin."""
+        con_ramp, rel_ramp = self.ramps(slews)
+        rel_cross = self.crossing(trial.start[trial.related], rel_ramp)
+        con_cross = self.crossing(trial.start[trial.pin], con_ramp)
+        offset = separation_ns * 1e-9 if trial.after else -separation_ns * 1e-9    # constrained crossing less related one
+        crossing = begin + max(rel_cross, con_cross - offset)
+        return crossing + offset - con_cross, crossing - rel_cross
+
+    # TOGGLED HISTORY
+    def toggle_room(self, trial) -> float:
+        """Time a toggled-in assertion needs ahead of the checked edges, at most (s)."""
+        fast = self.setup.ramp(self.setup.slews[0])
+        return 2 * fast + self.setup.settle(self.load) + self.least_pulse(trial) * 1e-9
+
+    def least_pulse(self, trial) -> float:
+        if self.pulses is None:
+            raise CharError(f"{self.cell} {self.name}: a toggled history of {trial.pin} needs its least pulse, "
+                            "and the group has none")
+        return self.pulses.width(trial.pin)
+
+    def toggle_in(self, sequence: Sequence, trial, slews, con_start: float, rel_start: float) -> tuple[float, float]:
+        """Release the asserted constrained pin and assert it again ahead of the checked edges.
+
+        The assertion crosses its threshold one least pulse before the earlier checked edge crosses, and
+        sooner where its ramp would still run when that edge starts. The earlier edge is the reference and
+        not the release, because a removal separation can exceed the least pulse, and an assertion after
+        the closing edge would move the output in every trial. Returns the starts of both toggle edges.
+        """
+        fast = self.setup.ramp(self.setup.slews[0])
+        con_ramp, rel_ramp = self.ramps(slews)
+        asserted = trial.start[trial.pin]
+        edges = [(con_start, con_start + self.crossing(asserted, con_ramp)),
+                 (rel_start, rel_start + self.crossing(trial.start[trial.related], rel_ramp))]
+        earlier_start, earlier_cross = min(edges)
+        into = self.crossing(1 - asserted, fast)
+        assert_start = min(earlier_cross - self.least_pulse(trial) * 1e-9 - into, earlier_start - fast)
+        release_start = assert_start - self.setup.settle(self.load) - fast
+        primed = max(points[-1][0] for points in sequence.timeline.points.values()) + self.setup.settle(self.load)
+        if release_start < primed:
+            raise CharError(f"{self.cell} {self.name}: the toggle of {trial.pin} at {release_start:.4g} s would "
+                            f"overlap the priming, which settles at {primed:.4g} s")
+        sequence.timeline.ramp(trial.pin, release_start, fast, 1 - asserted)
+        sequence.timeline.ramp(trial.pin, assert_start, fast, asserted)
+        return release_start, assert_start
 
     def build(self, trial: Trial, slews, separation_ns: float, tag: str, settled: bool = False):
         setup = self.setup
@@ -627,6 +683,12 @@ class CheckGroup(SingleGroup):
         probed = [(trial, slews) for t, slews in cases.values() for trial in self.tables[t].trials if trial.rule == "probe"]
         if probed:
             self.probe_times.need(probed, runner, progress)
+        pins = {trial.pin for t, _ in cases.values() for trial in self.tables[t].trials if trial.toggled}
+        if pins:
+            if self.pulses is None:
+                raise CharError(f"{self.cell} {self.name}: toggled trials need the least pulses of "
+                                f"{', '.join(sorted(pins))}, and the group has none")
+            self.pulses.need(pins, runner, progress)
         references = self.references(cases, runner, progress)
 
         def deck(key, k, separation):
@@ -666,7 +728,7 @@ class CheckGroup(SingleGroup):
         owner = [(t, k) for t in many for k in range(len(self.tables[t].trials))]
         alone = type(self)(self.setup, self.model, self.name,
                            [Table(self.tables[t].arc, self.tables[t].table, [self.tables[t].trials[k]]) for t, k in owner],
-                           self.committed, self.probe_times)
+                           self.committed, self.probe_times, self.pulses)
         order = self.sample_order()
         values = {}
         for n, point in enumerate(order):
@@ -686,7 +748,8 @@ class CheckGroup(SingleGroup):
                 sampled[(t, point)] = max(at_point.values())
             kept[t] = [trial for k, trial in enumerate(self.tables[t].trials) if k in chosen]
         tables = [Table(table.arc, table.table, kept[t]) if t in kept else table for t, table in enumerate(self.tables)]
-        return type(self)(self.setup, self.model, self.name, tables, self.committed, self.probe_times), sampled
+        return type(self)(self.setup, self.model, self.name, tables, self.committed, self.probe_times,
+                          self.pulses), sampled
 
     def run(self, runner, progress=None):
         narrowed, sampled = self.narrowed(runner, progress)
@@ -737,7 +800,61 @@ def groups(setup, model: FlipFlop, committed: Path | None = None) -> list[CheckG
     for name, group in made.items():
         if any(trial.rule == "probe" for table in group.tables for trial in table.trials):
             group.probe_times = ProbeTimes.of(made, model, group)
+    LeastPulses.attach(made)
     return list(made.values())
+
+
+class LeastPulses:
+    """Least pulse of each asynchronous pin at the fastest slew, for which a toggled-in assertion is held.
+
+    The committed pulse table gives it where there is one; else it is bisected with the pin's own pulse
+    group and kept for the run.
+    """
+
+    def __init__(self, tables: dict):
+        self.tables = tables        # pin to its pulse group and the table of its asserted pulse
+        self.found = {}
+
+    @classmethod
+    def attach(cls, made: dict) -> None:
+        """Give every group with toggled trials the least pulses of its constrained pins."""
+        tables = {}
+        for group in made.values():
+            for table in group.tables:
+                for trial in table.trials:
+                    if trial.toggled and trial.pin not in tables:
+                        edge = "fall_constraint" if trial.start[trial.pin] == 0 else "rise_constraint"
+                        tables[trial.pin] = cls.table_of(made, trial.pin, edge, group)
+        if tables:
+            pulses = cls(tables)
+            for group in made.values():
+                if any(trial.toggled for table in group.tables for trial in table.trials):
+                    group.pulses = pulses
+
+    @staticmethod
+    def table_of(made: dict, pin: str, edge: str, group) -> tuple:
+        found = made.get(f"pulse_{pin}")
+        for t, table in enumerate(found.tables if found else []):
+            if table.table == edge:
+                return found, t
+        raise CharError(f"{group.cell} {group.name}: a toggled history of {pin} needs its least pulse, the {edge} "
+                        f"table of pulse_{pin}, which the description does not list")
+
+    def need(self, pins, runner, progress=None) -> None:
+        for pin in sorted(set(pins) - set(self.found)):
+            if pin not in self.tables:
+                raise CharError(f"no pulse table of {pin} is known for its toggled history")
+            group, t = self.tables[pin]
+            slews = (group.setup.slews[0], None)
+            prior = group.prior((t, (0, 0)), {})
+            if prior is None:
+                prior = group.direct(t, slews, group.guess(slews), runner, progress)
+            self.found[pin] = prior
+
+    def width(self, pin: str) -> float:
+        if pin not in self.found:
+            raise CharError(f"the least pulse of {pin} is not known yet")
+        return self.found[pin]
 
 
 class ProbeTimes:

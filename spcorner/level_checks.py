@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from .clockgate import ClockGate
-from .constraints import GLITCH_SHARE, PUSH_OUT, CheckGroup, Table, Trial, committed_checks
+from .constraints import GLITCH_SHARE, PUSH_OUT, CheckGroup, LeastPulses, Table, Trial, committed_checks, toggled_copies
 from .grid import CharError
 from .latch import Latch
 from .setup import render
@@ -138,6 +138,8 @@ def latch_plan(model: Latch, arc: dict, table: str) -> list[LevelTrial]:
                 trials.append(LevelTrial(start, q, pin, related, False, moved[1], "capture", timed="constrained"))
             else:
                 trials.append(LevelTrial(start, q, pin, related, True, q, "keep"))
+        if kind in ("recovery", "removal"):
+            trials += toggled_copies(trials)
     if not trials:
         raise CharError(f"{pin} {timing_type} {table} against {related}: no state shows the check")
     return trials
@@ -258,4 +260,6 @@ def groups(setup, model, committed=None) -> list[LevelCheckGroup]:
         name = f"{kind}_{arc['pin']}"
         for table in arc["tables"]:
             found.setdefault(name, []).append(Table(arc, table, plan(model, arc, table)))
-    return [LevelCheckGroup(setup, model, name, found[name], tables) for name in found]
+    made = {name: LevelCheckGroup(setup, model, name, found[name], tables) for name in found}
+    LeastPulses.attach(made)
+    return list(made.values())

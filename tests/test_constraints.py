@@ -4,10 +4,13 @@ import pytest
 from waveforms import crossings
 
 from spcorner.char import cell_groups, make_setup
-from spcorner.constraints import (PROBE_SHARE, PUSH_OUT, BracketError, CheckGroup, ProbeTimes, Table, Trial, bisect,
-                                  close_trials, committed_checks, plan, resolution, run_searches, verdict)
+from spcorner.constraints import (PROBE_SHARE, PUSH_OUT, BracketError, CheckGroup, LeastPulses, ProbeTimes, Table, Trial,
+                                  bisect, close_trials, committed_checks, plan, resolution, run_searches, verdict)
 from spcorner.deck import Timeline
+from spcorner.grid import CharError
+from spcorner.setup import Sequence
 from spcorner.sequential import FlipFlop
+from spcorner.sim import MEASURED, Result
 
 VDD = 1.2
 OUTPUTS_HIGH = {"Q": 1, "Q_N": 0}
@@ -197,10 +200,11 @@ def test_setup_recovery_and_removal_trials(setup):
     setup_fall = plan(model, arcs["setup_rising"], "fall_constraint")
     assert [(trial.start["D"], trial.q, trial.expect, trial.after) for trial in setup_fall] == [(1, 1, 0, False)]
     recovery = plan(model, arcs["recovery_rising"], "rise_constraint")
-    assert [(trial.start, trial.q, trial.expect, trial.rule) for trial in recovery] == \
-        [({"CLK": 0, "D": 1, "RESET_B": 0}, 0, 1, "capture")]
+    assert [(trial.start, trial.q, trial.expect, trial.rule, trial.toggled) for trial in recovery] == \
+        [({"CLK": 0, "D": 1, "RESET_B": 0}, 0, 1, "capture", toggled) for toggled in (False, True)]
     removal = plan(model, arcs["removal_rising"], "rise_constraint")
-    assert [(trial.q, trial.expect, trial.rule, trial.after) for trial in removal] == [(0, 0, "keep", True)]
+    assert [(trial.q, trial.expect, trial.rule, trial.after, trial.toggled) for trial in removal] == \
+        [(0, 0, "keep", True, False), (0, 0, "keep", True, True)]
 
 
 def test_pulse_trials_cover_both_stored_values_and_every_reset_state(checks):
@@ -626,3 +630,66 @@ def test_a_probe_reference_pairs_the_settled_delay_with_the_relaxed_one(scan):
 
     reference = one.references({"p": (0, (0.0186, 0.0186))}, Fake())
     assert reference == {("p", 0): {"Q": (0.30e-9, 0.33e-9), "Q_N": (0.35e-9, 0.37e-9)}}
+
+
+# DESIGN REVIEW E3: RECOVERY AND REMOVAL FROM A TOGGLED-IN RESET
+
+def test_only_recovery_and_removal_get_a_toggled_history(checks):
+    for name, group in checks.items():
+        toggled = [trial.toggled for table in group.tables for trial in table.trials]
+        if name.startswith(("recovery_", "removal_")):
+            assert toggled.count(True) == toggled.count(False) and toggled[len(toggled) // 2:] == [True] * (len(toggled) // 2)
+        else:
+            assert not any(toggled)
+
+
+class Separations:
+    """A flip-flop whose trial k passes from thresholds[k] up; a keep trial's outputs stay put."""
+
+    def __init__(self, thresholds):
+        self.thresholds = thresholds
+
+    def map(self, decks, progress=None):
+        results = []
+        for deck in decks:
+            k, separation = re.search(r"/(?:rise|fall)(\d+)_.*_([-+][\d.]+)$", deck.name).groups()
+            passes = float(separation) >= self.thresholds[int(k)]
+            values = {name: (0.0 if passes else deck.vdd) if name == "high_q" else
+                      (deck.vdd if passes else 0.0) if name == "low_q_n" else
+                      (deck.vdd if name.startswith("low") else 0.0) for name in deck.measures}
+            results.append(Result(deck.name, MEASURED, values))
+        return results
+
+
+@pytest.mark.parametrize("thresholds", [(-0.101, -0.094), (-0.094, -0.101)])
+def test_a_removal_entry_is_the_worse_of_the_dc_start_and_the_toggled_history(checks, thresholds):
+    group = checks["removal_RESET_B"]
+    assert [trial.toggled for trial in group.tables[0].trials] == [False, True]
+    value = group.direct(0, (0.0186, 0.0186), -0.1, Separations(thresholds))
+    assert max(thresholds) <= value <= max(thresholds) + resolution(value)
+
+
+def test_a_toggled_assertion_is_held_one_committed_least_pulse(checks, setup):
+    group = checks["removal_RESET_B"]
+    _, values = committed_checks(setup.committed, setup.name)[("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint")]
+    group.pulses.need({"RESET_B"}, None)
+    assert group.pulses.width("RESET_B") == values[0][0]
+
+
+def test_a_toggle_before_the_priming_fails_naming_the_pin(checks, setup):
+    group = checks["removal_RESET_B"]
+    group.pulses.need({"RESET_B"}, None)
+    trial = group.tables[0].trials[1]
+    sequence = Sequence(setup, group.model, setup.slews[0], group.load)
+    sequence.reach(trial.start, trial.q)
+    with pytest.raises(CharError, match="toggle of RESET_B .* overlap the priming"):
+        group.place(sequence, trial, (0.0186, 0.0186), 0.05)
+
+
+def test_a_toggled_history_without_a_pulse_table_fails_naming_it(checks):
+    with pytest.raises(CharError, match="fall_constraint table of pulse_RESET_B"):
+        LeastPulses.attach({"removal_RESET_B": checks["removal_RESET_B"]})
+    group = checks["removal_RESET_B"]
+    bare = CheckGroup(group.setup, group.model, group.name, group.tables, {})
+    with pytest.raises(CharError, match="least pulses of RESET_B"):
+        bare.direct(0, (0.0186, 0.0186), -0.1, Separations((0.0, 0.0)))

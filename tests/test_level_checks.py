@@ -120,8 +120,10 @@ def test_latch_setup_and_hold_start_open_and_keep_or_capture(checks, cell, enabl
 @pytest.mark.parametrize("cell, enable, opened", [("sg13g2_dlhrq_1", "GATE", 1), ("sg13g2_dllrq_1", "GATE_N", 0)])
 def test_latch_recovery_and_removal_release_the_clear_on_an_open_latch_with_d_high(checks, cell, enable, opened):
     start = {"D": 1, enable: opened, "RESET_B": 0}
-    assert summary(checks[(cell, "recovery_RESET_B")].tables[0].trials) == [(start, 0, 1, "capture", "constrained", False)]
-    assert summary(checks[(cell, "removal_RESET_B")].tables[0].trials) == [(start, 0, 0, "keep", "related", True)]
+    recovery, removal = (checks[(cell, f"{kind}_RESET_B")].tables[0].trials for kind in ("recovery", "removal"))
+    assert summary(recovery) == [(start, 0, 1, "capture", "constrained", False)] * 2
+    assert summary(removal) == [(start, 0, 0, "keep", "related", True)] * 2
+    assert [trial.toggled for trial in recovery + removal] == [False, True] * 2
 
 
 @pytest.mark.parametrize("cell, enable, closed", [("sg13g2_dlhrq_1", "GATE", 0), ("sg13g2_dllrq_1", "GATE_N", 1)])
@@ -251,9 +253,33 @@ class Thresholds:
     ("sg13g2_slgcp_1", "pulse_CLK", 1, (0.1, 0.08, 0.12, 0.05)),
     ("sg13g2_dlhrq_1", "pulse_RESET_B", 0, (0.07, 0.09)),
     ("sg13g2_dlhrq_1", "pulse_RESET_B", 0, (0.09, 0.07)),
+    ("sg13g2_dlhrq_1", "removal_RESET_B", 0, (0.054, 0.061)),
+    ("sg13g2_dlhrq_1", "removal_RESET_B", 0, (0.061, 0.054)),
+    ("sg13g2_dllrq_1", "recovery_RESET_B", 0, (-0.01, 0.004)),
+    ("sg13g2_dllrq_1", "recovery_RESET_B", 0, (0.004, -0.01)),
 ])
 def test_the_written_check_is_that_of_the_worst_trial_in_either_order(checks, cell, group, table_number, thresholds):
     check = checks[(cell, group)]
     assert len(check.tables[table_number].trials) == len(thresholds)
     value = check.direct(table_number, (0.1, None), 0.1, Thresholds(thresholds))
     assert max(thresholds) <= value <= max(thresholds) + resolution(value)
+
+
+# DESIGN REVIEW E3: THE TOGGLED-IN RESET ENDS BEFORE THE EARLIER CHECKED EDGE
+
+@pytest.mark.parametrize("separation", [0.311, -0.311])
+def test_a_toggled_reset_is_over_before_the_earlier_edge_when_the_removal_exceeds_the_least_pulse(checks, separation):
+    group = checks[("sg13g2_dlhrq_1", "removal_RESET_B")]
+    trial = group.tables[0].trials[1]
+    group.pulses.need({"RESET_B"}, None)
+    least = group.pulses.width("RESET_B") * 1e-9
+    assert trial.toggled and least == pytest.approx(0.0773719e-9) and abs(separation) * 1e-9 > least
+    deck = group.build(trial, (0.0186, 0.0186), separation, "test")
+    released, asserted, checked = crossings(deck.text, "reset_b", 0.6)
+    closing = crossings(deck.text, "gate", 0.6)[-1]
+    assert checked - closing == pytest.approx(separation * 1e-9, abs=1e-15)
+    earlier = min(checked, closing)
+    assert earlier - asserted == pytest.approx(least, abs=1e-15)
+    assert released < asserted < earlier
+    ramp = group.setup.ramp(0.0186)
+    assert asserted + ramp < earlier - 0.5 * ramp
