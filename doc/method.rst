@@ -328,6 +328,34 @@ magnitude makes the band defined for negative checks. The sample points take the
 trials, and the other points bisect the kept trials together. Tables of four trials or fewer are
 bisected whole, because the sample runs would cost more than they save there.
 
+Reset history
+~~~~~~~~~~~~~
+
+Recovery and removal are the worse of two histories of the asserted state. In the first the asserted
+state is the DC start of the deck, as in every other check. In the second the constrained pin is
+released after priming, asserted again by a toggle at the fastest slew one settling time later, and
+then released by the checked edge. Every recovery and removal trial is run in both histories, the
+toggled trials following the others in the table, and the bisection takes the entry where all of them
+pass, so the entry is the larger separation. A reset entered by a toggle leaves the master latch and
+the stack nodes in a state that the DC solution does not reach, and the removal it needs is larger
+(design review E3).
+
+The assertion of the toggle crosses its threshold one least pulse of the pin before the earlier of
+the two checked edges crosses, and sooner where its ramp would still run when that edge starts. The
+earlier edge is the reference and not the release, because a removal separation can exceed the least
+pulse. The removal of ``sg13g2_dlhrq_1`` runs from 0.054 to 0.311 ns at the smallest RESET_B slew
+against a least pulse of 0.077 ns, so an assertion placed one least pulse before the release would
+fall after the closing edge and move Q in every trial (design review E5). The least pulse is the
+committed pulse table's entry at the fastest slew, or at a corner without one a bisection of the
+pin's own pulse group there. The checked edges are moved later by the length of the toggle, and a
+toggle that would start before the priming has settled is a run failure. A description that lists
+recovery or removal of a pin but not its pulse is refused.
+
+Each table gets twice its trials. The flip-flop tables and the latch tables go from one trial to two,
+and those of ``sg13g2_sdfbbp_1`` from four to eight, which puts them among the tables that pick their
+trials at the sample points. ``make reset-history`` bisects one entry of each kind with the trials of
+one history and of both and counts the decks (``reports/reset_history.md``).
+
 Non-sequential checks
 ~~~~~~~~~~~~~~~~~~~~~
 
@@ -578,7 +606,8 @@ one-search-per-entry rule of the flip-flop checks. Their trials and criteria are
 - Latch checks are taken against the closing edge (``_falling`` against GATE, ``_rising`` against
   GATE_N), and a description with a check against the opening edge is refused. Each trial starts
   with the latch open, in every state of the other inputs in which the constrained edge changes Q.
-  Setup and hold of D have one trial each (RESET_B high), and so have recovery and removal (D high).
+  Setup and hold of D have one trial each (RESET_B high). Recovery and removal have one state (D
+  high), tried in both reset histories.
 - A clock-gate trial starts with CLK low. What GCLK must do on the CLK rise comes from the
   statetable, with the enable edge stepped before the CLK rise for setup and after it for hold. A
   state counts where the two orders give different GCLK levels, so GATE is tried with SCE low and SCE

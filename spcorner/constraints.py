@@ -22,6 +22,9 @@ PICKED_ABOVE = 4            # a table of more trials keeps those close to its la
 NON_SEQUENTIAL = ("non_seq_setup_rising", "non_seq_hold_rising")
 UNTIMED = ("keep", "settle")    # rules judged without a reference at a relaxed separation
 
+HISTORIES = ("Recovery and removal are tried from two histories of the asserted state, its DC start and its entry by "
+             "a toggle whose assertion crosses one least pulse of the pin before the earlier checked edge, and the "
+             "worse is written.")
 CRITERIA = (
     "Setup and recovery: a trial passes when every output reaches its new value and its delay from the "
     "related edge is at most 1.10 times its delay at a relaxed separation.",
@@ -30,6 +33,7 @@ CRITERIA = (
     "must reach within 1.10 times the relaxed delay.",
     "Minimum pulse width: a pulse passes when it has its full effect with a delay at most 1.10 times that of "
     "a wide pulse.",
+    HISTORIES,
     "Each check is the passing end of a bisection on the separation (or width) between input threshold "
     "crossings, resolved to max(0.4 ps, 0.8 % of the value). A separation passes when every trial of the "
     "table passes: every side state, and for hold both starting states. Outputs carry the smallest table load.",
@@ -500,7 +504,8 @@ class CheckGroup(SingleGroup):
         con_ramp, rel_ramp = self.ramps(slews)
         rel_cross = self.crossing(trial.start[trial.related], rel_ramp)
         con_cross = self.crossing(trial.start[trial.pin], con_ramp)
-        offset = separation_ns * 1e-9 if trial.after else -separation_ns * 1e-9    # constrained crossing less related one
+        separation = separation_ns * 1e-9
+        offset = separation if trial.after else -separation    # constrained crossing less related one
         crossing = begin + max(rel_cross, con_cross - offset)
         return crossing + offset - con_cross, crossing - rel_cross
 

@@ -1,7 +1,8 @@
 from dataclasses import dataclass
 
 from .clockgate import ClockGate
-from .constraints import GLITCH_SHARE, PUSH_OUT, CheckGroup, LeastPulses, Table, Trial, committed_checks, toggled_copies
+from .constraints import (GLITCH_SHARE, HISTORIES, PUSH_OUT, CheckGroup, LeastPulses, Table, Trial, committed_checks,
+                          toggled_copies)
 from .grid import CharError
 from .latch import Latch
 from .setup import render
@@ -14,6 +15,7 @@ LATCH_RULES = (
     "its delay from the constrained edge is at most 1.10 times its value while the latch is transparent.",
     "Latch hold and removal: a trial passes when the output keeps the old value after the closing edge and "
     "never moves more than 10 % of the swing.",
+    HISTORIES,
 )
 GATE_RULES = (
     "Clock gate setup and hold against CLK rising: where the enable lets the CLK rise through (a rising enable "

@@ -638,7 +638,8 @@ def test_only_recovery_and_removal_get_a_toggled_history(checks):
     for name, group in checks.items():
         toggled = [trial.toggled for table in group.tables for trial in table.trials]
         if name.startswith(("recovery_", "removal_")):
-            assert toggled.count(True) == toggled.count(False) and toggled[len(toggled) // 2:] == [True] * (len(toggled) // 2)
+            half = len(toggled) // 2
+            assert toggled == [False] * half + [True] * half
         else:
             assert not any(toggled)
 
@@ -671,7 +672,8 @@ def test_a_removal_entry_is_the_worse_of_the_dc_start_and_the_toggled_history(ch
 
 def test_a_toggled_assertion_is_held_one_committed_least_pulse(checks, setup):
     group = checks["removal_RESET_B"]
-    _, values = committed_checks(setup.committed, setup.name)[("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint")]
+    tables = committed_checks(setup.committed, setup.name)
+    _, values = tables[("RESET_B", "RESET_B", "min_pulse_width", "fall_constraint")]
     group.pulses.need({"RESET_B"}, None)
     assert group.pulses.width("RESET_B") == values[0][0]
 

@@ -92,14 +92,21 @@ def test_a_slow_clock_fall_before_the_later_release_leaves_the_clear_in_place(sc
 
 # DESIGN REVIEW E3: A RESET ENTERED SHORTLY BEFORE ITS REMOVAL
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="design review E3, signoff/pending unbuilt:R7/reset-history")
-def test_a_reset_held_one_nanosecond_keeps_q_at_the_written_removal(scan):
+def test_a_reset_held_one_nanosecond_keeps_q_at_the_removal_of_both_histories(scan):
     setup, groups, runner = scan
-    model = groups["removal_RESET_B"].model
-    removal = committed_entry(setup, "RESET_B", "removal_rising", "rise_constraint")
-    sequence = Sequence(setup, model, setup.slews[0], setup.loads[0])
-    sequence.reach({"CLK": 0, "D": 1, "SCD": 0, "SCE": 0, "RESET_B": 1, "SET_B": 1}, 1)
+    group = groups["removal_RESET_B"]
+    start = {"CLK": 0, "D": 1, "SCD": 0, "SCE": 0, "RESET_B": 1, "SET_B": 1}
+    table = group.tables[0]
+    trials = [trial for trial in table.trials if trial.start == dict(start, RESET_B=0)]
+    assert [trial.toggled for trial in trials] == [False, True]
+    one = type(group)(setup, group.model, group.name, [Table(table.arc, table.table, trials)], group.committed,
+                      pulses=group.pulses)
+    written = committed_entry(setup, "RESET_B", "removal_rising", "rise_constraint")
+    removal = one.direct(0, (setup.slews[0], setup.slews[0]), written, runner)
+    assert removal > written
+
+    sequence = Sequence(setup, group.model, setup.slews[0], setup.loads[0])
+    sequence.reach(start, 1)
     sequence.toggle("RESET_B", gap=1e-9)
     ramp = setup.ramp(setup.slews[0])
     clock = sequence.time

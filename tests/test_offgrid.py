@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from spcorner.char import read_cell
-from spcorner.offgrid import CHECKS, GateError, parse_check, read_points, within
+from spcorner.char import make_setup, read_cell
+from spcorner.offgrid import CHECKS, GateError, check_group, parse_check, read_points, within
 
 POINTS = Path(__file__).parent / "cases" / "checks" / "offgrid.toml"
 SETUP = """SPCORNER POINT setup D rise
@@ -146,3 +146,14 @@ def test_non_sequential_checks_are_read_by_their_own_name():
         parse_check(NON_SEQUENTIAL, "setup", "rise")
     with pytest.raises(GateError, match="setup time, not non-sequential setup"):
         parse_check(SETUP, "non-sequential setup", "rise")
+
+
+@pytest.mark.parametrize("cell, timing_type", [("sg13g2_sdfbbp_1", "removal_rising"),
+                                               ("sg13g2_dlhrq_1", "recovery_falling")])
+def test_recovery_and_removal_points_are_searched_in_both_histories(cell, timing_type):
+    point = {"cell": cell, "pin": "RESET_B", "related_pin": "CLK" if cell.startswith("sg13g2_sdf") else "GATE",
+             "timing_type": timing_type, "table": "rise_constraint"}
+    group, number = check_group(make_setup(cell, "tt_1p20V_25C"), point)
+    trials = group.tables[number].trials
+    assert [trial.toggled for trial in trials] == [False] * (len(trials) // 2) + [True] * (len(trials) // 2)
+    assert group.pulses is not None

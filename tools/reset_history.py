@@ -39,11 +39,13 @@ def report(rows: list, version: str, decks: tuple) -> str:
              "bisection of one table entry, its prior the committed entry, with the trials of one history or of",
              "both (the table's rule since design review E3). The toggled history releases the asserted pin, asserts",
              "it again, and has the assertion cross its threshold one least pulse before the earlier checked edge.",
+             "The deck columns count the decks of the DC-start search and of the search of both histories,",
+             "relaxed references included.",
              "", "| cell | check | slews (ns) | trials | least pulse (ns) | DC start (ns) | toggled (ns) | both (ns) | "
-             "both less DC start (ps) |", "|---|---|---|---|---|---|---|---|---|"]
+             "both less DC start (ps) | decks, DC start | decks, both |", "|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         lines.append("| {cell} | {check} | {slews} | {trials} | {pulse:.6g} | {dc:.6g} | {toggled:.6g} | {both:.6g} | "
-                     "{delta:+.1f} |".format(**row))
+                     "{delta:+.1f} | {dc_decks} | {both_decks} |".format(**row))
     lines += ["", f"{decks[0] + decks[1]} decks ({decks[0]} simulated, {decks[1]} from the cache).", ""]
     return "\n".join(lines)
 
@@ -59,19 +61,24 @@ def main(argv=None) -> int:
         runner = None
         for cell, name, table_name, point in CASES:
             setup = make_setup(cell, CORNER)
-            runner = runner or Runner(setup.kit, args.build / "checks", args.jobs)
+            runner = runner or Runner(setup.kit, args.build, args.jobs)
             group = next(group for group in cell_groups(setup) if isinstance(group, CheckGroup) and group.name == name)
             t = next(t for t, table in enumerate(group.tables) if table.table == table_name)
             slews = group.slews(point)
             prior = group.prior((t, point), {})
             if prior is None:
                 raise CharError(f"{cell} {name}: no committed {table_name} to start from")
-            values = {key: one.direct(0, slews, prior, runner) for key, one in histories(group, t).items()}
+            values, decks = {}, {}
+            for key, one in histories(group, t).items():
+                before = runner.simulated + runner.cached
+                values[key] = one.direct(0, slews, prior, runner)
+                decks[key] = runner.simulated + runner.cached - before
             trials = len(group.tables[t].trials)
             row = dict(cell=cell, check=f"{name} {table_name}", slews=f"{slews[0]:g}, {slews[1]:g}",
                        trials=f"{trials // 2} + {trials // 2}", pulse=group.pulses.width(group.tables[t].trials[0].pin),
                        dc=values["DC start"], toggled=values["toggled"], both=values["both"],
-                       delta=(values["both"] - values["DC start"]) * 1000)
+                       delta=(values["both"] - values["DC start"]) * 1000, dc_decks=decks["DC start"],
+                       both_decks=decks["both"])
             rows.append(row)
             print(f"{cell} {name} {table_name} at {slews}: DC start {row['dc']:.6g} ns, toggled {row['toggled']:.6g} ns, "
                   f"both {row['both']:.6g} ns", flush=True)
