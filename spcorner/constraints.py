@@ -323,8 +323,12 @@ def plan(model: FlipFlop, arc: dict, table: str) -> list[Trial]:
 
 
 def toggled_copies(trials: list) -> list:
-    """Each recovery or removal trial again with its asserted state entered by a toggle (design review E3)."""
-    return [replace(trial, toggled=True) for trial in trials]
+    """Each recovery or removal trial again with its asserted state entered by a toggle (design review E3).
+
+    A kept output is judged by the settle rule there, because the assertion can still be moving it when
+    the earlier checked edge starts (Q of sg13g2_dlhrq_1 at 0.63 V of 1.2 V at the smallest slews).
+    """
+    return [replace(trial, toggled=True, rule="settle" if trial.rule == "keep" else trial.rule) for trial in trials]
 
 
 def asynchronous_pulse_trials(model: FlipFlop, pin: str, rising: bool) -> list[Trial]:

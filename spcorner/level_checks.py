@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 from .clockgate import ClockGate
 from .constraints import (GLITCH_SHARE, HISTORIES, PUSH_OUT, CheckGroup, LeastPulses, Table, Trial, committed_checks,
-                          toggled_copies)
+                          settles, toggled_copies)
 from .grid import CharError
 from .latch import Latch
 from .setup import render
@@ -63,6 +63,10 @@ def verdict(trial: LevelTrial, values: dict, outputs: dict, vdd: float, referenc
         if trial.rule == "keep":
             high, low = need(values, f"high_{name}"), need(values, f"low_{name}")
             if (low < (1 - GLITCH_SHARE) * vdd) if level else (high > GLITCH_SHARE * vdd):
+                return False
+            continue
+        if trial.rule == "settle":
+            if not settles(values, out, level, vdd):
                 return False
             continue
         if trial.rule == "capture":
@@ -211,6 +215,9 @@ class LevelCheckGroup(CheckGroup):
             if trial.rule == "keep":
                 measures.add(f"high_{name} MAX v({node}) FROM={begin:.9g} TO={stop:.9g}")
                 measures.add(f"low_{name} MIN v({node}) FROM={begin:.9g} TO={stop:.9g}")
+                continue
+            if trial.rule == "settle":
+                self.settle_measures(measures, out, node, out_level, begin, stop)
                 continue
             pin, pin_rising, start = edges[trial.timed]
             toward = out_level if trial.rule == "capture" else 1 - out_level

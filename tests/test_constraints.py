@@ -204,7 +204,7 @@ def test_setup_recovery_and_removal_trials(setup):
         [({"CLK": 0, "D": 1, "RESET_B": 0}, 0, 1, "capture", toggled) for toggled in (False, True)]
     removal = plan(model, arcs["removal_rising"], "rise_constraint")
     assert [(trial.q, trial.expect, trial.rule, trial.after, trial.toggled) for trial in removal] == \
-        [(0, 0, "keep", True, False), (0, 0, "keep", True, True)]
+        [(0, 0, "keep", True, False), (0, 0, "settle", True, True)]
 
 
 def test_pulse_trials_cover_both_stored_values_and_every_reset_state(checks):
@@ -655,9 +655,10 @@ class Separations:
         for deck in decks:
             k, separation = re.search(r"/(?:rise|fall)(\d+)_.*_([-+][\d.]+)$", deck.name).groups()
             passes = float(separation) >= self.thresholds[int(k)]
-            values = {name: (0.0 if passes else deck.vdd) if name == "high_q" else
-                      (deck.vdd if passes else 0.0) if name == "low_q_n" else
-                      (deck.vdd if name.startswith("low") else 0.0) for name in deck.measures}
+            held = {"q": 0.0, "q_n": deck.vdd} if passes else {"q": deck.vdd, "q_n": 0.0}
+            values = {name: None if name.startswith(("back_", "again_")) else
+                      held[name.split("_", 1)[1]] if name.startswith(("final_", "high_", "low_")) else 0.0
+                      for name in deck.measures}
             results.append(Result(deck.name, MEASURED, values))
         return results
 

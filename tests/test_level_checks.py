@@ -56,6 +56,19 @@ def test_latch_hold_at_exactly_ten_percent_passes_and_just_past_fails():
     assert not verdict(HOLD, {"high_q": VDD, "low_q": 0.8999 * VDD}, {"Q": 1}, VDD)
 
 
+TOGGLED_REMOVAL = LevelTrial((("D", 1), ("GATE", 1), ("RESET_B", 0)), 0, "RESET_B", "GATE", True, 0, "settle",
+                             toggled=True)
+
+
+def test_toggled_removal_settles_within_ten_percent_and_never_moves_back():
+    assert verdict(TOGGLED_REMOVAL, {"final_q": 0.10 * VDD, "back_q": None, "again_q": None}, {"Q": 0}, VDD)
+    assert not verdict(TOGGLED_REMOVAL, {"final_q": 0.1001 * VDD, "back_q": None, "again_q": None}, {"Q": 0}, VDD)
+    assert not verdict(TOGGLED_REMOVAL, {"final_q": 0.0, "back_q": 9.41e-9, "again_q": None}, {"Q": 0}, VDD)
+    assert not verdict(TOGGLED_REMOVAL, {"final_q": 0.0, "back_q": None, "again_q": 9.32e-9}, {"Q": 0}, VDD)
+    with pytest.raises(CharError, match="back_q"):
+        verdict(TOGGLED_REMOVAL, {"final_q": 0.0, "again_q": None}, {"Q": 0}, VDD)
+
+
 def test_trial_with_a_missing_measurement_raises():
     with pytest.raises(CharError, match="high_q"):
         verdict(HOLD, {"low_q": 0.0}, {"Q": 0}, VDD)
@@ -122,7 +135,7 @@ def test_latch_recovery_and_removal_release_the_clear_on_an_open_latch_with_d_hi
     start = {"D": 1, enable: opened, "RESET_B": 0}
     recovery, removal = (checks[(cell, f"{kind}_RESET_B")].tables[0].trials for kind in ("recovery", "removal"))
     assert summary(recovery) == [(start, 0, 1, "capture", "constrained", False)] * 2
-    assert summary(removal) == [(start, 0, 0, "keep", "related", True)] * 2
+    assert summary(removal) == [(start, 0, 0, rule, "related", True) for rule in ("keep", "settle")]
     assert [trial.toggled for trial in recovery + removal] == [False, True] * 2
 
 
@@ -244,6 +257,9 @@ class Thresholds:
                                 "peak": deck.vdd - level if passes else level,
                                 "high": 0.0 if passes else deck.vdd,
                                 "low": deck.vdd if passes else 0.0}.get(prefix, level if passes else deck.vdd - level)
+                if name.startswith(("back_", "again_")) and "WHEN" in next(line for line in deck.text.splitlines()
+                                                                            if f"meas tran {name} " in line):
+                    values[name] = None if passes else 1e-9     # crossing times of a settle trial
             results.append(Result(deck.name, MEASURED, values))
         return results
 

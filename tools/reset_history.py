@@ -18,6 +18,8 @@ CASES = (           # cell, group, table, grid point (constrained and related sl
     ("sg13g2_dfrbp_2", "removal_RESET_B", "rise_constraint", (0, 0)),
     ("sg13g2_sdfbbp_1", "removal_RESET_B", "rise_constraint", (0, 0)),
     ("sg13g2_dlhrq_1", "removal_RESET_B", "rise_constraint", (0, 0)),
+    ("sg13g2_dfrbp_2", "recovery_RESET_B", "rise_constraint", (0, 0)),
+    ("sg13g2_dlhrq_1", "recovery_RESET_B", "rise_constraint", (0, 0)),
 )
 
 
@@ -39,6 +41,7 @@ def report(rows: list, version: str, decks: tuple) -> str:
              "bisection of one table entry, its prior the committed entry, with the trials of one history or of",
              "both (the table's rule since design review E3). The toggled history releases the asserted pin, asserts",
              "it again, and has the assertion cross its threshold one least pulse before the earlier checked edge.",
+             "Its removal trials are judged by the settle rule.",
              "The deck columns count the decks of the DC-start search and of the search of both histories,",
              "relaxed references included.",
              "", "| cell | check | slews (ns) | trials | least pulse (ns) | DC start (ns) | toggled (ns) | both (ns) | "
