@@ -627,7 +627,7 @@ The probe edge of row N3 changed the non-sequential criterion, so one fresh help
 requirements and plan and the method note and tried to break it with its own ngspice decks at tt
 1.2 V 25 C (one instance, 1 fF on both outputs, a 5 ps maximum step, about 1,370 decks). Its
 release-only setup came out at 109.0 ps (CLK low) and its probe setup at 130.8 ps, against 108.8 ps
-and 131.3 ps in the project's run. Rows E1 to E4 are its findings. It found no hazard in the hold
+and 131.3 ps in the project's run. Rows E1 to E4 are its findings. Rows E5 and E6 were found while the fix of E3 was built. It found no hazard in the hold
 probe, the rising probe at slow clock slews, or the scan path, which gives the same results as D.
 Q_N was the first output to fail in every case, so both outputs must be judged.
 
@@ -680,11 +680,22 @@ Q_N was the first output to fail in every case, so both outputs must be judged.
        5.6 ps and 7.6 ps optimistic, beyond the off-grid gate's 5 ps floor, which compares against
        the same DC start.
      - medium
-     - Not built: removal (and recovery) taken as the worse of the DC start and a reset entered by a
-       toggle and held for a short time, such as the pin's least pulse.
-     - ``signoff/pending`` (``unbuilt:R7/reset-history``);
-       ``tests/test_non_sequential_cases.py::test_a_reset_held_one_nanosecond_keeps_q_at_the_written_removal``,
-       a listed miss
+     - Built: every recovery and removal trial is also run with the asserted state entered by a
+       toggle whose assertion crosses one least pulse before the earlier checked edge, and the entry
+       is the worse of both histories. The off-grid gate's recovery and removal points take the same
+       trials. In ``make reset-history`` at the smallest slews, RESET_B removal moves from -39.38 to
+       -27.07 ps on ``sg13g2_sdfbbp_1`` (+12.3 ps), from -101.25 to -93.66 ps on ``sg13g2_dfrbp_2``
+       (+7.6 ps) and from 22.81 to 30.23 ps on ``sg13g2_dlhrq_1`` (+7.4 ps), while recovery keeps its
+       DC-start value on ``sg13g2_dfrbp_2`` and ``sg13g2_dlhrq_1``. A history with both asynchronous
+       pins asserted is not among the trials. The review's figures for it lie below the new
+       ``sg13g2_sdfbbp_1`` entry, but they come from the review's own decks. The committed fragments
+       still hold the DC-start tables until they are regenerated.
+     - ``tests/test_constraints.py::test_a_removal_entry_is_the_worse_of_the_dc_start_and_the_toggled_history``,
+       ``tests/test_level_checks.py::test_the_written_check_is_that_of_the_worst_trial_in_either_order``,
+       ``tests/test_offgrid.py::test_recovery_and_removal_points_are_searched_in_both_histories``,
+       ``tests/test_non_sequential_cases.py::test_a_reset_held_one_nanosecond_keeps_q_at_the_removal_of_both_histories``
+       (the review's 1 ns case keeps Q at -27.07 ps, the removal both histories give for its state);
+       the run of ``make reset-history`` (``reports/reset_history.md``)
    * - E4
      - A probe at the recovery time after a clean release is itself up to 10 % slow by the recovery
        rule, and more after a toggled-in state (+11.3 % on Q_N in the helper's hold probe at +50 ps).
@@ -695,3 +706,24 @@ Q_N was the first output to fail in every case, so both outputs must be judged.
        at the same place after the later release, so the relaxed trial passes by construction.
      - ``tests/test_constraints.py::test_probe_from_ninety_percent_of_settled_to_the_push_out_of_relaxed_passes``;
        the run of ``nonseq_hold_SET_B``
+   * - E5
+     - A toggled-in reset placed one least pulse before the release lands after the closing edge
+       wherever the removal separation exceeds the least pulse. The removal of ``sg13g2_dlhrq_1`` runs
+       from 0.054 to 0.311 ns at the smallest RESET_B slew against a least pulse of 0.077 ns, and a
+       reset asserted after the closing edge moves Q and fails every trial.
+     - medium
+     - The assertion crosses one least pulse before the earlier of the two checked edges, and sooner
+       where its ramp would still run when that edge starts. A toggle that would start before the
+       priming has settled is a run failure.
+     - ``tests/test_level_checks.py::test_a_toggled_reset_is_over_before_the_earlier_edge_when_the_removal_exceeds_the_least_pulse``
+       (both orders of the edges),
+       ``tests/test_constraints.py::test_a_toggle_before_the_priming_fails_naming_the_pin``
+   * - E6
+     - With the toggle placed as in E5, Q of ``sg13g2_dlhrq_1`` is still falling from the assertion
+       when the closing edge starts (0.63 V at the smallest slews, at separations of 0.1 and 1 ns
+       alike), so the keep rule fails the toggled removal trial at every separation.
+     - medium
+     - A toggled removal trial is judged by the settle rule (every output ends within 10 % of its
+       rail and, once there, never leaves the band or crosses the threshold again).
+     - ``tests/test_level_checks.py::test_toggled_removal_settles_within_ten_percent_and_never_moves_back``;
+       the ``sg13g2_dlhrq_1`` removal row of ``make reset-history``

@@ -336,9 +336,8 @@ state is the DC start of the deck, as in every other check. In the second the co
 released after priming, asserted again by a toggle at the fastest slew one settling time later, and
 then released by the checked edge. Every recovery and removal trial is run in both histories, the
 toggled trials following the others in the table, and the bisection takes the entry where all of them
-pass, so the entry is the larger separation. A reset entered by a toggle leaves the master latch and
-the stack nodes in a state that the DC solution does not reach, and the removal it needs is larger
-(design review E3).
+pass, so the entry is the larger separation. A reset entered by a toggle shortly before its release
+needs a larger removal than one that has held since the DC start (design review E3).
 
 The assertion of the toggle crosses its threshold one least pulse of the pin before the earlier of
 the two checked edges crosses, and sooner where its ramp would still run when that edge starts. The
@@ -350,6 +349,16 @@ committed pulse table's entry at the fastest slew, or at a corner without one a 
 pin's own pulse group there. The checked edges are moved later by the length of the toggle, and a
 toggle that would start before the priming has settled is a run failure. A description that lists
 recovery or removal of a pin but not its pulse is refused.
+
+A toggled removal trial is judged by the settle rule of the non-sequential checks and not by the keep
+rule. On an open latch the release of the toggle lets Q follow D, and the assertion pulls it back, so
+Q can still be falling when the earlier checked edge starts. In single decks of that trial of
+``sg13g2_dlhrq_1`` at the smallest slews and tt 1.2 V, Q stood at 0.63 V there at separations of
+0.1 ns and 1 ns alike, so the keep rule failed it at every separation and the bracket never closed.
+The settle rule asks every output to end within 10 % of its rail and, once in that band, never to
+leave it or cross the threshold again. In the same decks Q ended at 1.2 V at 0 and -0.05 ns, left
+the band at 0.03 ns and settled at 0.1 ns. A toggled recovery trial keeps the recovery rule, with its
+relaxed reference taken in the same history.
 
 Each table gets twice its trials. The flip-flop tables and the latch tables go from one trial to two,
 and those of ``sg13g2_sdfbbp_1`` from four to eight, which puts them among the tables that pick their
