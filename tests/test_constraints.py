@@ -696,3 +696,23 @@ def test_a_toggled_history_without_a_pulse_table_fails_naming_it(checks):
     bare = CheckGroup(group.setup, group.model, group.name, group.tables, {})
     with pytest.raises(CharError, match="least pulses of RESET_B"):
         bare.direct(0, (0.0186, 0.0186), -0.1, Separations((0.0, 0.0)))
+
+
+@pytest.mark.parametrize("worst", [1, 6])
+def test_sample_points_keep_the_worse_history_of_a_table_of_eight_trials(scan, monkeypatch, worst):
+    setup, _ = scan
+    group = next(group for group in cell_groups(setup) if getattr(group, "name", "") == "removal_RESET_B")
+    trials = group.tables[0].trials
+    assert [trial.toggled for trial in trials] == [False] * 4 + [True] * 4
+    check = {trial: -0.027 if k == worst else -0.040 + 0.0001 * k for k, trial in enumerate(trials)}
+    carried = []
+
+    def search(self, cases, prior_of, runner, progress=None):
+        carried.append(self.pulses is group.pulses)
+        return {key: max(check[trial] for trial in self.tables[t].trials) for key, (t, _) in cases.items()}
+
+    monkeypatch.setattr(CheckGroup, "search", search)
+    narrowed, sampled = group.narrowed(None)
+    assert narrowed.tables[0].trials == [trials[worst]] and narrowed.pulses is group.pulses
+    assert all(value == pytest.approx(-0.027) for value in sampled.values())
+    assert all(carried)
