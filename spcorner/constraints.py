@@ -24,7 +24,8 @@ UNTIMED = ("keep", "settle")    # rules judged without a reference at a relaxed 
 
 HISTORIES = ("Recovery and removal are tried from two histories of the asserted state, its DC start and its entry by "
              "a toggle whose assertion crosses one least pulse of the pin before the earlier checked edge, and the "
-             "worse is written.")
+             "worse is written. After the toggle a removal trial passes when every output ends within 10 % of its "
+             "rail and, once in that band, neither leaves it nor crosses the threshold again.")
 CRITERIA = (
     "Setup and recovery: a trial passes when every output reaches its new value and its delay from the "
     "related edge is at most 1.10 times its delay at a relaxed separation.",
