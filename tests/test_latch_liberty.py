@@ -27,6 +27,9 @@ def check_values(deck) -> dict:
             values[name] = level
         else:
             values[name] = {"high": 0.0, "low": deck.vdd}.get(prefix, 0.0)
+    if any(name.startswith("again_") for name in deck.measures):
+        # a settle trial, whose back_ and again_ are the times of a return out of the band
+        values.update({name: None if passes else 1e-9 for name in deck.measures if name.startswith(("back", "again"))})
     if not passes:
         values.update({name: deck.vdd if name.startswith("high") else 0.0
                        for name in deck.measures if name.startswith(("high", "low"))})
