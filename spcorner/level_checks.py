@@ -1,7 +1,8 @@
 from dataclasses import dataclass
 
 from .clockgate import ClockGate
-from .constraints import GLITCH_SHARE, PUSH_OUT, CheckGroup, Table, Trial, committed_checks
+from .constraints import (GLITCH_SHARE, HISTORIES, PUSH_OUT, CheckGroup, LeastPulses, Table, Trial, committed_checks,
+                          settles, toggled_copies)
 from .grid import CharError
 from .latch import Latch
 from .setup import render
@@ -14,6 +15,7 @@ LATCH_RULES = (
     "its delay from the constrained edge is at most 1.10 times its value while the latch is transparent.",
     "Latch hold and removal: a trial passes when the output keeps the old value after the closing edge and "
     "never moves more than 10 % of the swing.",
+    HISTORIES,
 )
 GATE_RULES = (
     "Clock gate setup and hold against CLK rising: where the enable lets the CLK rise through (a rising enable "
@@ -61,6 +63,10 @@ def verdict(trial: LevelTrial, values: dict, outputs: dict, vdd: float, referenc
         if trial.rule == "keep":
             high, low = need(values, f"high_{name}"), need(values, f"low_{name}")
             if (low < (1 - GLITCH_SHARE) * vdd) if level else (high > GLITCH_SHARE * vdd):
+                return False
+            continue
+        if trial.rule == "settle":
+            if not settles(values, out, level, vdd):
                 return False
             continue
         if trial.rule == "capture":
@@ -138,6 +144,8 @@ def latch_plan(model: Latch, arc: dict, table: str) -> list[LevelTrial]:
                 trials.append(LevelTrial(start, q, pin, related, False, moved[1], "capture", timed="constrained"))
             else:
                 trials.append(LevelTrial(start, q, pin, related, True, q, "keep"))
+        if kind in ("recovery", "removal"):
+            trials += toggled_copies(trials)
     if not trials:
         raise CharError(f"{pin} {timing_type} {table} against {related}: no state shows the check")
     return trials
@@ -208,6 +216,9 @@ class LevelCheckGroup(CheckGroup):
                 measures.add(f"high_{name} MAX v({node}) FROM={begin:.9g} TO={stop:.9g}")
                 measures.add(f"low_{name} MIN v({node}) FROM={begin:.9g} TO={stop:.9g}")
                 continue
+            if trial.rule == "settle":
+                self.settle_measures(measures, out, node, out_level, begin, stop)
+                continue
             pin, pin_rising, start = edges[trial.timed]
             toward = out_level if trial.rule == "capture" else 1 - out_level
             measures.delay(f"delay_{name}", pin, pin_rising, node, toward == 1, start)
@@ -258,4 +269,6 @@ def groups(setup, model, committed=None) -> list[LevelCheckGroup]:
         name = f"{kind}_{arc['pin']}"
         for table in arc["tables"]:
             found.setdefault(name, []).append(Table(arc, table, plan(model, arc, table)))
-    return [LevelCheckGroup(setup, model, name, found[name], tables) for name in found]
+    made = {name: LevelCheckGroup(setup, model, name, found[name], tables) for name in found}
+    LeastPulses.attach(made)
+    return list(made.values())
