@@ -116,6 +116,45 @@ def description_arc(cell: dict, pin: str, related: str, timing_type: str) -> dic
     return None
 
 
+# ARCS OF OUR OWN
+
+def release_arcs(cell: dict) -> list[dict]:
+    """Output edges that the release of a clear or preset causes and the description gives no arc.
+
+    Releasing the clear of an open latch loads D, so RESET_B rising with D high raises Q. The kit
+    writes that edge as a preset arc on sg13g2_dllrq_1 and leaves it out on sg13g2_dlhrq_1. We add it
+    wherever a reachable state shows it, with the type and sense the kit gives it, so that a reset
+    path through the latch is timed. Liberty names such an arc by the output's edge (preset for a
+    rise, clear for a fall).
+    """
+    model = Latch.from_cell(cell)
+    pins = set()
+    for expression in (model.clear, model.preset):
+        if expression is not None:
+            pins |= expression.names()
+    added = []
+    for pin in sorted(pins):
+        for output in model.outputs:
+            moves = {}
+            for levels, q, rising, (after, q_after) in edge_cases(model, pin):
+                before, now = model.output_levels(q)[output], model.output_levels(q_after)[output]
+                if before != now:
+                    moves.setdefault("rise" if now else "fall", set()).add(rising)
+            for edge, directions in sorted(moves.items()):
+                timing_type = "preset" if edge == "rise" else "clear"
+                if len(directions) != 1 or description_arc(cell, output, pin, timing_type) is not None:
+                    continue
+                sense = "positive_unate" if directions.pop() == (edge == "rise") else "negative_unate"
+                added.append({"pin": output, "related_pin": pin, "timing_type": timing_type, "timing_sense": sense,
+                              "sdf_edges": "start_edge", "tables": [f"cell_{edge}", f"{edge}_transition"]})
+    return added
+
+
+def with_release_arcs(cell: dict) -> dict:
+    added = release_arcs(cell)
+    return dict(cell, arc=cell.get("arc", []) + added) if added else cell
+
+
 class OutputGroup(Group):
     """Edges of one input that move the output, the output's rise and fall in one transient.
 

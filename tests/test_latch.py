@@ -1,10 +1,13 @@
+import copy
+import tomllib
+
 import pytest
 
-from spcorner.char import make_setup
+from spcorner.char import ROOT, make_setup
 from spcorner.clockgate import groups as clockgate_groups
 from spcorner.flipflop import GridGroup
 from spcorner.grid import CharError, sample_points
-from spcorner.latch import Latch, OutputGroup, QuietGroup, groups, passive_cases
+from spcorner.latch import Latch, OutputGroup, QuietGroup, groups, passive_cases, release_arcs
 from spcorner.sim import MEASURED, Result
 
 
@@ -173,7 +176,11 @@ def test_fall_takes_the_slowest_state_in_either_order(name, slowest, middle):
     assert len(runner.decks) == len(group.variants) * len(sample_points(7, 7)) + 2 * (49 - 5)
 
 
-def test_latch_without_preset_arc_writes_only_the_clear(dlhrq, dllrq):
+def raw_description(name: str) -> dict:
+    return tomllib.loads((ROOT / "cells" / f"{name}.toml").read_text())
+
+
+def test_both_latches_write_the_release_arc(dlhrq, dllrq):
     def delays(edge, variant, point):
         return 0.2
 
@@ -181,9 +188,36 @@ def test_latch_without_preset_arc_writes_only_the_clear(dlhrq, dllrq):
     for setup in (dlhrq, dllrq):
         group = OutputGroup(setup, model_of(setup), "async_RESET_B", "RESET_B", "Q", {"rise": "preset", "fall": "clear"})
         data = GridGroup(group).run(FakeRunner(delays))
-        written[setup.name] = sorted(entry["timing_type"] for entry in data["timing"])
+        written[setup.name] = sorted((entry["timing_type"], entry["timing_sense"]) for entry in data["timing"])
         assert set(data["internal_power"][0]["tables"]) == {"rise_power", "fall_power"}
-    assert written == {"sg13g2_dlhrq_1": ["clear"], "sg13g2_dllrq_1": ["clear", "preset"]}
+    assert written["sg13g2_dlhrq_1"] == written["sg13g2_dllrq_1"] == [("clear", "positive_unate"),
+                                                                       ("preset", "positive_unate")]
+
+
+def test_release_arc_is_ours_on_the_high_enable_latch_and_the_kits_on_the_low():
+    added = release_arcs(raw_description("sg13g2_dlhrq_1"))
+    kit = [arc for arc in raw_description("sg13g2_dllrq_1")["arc"] if arc["timing_type"] == "preset"]
+    assert added == [{"pin": "Q", "related_pin": "RESET_B", "timing_type": "preset", "timing_sense": "positive_unate",
+                      "sdf_edges": "start_edge", "tables": ["cell_rise", "rise_transition"]}]
+    assert added == kit
+    assert release_arcs(raw_description("sg13g2_dllrq_1")) == []
+
+
+def test_latch_that_is_never_transparent_gets_no_release_arc():
+    cell = raw_description("sg13g2_dlhrq_1")
+    cell["latch"]["enable"] = "(GATE * !GATE)"
+    assert release_arcs(cell) == []
+
+
+def test_description_without_the_release_arc_writes_only_the_clear(dlhrq):
+    def delays(edge, variant, point):
+        return 0.2
+
+    bare = copy.copy(dlhrq)
+    bare.cell = raw_description("sg13g2_dlhrq_1")
+    group = OutputGroup(bare, model_of(bare), "async_RESET_B", "RESET_B", "Q", {"rise": "preset", "fall": "clear"})
+    data = GridGroup(group).run(FakeRunner(delays))
+    assert [entry["timing_type"] for entry in data["timing"]] == ["clear"]
 
 
 def test_passive_when_collision_is_refused(dlhrq, monkeypatch):
@@ -196,7 +230,6 @@ def test_passive_when_collision_is_refused(dlhrq, monkeypatch):
 
 
 def test_enable_on_two_pins_stops_characterisation(dlhrq):
-    import copy
     broken = copy.copy(dlhrq)
     broken.cell = copy.deepcopy(dlhrq.cell)
     broken.cell["latch"]["enable"] = "GATE & D"

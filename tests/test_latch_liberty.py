@@ -103,7 +103,20 @@ def test_latch_group_of_the_high_enable_latch(fragments):
     assert arcs(cell, "Q") == {
         ("D", "combinational"): ["cell_fall", "cell_rise", "fall_transition", "rise_transition"],
         ("GATE", "rising_edge"): ["cell_fall", "cell_rise", "fall_transition", "rise_transition"],
-        ("RESET_B", "clear"): ["cell_fall", "fall_transition"]}
+        ("RESET_B", "clear"): ["cell_fall", "fall_transition"],
+        ("RESET_B", "preset"): ["cell_rise", "rise_transition"]}
+
+
+def release_attributes(text: str) -> dict:
+    cell = cell_of(text)
+    timing = next(timing for timing in cell.get_group("pin", "Q").get_groups("timing")
+                  if bare(timing["related_pin"]) == "RESET_B" and bare(timing["timing_type"]) == "preset")
+    return {name: bare(timing[name]) for name in ("timing_sense", "sdf_edges")} | {"when": timing.get("when")}
+
+
+def test_release_arc_of_both_latches_has_the_kits_type_and_sense(fragments):
+    high, low = (release_attributes(fragments[name]) for name in ("sg13g2_dlhrq_1", "sg13g2_dllrq_1"))
+    assert high == low == {"timing_sense": "positive_unate", "sdf_edges": "start_edge", "when": None}
 
 
 def test_low_enable_latch_keeps_the_kit_preset_arc(fragments):
