@@ -4,6 +4,7 @@ import resource
 import shutil
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 from tqdm import tqdm
@@ -26,6 +27,46 @@ CONVENTIONS = (
     "tool weighs the pins of a when as independent.",
 )
 UNBUILT_TYPES = {}
+
+
+@dataclass(frozen=True)
+class LeftOut:
+    """A check table that misses: it is neither characterised nor written while its row stands in
+    signoff/pending under key."""
+    cell: str
+    pin: str
+    related_pin: str
+    timing_type: str
+    key: str
+    reason: str
+
+    def matches(self, cell: str, arc: dict) -> bool:
+        return (cell, arc.get("pin"), arc.get("related_pin"), arc.get("timing_type")) == \
+            (self.cell, self.pin, self.related_pin, self.timing_type)
+
+    def comment(self) -> str:
+        return (f"Left out: {self.timing_type} of {self.pin} against {self.related_pin}, because {self.reason}")
+
+
+# signoff makes no item for a non-sequential check, so the key is the project's own, in the form of
+# signoff's arc items without the configuration's name
+LEFT_OUT = (
+    LeftOut("sg13g2_sdfbbp_1", "SET_B", "RESET_B", "non_seq_setup_rising",
+            "arcs:sg13g2_sdfbbp_1/*/non_seq_setup/RESET_B-SET_B/rise",
+            "a CLK fall near the later release, with the clock then held low, needs 22 to 90 ps more than the "
+            "release trials give at the four grid points of the clock-fall study (221.3 ps against 131.25 ps "
+            "at the smallest slews), and those trials are not built (design review E1)"),
+)
+
+
+def left_out(cell: dict) -> list[LeftOut]:
+    return [entry for entry in LEFT_OUT for arc in cell.get("arc", []) if entry.matches(cell.get("name"), arc)]
+
+
+def without_left_out(cell: dict) -> dict:
+    entries = left_out(cell)
+    arcs = [arc for arc in cell.get("arc", []) if not any(entry.matches(cell["name"], arc) for entry in entries)]
+    return dict(cell, arc=arcs) if entries else cell
 
 
 def flip_flop_groups(setup) -> list:
@@ -57,6 +98,11 @@ def read_cell(name: str, folder: Path = ROOT / "cells") -> dict:
         raise CharError(f"{path}: {error}") from None
     if cell.get("name") != name:
         raise CharError(f"{path} describes {cell.get('name')!r}, not {name}")
+    if cell.get("kind") == "latch":
+        try:
+            cell = latch.with_release_arcs(cell)
+        except (KeyError, ValueError) as error:
+            raise CharError(f"{path}: the latch group cannot be read ({error})") from None
     return cell
 
 
@@ -70,10 +116,13 @@ def grid_for(kit, corner) -> tuple[list[float], list[float]]:
     return [round(slew * corner.scale, 6) for slew in slews], list(loads)
 
 
-def make_setup(cell_name: str, corner_name: str, root: Path = ROOT, kit=None) -> Setup:
+def make_setup(cell_name: str, corner_name: str, root: Path = ROOT, kit=None, with_left_out: bool = False) -> Setup:
+    """What the cell's decks share; with_left_out keeps the tables of LEFT_OUT, for studies of them."""
     kit = kit or open_kit()
     corner = load_corner(corner_name, root / "corners.toml")
     cell = read_cell(cell_name, root / "cells")
+    if not with_left_out:
+        cell = without_left_out(cell)
     slews, loads = grid_for(kit, corner)
     committed = root / "lib" / corner_name / f"{cell_name}.lib"
     return Setup(kit, corner, cell, prepare_netlist(kit, cell_name), slews, loads,
@@ -191,10 +240,13 @@ def write_cell(cell_name: str, corner_name: str, build: Path, root: Path = ROOT)
             groups.append(json.loads(path.read_text()))
         except json.JSONDecodeError as error:
             raise CharError(f"{path}: {error}") from None
+    excluded = left_out(cell)
     comments = [GENERATOR, f"Cell {cell_name} at {corner_name}: tt models of cornerMOSlv.lib, kit netlist sg13g2_stdcell.spice.",
-                *CONVENTIONS, *CRITERIA[cell["kind"]], *constraints.notes(cell)]
+                *CONVENTIONS, *CRITERIA[cell["kind"]], *constraints.notes(setup.cell),
+                *(entry.comment() for entry in excluded)]
     text = write_fragment(cell, corner, kit.thresholds, kit.area(cell_name), groups, comments,
-                          allow_missing=UNBUILT_TYPES.get(cell["kind"], frozenset()))
+                          allow_missing=UNBUILT_TYPES.get(cell["kind"], frozenset()),
+                          left_out={(entry.pin, entry.related_pin, entry.timing_type) for entry in excluded})
     out = build / "frag" / corner_name / f"{cell_name}.lib"
     out.parent.mkdir(parents=True, exist_ok=True)
     write_fragment_file(out, text)

@@ -44,8 +44,8 @@ NON_SEQUENTIAL_NOTES = (
     "for its least low pulse). It passes when every output takes the data with a delay from the probe edge at "
     "most 1.10 times its value at a relaxed separation and at least 0.90 times its settled value, which a probe "
     "edge long after the releases gives.",
-    "The clock stays still through the releases. A clock fall close to the later release is not among the trials "
-    "and can need a longer non-sequential setup.",
+    "The clock stays still through the releases. A clock fall close to the later release, with the clock then "
+    "held low, needs a longer non-sequential setup than these trials give and moves the hold by 1.8 ps at most.",
     "OpenSTA checks a non-sequential table, and the minimum pulse width of an asynchronous pin, only where the "
     "related pin carries a clock; declare one on it (create_clock) to have them judged.",
 )

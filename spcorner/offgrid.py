@@ -8,7 +8,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .char import ROOT, cell_groups, make_setup
+from .char import ROOT, cell_groups, left_out, make_setup, read_cell
 from .constraints import CheckGroup
 from .corners import CornerError
 from .grid import CharError
@@ -123,6 +123,10 @@ def check_group(setup, point: dict) -> tuple[CheckGroup, int]:
             if (arc["pin"], arc.get("related_pin", arc["pin"]), arc["timing_type"], table.table) == \
                     (point["pin"], point["related_pin"], point["timing_type"], point["table"]):
                 return group, number
+    for entry in left_out(read_cell(setup.name)):
+        if (entry.pin, entry.related_pin, entry.timing_type) == (point["pin"], point["related_pin"], point["timing_type"]):
+            raise GateError(f"{label(point)} is left out of the library while {entry.key} stands in signoff/pending, "
+                            "so the point cannot be judged")
     raise GateError(f"{label(point)} is not a check the description lists")
 
 

@@ -38,7 +38,7 @@ def test_bad_arguments_are_refused(argv, message, capsys):
 
 
 def test_a_missing_kit_is_reported_without_a_trace(monkeypatch, capsys, tmp_path):
-    def no_kit(*arguments):
+    def no_kit(*arguments, **options):
         raise KitError("PDK_ROOT is not set")
 
     monkeypatch.setattr(study, "make_setup", no_kit)

@@ -311,7 +311,7 @@ def test_slews_steps_and_windows_scale_with_the_corner_but_resolution_does_not(s
 
 @pytest.fixture(scope="module")
 def scan():
-    setup = make_setup("sg13g2_sdfbbp_1", "tt_1p20V_25C")
+    setup = make_setup("sg13g2_sdfbbp_1", "tt_1p20V_25C", with_left_out=True)
     return setup, FlipFlop.from_cell(setup.cell)
 
 

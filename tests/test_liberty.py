@@ -322,3 +322,29 @@ def test_garbled_test_cell_fails(change, message):
     change(cell["test_cell"])
     with pytest.raises(LibertyError, match=message):
         write_fragment(cell, CORNER, HEADER, 12.5, measurements(), COMMENTS)
+
+
+# TABLES LEFT OUT
+
+def non_sequential_description() -> dict:
+    cell = description()
+    cell["arc"].append({"pin": "D", "related_pin": "RESET_B", "timing_type": "non_seq_setup_rising",
+                        "tables": ["rise_constraint"]})
+    return cell
+
+
+def test_missing_non_sequential_table_is_refused_unless_left_out_by_name():
+    with pytest.raises(LibertyError, match=r"arc D from RESET_B \(non_seq_setup_rising\) has no measurement"):
+        write_fragment(non_sequential_description(), CORNER, HEADER, 12.5, measurements())
+    with pytest.raises(LibertyError, match=r"arc D from RESET_B \(non_seq_setup_rising\) has no measurement"):
+        write_fragment(non_sequential_description(), CORNER, HEADER, 12.5, measurements(),
+                       left_out={("SET_B", "RESET_B", "non_seq_setup_rising")})
+
+    text = write_fragment(non_sequential_description(), CORNER, HEADER, 12.5, measurements(),
+                          left_out={("D", "RESET_B", "non_seq_setup_rising")})
+    assert "non_seq_setup_rising" not in text and "setup_rising" in text
+
+
+def test_left_out_arc_that_was_measured_is_refused():
+    with pytest.raises(LibertyError, match=r"arc D from CLK \(setup_rising\) is left out but measured in group checks"):
+        fragment(left_out={("D", "CLK", "setup_rising")})

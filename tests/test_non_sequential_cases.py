@@ -1,5 +1,3 @@
-import re
-
 import pytest
 
 from spcorner.char import cell_groups, make_setup
@@ -10,7 +8,7 @@ from spcorner.sim import Runner
 
 @pytest.fixture(scope="module")
 def scan(tmp_path_factory):
-    setup = make_setup("sg13g2_sdfbbp_1", "tt_1p20V_25C")
+    setup = make_setup("sg13g2_sdfbbp_1", "tt_1p20V_25C", with_left_out=True)
     groups = {group.name: group for group in cell_groups(setup) if isinstance(group, CheckGroup)}
     return setup, groups, Runner(setup.kit, tmp_path_factory.mktemp("build"), 2)
 
@@ -18,13 +16,6 @@ def scan(tmp_path_factory):
 def committed_entry(setup, pin, timing_type, table, point=(0, 0)):
     _, values = committed_checks(setup.committed, setup.name)[(pin, "CLK", timing_type, table)]
     return values[point[0]][point[1]] if timing_type != "min_pulse_width" else values[0][point[0]]
-
-
-def committed_non_sequential(setup, timing_type):
-    """Entry at the smallest slews of a committed non-sequential table, which committed_checks leaves out."""
-    text = setup.committed.read_text()
-    block = re.search(rf'timing_type : "?{timing_type}"?.*?values \(\s*\\?\s*"([^"]+)"', text, re.S)
-    return float(block.group(1).split(",")[0])
 
 
 def release(setup, group, start, separation_ns, fall):
@@ -79,13 +70,27 @@ def test_a_release_at_120_ps_makes_the_probe_edge_short_of_its_settled_delay(sca
 
 # DESIGN REVIEW E1: A CLOCK FALL NEAR THE LATER RELEASE
 
+RELEASE_ENTRY_NS = 0.13125      # the release trials' entry at the smallest slews in the last fragment that held it
+
+
+def seed_probe_times(setup, group):
+    times = group.probe_times
+    times.found.update({(pin, 0.0186): committed_entry(setup, pin, "recovery_rising", "rise_constraint")
+                        for pin in ("SET_B", "RESET_B")})
+    times.found[("CLK", None)] = committed_entry(setup, "CLK", "min_pulse_width", "fall_constraint")
+
+
 @pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="design review E1, signoff/pending unbuilt:R7/non-seq-clock-fall")
+                   reason="design review E1, signoff/pending arcs:sg13g2_sdfbbp_1/*/non_seq_setup/RESET_B-SET_B/rise")
 def test_a_slow_clock_fall_before_the_later_release_leaves_the_clear_in_place(scan):
     setup, groups, runner = scan
+    group = groups["nonseq_setup_SET_B"]
+    seed_probe_times(setup, group)
+    # The table is left out of the library, so the entry is bisected with the group's own trials
+    # here; once they hold the clock fall, the entry covers it and this case passes.
+    entry = group.direct(0, (0.0186, 0.0186), RELEASE_ENTRY_NS, runner)
     start = {"CLK": 1, "D": 1, "SCD": 0, "SCE": 0, "RESET_B": 0, "SET_B": 0}
-    written = committed_non_sequential(setup, "non_seq_setup_rising")
-    sequence = release(setup, groups["nonseq_setup_SET_B"], start, written, (-0.15, 2.5074))
+    sequence = release(setup, group, start, entry, (-0.15, 2.5074))
     values = final_levels(setup, runner, sequence, Measures(setup), "e1")
     assert values["final_q"] < 0.1 * setup.corner.vdd and values["final_q_n"] > 0.9 * setup.corner.vdd
 

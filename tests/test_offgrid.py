@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from spcorner.char import read_cell
-from spcorner.offgrid import CHECKS, GateError, parse_check, read_points, within
+from spcorner.char import make_setup, read_cell, without_left_out
+from spcorner.offgrid import CHECKS, GateError, check_group, parse_check, read_points, within
 
 POINTS = Path(__file__).parent / "cases" / "checks" / "offgrid.toml"
 SETUP = """SPCORNER POINT setup D rise
@@ -77,17 +77,30 @@ def test_bound_is_five_percent_or_five_ps_whichever_is_larger():
     assert not within(-0.0449, -0.05)
 
 
-def test_fixed_points_cover_every_check_table():
+# a second point where a review found a miss
+REVIEWED = {("sg13g2_sdfbbp_1", "SCD", "setup_rising", "fall_constraint")}
+
+
+def test_fixed_points_cover_every_written_check_table():
     expected = {}
     for cell in ("sg13g2_dfrbp_2", "sg13g2_dlhrq_1", "sg13g2_dllrq_1", "sg13g2_sdfbbp_1", "sg13g2_slgcp_1"):
-        for arc in read_cell(cell).get("arc", []):
+        for arc in without_left_out(read_cell(cell)).get("arc", []):
             if arc.get("timing_type") in CHECKS:
                 expected.update({(cell, arc["pin"], arc["timing_type"], table): 0 for table in arc["tables"]})
     for point in read_points(POINTS):
         expected[(point["cell"], point["pin"], point["timing_type"], point["table"])] += 1
-    assert len(expected) == 35 + 22 and min(expected.values()) >= 1
+    assert len(expected) == 35 + 21 and min(expected.values()) >= 1
     # every direct bisection costs CI time, so the cells other than the CI sample have one point a table
-    assert all(count == 1 for (cell, *_), count in expected.items() if cell != "sg13g2_dfrbp_2")
+    assert all(count == 1 for (cell, *rest), count in expected.items()
+               if cell != "sg13g2_dfrbp_2" and (cell, *rest) not in REVIEWED)
+    assert all(expected[key] == 2 for key in REVIEWED)
+
+
+def test_a_point_on_a_table_left_out_fails_naming_it():
+    point = {"cell": "sg13g2_sdfbbp_1", "pin": "SET_B", "related_pin": "RESET_B",
+             "timing_type": "non_seq_setup_rising", "table": "rise_constraint"}
+    with pytest.raises(GateError, match="left out of the library"):
+        check_group(make_setup("sg13g2_sdfbbp_1", "tt_1p20V_25C"), point)
 
 
 def test_fixed_points_lie_off_the_grid_and_reach_the_last_interval():

@@ -341,7 +341,7 @@ def main(argv=None) -> int:
     planned = [(point, clock_slew, data) for point in points for clock_slew in CLOCK_SLEWS for data in DATA]
     skipped = [f"slews ({i}, {j}) by choice" for i, j in POINTS if (i, j) not in points]
     try:
-        setup = make_setup(CELL, CORNER)
+        setup = make_setup(CELL, CORNER, with_left_out=True)
         if setup.committed is None:
             raise StudyError(f"no committed fragment lib/{CORNER}/{CELL}.lib")
         table = written_table(Path(setup.committed))

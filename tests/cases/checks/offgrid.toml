@@ -428,6 +428,16 @@ table = "fall_constraint"
 constrained_slew = 0.85
 related_slew = 0.25
 
+# The miss that opened the study of the last clock-slew interval (design review G3)
+[[point]]
+cell = "sg13g2_sdfbbp_1"
+pin = "SCD"
+related_pin = "CLK"
+timing_type = "setup_rising"
+table = "fall_constraint"
+constrained_slew = 0.1581
+related_slew = 1.871
+
 [[point]]
 cell = "sg13g2_sdfbbp_1"
 pin = "SCD"
@@ -518,14 +528,8 @@ table = "rise_constraint"
 constrained_slew = 0.75
 related_slew = 0.15
 
-[[point]]
-cell = "sg13g2_sdfbbp_1"
-pin = "SET_B"
-related_pin = "RESET_B"
-timing_type = "non_seq_setup_rising"
-table = "rise_constraint"
-constrained_slew = 0.15
-related_slew = 0.45
+# The non-sequential setup of SET_B against RESET_B (0.15 and 0.45 ns) has no point while the table is
+# left out of the library, because it misses with a clock fall near the later release (design review E1).
 
 [[point]]
 cell = "sg13g2_sdfbbp_1"

@@ -1,0 +1,37 @@
+import sys
+
+from spcorner.char import LEFT_OUT, ROOT, cell_groups, make_setup, read_cell
+
+sys.path.insert(0, str(ROOT / "tools"))
+from pending import read_rows  # noqa: E402
+
+
+def pending() -> dict:
+    return dict(read_rows(ROOT / "signoff" / "pending"))
+
+
+def test_every_table_left_out_stands_on_the_pending_list_under_its_key():
+    rows = pending()
+    for entry in LEFT_OUT:
+        assert entry.key in rows, f"{entry.key} is left out of the library but not listed in signoff/pending"
+        assert entry.cell in entry.key and entry.timing_type.rsplit("_", 1)[0] in entry.key
+
+
+def test_every_left_out_row_of_the_pending_list_is_left_out_of_the_library():
+    # rows keyed like signoff's arc items without the configuration's name are tables left out
+    listed = {key for key in pending() if key.startswith("arcs:")}
+    assert listed == {entry.key for entry in LEFT_OUT}
+
+
+def test_left_out_arcs_are_in_the_descriptions():
+    for entry in LEFT_OUT:
+        arcs = read_cell(entry.cell).get("arc", [])
+        assert any(entry.matches(entry.cell, arc) for arc in arcs), f"{entry} names no arc of {entry.cell}"
+
+
+def test_scan_flip_flop_runs_the_non_sequential_hold_alone():
+    names = [group.name for group in cell_groups(make_setup("sg13g2_sdfbbp_1", "tt_1p20V_25C"))]
+    assert "nonseq_hold_SET_B" in names and "nonseq_setup_SET_B" not in names
+    studied = [group.name for group in cell_groups(make_setup("sg13g2_sdfbbp_1", "tt_1p20V_25C", with_left_out=True))]
+    assert "nonseq_setup_SET_B" in studied
+
