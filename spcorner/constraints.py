@@ -20,6 +20,10 @@ BISECTIONS = 40             # trials of one search at most, widenings included
 PICKED_ABOVE = 4            # a table of more trials keeps those close to its largest at the sample points
 
 NON_SEQUENTIAL = ("non_seq_setup_rising", "non_seq_hold_rising")
+
+# Related-pin slews (ns at a delay scale of 1) added to a group's seven where a study found its table
+# bending inside the last interval (design review G3)
+EXTRA_RELATED_SLEWS = {("sg13g2_sdfbbp_1", "setup_SCD"): (1.8852,)}
 UNTIMED = ("keep", "settle")    # rules judged without a reference at a relaxed separation
 
 CRITERIA = (
@@ -426,7 +430,8 @@ class CheckGroup(SingleGroup):
         # Both pins take the seven delay slews. Checks bend too much along either axis for the kit's
         # four points to interpolate within the off-grid bound, and ordinary clock slews all lie in
         # the first interval of the kit's related-pin index.
-        self.index = [list(setup.slews)] if self.pulse else [list(setup.slews), list(setup.slews)]
+        extra = [round(slew * setup.corner.scale, 6) for slew in EXTRA_RELATED_SLEWS.get((setup.name, name), ())]
+        self.index = [list(setup.slews)] if self.pulse else [list(setup.slews), sorted(set(setup.slews) | set(extra))]
         rows = range(len(self.index[0]))
         self.points = [(i, 0) for i in rows] if self.pulse else [(i, j) for i in rows for j in range(len(self.index[1]))]
         self.load = setup.loads[0]
@@ -614,9 +619,13 @@ class CheckGroup(SingleGroup):
         arc = table.arc
         committed = self.committed.get((arc["pin"], arc.get("related_pin", arc["pin"]), arc["timing_type"], table.table))
         if committed is not None:
+            # looked up by slew, so that a table given a new point keeps the committed entries it shares
             index, values = committed
-            if index == self.index[:len(index)]:
-                return values[i][j] if not self.pulse else values[0][i]
+            slews = self.slews((i, j))
+            if self.pulse and slews[0] in index[0]:
+                return values[0][index[0].index(slews[0])]
+            if not self.pulse and len(index) == 2 and slews[0] in index[0] and slews[1] in index[1]:
+                return values[index[0].index(slews[0])][index[1].index(slews[1])]
         if (i, j) == (0, 0):
             return self.guess(self.slews((i, j)))
         neighbour = (t, (i - 1, j) if i > 0 else (0, j - 1))

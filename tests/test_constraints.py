@@ -7,6 +7,7 @@ from spcorner.char import cell_groups, make_setup
 from spcorner.constraints import (PROBE_SHARE, PUSH_OUT, BracketError, CheckGroup, ProbeTimes, Table, Trial, bisect,
                                   close_trials, committed_checks, plan, resolution, run_searches, verdict)
 from spcorner.deck import Timeline
+from spcorner.liberty import Templates
 from spcorner.sequential import FlipFlop
 
 VDD = 1.2
@@ -279,6 +280,39 @@ def test_without_a_committed_table_each_point_waits_for_its_neighbour(checks):
     assert group.prior((0, (0, 1)), {}) is None
     assert group.prior((0, (0, 1)), {(0, (0, 0)): 0.12}) == 0.12
     assert group.prior((0, (2, 1)), {(0, (1, 1)): 0.3, (0, (2, 0)): 0.5}) == 0.3
+
+
+def test_a_new_related_slew_keeps_the_committed_entries_it_shares(checks):
+    group = checks["setup_D"]
+    seven = list(group.index[1])
+    committed = {("D", "CLK", "setup_rising", "rise_constraint"):
+                 ([list(group.index[0]), seven], [[0.1 * i + 0.01 * j for j in range(7)] for i in range(7)])}
+    widened = CheckGroup(group.setup, group.model, group.name, group.tables, committed)
+    widened.index = [widened.index[0], sorted(seven + [1.8852])]
+    widened.points = [(i, j) for i in range(7) for j in range(8)]
+    assert widened.prior((0, (2, 5)), {}) == pytest.approx(0.25)
+    assert widened.prior((0, (2, 7)), {}) == pytest.approx(0.26)
+    # the new column has no committed entry, so it waits for its neighbour
+    assert widened.prior((0, (2, 6)), {}) is None
+    assert widened.prior((0, (2, 6)), {(0, (1, 6)): 0.31}) == 0.31
+
+
+def test_the_scan_setup_group_takes_a_related_slew_inside_the_last_interval():
+    setup = make_setup("sg13g2_sdfbbp_1", "tt_1p20V_25C")
+    groups = {group.name: group for group in cell_groups(setup) if isinstance(group, CheckGroup)}
+    assert groups["setup_SCD"].index[1] == setup.slews[:6] + [1.8852, 2.5074]
+    assert groups["setup_SCD"].index[0] == setup.slews and len(groups["setup_SCD"].points) == 56
+    assert all(group.index[1] == setup.slews for name, group in groups.items()
+               if name != "setup_SCD" and not group.pulse)
+
+
+def test_the_new_related_slew_gets_its_own_template():
+    seven = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
+    eight = seven[:6] + [1.8852, 2.5074]
+    templates = Templates()
+    texts = [[f"{value:g}" for value in index] for index in (seven, eight)]
+    names = {templates.name("constraint", [texts[0], texts[0]]), templates.name("constraint", [texts[0], texts[1]])}
+    assert len(names) == 2 and any(name.startswith("constraint_7x8_") for name in names)
 
 
 def test_garbled_committed_fragment_fails(tmp_path):

@@ -171,7 +171,9 @@ The sweep runs one deck at a time, because each stop time comes from the delay a
 two workers over one. `make other-output-load` writes `reports/other_output_load.md`, the change of
 each output's delay when the other outputs are lightly loaded. `make clock-fall-study` writes
 `reports/non_seq_clock_fall.md`, the non-sequential setup of `sg13g2_sdfbbp_1` against the offset of a
-clock fall near the releases (design review E1).
+clock fall near the releases (design review E1). `make check-index-study` writes
+`reports/check_index_study.md`, direct bisections of the scan setup table of `sg13g2_sdfbbp_1` inside
+its last clock-slew interval against the committed table (design review G3).
 
 `signoff/pending` lists every figure not yet met and every part of the specification not built yet.
 Accuracy gates never stand on it. Only a last line of `SIGNOFF PASS` from `signoff` is signed off.
