@@ -654,16 +654,18 @@ Q_N was the first output to fail in every case, so both outputs must be judged.
        10 ps before to 380 ps after the SET_B crossing. A 0.0186 ns fall stays below the written
        entry at all four.
      - high
-     - Not built: release trials with the clock falling at offsets from the later release and held
-       low, at the fastest and slowest clock slews, for both data values, with the worst offset
-       taken per table entry. The table has no clock-slew axis, so the header must say that the
-       entry holds for every clock slew of the index. Measured from the earlier release, the worst
-       falls of the four cases lie 85.5, 43.7, 19.5 and about -11 ps after the SET_B crossing, so
-       offsets from that release span less than offsets from the later one. Until then the
-       fragment's header says that a clock fall close to the later release is not among the trials.
-     - ``signoff/pending`` (``unbuilt:R7/non-seq-clock-fall``);
+     - The ``non_seq_setup_rising`` table is left out of the written library while it misses (row
+       G2), and the hold stays. Not built: release trials with the clock falling at offsets from the
+       later release and held low, at the fastest and slowest clock slews, for both data values,
+       with the worst offset taken per table entry. The table has no clock-slew axis, so the header
+       must then say that the entry holds for every clock slew of the index. Measured from the
+       earlier release, the worst falls of the four cases lie 85.5, 43.7, 19.5 and about -11 ps
+       after the SET_B crossing, so offsets from that release span less than offsets from the
+       later one.
+     - ``signoff/pending`` (``arcs:sg13g2_sdfbbp_1/*/non_seq_setup/RESET_B-SET_B/rise``);
        ``tests/test_non_sequential_cases.py::test_a_slow_clock_fall_before_the_later_release_leaves_the_clear_in_place``,
-       a listed miss
+       a listed miss, which bisects the release trials' own entry at the smallest slews and applies
+       the slow fall there, so it passes once the trials cover the fall
    * - E2
      - Only the probe's lower bound makes it bite. At the smallest slews every failing probe had
        correct outputs that arrived early (at 109 ps -32.6 % on Q and -39.7 % on Q_N, pre_q at 0.29
@@ -695,3 +697,61 @@ Q_N was the first output to fail in every case, so both outputs must be judged.
        at the same place after the later release, so the relaxed trial passes by construction.
      - ``tests/test_constraints.py::test_probe_from_ninety_percent_of_settled_to_the_push_out_of_relaxed_passes``;
        the run of ``nonseq_hold_SET_B``
+
+Repairs of the probe review's misses
+------------------------------------
+
+Rows G1 to G3 are three repairs at tt 1.2 V 25 C: an arc that the kit leaves out, the table of row
+E1, and a check table that bends inside the last clock-slew interval.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 31 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - RESET_B rising on an open ``sg13g2_dlhrq_1`` with D high raises Q, as on ``sg13g2_dllrq_1``,
+       but the kit's description of the cell has no arc for it, so a reset path through the latch
+       was not timed.
+     - medium
+     - ``release_arcs`` in ``spcorner/latch.py`` adds the arc wherever a reachable state shows the
+       edge and the description lacks it, with the type and sense the kit gives
+       ``sg13g2_dllrq_1`` (``preset``, ``positive_unate``, ``start_edge``, no ``when``). The rule is
+       applied when the description is read, and ``cells/`` stays as generated.
+     - ``tests/test_latch.py::test_release_arc_is_ours_on_the_high_enable_latch_and_the_kits_on_the_low``,
+       ``test_latch_that_is_never_transparent_gets_no_release_arc``,
+       ``tests/test_latch_liberty.py::test_release_arc_of_both_latches_has_the_kits_type_and_sense``;
+       RUN_G1
+   * - G2
+     - A table that misses must not be written, but the writer refused any missing arc, and a skip
+       by timing type would hide every table of that type.
+     - high
+     - ``LEFT_OUT`` in ``spcorner/char.py`` names each left-out table with its reason and the key of
+       its pending row. Its table gets no group and the writer skips it with a header line; any
+       other missing table, and a left-out table that was measured, is refused. The non-sequential
+       setup of ``sg13g2_sdfbbp_1`` is the one entry (row E1). The off-grid list drops its point
+       with a comment, and a point on a left-out table fails naming the pending row.
+     - ``tests/test_left_out.py`` (each entry and its row in ``signoff/pending``, both ways),
+       ``tests/test_liberty.py::test_missing_non_sequential_table_is_refused_unless_left_out_by_name``,
+       ``test_left_out_arc_that_was_measured_is_refused``,
+       ``tests/test_offgrid.py::test_a_point_on_a_table_left_out_fails_naming_it``
+   * - G3
+     - The ``setup_rising`` ``fall_constraint`` of SCD on ``sg13g2_sdfbbp_1`` bends inside the last
+       clock-slew interval: at SCD 0.1581 ns and CLK 1.871 ns the library gave 14.22 ps against 8.62 ps
+       bisected directly (+5.60 ps). ``make check-index-study`` found every point of that interval 2.3
+       to 6.0 ps high, 13 of 22 beyond 5 %.
+     - medium
+     - ``setup_SCD`` takes an eighth related-pin slew at 1.8852 ns, the middle of the interval. With it
+       the study's quarter points lie within 2.60 ps of interpolation and the reported point within
+       0.19 ps. Four quarter points still miss by 5 % alone, by 0.84 to 2.00 ps at checks between
+       -21 and 31 ps, inside the gate's 5 ps floor. Committed priors are looked up by slew. The group
+       in ``lib/`` is not characterised again yet (about 190 more decks than its seven-slew run).
+     - ``reports/check_index_study.md`` (``make check-index-study``, 296 decks);
+       ``make check-offgrid`` (the point 0.1581 and 1.871 ns in ``tests/cases/checks/offgrid.toml``);
+       ``tests/test_constraints.py::test_the_scan_setup_group_takes_a_related_slew_inside_the_last_interval``,
+       ``test_a_new_related_slew_keeps_the_committed_entries_it_shares``,
+       ``test_the_new_related_slew_gets_its_own_template``

@@ -319,6 +319,10 @@ of every flip-flop fragment (those of the latches and the clock gate follow belo
   the same seven, scaled with the corner's delay scale. The related-pin points of the kit's
   ``CONSTRAINT_4x4`` are 0.0186, 0.516, 1.263 and 2.5074 ns, so every ordinary clock slew lies in
   its first interval, where the checks of ``sg13g2_dfrbp_2`` bend by up to 20 ps (design review V1).
+  Where a study finds a table bending inside an interval, its group takes an extra related-pin slew
+  there (``EXTRA_RELATED_SLEWS`` in ``spcorner/constraints.py``, scaled with the corner). The only
+  one so far is 1.8852 ns for ``setup_SCD`` of ``sg13g2_sdfbbp_1`` (below). The committed entries seed
+  the bisection by slew, so the entries a widened table shares with its fragment keep their priors.
 
 A table of more than four trials first picks its side states. Each trial is bisected alone at the
 grid's four corners and centre, and the table keeps the trials within a band below the largest at
@@ -366,8 +370,20 @@ against its reference, and a run of the hold group with that reference raised th
 The clock stays still through the releases. A clock fall close to the later release, with the clock
 then held low, can need a longer setup (design review E1). At the smallest release slews the fresh
 review's probes needed 120.5 ps with a 0.0186 ns fall and about 219 ps with a 2.5074 ns one, and the
-clock-fall study (``make clock-fall-study``) found the slow fall 22 to 90 ps above the written entry
-at each of its four grid points. Trials for it are not built, and the fragment's header says so.
+clock-fall study (``make clock-fall-study``) found the slow fall 22 to 90 ps above the release
+trials' entry at each of its four grid points (221.3 ps against 131.25 ps at the smallest slews).
+Trials for it are not built, so the ``non_seq_setup_rising`` table is left out of the written
+library and stands in ``signoff/pending`` with that error. The hold, which such a fall moves by
+1.8 ps at most, is written.
+
+A table is left out only by an entry of ``LEFT_OUT`` in ``spcorner/char.py``, which names the cell,
+pins, timing type, reason and the key of its row in ``signoff/pending``. A test ties each entry to its
+row both ways. The entry's table gets no group, so ``make char`` spends nothing on it (the
+``nonseq_setup_SET_B`` group took 1,760 decks), and the writer skips it with a header line giving
+the reason. Any other table without a measurement is still refused, and so is a left-out table
+that was measured. The hold's probe edges bisect their own recovery times and least low pulse, so
+the hold group needs nothing from the setup group. Studies and tests of the left-out table get its
+group from ``make_setup(..., with_left_out=True)``.
 
 OpenSTA judges a non-sequential check, and the minimum pulse width of RESET_B and SET_B, only where
 the related pin carries a clock. An ordinary run without a clock on RESET_B says nothing about them.
@@ -489,7 +505,34 @@ failed. The worst error was -8.45 ps (-1.84 %, the SET_B pulse width at 0.95 ns)
 share -6.98 % (-1.44 ps, removal of RESET_B at 0.04 ns against CLK at 0.26 ns), inside the 5 ps
 floor. The non-sequential points read 144.51 ps against 143.60 ps bisected directly (setup at
 0.15 ns and 0.45 ns, 133.28 ps before the probe) and -110.76 ps against the same (hold at 0.4 ns and
-0.75 ns).
+0.75 ns). The setup point has since left the list with its table (design review E1).
+
+Index study of the scan setup
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At SCD 0.1581 ns and CLK 1.871 ns the off-grid gate found the ``setup_rising`` ``fall_constraint`` of
+SCD on ``sg13g2_sdfbbp_1`` at 14.22 ps in the library against 8.62 ps bisected directly, 5.60 ps
+beyond the gate's 5 ps floor. ``make check-index-study`` (``tools/check_index_study.py``) bisects
+that table directly, with its group's trials, at a quarter, half and three quarters of the last
+related-pin interval (1.263 to 2.5074 ns) for each of the seven SCD slews and at the reported
+point, and sets each value against bilinear interpolation of the committed table, judged by 5 %
+alone. Its run at ``tt_1p20V_25C`` took 296 decks (852 CPU s, 7 min 29 s on 2 workers) and wrote
+``reports/check_index_study.md``.
+
+- The table bends along the clock-slew axis. Every point came out 2.3 to 6.0 ps above the direct
+  value, so the table is pessimistic there, and 13 of the 22 miss by 5 % alone. The misses lie at
+  SCD slews up to 0.3294 ns, where the check is within 80 ps of zero.
+- With the half-way column (1.8852 ns) taken from the direct runs, the quarter points lie within
+  2.60 ps of their interpolation and the reported point within 0.19 ps (+2.17 %). Four of the 15
+  still miss by 5 % alone: -20.95, 6.32 and 30.64 ps at 1.5741 ns (errors 1.95, 2.00 and 1.87 ps) and
+  -2.04 ps at 2.1963 ns (0.84 ps), all at SCD slews up to 0.174 ns where the check crosses zero.
+  Below about 8 ps a 5 % share is finer than the bisection's 0.4 ps resolution.
+
+So ``setup_SCD`` takes 1.8852 ns as an eighth related-pin slew, for both of its tables. The rise
+table was not studied and gets the point because the index is the group's. The new column is 14
+entries, which at the study's 13.5 decks a bisection cost about 190 decks when the group is
+characterised again. The committed fragment in ``lib/`` still has the seven-slew tables, and the
+reported point is a fixed point of the off-grid gate.
 
 Latches and the clock gate
 --------------------------
@@ -650,9 +693,17 @@ that path in the asynchronous class, which an STA tool times only when asked (Op
 ``sta_preset_clear_arcs_enabled``). That is what a timing engineer expects of a reset path, and a
 ``combinational`` label would instead put the reset tree on every data path through the latch. We keep
 the kit's name, so that a netlist timed with the kit library sees the same arcs with ours, and we time
-it at its one state. ``sg13g2_dlhrq_1`` has the same edge, but its kit description has no arc for it
-and we add none. signoff's liberty check notes "RESET_B rise to Q rise" as left out on that cell. Both
-cells write the edge's energy as Q's ``rise_power`` from RESET_B.
+it at its one state.
+
+*The same arc is added to sg13g2_dlhrq_1.* Its kit description has no arc for the edge, so a reset
+path through that latch went untimed and signoff's liberty check noted "RESET_B rise to Q rise" as
+left out. ``release_arcs`` in ``spcorner/latch.py`` adds an arc for every output edge that the release
+of a clear or preset causes in a reachable state and the description lacks, with ``preset`` for a
+rise and ``clear`` for a fall, the sense taken from the two edges' directions and ``sdf_edges`` set
+to ``start_edge``. On ``sg13g2_dlhrq_1`` that gives exactly the kit's arc of ``sg13g2_dllrq_1``
+(``preset``, ``positive_unate``, no ``when``), measured in the ``async_RESET_B`` group from its one
+state. A latch that is never open gets no such arc. The rule is applied when a description is read,
+so ``cells/`` stays the kit's. Both cells write the edge's energy as Q's ``rise_power`` from RESET_B.
 
 Leakage hold of the latches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -35,3 +35,13 @@ def test_scan_flip_flop_runs_the_non_sequential_hold_alone():
     studied = [group.name for group in cell_groups(make_setup("sg13g2_sdfbbp_1", "tt_1p20V_25C", with_left_out=True))]
     assert "nonseq_setup_SET_B" in studied
 
+
+
+def test_each_left_out_table_has_a_header_line_a_fragment_can_hold():
+    from spcorner.corners import parse_name
+    from spcorner.liberty import comment_lines
+
+    lines = [entry.comment() for entry in LEFT_OUT]
+    assert comment_lines(parse_name("tt_1p20V_25C"), lines) == lines
+    assert all(line.startswith(f"Left out: {entry.timing_type} of {entry.pin} against {entry.related_pin}")
+               for line, entry in zip(lines, LEFT_OUT))
