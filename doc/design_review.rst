@@ -725,7 +725,10 @@ E1, and a check table that bends inside the last clock-slew interval.
      - ``tests/test_latch.py::test_release_arc_is_ours_on_the_high_enable_latch_and_the_kits_on_the_low``,
        ``test_latch_that_is_never_transparent_gets_no_release_arc``,
        ``tests/test_latch_liberty.py::test_release_arc_of_both_latches_has_the_kits_type_and_sense``;
-       RUN_G1
+       ``make char CELL=sg13g2_dlhrq_1 JOBS=2``, ``make frag merge`` in ``build/`` and ``signoff run
+       signoff/spcorner.toml --only arcs,liberty``: the liberty note is gone and the four new items of
+       ``RESET_B-Q/rise`` pass (delay 415.2 against 413.3 ps at 1.263 ns and 39 fF, 336.2 against
+       337.9 ps between points; slew 176.0 against 176.0 ps and 355.1 against 356.2 ps)
    * - G2
      - A table that misses must not be written, but the writer refused any missing arc, and a skip
        by timing type would hide every table of that type.

@@ -705,6 +705,15 @@ to ``start_edge``. On ``sg13g2_dlhrq_1`` that gives exactly the kit's arc of ``s
 state. A latch that is never open gets no such arc. The rule is applied when a description is read,
 so ``cells/`` stays the kit's. Both cells write the edge's energy as Q's ``rise_power`` from RESET_B.
 
+``make char CELL=sg13g2_dlhrq_1 JOBS=2`` wrote the new table with the cell's other groups (2,696
+decks, of which about 2,530 were simulated in two runs with about 2,090 CPU s, 16 min 42 s for the
+second, and the rest came from the cache), and every other table came within 1 % or 0.5 ps of the committed fragment. ``cell_rise``
+is 78.09 ps at 0.0186 ns and 0.001 pF, 911.28 ps at 0.0186 ns and 0.3 pF, 360.76 ps at 2.5074 ns and
+0.001 pF and 1252.21 ps at 2.5074 ns and 0.3 pF, and ``rise_transition`` is 20.49, 1208.44, 67.46
+and 1211.68 ps at the same corners. On the library merged with that fragment, signoff's liberty
+check no longer notes the edge as left out, and its four ``arcs`` items of the edge pass (delay
+415.2 ps against 413.3 ps in ngspice at 1.263 ns and 39 fF).
+
 Leakage hold of the latches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
