@@ -745,8 +745,8 @@ E1, and a check table that bends inside the last clock-slew interval.
    * - G3
      - The ``setup_rising`` ``fall_constraint`` of SCD on ``sg13g2_sdfbbp_1`` bends inside the last
        clock-slew interval: at SCD 0.1581 ns and CLK 1.871 ns the library gave 14.22 ps against 8.62 ps
-       bisected directly (+5.60 ps). ``make check-index-study`` found every point of that interval 2.3
-       to 6.0 ps high, 13 of 22 beyond 5 %.
+       bisected directly (+5.60 ps). ``make check-index-study`` found every point of that interval 2.25
+       to 5.95 ps high, 13 of 22 beyond 5 %.
      - medium
      - ``setup_SCD`` takes an eighth related-pin slew at 1.8852 ns, the middle of the interval. With it
        the study's quarter points lie within 2.60 ps of interpolation and the reported point within

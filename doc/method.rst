@@ -519,7 +519,7 @@ point, and sets each value against bilinear interpolation of the committed table
 alone. Its run at ``tt_1p20V_25C`` took 296 decks (852 CPU s, 7 min 29 s on 2 workers) and wrote
 ``reports/check_index_study.md``.
 
-- The table bends along the clock-slew axis. Every point came out 2.3 to 6.0 ps above the direct
+- The table bends along the clock-slew axis. Every point came out 2.25 to 5.95 ps above the direct
   value, so the table is pessimistic there, and 13 of the 22 miss by 5 % alone. The misses lie at
   SCD slews up to 0.3294 ns, where the check is within 80 ps of zero.
 - With the half-way column (1.8852 ns) taken from the direct runs, the quarter points lie within
@@ -707,8 +707,8 @@ so ``cells/`` stays the kit's. Both cells write the edge's energy as Q's ``rise_
 
 ``make char CELL=sg13g2_dlhrq_1 JOBS=2`` wrote the new table with the cell's other groups (2,696
 decks, of which about 2,530 were simulated in two runs with about 2,090 CPU s, 16 min 42 s for the
-second, and the rest came from the cache), and every other table came within 1 % or 0.5 ps of the committed fragment. ``cell_rise``
-is 78.09 ps at 0.0186 ns and 0.001 pF, 911.28 ps at 0.0186 ns and 0.3 pF, 360.76 ps at 2.5074 ns and
+second, and the rest came from the cache), and every other table came within 1 % or 0.5 ps of the
+committed fragment. ``cell_rise`` is 78.09 ps at 0.0186 ns and 0.001 pF, 911.28 ps at 0.0186 ns and 0.3 pF, 360.76 ps at 2.5074 ns and
 0.001 pF and 1252.21 ps at 2.5074 ns and 0.3 pF, and ``rise_transition`` is 20.49, 1208.44, 67.46
 and 1211.68 ps at the same corners. On the library merged with that fragment, signoff's liberty
 check no longer notes the edge as left out, and its four ``arcs`` items of the edge pass (delay
