@@ -13,7 +13,7 @@ INSTALLED = $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 
 .PHONY: all merge char frag sample test check check-cells signoff faults pending bench install promote clean \
 	check-energy check-offgrid check-offgrid-delay check-offgrid-energy check-power index-study other-output-load \
-	clock-fall-study reset-history mep check-mep kit-histograms corners-report check-corners-report check-map
+	clock-fall-study reset-history check-index-study mep check-mep kit-histograms corners-report check-corners-report check-map
 
 all: merge
 
@@ -82,6 +82,10 @@ clock-fall-study: $(INSTALLED)
 
 reset-history: $(INSTALLED)
 	$(PYTHON) tools/reset_history.py -j $(JOBS) --build $(BUILD) --out reports/reset_history.md
+
+# A study of the related-pin index of one scan setup table, not a gate
+check-index-study: $(INSTALLED)
+	$(PYTHON) tools/check_index_study.py -j $(JOBS) --build $(BUILD) --out reports/check_index_study.md
 
 # Own gate: checks read by OpenSTA at fixed off-grid points against a direct bisection
 check-offgrid: $(INSTALLED)
