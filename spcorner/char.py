@@ -146,8 +146,15 @@ def read_index(kit, path: Path = INDEX_FILE) -> tuple[list[float], list[float]]:
 
 
 def grid_for(kit, corner, path: Path = INDEX_FILE) -> tuple[list[float], list[float]]:
+    """The delay index at a corner: slews scale with the corner, loads are physical."""
     slews, loads = read_index(kit, path)
     return [round(slew * corner.scale, 6) for slew in slews], loads
+
+
+def check_grid_for(kit, corner) -> tuple[list[float], list[float]]:
+    """The kit's own grid at a corner, the index of check and passive tables."""
+    slews, loads = kit.template(NOMINAL_TEMPLATE)
+    return [round(slew * corner.scale, 6) for slew in slews], list(loads)
 
 
 def make_setup(cell_name: str, corner_name: str, root: Path = ROOT, kit=None, with_left_out: bool = False) -> Setup:
@@ -157,10 +164,11 @@ def make_setup(cell_name: str, corner_name: str, root: Path = ROOT, kit=None, wi
     cell = read_cell(cell_name, root / "cells")
     if not with_left_out:
         cell = without_left_out(cell)
-    slews, loads = grid_for(kit, corner)
+    slews, loads = check_grid_for(kit, corner)
+    delay_slews, delay_loads = grid_for(kit, corner)
     committed = root / "lib" / corner_name / f"{cell_name}.lib"
     return Setup(kit, corner, cell, prepare_netlist(kit, cell_name), slews, loads,
-                 committed if committed.is_file() else None)
+                 committed if committed.is_file() else None, delay_slews, delay_loads)
 
 
 def cell_groups(setup: Setup) -> list:

@@ -186,6 +186,6 @@ def groups(setup) -> list:
         raise CharError(str(error)) from None
     output = single_output(setup, model)
     # GCLK is CLK and the latched enable, so the clock passes as through an AND gate
-    found = [GridGroup(OutputGroup(setup, model, "clk", model.clock, output,
+    found = [GridGroup(OutputGroup(setup.for_delay(), model, "clk", model.clock, output,
                                    {"rise": "combinational", "fall": "combinational"}))]
     return found + input_groups(setup, model)

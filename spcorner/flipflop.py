@@ -608,13 +608,13 @@ class GridGroup:
 
 def groups(setup: Setup) -> list:
     model = FlipFlop.from_cell(setup.cell)
-    found = [GridGroup(EdgeGroup(setup, model))]
+    found = [GridGroup(EdgeGroup(setup.for_delay(), model))]
     pins = set()
     for expression in (model.clear, model.preset):
         if expression is not None:
             pins |= expression.names()
     for pin in sorted(pins):
-        found.append(GridGroup(AsyncGroup(setup, model, pin)))
+        found.append(GridGroup(AsyncGroup(setup.for_delay(), model, pin)))
     for pin in model.inputs:
         passive = PassiveGroup(setup, model, pin)
         if passive.cases:

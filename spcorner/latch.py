@@ -310,9 +310,9 @@ def groups(setup) -> list:
         raise CharError(f"{setup.name}: only a data_in of one pin is supported, not '{model.next_state.text}'")
     data_pin = next(iter(data))
     opening = "rising_edge" if model.opens_on_rise() else "falling_edge"
-    found = [GridGroup(OutputGroup(setup, model, f"data_{data_pin}", data_pin, output,
+    found = [GridGroup(OutputGroup(setup.for_delay(), model, f"data_{data_pin}", data_pin, output,
                                    {"rise": "combinational", "fall": "combinational"})),
-             GridGroup(OutputGroup(setup, model, f"enable_{model.clock}", model.clock, output,
+             GridGroup(OutputGroup(setup.for_delay(), model, f"enable_{model.clock}", model.clock, output,
                                    {"rise": opening, "fall": opening}))]
     pins = set()
     for expression in (model.clear, model.preset):
@@ -320,6 +320,6 @@ def groups(setup) -> list:
             pins |= expression.names()
     # a clear's release moves Q too while the latch is open, and Liberty names arcs by the output's edge
     for pin in sorted(pins):
-        found.append(GridGroup(OutputGroup(setup, model, f"async_{pin}", pin, output,
+        found.append(GridGroup(OutputGroup(setup.for_delay(), model, f"async_{pin}", pin, output,
                                            {"rise": "preset", "fall": "clear"})))
     return found + input_groups(setup, model)

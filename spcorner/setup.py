@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from functools import cached_property
 
 from .deck import Instance, Timeline, render_transient
@@ -16,6 +16,13 @@ class Setup:
     slews: list[float]          # ns, the table index of input slews
     loads: list[float]          # pF
     committed: object = None    # the committed fragment, whose check tables seed the bisections
+    delay_slews: list[float] | None = None  # ns, the delay index where it is not the kit's
+    delay_loads: list[float] | None = None  # pF
+
+    def for_delay(self) -> "Setup":
+        """The same context on the index of delay, slew and internal-power tables."""
+        return replace(self, slews=self.delay_slews or self.slews, loads=self.delay_loads or self.loads,
+                       delay_slews=None, delay_loads=None)
 
     @cached_property
     def thresholds(self) -> dict:

@@ -53,9 +53,10 @@ def interval_of(index: list[float], value: float) -> int:
 
 
 # ONE GROUP
-def study_group(group_name: str, setup, runner, slew_intervals: set[int], load_intervals: set[int]) -> list[dict]:
+def study_group(group_name: str, full, runner, slew_intervals: set[int], load_intervals: set[int]) -> list[dict]:
     """Errors of bilinear interpolation at the study points of one delay group, one row per table value."""
-    base = next(group for group in cell_groups(setup) if group.name == group_name).group
+    base = next(group for group in cell_groups(full) if group.name == group_name).group
+    setup = base.setup
     rows, columns = len(setup.slews), len(setup.loads)
     grid, chosen = run_grid(base, runner, rows, columns)
     tables = {(entry["pin"], entry["related_pin"], entry.get("when")): entry["tables"]
@@ -63,7 +64,7 @@ def study_group(group_name: str, setup, runner, slew_intervals: set[int], load_i
 
     slews, slew_at = refine(setup.slews, slew_intervals)
     loads, load_at = refine(setup.loads, load_intervals)
-    fine_setup = dataclasses.replace(setup, slews=slews, loads=loads)
+    fine_setup = dataclasses.replace(full, delay_slews=slews, delay_loads=loads)
     fine = next(group for group in cell_groups(fine_setup) if group.name == group_name).group
     picks = selections(fine)
 
@@ -226,7 +227,7 @@ def main(argv=None) -> int:
     for _ in range(ROUNDS):
         rows = []
         for cell in args.cells:
-            setup = dataclasses.replace(make_setup(cell, CORNER, kit=kit), slews=slews, loads=loads)
+            setup = dataclasses.replace(make_setup(cell, CORNER, kit=kit), delay_slews=slews, delay_loads=loads)
             for group in cell_groups(setup):
                 if isinstance(group, GridGroup):
                     print(f"index study: {cell} {group.name} on {len(slews)} by {len(loads)}", flush=True)
