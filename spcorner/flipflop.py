@@ -185,8 +185,8 @@ class EdgeGroup(Group):
         """The value the clock stores on the edge where pin moves that way."""
         return int((edge == "rise") == self.model.outputs[pin])
 
-    def key(self, pin: str, edge: str, when: str | None):
-        metric = f"delay_{pin}_{edge}"
+    def key(self, pin: str, edge: str, when: str | None, quantity: str = "delay"):
+        metric = f"{quantity}_{pin}_{edge}"
         return metric if when is None else (metric, when)
 
     def picks(self) -> dict:
@@ -199,7 +199,8 @@ class EdgeGroup(Group):
                     position = 0 if self.stored(pin, edge) else 1
                     allowed = None if condition is None else \
                         [variant for variant in self.variants if condition(states[variant[position]])]
-                    found[self.key(pin, edge, when)] = (f"delay_{pin}_{edge}", allowed)
+                    for quantity in ("delay", "slew"):
+                        found[self.key(pin, edge, when, quantity)] = (f"{quantity}_{pin}_{edge}", allowed)
         return found
 
     def build(self, variant, point):
@@ -264,10 +265,10 @@ class EdgeGroup(Group):
                 when = arc.get("when")
                 tables = {}
                 for edge in ("rise", "fall"):
-                    metric, key = f"delay_{pin}_{edge}", self.key(pin, edge, when)
-                    pick = lambda i, j: grid.get(chosen[((i, j), key)], (i, j))
-                    tables[f"cell_{edge}"] = [[pick(i, j)[metric] for j in range(columns)] for i in range(rows)]
-                    tables[f"{edge}_transition"] = [[pick(i, j)[f"slew_{pin}_{edge}"] for j in range(columns)] for i in range(rows)]
+                    for table, quantity in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
+                        metric, key = f"{quantity}_{pin}_{edge}", self.key(pin, edge, when, quantity)
+                        pick = lambda i, j: grid.get(chosen[((i, j), key)], (i, j))
+                        tables[table] = [[pick(i, j)[metric] for j in range(columns)] for i in range(rows)]
                 timing.append({"pin": pin, "related_pin": self.model.clock, "timing_type": "rising_edge",
                                "timing_sense": arc.get("timing_sense"), "when": when,
                                "index_1": setup.slews, "index_2": setup.loads, "tables": tables})
@@ -315,7 +316,7 @@ class AsyncGroup(Group):
         if not self.cases:
             raise CharError(f"{self.cell}: {pin} never forces the stored value")
         self.variants = list(range(len(self.cases)))
-        self.select = tuple(f"delay_{out}" for out in model.outputs)
+        self.select = tuple(f"{quantity}_{out}" for out in model.outputs for quantity in ("delay", "slew"))
 
     def build(self, variant, point):
         setup, model = self.setup, self.model
@@ -366,12 +367,13 @@ class AsyncGroup(Group):
             edge = "rise" if rising else "fall"
             timing_type = "preset" if rising else "clear"
             arc = arc_of(setup.cell, out, self.pin, timing_type)
-            pick = lambda i, j: grid.get(chosen[((i, j), f"delay_{out}")], (i, j))
+            tables = {}
+            for table, metric in ((f"cell_{edge}", f"delay_{out}"), (f"{edge}_transition", f"slew_{out}")):
+                pick = lambda i, j: grid.get(chosen[((i, j), metric)], (i, j))
+                tables[table] = [[pick(i, j)[metric] for j in range(columns)] for i in range(rows)]
             timing.append({"pin": out, "related_pin": self.pin, "timing_type": timing_type,
                            "timing_sense": arc.get("timing_sense"), "when": None,
-                           "index_1": setup.slews, "index_2": setup.loads,
-                           "tables": {f"cell_{edge}": [[pick(i, j)[f"delay_{out}"] for j in range(columns)] for i in range(rows)],
-                                      f"{edge}_transition": [[pick(i, j)[f"slew_{out}"] for j in range(columns)] for i in range(rows)]}})
+                           "index_1": setup.slews, "index_2": setup.loads, "tables": tables})
         return {"timing": timing, "internal_power": self.power_entries(grid, chosen)}
 
     def power_tables(self) -> list[PowerTable]:

@@ -182,7 +182,7 @@ class OutputGroup(Group):
         self.rising = {edge: directions[edge].pop() for edge in ("rise", "fall")}
         rise, fall = self.cases["rise"], self.cases["fall"]
         self.variants = [(i % len(rise), i % len(fall)) for i in range(max(len(rise), len(fall)))]
-        self.select = ("delay_rise", "delay_fall")
+        self.select = ("delay_rise", "delay_fall", "slew_rise", "slew_fall")
 
     def instances(self, load: float) -> list[Instance]:
         return [Instance("X1", "vdd1", {pin: load * 1e-12 for pin in self.model.outputs})]
@@ -239,7 +239,7 @@ class OutputGroup(Group):
             for edge in ("rise", "fall"):
                 if self.types[edge] == timing_type and f"cell_{edge}" in arc.get("tables", []):
                     tables[f"cell_{edge}"] = table(f"delay_{edge}", f"delay_{edge}")
-                    tables[f"{edge}_transition"] = table(f"delay_{edge}", f"slew_{edge}")
+                    tables[f"{edge}_transition"] = table(f"slew_{edge}", f"slew_{edge}")
             timing.append({"pin": self.output, "related_pin": self.pin, "timing_type": timing_type,
                            "timing_sense": arc.get("timing_sense"), "when": None,
                            "index_1": setup.slews, "index_2": setup.loads, "tables": tables})

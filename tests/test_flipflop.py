@@ -200,3 +200,39 @@ def test_a_drifting_state_is_held_longer(setup, model):
 def test_a_state_still_drifting_at_the_longest_hold_fails(setup, model):
     with pytest.raises(CharError, match="v3_hold20 did not settle"):
         LeakageGroup(setup, model).run(HoldRunner(drifting=3, settles_at=21))
+
+
+class StateRunner:
+    """Answers a reset deck by its side state, read from the deck name."""
+
+    def __init__(self, delays: dict, slews: dict):
+        self.delays, self.slews = delays, slews
+
+    def map(self, decks, progress=None):
+        results = []
+        for deck in decks:
+            variant = int(re.search(r"/v(\d+)_", deck.name).group(1))
+            values = {name: 0.0 for name in deck.measures}
+            for check in deck.prime + deck.final:
+                values[check.measure] = deck.vdd if check.level == "high" else 0.0
+            for out in ("q", "q_n"):
+                values[f"delay_{out}"] = self.delays[variant] * 1e-9
+                values[f"slew_{out}"] = self.slews[variant] * 1e-9
+            results.append(Result(deck.name, MEASURED, values))
+        return results
+
+
+@pytest.mark.parametrize("slowest, steepest", [(0, 2), (2, 0)])
+def test_reset_transition_takes_its_own_slowest_state_in_either_order(setup, model, slowest, steepest):
+    # a reset of sg13g2_dfrbp_2 is slowest in delay with CLK low and slowest in slew with CLK high
+    # over part of the grid, and a slew that followed the delay's state jumped by half between points
+    from spcorner.grid import run_grid
+    group = AsyncGroup(setup, model, "RESET_B")
+    delays = {variant: 0.30 if variant == slowest else 0.20 for variant in group.variants}
+    slews = {variant: 0.036 if variant == steepest else 0.024 for variant in group.variants}
+    grid, chosen = run_grid(group, StateRunner(delays, slews), 7, 7)
+    timing = {entry["pin"]: entry["tables"] for entry in group.assemble(grid, chosen)["timing"]}
+    scale = setup.slew_scale()
+    assert timing["Q_N"]["cell_rise"][2][2] == pytest.approx(0.30)
+    assert timing["Q_N"]["rise_transition"][2][2] == pytest.approx(0.036 * scale)
+    assert timing["Q"]["fall_transition"][6][0] == pytest.approx(0.036 * scale)

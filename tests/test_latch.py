@@ -121,8 +121,9 @@ def test_every_deck_is_primed_and_single_threaded(dlhrq):
 class FakeRunner:
     """Answers every deck from a function of its variant and grid point, and counts the decks."""
 
-    def __init__(self, delays):
+    def __init__(self, delays, slews=None):
         self.delays = delays
+        self.slews = slews or (lambda edge, variant, point: delays(edge, variant, point) / 4)
         self.decks = []
 
     def map(self, decks, progress=None):
@@ -135,7 +136,7 @@ class FakeRunner:
                 values[check.measure] = deck.vdd if check.level == "high" else 0.0
             for edge in ("rise", "fall"):
                 values[f"delay_{edge}"] = self.delays(edge, variant, point) * 1e-9
-                values[f"slew_{edge}"] = 0.05e-9
+                values[f"slew_{edge}"] = self.slews(edge, variant, point) * 1e-9
             for tag in ("1", "2"):
                 values[f"q{tag}_x1"] = -1e-14 * (1 + variant[1])
                 values[f"ib{tag}_x1"] = values[f"ia{tag}_x1"] = 0.0
@@ -174,6 +175,27 @@ def test_fall_takes_the_slowest_state_in_either_order(name, slowest, middle):
     full = {deck.info["variant"] for deck in runner.decks if deck.info["point"] == (1, 2)}
     assert full == close and len(close) == 2
     assert len(runner.decks) == len(group.variants) * len(sample_points(7, 7)) + 2 * (49 - 5)
+
+
+@pytest.mark.parametrize("name, slowest, steepest", [
+    ("sg13g2_dlhrq_1", 1, 2), ("sg13g2_dlhrq_1", 2, 1),
+    ("sg13g2_slgcp_1", 2, 3), ("sg13g2_slgcp_1", 3, 2)])
+def test_transition_takes_its_own_slowest_state_in_either_order(name, slowest, steepest):
+    group = delay_group(name)
+
+    def delays(edge, variant, point):
+        return 0.20 if variant[1] == slowest else 0.10
+
+    def slews(edge, variant, point):
+        return 0.08 if variant[1] == steepest else 0.04
+
+    data = GridGroup(group).run(FakeRunner(delays, slews))
+    (timing,) = [entry for entry in data["timing"] if "cell_fall" in entry["tables"]]
+    scale = group.setup.slew_scale()
+    assert timing["tables"]["cell_fall"][3][3] == pytest.approx(0.20)
+    assert timing["tables"]["fall_transition"][3][3] == pytest.approx(0.08 * scale)
+    power = data["internal_power"][0]["tables"]["fall_power"][3][3]
+    assert power == pytest.approx(1e-2 * (1 + slowest) * 1.2)
 
 
 def raw_description(name: str) -> dict:
