@@ -71,7 +71,12 @@ Arc groups
 
 Side states follow the plan: with several states, all run at the grid's four corners and centre,
 every state within 2 % of the slowest at any of those points runs the full grid, and each grid point
-takes the slowest. The energy of an ``async`` deck follows the state chosen for Q's delay.
+takes the slowest. A delay table takes the state slowest in delay and a transition table the state
+slowest in slew, each on its own. A reset of ``sg13g2_dfrbp_2`` is slowest in Q_N's delay with CLK
+low up to a RESET_B slew of 0.174 ns and with CLK high from 0.204 ns, while Q_N's slew is 36 ps with
+CLK low and 24 ps with CLK high at every slew (1 fF, tt 1.2 V), so a transition that followed the
+delay's state jumped by a third between grid points and missed interpolation by up to 30 %
+(design review I2). The energy of an ``async`` deck follows the state chosen for Q's delay.
 
 Where the description gives a clock arc a ``when``, each arc takes the slowest state its ``when``
 allows, and the arc without one the slowest of all. The states within 2 % are found separately for
