@@ -12,7 +12,7 @@ CELLS = $(basename $(notdir $(wildcard cells/*.toml)))
 INSTALLED = $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 
 .PHONY: all merge char frag sample test check check-cells signoff faults pending bench install promote clean \
-	check-energy check-offgrid check-offgrid-energy check-power other-output-load clock-fall-study mep check-mep kit-histograms
+	check-energy check-offgrid check-offgrid-energy check-power other-output-load clock-fall-study step-study mep check-mep kit-histograms
 
 all: merge
 
@@ -78,6 +78,10 @@ other-output-load: $(INSTALLED)
 # A study of the non-sequential setup against a clock fall, not a gate
 clock-fall-study: $(INSTALLED)
 	$(PYTHON) tools/clock_fall_study.py -j $(JOBS) --build $(BUILD) --out reports/non_seq_clock_fall.md
+
+# The largest time step of each arc group, by halving at its worst points; it rewrites spcorner/steps.toml
+step-study: $(INSTALLED)
+	$(PYTHON) tools/step_study.py -j $(JOBS) --build $(BUILD) --out reports/step_study.md
 
 # Own gate: checks read by OpenSTA at fixed off-grid points against a direct bisection
 check-offgrid: $(INSTALLED)

@@ -15,6 +15,7 @@ from .kit import KitError, open_kit
 from .liberty import write_fragment, write_fragment_file
 from .setup import Setup
 from .sim import Interrupted, Runner
+from .steps import TABLE as STEPS, load as load_steps
 
 ROOT = Path(__file__).resolve().parent.parent
 NOMINAL_TEMPLATE = "TIMING_DELAY_7x7ds1"
@@ -70,14 +71,14 @@ def grid_for(kit, corner) -> tuple[list[float], list[float]]:
     return [round(slew * corner.scale, 6) for slew in slews], list(loads)
 
 
-def make_setup(cell_name: str, corner_name: str, root: Path = ROOT, kit=None) -> Setup:
+def make_setup(cell_name: str, corner_name: str, root: Path = ROOT, kit=None, steps: Path = STEPS) -> Setup:
     kit = kit or open_kit()
     corner = load_corner(corner_name, root / "corners.toml")
     cell = read_cell(cell_name, root / "cells")
     slews, loads = grid_for(kit, corner)
     committed = root / "lib" / corner_name / f"{cell_name}.lib"
     return Setup(kit, corner, cell, prepare_netlist(kit, cell_name), slews, loads,
-                 committed if committed.is_file() else None)
+                 committed if committed.is_file() else None, load_steps(cell_name, steps))
 
 
 def cell_groups(setup: Setup) -> list:

@@ -16,6 +16,7 @@ class Setup:
     slews: list[float]          # ns, the table index of input slews
     loads: list[float]          # pF
     committed: object = None    # the committed fragment, whose check tables seed the bisections
+    steps: object = None        # Steps, each group's largest time step
 
     @cached_property
     def thresholds(self) -> dict:
@@ -34,9 +35,10 @@ class Setup:
         """Time base: 1 ns times the corner's delay scale."""
         return NANO * self.corner.scale
 
-    @property
-    def max_step(self) -> float:
-        return 0.02 * self.unit
+    def max_step(self, group: str) -> float:
+        if self.steps is None:
+            raise ValueError(f"{self.name}: the setup holds no time-step table")
+        return self.steps.of(group) * self.unit
 
     def ramp(self, slew_ns: float) -> float:
         """Full duration of a straight ramp whose threshold-to-threshold time is the table slew."""
@@ -145,8 +147,11 @@ class Sequence:
 
 def render(setup: Setup, sequence: Sequence, *, name: str, title: str, instances: list[Instance],
            measures: Measures, stop: float, prime=(), final=(), info=None, max_step=None):
+    # deck names begin with their group's name
+    if max_step is None:
+        max_step = setup.max_step(name.split("/")[0])
     return render_transient(name=name, title=title, kit=setup.kit, cell=setup.name, corner=setup.corner,
                             netlist=setup.netlist, ports=setup.ports, timeline=sequence.timeline,
-                            instances=instances, stop=stop, max_step=max_step or setup.max_step,
+                            instances=instances, stop=stop, max_step=max_step,
                             measures=measures.lines,
                             prime=prime, final=final, info=info)

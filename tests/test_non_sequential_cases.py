@@ -50,7 +50,7 @@ def final_levels(setup, runner, sequence, measures, name):
     for out in ("q", "q_n"):
         measures.find(f"final_{out}", f"{out}_x1", sequence.time)
     deck = render(setup, sequence, name=name, title=f"{setup.name} {name}", measures=measures,
-                  instances=group.instances(), stop=sequence.time + setup.unit / 4)
+                  instances=group.instances(), stop=sequence.time + setup.unit / 4, max_step=setup.max_step(group.name))
     (result,) = runner.map([deck])
     assert result.measured, result.reason
     return result.values

@@ -1,0 +1,2 @@
+[sg13g2_dlhrq_1]
+hold_D = "fine"
