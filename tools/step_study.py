@@ -7,6 +7,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from liberty.parser import parse_liberty
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from spcorner.char import ROOT, cell_groups, children_cpu, make_setup  # noqa: E402
@@ -26,12 +28,14 @@ CELLS = ("sg13g2_dlhrq_1", "sg13g2_dllrq_1", "sg13g2_dfrbp_2", "sg13g2_slgcp_1",
 STEPS = (0.02, 0.01, 0.005, 0.0025)     # time units, each half the one before
 POINTS_PER_TABLE = 2
 POINTS_PER_GROUP = 4
+DECK_BUDGET = 2550                      # a group starts only while the study has used fewer decks
 SHARE_ONLY = ("capacitance",)           # metrics judged by 0.8 % alone, having no time or energy floor
 OWN_STEP = ("leakage",)                 # groups whose decks set their own step
 
 # The point of the issue: D falling at 1.402 ns against GATE falling at 0.1058 ns, off the grid.
 ISSUE_CELL, ISSUE_GROUP, ISSUE_TABLE, ISSUE_SLEWS = "sg13g2_dlhrq_1", "hold_D", "fall_constraint", (1.402, 0.1058)
 EXTRA = {(ISSUE_CELL, ISSUE_GROUP): [(ISSUE_TABLE, ISSUE_SLEWS)]}
+STACK_NODES = ("net89", "net61")        # keeper pull-down and data pull-down stacks of the kit subckt
 
 
 class StudyError(RuntimeError):
@@ -48,10 +52,13 @@ def moved(coarse: dict, fine: dict, share_only=()) -> dict:
             raise StudyError(f"{point} has no value at the coarser step")
         for metric, fine_value in (value.items() if isinstance(value, dict) else [(None, value)]):
             coarse_value = coarse[point][metric] if metric is not None else coarse[point]
-            limit = 0.008 * abs(fine_value) if metric in share_only else resolution(fine_value)
-            if abs(coarse_value - fine_value) >= limit:
+            if abs(coarse_value - fine_value) >= limit(metric, fine_value, share_only):
                 found[(point, metric) if metric is not None else point] = coarse_value - fine_value
     return found
+
+
+def limit(metric, value: float, share_only=SHARE_ONLY) -> float:
+    return 0.008 * abs(value) if metric in share_only else resolution(value)
 
 
 def choose(group: str, runs: list, steps=STEPS, share_only=()) -> float | None:
@@ -77,7 +84,8 @@ def check_points(group: CheckGroup) -> list:
     points = []
     for t, table in enumerate(group.tables):
         arc = table.arc
-        committed = group.committed.get((arc["pin"], arc.get("related_pin", arc["pin"]), arc["timing_type"], table.table))
+        key = (arc["pin"], arc.get("related_pin", arc["pin"]), arc["timing_type"], table.table)
+        committed = group.committed.get(key) or non_sequential(group).get(key)
         if committed is None:
             raise StudyError(f"{group.cell} {group.name}: no committed {table.table} to take points from")
         _, values = committed
@@ -92,6 +100,27 @@ def check_points(group: CheckGroup) -> list:
         t = next(t for t, table in enumerate(group.tables) if table.table == table_name)
         points.append((t, slews, interpolate(group, t, slews)))
     return points[:POINTS_PER_GROUP + len(EXTRA.get((group.cell, group.name), []))]
+
+
+def non_sequential(group: CheckGroup) -> dict:
+    """Non-sequential tables of the committed fragment, which the product's reader leaves out."""
+    if group.setup.committed is None or not group.name.startswith("nonseq_"):
+        return {}
+    library = parse_liberty(Path(group.setup.committed).read_text())
+    found = {}
+    for cell in library.get_groups("cell"):
+        if str(cell.args[0]).strip('"') != group.cell:
+            continue
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                timing_type = str(timing.get("timing_type")).strip('"')
+                if not timing_type.startswith("non_seq_"):
+                    continue
+                related = str(timing.get("related_pin")).strip('"')
+                for table in timing.groups:
+                    values = [[float(x) for x in row] for row in table.get_array("values")]
+                    found[(str(pin.args[0]).strip('"'), related, timing_type, table.group_name)] = (group.index, values)
+    return found
 
 
 def interpolate(group: CheckGroup, t: int, slews) -> float:
@@ -152,6 +181,8 @@ class Outcome:
     runs: list = field(default_factory=list)
     chosen: float | None = None
     error: str | None = None
+    checks: bool = True
+    grid: list = field(default_factory=list)
     decks: int = 0
     cpu: float = 0.0
 
@@ -160,12 +191,15 @@ def study(setup, name: str, runner) -> Outcome:
     base = with_step(setup, name, STEPS[0])
     checks = isinstance(base, CheckGroup)
     if checks:
-        points = check_points(base)
+        try:
+            points = check_points(base)
+        except StudyError as error:
+            return Outcome(setup.name, name, [], error=str(error))
         labels = [f"{base.tables[t].table} {slews[0]:g}/{slews[1] if slews[1] is not None else '-'} ns" for t, slews, _ in points]
     else:
         points = grid_points(base)
         labels = [f"slew {setup.slews[i]:g} ns, load {setup.loads[j]:g} pF" for i, j in points]
-    outcome = Outcome(setup.name, name, labels)
+    outcome = Outcome(setup.name, name, labels, checks=checks, grid=[] if checks else points)
     decks, cpu = runner.simulated + runner.cached, children_cpu()
     try:
         for units in STEPS:
@@ -206,9 +240,22 @@ def start_states(setup, units: float, runner) -> dict:
         raise StudyError(f"{ISSUE_CELL} {ISSUE_GROUP} {ISSUE_TABLE}: expected one trial from every input high, "
                          f"found {[trial.start for trial in group.tables[t].trials]}")
     dc = DcStart(group.setup, group.model, group.name, group.tables, group.committed)
-    found = {}
+    found, decks = {}, []
     for label, chosen in (("primed", group), ("dc", dc)):
         found[label] = chosen.search({(t, "issue"): (t, ISSUE_SLEWS)}, lambda key, found: prior, runner)[(t, "issue")]
+
+    # levels of the latch's isolated stack nodes as the checked edges begin, at the DC start's hold
+    for chosen in (group, dc):
+        trial = chosen.tables[t].trials[0]
+        begin = chosen.primed(trial)[0].time
+        deck = chosen.build(trial, ISSUE_SLEWS, found["dc"], "stack")
+        lines = [f"{node} FIND v(x1.{node}) AT={begin:.9g}" for node in STACK_NODES]
+        text = deck.text.replace("echo ", "".join(f"meas tran {line}\n" for line in lines) + "echo ", 1)
+        decks.append(dataclasses.replace(deck, text=text, measures=deck.measures + list(STACK_NODES)))
+    for label, deck, result in zip(("primed", "dc"), decks, runner.map(decks)):
+        if not result.measured:
+            raise StudyError(f"{deck.name}: {result.reason}")
+        found[f"{label}_nodes"] = {node: result.values[node] for node in STACK_NODES}
     return found
 
 
@@ -240,7 +287,7 @@ def value_text(value) -> str:
 
 
 def report(setup_groups: dict, outcomes: dict, starts: dict | None, version: str, total: tuple, when: str,
-           args_text: str) -> str:
+           args_text: str, budget: int = DECK_BUDGET) -> str:
     studied = [outcome for outcome in outcomes.values() if outcome.chosen is not None]
     failed = [outcome for outcome in outcomes.values() if outcome.error]
     unstudied = [(cell, name) for cell, names in setup_groups.items() for name in names
@@ -261,6 +308,10 @@ def report(setup_groups: dict, outcomes: dict, starts: dict | None, version: str
              f"the issue ({ISSUE_TABLE}, D at {ISSUE_SLEWS[0]} ns, GATE at {ISSUE_SLEWS[1]} ns). Delay, energy and "
              "capacitance groups are studied in every side state at the fastest slew with the smallest load and the "
              "slowest slew with the largest. Leakage decks set their own step and are not studied.", "",
+             "Groups are taken in order: the hold and removal of the latches, the other checks of the latches, the "
+             "flip-flops' and the clock gate's checks, the scan flip-flop's checks, then the delay, energy and "
+             f"capacitance groups. A group starts only while the study has used fewer than {budget:,} decks, and a "
+             f"group not reached keeps {DEFAULT_UNITS:g} units.", "",
              f"{len(studied)} groups decided, {len(failed)} failed, {len(unstudied)} not studied.", ""]
     changed = [outcome for outcome in studied if outcome.chosen != DEFAULT_UNITS]
     lines += ["## Groups whose step changes", ""]
@@ -275,32 +326,53 @@ def report(setup_groups: dict, outcomes: dict, starts: dict | None, version: str
                 lines.append(f"| {name} | not studied | " + " | " * len(STEPS) + f"{DEFAULT_UNITS:g} (kept) | |")
                 continue
             chosen = f"{outcome.chosen:g}" if outcome.chosen is not None else f"failed: {outcome.error}"
-            keys = list(outcome.runs[0]) if outcome.runs else []
-            if not keys:
-                lines.append(f"| {name} | " + "; ".join(outcome.points) + " | " + " | " * len(STEPS)
-                             + f"{chosen} | {outcome.decks} |")
-            for number, key in enumerate(keys):
-                cells = [value_text(run[key]) if key in run else "" for run in outcome.runs]
-                cells += [""] * (len(STEPS) - len(cells))
-                label = outcome.points[number] if number < len(outcome.points) else str(key)
-                if not isinstance(key[0], int):
-                    label = f"v{key[0]}, {outcome.points[grid_index(key[1], outcome)]}"
+            rows = check_rows(outcome) if outcome.checks else grid_rows(outcome)
+            if not rows:
+                rows = [("; ".join(outcome.points), [""] * len(STEPS))]
+            for number, (label, cells) in enumerate(rows):
                 tail = f"{chosen} | {outcome.decks} |" if number == 0 else " | |"
                 lines.append(f"| {name if number == 0 else ''} | {label} | " + " | ".join(cells) + f" | {tail}")
         lines.append("")
-    lines += ["Check values are in ps, delays and slews in ns, energies in pJ and capacitances in pF.", ""]
+    lines += ["Check values are in ps. A delay, energy or capacitance group gives, per point, the number of "
+              "values (every metric of every side state) at the first step and, at each halving, the largest move "
+              "from the step before in resolutions, with its metric and side state.", ""]
     if starts:
         lines += ["## Starting states of the latch hold", "",
                   f"{ISSUE_CELL} {ISSUE_GROUP} {ISSUE_TABLE} at D {ISSUE_SLEWS[0]} ns and GATE {ISSUE_SLEWS[1]} ns, "
                   f"at {starts['units']:g} units:", "",
                   "| start | hold (ps) |", "|---|---|",
                   f"| the project's priming (reset, then the inputs toggled to every input high) | {ps(starts['primed'])} |",
-                  f"| DC solution with every input high | {ps(starts['dc'])} |", ""]
+                  f"| DC solution with every input high | {ps(starts['dc'])} |", "",
+                  f"Levels of the stack nodes of the kit subckt one time unit after priming, as the checked edges "
+                  f"begin (trial at the DC start's hold):", "",
+                  "| start | " + " | ".join(f"{node} (V)" for node in STACK_NODES) + " |",
+                  "|---" * (len(STACK_NODES) + 1) + "|",
+                  *[f"| {label} | " + " | ".join(f"{starts[key + '_nodes'][node]:.3f}" for node in STACK_NODES) + " |"
+                    for label, key in (("primed", "primed"), ("DC", "dc"))], ""]
     return "\n".join(lines)
 
 
-def grid_index(point, outcome) -> int:
-    return 0 if point == (0, 0) else 1
+def check_rows(outcome) -> list:
+    rows = []
+    for number, key in enumerate(outcome.runs[0] if outcome.runs else []):
+        cells = [ps(run[key]) if key in run else "" for run in outcome.runs]
+        rows.append((outcome.points[number], cells + [""] * (len(STEPS) - len(cells))))
+    return rows
+
+
+def grid_rows(outcome) -> list:
+    rows = []
+    for number, label in enumerate(outcome.points):
+        point = outcome.grid[number]
+        keys = [key for key in (outcome.runs[0] if outcome.runs else {}) if key[1] == point]
+        cells = [f"{sum(len(outcome.runs[0][key]) for key in keys)} values"] if outcome.runs else []
+        for coarse, fine in zip(outcome.runs, outcome.runs[1:]):
+            moves = [(abs(coarse[key][metric] - value) / limit(metric, value), metric, key[0])
+                     for key in keys for metric, value in fine[key].items()]
+            share, metric, variant = max(moves)
+            cells.append(f"{share:.2f} ({metric}, v{variant})")
+        rows.append((label, cells + [""] * (len(STEPS) - len(cells))))
+    return rows
 
 
 def order(cell: str, name: str) -> tuple:
@@ -315,6 +387,7 @@ def order(cell: str, name: str) -> tuple:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="step_study")
     parser.add_argument("--group", action="append", help="cell/group to study; every group when left out")
+    parser.add_argument("--decks", type=int, default=DECK_BUDGET, help="deck budget; no group starts beyond it")
     parser.add_argument("-j", "--jobs", type=int, default=1)
     parser.add_argument("--build", type=Path, default=Path("build"))
     parser.add_argument("--steps", type=Path, default=TABLE)
@@ -343,6 +416,8 @@ def main(argv=None) -> int:
         outcomes, starts = {}, None
         args.out.parent.mkdir(parents=True, exist_ok=True)
         for cell, name in wanted:
+            if runner.simulated + runner.cached >= args.decks:
+                break
             outcome = study(setups[cell], name, runner)
             outcomes[(cell, name)] = outcome
             print(f"{cell} {name}: {outcome.chosen if outcome.chosen is not None else outcome.error} "
@@ -353,7 +428,7 @@ def main(argv=None) -> int:
             # Both files are written after every group, so a run stopped for time keeps what it decided.
             total = (runner.simulated + runner.cached, runner.simulated, children_cpu() - started)
             args.steps.write_text(step_table(setup_groups, outcomes))
-            args.out.write_text(report(setup_groups, outcomes, starts, version, total, when, args_text))
+            args.out.write_text(report(setup_groups, outcomes, starts, version, total, when, args_text, args.decks))
     except (StudyError, CharError, CornerError, KitError, RunFailed, OSError) as error:
         print(f"step study: {error}", file=sys.stderr)
         return 1
