@@ -521,8 +521,9 @@ against the committed tables; the others are the review's.
        review found the setup of D 1.1 ps larger than with 0.02 time units.
      - low
      - None yet. A 0.05-unit step gave the same values as 0.02 units at eight of nine points and one
-       resolution step apart at the ninth, so the coarser step was not taken.
-     - open
+       resolution step apart at the ninth, so the coarser step was not taken. The step study of row
+       T1 found no check value of ``sg13g2_dfrbp_2`` moving by a resolution from 0.02 to 0.01 units.
+     - ``reports/step_study.md`` (row T1)
    * - V8
      - The 2 % band that picks side states is narrower than one resolution step near zero and is
        undefined for negative checks.
@@ -695,3 +696,46 @@ Q_N was the first output to fail in every case, so both outputs must be judged.
        at the same place after the later release, so the relaxed trial passes by construction.
      - ``tests/test_constraints.py::test_probe_from_ninety_percent_of_settled_to_the_push_out_of_relaxed_passes``;
        the run of ``nonseq_hold_SET_B``
+
+Time step and starting state
+----------------------------
+
+A 20 ps maximum step was seen to decide a latch hold verdict at tt 1.2 V, and the same hold was seen to
+differ between a DC start and the project's priming. Rows T1 and T2 record what our runs gave.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 31 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The largest time step decides a verdict. A 20 ps step was seen to fail the ``sg13g2_dlhrq_1`` D
+       hold trial at -182 ps (D falling at 1.402 ns, GATE at 0.1058 ns, Q down to 1.047 V) that a 5 ps
+       step passed (1.093 V).
+     - high
+     - Each group's maximum step comes from ``spcorner/steps.toml``, written by a convergence study
+       (``make step-study``) that halves the step at the group's worst points until no value moves by a
+       resolution. A missing group or a garbled table stops the deck with an error naming the file. In
+       our decks the trial fails at every step (1.047 V at 0.02 units, 1.064 V at 0.005) and the hold
+       there is -181.57 ps at 0.02 and 0.01 units, so the study keeps 0.02. Every one of the 35 groups
+       it decided keeps 0.02. The non-sequential and SET_B pulse checks of ``sg13g2_sdfbbp_1`` and every
+       delay, energy and capacitance group were not studied.
+     - ``tests/test_step_study.py`` (the choice on made-up values, the table missing or garbled);
+       ``tests/test_step_study.py::test_the_issue_hold_fails_at_the_coarse_step_and_passes_at_the_study_step``,
+       a listed miss; ``reports/step_study.md``; ``signoff/pending`` (``unbuilt:step-study``)
+   * - T2
+     - The latch hold depends on its starting state. The same ``sg13g2_dlhrq_1`` hold was seen at
+       -185 ps from a DC start with every input high and about -181.6 ps after the project's priming.
+     - medium
+     - None needed. The check takes the primed start, which gives the larger hold: -181.57 ps against
+       -187.21 ps from the DC start at 0.02 units. Priming leaves the keeper and data stack nodes
+       (``net89``, ``net61``) at -0.188 V and 0.844 V, against 0.046 V and 1.031 V at the DC start, and
+       the lower nodes draw more charge from the storage node during the hold. Only this point was run
+       from both starts.
+     - ``tests/test_step_study.py::test_the_primed_start_is_the_worse_one_for_the_latch_hold`` (at
+       -184.5 ps the DC start passes and the primed start fails); the starting-state run of
+       ``make step-study``

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import dataclasses
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -62,7 +63,10 @@ def lighter(group_class):
 
         def __init__(self, *arguments):
             super().__init__(*arguments)
-            self.name = f"{self.name}_other_light"
+            # its decks take the time step of the group it varies
+            base, self.name = self.name, f"{self.name}_other_light"
+            steps = self.setup.steps.replaced(self.name, self.setup.steps.of(base))
+            self.setup = dataclasses.replace(self.setup, steps=steps)
 
         def instances(self, load):
             smallest = self.setup.loads[0] * 1e-12
