@@ -126,11 +126,17 @@ Internal energy is the supply energy over the window less leakage over it and th
 that the supply charges. Where one edge moves Q and Q_N, the shared energy is written once, under
 Q, and Q_N holds only the extra energy its own load causes, because a power tool adds both outputs.
 
+Each arc group's maximum time step, in time units, is read from `spcorner/steps.toml`. `make
+step-study JOBS=3` writes that table and `reports/step_study.md` by halving the step at each group's
+worst points (the method note, Time step). It is not part of `make check`. A group missing from the
+table stops its decks with an error naming the file.
+
 ## Adding a cell or a corner
 
 - A cell: `python3 tools/describe_cell.py <cell> --out cells/` writes `cells/<cell>.toml` from the
   kit Liberty's non-numeric attributes, the LEF and the subckt. Cells of a kind that has arc groups
   (`flip_flop`, `latch` and `clock_gate`) can then be characterised; other kinds stop with an error naming the kind.
+  Its groups need rows in `spcorner/steps.toml`, which `make step-study` writes.
 - A corner: names follow `<process>_<volts>V_<temp>C` (for example `tt_0p30V_25C`). The nominal
   corner `tt_1p20V_25C` needs nothing more. Any other corner must be listed in `corners.toml` with
   its delay scale, which the minimal-energy-point study writes, as a `[[corner]]` table with `name`
