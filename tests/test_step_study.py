@@ -40,7 +40,7 @@ def test_the_first_converged_pair_decides():
 
 
 def test_still_moving_at_the_last_step_fails_naming_the_group():
-    with pytest.raises(study.StudyError, match="sg13g2_dlhrq_1 hold_D: still moving .* 0.005 to 0.0025"):
+    with pytest.raises(study.StudyError, match="sg13g2_dlhrq_1 hold_D: still moving by a resolution or more from 0.005 to 0.0025"):
         study.choose("sg13g2_dlhrq_1 hold_D", runs(-0.15, -0.16, -0.17, -0.18))
 
 

@@ -15,6 +15,7 @@ from spcorner.char import ROOT, cell_groups, children_cpu, make_setup  # noqa: E
 from spcorner.constraints import CheckGroup, resolution  # noqa: E402
 from spcorner.corners import CornerError  # noqa: E402
 from spcorner.deck import Timeline  # noqa: E402
+from spcorner.flipflop import CapacitanceGroup  # noqa: E402
 from spcorner.grid import CharError  # noqa: E402
 from spcorner.kit import KitError, ngspice_version  # noqa: E402
 from spcorner.level_checks import LevelCheckGroup  # noqa: E402
@@ -72,7 +73,7 @@ def choose(group: str, runs: list, steps=STEPS, share_only=()) -> float | None:
             return steps[number]
     if len(runs) >= len(steps):
         last = moved(runs[-2], runs[-1], share_only)
-        raise StudyError(f"{group}: still moving by more than the resolution from {steps[-2]:g} to {steps[-1]:g} "
+        raise StudyError(f"{group}: still moving by a resolution or more from {steps[-2]:g} to {steps[-1]:g} "
                          f"units ({len(last)} values, such as {next(iter(last))})")
     return None
 
@@ -96,17 +97,22 @@ def check_points(group: CheckGroup) -> list:
         second = min(entries, key=lambda point: abs(entries[point])) if len(signs) > 1 else min(entries, key=entries.get)
         for point in list(dict.fromkeys([largest, second]))[:POINTS_PER_TABLE]:
             points.append((t, group.slews(point), entries[point]))
+    points = points[:POINTS_PER_GROUP]
     for table_name, slews in EXTRA.get((group.cell, group.name), []):
         t = next(t for t, table in enumerate(group.tables) if table.table == table_name)
         points.append((t, slews, interpolate(group, t, slews)))
-    return points[:POINTS_PER_GROUP + len(EXTRA.get((group.cell, group.name), []))]
+    return points
 
 
 def non_sequential(group: CheckGroup) -> dict:
     """Non-sequential tables of the committed fragment, which the product's reader leaves out."""
     if group.setup.committed is None or not group.name.startswith("nonseq_"):
         return {}
-    library = parse_liberty(Path(group.setup.committed).read_text())
+    path = Path(group.setup.committed)
+    try:
+        library = parse_liberty(path.read_text())
+    except Exception as error:
+        raise StudyError(f"{path}: not a Liberty library ({str(error).splitlines()[0]})") from None
     found = {}
     for cell in library.get_groups("cell"):
         if str(cell.args[0]).strip('"') != group.cell:
@@ -141,6 +147,8 @@ def interpolate(group: CheckGroup, t: int, slews) -> float:
 
 def grid_points(group) -> list:
     """The fastest slew at the smallest load and the slowest at the largest."""
+    if isinstance(group, CapacitanceGroup):
+        return [(0, 0)]     # its decks take the smallest slew at every point
     rows, columns = len(group.setup.slews), len(group.setup.loads)
     return [(0, 0), (rows - 1, columns - 1)]
 
@@ -151,7 +159,7 @@ def with_step(setup, group_name: str, units: float):
     stepped = dataclasses.replace(setup, steps=setup.steps.replaced(group_name, units))
     for group in cell_groups(stepped):
         if group.name == group_name:
-            return group
+            return getattr(group, "group", group)     # a delay group inside its grid adapter
     raise StudyError(f"{setup.name} has no group {group_name}")
 
 
@@ -305,9 +313,9 @@ def report(setup_groups: dict, outcomes: dict, starts: dict | None, version: str
              f"Check groups are studied at two entries of each table of the committed fragment, its largest and the "
              f"one nearest zero where the table changes sign (else its smallest), because those are the trials closest "
              f"to failing, {POINTS_PER_GROUP} at most a group. The latch hold of {ISSUE_CELL} also takes the point of "
-             f"the issue ({ISSUE_TABLE}, D at {ISSUE_SLEWS[0]} ns, GATE at {ISSUE_SLEWS[1]} ns). Delay, energy and "
-             "capacitance groups are studied in every side state at the fastest slew with the smallest load and the "
-             "slowest slew with the largest. Leakage decks set their own step and are not studied.", "",
+             f"the issue ({ISSUE_TABLE}, D at {ISSUE_SLEWS[0]} ns, GATE at {ISSUE_SLEWS[1]} ns). Delay and energy "
+             "groups are studied in every side state at the fastest slew with the smallest load and the slowest slew "
+             "with the largest, and capacitance in every state at its one slew. Leakage decks set their own step and are not studied.", "",
              "Groups are taken in order: the hold and removal of the latches, the other checks of the latches, the "
              "flip-flops' and the clock gate's checks, the scan flip-flop's checks, then the delay, energy and "
              f"capacitance groups. A group starts only while the study has used fewer than {budget:,} decks, and a "
