@@ -16,6 +16,7 @@ from .kit import KitError, open_kit
 from .liberty import write_fragment, write_fragment_file
 from .setup import Setup
 from .sim import Interrupted, Runner
+from .steps import TABLE as STEPS, load as load_steps
 
 ROOT = Path(__file__).resolve().parent.parent
 NOMINAL_TEMPLATE = "TIMING_DELAY_7x7ds1"
@@ -157,7 +158,8 @@ def check_grid_for(kit, corner) -> tuple[list[float], list[float]]:
     return [round(slew * corner.scale, 6) for slew in slews], list(loads)
 
 
-def make_setup(cell_name: str, corner_name: str, root: Path = ROOT, kit=None, with_left_out: bool = False) -> Setup:
+def make_setup(cell_name: str, corner_name: str, root: Path = ROOT, kit=None, with_left_out: bool = False,
+               steps: Path = STEPS) -> Setup:
     """What the cell's decks share; with_left_out keeps the tables of LEFT_OUT, for studies of them."""
     kit = kit or open_kit()
     corner = load_corner(corner_name, root / "corners.toml", kit.highest_supply)
@@ -168,7 +170,8 @@ def make_setup(cell_name: str, corner_name: str, root: Path = ROOT, kit=None, wi
     delay_slews, delay_loads = grid_for(kit, corner)
     committed = root / "lib" / corner_name / f"{cell_name}.lib"
     return Setup(kit, corner, cell, prepare_netlist(kit, cell_name), slews, loads,
-                 committed if committed.is_file() else None, delay_slews, delay_loads)
+                 committed if committed.is_file() else None, delay_slews, delay_loads,
+                 load_steps(cell_name, steps))
 
 
 def cell_groups(setup: Setup) -> list:
