@@ -143,7 +143,7 @@ First review
      - A fixed 10 ps step made one deck at 0.3 V take 22 minutes.
      - medium
      - Maximum step, settling windows and priming gaps scale with the corner's delay scale
-       (``Setup.unit``).
+       (``Testbench.unit``).
      - ``tests/test_constraints.py::test_slews_steps_and_windows_scale_with_the_corner_but_resolution_does_not``;
        only the nominal corner runs so far: ``spcorner:liberty:tt_0p30V_25C/present``
    * - L1

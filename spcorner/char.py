@@ -14,9 +14,9 @@ from .corners import MODEL_RANGE_C, load as load_corner
 from .grid import CharError
 from .kit import KitError, open_kit
 from .liberty import write_fragment, write_fragment_file
-from .setup import Setup
 from .sim import Interrupted, Runner
 from .steps import TABLE as STEPS, load as load_steps
+from .testbench import Testbench
 
 ROOT = Path(__file__).resolve().parent.parent
 NOMINAL_TEMPLATE = "TIMING_DELAY_7x7ds1"
@@ -159,7 +159,7 @@ def check_grid_for(kit, corner) -> tuple[list[float], list[float]]:
 
 
 def make_setup(cell_name: str, corner_name: str, root: Path = ROOT, kit=None, with_left_out: bool = False,
-               steps: Path = STEPS) -> Setup:
+               steps: Path = STEPS) -> Testbench:
     """What the cell's decks share; with_left_out keeps the tables of LEFT_OUT, for studies of them."""
     kit = kit or open_kit()
     corner = load_corner(corner_name, root / "corners.toml", kit.highest_supply)
@@ -169,12 +169,12 @@ def make_setup(cell_name: str, corner_name: str, root: Path = ROOT, kit=None, wi
     slews, loads = check_grid_for(kit, corner)
     delay_slews, delay_loads = grid_for(kit, corner)
     committed = root / "lib" / corner_name / f"{cell_name}.lib"
-    return Setup(kit, corner, cell, prepare_netlist(kit, cell_name), slews, loads,
-                 committed if committed.is_file() else None, delay_slews, delay_loads,
-                 load_steps(cell_name, steps))
+    return Testbench(kit, corner, cell, prepare_netlist(kit, cell_name), slews, loads,
+                     committed if committed.is_file() else None, delay_slews, delay_loads,
+                     load_steps(cell_name, steps))
 
 
-def cell_groups(setup: Setup) -> list:
+def cell_groups(setup: Testbench) -> list:
     kind = setup.cell.get("kind")
     if kind not in BUILDERS:
         raise CharError(f"{setup.name}: cells of kind {kind!r} are not characterised yet")

@@ -1,8 +1,8 @@
 import itertools
 from dataclasses import dataclass
 
-from .flipflop import GridGroup
 from .grid import CharError
+from .groups import GridGroup
 from .latch import OutputGroup, input_groups, single_output
 from .logic import Expression, ExpressionError, assignments, when_text
 from .sequential import FlipFlop, PrimingError

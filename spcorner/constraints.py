@@ -1,12 +1,12 @@
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from .flipflop import SingleGroup
 from .grid import CLOSE_SHARE, CharError, close_to_worst
+from .groups import SingleGroup
 from .logic import Expression, assignments
 from .sequential import FlipFlop
-from .setup import Measures, Sequence, render
 from .sim import RAIL_SHARE
+from .testbench import Measures, Sequence, render
 
 # FAILURE CRITERIA
 PUSH_OUT = 1.10             # delay at the trial over delay at a relaxed separation or wide pulse

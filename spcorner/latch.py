@@ -1,12 +1,12 @@
 from dataclasses import dataclass
 
 from .deck import Instance
-from .flipflop import (PICO, CapacitanceGroup, GridGroup, Group, LeakageGroup, PassiveGroup, PowerTable,
-                       internal_energy, point_name)
 from .grid import CharError
+from .groups import (PICO, CapacitanceGroup, GridGroup, Group, LeakageGroup, PassiveGroup, PowerTable, internal_energy,
+                     point_name)
 from .logic import Expression, assignments
 from .sequential import FlipFlop, PrimingError
-from .setup import Measures, Sequence, render
+from .testbench import Measures, Sequence, render
 
 
 def output_pins(cell: dict, variables: list[str]) -> dict:

@@ -5,7 +5,7 @@ from .constraints import (GLITCH_SHARE, HISTORIES, PUSH_OUT, CheckGroup, LeastPu
                           settles, toggled_copies)
 from .grid import CharError
 from .latch import Latch
-from .setup import render
+from .testbench import render
 
 # FAILURE CRITERIA
 LOST_SHARE = 0.10       # share of the settled-enable GCLK pulse width a trial may lose

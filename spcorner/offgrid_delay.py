@@ -10,8 +10,8 @@ from pathlib import Path
 
 from .char import ROOT, cell_groups, children_cpu, make_setup
 from .corners import CornerError, load as load_corner
-from .flipflop import At, GridGroup
 from .grid import CharError, Grid, selections, worst
+from .groups import At, GridGroup
 from .kit import KitError
 from .offgrid_energy import GateError, PointError, numbers, one, read_library, run_decks, text_of
 from .sim import Runner

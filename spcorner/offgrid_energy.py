@@ -9,8 +9,8 @@ from liberty.parser import parse_liberty
 from .char import cell_groups, children_cpu, make_setup
 from .corners import CornerError, load as load_corner
 from .energy_check import FLOOR_PJ, SHARE, within
-from .flipflop import At
 from .grid import CharError, selections, worst
+from .groups import At
 from .kit import KitError
 from .sim import Runner, RunFailed
 from .table import interpolate, linear

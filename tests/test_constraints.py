@@ -8,7 +8,7 @@ from spcorner.constraints import (PROBE_SHARE, PUSH_OUT, BracketError, CheckGrou
                                   bisect, close_trials, committed_checks, plan, resolution, run_searches, verdict)
 from spcorner.deck import Timeline
 from spcorner.grid import CharError
-from spcorner.setup import Sequence
+from spcorner.testbench import Sequence
 from spcorner.liberty import Templates
 from spcorner.sequential import FlipFlop
 from spcorner.sim import MEASURED, Result
@@ -525,7 +525,7 @@ def test_non_sequential_decks_start_from_both_asserted_in_dc(scan):
 
 
 def test_a_deck_entering_both_asserted_after_a_toggle_is_primed_by_toggles(scan):
-    from spcorner.setup import Sequence
+    from spcorner.testbench import Sequence
 
     setup, model = scan
     sequence = Sequence(setup, model, setup.slews[0])

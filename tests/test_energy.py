@@ -1,6 +1,6 @@
 import pytest
 
-from spcorner.flipflop import internal_energy
+from spcorner.groups import internal_energy
 
 VDD = 1.2
 WINDOW = 1e-9

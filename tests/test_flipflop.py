@@ -3,8 +3,9 @@ import re
 import pytest
 
 from spcorner.char import make_setup
-from spcorner.flipflop import AsyncGroup, CapacitanceGroup, EdgeGroup, LeakageGroup, PassiveGroup, settled
+from spcorner.flipflop import AsyncGroup, EdgeGroup
 from spcorner.grid import CharError
+from spcorner.groups import CapacitanceGroup, LeakageGroup, PassiveGroup, settled
 from spcorner.sequential import FlipFlop
 from spcorner.sim import MEASURED, NO_TRANSITION, Result
 

@@ -5,8 +5,8 @@ import pytest
 
 from spcorner.char import ROOT, make_setup
 from spcorner.clockgate import groups as clockgate_groups
-from spcorner.flipflop import GridGroup
 from spcorner.grid import CharError, sample_points
+from spcorner.groups import GridGroup
 from spcorner.latch import Latch, OutputGroup, QuietGroup, groups, passive_cases, release_arcs
 from spcorner.sim import MEASURED, Result
 

@@ -2,8 +2,8 @@ import pytest
 
 from spcorner.char import cell_groups, make_setup
 from spcorner.constraints import PROBE_SHARE, CheckGroup, Table, Trial, committed_checks
-from spcorner.setup import Measures, Sequence, render
 from spcorner.sim import Runner
+from spcorner.testbench import Measures, Sequence, render
 
 
 @pytest.fixture(scope="module")

@@ -7,7 +7,7 @@ from liberty.parser import parse_liberty
 
 from spcorner import offgrid_energy
 from spcorner.char import cell_groups, make_setup
-from spcorner.flipflop import At, GridGroup
+from spcorner.groups import At, GridGroup
 from spcorner.offgrid_energy import GateError, Plan, PointError, read_library, read_points, table_value, within
 from spcorner.sim import MEASURED, NO_TRANSITION, Result, RunFailed
 

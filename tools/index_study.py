@@ -10,8 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from spcorner.char import cell_groups, children_cpu, make_setup  # noqa: E402
-from spcorner.flipflop import GridGroup  # noqa: E402
 from spcorner.grid import CharError, Grid, run_grid, selections, worst  # noqa: E402
+from spcorner.groups import GridGroup  # noqa: E402
 from spcorner.kit import open_kit  # noqa: E402
 from spcorner.sim import Runner  # noqa: E402
 from spcorner.table import interpolate  # noqa: E402

@@ -15,13 +15,13 @@ from spcorner.char import ROOT, cell_groups, children_cpu, make_setup  # noqa: E
 from spcorner.constraints import CheckGroup, resolution  # noqa: E402
 from spcorner.corners import CornerError  # noqa: E402
 from spcorner.deck import Timeline  # noqa: E402
-from spcorner.flipflop import CapacitanceGroup  # noqa: E402
 from spcorner.grid import CharError  # noqa: E402
+from spcorner.groups import CapacitanceGroup  # noqa: E402
 from spcorner.kit import KitError, ngspice_version  # noqa: E402
 from spcorner.level_checks import LevelCheckGroup  # noqa: E402
-from spcorner.setup import Measures, Sequence  # noqa: E402
 from spcorner.sim import Interrupted, RunFailed, Runner  # noqa: E402
 from spcorner.steps import DEFAULT_UNITS, TABLE  # noqa: E402
+from spcorner.testbench import Measures, Sequence  # noqa: E402
 
 COMMAND = "make step-study"
 CORNER = "tt_1p20V_25C"

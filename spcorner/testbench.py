@@ -7,7 +7,7 @@ NANO = 1e-9
 
 
 @dataclass
-class Setup:
+class Testbench:
     """What every deck of one cell at one corner shares."""
     kit: object
     corner: object
@@ -20,7 +20,7 @@ class Setup:
     delay_loads: list[float] | None = None  # pF
     steps: object = None        # Steps, each group's largest time step
 
-    def for_delay(self) -> "Setup":
+    def for_delay(self) -> "Testbench":
         """The same context on the index of delay, slew and internal-power tables."""
         return replace(self, slews=self.delay_slews or self.slews, loads=self.delay_loads or self.loads,
                        delay_slews=None, delay_loads=None)
@@ -78,7 +78,7 @@ class Setup:
 class Measures:
     """ngspice .meas lines, named once."""
 
-    def __init__(self, setup: Setup):
+    def __init__(self, setup: Testbench):
         self.setup = setup
         self.lines: list[str] = []
 
@@ -114,7 +114,7 @@ class Measures:
 class Sequence:
     """A priming sequence and measured edges on one flip-flop model."""
 
-    def __init__(self, setup: Setup, model, fast_slew: float, load: float = 0.0):
+    def __init__(self, setup: Testbench, model, fast_slew: float, load: float = 0.0):
         self.setup = setup
         self.model = model
         self.levels, self.q = model.start()
@@ -152,7 +152,7 @@ class Sequence:
         self.time += duration
 
 
-def render(setup: Setup, sequence: Sequence, *, name: str, title: str, instances: list[Instance],
+def render(setup: Testbench, sequence: Sequence, *, name: str, title: str, instances: list[Instance],
            measures: Measures, stop: float, prime=(), final=(), info=None, max_step=None):
     # deck names begin with their group's name
     if max_step is None:
