@@ -951,3 +951,63 @@ differ between a DC start and the project's priming. Rows T1 and T2 record what 
      - ``tests/test_step_study.py::test_the_primed_start_is_the_worse_one_for_the_latch_hold`` (at
        -184.5 ps the DC start passes and the primed start fails); the starting-state run of
        ``make step-study``
+
+Delay and slew between grid points
+----------------------------------
+
+A review drew fresh off-grid points at tt 1.2 V 25 C (seed 20261220) and ran the five cells' delay
+and slew tables against direct ngspice runs: 13 of 496 values missed both 5 % and 2 ps, every one in
+the first load interval, while the grid entries agreed within 0.5 %. Rows I1 to I3 are that finding
+and two that the repair found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 31 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - I1
+     - The kit's load index spans a factor of 23 in its first interval (0.001 to 0.0234 pF), and a
+       transition bends there: CLK to Q_N fall transition of ``sg13g2_sdfbbp_1`` when SCE at 0.4655 ns
+       and 5.18 fF was 42.84 ps in the library against 46.36 ps direct (-7.6 %).
+     - high
+     - The delay index is the project's own (``spcorner/index.toml``), placed by ``make
+       index-study``, which runs every delay group inside each interval and splits an interval where
+       interpolation misses by more than 5 % alone (design review 22 of the plan).
+     - ``reports/index_study.md``; ``make check-offgrid-delay``, whose list
+       ``tests/cases/delay/review.toml`` holds the 13 points of the draw;
+       ``tests/test_index.py``
+   * - I2
+     - A transition table took the side state of the slowest delay. A reset of ``sg13g2_dfrbp_2`` is
+       slowest in Q_N's delay with CLK low up to a RESET_B slew of 0.174 ns and with CLK high from
+       0.204 ns, while Q_N's slew is 36 ps with CLK low and 24 ps with CLK high, so the table jumped
+       between grid points and the index study's first round found 30 % between them, which no added
+       point closed (16.8 % after three rounds).
+     - high
+     - Each delay and each transition table takes its own slowest state at each point. Energy still
+       follows the state of Q's delay, so that the split of two outputs adds up.
+     - ``tests/test_flipflop.py::test_reset_transition_takes_its_own_slowest_state_in_either_order``,
+       ``tests/test_latch.py::test_transition_takes_its_own_slowest_state_in_either_order``
+   * - I3
+     - OpenSTA's ``report_dcalc`` names neither the ``when`` nor the timing type of an arc and lists
+       the arc sets of one pin pair in its own order (on ``sg13g2_dllrq_1`` the preset before the
+       clear, on ``sg13g2_sdfbbp_1`` the default clock arc before the SCE arc, whose values agree within
+       0.2 %), so a gate that took the arcs in library order read the wrong table.
+     - medium
+     - The gate takes the arc whose printed table entries around the point equal the library
+       table's own entries, and fails a point where no arc, or more than one with different values,
+       holds them. The value must also agree with the project's own bilinear lookup within 0.1 %.
+     - ``tests/test_offgrid_delay.py::test_arc_is_the_one_whose_printed_entries_are_the_table``
+       (both orders), ``test_no_arc_holding_the_table_fails``,
+       ``test_clear_and_preset_are_told_apart_by_edge``
+
+Third review of the plan
+------------------------
+
+The plan's third review (the check search, the off-grid check gate and the index) has five rows.
+Row 19 is built as row E5 and row 22 as row I1. Rows 20, 21 and 23 belong to the check search at the
+cost of its steps plus trials, which is not built: ``signoff/pending`` holds it as
+``unbuilt:R7/check-search``.
