@@ -59,7 +59,7 @@ def study_group(group_name: str, full, runner, slew_intervals: set[int], load_in
     setup = base.setup
     rows, columns = len(setup.slews), len(setup.loads)
     grid, chosen = run_grid(base, runner, rows, columns)
-    tables = {(entry["pin"], entry["related_pin"], entry.get("when")): entry["tables"]
+    tables = {(entry["pin"], entry["related_pin"], entry["timing_type"], entry.get("when")): entry["tables"]
               for entry in base.assemble(grid, chosen)["timing"]}
 
     slews, slew_at = refine(setup.slews, slew_intervals)
@@ -117,14 +117,15 @@ def study_group(group_name: str, full, runner, slew_intervals: set[int], load_in
     found = []
     assembled = fine.assemble(fine_grid, fine_chosen)["timing"]
     for entry in assembled:
-        coarse = tables[(entry["pin"], entry["related_pin"], entry.get("when"))]
+        coarse = tables[(entry["pin"], entry["related_pin"], entry["timing_type"], entry.get("when"))]
         for table in [name for name in TIMING if name in entry["tables"]]:
             for I, J in wanted:
                 direct = entry["tables"][table][I][J]
                 value = interpolate(setup.slews, setup.loads, coarse[table], slews[I], loads[J])
                 found.append({
                     "cell": setup.name, "group": group_name, "pin": entry["pin"],
-                    "related_pin": entry["related_pin"], "when": entry.get("when") or "-", "table": table,
+                    "related_pin": entry["related_pin"], "timing_type": entry["timing_type"],
+                    "when": entry.get("when") or "-", "table": table,
                     "slew": slews[I], "load": loads[J],
                     "axis": "load" if I in old_rows else "slew",
                     "interval": interval_of(setup.loads, loads[J]) if I in old_rows else interval_of(setup.slews, slews[I]),
@@ -188,7 +189,8 @@ def report(path: Path, rounds: list[dict], slews: list[float], loads: list[float
                       "| interval | cell | group | arc | table | slew (ns) | load (pF) | library | direct | error |",
                       "|---|---|---|---|---|---|---|---|---|---|"]
             for interval, row in sorted(worst_rows(found["rows"], axis).items()):
-                arc = f"{row['related_pin']} to {row['pin']}" + ("" if row["when"] == "-" else f" when {row['when']}")
+                arc = f"{row['related_pin']} to {row['pin']} {row['timing_type']}" + \
+                    ("" if row["when"] == "-" else f" when {row['when']}")
                 lines.append(f"| {index[interval]:g} to {index[interval + 1]:g} | {row['cell']} | {row['group']} | "
                              f"{arc} | {row['table']} | {row['slew']:g} | {row['load']:g} | {row['library']:.4g} | "
                              f"{row['direct']:.4g} | {row['error_pct']:+.2f} % |")
