@@ -61,6 +61,46 @@ LEFT_OUT = (
 )
 
 
+@dataclass(frozen=True)
+class LeftOutCell:
+    """A cell whose model misses at a corner: its fragment stays in lib/ as the prior of its rebuild, but
+    it is left out of the corner's merged library while its row stands in signoff/pending under key."""
+    cell: str
+    corner: str
+    key: str
+    reason: str
+
+    def line(self, count: int) -> str:
+        points = "point" if count == 1 else "points"
+        return f"left out: {count} {points} of {self.cell}, not in the library (signoff/pending: {self.key})"
+
+
+LEFT_OUT_CELLS = (
+    LeftOutCell("sg13g2_sdfbbp_1", "tt_1p20V_25C", "spcorner:liberty:sg13g2_sdfbbp_1/tt_1p20V_25C/present",
+                "9 of 13 delay and slew points of a review's draw off the grid miss direct runs by 5.2 to 7.6 %, "
+                "the RESET_B removal is 12.3 ps optimistic by the reset-history criterion, and the SCD setup table "
+                "is 5.6 ps off inside its last clock-slew interval"),
+)
+
+
+def left_out_cell(cell: str, corner: str) -> LeftOutCell | None:
+    return next((entry for entry in LEFT_OUT_CELLS if (entry.cell, entry.corner) == (cell, corner)), None)
+
+
+def set_aside(points: list, corner: str, log=print, cell_of=lambda point: point["cell"]) -> list:
+    """The points on cells in the corner's library, with one line for each cell left out of it."""
+    kept, counts = [], {}
+    for point in points:
+        entry = left_out_cell(cell_of(point), corner)
+        if entry:
+            counts[entry] = counts.get(entry, 0) + 1
+        else:
+            kept.append(point)
+    for entry, count in counts.items():
+        log(entry.line(count))
+    return kept
+
+
 def left_out(cell: dict) -> list[LeftOut]:
     return [entry for entry in LEFT_OUT for arc in cell.get("arc", []) if entry.matches(cell.get("name"), arc)]
 
@@ -310,8 +350,9 @@ def jobs_default() -> int:
     return int(os.environ.get("JOBS", "0")) or max(1, (os.cpu_count() or 2))
 
 
-def merge_corner(corner_name: str, build: Path, root: Path = ROOT) -> Path:
-    """Join a corner's committed fragments, each replaced by a fresh one where build/frag holds it."""
+def merge_corner(corner_name: str, build: Path, root: Path = ROOT, log=print) -> Path:
+    """Join a corner's committed fragments, each replaced by a fresh one where build/frag holds it, less
+    the cells of LEFT_OUT_CELLS at the corner."""
     from .merge import kit_header, merge_fragments
 
     fragments = {path.stem: path for path in sorted((root / "lib" / corner_name).glob("*.lib"))}
@@ -319,6 +360,13 @@ def merge_corner(corner_name: str, build: Path, root: Path = ROOT) -> Path:
     fragments.update(fresh)
     if not fragments:
         raise CharError(f"corner {corner_name} has no fragment in lib/{corner_name} or {build}/frag/{corner_name}")
+    for name in sorted(fragments):
+        entry = left_out_cell(name, corner_name)
+        if entry:
+            log(f"{corner_name}: {name} left out of the library (signoff/pending: {entry.key})")
+            del fragments[name]
+    if not fragments:
+        raise CharError(f"corner {corner_name}: every fragment is left out of the library, so there is nothing to merge")
     text = merge_fragments([fragments[name] for name in sorted(fragments)], corner_name, kit_header=kit_header(open_kit()))
     out = build / "lib" / f"spcorner_sg13g2_{corner_name}.lib"
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -332,7 +380,7 @@ def corners_with_fragments(build: Path, root: Path = ROOT) -> list[str]:
     return sorted(names)
 
 
-def promote(cell_name: str, corner_name: str, build: Path, root: Path = ROOT) -> Path:
+def promote(cell_name: str, corner_name: str, build: Path, root: Path = ROOT, log=print) -> Path:
     """Copy a fresh fragment into lib/<corner>/ once the corner still merges with it in place."""
     from .merge import kit_header, merge_fragments
 
@@ -347,4 +395,8 @@ def promote(cell_name: str, corner_name: str, build: Path, root: Path = ROOT) ->
     folder.mkdir(parents=True, exist_ok=True)
     out = folder / f"{cell_name}.lib"
     write_fragment_file(out, fresh.read_text())
+    entry = left_out_cell(cell_name, corner_name)
+    if entry:
+        log(f"{corner_name}: {cell_name} promoted as the prior of its rebuild; it stays out of the merged library "
+            f"(signoff/pending: {entry.key})")
     return out

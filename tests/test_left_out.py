@@ -1,6 +1,8 @@
+import re
 import sys
 
-from spcorner.char import LEFT_OUT, ROOT, cell_groups, make_setup, read_cell
+from spcorner.char import (LEFT_OUT, LEFT_OUT_CELLS, ROOT, cell_groups, left_out_cell, make_setup, read_cell,
+                           set_aside)
 
 sys.path.insert(0, str(ROOT / "tools"))
 from pending import read_rows  # noqa: E402
@@ -45,3 +47,43 @@ def test_each_left_out_table_has_a_header_line_a_fragment_can_hold():
     assert comment_lines(parse_name("tt_1p20V_25C"), lines) == lines
     assert all(line.startswith(f"Left out: {entry.timing_type} of {entry.pin} against {entry.related_pin}")
                for line, entry in zip(lines, LEFT_OUT))
+
+
+# CELLS LEFT OUT
+
+CELL_ROW = re.compile(r"^spcorner:liberty:([^/]+)/([^/]+)/present$")
+
+
+def test_every_cell_left_out_stands_on_the_pending_list_with_its_measured_error():
+    rows = pending()
+    for entry in LEFT_OUT_CELLS:
+        assert entry.key == f"spcorner:liberty:{entry.cell}/{entry.corner}/present"
+        assert entry.key in rows, f"{entry.cell} is left out at {entry.corner} but {entry.key} is not in signoff/pending"
+        assert rows[entry.key].startswith(entry.reason), f"the row of {entry.key} does not begin with what is measured"
+        assert f"stays in lib/{entry.corner} as the prior" in rows[entry.key]
+
+
+def test_every_cell_row_of_the_pending_list_is_a_cell_left_out():
+    listed = {CELL_ROW.match(key).groups() for key in pending() if CELL_ROW.match(key)}
+    assert listed == {(entry.cell, entry.corner) for entry in LEFT_OUT_CELLS}
+
+
+def test_a_cell_left_out_keeps_its_committed_fragment():
+    for entry in LEFT_OUT_CELLS:
+        assert read_cell(entry.cell)["name"] == entry.cell
+        assert (ROOT / "lib" / entry.corner / f"{entry.cell}.lib").is_file()
+
+
+def test_scan_flip_flop_is_left_out_at_the_nominal_corner_only():
+    assert left_out_cell("sg13g2_sdfbbp_1", "tt_1p20V_25C").key.endswith("sg13g2_sdfbbp_1/tt_1p20V_25C/present")
+    assert left_out_cell("sg13g2_sdfbbp_1", "tt_0p30V_25C") is None
+    assert left_out_cell("sg13g2_dfrbp_2", "tt_1p20V_25C") is None
+
+
+def test_points_of_a_cell_left_out_are_set_aside_with_one_line():
+    points = [{"cell": "sg13g2_sdfbbp_1"}, {"cell": "sg13g2_dfrbp_2"}, {"cell": "sg13g2_sdfbbp_1"}]
+    lines = []
+    assert set_aside(points, "tt_1p20V_25C", lines.append) == [{"cell": "sg13g2_dfrbp_2"}]
+    assert lines == ["left out: 2 points of sg13g2_sdfbbp_1, not in the library "
+                     "(signoff/pending: spcorner:liberty:sg13g2_sdfbbp_1/tt_1p20V_25C/present)"]
+    assert set_aside(points, "tt_0p30V_25C", lines.append) == points and len(lines) == 1

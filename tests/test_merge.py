@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from spcorner.char import merge_corner
+from spcorner import char
+from spcorner.char import CharError, LeftOutCell, merge_corner, promote
 from spcorner.corners import parse_name
 from liberty_header import KIT_HEADER, KIT_UNITS
 from spcorner.liberty import check_readers, write_fragment
@@ -198,6 +199,93 @@ def test_make_merge_checks_a_committed_fragment_against_the_kit(tmp_path):
     with pytest.raises(MergeError, match=re.escape(f"{path}: current_unit is \"1mA\", the kit header gives \"1uA\"")):
         merge_corner("tt_0p30V_25C", build, root)
     assert not (build / "lib").exists()
+
+
+# CELLS LEFT OUT BY NAME
+
+LATCH_KEY = "spcorner:liberty:sg13g2_dlhq_1/tt_0p30V_25C/present"
+
+
+@pytest.fixture
+def latch_left_out(monkeypatch):
+    monkeypatch.setattr(char, "LEFT_OUT_CELLS", (LeftOutCell("sg13g2_dlhq_1", "tt_0p30V_25C", LATCH_KEY, "misses"),))
+
+
+def cells_of(path: Path) -> list[str]:
+    return [str(cell.args[0]) for cell in parse_liberty(path.read_text()).get_groups("cell")]
+
+
+def test_committed_fragment_of_a_cell_left_out_is_not_merged(tmp_path, latch_left_out, capsys):
+    root, build = tmp_path / "root", tmp_path / "build"
+    committed = root / "lib" / "tt_0p30V_25C"
+    committed.mkdir(parents=True)
+    fragment_file(committed, "sg13g2_dfrbp_2")
+    fragment_file(committed, "sg13g2_dlhq_1")
+    merged = merge_corner("tt_0p30V_25C", build, root)
+    assert cells_of(merged) == ["sg13g2_dfrbp_2"]
+    assert capsys.readouterr().out == f"tt_0p30V_25C: sg13g2_dlhq_1 left out of the library (signoff/pending: {LATCH_KEY})\n"
+    assert (committed / "sg13g2_dlhq_1.lib").is_file()
+
+
+def test_fresh_fragment_of_a_cell_left_out_is_not_merged(tmp_path, latch_left_out, capsys):
+    root, build = tmp_path / "root", tmp_path / "build"
+    (root / "lib" / "tt_0p30V_25C").mkdir(parents=True)
+    (build / "frag" / "tt_0p30V_25C").mkdir(parents=True)
+    fragment_file(root / "lib" / "tt_0p30V_25C", "sg13g2_dfrbp_2")
+    fragment_file(build / "frag" / "tt_0p30V_25C", "sg13g2_dlhq_1")
+    assert cells_of(merge_corner("tt_0p30V_25C", build, root)) == ["sg13g2_dfrbp_2"]
+    assert "sg13g2_dlhq_1 left out" in capsys.readouterr().out
+
+
+def test_corner_whose_every_fragment_is_left_out_is_an_error(tmp_path, latch_left_out):
+    root, build = tmp_path / "root", tmp_path / "build"
+    (root / "lib" / "tt_0p30V_25C").mkdir(parents=True)
+    fragment_file(root / "lib" / "tt_0p30V_25C", "sg13g2_dlhq_1")
+    with pytest.raises(CharError, match="tt_0p30V_25C: every fragment is left out of the library"):
+        merge_corner("tt_0p30V_25C", build, root)
+    assert not (build / "lib").exists()
+
+
+def test_cell_left_out_at_another_corner_is_merged(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(char, "LEFT_OUT_CELLS", (LeftOutCell("sg13g2_dlhq_1", "tt_1p20V_25C", "key", "misses"),))
+    root, build = tmp_path / "root", tmp_path / "build"
+    (root / "lib" / "tt_0p30V_25C").mkdir(parents=True)
+    fragment_file(root / "lib" / "tt_0p30V_25C", "sg13g2_dfrbp_2")
+    fragment_file(root / "lib" / "tt_0p30V_25C", "sg13g2_dlhq_1")
+    assert cells_of(merge_corner("tt_0p30V_25C", build, root)) == ["sg13g2_dfrbp_2", "sg13g2_dlhq_1"]
+    assert capsys.readouterr().out == ""
+
+
+def test_cell_left_out_is_promoted_as_its_prior_and_stays_out_of_the_merge(tmp_path, latch_left_out, capsys):
+    root, build = tmp_path / "root", tmp_path / "build"
+    (root / "lib" / "tt_0p30V_25C").mkdir(parents=True)
+    (build / "frag" / "tt_0p30V_25C").mkdir(parents=True)
+    fragment_file(root / "lib" / "tt_0p30V_25C", "sg13g2_dfrbp_2")
+    fresh = fragment_file(build / "frag" / "tt_0p30V_25C", "sg13g2_dlhq_1")
+    promoted = promote("sg13g2_dlhq_1", "tt_0p30V_25C", build, root)
+    assert promoted == root / "lib" / "tt_0p30V_25C" / "sg13g2_dlhq_1.lib"
+    assert promoted.read_text() == fresh.read_text()
+    assert capsys.readouterr().out == ("tt_0p30V_25C: sg13g2_dlhq_1 promoted as the prior of its rebuild; it stays out "
+                                       f"of the merged library (signoff/pending: {LATCH_KEY})\n")
+
+
+def test_promoted_fragment_of_a_cell_left_out_must_still_merge(tmp_path, latch_left_out):
+    root, build = tmp_path / "root", tmp_path / "build"
+    (root / "lib" / "tt_0p30V_25C").mkdir(parents=True)
+    (build / "frag" / "tt_0p30V_25C").mkdir(parents=True)
+    fragment_file(root / "lib" / "tt_0p30V_25C", "sg13g2_dfrbp_2")
+    fresh = fragment_file(build / "frag" / "tt_0p30V_25C", "sg13g2_dlhq_1")
+    fresh.write_text(fresh.read_text().replace('time_unit : "1ns";', 'time_unit : "1ps";'))
+    with pytest.raises(MergeError, match="time_unit"):
+        promote("sg13g2_dlhq_1", "tt_0p30V_25C", build, root)
+    assert not (root / "lib" / "tt_0p30V_25C" / "sg13g2_dlhq_1.lib").exists()
+
+
+def test_make_merge_leaves_the_scan_flip_flop_out_at_the_nominal_corner(tmp_path, capsys):
+    merged = merge_corner("tt_1p20V_25C", tmp_path / "build")
+    assert "sg13g2_sdfbbp_1" not in cells_of(merged) and "sg13g2_dfrbp_2" in cells_of(merged)
+    assert capsys.readouterr().out == ("tt_1p20V_25C: sg13g2_sdfbbp_1 left out of the library "
+                                       "(signoff/pending: spcorner:liberty:sg13g2_sdfbbp_1/tt_1p20V_25C/present)\n")
 
 
 @pytest.mark.parametrize("drop", ["time_unit", "slew_derate_from_library"])
