@@ -4,6 +4,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from .char import set_aside
 from .deck import ENVIRONMENT
 from .kit import open_kit
 from .sim import Check, Deck, Runner
@@ -17,6 +18,8 @@ NODES = {"Q": "q", "Q_N": "qn", "CLK": "clk", "D": "d", "RESET_B": "rb", "VDD": 
 SLEW_NS = 0.25          # off the grid in both axes
 LOADS_PF = {"Q": 0.05, "Q_N": 0.12}     # unequal, so the split must add up across loads
 SHARE, FLOOR_PJ = 0.10, 0.001
+CORNER = "tt_1p20V_25C"
+EDGES = ("rise", "fall")
 
 
 def within(table: float, direct: float) -> bool:
@@ -107,11 +110,16 @@ def main(argv=None) -> int:
     if not args.lib.is_file():
         print(f"energy check: {args.lib} not found", file=sys.stderr)
         return 1
+    points = set_aside([(cell, edge) for cell in CELLS for edge in EDGES], CORNER, cell_of=lambda point: point[0])
+    if not points:
+        print(f"energy check: every cell is left out of the {CORNER} library", file=sys.stderr)
+        return 1
     kit = open_kit()
     vdd = 1.2
     runner = Runner(kit, args.build / "checks")
     passed = failed = 0
-    for cell, (when, held) in CELLS.items():
+    for cell in dict.fromkeys(cell for cell, _ in points):
+        when, held = CELLS[cell]
         table = table_energy(args.lib, cell, SLEW_NS, LOADS_PF, when)
         deck = direct_deck(kit, vdd, SLEW_NS, LOADS_PF, cell, held)
         result = runner.run(deck)
@@ -119,7 +127,7 @@ def main(argv=None) -> int:
             print(f"energy check: the direct run of {cell} did not switch ({result.reason})", file=sys.stderr)
             return 1
         direct = direct_energy(result.values, vdd, deck.info["window"], LOADS_PF)
-        for edge in ("rise", "fall"):
+        for edge in EDGES:
             good = within(table[edge], direct[edge])
             passed, failed = passed + good, failed + (not good)
             print(f"{'pass' if good else 'FAIL'} {cell} clock edge with Q {edge}: Liberty Q plus Q_N "

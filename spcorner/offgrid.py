@@ -8,7 +8,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .char import ROOT, cell_groups, left_out, make_setup, read_cell
+from .char import ROOT, cell_groups, left_out, make_setup, read_cell, set_aside
 from .constraints import CheckGroup
 from .corners import CornerError
 from .grid import CharError
@@ -153,7 +153,9 @@ def main(argv=None) -> int:
     try:
         if not args.lib.is_file():
             raise GateError(f"{args.lib} not found")
-        points = read_points(args.points)
+        points = set_aside(read_points(args.points), args.corner)
+        if not points:
+            raise GateError(f"every point of {args.points} is on a cell left out of the {args.corner} library")
         runner = Runner(make_setup(points[0]["cell"], args.corner).kit, args.build / "checks", 1)
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             results = list(pool.map(lambda point: measure(point, args.corner, args.lib, runner), points))

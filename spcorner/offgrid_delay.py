@@ -8,7 +8,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from .char import ROOT, cell_groups, children_cpu, make_setup
+from .char import ROOT, cell_groups, children_cpu, make_setup, set_aside
 from .corners import CornerError, load as load_corner
 from .grid import CharError, Grid, selections, worst
 from .groups import At, GridGroup
@@ -272,7 +272,10 @@ def main(argv=None) -> int:
     try:
         load_corner(args.corner, ROOT / "corners.toml")
         library = read_library(args.lib)
-        points = [point for path in args.points for point in read_points(path)]
+        points = set_aside([point for path in args.points for point in read_points(path)], args.corner)
+        if not points:
+            raise GateError(f"every point of {', '.join(map(str, args.points))} is on a cell left out of the "
+                            f"{args.corner} library")
     except (GateError, CornerError) as error:
         print(f"off-grid delay: {error}", file=sys.stderr)
         return 1

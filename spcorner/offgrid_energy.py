@@ -6,7 +6,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from .char import cell_groups, children_cpu, make_setup
+from .char import cell_groups, children_cpu, make_setup, set_aside
 from .corners import CornerError, load as load_corner
 from .energy_check import FLOOR_PJ, SHARE, within
 from .grid import CharError, selections, worst
@@ -224,7 +224,9 @@ def main(argv=None) -> int:
     try:
         load_corner(args.corner, Path(__file__).resolve().parent.parent / "corners.toml")
         library = read_library(args.lib)
-        points = read_points(args.points)
+        points = set_aside(read_points(args.points), args.corner)
+        if not points:
+            raise GateError(f"every point of {args.points} is on a cell left out of the {args.corner} library")
     except (GateError, CornerError) as error:
         print(f"off-grid energy: {error}", file=sys.stderr)
         return 1
