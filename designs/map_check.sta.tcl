@@ -13,7 +13,9 @@ set_load 0.01 [all_outputs]
 
 # CHECKS
 report_checks -path_delay min_max -group_path_count 1000 -endpoint_path_count 1
-report_check_types -min_pulse_width -max_slew -max_capacitance
+report_check_types -max_slew -max_capacitance
+# Every pin, so that the pins of our own cells can be told from a cell taken from the kit's Liberty
+report_check_types -min_pulse_width -max_count 1000
 report_worst_slack -max
 report_worst_slack -min
 

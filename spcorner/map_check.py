@@ -7,13 +7,14 @@ import sys
 import time
 from pathlib import Path
 
+from .char import set_aside
 from .kit import KitError, open_kit
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "map_check.v"
 YOSYS_SCRIPT = ROOT / "designs" / "map_check.ys.tcl"
 STA_SCRIPT = ROOT / "designs" / "map_check.sta.tcl"
-KIT_CORNER = "typ_1p20V_25C"
+CORNER, KIT_CORNER = "tt_1p20V_25C", "typ_1p20V_25C"
 
 CELL_RE = re.compile(r'^[ \t]*cell\s*\(\s*"?([\w$]+)"?\s*\)\s*\{', re.M)
 STEP_RE = re.compile(r"^(\d+)\. (.*)$")
@@ -204,7 +205,13 @@ def main(argv=None) -> int:
         library = arguments.lib.resolve()
         if not library.is_file():
             raise MapCheckError(f"{arguments.lib} does not exist (make merge)")
-        ours = sorted(path.stem for path in (ROOT / "cells").glob("*.toml"))
+        kept = set_aside(list(EXPECTED), CORNER, lambda line: print(f"map_check: {line}"), cell_of=lambda cell: cell)
+        expected = {cell: EXPECTED[cell] for cell in kept}
+        if not expected:
+            raise MapCheckError(f"every cell of the design is left out of the {CORNER} library")
+        described = sorted(path.stem for path in (ROOT / "cells").glob("*.toml"))
+        # A cell left out of our library is taken from the kit's, as a design at this corner would take it.
+        ours = [cell for cell in described if cell in expected or cell not in EXPECTED]
         kit_path = open_kit().liberty(KIT_CORNER)
         folder = (arguments.build / "map").resolve()
         folder.mkdir(parents=True, exist_ok=True)
@@ -232,12 +239,14 @@ def main(argv=None) -> int:
         counts = {}
         for cell in placed.values():
             counts[cell] = counts.get(cell, 0) + 1
-        missing = [cell for cell in EXPECTED if cell not in counts]
-        foreign = sorted(cell for cell in counts if cell in kit_sequential)
-        logic_count = sum(count for cell, count in counts.items() if cell not in ours)
+        missing = [cell for cell in expected if cell not in counts]
+        foreign = sorted(cell for cell in counts if cell in kit_sequential and cell not in described)
+        logic_count = sum(count for cell, count in counts.items() if cell not in described)
         verdict(not missing and not foreign,
                 f"{DESIGN.relative_to(ROOT)} mapped to "
                 + ", ".join(f"{counts[cell]} {cell}" for cell in sorted(counts) if cell in ours)
+                + "".join(f", {counts[cell]} {cell} of the kit's Liberty" for cell in sorted(counts)
+                          if cell in described and cell not in ours)
                 + f" and {logic_count} kit logic cells"
                 + (f"; none of {', '.join(missing)}" if missing else "")
                 + (f"; kit sequential cells {', '.join(foreign)}" if foreign else ""))
@@ -249,12 +258,14 @@ def main(argv=None) -> int:
                 + "".join(f"\n    {line}" for line in problems))
 
         seen = check_types(report, placed)
-        for cell, wanted in EXPECTED.items():
+        for cell, wanted in expected.items():
             lacking = [kind for kind in wanted if kind not in seen.get(cell, set())]
             verdict(not lacking, f"{cell} timed at 100 MHz with " + ", ".join(sorted(seen.get(cell, set())) or ["no check"])
                     + (f"; no {', '.join(lacking)}" if lacking else ""))
-        pins = pulse_width_pins(report)
-        verdict(bool(pins), "minimum pulse width checked at " + (", ".join(pins) or "no pin"))
+        pins = list(dict.fromkeys(pin for pin in pulse_width_pins(report) if placed.get(pin.rsplit("/", 1)[0]) in ours))
+        cells = sorted({placed[pin.rsplit("/", 1)[0]] for pin in pins})
+        verdict(bool(pins), f"minimum pulse width checked at {len(pins)} pins of "
+                + (", ".join(cells) if cells else "none of our cells"))
 
         counted, loads = fanout(report, "rst_n")
         verdict(counted == loads, f"OpenSTA counts {counted} fanout on rst_n, which has {loads} load pins"

@@ -4,8 +4,8 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from spcorner import map_check
-from spcorner.char import merge_corner
+from spcorner import char, map_check
+from spcorner.char import LeftOutCell, merge_corner
 from spcorner.map_check import (MapCheckError, check_types, fanout, instances, pulse_width_pins, without_cells,
                                 yosys_library_warnings)
 
@@ -171,14 +171,39 @@ def test_missing_library_is_named(tmp_path, capsys):
     assert f"{missing} does not exist" in capsys.readouterr().err
 
 
-def test_committed_fragments_map_and_time(tmp_path, capsys):
+@pytest.mark.parametrize("left_out", [True, False], ids=["scan flip-flop left out", "nothing left out"])
+def test_committed_fragments_map_and_time(tmp_path, monkeypatch, capsys, left_out):
+    if not left_out:
+        monkeypatch.setattr(char, "LEFT_OUT_CELLS", ())
     library = merge_corner("tt_1p20V_25C", tmp_path)
     status = map_check.main(["--lib", str(library), "--build", str(tmp_path)])
     lines = capsys.readouterr().out.splitlines()
     verdicts = [line for line in lines if line.startswith(("map_check: pass", "map_check: FAIL"))]
-    assert len(verdicts) == 10
+    assert len(verdicts) == (9 if left_out else 10)
+    scan = [line for line in verdicts if "sg13g2_sdfbbp_1" in line]
+    if left_out:
+        assert ("map_check: left out: 1 point of sg13g2_sdfbbp_1, not in the library "
+                "(signoff/pending: spcorner:liberty:sg13g2_sdfbbp_1/tt_1p20V_25C/present)") in lines
+        assert len(scan) == 1 and "1 sg13g2_sdfbbp_1 of the kit's Liberty" in scan[0]
+        pulse = next(line for line in verdicts if "minimum pulse width" in line)
+        assert "sg13g2_sdfbbp_1" not in pulse
+    else:
+        assert not any("left out" in line for line in lines)
+        assert any(line.startswith("map_check: pass: sg13g2_sdfbbp_1 timed at 100 MHz") for line in scan)
     fanout_line = next(line for line in verdicts if "fanout on rst_n" in line)
     has_fanout_load = "default_fanout_load" in library.read_text()
     assert fanout_line.startswith("map_check: pass" if has_fanout_load else "map_check: FAIL")
     assert all(line.startswith("map_check: pass") for line in verdicts if line != fanout_line), verdicts
     assert status == (0 if has_fanout_load else 1)
+
+
+def test_design_whose_every_cell_is_left_out_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(char, "LEFT_OUT_CELLS", tuple(LeftOutCell(cell, "tt_1p20V_25C", f"key of {cell}", "misses")
+                                                      for cell in map_check.EXPECTED))
+    library = tmp_path / "merged.lib"
+    library.write_text("library (x) { }\n")
+    assert map_check.main(["--lib", str(library), "--build", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out.count("map_check: left out: 1 point of ") == len(map_check.EXPECTED)
+    assert "every cell of the design is left out of the tt_1p20V_25C library" in captured.err
+    assert not (tmp_path / "map").exists()
