@@ -736,8 +736,8 @@ Q_N was the first output to fail in every case, so both outputs must be judged.
 Repairs of the probe review's misses
 ------------------------------------
 
-Rows G1 to G3 are three repairs at tt 1.2 V 25 C: an arc that the kit leaves out, the table of row
-E1, and a check table that bends inside the last clock-slew interval.
+Rows G1 to G4 are four repairs at tt 1.2 V 25 C: an arc that the kit leaves out, the table of row
+E1, a check table that bends inside the last clock-slew interval, and a cell whose fragment misses.
 
 .. list-table::
    :header-rows: 1
@@ -793,6 +793,27 @@ E1, and a check table that bends inside the last clock-slew interval.
        ``tests/test_constraints.py::test_the_scan_setup_group_takes_a_related_slew_inside_the_last_interval``,
        ``test_a_new_related_slew_keeps_the_committed_entries_it_shares``,
        ``test_the_new_related_slew_gets_its_own_template``
+   * - G4
+     - A fragment that misses was merged, because nothing could leave a whole cell out while keeping
+       its prior. The committed ``sg13g2_sdfbbp_1`` at ``tt_1p20V_25C`` misses 9 of the 13 delay and
+       slew points of row I1 by 5.2 to 7.6 %, its RESET_B removal is 12.3 ps optimistic by the
+       criterion of row E3, and its SCD setup is 5.6 ps off (row G3), while characterising it again
+       takes about 26,000 check decks.
+     - high
+     - ``LEFT_OUT_CELLS`` in ``spcorner/char.py`` names the cell and corner with the key
+       ``spcorner:liberty:sg13g2_sdfbbp_1/tt_1p20V_25C/present`` and its measured errors. ``make
+       merge`` leaves the fragment out, committed or fresh, with one line naming the key, and a corner
+       with no fragment left fails. The fragment stays in ``lib/`` as the prior of the rebuild, and
+       ``make promote`` still copies one there. The off-grid gates of checks, energy and delay, the Q
+       plus Q_N energy check and the map check set aside the cell's points with one line giving their
+       count and the key, and fail when no point is left; the point lists stay as they are.
+     - ``tests/test_left_out.py`` (each cell and its row in ``signoff/pending``, both ways),
+       ``tests/test_merge.py::test_committed_fragment_of_a_cell_left_out_is_not_merged``,
+       ``test_fresh_fragment_of_a_cell_left_out_is_not_merged``,
+       ``test_corner_whose_every_fragment_is_left_out_is_an_error``,
+       ``test_cell_left_out_is_promoted_as_its_prior_and_stays_out_of_the_merge``,
+       ``tests/test_left_out_gates.py``, ``tests/test_map_check.py::test_committed_fragments_map_and_time``,
+       ``test_design_whose_every_cell_is_left_out_fails``
 
 Review by a new user and a chip team
 ------------------------------------

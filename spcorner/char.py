@@ -77,9 +77,10 @@ class LeftOutCell:
 
 LEFT_OUT_CELLS = (
     LeftOutCell("sg13g2_sdfbbp_1", "tt_1p20V_25C", "spcorner:liberty:sg13g2_sdfbbp_1/tt_1p20V_25C/present",
-                "9 of 13 delay and slew points of a review's draw off the grid miss direct runs by 5.2 to 7.6 %, "
-                "the RESET_B removal is 12.3 ps optimistic by the reset-history criterion, and the SCD setup table "
-                "is 5.6 ps off inside its last clock-slew interval"),
+                "9 of the 13 delay and slew points of the review draw off the grid (seed 20261220) miss direct "
+                "runs by 5.2 to 7.6 %, the RESET_B removal is 12.3 ps optimistic by the reset-history criterion "
+                "(make reset-history), and the SCD setup table is 5.6 ps off inside its last clock-slew interval "
+                "(make check-index-study)"),
 )
 
 

@@ -71,8 +71,8 @@ clean clone, empty HOME, commit 1cc7b4f), whose `make check` took 1,851 s in all
 
 ## Using the library
 
-`make` writes `build/lib/spcorner_sg13g2_<corner>.lib`, which holds the five sequential cells and
-nothing else. A design takes its logic from the kit's Liberty of the same corner, which at
+`make` writes `build/lib/spcorner_sg13g2_<corner>.lib`, which holds the five sequential cells, less
+any left out at the corner, and nothing else. A design takes its logic from the kit's Liberty of the same corner, which at
 `tt_1p20V_25C` is `sg13g2_stdcell_typ_1p20V_25C.lib`. The kit ships no Liberty below 1.08 V, so at
 `tt_0p50V_25C` and `tt_0p30V_25C` the kit's logic has no tables and only our cells can be timed.
 
@@ -156,7 +156,10 @@ decks once the side states are sampled, so its total can grow during the run.
 measurements of every group of the cell, so after `make char ... GROUP=<group>` it refuses, naming
 the first missing group, until the others are measured too. `make promote` copies
 the fragment to `lib/<corner>/`, where committed fragments live, once the corner still merges with
-it in place. A missing or refused fragment leaves `lib/` as it was. At merge and at promotion every
+it in place. A missing or refused fragment leaves `lib/` as it was. `make merge` leaves out a cell that
+`LEFT_OUT_CELLS` in `spcorner/char.py` names at a corner (`sg13g2_sdfbbp_1` at `tt_1p20V_25C`), with
+one line naming its row in `signoff/pending`, while the cell's committed fragment stays in `lib/` as
+the prior of its next characterisation. At merge and at promotion every
 fragment's units and thresholds must equal the kit Liberty header's, and its `nom_voltage`,
 `nom_temperature`, `operating_conditions` and supply `voltage_map` must equal the corner's.
 
