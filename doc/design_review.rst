@@ -1005,8 +1005,8 @@ and two that the repair found.
      - A transition table took the side state of the slowest delay. A reset of ``sg13g2_dfrbp_2`` is
        slowest in Q_N's delay with CLK low up to a RESET_B slew of 0.174 ns and with CLK high from
        0.204 ns, while Q_N's slew is 36 ps with CLK low and 24 ps with CLK high, so the table jumped
-       between grid points and the index study's first round found 30 % between them, which no added
-       point closed (16.8 % after three rounds).
+       between grid points. A run of the index study on ``sg13g2_dfrbp_2`` alone with that rule found
+       30 % between them in its first round and 16.8 % after three rounds of added points.
      - high
      - Each delay and each transition table takes its own slowest state at each point. Energy still
        follows the state of Q's delay, so that the split of two outputs adds up.
