@@ -639,8 +639,18 @@ class CheckGroup(SingleGroup):
         cases maps a key to its table and slews; the references are keyed by key and trial. A probe
         trial's reference pairs its settled delays, from a probe long after the releases, with its
         delays at a relaxed separation."""
+        # A toggled copy is held to its original's reference: at a relaxed separation its assertion lies
+        # one least pulse before the release, so the outputs are still moving and the delay comes out
+        # short (81 ps against 104 ps on sg13g2_dllrq_1), while near the closing edge it lies earlier.
+        copies = {}
+        for key, (t, _) in cases.items():
+            trials = self.tables[t].trials
+            for k, trial in enumerate(trials):
+                if trial.toggled and trial.rule not in UNTIMED:
+                    copies[(key, k)] = (key, trials.index(replace(trial, toggled=False)))
         keys = [(key, k) for key, (t, _) in cases.items()
-                for k, trial in enumerate(self.tables[t].trials) if trial.rule not in UNTIMED]
+                for k, trial in enumerate(self.tables[t].trials)
+                if trial.rule not in UNTIMED and (key, k) not in copies]
         settled_keys = [(key, k) for key, k in keys if self.tables[cases[key][0]].trials[k].rule == "probe"]
         decks = []
         for key, k in keys:
@@ -668,6 +678,8 @@ class CheckGroup(SingleGroup):
             if not self.judge(trial, result.values, reference):
                 raise CharError(f"{self.cell} {self.name}: {deck.name} fails even when relaxed ({result.reason})")
             found[(key, k)] = reference
+        for copy, original in copies.items():
+            found[copy] = found[original]
         return found
 
     # CRITERIA

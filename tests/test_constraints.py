@@ -1,4 +1,5 @@
 import re
+from dataclasses import replace
 
 import pytest
 from waveforms import crossings
@@ -750,3 +751,30 @@ def test_sample_points_keep_the_worse_history_of_a_table_of_eight_trials(scan, m
     assert narrowed.tables[0].trials == [trials[worst]] and narrowed.pulses is group.pulses
     assert all(value == pytest.approx(-0.027) for value in sampled.values())
     assert all(carried)
+
+
+def test_a_toggled_recovery_trial_takes_its_originals_relaxed_reference(checks):
+    # relaxed, the toggled assertion lies one least pulse before the release and gives a short delay
+    # that a toggled trial near the closing edge, held longer, would be judged against
+    group = checks["recovery_RESET_B"]
+    trials = group.tables[0].trials
+    originals = [k for k, trial in enumerate(trials) if not trial.toggled]
+
+    class Result:
+        measured, reason = True, ""
+
+        def __init__(self, deck):
+            k = int(re.search(r"/(?:rise|fall)(\d+)_relaxed", deck.name).group(1))
+            self.values = {"delay_q": (0.30 + 0.01 * k) * 1e-9, "delay_q_n": (0.35 + 0.01 * k) * 1e-9,
+                           "final_q": VDD, "final_q_n": 0.0}
+
+    class Fake:
+        def map(self, decks, progress=None):
+            assert sorted(int(re.search(r"/(?:rise|fall)(\d+)_", deck.name).group(1)) for deck in decks) == originals
+            return [Result(deck) for deck in decks]
+
+    found = group.references({"p": (0, (0.0186, 0.0186))}, Fake())
+    for k, trial in enumerate(trials):
+        original = trials.index(replace(trial, toggled=False))
+        assert found[("p", k)] == found[("p", original)]
+    assert len({tuple(found[("p", k)].values()) for k in originals}) == len(originals)

@@ -186,15 +186,20 @@ Their check groups are named as above (`setup_D`, `hold_D`, `recovery_RESET_B`, 
 `pulse_<pin>` on a latch, `setup_GATE`, `hold_GATE`, `setup_SCE`, `hold_SCE` and `pulse_CLK` on the
 clock gate), and they are taken against the closing edge of a latch and against CLK rising on the gate.
 
-The latch and clock-gate fragments in `lib/tt_1p20V_25C` were made by `make char CELL=<cell> JOBS=3`
-on the same shared machine, with the delay, energy, capacitance and leakage decks already in
-`build/cache` and a few hundred check decks from earlier runs:
+The four fragments in `lib/tt_1p20V_25C` were made on an 8-core machine shared with other runs, from
+one cache that the index study and group runs (`make char ... GROUP=<group>` with 2 to 4 workers)
+had filled, and then `make char` and `make frag` of each cell. The decks of each cell, every group
+counted once:
 
-| cell | wall time | CPU time of the process and its ngspice runs |
-|---|---|---|
-| `sg13g2_dlhrq_1` | 11 min 42 s | 1,611 s |
-| `sg13g2_dllrq_1` | 13 min 0 s | 1,764 s |
-| `sg13g2_slgcp_1` | 13 min 52 s | 1,902 s |
+| cell | decks |
+|---|---|
+| `sg13g2_dfrbp_2` | 3,678 |
+| `sg13g2_dlhrq_1` | 3,271 |
+| `sg13g2_dllrq_1` | 3,280 |
+| `sg13g2_slgcp_1` | 3,513 |
+
+`sg13g2_sdfbbp_1` is left out of that corner's library until it is characterised again (see
+`signoff/pending`); its committed fragment stays in `lib/tt_1p20V_25C` as the prior of that run.
 
 Internal energy is the supply energy over the window less leakage over it and the C V^2 of the load
 that the supply charges. Where one edge moves Q and Q_N, the shared energy is written once, under
