@@ -27,8 +27,8 @@ EXTRA_RELATED_SLEWS = {("sg13g2_sdfbbp_1", "setup_SCD"): (1.8852,)}
 UNTIMED = ("keep", "settle")    # rules judged without a reference at a relaxed separation
 
 HISTORIES = ("Recovery and removal are tried from two histories of the asserted state, its DC start and its entry by "
-             "a toggle whose assertion crosses one least pulse of the pin before the earlier checked edge, and the "
-             "worse is written. After the toggle a removal trial passes when every output ends within 10 % of its "
+             "a toggle whose assertion is held one least pulse of the pin and a settling time before the earlier "
+             "checked edge, and the worse is written. After the toggle a removal trial passes when every output ends within 10 % of its "
              "rail and, once in that band, neither leaves it nor crosses the threshold again.")
 CRITERIA = (
     "Setup and recovery: a trial passes when every output reaches its new value and its delay from the "
@@ -523,7 +523,7 @@ class CheckGroup(SingleGroup):
     def toggle_room(self, trial) -> float:
         """Time a toggled-in assertion needs ahead of the checked edges, at most (s)."""
         fast = self.setup.ramp(self.setup.slews[0])
-        return 2 * fast + self.setup.settle(self.load) + self.least_pulse(trial) * 1e-9
+        return 2 * fast + 2 * self.setup.settle(self.load) + self.least_pulse(trial) * 1e-9
 
     def least_pulse(self, trial) -> float:
         if self.pulses is None:
@@ -534,8 +534,10 @@ class CheckGroup(SingleGroup):
     def toggle_in(self, sequence: Sequence, trial, slews, con_start: float, rel_start: float) -> tuple[float, float]:
         """Release the asserted constrained pin and assert it again ahead of the checked edges.
 
-        The assertion crosses its threshold one least pulse before the earlier checked edge crosses, and
-        sooner where its ramp would still run when that edge starts. The earlier edge is the reference and
+        The assertion crosses its threshold one least pulse and a settling time before the earlier checked
+        edge crosses, and sooner where its ramp would still run when that edge starts. Held for the least
+        pulse alone, a reset had not pulled Q of sg13g2_dlhrq_1 to its rail when a recovery release came,
+        and the trial failed with no transition at one separation and passed on both sides of it. The earlier edge is the reference and
         not the release, because a removal separation can exceed the least pulse, and an assertion after
         the closing edge would move the output in every trial. Returns the starts of both toggle edges.
         """
@@ -546,7 +548,8 @@ class CheckGroup(SingleGroup):
                  (rel_start, rel_start + self.crossing(trial.start[trial.related], rel_ramp))]
         earlier_start, earlier_cross = min(edges)
         into = self.crossing(1 - asserted, fast)
-        assert_start = min(earlier_cross - self.least_pulse(trial) * 1e-9 - into, earlier_start - fast)
+        assert_start = min(earlier_cross - self.least_pulse(trial) * 1e-9 - into, earlier_start - fast) \
+            - self.setup.settle(self.load)
         release_start = assert_start - self.setup.settle(self.load) - fast
         primed = max(points[-1][0] for points in sequence.timeline.points.values()) + self.setup.settle(self.load)
         if release_start < primed:

@@ -295,7 +295,8 @@ def test_a_toggled_reset_is_over_before_the_earlier_edge_when_the_removal_exceed
     closing = crossings(deck.text, "gate", 0.6)[-1]
     assert checked - closing == pytest.approx(separation * 1e-9, abs=1e-15)
     earlier = min(checked, closing)
-    assert earlier - asserted == pytest.approx(least, abs=1e-15)
+    settle = group.setup.settle(group.load)
+    assert earlier - asserted == pytest.approx(least + settle, abs=1e-15)
     assert released < asserted < earlier
     ramp = group.setup.ramp(0.0186)
     assert asserted + ramp < earlier - 0.5 * ramp
