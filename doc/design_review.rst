@@ -686,7 +686,8 @@ Q_N was the first output to fail in every case, so both outputs must be judged.
        the same DC start.
      - medium
      - Built: every recovery and removal trial is also run with the asserted state entered by a
-       toggle whose assertion crosses one least pulse before the earlier checked edge, and the entry
+       toggle whose assertion crosses one least pulse and one settling time before the earlier checked
+       edge (rows E5 and E8), and the entry
        is the worse of both histories. The off-grid gate's recovery and removal points take the same
        trials. In ``make reset-history`` at the smallest slews, RESET_B removal moves from -39.38 to
        -27.07 ps on ``sg13g2_sdfbbp_1`` (+12.3 ps), from -101.25 to -93.66 ps on ``sg13g2_dfrbp_2``
@@ -717,9 +718,9 @@ Q_N was the first output to fail in every case, so both outputs must be judged.
        from 0.054 to 0.311 ns at the smallest RESET_B slew against a least pulse of 0.077 ns, and a
        reset asserted after the closing edge moves Q and fails every trial.
      - medium
-     - The assertion crosses one least pulse before the earlier of the two checked edges, and sooner
-       where its ramp would still run when that edge starts. A toggle that would start before the
-       priming has settled is a run failure.
+     - The assertion crosses one least pulse and one settling time (row E8) before the earlier of the
+       two checked edges, and sooner where its ramp would still run when that edge starts. A toggle
+       that would start before the priming has settled is a run failure.
      - ``tests/test_level_checks.py::test_a_toggled_reset_is_over_before_the_earlier_edge_when_the_removal_exceeds_the_least_pulse``
        (both orders of the edges),
        ``tests/test_constraints.py::test_a_toggle_before_the_priming_fails_naming_the_pin``
@@ -732,6 +733,28 @@ Q_N was the first output to fail in every case, so both outputs must be judged.
        rail and, once there, never leaves the band or crosses the threshold again).
      - ``tests/test_level_checks.py::test_toggled_removal_settles_within_ten_percent_and_never_moves_back``;
        the ``sg13g2_dlhrq_1`` removal row of ``make reset-history``
+   * - E7
+     - A toggled recovery trial was judged against its own relaxed deck, whose assertion lies just
+       ahead of the release, where a latch's outputs have not settled: the relaxed delay was 81.4 ps
+       against 104.2 ps from the DC start on ``sg13g2_dllrq_1`` (RESET_B 0.0966 ns, GATE_N 1.263 ns),
+       so every trial near the closing edge failed by push-out. The recovery of both latches rose to
+       969 ps at that point and 2.1 ns at the slowest gate slew, and signoff's arcs check found the
+       cell working at 678.5 ps.
+     - high
+     - A toggled trial takes the relaxed reference of its original from the DC start, and no relaxed
+       deck is run for it.
+     - ``tests/test_constraints.py::test_a_toggled_recovery_trial_takes_its_originals_relaxed_reference``;
+       ``make signoff`` (the recovery and removal items of ``sg13g2_dllrq_1``)
+   * - E8
+     - Held for the least pulse alone, a toggled-in reset had not pulled Q of ``sg13g2_dlhrq_1`` to its
+       rail when the recovery release came. At RESET_B 0.0186 ns and GATE 0.6408 ns the toggled trial
+       passed at 0.45 and 0.55 ns and gave no transition at 0.50 ns, where the earlier edge changes
+       from the GATE ramp to the release, and the bisection stopped on the non-monotonic verdict.
+     - high
+     - The assertion is held one least pulse and one settling time before the earlier checked edge,
+       so the outputs stand at their rails in both placements.
+     - ``tests/test_level_checks.py::test_a_toggled_reset_is_over_before_the_earlier_edge_when_the_removal_exceeds_the_least_pulse``;
+       the run of ``recovery_RESET_B`` of ``sg13g2_dlhrq_1``
 
 Repairs of the probe review's misses
 ------------------------------------
