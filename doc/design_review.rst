@@ -690,17 +690,18 @@ Q_N was the first output to fail in every case, so both outputs must be judged.
        edge (rows E5 and E8), and the entry
        is the worse of both histories. The off-grid gate's recovery and removal points take the same
        trials. In ``make reset-history`` at the smallest slews, RESET_B removal moves from -39.38 to
-       -27.07 ps on ``sg13g2_sdfbbp_1`` (+12.3 ps), from -101.25 to -93.66 ps on ``sg13g2_dfrbp_2``
-       (+7.6 ps) and from 22.81 to 30.23 ps on ``sg13g2_dlhrq_1`` (+7.4 ps), while recovery keeps its
-       DC-start value on ``sg13g2_dfrbp_2`` and ``sg13g2_dlhrq_1``. A history with both asynchronous
-       pins asserted is not among the trials. The review's figures for it lie below the new
-       ``sg13g2_sdfbbp_1`` entry, but they come from the review's own decks. The committed fragments
-       still hold the DC-start tables until they are regenerated.
+       -35.93 ps on ``sg13g2_sdfbbp_1`` (+3.4 ps; the review had -36.3 ps after a reset held 1 ns),
+       from -101.35 to -100.10 ps on ``sg13g2_dfrbp_2`` (+1.3 ps) and from 22.80 to 25.69 ps on
+       ``sg13g2_dlhrq_1`` (+2.9 ps), while recovery keeps its DC-start value on ``sg13g2_dfrbp_2`` and
+       ``sg13g2_dlhrq_1``. A history with both asynchronous pins asserted is not among the trials;
+       the review's figures for it (-34.3 to -38.1 ps) come from its own decks. The fragments of
+       ``sg13g2_dfrbp_2`` and both latches are written with both histories; ``sg13g2_sdfbbp_1`` is left
+       out of the library until it is characterised again (row G4).
      - ``tests/test_constraints.py::test_a_removal_entry_is_the_worse_of_the_dc_start_and_the_toggled_history``,
        ``tests/test_level_checks.py::test_the_written_check_is_that_of_the_worst_trial_in_either_order``,
        ``tests/test_offgrid.py::test_recovery_and_removal_points_are_searched_in_both_histories``,
        ``tests/test_non_sequential_cases.py::test_a_reset_held_one_nanosecond_keeps_q_at_the_removal_of_both_histories``
-       (the review's 1 ns case keeps Q at -27.07 ps, the removal both histories give for its state);
+       (the review's 1 ns case keeps Q at the removal both histories give for its state);
        the run of ``make reset-history`` (``reports/reset_history.md``)
    * - E4
      - A probe at the recovery time after a clean release is itself up to 10 % slow by the recovery
@@ -818,10 +819,10 @@ E1, a check table that bends inside the last clock-slew interval, and a cell who
        ``test_the_new_related_slew_gets_its_own_template``
    * - G4
      - A fragment that misses was merged, because nothing could leave a whole cell out while keeping
-       its prior. The committed ``sg13g2_sdfbbp_1`` at ``tt_1p20V_25C`` misses 9 of the 13 delay and
-       slew points of row I1 by 5.2 to 7.6 %, its RESET_B removal is 12.3 ps optimistic by the
-       criterion of row E3, and its SCD setup is 5.6 ps off (row G3), while characterising it again
-       takes about 26,000 check decks.
+       its prior. The committed ``sg13g2_sdfbbp_1`` at ``tt_1p20V_25C`` misses 8 of its 9 delay and
+       slew points of row I1 by 5.37 to 7.59 %, its RESET_B removal is 3.4 ps optimistic by the
+       criterion of row E3 at the smallest slews, and its SCD setup is 5.6 ps off (row G3), while
+       characterising it again takes about 26,000 check decks.
      - high
      - ``LEFT_OUT_CELLS`` in ``spcorner/char.py`` names the cell and corner with the key
        ``spcorner:liberty:sg13g2_sdfbbp_1/tt_1p20V_25C/present`` and its measured errors. ``make

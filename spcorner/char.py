@@ -77,10 +77,11 @@ class LeftOutCell:
 
 LEFT_OUT_CELLS = (
     LeftOutCell("sg13g2_sdfbbp_1", "tt_1p20V_25C", "spcorner:liberty:sg13g2_sdfbbp_1/tt_1p20V_25C/present",
-                "9 of the 13 delay and slew points of the review draw off the grid (seed 20261220) miss direct "
-                "runs by 5.2 to 7.6 %, the RESET_B removal is 12.3 ps optimistic by the reset-history criterion "
-                "(make reset-history), and the SCD setup table is 5.6 ps off inside its last clock-slew interval "
-                "(make check-index-study)"),
+                "8 of the 9 points of the review draw (seed 20261220) on this cell miss direct runs by 5.37 to 7.59 % "
+                "in the off-grid delay gate run on the library of 4f2ed0f (the ninth is -1.92 ps, inside the 2 ps "
+                "floor), the RESET_B removal is 3.4 ps optimistic at the smallest slews by the reset-history "
+                "criterion (make reset-history), and the SCD setup table is 5.6 ps off inside its last clock-slew "
+                "interval (make check-index-study)"),
 )
 
 

@@ -645,11 +645,12 @@ class CheckGroup(SingleGroup):
         # A toggled copy is held to its original's reference: at a relaxed separation its assertion lies
         # one least pulse before the release, so the outputs are still moving and the delay comes out
         # short (81 ps against 104 ps on sg13g2_dllrq_1), while near the closing edge it lies earlier.
+        # A table of toggled trials alone (a study of one history) runs the originals' relaxed decks.
         copies = {}
         for key, (t, _) in cases.items():
             trials = self.tables[t].trials
             for k, trial in enumerate(trials):
-                if trial.toggled and trial.rule not in UNTIMED:
+                if trial.toggled and trial.rule not in UNTIMED and replace(trial, toggled=False) in trials:
                     copies[(key, k)] = (key, trials.index(replace(trial, toggled=False)))
         keys = [(key, k) for key, (t, _) in cases.items()
                 for k, trial in enumerate(self.tables[t].trials)
@@ -658,7 +659,8 @@ class CheckGroup(SingleGroup):
         decks = []
         for key, k in keys:
             t, slews = cases[key]
-            decks.append(self.build(self.tables[t].trials[k], slews, self.relaxed(slews), f"{self.trial_tag(t, k)}_relaxed"))
+            original = replace(self.tables[t].trials[k], toggled=False)
+            decks.append(self.build(original, slews, self.relaxed(slews), f"{self.trial_tag(t, k)}_relaxed"))
         for key, k in settled_keys:
             t, slews = cases[key]
             decks.append(self.build(self.tables[t].trials[k], slews, self.relaxed(slews), f"{self.trial_tag(t, k)}_settled",

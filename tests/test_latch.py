@@ -167,14 +167,15 @@ def test_fall_takes_the_slowest_state_in_either_order(name, slowest, middle):
     runner = FakeRunner(delays)
     data = GridGroup(group).run(runner)
     (timing,) = [entry for entry in data["timing"] if "cell_fall" in entry["tables"]]
-    assert timing["tables"]["cell_fall"][6][6] == pytest.approx(0.206)
+    assert timing["tables"]["cell_fall"][6][-1] == pytest.approx(0.206)
     assert timing["tables"]["cell_fall"][0][0] == pytest.approx(0.200)
     power = data["internal_power"][0]["tables"]["fall_power"][0][0]
     assert power == pytest.approx(1e-2 * (1 + slowest) * 1.2)
     close = {variant for variant in group.variants if variant[1] in (slowest, middle)}
     full = {deck.info["variant"] for deck in runner.decks if deck.info["point"] == (1, 2)}
     assert full == close and len(close) == 2
-    assert len(runner.decks) == len(group.variants) * len(sample_points(7, 7)) + 2 * (49 - 5)
+    rows, columns = len(group.setup.slews), len(group.setup.loads)
+    assert len(runner.decks) == len(group.variants) * len(sample_points(rows, columns)) + 2 * (rows * columns - 5)
 
 
 @pytest.mark.parametrize("name, slowest, steepest", [

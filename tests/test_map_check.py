@@ -8,6 +8,7 @@ from spcorner import char, map_check
 from spcorner.char import LeftOutCell, merge_corner
 from spcorner.map_check import (MapCheckError, check_types, fanout, instances, pulse_width_pins, without_cells,
                                 yosys_library_warnings)
+from spcorner.merge import MergeError
 
 CASES = Path(__file__).parent / "cases" / "describe"
 TINY = CASES / "tiny.lib"
@@ -171,7 +172,14 @@ def test_missing_library_is_named(tmp_path, capsys):
     assert f"{missing} does not exist" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("left_out", [True, False], ids=["scan flip-flop left out", "nothing left out"])
+@pytest.mark.parametrize("left_out", [
+    True,
+    pytest.param(False, marks=pytest.mark.xfail(
+        strict=True, raises=MergeError,
+        reason="listed miss: the committed sg13g2_sdfbbp_1 fragment predates default_fanout_load, so it does not "
+               "merge with the four written again until it is characterised again "
+               "(signoff/pending: spcorner:liberty:sg13g2_sdfbbp_1/tt_1p20V_25C/present)"))],
+    ids=["scan flip-flop left out", "nothing left out"])
 def test_committed_fragments_map_and_time(tmp_path, monkeypatch, capsys, left_out):
     if not left_out:
         monkeypatch.setattr(char, "LEFT_OUT_CELLS", ())
