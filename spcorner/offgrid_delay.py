@@ -22,6 +22,7 @@ SLEW = "input_net_transition"
 LOAD = "total_output_net_capacitance"
 SHARE = 0.05
 FLOOR_NS = 0.002
+COMBINATIONAL = "combinational"    # Liberty's timing_type where a timing group names none
 AGREE = 1e-3        # OpenSTA against the project's own lookup of the same table
 STA_SCRIPT = ROOT / "sta" / "dcalc.tcl"
 
@@ -41,9 +42,11 @@ def read_points(path: Path) -> list[dict]:
     if not isinstance(points, list) or not points:
         raise GateError(f"{path} lists no [[point]]")
     for number, point in enumerate(points, 1):
-        for key in ("cell", "pin", "related_pin", "timing_type", "table"):
+        for key in ("cell", "pin", "related_pin", "table"):
             if not isinstance(point.get(key), str) or not point[key]:
                 raise GateError(f"{path}: point {number} lacks {key}")
+        if not isinstance(point.setdefault("timing_type", COMBINATIONAL), str) or not point["timing_type"]:
+            raise GateError(f"{path}: point {number} has an empty or non-text timing_type")
         if "when" in point and (not isinstance(point["when"], str) or not point["when"]):
             raise GateError(f"{path}: point {number} has an empty or non-text when")
         if point["table"] not in TABLES:
@@ -78,7 +81,7 @@ def timing_groups(library, point: dict) -> list:
 def position_of(groups: list, point: dict) -> int:
     """Which of the timing groups holds the point's table."""
     found = [n for n, group in enumerate(groups)
-             if text_of(group.get("timing_type")) == point["timing_type"]
+             if (text_of(group.get("timing_type")) or COMBINATIONAL) == point["timing_type"]
              and text_of(group.get("when")) == point.get("when")
              and any(table.group_name == point["table"] for table in group.groups)]
     return one(found, f"timing group of {label(point)}")
@@ -252,7 +255,7 @@ class Plan:
         single.setup = dataclasses.replace(self.group.setup, slews=[self.slew], loads=[self.load])
         entries = [entry for entry in single.assemble(grid, chosen)["timing"]
                    if entry["pin"] == self.point["pin"] and entry["related_pin"] == self.point["related_pin"]
-                   and entry["timing_type"] == self.point["timing_type"]
+                   and (entry["timing_type"] or COMBINATIONAL) == self.point["timing_type"]
                    and entry.get("when") == self.point.get("when") and self.point["table"] in entry["tables"]]
         entry = one(entries, f"table {label(self.point)} among the group's own")
         return entry["tables"][self.point["table"]][0][0], None

@@ -45,7 +45,7 @@ def test_garbled_point_list_fails_naming_it(tmp_path):
     ('table = "cell_rise"', 'table = "rise_power"', "names table rise_power"),
     ("slew = 0.05", "slew = 0", "positive slew"),
     ("load = 0.01", "load = -0.01", "positive load"),
-    ('timing_type = "rising_edge"\n', "", "lacks timing_type"),
+    ('timing_type = "rising_edge"', 'timing_type = ""', "empty or non-text timing_type"),
     ('pin = "Q"', 'pin = "Q"\nwhen = ""', "empty or non-text when"),
     ('pin = "Q"', 'pin = "Q"\nweight = 2', "unknown keys weight"),
 ])
@@ -111,3 +111,8 @@ def test_clear_and_preset_are_told_apart_by_edge():
 def test_garbled_report_fails(cut, message):
     with pytest.raises(GateError, match=message):
         parse_dcalc(cut((CASES / "dcalc_two_whens.txt").read_text()))
+
+
+def test_point_without_timing_type_is_combinational(tmp_path):
+    (point,) = read_points(write(tmp_path, POINT.replace('timing_type = "rising_edge"\n', "")))
+    assert point["timing_type"] == "combinational"
