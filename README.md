@@ -54,9 +54,10 @@ shared with other jobs:
 
 The two runs wrote identical measurements to `build/meas`.
 
-With its timing checks on seven by seven slews, the CI sample takes 3,259 decks and 2,869 CPU s,
-seeded by the committed fragment. That was the sample of a `.ci/run` on two cores (`taskset -c 0,1`,
-clean clone, empty HOME, commit 1cc7b4f), whose `make check` took 1,851 s in all.
+With recovery and removal over both reset histories and the delay index of seven slews by eight
+loads, the CI sample takes 3,530 decks, seeded by the committed fragment. A `.ci/run` on two cores
+(`taskset -c 0,1`, clean clone, empty HOME, commit 89c2939) ran `make check` in 3,136 s, and one on
+six cores of the same machine at the same time (`taskset -c 2-7`) in 1,257 s.
 
 ## Tools the project needs
 
@@ -167,7 +168,7 @@ The arc groups of a flip-flop are:
 
 | group | decks | measures |
 |---|---|---|
-| `clk` | slew by load, side states where the function allows several, the slowest picked for each arc's `when` | CLK to Q and Q_N delay and slew, internal energy |
+| `clk` | slew by load on the delay index, side states where the function allows several, the slowest picked for each table within its arc's `when` | CLK to Q and Q_N delay and slew, internal energy |
 | `async_<pin>` | slew by load, every side state at the four corners and centre, the full grid for states within 2 % of the slowest | clear and preset arcs, internal energy |
 | `passive_<pin>` | slew, per state of the other pins | energy of input edges that move no output |
 | `capacitance` | every state and edge at the smallest slew | charge over swing |
