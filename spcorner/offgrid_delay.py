@@ -8,12 +8,11 @@ import sys
 import tomllib
 from pathlib import Path
 
-from .char import ROOT, cell_groups, children_cpu, make_setup, set_aside
+from .char import ROOT, children_cpu, set_aside
 from .corners import CornerError, load as load_corner
-from .grid import CharError, Grid, selections, worst
+from .grid import Grid, selections, worst
 from .groups import At, GridGroup
-from .kit import KitError
-from .offgrid_energy import GateError, PointError, numbers, one, read_library, run_decks, text_of
+from .offgrid_energy import GateError, PointError, make_plans, numbers, one, read_library, run_decks, text_of
 from .sim import Runner
 from .table import interpolate
 
@@ -283,16 +282,7 @@ def main(argv=None) -> int:
         print(f"off-grid delay: {error}", file=sys.stderr)
         return 1
 
-    setups, groups, plans = {}, {}, []
-    for point in points:
-        try:
-            cell = point["cell"]
-            if cell not in setups:
-                setups[cell] = make_setup(cell, args.corner)
-                groups[cell] = cell_groups(setups[cell])
-            plans.append(Plan(point, setups[cell], groups[cell]))
-        except (PointError, CharError, KitError, ValueError) as error:
-            plans.append(PointError(str(error)))
+    setups, plans = make_plans(points, args.corner, Plan)
     if not setups:
         print("off-grid delay: no point names a cell that can be set up", file=sys.stderr)
         print(f"0 passed, {len(points)} failed")

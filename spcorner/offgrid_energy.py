@@ -211,6 +211,21 @@ def run_decks(decks: list, runner: Runner, jobs: int) -> dict:
 
 # GATE
 
+def make_plans(points: list, corner: str, plan_of) -> tuple[dict, list]:
+    """Each point's plan, or the PointError that stops it, and the setup of every cell that has one."""
+    setups, groups, plans = {}, {}, []
+    for point in points:
+        try:
+            cell = point["cell"]
+            if cell not in setups:
+                setups[cell] = make_setup(cell, corner)
+                groups[cell] = cell_groups(setups[cell])
+            plans.append(plan_of(point, setups[cell], groups[cell]))
+        except (PointError, CharError, KitError, ValueError) as error:
+            plans.append(PointError(str(error)))
+    return setups, plans
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m spcorner.offgrid_energy",
                                      description="Internal energy read off the grid against direct ngspice runs.")
@@ -231,16 +246,7 @@ def main(argv=None) -> int:
         print(f"off-grid energy: {error}", file=sys.stderr)
         return 1
 
-    setups, groups, plans = {}, {}, []
-    for point in points:
-        try:
-            cell = point["cell"]
-            if cell not in setups:
-                setups[cell] = make_setup(cell, args.corner)
-                groups[cell] = cell_groups(setups[cell])
-            plans.append(Plan(point, setups[cell], groups[cell]))
-        except (PointError, CharError, KitError, ValueError) as error:
-            plans.append(error)
+    setups, plans = make_plans(points, args.corner, Plan)
     if not setups:
         print("off-grid energy: no point names a cell that can be set up", file=sys.stderr)
         for point, plan in zip(points, plans):

@@ -122,9 +122,10 @@ def planned(monkeypatch):
         cells.append(cell)
         return types.SimpleNamespace(kit=None)
 
+    # both gates set their cells up through offgrid_energy.make_plans
+    monkeypatch.setattr(offgrid_energy, "make_setup", make_setup)
+    monkeypatch.setattr(offgrid_energy, "cell_groups", lambda setup: [])
     for module in (offgrid_energy, offgrid_delay):
-        monkeypatch.setattr(module, "make_setup", make_setup)
-        monkeypatch.setattr(module, "cell_groups", lambda setup: [])
         monkeypatch.setattr(module, "Plan", FakePlan)
         monkeypatch.setattr(module, "Runner", FakeRunner)
         monkeypatch.setattr(module, "run_decks", lambda decks, runner, jobs: {})
