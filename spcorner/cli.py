@@ -21,6 +21,8 @@ def main(argv=None) -> int:
     char.add_argument("--group")
     char.add_argument("-j", "--jobs", type=int, default=0)
     char.add_argument("--build", type=Path, default=Path("build"))
+    char.add_argument("--without-committed", action="store_true",
+                      help="withhold the project's fragments from the check searches' first brackets, as at a new corner")
     write = commands.add_parser("write", help="write a cell's Liberty fragment from its measurements")
     write.add_argument("--cell", required=True)
     write.add_argument("--corner", required=True)
@@ -54,7 +56,8 @@ def main(argv=None) -> int:
             notice = pdk_notice()
             if notice:
                 print(f"spcorner: {notice}", file=sys.stderr)
-            characterise(args.cell, args.corner, args.build, args.jobs or jobs_default(), args.group)
+            characterise(args.cell, args.corner, args.build, args.jobs or jobs_default(), args.group,
+                         without_committed=args.without_committed)
         elif args.command == "groups":
             print("\n".join(group_names(args.cell, args.corner)))
         elif args.command == "promote":

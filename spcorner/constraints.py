@@ -1,3 +1,6 @@
+import functools
+import re
+import statistics
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -6,6 +9,7 @@ from .groups import SingleGroup
 from .logic import Expression, assignments
 from .sequential import FlipFlop
 from .sim import RAIL_SHARE
+from .table import interpolate, linear
 from .testbench import Measures, Sequence, render
 
 # FAILURE CRITERIA
@@ -16,7 +20,11 @@ RESOLUTION_NS = 0.0004      # bisection ends within max(0.4 ps, 0.8 % of the val
 RESOLUTION_SHARE = 0.008
 BRACKET_SHARE = 0.10        # the first bracket is the prior widened by 10 %
 WIDENINGS = 8               # doublings of the bracket before a point fails
-BISECTIONS = 40             # trials of one search at most, widenings included
+BISECTIONS = 40             # decks of one trial's bisection at most, widenings included
+TAKEOVER_STEPS = 3          # resolutions above a trial's failing separation where its passing end is looked for
+NEIGHBOUR_STEPS = 3         # resolutions either side of a solved neighbour moved by the nominal step
+LEAST_WIDTH = 0.001         # time units (1 ps at tt 1.2 V) a widened bracket starts from at least, so that a
+                            # value near zero at a slow corner is reached within WIDENINGS
 PICKED_ABOVE = 4            # a table of more trials keeps those close to its largest at the sample points
 
 NON_SEQUENTIAL = ("non_seq_setup_rising", "non_seq_hold_rising")
@@ -24,6 +32,7 @@ NON_SEQUENTIAL = ("non_seq_setup_rising", "non_seq_hold_rising")
 # Related-pin slews (ns at a delay scale of 1) added to a group's seven where a study found its table
 # bending inside the last interval (design review G3)
 EXTRA_RELATED_SLEWS = {("sg13g2_sdfbbp_1", "setup_SCD"): (1.8852,)}
+CHECK_PREFIXES = ("setup_", "hold_", "recovery_", "removal_", "non_seq_")
 UNTIMED = ("keep", "settle")    # rules judged without a reference at a relaxed separation
 
 HISTORIES = ("Recovery and removal are tried from two histories of the asserted state, its DC start and its entry by "
@@ -77,46 +86,86 @@ class BracketError(CharError):
     pass
 
 
-def bisect(prior: float, floor: float | None = None):
-    """Search for the least passing separation; yields separations to try and is sent their verdicts.
+@dataclass(frozen=True)
+class Bracket:
+    """A first bracket taken from what is known: low is expected to fail and high to pass (ns)."""
+    low: float
+    high: float
 
-    A trial passes at and above the threshold. The bracket must show a fail below a pass in simulation,
-    else the search raises. floor is a separation known to fail without simulation (a zero-width pulse).
-    Returns the passing end.
-    """
-    half = max(BRACKET_SHARE * abs(prior), 4 * resolution(prior))
-    low, high = prior - half, prior + half
+    def __post_init__(self):
+        if not self.high > self.low:
+            raise ValueError(f"a bracket from {self.low:.6g} to {self.high:.6g} ns is empty")
+
+    @classmethod
+    def around(cls, prior: float, steps: int) -> "Bracket":
+        """steps resolutions either side of prior."""
+        half = steps * resolution(prior)
+        return cls(prior - half, prior + half)
+
+    @classmethod
+    def below(cls, committed: float) -> "Bracket":
+        """A committed value, which passed the same criterion, and one resolution less."""
+        return cls(committed - resolution(committed), committed)
+
+
+def first_bracket(prior, floor: float | None) -> tuple[float, float]:
+    """The ends of the first bracket: a Bracket as it is, a bare value widened by max(10 %, 4 resolutions)."""
+    if isinstance(prior, Bracket):
+        low, high = prior.low, prior.high
+    else:
+        half = max(BRACKET_SHARE * abs(prior), 4 * resolution(prior))
+        low, high = prior - half, prior + half
     if floor is not None and low <= floor:
-        low = floor + 0.5 * (high - floor) if high > floor else floor
-    width = high - low
-    low_passes, high_passes = yield [low, high]
-    trials = 2
+        high = max(high, floor + 2 * resolution(floor))
+        low = floor + 0.5 * (high - floor)
+    return low, high
+
+
+def between(low: float, high: float, low_passes: bool | None, high_passes: bool | None,
+            floor: float | None = None, least: float = 0.0):
+    """Bisect one trial between low and high; yields separations and is sent their verdicts.
+
+    An end whose verdict is None is simulated first. A trial passes at and above its threshold. An end on
+    the wrong side moves the bracket and doubles it, from at least least ns wide, at most WIDENINGS times;
+    a pass below a fail raises. floor is a separation known to fail without simulation (a zero-width
+    pulse). Returns the passing end, within max(0.4 ps, 0.8 %) of the failing one.
+    """
+    ask = [separation for separation, known in ((low, low_passes), (high, high_passes)) if known is None]
+    decks = len(ask)
+    if ask:
+        verdicts = iter((yield ask))
+        low_passes = next(verdicts) if low_passes is None else low_passes
+        high_passes = next(verdicts) if high_passes is None else high_passes
+    width = max(high - low, least)
     for widening in range(WIDENINGS + 1):
         if high_passes:
             break
         if widening == WIDENINGS:
-            raise BracketError(f"no pass up to {high:.6g} ns after {WIDENINGS} widenings from {prior:.6g} ns")
+            raise BracketError(f"no pass up to {high:.6g} ns after {WIDENINGS} widenings")
         if low_passes:
             raise BracketError(f"a pass at {low:.6g} ns lies below a fail at {high:.6g} ns")
         low, high, width = high, high + width, 2 * width
         (high_passes,) = yield [high]
-        trials += 1
-    for widening in range(WIDENINGS + 1):
-        if not low_passes:
-            break
-        if widening == WIDENINGS or (floor is not None and low <= floor):
-            raise BracketError(f"no fail down to {low:.6g} ns after {widening} widenings from {prior:.6g} ns")
-        high, low, width = low, low - width, 2 * width
-        if floor is not None and low <= floor:
-            low = floor + 0.5 * (high - floor)
+        decks += 1
+    widenings = 0
+    while low_passes:
+        # next to the floor, which fails without simulation, the low end halves its way down: a bisection
+        # step, counted with them, not a widening
+        clamped = floor is not None and low - width <= floor
+        if not clamped and widenings == WIDENINGS:
+            raise BracketError(f"no fail down to {low:.6g} ns after {WIDENINGS} widenings")
+        if decks >= BISECTIONS:
+            raise BracketError(f"no fail down to {low:.6g} ns within {BISECTIONS} decks")
+        widenings += not clamped
+        high, low, width = low, floor + 0.5 * (low - floor) if clamped else low - width, 2 * width
         (low_passes,) = yield [low]
-        trials += 1
+        decks += 1
     while high - low > resolution(high):
-        if trials >= BISECTIONS:
-            raise BracketError(f"not resolved within {BISECTIONS} trials ({low:.6g} to {high:.6g} ns)")
+        if decks >= BISECTIONS:
+            raise BracketError(f"not resolved within {BISECTIONS} decks ({low:.6g} to {high:.6g} ns)")
         middle = 0.5 * (low + high)
         (passes,) = yield [middle]
-        trials += 1
+        decks += 1
         if passes:
             high = middle
         else:
@@ -124,61 +173,132 @@ def bisect(prior: float, floor: float | None = None):
     return high
 
 
-def run_searches(plans: dict, prior_of, trial_deck, verdict_of, runner, progress=None) -> dict:
-    """Run many bisections in lock step, one runner batch per round.
+def bisect(prior, floor: float | None = None):
+    """One trial's search from a prior (a value or a Bracket); see between."""
+    low, high = first_bracket(prior, floor)
+    return (yield from between(low, high, None, None, floor))
 
-    plans maps a key to its floor and its number of trials. A separation passes when every trial
-    passes. Trials run one a round and the first fail decides, so the trial that failed last for a
-    key is tried first at its next separation. prior_of(key, found) gives a prior or None while the
-    prior is still unknown; trial_deck(key, trial, separation) builds a deck; verdict_of(key, trial,
-    deck, result) tells pass or fail.
+
+def entry_search(prior, floor: float | None, order: list, least: float = 0.0):
+    """Search for the least separation where every trial of an entry passes; yields requests of (trial,
+    separation) and is sent their verdicts. Returns the passing end.
+
+    The first trial of order leads: it runs at both ends of the first bracket, and where the bracket is
+    already within the resolution (a committed value) every trial runs at its high end. A trial that fails
+    at the high end takes the lead; where the lead passes at the low end, the others run there too, and
+    the first that fails takes the lead. The lead alone is bisected;
+    then every trial not yet run at the found separation runs there, and the first that fails takes the
+    lead above it (from the separation where it failed, or the nearest where it passed). A trial seen to
+    pass below a separation where it fails stops the entry: the search takes a trial's verdict to be
+    monotonic in the separation. So each trial leads at most once, and an entry without a change of lead
+    costs its bisection plus one deck for each other trial.
     """
-    found, active, waiting = {}, {}, dict(plans)
-    order = {key: list(range(count)) for key, (_, count) in plans.items()}
+    seen = {}
+
+    def ask(requests):
+        verdicts = yield requests
+        seen.update(zip(requests, verdicts))
+        return verdicts
+
+    def ends(trial):
+        passed = [s for (k, s), ok in seen.items() if k == trial and ok]
+        failed = [s for (k, s), ok in seen.items() if k == trial and not ok]
+        if passed and failed and max(failed) >= min(passed):
+            raise BracketError(f"trial {trial} passes at {min(passed):.6g} ns and fails at {max(failed):.6g} ns "
+                               "above it: its verdict is not monotonic in the separation")
+        if passed and failed:
+            return max(failed), min(passed), False, True
+        if failed:
+            above = high if high > max(failed) else max(failed) + max(TAKEOVER_STEPS * resolution(max(failed)), least)
+            return max(failed), above, False, None
+        return min(passed) - max(high - low, least), min(passed), None, True
+
+    def led(trial):
+        search = between(*ends(trial), floor, least)
+        try:
+            separations = next(search)
+        except StopIteration as stop:      # both ends known and within the resolution
+            return stop.value
+        while True:
+            requests = [(trial, separation) for separation in separations]
+            verdicts = yield from ask(requests)
+            try:
+                separations = search.send(verdicts)
+            except StopIteration as stop:
+                return stop.value
+
+    low, high = first_bracket(prior, floor)
+    lead = order[0]
+    # a bracket already within the resolution (a committed value) is most likely the answer, so every
+    # trial runs at its high end at once
+    narrow = high - low <= resolution(high)
+    yield from ask([(lead, low)] + [(trial, high) for trial in (order if narrow else [lead])])
+    failing = [trial for trial in order if seen.get((trial, high)) is False]
+    if failing:
+        lead = failing[0]
+    elif seen[(lead, low)] and len(order) > 1:
+        others = order[1:]
+        verdicts = yield from ask([(trial, low) for trial in others])
+        failing = [trial for trial, passes in zip(others, verdicts) if not passes]
+        lead = failing[0] if failing else lead
+    while True:
+        value = yield from led(lead)
+        unseen = [trial for trial in order if seen.get((trial, value)) is not True]
+        verdicts = (yield from ask([(trial, value) for trial in unseen])) if unseen else []
+        failing = [trial for trial, passes in zip(unseen, verdicts) if not passes]
+        if not failing:
+            return value
+        for trial in failing:
+            ends(trial)      # raises where the trial passed below the value
+        lead = failing[0]
+
+
+def run_searches(plans: dict, prior_of, trial_deck, verdict_of, runner, progress=None, family=None,
+                 label=str, least: float = 0.0) -> dict:
+    """Run many entry searches in lock step, one runner batch per round.
+
+    plans maps a key to its floor and its number of trials. prior_of(key, found) gives a prior (a value
+    or a Bracket) or None while the prior is still unknown; trial_deck(key, trial, separation) builds a
+    deck; verdict_of(key, trial, deck, result) tells pass or fail. Keys of one family (by default each
+    key alone) share the order of their trials: the one that failed last leads the next search.
+    label(key) names the table entry in an error. least is the least width a bracket widens from (ns).
+    """
+    family = family or (lambda key: key)
+    found, active, waiting, orders = {}, {}, dict(plans), {}
     while waiting or active:
         for key in list(waiting):
             prior = prior_of(key, found)
             if prior is not None:
-                search = bisect(prior, waiting.pop(key)[0])
-                active[key] = Pending(search, next(search), order[key])
+                floor, count = waiting.pop(key)
+                order = orders.setdefault(family(key), list(range(count)))
+                search = entry_search(prior, floor, list(order), least)
+                try:
+                    active[key] = (search, next(search))
+                except BracketError as error:
+                    raise BracketError(f"{label(key)}: {error}") from None
         if not active:
-            raise CharError(f"no prior can be found for {', '.join(map(str, waiting))}")
-        batch = [(key, place, trials[0]) for key, pending in active.items()
-                 for place, trials in enumerate(pending.trials) if pending.verdicts[place] is None]
-        decks = [trial_deck(key, trial, active[key].separations[place]) for key, place, trial in batch]
+            raise CharError(f"no prior can be found for {', '.join(map(label, waiting))}")
+        batch = [(key, trial, separation) for key, (_, requests) in active.items() for trial, separation in requests]
+        decks = [trial_deck(key, trial, separation) for key, trial, separation in batch]
         results = runner.map(decks, progress)
-        for (key, place, trial), deck, result in zip(batch, decks, results):
-            pending = active[key]
-            if verdict_of(key, trial, deck, result):
-                pending.trials[place].pop(0)
-                if not pending.trials[place]:
-                    pending.verdicts[place] = True
-            else:
-                pending.verdicts[place] = False
-                order[key].remove(trial)
-                order[key].insert(0, trial)
+        verdicts = {key: [] for key in active}
+        for (key, trial, _), deck, result in zip(batch, decks, results):
+            passes = verdict_of(key, trial, deck, result)
+            verdicts[key].append(passes)
+            if not passes:
+                order = orders[family(key)]
+                order.remove(trial)
+                order.insert(0, trial)
         for key in list(active):
-            pending = active[key]
-            if None in pending.verdicts:
-                continue
+            search = active[key][0]
             try:
-                active[key] = Pending(pending.search, pending.search.send(pending.verdicts), order[key])
+                active[key] = (search, search.send(verdicts[key]))
             except StopIteration as stop:
                 found[key] = stop.value
                 del active[key]
             except BracketError as error:
-                raise BracketError(f"{key}: {error}") from None
+                raise BracketError(f"{label(key)}: {error}") from None
     return found
-
-
-class Pending:
-    """The separations a search waits on, the trials each has still to pass, and their verdicts."""
-
-    def __init__(self, search, separations: list, order: list):
-        self.search = search
-        self.separations = list(separations)
-        self.trials = [list(order) for _ in self.separations]
-        self.verdicts = [None] * len(self.separations)
 
 
 # SIDE STATES OF A CHECK
@@ -398,12 +518,28 @@ def committed_checks(path: Path | None, cell: str) -> dict:
     """Check tables of a committed fragment, keyed by pin, related pin, timing type and table."""
     if path is None or not Path(path).is_file():
         return {}
+    return check_tables(Path(path).read_text(), cell, path)
+
+
+def is_check(timing_type: str) -> bool:
+    return timing_type == "min_pulse_width" or timing_type.startswith(CHECK_PREFIXES)
+
+
+def check_tables(text: str, cell: str, where) -> dict:
+    """Check tables of one cell in a Liberty text, keyed by pin, related pin, timing type and table."""
+    return timing_tables(text, cell, where, is_check)
+
+
+def timing_tables(text: str, cell: str, where, keep) -> dict:
+    """Tables of one cell's timing groups whose timing type keep takes, keyed by pin, related pin, timing
+    type and table, each with its template's index and its values; a group without a timing type is
+    combinational."""
     from liberty.parser import parse_liberty
 
     try:
-        library = parse_liberty(Path(path).read_text())
+        library = parse_liberty(text)
     except Exception as error:
-        raise CharError(f"{path}: not a Liberty library ({str(error).splitlines()[0]})") from None
+        raise CharError(f"{where}: not a Liberty library ({str(error).splitlines()[0]})") from None
     templates = {}
     for template in library.get_groups("lu_table_template"):
         templates[str(template.args[0])] = [[float(x) for x in template.get_array(f"index_{n}").flatten()]
@@ -414,14 +550,75 @@ def committed_checks(path: Path | None, cell: str) -> dict:
             continue
         for pin in group.get_groups("pin"):
             for timing in pin.get_groups("timing"):
-                timing_type = str(timing.get("timing_type"))
-                if timing_type != "min_pulse_width" and not timing_type.startswith(("setup_", "hold_", "recovery_", "removal_")):
+                timing_type = str(timing.get("timing_type") or "combinational")
+                if not keep(timing_type):
                     continue
                 related = str(timing.get("related_pin")).strip('"')
                 for table in timing.groups:
+                    template = str(table.args[0])
+                    if template not in templates:
+                        raise CharError(f"{where}: {cell} {timing_type} of {pin.args[0]} uses table template "
+                                        f"{template}, which the library does not define")
                     values = [[float(x) for x in row] for row in table.get_array("values")]
-                    found[(str(pin.args[0]), related, timing_type, table.group_name)] = (templates[str(table.args[0])], values)
+                    found[(str(pin.args[0]).strip('"'), related, timing_type, table.group_name)] = \
+                        (templates[template], values)
     return found
+
+
+def cell_text(path: Path, cell: str) -> str:
+    """A Liberty library's header and one cell's group, closed as a library of its own."""
+    text = Path(path).read_text()
+    found = re.search(r'^\s*cell\s*\(\s*"?' + re.escape(cell) + r'"?\s*\)\s*\{', text, re.M)
+    first = re.search(r"^\s*cell\s*\(", text, re.M)
+    if found is None or first is None:
+        raise CharError(f"{path} has no cell {cell}")
+    depth = 0
+    for position in range(found.end() - 1, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[position], 0)
+        if depth == 0:
+            return text[:first.start()] + text[found.start():position + 1] + "\n}\n"
+    raise CharError(f"{path}: the group of cell {cell} is not closed")
+
+
+@functools.lru_cache(maxsize=16)
+def _nominal(path: str, stamp: float, cell: str, checks: bool) -> dict:
+    keep = is_check if checks else (lambda timing_type: not is_check(timing_type))
+    return timing_tables(cell_text(Path(path), cell), cell, path, keep)
+
+
+def nominal_tables(path: Path | None, cell: str, checks: bool = True) -> dict:
+    """Check tables (or, with checks False, delay and slew tables) of the nominal library: the project's
+    tt 1.2 V fragment, else the kit's typical Liberty. They place first brackets and nothing else."""
+    if path is None:
+        return {}
+    if not Path(path).is_file():
+        raise CharError(f"{path} not found (the nominal library whose tables place the first brackets)")
+    return _nominal(str(path), Path(path).stat().st_mtime, cell, checks)
+
+
+def delay_ratio(data: dict, nominal: Path, cell: str, scale: float) -> float:
+    """The cell's delay ratio to the nominal library: the median over its clock group's cell_rise and
+    cell_fall entries of each over the nominal table at the same load and the slew over the delay scale.
+
+    data is the clock group's measurement (its "timing" entries). Arcs are matched by pin, related pin and
+    timing type."""
+    tables = nominal_tables(nominal, cell, checks=False)
+    ratios = []
+    for entry in data.get("timing", []):
+        for name in ("cell_rise", "cell_fall"):
+            found = tables.get((entry["pin"], entry["related_pin"], entry.get("timing_type") or "combinational", name))
+            if found is None or name not in entry["tables"]:
+                continue
+            (index_1, index_2), values = found
+            for i, slew in enumerate(entry["index_1"]):
+                for j, load in enumerate(entry["index_2"]):
+                    reference = interpolate(index_1, index_2, values, slew / scale, load)
+                    if reference > 0:
+                        ratios.append(entry["tables"][name][i][j] / reference)
+    if not ratios:
+        raise CharError(f"{cell}: the clock group's arcs ({data.get('group')}) have no delay table in {nominal} "
+                        "to take the delay ratio from")
+    return statistics.median(ratios)
 
 
 # CHECK GROUPS
@@ -445,6 +642,7 @@ class CheckGroup(SingleGroup):
         self.pulses = pulses          # LeastPulses of a group with toggled trials
         self.pulse = tables[0].arc["timing_type"] == "min_pulse_width"
         self.committed = committed
+        self.ratio = None             # the cell's delay ratio to the nominal library, from its clock group
         # Both pins take the seven delay slews. Checks bend too much along either axis for the kit's
         # four points to interpolate within the off-grid bound, and ordinary clock slews all lie in
         # the first interval of the kit's related-pin index.
@@ -656,16 +854,20 @@ class CheckGroup(SingleGroup):
                 for k, trial in enumerate(self.tables[t].trials)
                 if trial.rule not in UNTIMED and (key, k) not in copies]
         settled_keys = [(key, k) for key, k in keys if self.tables[cases[key][0]].trials[k].rule == "probe"]
-        decks = []
+        decks, shared = [], {}
         for key, k in keys:
             t, slews = cases[key]
             original = replace(self.tables[t].trials[k], toggled=False)
-            decks.append(self.build(original, slews, self.relaxed(slews), f"{self.trial_tag(t, k)}_relaxed"))
+            slews = self.reference_slews(original, slews)
+            deck = self.build(original, slews, self.relaxed(slews), f"{self.trial_tag(t, k)}_relaxed")
+            decks.append(shared.setdefault((deck.name, deck.text), deck))
         for key, k in settled_keys:
             t, slews = cases[key]
             decks.append(self.build(self.tables[t].trials[k], slews, self.relaxed(slews), f"{self.trial_tag(t, k)}_settled",
                                     settled=True))
-        results = runner.map(decks, progress)
+        unique = list({id(deck): deck for deck in decks}.values())
+        by_deck = dict(zip(map(id, unique), runner.map(unique, progress)))
+        results = [by_deck[id(deck)] for deck in decks]
         settled = {}
         for (key, k), deck, result in zip(settled_keys, decks[len(keys):], results[len(keys):]):
             delays = self.reference_values(self.tables[cases[key][0]].trials[k], result.values)
@@ -687,6 +889,15 @@ class CheckGroup(SingleGroup):
             found[copy] = found[original]
         return found
 
+    def reference_slews(self, trial: Trial, slews) -> tuple:
+        """The slews of a trial's relaxed deck. Where the related edge is timed, the constrained pin takes the
+        table's smallest slew, so that every entry with the same related-pin slew shares the deck: at a
+        relaxed separation the constrained edge has settled before the timed one starts, or starts after the
+        outputs have settled. A pulse is timed from the pin whose slew it is tabled by, and keeps it."""
+        if self.pulse or trial.rule == "probe":
+            return slews     # a probe edge waits for recovery times that follow the constrained slew
+        return self.index[0][0], slews[1]
+
     # CRITERIA
     def judge(self, trial: Trial, values: dict, reference: dict | None) -> bool:
         level = trial.probe if trial.rule == "probe" else trial.expect
@@ -696,23 +907,75 @@ class CheckGroup(SingleGroup):
         """What a trial at a relaxed separation or a wide pulse gives the others to be judged against."""
         return {out: values.get(f"delay_{out}".lower()) for out in self.model.outputs}
 
-    def prior(self, key, found: dict) -> float | None:
-        t, (i, j) = key
+    def committed_value(self, t: int, point) -> float | None:
+        """The committed table's entry at a point, looked up by slew, so that a table given a new point
+        keeps the committed entries it shares."""
         table = self.tables[t]
         arc = table.arc
         committed = self.committed.get((arc["pin"], arc.get("related_pin", arc["pin"]), arc["timing_type"], table.table))
+        if committed is None:
+            return None
+        index, values = committed
+        slews = self.slews(point)
+        if self.pulse and slews[0] in index[0]:
+            return values[0][index[0].index(slews[0])]
+        if not self.pulse and len(index) == 2 and slews[0] in index[0] and slews[1] in index[1]:
+            return values[index[0].index(slews[0])][index[1].index(slews[1])]
+        return None
+
+    def nominal_value(self, t: int, point) -> float | None:
+        """The nominal table at a point's slews over the delay scale, times the cell's delay ratio (ns);
+        None without a ratio or a nominal table of the same pins, timing type and edge."""
+        if self.ratio is None:
+            return None
+        table = self.tables[t]
+        arc = table.arc
+        found = nominal_tables(self.setup.nominal, self.cell).get(
+            (arc["pin"], arc.get("related_pin", arc["pin"]), arc["timing_type"], table.table))
+        if found is None:
+            return None
+        index, values = found
+        scale = self.setup.corner.scale
+        constrained, related = self.slews(point)
+        if self.pulse:
+            if len(index) != 1 or len(values) != 1:
+                return None
+            return self.ratio * linear(index[0], values[0], constrained / scale)
+        if len(index) != 2:
+            return None
+        return self.ratio * interpolate(index[0], index[1], values, constrained / scale, related / scale)
+
+    def prior(self, key, found: dict):
+        """The first bracket of an entry, from what is known, in order: the committed entry; an adjacent
+        solved entry of the same table moved by the scaled nominal table's step; with nothing of the table
+        solved, the scaled nominal table at the table's first point. None while the entry must wait."""
+        t, point = key
+        committed = self.committed_value(t, point)
         if committed is not None:
-            # looked up by slew, so that a table given a new point keeps the committed entries it shares
-            index, values = committed
-            slews = self.slews((i, j))
-            if self.pulse and slews[0] in index[0]:
-                return values[0][index[0].index(slews[0])]
-            if not self.pulse and len(index) == 2 and slews[0] in index[0] and slews[1] in index[1]:
-                return values[index[0].index(slews[0])][index[1].index(slews[1])]
-        if (i, j) == (0, 0):
-            return self.guess(self.slews((i, j)))
-        neighbour = (t, (i - 1, j) if i > 0 else (0, j - 1))
-        return found.get(neighbour)
+            return Bracket.below(committed)
+        solved = [other for (u, other) in found if u == t and isinstance(other, tuple)]
+        adjacent = sorted(other for other in solved if abs(other[0] - point[0]) + abs(other[1] - point[1]) == 1)
+        if adjacent:
+            neighbour = adjacent[0]
+            here, there = self.nominal_value(t, point), self.nominal_value(t, neighbour)
+            if here is None or there is None:
+                return found[(t, neighbour)]
+            return Bracket.around(found[(t, neighbour)] + here - there, NEIGHBOUR_STEPS)
+        if solved or point != self.points[0]:
+            return None
+        nominal = self.nominal_value(t, point)
+        return self.guess(self.slews(point)) if nominal is None else nominal
+
+    def label(self, key) -> str:
+        """A table entry by its table and slews."""
+        t, point = key
+        table = self.tables[t]
+        arc = table.arc
+        against = "" if self.pulse else f" against {arc['related_pin']}"
+        if not isinstance(point, tuple):
+            return f"{table.table} of {arc['pin']}{against} ({point})"
+        slews = " and ".join(f"{slew:g}" for slew in self.slews(point) if slew is not None)
+        return f"{table.table} of {arc['pin']}{against} at slews {slews} ns"
 
     def search(self, cases: dict, prior_of, runner, progress=None) -> dict:
         """Bisect every case, all trials of its table at once; cases maps a key to its table and slews."""
@@ -736,12 +999,14 @@ class CheckGroup(SingleGroup):
 
         plans = {key: (0.0 if self.pulse else None, len(self.tables[t].trials)) for key, (t, _) in cases.items()}
         try:
-            return run_searches(plans, prior_of, deck, judge, runner, progress)
+            return run_searches(plans, prior_of, deck, judge, runner, progress, family=lambda key: cases[key][0],
+                                label=lambda key: self.label((cases[key][0], key[1])),
+                                least=LEAST_WIDTH * self.setup.unit * 1e9)
         except CharError as error:
             raise CharError(f"{self.cell} {self.name}: {error}") from None
 
-    def direct(self, t: int, slews, prior: float, runner, progress=None) -> float:
-        """The check of table t at any slews."""
+    def direct(self, t: int, slews, prior, runner, progress=None) -> float:
+        """The check of table t at any slews, searched from prior (a value or a Bracket)."""
         found = self.search({(t, "direct"): (t, slews)}, lambda key, found: prior, runner, progress)
         return found[(t, "direct")]
 
@@ -765,12 +1030,18 @@ class CheckGroup(SingleGroup):
         alone = type(self)(self.setup, self.model, self.name,
                            [Table(self.tables[t].arc, self.tables[t].table, [self.tables[t].trials[k]]) for t, k in owner],
                            self.committed, self.probe_times, self.pulses)
+        alone.ratio = self.ratio
         order = self.sample_order()
         values = {}
         for n, point in enumerate(order):
             def prior_of(key, found, before=order[n - 1] if n else None):
                 prior = alone.prior(key, {})
-                return prior if prior is not None or before is None else values[(key[0], before)]
+                if prior is not None or before is None:
+                    return prior
+                here, there = alone.nominal_value(key[0], point), alone.nominal_value(key[0], before)
+                if here is None or there is None:
+                    return values[(key[0], before)]
+                return Bracket.around(values[(key[0], before)] + here - there, NEIGHBOUR_STEPS)
             cases = {(u, point): (u, self.slews(point)) for u in range(len(owner))}
             values.update(alone.search(cases, prior_of, runner, progress))
 
@@ -784,8 +1055,9 @@ class CheckGroup(SingleGroup):
                 sampled[(t, point)] = max(at_point.values())
             kept[t] = [trial for k, trial in enumerate(self.tables[t].trials) if k in chosen]
         tables = [Table(table.arc, table.table, kept[t]) if t in kept else table for t, table in enumerate(self.tables)]
-        return type(self)(self.setup, self.model, self.name, tables, self.committed, self.probe_times,
-                          self.pulses), sampled
+        narrowed = type(self)(self.setup, self.model, self.name, tables, self.committed, self.probe_times, self.pulses)
+        narrowed.ratio = self.ratio
+        return narrowed, sampled
 
     def run(self, runner, progress=None):
         narrowed, sampled = self.narrowed(runner, progress)
@@ -882,10 +1154,10 @@ class LeastPulses:
                 raise CharError(f"no pulse table of {pin} is known for its toggled history")
             group, t = self.tables[pin]
             slews = (group.setup.slews[0], None)
-            prior = group.prior((t, (0, 0)), {})
-            if prior is None:
-                prior = group.direct(t, slews, group.guess(slews), runner, progress)
-            self.found[pin] = prior
+            width = group.committed_value(t, (0, 0))
+            if width is None:
+                width = group.direct(t, slews, group.prior((t, (0, 0)), {}), runner, progress)
+            self.found[pin] = width
 
     def width(self, pin: str) -> float:
         if pin not in self.found:

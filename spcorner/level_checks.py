@@ -242,6 +242,12 @@ class LevelCheckGroup(CheckGroup):
                       instances=self.instances(), measures=measures, stop=stop + setup.unit / 4, prime=prime,
                       info={"separation": separation_ns, "expect": self.model.output_levels(trial.expect)})
 
+    def reference_slews(self, trial: LevelTrial, slews) -> tuple:
+        """A trial timed from its constrained edge (a latch's data passing through) keeps that edge's slew."""
+        if self.pulse or trial.timed != "related":
+            return slews
+        return self.index[0][0], slews[1]
+
     # CRITERIA
     def judge(self, trial: LevelTrial, values: dict, reference: dict | None) -> bool:
         return verdict(trial, values, self.model.output_levels(trial.expect), self.setup.corner.vdd, reference)

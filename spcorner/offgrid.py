@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .char import ROOT, cell_groups, left_out, make_setup, read_cell, set_aside
-from .constraints import CheckGroup
+from .constraints import Bracket, CheckGroup
 from .corners import CornerError
 from .grid import CharError
 from .kit import KitError
@@ -32,6 +32,17 @@ class GateError(RuntimeError):
 
 def within(table: float, direct: float) -> bool:
     return abs(table - direct) <= max(SHARE * abs(direct), FLOOR_NS)
+
+
+def window(table: float) -> tuple[float, float]:
+    """The direct values that a table value is within the bound of (ns). The share is of the direct value,
+    so the share window is v / 1.05 to v / 0.95 (its ends swap for a negative v); the floor window is
+    v less and more 5 ps; a direct value passes in either, and both hold v."""
+    if table > 0:
+        low, high = table / (1 + SHARE), table / (1 - SHARE)
+    else:
+        low, high = table / (1 - SHARE), table / (1 + SHARE)
+    return min(low, table - FLOOR_NS), max(high, table + FLOOR_NS)
 
 
 # POINTS
@@ -137,7 +148,8 @@ def measure(point: dict, corner: str, library: Path, runner: Runner) -> tuple[fl
     group, number = check_group(setup, point)
     related = None if group.pulse else round(point["related_slew"] * scale, 6)
     slews = (round(point["constrained_slew"] * scale, 6), related)
-    return table, group.direct(number, slews, table, runner)
+    # The leading trial at the window's two ends settles the verdict; the bisection inside reports the error.
+    return table, group.direct(number, slews, Bracket(*window(table)), runner)
 
 
 def main(argv=None) -> int:

@@ -19,6 +19,7 @@ class Testbench:
     delay_slews: list[float] | None = None  # ns, the delay index where it is not the kit's
     delay_loads: list[float] | None = None  # pF
     steps: object = None        # Steps, each group's largest time step
+    nominal: object = None      # the library whose check tables, scaled, place first brackets where nothing is committed
 
     def for_delay(self) -> "Testbench":
         """The same context on the index of delay, slew and internal-power tables."""

@@ -5,7 +5,9 @@ import pytest
 from waveforms import crossings
 
 from spcorner.char import cell_groups, make_setup
-from spcorner.constraints import (PROBE_SHARE, PUSH_OUT, BracketError, CheckGroup, LeastPulses, ProbeTimes, Table, Trial,
+from spcorner import constraints
+from spcorner.table import interpolate
+from spcorner.constraints import (BISECTIONS, PROBE_SHARE, PUSH_OUT, Bracket, BracketError, CheckGroup, LeastPulses, ProbeTimes, Table, Trial,
                                   bisect, close_trials, committed_checks, plan, resolution, run_searches, verdict)
 from spcorner.deck import Timeline
 from spcorner.grid import CharError
@@ -162,15 +164,71 @@ def test_a_separation_passes_only_when_every_trial_passes_in_either_order(thresh
     assert max(thresholds) <= value <= max(thresholds) + resolution(value)
 
 
-def test_a_failed_separation_stops_at_its_first_failing_trial():
-    _, decks = search_all((0.021, 0.034, 0.010))
-    separations = {}
+def requests(decks):
+    by_trial = {}
     for k, separation in decks:
-        separations.setdefault(separation, []).append(k)
-    failed = [trials for separation, trials in separations.items() if separation < 0.034]
-    assert failed[:2] == [[0, 1], [0, 1]]
-    assert len(failed) > 2 and all(trials == [1] for trials in failed[2:])
-    assert all(sorted(trials) == [0, 1, 2] for separation, trials in separations.items() if separation >= 0.034)
+        by_trial.setdefault(k, []).append(separation)
+    return by_trial
+
+
+def test_one_trial_bisects_and_the_others_run_once_at_the_found_separation():
+    value, decks = search_all((0.034, 0.021, 0.010, 0.015), prior=Bracket(0.033, 0.036))
+    by_trial = requests(decks)
+    assert 0.034 <= value <= 0.034 + resolution(value)
+    assert len(by_trial[0]) >= 3 and all(len(by_trial[k]) == 1 for k in (1, 2, 3))
+    assert by_trial[1] == by_trial[2] == by_trial[3] == [value]
+    assert len(decks) <= len(by_trial[0]) + 3
+
+
+@pytest.mark.parametrize("thresholds", [(0.021, 0.034, 0.010), (0.010, 0.034, 0.021)])
+def test_a_trial_that_fails_at_the_found_separation_takes_over_above_it(thresholds):
+    value, decks = search_all(thresholds, prior=Bracket(0.018, 0.024) if thresholds[0] > 0.02 else Bracket(0.008, 0.012))
+    by_trial = requests(decks)
+    assert 0.034 <= value <= 0.034 + resolution(value)
+    first = min(s for s in by_trial[0] if s >= thresholds[0])
+    assert min(by_trial[1]) == first       # it was first run where trial 0 had found its value
+    assert max(by_trial[2]) <= value
+
+
+def test_a_trial_that_fails_only_at_the_found_separation_moves_the_value_less_than_its_bracket():
+    # the second trial's threshold lies half a resolution above the first's value
+    first, _ = search_all((0.030,), prior=Bracket(0.0295, 0.031))
+    value, decks = search_all((0.030, first + 0.5 * resolution(first)), prior=Bracket(0.0295, 0.031))
+    assert first < value <= first + 0.5 * resolution(first) + resolution(value)
+    assert requests(decks)[1][0] == first
+
+
+@pytest.mark.parametrize("prior", [Bracket(0.010, 0.011), Bracket(0.060, 0.062), 0.002, 0.2])
+def test_a_value_outside_the_first_bracket_is_found_in_either_direction(prior):
+    value, decks = search_all((0.034, 0.030), prior=prior)
+    assert 0.034 <= value <= 0.034 + resolution(value)
+    assert len(decks) <= BISECTIONS + 2
+
+
+def test_a_bracket_that_cannot_close_within_its_count_fails_naming_the_entry():
+    with pytest.raises(BracketError, match=r"hold of D at slews 0.0186 ns: no pass up to .* after 8 widenings"):
+        run_searches({"point": (None, 1)}, lambda key, found: Bracket(0.01, 0.011), lambda key, k, s: (k, s),
+                     lambda key, k, deck, result: False, Echo(), label=lambda key: "hold of D at slews 0.0186 ns")
+    with pytest.raises(BracketError, match=r"entry 7: no fail down to"):
+        run_searches({"point": (None, 1)}, lambda key, found: Bracket(0.01, 0.011), lambda key, k, s: (k, s),
+                     lambda key, k, deck, result: True, Echo(), label=lambda key: "entry 7")
+
+
+def test_a_bisection_longer_than_its_count_fails_naming_the_entry():
+    # a resolution of 0.4 ps across a 1 s bracket takes more than BISECTIONS steps
+    with pytest.raises(BracketError, match=r"far entry: not resolved within"):
+        run_searches({"point": (None, 1)}, lambda key, found: Bracket(-5e8, 5e8), lambda key, k, s: (k, s),
+                     lambda key, k, deck, result: result[1] >= 0.0123, Echo(), label=lambda key: "far entry")
+
+
+def test_entries_of_one_table_start_with_the_trial_that_failed_last():
+    runner = Echo()
+    thresholds = (0.010, 0.034)
+    prior_of = lambda key, found: Bracket(0.033, 0.036) if key == "a" or "a" in found else None
+    run_searches({"a": (None, 2), "b": (None, 2)}, prior_of, lambda key, k, s: (key, k, s),
+                 lambda key, k, deck, result: result[2] >= thresholds[k], runner, family=lambda key: "table")
+    first_of_b = next(k for key, k, _ in runner.decks if key == "b")
+    assert first_of_b == 1
 
 
 def test_trials_of_separate_points_run_in_one_batch():
@@ -274,7 +332,8 @@ def test_committed_tables_seed_the_bisection(checks, tmp_path):
     found = committed_checks(library, "sg13g2_dfrbp_2")
     assert found[("D", "CLK", "setup_rising", "rise_constraint")][1][2][3] == pytest.approx(0.23)
     seeded = CheckGroup(group.setup, group.model, group.name, group.tables, found)
-    assert seeded.prior((0, (2, 3)), {}) == pytest.approx(0.23)
+    # the committed value passed the same criterion: the bracket is one resolution below it
+    assert seeded.prior((0, (2, 3)), {}) == Bracket(0.23 - resolution(0.23), 0.23)
     assert seeded.prior((1, (2, 3)), {}) is None
 
 
@@ -287,6 +346,75 @@ def test_without_a_committed_table_each_point_waits_for_its_neighbour(checks):
     assert group.prior((0, (2, 1)), {(0, (1, 1)): 0.3, (0, (2, 0)): 0.5}) == 0.3
 
 
+NOMINAL_INDEX = [0.0186, 0.51636, 1.263, 2.5074]
+NOMINAL_VALUES = [[0.10, 0.13, 0.17, 0.23], [0.11, 0.15, 0.20, 0.27], [0.13, 0.18, 0.24, 0.31], [0.16, 0.22, 0.29, 0.38]]
+
+
+@pytest.fixture
+def nominal(checks, monkeypatch):
+    """setup_D without committed tables, a delay ratio of 3 and a nominal table whose corners all differ."""
+    seeded = checks["setup_D"]
+    group = CheckGroup(seeded.setup, seeded.model, seeded.name, seeded.tables, {})
+    group.ratio = 3.0
+    tables = {("D", "CLK", "setup_rising", table.table): ([NOMINAL_INDEX, NOMINAL_INDEX], NOMINAL_VALUES)
+              for table in group.tables}
+    monkeypatch.setattr(constraints, "nominal_tables", lambda path, cell, checks=True: tables)
+    return group
+
+
+def test_a_table_with_nothing_solved_starts_from_the_scaled_nominal_table_at_its_first_point(nominal):
+    # slews 0.0186 and 0.0186 ns are the nominal table's first corner
+    assert nominal.prior((0, (0, 0)), {}) == pytest.approx(3.0 * 0.10)
+    assert nominal.prior((0, (1, 0)), {}) is None
+    assert nominal.nominal_value(0, (6, 6)) == pytest.approx(3.0 * 0.38)
+
+
+def test_an_adjacent_solved_entry_moves_by_the_scaled_nominal_step_in_either_axis(nominal):
+    # off the nominal grid in both axes and in its last interval: (4, 5) is 0.6408 by 1.263 ns
+    here = interpolate(NOMINAL_INDEX, NOMINAL_INDEX, NOMINAL_VALUES, nominal.slews((4, 5))[0], nominal.slews((4, 5))[1])
+    for neighbour in ((3, 5), (4, 4), (5, 5), (4, 6)):
+        there = interpolate(NOMINAL_INDEX, NOMINAL_INDEX, NOMINAL_VALUES, *nominal.slews(neighbour))
+        moved = 0.5 + 3.0 * (here - there)
+        found = nominal.prior((0, (4, 5)), {(0, neighbour): 0.5})
+        expected = Bracket.around(moved, 3)
+        assert (found.low, found.high) == (pytest.approx(expected.low), pytest.approx(expected.high))
+        assert abs(here - there) > 0.001
+    assert nominal.nominal_value(0, (6, 5)) != nominal.nominal_value(0, (5, 6))
+
+
+def test_without_a_delay_ratio_a_neighbour_is_taken_as_it_is(nominal):
+    nominal.ratio = None
+    assert nominal.prior((0, (4, 5)), {(0, (3, 5)): 0.5}) == 0.5
+    assert nominal.prior((0, (0, 0)), {}) == pytest.approx(0.1)     # the group's guess
+
+
+def test_the_delay_ratio_is_the_median_over_the_clock_tables(tmp_path):
+    library = tmp_path / "nominal.lib"
+    library.write_text("""library (n) {
+  lu_table_template (d) { variable_1 : input_net_transition; variable_2 : total_output_net_capacitance;
+    index_1 ("0.1, 0.2"); index_2 ("0.01, 0.02"); }
+  cell (c) { pin (Q) { direction : output;
+    timing () { related_pin : "CLK"; timing_type : rising_edge;
+      cell_rise (d) { values ("1.0, 2.0", "3.0, 4.0"); }
+      cell_fall (d) { values ("1.0, 1.0", "1.0, 1.0"); } } } }
+}
+""")
+    # at a delay scale of 10 the measured slews are ten times the nominal ones
+    data = {"group": "clk", "timing": [{"pin": "Q", "related_pin": "CLK", "timing_type": "rising_edge",
+                                        "index_1": [1.0, 2.0], "index_2": [0.01, 0.02],
+                                        "tables": {"cell_rise": [[10.0, 30.0], [60.0, 80.0]],
+                                                   "cell_fall": [[20.0, 20.0], [20.0, 20.0]]}}]}
+    # ratios 10, 15, 20, 20 and 20, 20, 20, 20: the median is 20
+    assert constraints.delay_ratio(data, library, "c", 10.0) == pytest.approx(20.0)
+    with pytest.raises(CharError, match="no delay table"):
+        constraints.delay_ratio(dict(data, timing=[dict(data["timing"][0], pin="Q_N")]), library, "c", 10.0)
+    with pytest.raises(CharError, match="nowhere.lib not found"):
+        constraints.nominal_tables(tmp_path / "nowhere.lib", "c")
+    (tmp_path / "garbled.lib").write_text("library (n) { cell (c) { pin (Q) { timing ( { } } }")
+    with pytest.raises(CharError, match="garbled.lib"):
+        constraints.nominal_tables(tmp_path / "garbled.lib", "c")
+
+
 def test_a_new_related_slew_keeps_the_committed_entries_it_shares(checks):
     group = checks["setup_D"]
     seven = list(group.index[1])
@@ -295,10 +423,11 @@ def test_a_new_related_slew_keeps_the_committed_entries_it_shares(checks):
     widened = CheckGroup(group.setup, group.model, group.name, group.tables, committed)
     widened.index = [widened.index[0], sorted(seven + [1.8852])]
     widened.points = [(i, j) for i in range(7) for j in range(8)]
-    assert widened.prior((0, (2, 5)), {}) == pytest.approx(0.25)
-    assert widened.prior((0, (2, 7)), {}) == pytest.approx(0.26)
-    # the new column has no committed entry, so it waits for its neighbour
+    assert widened.prior((0, (2, 5)), {}) == Bracket.below(0.25)
+    assert widened.prior((0, (2, 7)), {}) == Bracket.below(0.26)
+    # the new column has no committed entry, so it waits for an adjacent neighbour
     assert widened.prior((0, (2, 6)), {}) is None
+    assert widened.prior((0, (2, 6)), {(0, (0, 6)): 0.31}) is None
     assert widened.prior((0, (2, 6)), {(0, (1, 6)): 0.31}) == 0.31
 
 
@@ -619,7 +748,7 @@ def test_probe_times_are_bisected_once_for_what_the_trials_need(scan, monkeypatc
     # a grid slew takes the committed table's value as its prior, an off-grid one the group's guess
     committed = committed_checks(setup.committed, setup.name)
     recovery = committed[("RESET_B", "CLK", "recovery_rising", "rise_constraint")][1]
-    assert asked[1][2] == [recovery[1][0], pytest.approx(0.1)]
+    assert asked[1][2] == [Bracket.below(recovery[1][0]), pytest.approx(0.1)]
 
 
 def test_a_probe_without_the_recovery_table_fails_naming_it(scan):
@@ -778,3 +907,41 @@ def test_a_toggled_recovery_trial_takes_its_originals_relaxed_reference(checks):
         original = trials.index(replace(trial, toggled=False))
         assert found[("p", k)] == found[("p", original)]
     assert len({tuple(found[("p", k)].values()) for k in originals}) == len(originals)
+
+
+def test_relaxed_references_are_shared_by_entries_with_the_same_related_slew(checks):
+    group = checks["setup_D"]
+    ran = []
+
+    class Result:
+        measured, reason = True, ""
+
+        def __init__(self, deck):
+            self.values = {"delay_q": 0.3e-9, "delay_q_n": 0.35e-9, "final_q": VDD, "final_q_n": 0.0}
+
+    class Fake:
+        def map(self, decks, progress=None):
+            ran.extend(decks)
+            return [Result(deck) for deck in decks]
+
+    cases = {"a": (0, (0.0186, 0.174)), "b": (0, (1.263, 0.174)), "c": (0, (1.263, 0.3294))}
+    found = group.references(cases, Fake())
+    assert len(ran) == 2 * len(group.tables[0].trials)
+    assert all("_0.0186_" in deck.name for deck in ran)
+    assert found[("a", 0)] == found[("b", 0)]
+
+
+def test_after_a_change_of_lead_every_trial_runs_at_the_reported_value():
+    value, decks = search_all((0.021, 0.034, 0.010), prior=Bracket(0.018, 0.024))
+    assert all((k, value) in decks for k in range(3))
+
+
+def test_a_trial_that_passes_below_a_separation_where_it_fails_stops_the_entry():
+    # trial 0 passes only inside a window; trial 1 takes the lead above it and finds 34 ps, where trial 0 fails
+    def verdict_of(key, k, deck, result):
+        separation = result[1]
+        return 0.020 <= separation <= 0.030 if k == 0 else separation >= 0.034
+
+    with pytest.raises(BracketError, match=r"point: trial 0 passes at 0.02\d* ns and fails at 0.034\d* ns above it"):
+        run_searches({"point": (None, 2)}, lambda key, found: Bracket(0.019, 0.021), lambda key, k, s: (k, s),
+                     verdict_of, Echo(), label=lambda key: "point")

@@ -300,3 +300,14 @@ def test_a_toggled_reset_is_over_before_the_earlier_edge_when_the_removal_exceed
     assert released < asserted < earlier
     ramp = group.setup.ramp(0.0186)
     assert asserted + ramp < earlier - 0.5 * ramp
+
+
+@pytest.mark.parametrize("cell, group, shared", [("sg13g2_dlhrq_1", "setup_D", False), ("sg13g2_slgcp_1", "setup_GATE", True)])
+def test_relaxed_references_are_shared_only_where_the_related_edge_is_timed(checks, cell, group, shared):
+    # a latch's setup times Q from D, whose slew its reference must keep; the clock gate times GCLK from CLK
+    found = checks[(cell, group)]
+    trials = found.tables[0].trials
+    assert any(trial.timed == ("related" if shared else "constrained") for trial in trials)
+    for trial in trials:
+        one = found.reference_slews(trial, (1.263, 0.174))
+        assert one == ((found.index[0][0], 0.174) if trial.timed == "related" else (1.263, 0.174))

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from spcorner.char import make_setup, read_cell, without_left_out
-from spcorner.offgrid import CHECKS, GateError, check_group, parse_check, read_points, within
+from spcorner.offgrid import CHECKS, GateError, check_group, parse_check, read_points, window, within
 
 POINTS = Path(__file__).parent / "cases" / "checks" / "offgrid.toml"
 SETUP = """SPCORNER POINT setup D rise
@@ -170,3 +170,19 @@ def test_recovery_and_removal_points_are_searched_in_both_histories(cell, timing
     trials = group.tables[number].trials
     assert [trial.toggled for trial in trials] == [False] * (len(trials) // 2) + [True] * (len(trials) // 2)
     assert group.pulses is not None
+
+
+@pytest.mark.parametrize("table", [0.5, 0.02, 0.003, -0.003, -0.02, -0.5])
+def test_the_window_holds_exactly_the_direct_values_that_pass(table):
+    low, high = window(table)
+    assert low < table < high
+    assert within(table, low + 1e-9) and within(table, high - 1e-9)
+    assert not within(table, low - 1e-6) and not within(table, high + 1e-6)
+
+
+def test_the_window_is_set_on_the_direct_value():
+    # 5 % of the direct value: v / 1.05 to v / 0.95, not v times 0.95 to 1.05
+    assert window(0.5) == (pytest.approx(0.5 / 1.05), pytest.approx(0.5 / 0.95))
+    assert window(-0.5) == (pytest.approx(-0.5 / 0.95), pytest.approx(-0.5 / 1.05))
+    # below 100 ps the 5 ps floor is the looser
+    assert window(0.02) == (pytest.approx(0.015), pytest.approx(0.025))
