@@ -138,8 +138,11 @@ check: install test check-cells check-corners-report sample merge check-map chec
 	$(MAKE) kit-histograms
 	$(MAKE) faults
 
+# LIBRARY=1: every group of the five cells at CORNER from an empty cache, one line each (WITHHELD=1 withholds
+# the committed tables, as at a new corner); it writes fragments under $(BUILD)/bench/library*/frag
 bench: $(INSTALLED)
-	$(PYTHON) tools/bench.py --build $(BUILD)/bench
+	$(PYTHON) tools/bench.py --build $(BUILD)/bench $(if $(LIBRARY),--library --corner $(CORNER) -j $(JOBS) \
+		$(if $(WITHHELD),--without-committed))
 
 clean:
 	rm -rf $(BUILD)

@@ -1054,5 +1054,127 @@ Third review of the plan
 
 The plan's third review (the check search, the off-grid check gate and the index) has five rows.
 Row 19 is built as row E5 and row 22 as row I1. Rows 20, 21 and 23 belong to the check search at the
-cost of its steps plus trials, which is not built: ``signoff/pending`` holds it as
-``unbuilt:R7/check-search``.
+cost of its steps plus trials, and are built with it: rows K11 to K13 below.
+
+The check search at the cost of its steps
+-----------------------------------------
+
+One review whose only inputs were the specification and a written plan of the search (one trial
+bisects, brackets from the committed table, a solved neighbour moved by the scaled nominal step or
+the scaled nominal table, shared relaxed references, the off-grid gate decided by its tolerance)
+tried to break it. Nothing was simulated for the review. Rows K1 to K10 are its findings; rows K11
+to K13 are the third review's rows 20, 21 and 23, which this search builds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 7 31 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - A relaxed reference shared by related-pin slew is wrong where the delay is timed from the
+       constrained edge: a latch's setup times Q from D, so a reference taken at the smallest D slew
+       is too short for an entry at a larger one.
+     - high
+     - Only a trial timed from the related edge shares its reference; a latch's data trial, a pulse
+       and a probe edge keep their own slews (``reference_slews``). Where the relaxed D edge of a latch
+       lands is not changed by the search.
+     - ``tests/test_level_checks.py::test_relaxed_references_are_shared_only_where_the_related_edge_is_timed``,
+       ``tests/test_constraints.py::test_relaxed_references_are_shared_by_entries_with_the_same_related_slew``
+   * - K2
+     - After a change of lead, trials that passed at a lower separation are not run at the written
+       value, and a verdict that is not monotonic in the separation (a latch past its transparent
+       phase, a glitch peaking at a middle separation) would go unseen.
+     - high
+     - Every trial runs at the written value. A trial seen to pass below a separation where it fails
+       stops the entry with a run failure naming it, never a default.
+     - ``tests/test_constraints.py::test_after_a_change_of_lead_every_trial_runs_at_the_reported_value``,
+       ``test_a_trial_that_passes_below_a_separation_where_it_fails_stops_the_entry``
+   * - K3
+     - A non-sequential trial passes on both sides of zero if its expected end follows the order of
+       the releases, so a bracket across zero could close on the wrong side.
+     - high
+     - None needed: each trial's expected end is fixed by the pin its table releases first, so a
+       release in the other order fails it.
+     - ``tests/test_constraints.py::test_non_sequential_trials_release_both_at_either_clock_level``
+   * - K4
+     - An off-grid point decided by the leading trial alone at the window's ends fails a point whose
+       binding trial is another, and v / 1.05 to v / 0.95 is the wrong way round for a negative v.
+     - high
+     - The window is only the first bracket of the whole entry search, whose value every trial has
+       passed at; the verdict is the bound on that value. The window swaps its shares for a negative v
+       and holds the 5 ps floor.
+     - ``tests/test_offgrid.py::test_the_window_holds_exactly_the_direct_values_that_pass`` (both
+       signs, just past each end), ``test_the_window_is_set_on_the_direct_value``
+   * - K5
+     - Near a change of sign at a slow corner, a neighbour's resolution (0.8 % of about 1 ns) could
+       use up the 5 ps floor of an off-grid point between it and zero.
+     - low
+     - None: the resolution is that of each entry's own value, 0.4 ps near zero, and a point between
+       a 1 ns entry and zero lies near 0.5 ns, where 5 % is 25 ps.
+     - the off-grid gate at the low corners, when they are built (issue of the low supplies)
+   * - K6
+     - At a slow corner a check is the difference of a data path and a clock path that slow by
+       different factors, so a prior near zero can lie nanoseconds from the value, beyond eight
+       doublings of a bracket a few resolutions wide.
+     - medium
+     - A widened bracket starts from at least one time unit over a thousand (2.5 ns at
+       tt_0p30V_25C), so eight doublings reach 640 ns there. Moving by a corner's own step once two
+       entries of a row are solved is not built; its saving would show in ``make bench LIBRARY=1``.
+     - ``tests/test_constraints.py::test_a_value_near_zero_far_below_a_slow_corners_bracket_is_reached_by_widening_from_the_least_width``
+   * - K7
+     - The budgets leave out the bracket's two ends and the number of trials of each table, so 8
+       decks an entry may not add up.
+     - medium
+     - ``make bench LIBRARY=1`` reports each group's decks, check values and decks a value against
+       the decks a bisection of its first bracket needs, and the CI time is measured.
+     - ``reports/search_bench.md``
+   * - K8
+     - A rebuild with committed tables confirms each value in two decks and never takes the path of a
+       new corner, and the withheld rebuild at tt 1.2 V has a delay ratio near 1.
+     - medium
+     - The withheld regeneration of ``sg13g2_dfrbp_2`` and ``sg13g2_dlhrq_1`` takes the kit's tables
+       as nominal; the other three cells and a ratio far from 1 are first exercised at the low
+       corners, where the run of ``sg13g2_dfrbp_2`` at tt_0p30V_25C measures the decks.
+     - ``reports/search_regeneration.md``, ``reports/search_bench.md``
+   * - K9
+     - A widened bracket can ask for a deck that cannot be drawn (a pulse at or below zero width, a
+       toggled reset before the priming), and a run failure stops the group.
+     - medium
+     - The pulse's zero width fails without simulation and the low end halves towards it as a
+       bisection step. A toggle before the priming raises an error naming the pin; no entry of the
+       regeneration runs reached it.
+     - ``tests/test_constraints.py::test_a_toggle_before_the_priming_fails_naming_the_pin``,
+       ``reports/search_regeneration.md``
+   * - K10
+     - A leading trial that does not bind the entry passes at the committed value less one
+       resolution, so the bracket moves down and a change of lead climbs back, doubling the cost.
+     - low
+     - A bracket already within the resolution runs every trial at its high end at once, and where the
+       lead passes at the low end the others run there before the bracket moves.
+     - ``tests/test_constraints.py::test_a_committed_bracket_runs_every_trial_at_its_high_end_in_the_first_round``
+   * - K11
+     - (Third review, row 20.) Neighbouring entries differ by 14 to 41 % along either axis, outside
+       a 10 % bracket, so a neighbour-first prior wastes the committed table.
+     - medium
+     - The committed entry first (c less one resolution to c), then an adjacent solved entry moved by
+       the scaled nominal step, three resolutions either side, then the scaled nominal table.
+     - ``tests/test_constraints.py::test_committed_tables_seed_the_bisection``,
+       ``test_an_adjacent_solved_entry_moves_by_the_scaled_nominal_step_in_either_axis``,
+       ``test_a_table_with_nothing_solved_starts_from_the_scaled_nominal_table_at_its_first_point``
+   * - K12
+     - (Third review, row 21.) 18,000 decks a corner cannot hold the five cells' 2,247 check
+       entries.
+     - medium
+     - The budget is 8 decks an entry for a rebuild with committed tables and 30,000 decks for a new
+       corner; relaxed references are shared per related-pin slew and trial.
+     - ``make bench LIBRARY=1`` (``reports/search_bench.md``)
+   * - K13
+     - (Third review, row 23.) The off-grid gate's window was set on the library value, v times 0.95
+       to 1.05, where the bound is on the direct value.
+     - low
+     - The window is v / 1.05 to v / 0.95, with the 5 ps floor, for a positive v.
+     - ``tests/test_offgrid.py::test_the_window_is_set_on_the_direct_value``

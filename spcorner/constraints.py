@@ -160,7 +160,7 @@ def between(low: float, high: float, low_passes: bool | None, high_passes: bool 
         high, low, width = low, floor + 0.5 * (low - floor) if clamped else low - width, 2 * width
         (low_passes,) = yield [low]
         decks += 1
-    while high - low > resolution(high):
+    while high - low > resolution(high) * (1 + 1e-9):     # the tolerance keeps a committed bracket whole
         if decks >= BISECTIONS:
             raise BracketError(f"not resolved within {BISECTIONS} decks ({low:.6g} to {high:.6g} ns)")
         middle = 0.5 * (low + high)
@@ -231,7 +231,7 @@ def entry_search(prior, floor: float | None, order: list, least: float = 0.0):
     lead = order[0]
     # a bracket already within the resolution (a committed value) is most likely the answer, so every
     # trial runs at its high end at once
-    narrow = high - low <= resolution(high)
+    narrow = high - low <= resolution(high) * (1 + 1e-9)
     yield from ask([(lead, low)] + [(trial, high) for trial in (order if narrow else [lead])])
     failing = [trial for trial in order if seen.get((trial, high)) is False]
     if failing:
@@ -1035,6 +1035,11 @@ class CheckGroup(SingleGroup):
         values = {}
         for n, point in enumerate(order):
             def prior_of(key, found, before=order[n - 1] if n else None):
+                # the committed entry is the largest of the table's trials, and a trial alone may lie far
+                # below it, so it is a bare value here, widened by 10 %, and not a bracket of one resolution
+                committed = alone.committed_value(*key)
+                if committed is not None:
+                    return committed
                 prior = alone.prior(key, {})
                 if prior is not None or before is None:
                     return prior

@@ -945,3 +945,31 @@ def test_a_trial_that_passes_below_a_separation_where_it_fails_stops_the_entry()
     with pytest.raises(BracketError, match=r"point: trial 0 passes at 0.02\d* ns and fails at 0.034\d* ns above it"):
         run_searches({"point": (None, 2)}, lambda key, found: Bracket(0.019, 0.021), lambda key, k, s: (k, s),
                      verdict_of, Echo(), label=lambda key: "point")
+
+
+def test_a_committed_bracket_runs_every_trial_at_its_high_end_in_the_first_round():
+    batches = []
+
+    class Recorder(Echo):
+        def map(self, decks, progress=None):
+            batches.append(list(decks))
+            return super().map(decks, progress)
+
+    thresholds = (0.010, 0.0299, 0.020)
+    found = run_searches({"p": (None, 3)}, lambda key, found: Bracket.below(0.030), lambda key, k, s: (k, s),
+                         lambda key, k, deck, result: result[1] >= thresholds[k], Recorder())
+    low = 0.030 - resolution(0.030)
+    assert batches[0] == [(0, low), (0, 0.030), (1, 0.030), (2, 0.030)]
+    # trial 0 passes at the low end, so the others run there, and trial 1 fails: the value is the committed one
+    assert batches[1] == [(1, low), (2, low)] and found["p"] == 0.030 and len(batches) == 2
+
+
+def test_a_value_near_zero_far_below_a_slow_corners_bracket_is_reached_by_widening_from_the_least_width():
+    # at a delay scale of 2549 a value 50 ns below a prior near zero: 8 doublings from 2.5 ns reach 650 ns,
+    # from the bracket's own 14 ps only 3.7 ns
+    def search(least):
+        return run_searches({"p": (None, 1)}, lambda key, found: Bracket.around(0.3, 3), lambda key, k, s: (k, s),
+                            lambda key, k, deck, result: result[1] >= -50.0, Echo(), least=least)
+    assert search(2.549)["p"] == pytest.approx(-50.0, abs=resolution(-50.0))
+    with pytest.raises(BracketError, match="no fail down to"):
+        search(0.0)

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import math
+import os
 import resource
 import shutil
 import sys
@@ -9,8 +11,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from spcorner.char import cell_groups, make_setup  # noqa: E402
-from spcorner.constraints import BRACKET_SHARE, CheckGroup, resolution  # noqa: E402
+from spcorner.char import ROOT, cell_groups, characterise, make_setup, meas_folder, write_cell  # noqa: E402
+from spcorner.constraints import CheckGroup, first_bracket, resolution  # noqa: E402
 from spcorner.flipflop import EdgeGroup  # noqa: E402
 from spcorner.sequential import FlipFlop  # noqa: E402
 from spcorner.sim import Runner  # noqa: E402
@@ -20,6 +22,7 @@ POINTS = [(i, j) for i in (0, 3, 6) for j in (0, 3, 6)] + [(1, 1)]    # ten deck
 VALUES_PER_DECK = 12       # delay and slew of Q and Q_N on both edges, and four energies
 MIN_SPEEDUP = 1.7
 CHECK_POINTS = [(0, 0), (1, 2), (3, 3)]     # setup of D, rise and fall, from the committed table
+LIBRARY_CELLS = ("sg13g2_dfrbp_2", "sg13g2_sdfbbp_1", "sg13g2_dlhrq_1", "sg13g2_dllrq_1", "sg13g2_slgcp_1")
 
 
 def children_cpu() -> float:
@@ -42,7 +45,16 @@ def timed_run(decks, folder: Path, kit, jobs: int) -> tuple[float, float]:
 def main() -> int:
     parser = argparse.ArgumentParser()
     parser.add_argument("--build", type=Path, default=Path("build/bench"))
+    parser.add_argument("--library", action="store_true",
+                        help="characterise every group of the cells at one corner from an empty cache and report each")
+    parser.add_argument("--corner", default=CORNER)
+    parser.add_argument("--cells", nargs="*", default=list(LIBRARY_CELLS))
+    parser.add_argument("--without-committed", action="store_true")
+    parser.add_argument("-j", "--jobs", type=int, default=2)
+    parser.add_argument("--out", type=Path, help="write the whole-library report here as well")
     args = parser.parse_args()
+    if args.library:
+        return library_bench(args)
     setup = make_setup(CELL, CORNER)
     group = EdgeGroup(setup, FlipFlop.from_cell(setup.cell))
     decks = [group.build(group.variants[0], point) for point in POINTS]
@@ -72,12 +84,86 @@ def check_bench(setup, folder: Path) -> None:
     cpu = children_cpu() - cpu
     steps = []
     for key in cases:
-        prior = group.prior(key, {})
-        bracket = 2 * max(BRACKET_SHARE * abs(prior), 4 * resolution(prior))
-        steps.append(2 + math.log2(bracket / resolution(found[key])))
+        low, high = first_bracket(group.prior(key, {}), None)
+        steps.append(2 + max(0.0, math.log2((high - low) / resolution(found[key]))))
     print(f"bench: {group.name}, {len(cases)} values: {runner.simulated / len(cases):.1f} simulations per value "
           f"(references included), against 2 + log2(bracket / resolution) = {sum(steps) / len(steps):.1f}; "
           f"{cpu / len(cases):.1f} CPU s per value")
+
+
+def entries(data: dict) -> list[tuple]:
+    """Every check value of a group's measurement, keyed by table and index, with its value (ns)."""
+    found = []
+    for entry in data.get("constraints", []) + data.get("min_pulse_width", []):
+        for table, values in entry["tables"].items():
+            rows = values if isinstance(values[0], list) else [[value] for value in values]
+            for i, row in enumerate(rows):
+                for j, value in enumerate(row):
+                    found.append(((entry["pin"], entry.get("related_pin"), entry["timing_type"], entry.get("when"),
+                                   table), (i, j), value))
+    return found
+
+
+def first_steps(group: CheckGroup, data: dict) -> float:
+    """Mean over the group's entries of the decks a bisection of the entry's first bracket needs: its two
+    ends and log2(width / resolution) halvings. An entry without a committed value takes the bracket of an
+    adjacent solved entry, as the search does once its neighbour is found."""
+    values = {(table_key, point): value for table_key, point, value in entries(data)}
+    tables = {(table.arc["pin"], table.arc.get("related_pin"), table.arc["timing_type"], table.arc.get("when"),
+               table.table): t for t, table in enumerate(group.tables)}
+    solved = {(tables[table_key], point): value for (table_key, point), value in values.items() if table_key in tables}
+    steps = []
+    for (t, point), value in solved.items():
+        prior = group.prior((t, point), {key: found for key, found in solved.items() if key != (t, point)})
+        if prior is None:
+            continue
+        low, high = first_bracket(prior, 0.0 if group.pulse else None)
+        steps.append(2 + max(0.0, math.log2((high - low) / resolution(value))))
+    return sum(steps) / len(steps) if steps else float("nan")
+
+
+def library_bench(args) -> int:
+    """Every group of the cells at one corner, from an empty cache: decks, CPU s, decks a check value and
+    the decks a bisection of the first bracket needs."""
+    build = args.build / ("library-withheld" if args.without_committed else "library")
+    if build.exists():
+        shutil.rmtree(build)
+    lines = [f"bench: every group at {args.corner} from an empty cache, {args.jobs} workers on "
+             f"{os.cpu_count()} cores (load {os.getloadavg()[0]:.1f} at the start)"
+             + (", committed tables withheld" if args.without_committed else ""),
+             "| cell | group | decks | CPU s | check values | decks a value | first-bracket decks a value |",
+             "|---|---|---|---|---|---|---|"]
+    print("\n".join(lines), flush=True)
+    totals = {"decks": 0, "cpu": 0.0, "check_decks": 0, "values": 0}
+    for cell in args.cells:
+        stats = {}
+        characterise(cell, args.corner, build, args.jobs, log=lambda line: None, stats=stats,
+                     without_committed=args.without_committed)
+        setup = make_setup(cell, args.corner, without_committed=args.without_committed)
+        groups = {group.name: group for group in cell_groups(setup)}
+        for name, (decks, _, cpu) in stats.items():
+            data = json.loads((meas_folder(build, args.corner, cell) / f"{name}.json").read_text())
+            count = len(entries(data))
+            if isinstance(groups[name], CheckGroup):
+                line = (f"| {cell} | {name} | {decks} | {cpu:.0f} | {count} | {decks / count:.1f} | "
+                        f"{first_steps(groups[name], data):.1f} |")
+                totals["check_decks"] += decks
+                totals["values"] += count
+            else:
+                line = f"| {cell} | {name} | {decks} | {cpu:.0f} | - | - | - |"
+            totals["decks"] += decks
+            totals["cpu"] += cpu
+            lines.append(line)
+            print(line, flush=True)
+        write_cell(cell, args.corner, build)
+    summary = (f"bench: {totals['decks']} decks, {totals['cpu']:.0f} CPU s; {totals['check_decks']} check decks for "
+               f"{totals['values']} check values, {totals['check_decks'] / max(totals['values'], 1):.2f} a value")
+    lines.append("")
+    lines.append(summary)
+    print(summary)
+    if args.out:
+        args.out.write_text("\n".join(lines) + "\n")
+    return 0
 
 
 if __name__ == "__main__":

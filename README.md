@@ -173,13 +173,17 @@ The arc groups of a flip-flop are:
 | `passive_<pin>` | slew, per state of the other pins | energy of input edges that move no output |
 | `capacitance` | every state and edge at the smallest slew | charge over swing |
 | `leakage` | every reachable state | VDD times the mean supply current after a 50 us settle |
-| `setup_<pin>`, `hold_<pin>` | constrained-pin slew by related-pin slew (seven each), one bisection per table entry over all its trials | setup and hold against the clock |
+| `setup_<pin>`, `hold_<pin>` | constrained-pin slew by related-pin slew (seven each), one search per table entry: one trial bisects, the others run at its value | setup and hold against the clock |
 | `recovery_<pin>`, `removal_<pin>` | as above | recovery and removal of the clear or preset |
-| `pulse_<pin>` | slew, one bisection per entry over all its trials | minimum pulse width |
+| `pulse_<pin>` | slew, one search per entry as above | minimum pulse width |
 | `nonseq_setup_<pin>`, `nonseq_hold_<pin>` | as `setup_<pin>`, from both asynchronous pins asserted | non-sequential setup and hold of the preset against the clear |
 
 A check table of more than four trials first bisects each trial alone at the grid's corners and
-centre, and keeps the trials close to the largest for the rest of the grid.
+centre, and keeps the trials close to the largest for the rest of the grid. Each entry's first bracket
+is the committed entry of the same corner, else an adjacent solved entry moved by the step of the
+nominal table (the project's tt 1.2 V fragment, else the kit's typical Liberty) times the cell's delay
+ratio from its clock group, which runs first. `spcorner char --without-committed` withholds the
+project's fragments, as at a new corner.
 
 Latches have `data_D`, `enable_<pin>` and `async_RESET_B` in place of `clk`, and the clock gate has a
 `clk` group for CLK to GCLK; `doc/method.rst` describes them and the failure criteria of the checks.
@@ -257,7 +261,7 @@ The sweep runs one deck at a time, because each stop time comes from the delay a
 | `make check-power` | OpenSTA's `report_power` for one flop against ngspice, D toggling and D held low |
 | `make check-energy` | Q plus Q_N internal energy from the library against a whole-cell ngspice run, for both flip-flops |
 | `make check-offgrid-energy` | every internal-power table read from the merged library at a fixed off-grid point against a direct run of its group's deck |
-| `make check-offgrid` | each check table read by OpenSTA at a fixed off-grid point against a direct bisection |
+| `make check-offgrid` | each check table read by OpenSTA at a fixed off-grid point against a direct search started from the bound's window on the direct value |
 | `make check-mep` | the inverter chain afresh at MEP(0.1) and 10 mV either side, and the switching-energy hand check |
 | `make pending` | prints `signoff/pending` and fails if an accuracy gate stands on it |
 | `make signoff` | `signoff run signoff/spcorner.toml`, every check, with `[[rebuilt]]` comparing the fresh fragment with the committed one |
@@ -266,7 +270,10 @@ The sweep runs one deck at a time, because each stop time comes from the delay a
 
 `make index-study` places the points of the delay index (`spcorner/index.toml`, `reports/index_study.md`).
 `make bench` reports CPU seconds per table value, simulations per check value and the speed-up of
-two workers over one. `make other-output-load` writes `reports/other_output_load.md`, the change of
+two workers over one. `make bench LIBRARY=1` characterises every group of the five cells at `CORNER`
+from an empty cache and reports each group's decks, CPU seconds, check values, decks a value and the
+decks a bisection of its first bracket needs (`WITHHELD=1` withholds the committed tables);
+`tools/compare_checks.py` sets the fragments it writes against the committed ones, entry by entry. `make other-output-load` writes `reports/other_output_load.md`, the change of
 each output's delay when the other outputs are lightly loaded. `make clock-fall-study` writes
 `reports/non_seq_clock_fall.md`, the non-sequential setup of `sg13g2_sdfbbp_1` against the offset of a
 clock fall near the releases (design review E1). `make reset-history` writes `reports/reset_history.md`,
