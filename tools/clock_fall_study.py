@@ -5,7 +5,6 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import parse_liberty
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -251,22 +250,18 @@ class Study:
                     children_cpu() - cpu)
 
 
-def written_table(path: Path) -> list[list[float]]:
-    """The committed non-sequential setup of SET_B against RESET_B (ns)."""
-    library = parse_liberty(path.read_text())
-    for cell in library.get_groups("cell"):
-        if str(cell.args[0]).strip('"') != CELL:
-            continue
-        for pin in cell.get_groups("pin"):
-            if str(pin.args[0]).strip('"') != "SET_B":
-                continue
-            for timing in pin.get_groups("timing"):
-                if (str(timing["timing_type"]).strip('"') == "non_seq_setup_rising"
-                        and str(timing["related_pin"]).strip('"') == "RESET_B"):
-                    tables = timing.get_groups(TABLE)
-                    if tables:
-                        return [[float(value) for value in row] for row in tables[0].get_array("values")]
-    raise StudyError(f"{path}: no non_seq_setup_rising {TABLE} of SET_B against RESET_B in {CELL}")
+def release_entries(setup, points: list, runner) -> dict:
+    """The release trials' non-sequential setup of SET_B against RESET_B at the points (ns), searched
+    directly: the table is left out of the written library, so no fragment holds it."""
+    group = next((group for group in cell_groups(setup) if getattr(group, "name", "") == GROUP), None)
+    if group is None:
+        raise StudyError(f"{CELL} has no group {GROUP}")
+    t = next((t for t, table in enumerate(group.tables) if table.table == TABLE), None)
+    if t is None:
+        raise StudyError(f"{CELL} {GROUP} has no {TABLE} table")
+    cases = {(t, point): (t, group.slews(point)) for point in points}
+    found = group.search(cases, lambda key, found: group.guess(group.slews(key[1])), runner)
+    return {point: found[(t, point)] for point in points}
 
 
 # REPORT
@@ -289,14 +284,15 @@ def report(cases: list[Case], written: dict, skipped: list, version: str, total:
              f"{max(COARSE_PS)} ps, extended where the worst lies on an end, and then every {FINE_STEP_PS} ps "
              f"out to {max(SHOWN_PS)} ps either side of the worst until the worst stays put.", "",
              "We give the least passing s with the clock held high (no fall) beside it, from the same trial, "
-             "and the written table entry, which also covers the clock-low trials and the probe trial.", "",
+             "and the release trials' table entry, searched directly (the table is left out of the written "
+             "library), which also covers the clock-low trials and the probe trial.", "",
              f"Run: {simulated} decks simulated ({cpu:.0f} CPU seconds) of the kit netlist with ngspice {version}, "
              "the held-high searches included. Decks are counted per case with cached ones included, CPU "
              "seconds cover the decks simulated in this run only.", "",
              "## Worst clock fall per case", "",
              "Separations are in ps and slews in ns. The columns at phi ± 20 and ± 40 ps show how sharp "
              "the peak is.", "",
-             "| SET_B, RESET_B slew | CLK fall slew | D | written | held high | worst phi | s at worst | "
+             "| SET_B, RESET_B slew | CLK fall slew | D | table entry | held high | worst phi | s at worst | "
              "phi -40 | phi -20 | phi +20 | phi +40 | decks | CPU s |",
              "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
     for case in cases:
@@ -342,13 +338,10 @@ def main(argv=None) -> int:
     skipped = [f"slews ({i}, {j}) by choice" for i, j in POINTS if (i, j) not in points]
     try:
         setup = make_setup(CELL, CORNER, with_left_out=True)
-        if setup.committed is None:
-            raise StudyError(f"no committed fragment lib/{CORNER}/{CELL}.lib")
-        table = written_table(Path(setup.committed))
-        written = {point: table[point[0]][point[1]] for point in POINTS}
         version = ngspice_version().strip()
         runner = Runner(setup.kit, args.build, args.jobs)
         started = children_cpu()
+        written = release_entries(setup, POINTS, runner)
         study = Study(setup, runner)
         bases = study.bases(points, written)
         cases = []
