@@ -947,8 +947,10 @@ class CheckGroup(SingleGroup):
 
     def prior(self, key, found: dict):
         """The first bracket of an entry, from what is known, in order: the committed entry; an adjacent
-        solved entry of the same table moved by the scaled nominal table's step; with nothing of the table
-        solved, the scaled nominal table at the table's first point. None while the entry must wait."""
+        solved entry of the same table moved by the scaled nominal table's step, or, where the entry beyond
+        that neighbour is solved too, by the nominal step times the corner's own step over the nominal one
+        between those two; with nothing of the table solved, the scaled nominal table at the table's first
+        point. None while the entry must wait."""
         t, point = key
         committed = self.committed_value(t, point)
         if committed is not None:
@@ -956,11 +958,18 @@ class CheckGroup(SingleGroup):
         solved = [other for (u, other) in found if u == t and isinstance(other, tuple)]
         adjacent = sorted(other for other in solved if abs(other[0] - point[0]) + abs(other[1] - point[1]) == 1)
         if adjacent:
-            neighbour = adjacent[0]
+            # a neighbour with the next entry beyond it solved too gives this corner's own step
+            beyond = {other: (2 * other[0] - point[0], 2 * other[1] - point[1]) for other in adjacent}
+            neighbour = next((other for other in adjacent if beyond[other] in solved), adjacent[0])
             here, there = self.nominal_value(t, point), self.nominal_value(t, neighbour)
             if here is None or there is None:
                 return found[(t, neighbour)]
-            return Bracket.around(found[(t, neighbour)] + here - there, NEIGHBOUR_STEPS)
+            value = found[(t, neighbour)]
+            step = here - there
+            further = self.nominal_value(t, beyond[neighbour]) if beyond[neighbour] in solved else None
+            if further is not None and abs(there - further) > resolution(value):
+                step *= (value - found[(t, beyond[neighbour])]) / (there - further)
+            return Bracket.around(value + step, NEIGHBOUR_STEPS)
         if solved or point != self.points[0]:
             return None
         nominal = self.nominal_value(t, point)

@@ -382,6 +382,21 @@ def test_an_adjacent_solved_entry_moves_by_the_scaled_nominal_step_in_either_axi
     assert nominal.nominal_value(0, (6, 5)) != nominal.nominal_value(0, (5, 6))
 
 
+def test_two_solved_entries_in_a_line_move_by_the_corners_own_step(nominal):
+    # the solved entries step by 0.2 where the scaled nominal steps otherwise, so the next step is scaled alike
+    n = [interpolate(NOMINAL_INDEX, NOMINAL_INDEX, NOMINAL_VALUES, *nominal.slews((i, 5))) for i in (2, 3, 4)]
+    found = {(0, (2, 5)): 0.3, (0, (3, 5)): 0.5}
+    expected = 0.5 + (n[2] - n[1]) * 0.2 / (n[1] - n[0])     # the delay ratio cancels
+    bracket = nominal.prior((0, (4, 5)), found)
+    assert (bracket.low + bracket.high) / 2 == pytest.approx(expected)
+    # in the other order along the line: (6, 5) and (5, 5) solved
+    n = [interpolate(NOMINAL_INDEX, NOMINAL_INDEX, NOMINAL_VALUES, *nominal.slews((i, 5))) for i in (6, 5, 4)]
+    found = {(0, (6, 5)): 0.9, (0, (5, 5)): 0.6}
+    expected = 0.6 + (n[2] - n[1]) * (0.6 - 0.9) / (n[1] - n[0])
+    bracket = nominal.prior((0, (4, 5)), found)
+    assert (bracket.low + bracket.high) / 2 == pytest.approx(expected)
+
+
 def test_without_a_delay_ratio_a_neighbour_is_taken_as_it_is(nominal):
     nominal.ratio = None
     assert nominal.prior((0, (4, 5)), {(0, (3, 5)): 0.5}) == 0.5
