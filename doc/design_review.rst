@@ -694,9 +694,9 @@ Q_N was the first output to fail in every case, so both outputs must be judged.
        from -101.35 to -100.10 ps on ``sg13g2_dfrbp_2`` (+1.3 ps) and from 22.80 to 25.69 ps on
        ``sg13g2_dlhrq_1`` (+2.9 ps), while recovery keeps its DC-start value on ``sg13g2_dfrbp_2`` and
        ``sg13g2_dlhrq_1``. A history with both asynchronous pins asserted is not among the trials;
-       the review's figures for it (-34.3 to -38.1 ps) come from its own decks. The fragments of
-       ``sg13g2_dfrbp_2`` and both latches are written with both histories; ``sg13g2_sdfbbp_1`` is left
-       out of the library until it is characterised again (row G4).
+       the review's figures for it (-34.3 to -38.1 ps) come from its own decks. Every fragment is
+       written with both histories; the rebuilt ``sg13g2_sdfbbp_1`` has -35.93 ps at the smallest
+       slews.
      - ``tests/test_constraints.py::test_a_removal_entry_is_the_worse_of_the_dc_start_and_the_toggled_history``,
        ``tests/test_level_checks.py::test_the_written_check_is_that_of_the_worst_trial_in_either_order``,
        ``tests/test_offgrid.py::test_recovery_and_removal_points_are_searched_in_both_histories``,
@@ -837,7 +837,8 @@ E1, a check table that bends inside the last clock-slew interval, and a cell who
        ``test_corner_whose_every_fragment_is_left_out_is_an_error``,
        ``test_cell_left_out_is_promoted_as_its_prior_and_stays_out_of_the_merge``,
        ``tests/test_left_out_gates.py``, ``tests/test_map_check.py::test_committed_fragments_map_and_time``,
-       ``test_design_whose_every_cell_is_left_out_fails``
+       ``test_design_whose_every_cell_is_left_out_fails`` (each with a cell left out by the test);
+       the cell was characterised again and returned to the library, with its gate points
 
 Review by a new user and a chip team
 ------------------------------------

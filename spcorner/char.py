@@ -77,14 +77,7 @@ class LeftOutCell:
         return f"left out: {count} {points} of {self.cell}, not in the library (signoff/pending: {self.key})"
 
 
-LEFT_OUT_CELLS = (
-    LeftOutCell("sg13g2_sdfbbp_1", "tt_1p20V_25C", "spcorner:liberty:sg13g2_sdfbbp_1/tt_1p20V_25C/present",
-                "8 of the 9 points of the review draw (seed 20261220) on this cell miss direct runs by 5.37 to 7.59 % "
-                "in the off-grid delay gate run on the library of 4f2ed0f (the ninth is -1.92 ps, inside the 2 ps "
-                "floor), the RESET_B removal is 3.4 ps optimistic at the smallest slews by the reset-history "
-                "criterion (make reset-history), and the SCD setup table is 5.6 ps off inside its last clock-slew "
-                "interval (make check-index-study)"),
-)
+LEFT_OUT_CELLS = ()
 
 
 def left_out_cell(cell: str, corner: str) -> LeftOutCell | None:

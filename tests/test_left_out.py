@@ -74,13 +74,16 @@ def test_a_cell_left_out_keeps_its_committed_fragment():
         assert (ROOT / "lib" / entry.corner / f"{entry.cell}.lib").is_file()
 
 
-def test_scan_flip_flop_is_left_out_at_the_nominal_corner_only():
-    assert left_out_cell("sg13g2_sdfbbp_1", "tt_1p20V_25C").key.endswith("sg13g2_sdfbbp_1/tt_1p20V_25C/present")
-    assert left_out_cell("sg13g2_sdfbbp_1", "tt_0p30V_25C") is None
+def test_no_cell_is_left_out_once_the_scan_flip_flop_is_characterised_again():
+    # sg13g2_sdfbbp_1 stood out of tt_1p20V_25C until its rebuild; the mechanism stays for the next miss
+    assert left_out_cell("sg13g2_sdfbbp_1", "tt_1p20V_25C") is None
     assert left_out_cell("sg13g2_dfrbp_2", "tt_1p20V_25C") is None
 
 
-def test_points_of_a_cell_left_out_are_set_aside_with_one_line():
+def test_points_of_a_cell_left_out_are_set_aside_with_one_line(monkeypatch):
+    from spcorner import char
+    monkeypatch.setattr(char, "LEFT_OUT_CELLS", (char.LeftOutCell(
+        "sg13g2_sdfbbp_1", "tt_1p20V_25C", "spcorner:liberty:sg13g2_sdfbbp_1/tt_1p20V_25C/present", "misses"),))
     points = [{"cell": "sg13g2_sdfbbp_1"}, {"cell": "sg13g2_dfrbp_2"}, {"cell": "sg13g2_sdfbbp_1"}]
     lines = []
     assert set_aside(points, "tt_1p20V_25C", lines.append) == [{"cell": "sg13g2_dfrbp_2"}]

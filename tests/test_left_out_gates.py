@@ -2,11 +2,19 @@ import types
 
 import pytest
 
-from spcorner import energy_check, offgrid, offgrid_delay, offgrid_energy
+from spcorner import char, energy_check, offgrid, offgrid_delay, offgrid_energy
 
 CORNER = "tt_1p20V_25C"
 KEY = "spcorner:liberty:sg13g2_sdfbbp_1/tt_1p20V_25C/present"
 SCAN_LINE = "left out: {count} {points} of sg13g2_sdfbbp_1, not in the library (signoff/pending: " + KEY + ")"
+
+
+
+@pytest.fixture(autouse=True)
+def scan_left_out(monkeypatch):
+    """sg13g2_sdfbbp_1 left out at the corner, as it stood until its rebuild."""
+    monkeypatch.setattr(char, "LEFT_OUT_CELLS", (char.LeftOutCell("sg13g2_sdfbbp_1", CORNER, KEY, "misses"),))
+
 
 CHECK = """
 [[point]]

@@ -172,17 +172,11 @@ def test_missing_library_is_named(tmp_path, capsys):
     assert f"{missing} does not exist" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("left_out", [
-    True,
-    pytest.param(False, marks=pytest.mark.xfail(
-        strict=True, raises=MergeError,
-        reason="listed miss: the committed sg13g2_sdfbbp_1 fragment predates default_fanout_load, so it does not "
-               "merge with the four written again until it is characterised again "
-               "(signoff/pending: spcorner:liberty:sg13g2_sdfbbp_1/tt_1p20V_25C/present)"))],
-    ids=["scan flip-flop left out", "nothing left out"])
+@pytest.mark.parametrize("left_out", [True, False], ids=["scan flip-flop left out", "nothing left out"])
 def test_committed_fragments_map_and_time(tmp_path, monkeypatch, capsys, left_out):
-    if not left_out:
-        monkeypatch.setattr(char, "LEFT_OUT_CELLS", ())
+    key = "spcorner:liberty:sg13g2_sdfbbp_1/tt_1p20V_25C/present"
+    monkeypatch.setattr(char, "LEFT_OUT_CELLS",
+                        (LeftOutCell("sg13g2_sdfbbp_1", "tt_1p20V_25C", key, "misses"),) if left_out else ())
     library = merge_corner("tt_1p20V_25C", tmp_path)
     status = map_check.main(["--lib", str(library), "--build", str(tmp_path)])
     lines = capsys.readouterr().out.splitlines()
@@ -190,8 +184,7 @@ def test_committed_fragments_map_and_time(tmp_path, monkeypatch, capsys, left_ou
     assert len(verdicts) == (9 if left_out else 10)
     scan = [line for line in verdicts if "sg13g2_sdfbbp_1" in line]
     if left_out:
-        assert ("map_check: left out: 1 point of sg13g2_sdfbbp_1, not in the library "
-                "(signoff/pending: spcorner:liberty:sg13g2_sdfbbp_1/tt_1p20V_25C/present)") in lines
+        assert f"map_check: left out: 1 point of sg13g2_sdfbbp_1, not in the library (signoff/pending: {key})" in lines
         assert len(scan) == 1 and "1 sg13g2_sdfbbp_1 of the kit's Liberty" in scan[0]
         pulse = next(line for line in verdicts if "minimum pulse width" in line)
         assert "sg13g2_sdfbbp_1" not in pulse

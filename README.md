@@ -158,7 +158,7 @@ measurements of every group of the cell, so after `make char ... GROUP=<group>` 
 the first missing group, until the others are measured too. `make promote` copies
 the fragment to `lib/<corner>/`, where committed fragments live, once the corner still merges with
 it in place. A missing or refused fragment leaves `lib/` as it was. `make merge` leaves out a cell that
-`LEFT_OUT_CELLS` in `spcorner/char.py` names at a corner (`sg13g2_sdfbbp_1` at `tt_1p20V_25C`), with
+`LEFT_OUT_CELLS` in `spcorner/char.py` names at a corner (none at present), with
 one line naming its row in `signoff/pending`, while the cell's committed fragment stays in `lib/` as
 the prior of its next characterisation. At merge and at promotion every
 fragment's units and thresholds must equal the kit Liberty header's, and its `nom_voltage`,
@@ -203,8 +203,12 @@ counted once:
 | `sg13g2_dllrq_1` | 3,280 |
 | `sg13g2_slgcp_1` | 3,513 |
 
-`sg13g2_sdfbbp_1` is left out of that corner's library until it is characterised again (see
-`signoff/pending`); its committed fragment stays in `lib/tt_1p20V_25C` as the prior of that run.
+`sg13g2_sdfbbp_1` was characterised again with the check search at the cost of its steps, from its
+previous fragment as the prior and the same cache: 11,577 check and passive decks, 6,558 of them
+simulated (11,203 CPU s), and 2,268 delay decks, all cached by the index study. The index study then
+added a load point at 0.010639 pF, and the delay groups of all five cells were run again on the index
+of seven slews by nine loads, every deck from that study's cache; the check tables of the other four
+cells are those of the run above.
 
 Internal energy is the supply energy over the window less leakage over it and the C V^2 of the load
 that the supply charges. Where one edge moves Q and Q_N, the shared energy is written once, under
