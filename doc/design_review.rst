@@ -1157,6 +1157,16 @@ to K13 are the third review's rows 20, 21 and 23, which this search builds.
      - A bracket already within the resolution runs every trial at its high end at once, and where the
        lead passes at the low end the others run there before the bracket moves.
      - ``tests/test_constraints.py::test_a_committed_bracket_runs_every_trial_at_its_high_end_in_the_first_round``
+   * - K14
+     - Found while the scan flip-flop was characterised again: with one deck a trial beyond the
+       bisection, a table of many trials spent most of its decks picking side states at its sample
+       points (``pulse_RESET_B`` of ``sg13g2_sdfbbp_1``, 8 trials, 584 decks for 7 entries), and a
+       trial dropped there could still bind an entry between them.
+     - medium
+     - Every trial of a table is searched at every entry; the picking at sample points is gone.
+     - ``tests/test_constraints.py::test_a_table_of_many_trials_searches_every_trial_at_every_entry_and_writes_the_largest``
+       (the slow trial first or last), ``test_a_removal_table_of_eight_trials_writes_the_worse_history``;
+       ``reports/search_regeneration.md``
    * - K11
      - (Third review, row 20.) Neighbouring entries differ by 14 to 41 % along either axis, outside
        a 10 % bracket, so a neighbour-first prior wastes the committed table.

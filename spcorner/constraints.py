@@ -4,7 +4,7 @@ import statistics
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from .grid import CLOSE_SHARE, CharError, close_to_worst
+from .grid import CharError
 from .groups import SingleGroup
 from .logic import Expression, assignments
 from .sequential import FlipFlop
@@ -25,7 +25,6 @@ TAKEOVER_STEPS = 3          # resolutions above a trial's failing separation whe
 NEIGHBOUR_STEPS = 3         # resolutions either side of a solved neighbour moved by the nominal step
 LEAST_WIDTH = 0.001         # time units (1 ps at tt 1.2 V) a widened bracket starts from at least, so that a
                             # value near zero at a slow corner is reached within WIDENINGS
-PICKED_ABOVE = 4            # a table of more trials keeps those close to its largest at the sample points
 
 NON_SEQUENTIAL = ("non_seq_setup_rising", "non_seq_hold_rising")
 
@@ -299,19 +298,6 @@ def run_searches(plans: dict, prior_of, trial_deck, verdict_of, runner, progress
             except BracketError as error:
                 raise BracketError(f"{label(key)}: {error}") from None
     return found
-
-
-# SIDE STATES OF A CHECK
-
-def close_trials(values: dict) -> set:
-    """Trials within the band below the largest check: 2 % of its magnitude, at least two resolution steps.
-
-    The floor keeps the band wider than the bisection's own error near zero, and the magnitude makes
-    it defined for negative checks.
-    """
-    if not values:
-        raise ValueError("no trials to pick from")
-    return close_to_worst(values, CLOSE_SHARE, 2 * resolution(max(values.values())))
 
 
 # TRIALS
@@ -1019,66 +1005,11 @@ class CheckGroup(SingleGroup):
         found = self.search({(t, "direct"): (t, slews)}, lambda key, found: prior, runner, progress)
         return found[(t, "direct")]
 
-    # SIDE STATES
-    def sample_order(self) -> list:
-        """The grid's four corners and centre, each after a neighbour it can take its prior from."""
-        rows, columns = len(self.index[0]), 1 if self.pulse else len(self.index[1])
-        order = [(0, 0), (rows // 2, columns // 2), (rows - 1, columns - 1), (0, columns - 1), (rows - 1, 0)]
-        return list(dict.fromkeys(order))
-
-    def narrowed(self, runner, progress=None) -> tuple["CheckGroup", dict]:
-        """Cut each table of many trials to those close to its largest at a sample point.
-
-        Every trial of such a table is bisected alone at the sample points. Returns the group with
-        those tables cut, and each such table's value at its sample points (the largest of its trials).
-        """
-        many = [t for t, table in enumerate(self.tables) if len(table.trials) > PICKED_ABOVE]
-        if not many:
-            return self, {}
-        owner = [(t, k) for t in many for k in range(len(self.tables[t].trials))]
-        alone = type(self)(self.setup, self.model, self.name,
-                           [Table(self.tables[t].arc, self.tables[t].table, [self.tables[t].trials[k]]) for t, k in owner],
-                           self.committed, self.probe_times, self.pulses)
-        alone.ratio = self.ratio
-        order = self.sample_order()
-        values = {}
-        for n, point in enumerate(order):
-            def prior_of(key, found, before=order[n - 1] if n else None):
-                # the committed entry is the largest of the table's trials, and a trial alone may lie far
-                # below it, so it is a bare value here, widened by 10 %, and not a bracket of one resolution
-                committed = alone.committed_value(*key)
-                if committed is not None:
-                    return committed
-                prior = alone.prior(key, {})
-                if prior is not None or before is None:
-                    return prior
-                here, there = alone.nominal_value(key[0], point), alone.nominal_value(key[0], before)
-                if here is None or there is None:
-                    return values[(key[0], before)]
-                return Bracket.around(values[(key[0], before)] + here - there, NEIGHBOUR_STEPS)
-            cases = {(u, point): (u, self.slews(point)) for u in range(len(owner))}
-            values.update(alone.search(cases, prior_of, runner, progress))
-
-        kept, sampled = {}, {}
-        for t in many:
-            members = [(u, k) for u, (owner_t, k) in enumerate(owner) if owner_t == t]
-            chosen = set()
-            for point in order:
-                at_point = {k: values[(u, point)] for u, k in members}
-                chosen |= close_trials(at_point)
-                sampled[(t, point)] = max(at_point.values())
-            kept[t] = [trial for k, trial in enumerate(self.tables[t].trials) if k in chosen]
-        tables = [Table(table.arc, table.table, kept[t]) if t in kept else table for t, table in enumerate(self.tables)]
-        narrowed = type(self)(self.setup, self.model, self.name, tables, self.committed, self.probe_times, self.pulses)
-        narrowed.ratio = self.ratio
-        return narrowed, sampled
-
     def run(self, runner, progress=None):
-        narrowed, sampled = self.narrowed(runner, progress)
-        cases = {(t, point): (t, self.slews(point)) for t in range(len(self.tables)) for point in self.points
-                 if (t, point) not in sampled}
-        found = narrowed.search(cases, lambda key, found: narrowed.prior(key, {**sampled, **found}), runner, progress)
-        found.update(sampled)
+        # Every trial of a table is searched at every entry: where one deck a trial is what an entry costs
+        # beyond its bisection, picking side states at sample points first costs more than it saves
+        cases = {(t, point): (t, self.slews(point)) for t in range(len(self.tables)) for point in self.points}
+        found = self.search(cases, self.prior, runner, progress)
         rows = sorted({point[0] for point in self.points})
         columns = sorted({point[1] for point in self.points})
         entries = {}

@@ -8,7 +8,7 @@ from spcorner.char import cell_groups, make_setup
 from spcorner import constraints
 from spcorner.table import interpolate
 from spcorner.constraints import (BISECTIONS, PROBE_SHARE, PUSH_OUT, Bracket, BracketError, CheckGroup, LeastPulses, ProbeTimes, Table, Trial,
-                                  bisect, close_trials, committed_checks, plan, resolution, run_searches, verdict)
+                                  bisect, committed_checks, plan, resolution, run_searches, verdict)
 from spcorner.deck import Timeline
 from spcorner.grid import CharError
 from spcorner.testbench import Sequence
@@ -593,24 +593,8 @@ def test_non_sequential_deck_releases_set_the_separation_before_reset(scan):
 
 # SIDE STATES OF A CHECK
 
-@pytest.mark.parametrize("values, kept", [
-    ({0: 0.0010, 1: 0.0003, 2: 0.0001}, {0, 1}),
-    ({2: 0.0001, 1: 0.0003, 0: 0.0010}, {0, 1}),
-    ({0: -0.0500, 1: -0.0510, 2: -0.0511}, {0, 1}),
-    ({2: -0.0511, 1: -0.0510, 0: -0.0500}, {0, 1}),
-    ({0: 0.2000, 1: 0.1960, 2: 0.1959}, {0, 1}),
-])
-def test_trials_close_to_the_largest_check(values, kept):
-    assert close_trials(values) == kept
-
-
-def test_close_trials_of_nothing_fails():
-    with pytest.raises(ValueError):
-        close_trials({})
-
-
 @pytest.mark.parametrize("slow", [0, 15])
-def test_tables_of_many_trials_keep_the_close_ones_and_write_the_largest(scan, monkeypatch, slow):
+def test_a_table_of_many_trials_searches_every_trial_at_every_entry_and_writes_the_largest(scan, monkeypatch, slow):
     setup, _ = scan
     group = next(group for group in cell_groups(setup) if getattr(group, "name", "") == "pulse_SET_B")
     trials = group.tables[0].trials
@@ -619,23 +603,13 @@ def test_tables_of_many_trials_keep_the_close_ones_and_write_the_largest(scan, m
     searched = []
 
     def search(self, cases, prior_of, runner, progress=None):
-        searched.append(len(self.tables[0].trials))
+        searched.append((len(cases), [len(self.tables[t].trials) for t, _ in cases.values()]))
         return {key: max(check[trial] for trial in self.tables[t].trials) for key, (t, _) in cases.items()}
 
     monkeypatch.setattr(CheckGroup, "search", search)
-    narrowed, sampled = group.narrowed(None)
-    assert narrowed.tables[0].trials == [trials[slow]]
-    assert set(sampled) == {(0, point) for point in group.sample_order()}
-    assert all(value == pytest.approx(0.100) for value in sampled.values())
     table = group.run(None)["min_pulse_width"][0]["tables"]["fall_constraint"]
     assert all(value == pytest.approx(0.100) for value in table)
-    assert searched[-1] == 1
-
-
-def test_tables_of_few_trials_are_bisected_whole(checks):
-    group = checks["hold_D"]
-    assert all(len(table.trials) <= 4 for table in group.tables)
-    assert group.narrowed(None) == (group, {})
+    assert searched == [(7, [16] * 7)]
 
 
 def test_settle_and_keep_trials_need_no_relaxed_reference(scan):
@@ -878,23 +852,19 @@ def test_a_toggled_history_without_a_pulse_table_fails_naming_it(checks):
 
 
 @pytest.mark.parametrize("worst", [1, 6])
-def test_sample_points_keep_the_worse_history_of_a_table_of_eight_trials(scan, monkeypatch, worst):
+def test_a_removal_table_of_eight_trials_writes_the_worse_history(scan, monkeypatch, worst):
     setup, _ = scan
     group = next(group for group in cell_groups(setup) if getattr(group, "name", "") == "removal_RESET_B")
     trials = group.tables[0].trials
     assert [trial.toggled for trial in trials] == [False] * 4 + [True] * 4
     check = {trial: -0.027 if k == worst else -0.040 + 0.0001 * k for k, trial in enumerate(trials)}
-    carried = []
 
     def search(self, cases, prior_of, runner, progress=None):
-        carried.append(self.pulses is group.pulses)
         return {key: max(check[trial] for trial in self.tables[t].trials) for key, (t, _) in cases.items()}
 
     monkeypatch.setattr(CheckGroup, "search", search)
-    narrowed, sampled = group.narrowed(None)
-    assert narrowed.tables[0].trials == [trials[worst]] and narrowed.pulses is group.pulses
-    assert all(value == pytest.approx(-0.027) for value in sampled.values())
-    assert all(carried)
+    table = group.run(None)["constraints"][0]["tables"]["rise_constraint"]
+    assert all(value == pytest.approx(-0.027) for row in table for value in row)
 
 
 def test_a_toggled_recovery_trial_takes_its_originals_relaxed_reference(checks):

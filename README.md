@@ -178,8 +178,7 @@ The arc groups of a flip-flop are:
 | `pulse_<pin>` | slew, one search per entry as above | minimum pulse width |
 | `nonseq_setup_<pin>`, `nonseq_hold_<pin>` | as `setup_<pin>`, from both asynchronous pins asserted | non-sequential setup and hold of the preset against the clear |
 
-A check table of more than four trials first bisects each trial alone at the grid's corners and
-centre, and keeps the trials close to the largest for the rest of the grid. Each entry's first bracket
+Every trial of a check table is searched at every entry. Each entry's first bracket
 is the committed entry of the same corner, else an adjacent solved entry moved by the step of the
 nominal table (the project's tt 1.2 V fragment, else the kit's typical Liberty) times the cell's delay
 ratio from its clock group, which runs first. `spcorner char --without-committed` withholds the
