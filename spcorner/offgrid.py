@@ -190,6 +190,9 @@ def main(argv=None) -> int:
               f"ngspice {direct * 1000:.2f} ps, error {error * 1000:+.2f} ps ({share:+.2f} %)")
     print(f"off-grid checks at {args.corner}: worst error {worst[0] * 1000:+.2f} ps on {worst[1]}; "
           f"bound {SHARE * 100:g} % or {FLOOR_NS * 1000:g} ps")
+    asked = runner.simulated + runner.cached
+    print(f"{asked} decks ({runner.simulated} simulated, {runner.cached} cached) for {len(points)} points, "
+          f"{asked / len(points):.1f} a point")
     print(f"{passed} passed, {failed} failed")
     return 0 if failed == 0 else 1
 
