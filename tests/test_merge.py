@@ -281,11 +281,10 @@ def test_promoted_fragment_of_a_cell_left_out_must_still_merge(tmp_path, latch_l
     assert not (root / "lib" / "tt_0p30V_25C" / "sg13g2_dlhq_1.lib").exists()
 
 
-def test_make_merge_leaves_the_scan_flip_flop_out_at_the_nominal_corner(tmp_path, capsys):
+def test_make_merge_holds_every_committed_cell_at_the_nominal_corner(tmp_path, capsys):
     merged = merge_corner("tt_1p20V_25C", tmp_path / "build")
-    assert "sg13g2_sdfbbp_1" not in cells_of(merged) and "sg13g2_dfrbp_2" in cells_of(merged)
-    assert capsys.readouterr().out == ("tt_1p20V_25C: sg13g2_sdfbbp_1 left out of the library "
-                                       "(signoff/pending: spcorner:liberty:sg13g2_sdfbbp_1/tt_1p20V_25C/present)\n")
+    assert {"sg13g2_sdfbbp_1", "sg13g2_dfrbp_2", "sg13g2_dlhrq_1", "sg13g2_dllrq_1", "sg13g2_slgcp_1"} <= set(cells_of(merged))
+    assert "left out" not in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("drop", ["time_unit", "slew_derate_from_library"])

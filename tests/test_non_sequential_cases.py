@@ -1,7 +1,7 @@
 import pytest
 
 from spcorner.char import cell_groups, make_setup
-from spcorner.constraints import PROBE_SHARE, CheckGroup, Table, Trial, committed_checks
+from spcorner.constraints import PROBE_SHARE, CheckGroup, Table, Trial, committed_checks, resolution
 from spcorner.sim import Runner
 from spcorner.testbench import Measures, Sequence, render
 
@@ -108,7 +108,8 @@ def test_a_reset_held_one_nanosecond_keeps_q_at_the_removal_of_both_histories(sc
                       pulses=group.pulses)
     written = committed_entry(setup, "RESET_B", "removal_rising", "rise_constraint")
     removal = one.direct(0, (setup.slews[0], setup.slews[0]), written, runner)
-    assert removal > written
+    # the fragment is written with both histories since its rebuild (before, it was 3.4 ps optimistic)
+    assert abs(removal - written) <= resolution(written)
 
     sequence = Sequence(setup, group.model, setup.slews[0], setup.loads[0])
     sequence.reach(start, 1)
