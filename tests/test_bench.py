@@ -15,3 +15,8 @@ def test_every_check_value_of_a_measurement_is_counted_once():
     assert (("D", "CLK", "setup_rising", None, "fall_constraint"), (1, 0), 0.7) in found
     assert (("CLK", None, "min_pulse_width", None, "rise_constraint"), (2, 0), 1.1) in found
     assert bench.entries({"timing": []}) == []
+
+
+def test_a_report_names_no_folder_of_the_machine():
+    assert bench.local("tools/bench.py --build /abs/path/lib5 --out /abs/x.md -j 2") == \
+        "tools/bench.py --build lib5 --out x.md -j 2"
