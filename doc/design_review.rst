@@ -1049,6 +1049,17 @@ and two that the repair found.
      - ``tests/test_offgrid_delay.py::test_arc_is_the_one_whose_printed_entries_are_the_table``
        (both orders), ``test_no_arc_holding_the_table_fails``,
        ``test_clear_and_preset_are_told_apart_by_edge``
+   * - I4
+     - Fault F4 (the output pull-down's length doubled) is named by the delay of CLK to Q fall. On the
+       index of eight loads signoff judged that arc at 180 fF, where the fault moved the delay by
+       +5.8 % and failed it. On the index of nine loads (the scan flip-flop's study) signoff judges it
+       at 39 fF, where the fault moves the delay by about 1 % (303.2 ps against 289.8 to 300.4 ps)
+       and the slew by +17.8 %, so ``make faults`` failed F4 in the CI run of 594abe1.
+     - medium
+     - The index stays, since the study needs its point. F4 is named by the slew item of the same arc
+       and point, which the fault fails; this departs from the specification's row of F4, which names
+       the delay. The fault and its patch are unchanged.
+     - ``make faults`` (``signoff/faults.toml``)
 
 Third review of the plan
 ------------------------
