@@ -57,7 +57,11 @@ The two runs wrote identical measurements to `build/meas`.
 With recovery and removal over both reset histories and the delay index of seven slews by eight
 loads, the CI sample takes 3,530 decks, seeded by the committed fragment. A `.ci/run` on two cores
 (`taskset -c 0,1`, clean clone, empty HOME, commit 89c2939) ran `make check` in 3,136 s, and one on
-six cores of the same machine at the same time (`taskset -c 2-7`) in 1,257 s.
+six cores of the same machine at the same time (`taskset -c 2-7`) in 1,257 s. With the check search at
+the cost of its steps the CI sample takes 1,561 decks, and with the scan flip-flop back in the library
+the gates judge 77 delay, 543 energy and 63 check points: `make check` of ca917c2 took 1,639 s on six
+cores (`taskset -c 2-7`, clean clone, empty HOME), and on two cores it is over 60 minutes
+(`signoff/pending`, `budget:ci/two-cores`).
 
 ## Tools the project needs
 
