@@ -1200,3 +1200,88 @@ to K13 are the third review's rows 20, 21 and 23, which this search builds.
      - low
      - The window is v / 1.05 to v / 0.95, with the 5 ps floor, for a positive v.
      - ``tests/test_offgrid.py::test_the_window_is_set_on_the_direct_value``
+
+Deck batches
+------------
+
+Decks of one circuit run several to an ngspice run (the method note's Deck batches). One review whose
+only inputs were the specification and a written plan of the batches tried to break them by
+reasoning; it ran nothing. Rows B2 to B9 are its findings. Row B1 was found while the batches were
+built, by running decks both ways.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - ``alter`` of a capacitor reads its value one unit in the last place away from the netlist's
+       (1.8e-13 is 1.7999999999999999e-13 in the netlist and 1.8000000000000002e-13 by ``alter``), and
+       a clock deck of ``sg13g2_dfrbp_2`` run with its loads set that way moved an energy integral in
+       the sixth digit. Meas lines typed into an interactive ngspice read their times another way than a
+       control block does and moved an integral the same way.
+     - high
+     - Loads are part of the circuit, so a new load is a new batch; batches are decks run with ``-b``,
+       their lines inside one control block.
+     - ``tests/test_sim.py::test_shape_keeps_loads_in_the_circuit_and_sources_out``,
+       ``test_batch_gives_the_values_of_each_deck_alone``
+   * - B2
+     - The points a source gets by ``alter`` could be read another way than the netlist reads them,
+       the same kind of change as B1, and which way a source is read depends on its place in the batch.
+     - high
+     - None needed: printed to 17 digits, 240 drawn times of four to seven digits read by the netlist
+       and by ``alter`` are the same doubles.
+     - ``tests/test_sim.py::test_points_set_by_alter_are_the_netlist_points``
+   * - B3
+     - Decks A, B, A': a runner that compared each deck's points with the netlist's would skip A''s
+       ``alter`` and run it with B's waveform.
+     - high
+     - The points in effect are tracked, and a source is set again whenever they differ.
+     - ``tests/test_sim.py::test_a_source_set_back_by_a_later_deck_is_set_again``
+   * - B4
+     - The operating point of a later deck starts its iteration from the previous deck's last point,
+       so a storage node could settle the other way, or an operating point that fails alone could
+       converge in a batch. Not settled by reasoning.
+     - high
+     - None needed where measured: decks of passing and failing trials, in shuffled order, print the
+       values they print alone, and so did one clock deck run twice in one ngspice, in a run made while
+       the batches were built. A later failure of this kind
+       would show as a fragment of the CI sample that is not the committed one.
+     - ``tests/test_sim.py::test_cell_decks_in_a_batch_print_what_they_print_alone``; the CI
+       sample's ``[[rebuilt]]`` item
+   * - B5
+     - A failed measure prints ``Error: measure NAME trig(TRIG) : out of interval`` on stderr (found
+       true for ngspice 45), and a rule that took any stderr line but a note as a failed batch would
+       run every batch with a trial that does not switch again deck by deck, while the values still
+       matched.
+     - medium
+     - stderr may hold blank lines, notes and ``Error: measure NAME`` lines, as many for each name as
+       stdout reports that measure failed; the runner counts the batches it runs again, and the
+       equivalence tests ask for none.
+     - ``tests/test_sim.py::test_failed_measures_on_stderr_are_matched_by_name_and_count``,
+       ``test_cell_decks_in_a_batch_print_what_they_print_alone``
+   * - B6
+     - A ``.meas``, ``.tran`` or ``.save`` card in the netlist would act on every run of a batch.
+     - high, were there such decks
+     - The deck template writes none; a deck holding such a card runs alone.
+     - ``tests/test_sim.py::test_a_netlist_card_that_acts_on_every_run_keeps_the_deck_alone``
+   * - B7
+     - Decks and CPU seconds could be counted per process or twice after a batch runs again.
+     - medium
+     - A deck is counted once, when its values are stored; a batch that runs again is counted in CPU
+       (its ngspice is waited for) and in the count of batches run again, which the characterisation
+       log prints. Groups run one after another, so a group's CPU holds its own runs only.
+     - ``tests/test_sim.py::test_batch_with_a_failing_run_runs_each_deck_alone``
+   * - B8
+     - Batches of ceil(n / count) decks left a worker idle (9 decks on 4 workers in three batches).
+     - low
+     - Batch sizes differ by at most one, a whole number of batches a worker.
+     - ``tests/test_sim.py::test_batches_are_a_whole_number_a_worker_within_the_limit``
+   * - B9
+     - A batched deck keeps no log of its own and its cached values do not say which batch made them.
+     - low
+     - Not adopted: only failures are filed, and each is filed from a run of its deck alone.
+     - ``tests/test_sim.py::test_batch_with_a_failing_run_runs_each_deck_alone``

@@ -1,6 +1,5 @@
 import json
 import os
-import resource
 import shutil
 import sys
 import tomllib
@@ -14,7 +13,7 @@ from .corners import MODEL_RANGE_C, NOMINAL, load as load_corner
 from .grid import CharError
 from .kit import KitError, open_kit
 from .liberty import write_fragment, write_fragment_file
-from .sim import Interrupted, Runner
+from .sim import Interrupted, Runner, children_cpu
 from .steps import TABLE as STEPS, load as load_steps
 from .testbench import Testbench
 
@@ -227,11 +226,6 @@ def cell_groups(setup: Testbench) -> list:
     return BUILDERS[kind](setup)
 
 
-def children_cpu() -> float:
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def meas_folder(build: Path, corner: str, cell: str) -> Path:
     return build / "meas" / corner / cell
 
@@ -316,7 +310,7 @@ def characterise(cell_name: str, corner_name: str, build: Path, jobs: int = 1, o
                 for other in every:    # a group's probes and toggles search in other check groups
                     if isinstance(other, constraints.CheckGroup):
                         other.ratio = ratio
-            simulated, cached, cpu = runner.simulated, runner.cached, children_cpu()
+            simulated, cached, fallbacks, cpu = runner.simulated, runner.cached, runner.fallbacks, children_cpu()
             progress = Progress(f"{cell_name} {corner_name} {group.name}")
             try:
                 data = group.run(runner, progress)
@@ -330,8 +324,9 @@ def characterise(cell_name: str, corner_name: str, build: Path, jobs: int = 1, o
             figures = (runner.simulated - simulated, runner.cached - cached, children_cpu() - cpu)
             if stats is not None:
                 stats[group.name] = figures
+            again = runner.fallbacks - fallbacks
             log(f"{cell_name} {corner_name} {group.name}: {figures[0]} simulated ({figures[2]:.1f} CPU s), "
-                f"{figures[1]} cached")
+                f"{figures[1]} cached" + (f", {again} batches run again deck by deck" if again else ""))
     except (KeyboardInterrupt, Interrupted):
         done = runner.simulated + runner.cached
         raise Interrupted(f"interrupted, {done} decks done ({runner.cached} of them from the cache); "

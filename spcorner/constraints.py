@@ -190,7 +190,8 @@ def entry_search(prior, floor: float | None, order: list, least: float = 0.0):
     lead above it (from the separation where it failed, or the nearest where it passed). A trial seen to
     pass below a separation where it fails stops the entry: the search takes a trial's verdict to be
     monotonic in the separation. So each trial leads at most once, and an entry without a change of lead
-    costs its bisection plus one deck for each other trial.
+    costs its bisection plus one deck for each other trial. A value with no separation run above it, the
+    bracket not a committed one, is checked by one run of the lead just beyond it.
     """
     seen = {}
 
@@ -246,6 +247,13 @@ def entry_search(prior, floor: float | None, order: list, least: float = 0.0):
         verdicts = (yield from ask([(trial, value) for trial in unseen])) if unseen else []
         failing = [trial for trial, passes in zip(unseen, verdicts) if not passes]
         if not failing:
+            # A value at the top of every separation run is the end of a bracket, with nothing run above
+            # it (at tt_0p30V_25C a pulse entry came out as exactly its prior plus 10 %): the lead runs
+            # once just beyond it, and a fail there stops the entry. A committed bracket's top is the
+            # committed value, whose search ran this check where its own bracket was wide.
+            if not narrow and value >= max(separation for _, separation in seen):
+                yield from ask([(lead, value + resolution(value))])
+                ends(lead)
             return value
         for trial in failing:
             ends(trial)      # raises where the trial passed below the value

@@ -114,7 +114,8 @@ def sta_check(library: Path, cell: str, point: dict, scale: float) -> float:
                        SPCORNER_TOP=f"one_{cell}", SPCORNER_CHECK=check.split()[-1], SPCORNER_PIN=point["pin"],
                        SPCORNER_RELATED=point["related_pin"], SPCORNER_EDGE=point["table"].split("_")[0],
                        SPCORNER_CONSTRAINED_SLEW=f"{point['constrained_slew'] * scale:.6g}",
-                       SPCORNER_RELATED_SLEW=f"{point.get('related_slew', 0.0) * scale:.6g}")
+                       SPCORNER_RELATED_SLEW=f"{point.get('related_slew', 0.0) * scale:.6g}",
+                       SPCORNER_SCALE=f"{scale:.9g}")
     done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(ROOT / "sta" / "offgrid.tcl")],
                           env=environment, capture_output=True, text=True, timeout=600)
     output = done.stdout + done.stderr

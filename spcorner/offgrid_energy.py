@@ -1,7 +1,6 @@
 import argparse
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -12,7 +11,7 @@ from .energy_check import FLOOR_PJ, SHARE, within
 from .grid import CharError, selections, worst
 from .groups import At
 from .kit import KitError
-from .sim import Runner, RunFailed
+from .sim import Runner
 from .table import interpolate, linear
 
 SLEW = "input_transition_time"
@@ -198,15 +197,8 @@ class Plan:
 def run_decks(decks: list, runner: Runner, jobs: int) -> dict:
     """Each distinct deck text to its result, or to the RunFailed it raised."""
     unique = list({deck.text: deck for deck in decks}.values())
-
-    def attempt(deck):
-        try:
-            return runner.run(deck)
-        except RunFailed as error:
-            return error
-
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        return {deck.text: outcome for deck, outcome in zip(unique, pool.map(attempt, unique))}
+    runner.jobs = max(1, jobs)
+    return {deck.text: outcome for deck, outcome in zip(unique, runner.map(unique, keep_going=True))}
 
 
 # GATE

@@ -958,3 +958,27 @@ def test_a_value_near_zero_far_below_a_slow_corners_bracket_is_reached_by_wideni
     assert search(2.549)["p"] == pytest.approx(-50.0, abs=resolution(-50.0))
     with pytest.raises(BracketError, match="no fail down to"):
         search(0.0)
+
+
+def test_a_value_on_the_top_of_its_bracket_is_checked_just_beyond_it():
+    # the threshold lies just below the top of a wide first bracket, so the bisection ends on the top
+    value, decks = search_all((0.0399,), prior=Bracket(0.020, 0.040))
+    assert value == 0.040
+    assert decks[-1] == (0, 0.040 + resolution(0.040))
+    # inside the bracket nothing more is run
+    inside, decks = search_all((0.031,), prior=Bracket(0.020, 0.040))
+    assert max(separation for _, separation in decks) == 0.040 and inside < 0.040
+
+
+def test_a_fail_just_beyond_the_top_of_the_bracket_stops_the_entry():
+    top = 0.040
+    def verdict_of(key, k, deck, result):
+        return 0.0399 <= result[1] <= top        # passes in a window that ends at the bracket's top
+    with pytest.raises(BracketError, match=r"pulse entry: trial 0 passes at 0.04 ns and fails at 0.0404 ns above it"):
+        run_searches({"p": (None, 1)}, lambda key, found: Bracket(0.020, top), lambda key, k, s: (k, s),
+                     verdict_of, Echo(), label=lambda key: "pulse entry")
+
+
+def test_a_committed_value_on_the_top_of_its_narrow_bracket_is_not_run_again():
+    value, decks = search_all((0.0299,), prior=Bracket.below(0.030))
+    assert value == 0.030 and max(separation for _, separation in decks) == 0.030

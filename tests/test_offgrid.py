@@ -186,3 +186,28 @@ def test_the_window_is_set_on_the_direct_value():
     assert window(-0.5) == (pytest.approx(-0.5 / 0.95), pytest.approx(-0.5 / 1.05))
     # below 100 ps the 5 ps floor is the looser
     assert window(0.02) == (pytest.approx(0.015), pytest.approx(0.025))
+
+
+def test_opensta_times_a_pulse_on_a_clock_scaled_with_the_corner(tmp_path):
+    # The CLK pulse table times the delay scale of tt_0p30V_25C: its widths (390 ns to 1.6 us) are past a
+    # fixed 100 ns clock's 10 ns, and the high pulse's slack would then be the least one.
+    from spcorner.offgrid import ROOT, sta_check
+    from spcorner.table import linear
+
+    scale = 2549.0
+    text = (ROOT / "lib" / "tt_1p20V_25C" / "sg13g2_dfrbp_2.lib").read_text()
+    index = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
+    rise = [0.142462, 0.157599, 0.187149, 0.246803, 0.339354, 0.470853, 0.641538]
+    fall = [0.152288, 0.151336, 0.175501, 0.22157, 0.281117, 0.356668, 0.443606]
+    row = lambda values: ", ".join(f"{value * scale:.6g}" for value in values)
+    for values in (index, rise, fall):
+        written = ", ".join(f"{value:g}" for value in values)
+        assert text.count(f'("{written}")') >= 1
+        text = text.replace(f'("{written}")', f'("{row(values)}")')
+    library = tmp_path / "scaled.lib"
+    library.write_text(text)
+    for table, values in (("fall_constraint", fall), ("rise_constraint", rise)):
+        point = {"pin": "CLK", "related_pin": "CLK", "timing_type": "min_pulse_width", "table": table,
+                 "constrained_slew": 0.5}
+        expected = linear([x * scale for x in index], [y * scale for y in values], 0.5 * scale)
+        assert sta_check(library, "sg13g2_dfrbp_2", point, scale) == pytest.approx(expected, rel=1e-5)

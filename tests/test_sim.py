@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 from spcorner.kit import KIT, STDCELL, Kit, open_kit
-from spcorner.sim import MEASURED, NO_TRANSITION, Check, Deck, Runner, RunFailed, parse_output
+from spcorner.sim import (BATCH_LIMIT, MEASURED, NO_TRANSITION, RUN_MARK, Check, Deck, Result, Runner, RunFailed,
+                          batch_parts, batch_text, parse_output, shape_of, stderr_fits)
 
 # The .out files are ngspice 45 output of the .sp decks beside them, stdout and stderr joined as Runner
 # joins them. timestep_too_small, no_sentinel, garbled_value and error_line are edited copies of rc_step.out.
@@ -305,3 +306,140 @@ def test_run_folder_of_another_process_is_kept(tmp_path):
     child = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, timeout=300)
     assert child.returncode == 0, child.stderr
     assert sorted(build.joinpath("run").iterdir()) == [build / "run" / "1"]
+
+
+# BATCHES
+
+def rc_form(name: str, start: float, load: str = "10f", extra: str = "") -> Deck:
+    """An RC deck in the form the deck template writes, which a batch can hold."""
+    text = (f"* rc {name}\nvdd1 vdd 0 1.2\nrleak vdd 0 1meg\nvin in 0 pwl(0 0\n+ {start:.4g} 0\n"
+            f"+ {start + 1e-10:.4g} 1.2\n+ )\nr1 in out 1k\nc1 out 0 {load}\n.control\nset num_threads=1\n"
+            "option reltol=1e-4 abstol=1e-13 chgtol=1e-17\ntran 1e-11 5e-09 0 2e-11\n"
+            f"meas tran prime_out FIND v(out) AT=5e-10\n"
+            "meas tran delay_out TRIG v(in) VAL=0.6 RISE=1 TARG v(out) VAL=0.6 RISE=1\n"
+            "meas tran final_out FIND v(out) AT=4e-09\nmeas tran q1 INTEG i(vdd1) FROM=1e-09 TO=3e-09\n"
+            f"meas tran ib1 AVG v(out) FROM=5e-10 TO=1.5e-09\n{extra}echo \"SPCORNER DECK END\"\n.endc\n.end\n")
+    return rc_deck("rc_step.sp", name=f"rc/{name}", text=text)
+
+
+def test_shape_keeps_loads_in_the_circuit_and_sources_out():
+    one, two = shape_of(rc_form("a", 1e-9).text), shape_of(rc_form("b", 1.3e-9).text)
+    assert one.key == two.key and one.sources != two.sources
+    assert shape_of(rc_form("c", 1e-9, load="20f").text).key != one.key
+    assert one.setup == ("set num_threads=1", "option reltol=1e-4 abstol=1e-13 chgtol=1e-17")
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("echo \"SPCORNER", "let x = 1\necho \"SPCORNER"),
+    lambda text: text.replace("pwl(0 0\n+ 1e-09 0\n+ 1.1e-09 1.2\n+ )", "dc 0"),
+    lambda text: text.replace("* rc a\n", "rc a\n"),
+    lambda text: text.replace(".endc\n.end\n", ".endc\n"),
+], ids=["other command", "no pwl", "no title", "no end"])
+def test_deck_of_another_form_runs_alone(edit):
+    text = rc_form("a", 1e-9).text
+    assert shape_of(text) is not None
+    assert shape_of(edit(text)) is None
+
+
+@pytest.mark.parametrize("marks", [[0, 1], [0, 2, 1], [1, 0, 2]], ids=["missing", "swapped", "first two swapped"])
+def test_batch_output_needs_every_mark_in_order(marks):
+    output = "".join(f"part {n}\n{RUN_MARK} {n}\n" for n in marks)
+    assert batch_parts(output, 3) is None
+    assert batch_parts("a\nb\n".join(f"{RUN_MARK} {n}\n" for n in range(3)) + "tail\n", 3) is not None
+
+
+def test_batch_gives_the_values_of_each_deck_alone(kit, tmp_path):
+    decks = [rc_form(f"s{n}", 1e-9 + n * 1e-10, load) for n, load in enumerate(["10f", "10f", "30f", "10f", "30f"])]
+    alone = Runner(kit, tmp_path / "alone")
+    expected = [alone.run(deck) for deck in decks]
+    batched = Runner(kit, tmp_path / "batched", jobs=1)
+    found = batched.map(decks)
+    assert [(r.deck, r.status, r.values) for r in found] == [(r.deck, r.status, r.values) for r in expected]
+    assert batched.simulated == len(decks) and batched.fallbacks == 0
+    assert len({r.values["ib1"] for r in found}) == len(decks)   # the sources' points and the loads did move
+    assert [r.values for r in batched.map(decks)] == [r.values for r in found] and batched.cached == len(decks)
+
+
+def test_cell_decks_in_a_batch_print_what_they_print_alone(kit, tmp_path):
+    from spcorner.char import make_setup, cell_groups
+    setup = make_setup("sg13g2_slgcp_1", "tt_1p20V_25C")
+    group = next(group for group in cell_groups(setup) if group.name == "setup_GATE")
+    trial = group.tables[0].trials[0]
+    decks = [group.build(trial, group.slews(point), separation, "t")
+             for point in group.points[:2] for separation in (-0.2, 0.02, 0.3)]
+    assert len({shape_of(deck.text).key for deck in decks}) == 1
+    alone = Runner(kit, tmp_path / "alone")
+    expected = [alone.run(deck).values for deck in decks]
+    batched = Runner(kit, tmp_path / "batched", jobs=1)
+    found = batched.map(decks)
+    assert [result.values for result in found] == expected and batched.fallbacks == 0
+    assert {result.status for result in found} == {MEASURED, NO_TRANSITION}   # failed measures stay in the batch
+
+
+def test_batch_with_a_failing_run_runs_each_deck_alone(kit, tmp_path):
+    bad = rc_form("bad", 1.2e-9, extra="meas tran lost FIND v(nowhere) AT=4e-09\n")
+    decks = [rc_form("s0", 1e-9), bad, rc_form("s2", 1.4e-9)]
+    runner = Runner(kit, tmp_path / "build", jobs=1)
+    found = runner.map(decks, keep_going=True)
+    assert [r.status for r in (found[0], found[2])] == [MEASURED, MEASURED]
+    assert isinstance(found[1], RunFailed) and found[1].deck == runner.failed / "rc" / "bad" / "deck.sp"
+    assert runner.simulated == 2
+    assert "no such vector" in (runner.failed / "rc" / "bad" / "deck.log").read_text()
+    with pytest.raises(RunFailed, match="nowhere"):
+        Runner(kit, tmp_path / "other", jobs=1).map(decks)
+
+
+@pytest.mark.parametrize("count, jobs, sizes", [
+    (16, 2, [8, 8]), (17, 2, [5, 4, 4, 4]), (20, 2, [5, 5, 5, 5]), (3, 2, [2, 1]), (1, 2, [1]), (9, 1, [5, 4]),
+    (9, 4, [3, 2, 2, 2]),
+], ids=["at the limit", "just past it", "twenty", "fewer than two a worker", "one", "one worker", "four workers"])
+def test_batches_are_a_whole_number_a_worker_within_the_limit(kit, tmp_path, monkeypatch, count, jobs, sizes):
+    seen = []
+    monkeypatch.setattr(Runner, "run_batch", lambda self, decks, shapes: seen.append(len(decks)) or
+                        [Result(deck.name, MEASURED, {}) for deck in decks])
+    monkeypatch.setattr(Runner, "run", lambda self, deck: seen.append(1) or Result(deck.name, MEASURED, {}))
+    Runner(kit, tmp_path / "build", jobs=jobs).map([rc_form(f"s{n}", 1e-9 + n * 1e-11) for n in range(count)])
+    assert sorted(seen, reverse=True) == sizes
+    assert BATCH_LIMIT == 8
+
+
+def test_a_source_set_back_by_a_later_deck_is_set_again(kit, tmp_path):
+    # A, B, A: the third deck's points are those of the netlist again, and differ from the ones in effect
+    decks = [rc_form("a", 1e-9), rc_form("b", 1.6e-9), rc_form("a2", 1e-9)]
+    batched = Runner(kit, tmp_path / "batched", jobs=1)
+    found = batched.map(decks)
+    assert batched.fallbacks == 0
+    assert found[2].values == found[0].values != found[1].values
+    assert "alter @vin[pwl]" in batch_text(decks, [shape_of(deck.text) for deck in decks]).split("SPCORNER BATCH RUN 1")[1]
+
+
+def test_points_set_by_alter_are_the_netlist_points(kit, tmp_path):
+    # every number form the deck writer prints, read by the netlist and by alter, printed to 17 digits
+    import random
+    draw = random.Random(7)
+    numbers = sorted({float(f"{draw.uniform(1e-12, 1e-6):.{digits}g}") for digits in (4, 5, 6, 7) for _ in range(60)})
+    points = " ".join(f"{t:.7g} {v}" for t, v in zip(numbers, [0, 1.2] * len(numbers)))
+    deck = (f"* points\nvin in 0 pwl({points})\nr1 in 0 1k\n.control\nset num_threads=1\nset numdgt=17\nop\n"
+            f"print @vin[pwl]\nalter @vin[pwl] = [ {points} ]\nprint @vin[pwl]\n.endc\n.end\n")
+    folder = tmp_path / "run"
+    kit.stage(folder)
+    (folder / "deck.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=kit.environment(), capture_output=True, text=True)
+    printed = done.stdout.split("@vin[pwl] = ")
+    assert len(printed) == 3 and len(numbers) > 200
+    assert printed[1].split()[:2 * len(numbers)] == printed[2].split()[:2 * len(numbers)]
+
+
+def test_failed_measures_on_stderr_are_matched_by_name_and_count():
+    stdout = " meas tran delay_q trig v(clk) val=0.6 failed!\nSPCORNER BATCH RUN 0\n"
+    assert stderr_fits("Note: gmin\n\nError: measure  delay_q  trig(TRIG) : out of interval\n", stdout)
+    assert not stderr_fits("Error: measure  delay_q  trig\nError: measure  delay_q  trig\n", stdout)
+    assert not stderr_fits("Error: measure  slew_q  trig\n", stdout)
+    assert not stderr_fits("Error: no such vector as v(nowhere).\n", stdout)
+    assert not stderr_fits("Warning: something\n", stdout)
+
+
+def test_a_netlist_card_that_acts_on_every_run_keeps_the_deck_alone():
+    text = rc_form("a", 1e-9).text
+    assert shape_of(text.replace("r1 in out 1k\n", "r1 in out 1k\n.meas tran x FIND v(out) AT=1n\n")) is None
+    assert shape_of(text.replace("r1 in out 1k\n", "r1 in out 1k\n.save v(out)\n")) is None

@@ -4,7 +4,6 @@ import json
 import math
 import os
 import re
-import resource
 import shutil
 import sys
 import time
@@ -16,7 +15,7 @@ from spcorner.char import ROOT, cell_groups, characterise, make_setup, meas_fold
 from spcorner.constraints import CheckGroup, first_bracket, resolution  # noqa: E402
 from spcorner.flipflop import EdgeGroup  # noqa: E402
 from spcorner.sequential import FlipFlop  # noqa: E402
-from spcorner.sim import Runner  # noqa: E402
+from spcorner.sim import Runner, children_cpu  # noqa: E402
 
 CELL, CORNER = "sg13g2_dfrbp_2", "tt_1p20V_25C"
 POINTS = [(i, j) for i in (0, 3, 6) for j in (0, 3, 6)] + [(1, 1)]    # ten decks of the clk group
@@ -24,11 +23,6 @@ VALUES_PER_DECK = 12       # delay and slew of Q and Q_N on both edges, and four
 MIN_SPEEDUP = 1.7
 CHECK_POINTS = [(0, 0), (1, 2), (3, 3)]     # setup of D, rise and fall, from the committed table
 LIBRARY_CELLS = ("sg13g2_dfrbp_2", "sg13g2_sdfbbp_1", "sg13g2_dlhrq_1", "sg13g2_dllrq_1", "sg13g2_slgcp_1")
-
-
-def children_cpu() -> float:
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def timed_run(decks, folder: Path, kit, jobs: int) -> tuple[float, float]:

@@ -144,7 +144,10 @@ make merge
 `make char` writes one JSON file per arc group to `build/meas/<corner>/<cell>/`.
 `.venv/bin/python -m spcorner groups --cell <cell>` lists a cell's groups. Decks run in
 `build/run/<pid>/worker<N>`, one folder per worker of each process, removed when the process ends
-(and `build/run` with them once no other process uses it).
+(and `build/run` with them once no other process uses it). Decks of one circuit that differ only in
+their sources' points and their `tran` and `meas` lines run up to eight to an ngspice run, which loads
+the models once; each deck keeps its own values and cache entry, and a batch that fails in any way
+runs again deck by deck (`doc/method.rst`, Deck batches).
 Each result is cached under `build/cache` by the SHA-256 of the deck, the netlist, `cornerMOSlv.lib`
 and every file it pulls in, the `.spiceinit`, the OSDI binaries and the ngspice version. An entry
 also holds a digest of its own content, and one that does not parse or does not match its digest
