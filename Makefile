@@ -7,6 +7,9 @@ CORNER ?= tt_1p20V_25C
 GROUP ?=
 SPCORNER = $(PYTHON) -m spcorner
 CELLS = $(basename $(notdir $(wildcard cells/*.toml)))
+# every corner with committed fragments is gated in make check, each against its merged library
+GATE_CORNERS = $(sort $(notdir $(wildcard lib/tt_*)))
+CORNER_LIB = $(BUILD)/lib/spcorner_sg13g2_$(CORNER).lib
 
 # The checkout's own environment, made when PYTHON is left at its default
 INSTALLED = $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
@@ -14,7 +17,7 @@ INSTALLED = $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 .PHONY: all merge char frag sample test check check-cells signoff faults pending bench install promote clean \
 	check-energy check-offgrid check-offgrid-delay check-offgrid-energy check-power index-study other-output-load \
 	clock-fall-study reset-history check-index-study step-study mep check-mep kit-histograms corners-report \
-	check-corners-report check-map
+	check-corners-report check-map gates
 
 all: merge
 
@@ -67,11 +70,17 @@ check-cells: $(INSTALLED)
 	$(PYTHON) tools/describe_cell.py $(CELLS) --out $(BUILD)/cells > /dev/null
 	diff -r cells $(BUILD)/cells
 
+# The own gates at one corner (CORNER), and at every corner with fragments
+gates: $(INSTALLED)
+	for corner in $(GATE_CORNERS); do \
+		$(MAKE) check-offgrid-delay check-offgrid-energy check-power check-energy check-offgrid CORNER=$$corner || exit 1; \
+	done
+
 check-energy: $(INSTALLED)
-	$(PYTHON) -m spcorner.energy_check --lib $(BUILD)/lib/spcorner_sg13g2_tt_1p20V_25C.lib --build $(BUILD)
+	$(PYTHON) -m spcorner.energy_check --corner $(CORNER) --lib $(CORNER_LIB) --build $(BUILD)
 
 check-power: $(INSTALLED)
-	$(PYTHON) -m spcorner.power_check --lib $(BUILD)/lib/spcorner_sg13g2_tt_1p20V_25C.lib --build $(BUILD)
+	$(PYTHON) -m spcorner.power_check --corner $(CORNER) --lib $(CORNER_LIB) --build $(BUILD)
 
 # A study of delay against the other output's load, not a gate
 other-output-load: $(INSTALLED)
@@ -94,12 +103,12 @@ step-study: $(INSTALLED)
 
 # Own gate: checks read by OpenSTA at fixed off-grid points against a direct bisection
 check-offgrid: $(INSTALLED)
-	$(PYTHON) -m spcorner.offgrid --corner tt_1p20V_25C --lib $(BUILD)/lib/spcorner_sg13g2_tt_1p20V_25C.lib \
+	$(PYTHON) -m spcorner.offgrid --corner $(CORNER) --lib $(CORNER_LIB) \
 		--points tests/cases/checks/offgrid.toml --build $(BUILD) -j $(JOBS)
 
 # Own gate: delay and slew read by OpenSTA at fixed off-grid points against direct runs
 check-offgrid-delay: $(INSTALLED)
-	$(PYTHON) -m spcorner.offgrid_delay --corner tt_1p20V_25C --lib $(BUILD)/lib/spcorner_sg13g2_tt_1p20V_25C.lib \
+	$(PYTHON) -m spcorner.offgrid_delay --corner $(CORNER) --lib $(CORNER_LIB) \
 		--points tests/cases/delay/offgrid.toml --points tests/cases/delay/review.toml --build $(BUILD) -j $(JOBS)
 
 # The study that places the delay index points; it rewrites spcorner/index.toml and reports/index_study.md
@@ -108,7 +117,7 @@ index-study: $(INSTALLED)
 
 # Own gate: internal energy read from the library at fixed off-grid points against direct runs
 check-offgrid-energy: $(INSTALLED)
-	$(PYTHON) -m spcorner.offgrid_energy --corner tt_1p20V_25C --lib $(BUILD)/lib/spcorner_sg13g2_tt_1p20V_25C.lib \
+	$(PYTHON) -m spcorner.offgrid_energy --corner $(CORNER) --lib $(CORNER_LIB) \
 		--points tests/cases/energy/offgrid.toml --build $(BUILD) -j $(JOBS)
 
 # Yosys maps designs/map_check.v with our sequential cells and the kit's logic, and OpenSTA times it
@@ -132,8 +141,7 @@ check-corners-report: $(INSTALLED)
 check-mep: $(INSTALLED)
 	$(SPCORNER) mep-check -j $(JOBS) --build $(BUILD)
 
-check: install test check-cells check-corners-report sample merge check-map check-offgrid-delay check-offgrid-energy \
-	check-power check-energy check-offgrid check-mep pending
+check: install test check-cells check-corners-report sample merge check-map gates check-mep pending
 	$(MAKE) signoff
 	$(MAKE) kit-histograms
 	$(MAKE) faults

@@ -79,8 +79,25 @@ class LeftOutCell:
 LEFT_OUT_CELLS = ()
 
 
+@dataclass(frozen=True)
+class UnbuiltCell(LeftOutCell):
+    """A cell not characterised at a corner yet: it has no fragment there, and its points are set aside
+    while its row stands in signoff/pending under key."""
+
+    def line(self, count: int) -> str:
+        points = "point" if count == 1 else "points"
+        return f"left out: {count} {points} of {self.cell}, not characterised at {self.corner} yet (signoff/pending: {self.key})"
+
+
+UNBUILT_CELLS = tuple(
+    UnbuiltCell("sg13g2_sdfbbp_1", corner, f"spcorner:liberty:sg13g2_sdfbbp_1/{corner}/present",
+                "the scan flip-flop is characterised at the low corners after the four cells the always-on block maps to")
+    for corner in ("tt_0p50V_25C", "tt_0p30V_25C"))
+
+
 def left_out_cell(cell: str, corner: str) -> LeftOutCell | None:
-    return next((entry for entry in LEFT_OUT_CELLS if (entry.cell, entry.corner) == (cell, corner)), None)
+    return next((entry for entry in LEFT_OUT_CELLS + UNBUILT_CELLS if (entry.cell, entry.corner) == (cell, corner)),
+                None)
 
 
 def set_aside(points: list, corner: str, log=print, cell_of=lambda point: point["cell"]) -> list:

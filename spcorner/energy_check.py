@@ -4,7 +4,8 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from .char import set_aside
+from .char import ROOT, set_aside
+from .corners import CornerError, load as load_corner
 from .deck import ENVIRONMENT
 from .kit import open_kit
 from .sim import Check, Deck, Runner
@@ -64,10 +65,13 @@ def table_energy(library_path: Path, cell: str, slew: float, loads: dict, when: 
     return edges
 
 
-def direct_deck(kit, vdd: float, slew: float, loads: dict, cell: str = "sg13g2_dfrbp_2", held=None) -> Deck:
-    unit = 1e-9
+def direct_deck(kit, vdd: float, slew: float, loads: dict, cell: str = "sg13g2_dfrbp_2", held=None,
+                scale: float = 1.0) -> Deck:
+    """The whole cell's two clock edges; slew is in ns at the corner, and every other time is in units of
+    1 ns times the corner's delay scale."""
+    unit = 1e-9 * scale
     ramp = slew * 1e-9 / 0.6
-    fast = 0.0186e-9 / 0.6
+    fast = 0.0186e-9 * scale / 0.6
     window = ramp + 5 * unit
     release, first = 2 * unit, 5 * unit
     clock_fall = first + window
@@ -106,22 +110,33 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="energy_check")
     parser.add_argument("--lib", type=Path, required=True)
     parser.add_argument("--build", type=Path, default=Path("build"))
+    parser.add_argument("--corner", default=CORNER)
     args = parser.parse_args(argv)
     if not args.lib.is_file():
         print(f"energy check: {args.lib} not found", file=sys.stderr)
         return 1
-    points = set_aside([(cell, edge) for cell in CELLS for edge in EDGES], CORNER, cell_of=lambda point: point[0])
-    if not points:
-        print(f"energy check: every cell is left out of the {CORNER} library", file=sys.stderr)
-        return 1
     kit = open_kit()
-    vdd = 1.2
+    try:
+        corner = load_corner(args.corner, ROOT / "corners.toml", kit.highest_supply)
+    except CornerError as error:
+        print(f"energy check: {error}", file=sys.stderr)
+        return 1
+    if (corner.mos_lib, corner.temp) != ("mos_tt", 25.0):
+        print(f"energy check: its deck is written for mos_tt at 25 C, not {corner.mos_lib} at {corner.temp} C",
+              file=sys.stderr)
+        return 1
+    points = set_aside([(cell, edge) for cell in CELLS for edge in EDGES], args.corner, cell_of=lambda point: point[0])
+    if not points:
+        print(f"energy check: every cell is left out of the {args.corner} library", file=sys.stderr)
+        return 1
+    vdd, scale = corner.vdd, corner.scale
+    slew = SLEW_NS * scale
     runner = Runner(kit, args.build / "checks")
     passed = failed = 0
     for cell in dict.fromkeys(cell for cell, _ in points):
         when, held = CELLS[cell]
-        table = table_energy(args.lib, cell, SLEW_NS, LOADS_PF, when)
-        deck = direct_deck(kit, vdd, SLEW_NS, LOADS_PF, cell, held)
+        table = table_energy(args.lib, cell, slew, LOADS_PF, when)
+        deck = direct_deck(kit, vdd, slew, LOADS_PF, cell, held, scale)
         result = runner.run(deck)
         if not result.measured:
             print(f"energy check: the direct run of {cell} did not switch ({result.reason})", file=sys.stderr)
@@ -132,7 +147,7 @@ def main(argv=None) -> int:
             passed, failed = passed + good, failed + (not good)
             print(f"{'pass' if good else 'FAIL'} {cell} clock edge with Q {edge}: Liberty Q plus Q_N "
                   f"{f'when {when} ' if when else ''}{table[edge] * 1000:.3f} fJ, whole cell in ngspice "
-                  f"{direct[edge] * 1000:.3f} fJ at slew {SLEW_NS} ns, loads {LOADS_PF['Q']} pF on Q and "
+                  f"{direct[edge] * 1000:.3f} fJ at slew {slew:g} ns, loads {LOADS_PF['Q']} pF on Q and "
                   f"{LOADS_PF['Q_N']} pF on Q_N")
     print(f"{passed} passed, {failed} failed")
     return 0 if failed == 0 else 1

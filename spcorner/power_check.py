@@ -17,6 +17,7 @@ from .sim import SENTINEL, Check, Deck, RunFailed, Runner
 
 CELL = "sg13g2_dfrbp_2"
 CORNER = "tt_1p20V_25C"
+# times in ns at a delay scale of 1; at a corner every one is multiplied by its scale
 PERIOD_NS = 10.0
 SLEW_NS = 0.1
 LOADS_PF = {"Q": 0.02, "Q_N": 0.05}
@@ -54,25 +55,27 @@ STIMULI = (Stimulus("D toggling", True), Stimulus("D held low", False))
 # TIMING OF THE STIMULUS
 # The clock starts rising at one period, D moves a quarter period after a clock rise (CLK high),
 # and the window starts and ends a quarter period before a clock rise, where the cell is quiet.
-def clock_start() -> float:
-    return PERIOD_NS
+def clock_start(scale: float = 1.0) -> float:
+    return PERIOD_NS * scale
 
 
-def data_start() -> float:
-    return clock_start() + PERIOD_NS / 4
+def data_start(scale: float = 1.0) -> float:
+    return clock_start(scale) + PERIOD_NS * scale / 4
 
 
-def window() -> tuple[float, float]:
-    start = clock_start() + DATA_CYCLES * PERIOD_NS - PERIOD_NS / 4
-    return start, start + DATA_PERIODS * DATA_CYCLES * PERIOD_NS
+def window(scale: float = 1.0) -> tuple[float, float]:
+    period = PERIOD_NS * scale
+    start = clock_start(scale) + DATA_CYCLES * period - period / 4
+    return start, start + DATA_PERIODS * DATA_CYCLES * period
 
 
-def q_level(stimulus: Stimulus, time_ns: float) -> int:
+def q_level(stimulus: Stimulus, time_ns: float, scale: float = 1.0) -> int:
     """Q as the stimulus sets it, away from the edges: 1 from the second clock rise of each D period."""
     if not stimulus.toggling:
         return 0
-    since = time_ns - clock_start() - PERIOD_NS
-    return int(since > 0 and since % (DATA_CYCLES * PERIOD_NS) < DATA_CYCLES * PERIOD_NS / 2)
+    period = PERIOD_NS * scale
+    since = time_ns - clock_start(scale) - period
+    return int(since > 0 and since % (DATA_CYCLES * period) < DATA_CYCLES * period / 2)
 
 
 def q_rises(stimulus: Stimulus) -> int:
@@ -80,12 +83,12 @@ def q_rises(stimulus: Stimulus) -> int:
 
 
 # COMPARISON
-def bound(spice_watts: float) -> float:
-    return max(SHARE * abs(spice_watts), FLOOR_J / (PERIOD_NS * 1e-9))
+def bound(spice_watts: float, scale: float = 1.0) -> float:
+    return max(SHARE * abs(spice_watts), FLOOR_J / (PERIOD_NS * scale * 1e-9))
 
 
-def within(sta_watts: float, spice_watts: float) -> bool:
-    return abs(sta_watts - spice_watts) <= bound(spice_watts)
+def within(sta_watts: float, spice_watts: float, scale: float = 1.0) -> bool:
+    return abs(sta_watts - spice_watts) <= bound(spice_watts, scale)
 
 
 # OPENSTA
@@ -111,20 +114,21 @@ def parse_report(text: str) -> dict:
     return power
 
 
-def sta_script(liberty: Path, stimulus: Stimulus) -> str:
+def sta_script(liberty: Path, stimulus: Stimulus, scale: float = 1.0) -> str:
     settings = {"liberty": liberty.resolve(), "netlist": (STA_DIR / "one_flop.v").resolve(),
-                "period": PERIOD_NS, "slew": SLEW_NS, "load_q": LOADS_PF["Q"], "load_qn": LOADS_PF["Q_N"],
+                "period": f"{PERIOD_NS * scale:.9g}", "slew": f"{SLEW_NS * scale:.9g}",
+                "load_q": LOADS_PF["Q"], "load_qn": LOADS_PF["Q_N"],
                 "d_activity": stimulus.activity, "d_duty": stimulus.duty}
     lines = [f"set {name} {{{value}}}" for name, value in settings.items()]
     return "\n".join(lines + [f"source {{{(STA_DIR / 'power.tcl').resolve()}}}", ""])
 
 
-def sta_power(liberty: Path, stimulus: Stimulus) -> dict:
+def sta_power(liberty: Path, stimulus: Stimulus, scale: float = 1.0) -> dict:
     if shutil.which("sta") is None:
         raise PowerCheckError("sta is not on PATH")
     with tempfile.TemporaryDirectory() as folder:
         script = Path(folder) / "power.tcl"
-        script.write_text(sta_script(liberty, stimulus))
+        script.write_text(sta_script(liberty, stimulus, scale))
         done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
                               capture_output=True, text=True, timeout=600)
     output = done.stdout + done.stderr
@@ -137,62 +141,65 @@ def sta_power(liberty: Path, stimulus: Stimulus) -> dict:
 # NGSPICE
 def spice_deck(setup, stimulus: Stimulus) -> Deck:
     vdd = setup.corner.vdd
-    ramp = setup.ramp(SLEW_NS) * 1e9
-    start, stop = window()
+    scale = setup.corner.scale
+    period = PERIOD_NS * scale
+    ramp = setup.ramp(SLEW_NS * scale) * 1e9
+    start, stop = window(scale)
     measures = [f"charge INTEG i(vvdd) FROM={start}n TO={stop}n"]
     prime, final = [], []
     for pin, positive in (("Q", True), ("Q_N", False)):
-        level = lambda time: q_level(stimulus, time) if positive else 1 - q_level(stimulus, time)
+        level = lambda time: q_level(stimulus, time, scale) if positive else 1 - q_level(stimulus, time, scale)
         name = f"{pin.lower()}_start"
         measures.append(f"{name} FIND v({pin.lower()}) AT={start}n")
         prime.append(Check(name, "high" if level(start) else "low"))
         # a high and a low stretch near the start, a high one near the end, and the end itself
-        for count, time in enumerate((start + 2.75 * PERIOD_NS, start + 4.75 * PERIOD_NS,
-                                      stop - 1.25 * PERIOD_NS, stop)):
+        for count, time in enumerate((start + 2.75 * period, start + 4.75 * period, stop - 1.25 * period, stop)):
             name = f"{pin.lower()}_at{count}"
             measures.append(f"{name} FIND v({pin.lower()}) AT={time}n")
             final.append(Check(name, "high" if level(time) else "low"))
     data = None
     if stimulus.toggling:
-        data_period = DATA_CYCLES * PERIOD_NS
-        data = {"delay": f"{number(data_start())}n", "width": f"{number(data_period / 2 - ramp)}n",
+        data_period = DATA_CYCLES * period
+        data = {"delay": f"{number(data_start(scale))}n", "width": f"{number(data_period / 2 - ramp)}n",
                 "period": f"{number(data_period)}n"}
     text = ENVIRONMENT.get_template("power_check.sp.j2").render(
-        title=f"{CELL} one-flop power, {stimulus.name}, clock period {PERIOD_NS} ns",
+        title=f"{CELL} one-flop power, {stimulus.name}, clock period {number(period)} ns",
         mos_lib=str(setup.kit.mos_lib), section=setup.corner.mos_lib, temp=number(setup.corner.temp),
         netlist=setup.netlist.strip(), vdd=number(vdd), cell=CELL,
         nodes=[port.lower() for port in setup.ports],
         loads=[{"name": f"c{pin.lower()}", "node": pin.lower(), "farads": f"{number(farads)}p"}
                for pin, farads in LOADS_PF.items()],
-        release=f"{number(RELEASE_NS)}n", release_end=f"{number(RELEASE_NS + ramp)}n", ramp=f"{number(ramp)}n",
-        clock={"delay": f"{number(clock_start())}n", "width": f"{number(PERIOD_NS / 2 - ramp)}n",
-               "period": f"{number(PERIOD_NS)}n"},
-        data=data, options=OPTIONS, step="20p", max_step="20p", stop=f"{number(stop + PERIOD_NS / 4)}n",
+        release=f"{number(RELEASE_NS * scale)}n", release_end=f"{number(RELEASE_NS * scale + ramp)}n",
+        ramp=f"{number(ramp)}n",
+        clock={"delay": f"{number(clock_start(scale))}n", "width": f"{number(period / 2 - ramp)}n",
+               "period": f"{number(period)}n"},
+        data=data, options=OPTIONS, step=f"{number(20 * scale)}p", max_step=f"{number(20 * scale)}p",
+        stop=f"{number(stop + period / 4)}n",
         measures=measures, sentinel=SENTINEL)
     names = [line.split()[0] for line in measures]
     return Deck(f"power_check/{stimulus.name.replace(' ', '_')}", text, names, vdd, prime=prime, final=final)
 
 
-def spice_power(charge: float, vdd: float, stimulus: Stimulus, leakage: float) -> dict:
+def spice_power(charge: float, vdd: float, stimulus: Stimulus, leakage: float, scale: float = 1.0) -> dict:
     """Total and internal power (W) from the VDD charge over the window.
 
     Internal is the total less C V^2 for every rising output edge and less the library's leakage.
     """
-    start, stop = window()
+    start, stop = window(scale)
     seconds = (stop - start) * 1e-9
     total = -vdd * charge / seconds
     switching = sum(LOADS_PF.values()) * 1e-12 * vdd * vdd * q_rises(stimulus) / seconds
     return {"total": total, "switching": switching, "internal": total - switching - leakage}
 
 
-def compare(stimulus: Stimulus, sta: dict, spice: dict) -> list[tuple[bool, str]]:
+def compare(stimulus: Stimulus, sta: dict, spice: dict, scale: float = 1.0) -> list[tuple[bool, str]]:
     lines = []
     for part in ("total", "internal"):
-        good = within(sta[part], spice[part])
+        good = within(sta[part], spice[part], scale)
         error = 100.0 * (sta[part] - spice[part]) / spice[part] if spice[part] else math.inf
         lines.append((good, f"{'pass' if good else 'FAIL'} {stimulus.name} {part} power: OpenSTA "
                             f"{sta[part] * 1e6:.4f} uW, ngspice {spice[part] * 1e6:.4f} uW ({error:+.2f} %, "
-                            f"bound {SHARE * 100:g} % or {FLOOR_J / (PERIOD_NS * 1e-9) * 1e6:g} uW)"))
+                            f"bound {SHARE * 100:g} % or {FLOOR_J / (PERIOD_NS * scale * 1e-9) * 1e6:.4g} uW)"))
     return lines
 
 
@@ -200,6 +207,7 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="power_check")
     parser.add_argument("--lib", type=Path, required=True)
     parser.add_argument("--build", type=Path, default=Path("build"))
+    parser.add_argument("--corner", default=CORNER)
     args = parser.parse_args(argv)
 
     passed = failed = 0
@@ -208,14 +216,15 @@ def main(argv=None) -> int:
         try:
             if not args.lib.is_file():
                 raise PowerCheckError(f"{args.lib} not found")
-            sta = sta_power(args.lib, stimulus)
-            setup = setup or make_setup(CELL, CORNER)
+            setup = setup or make_setup(CELL, args.corner)
+            scale = setup.corner.scale
+            sta = sta_power(args.lib, stimulus, scale)
             deck = spice_deck(setup, stimulus)
             result = Runner(setup.kit, args.build / "checks").run(deck)
             if not result.measured:
                 raise PowerCheckError(f"the ngspice run {deck.name} did not switch as the stimulus asks ({result.reason})")
-            spice = spice_power(result.values["charge"], setup.corner.vdd, stimulus, sta["leakage"])
-            lines = compare(stimulus, sta, spice)
+            spice = spice_power(result.values["charge"], setup.corner.vdd, stimulus, sta["leakage"], scale)
+            lines = compare(stimulus, sta, spice, scale)
         except (PowerCheckError, RunFailed, CharError, KitError, CornerError, OSError,
                 subprocess.TimeoutExpired) as error:
             lines = [(False, f"FAIL {stimulus.name} {part} power: {error}") for part in ("total", "internal")]

@@ -1,7 +1,7 @@
 import re
 import sys
 
-from spcorner.char import (LEFT_OUT, LEFT_OUT_CELLS, ROOT, cell_groups, left_out_cell, make_setup, read_cell,
+from spcorner.char import (LEFT_OUT, LEFT_OUT_CELLS, ROOT, UNBUILT_CELLS, cell_groups, left_out_cell, make_setup, read_cell,
                            set_aside)
 
 sys.path.insert(0, str(ROOT / "tools"))
@@ -63,9 +63,21 @@ def test_every_cell_left_out_stands_on_the_pending_list_with_its_measured_error(
         assert f"stays in lib/{entry.corner} as the prior" in rows[entry.key]
 
 
-def test_every_cell_row_of_the_pending_list_is_a_cell_left_out():
+def test_every_cell_row_of_the_pending_list_is_a_cell_left_out_or_not_built():
     listed = {CELL_ROW.match(key).groups() for key in pending() if CELL_ROW.match(key)}
-    assert listed == {(entry.cell, entry.corner) for entry in LEFT_OUT_CELLS}
+    assert listed == {(entry.cell, entry.corner) for entry in LEFT_OUT_CELLS + UNBUILT_CELLS}
+
+
+def test_every_cell_not_built_at_a_corner_stands_on_the_pending_list_and_has_no_fragment_there():
+    rows = pending()
+    for entry in UNBUILT_CELLS:
+        assert entry.key == f"spcorner:liberty:{entry.cell}/{entry.corner}/present"
+        assert rows[entry.key].startswith(entry.reason)
+        assert not (ROOT / "lib" / entry.corner / f"{entry.cell}.lib").is_file()
+    lines = []
+    assert set_aside([{"cell": "sg13g2_sdfbbp_1"}], "tt_0p30V_25C", lines.append) == []
+    assert lines == ["left out: 1 point of sg13g2_sdfbbp_1, not characterised at tt_0p30V_25C yet "
+                     "(signoff/pending: spcorner:liberty:sg13g2_sdfbbp_1/tt_0p30V_25C/present)"]
 
 
 def test_a_cell_left_out_keeps_its_committed_fragment():
@@ -89,4 +101,4 @@ def test_points_of_a_cell_left_out_are_set_aside_with_one_line(monkeypatch):
     assert set_aside(points, "tt_1p20V_25C", lines.append) == [{"cell": "sg13g2_dfrbp_2"}]
     assert lines == ["left out: 2 points of sg13g2_sdfbbp_1, not in the library "
                      "(signoff/pending: spcorner:liberty:sg13g2_sdfbbp_1/tt_1p20V_25C/present)"]
-    assert set_aside(points, "tt_0p30V_25C", lines.append) == points and len(lines) == 1
+    assert set_aside(points, "tt_0p30V_25C", lines.append) == [{"cell": "sg13g2_dfrbp_2"}] and len(lines) == 2

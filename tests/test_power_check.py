@@ -124,3 +124,17 @@ def test_deck_measures_the_cell_supply_alone(stimulus):
     assert "charge INTEG i(vvdd) FROM=47.5n TO=287.5n" in deck.text
     assert ("vd d 0 pulse(" in deck.text) == stimulus.toggling
     assert len(deck.prime) == 2 and len(deck.final) == 8
+
+
+def test_every_time_of_the_stimulus_scales_with_the_corner(tmp_path):
+    from spcorner.char import make_setup
+    from spcorner.power_check import PERIOD_NS, sta_script, window
+
+    slow = make_setup("sg13g2_dfrbp_2", "tt_0p30V_25C")
+    scale = slow.corner.scale
+    text = spice_deck(slow, STIMULI[0]).text
+    assert f"clock period {PERIOD_NS * scale:g} ns" in text
+    assert window(scale) == pytest.approx(tuple(time * scale for time in window()))
+    assert f"set period {{{PERIOD_NS * scale:.9g}}}" in sta_script(tmp_path / "x.lib", STIMULI[0], scale)
+    # the floor is 1 fJ a clock period, so it falls with the period in watts
+    assert bound(0.0, scale) == pytest.approx(bound(0.0) / scale)
