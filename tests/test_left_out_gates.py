@@ -103,7 +103,8 @@ def test_check_gate_whose_points_are_all_left_out_fails(tmp_path, library, check
     assert f"every point of {points} is on a cell left out of the {CORNER} library" in captured.err
 
 
-def test_check_gate_runs_the_cell_at_a_corner_it_is_not_left_out_at(tmp_path, library, checks, capsys):
+def test_check_gate_runs_the_cell_at_a_corner_it_is_not_left_out_at(tmp_path, library, checks, capsys, monkeypatch):
+    monkeypatch.setattr(char, "UNBUILT_CELLS", ())
     points = point_file(tmp_path, CHECK, ["sg13g2_sdfbbp_1"])
     assert offgrid.main(["--corner", "tt_0p30V_25C", "--lib", str(library), "--points", str(points)]) == 0
     assert checks == ["sg13g2_sdfbbp_1"] and "left out" not in capsys.readouterr().out
@@ -173,7 +174,7 @@ def test_gate_whose_points_are_all_left_out_fails(tmp_path, library, planned, ca
 def whole_cell(monkeypatch):
     built = []
 
-    def direct_deck(kit, vdd, slew, loads, cell, held):
+    def direct_deck(kit, vdd, slew, loads, cell, held, scale):
         built.append(cell)
         return types.SimpleNamespace(info={"window": 1e-9})
 
@@ -181,7 +182,7 @@ def whole_cell(monkeypatch):
         def run(self, deck):
             return types.SimpleNamespace(measured=True, values={})
 
-    monkeypatch.setattr(energy_check, "open_kit", lambda: None)
+    monkeypatch.setattr(energy_check, "open_kit", lambda: types.SimpleNamespace(highest_supply=None))
     monkeypatch.setattr(energy_check, "direct_deck", direct_deck)
     monkeypatch.setattr(energy_check, "Runner", Runner)
     monkeypatch.setattr(energy_check, "table_energy", lambda *args: {"rise": 0.05, "fall": 0.04})
