@@ -17,7 +17,7 @@ INSTALLED = $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 .PHONY: all merge char frag sample test check check-cells signoff faults pending bench install promote clean \
 	check-energy check-offgrid check-offgrid-delay check-offgrid-energy check-power index-study other-output-load \
 	clock-fall-study reset-history check-index-study step-study mep check-mep kit-histograms corners-report \
-	check-corners-report check-map gates
+	check-corners-report check-map gates low-supply-report
 
 all: merge
 
@@ -129,11 +129,19 @@ mep: $(INSTALLED)
 	$(SPCORNER) mep -j $(JOBS) --build $(BUILD)
 	$(PYTHON) tools/corner_report.py --corners corners.toml --out reports/corners.md
 
+# RUNS names the characterisation logs (make char output) whose decks and CPU seconds the report gives
+low-supply-report: $(INSTALLED)
+	$(PYTHON) tools/low_supply.py --runs $(RUNS) --signoff build/signoff/spcorner/report.json --out reports/low_supply.md
+
 corners-report: $(INSTALLED)
 	$(PYTHON) tools/corner_report.py --corners corners.toml --out reports/corners.md
 
 # The committed corner report must equal one regenerated from corners.toml
-check-corners-report: $(INSTALLED)
+check-# RUNS names the characterisation logs (make char output) whose decks and CPU seconds the report gives
+low-supply-report: $(INSTALLED)
+	$(PYTHON) tools/low_supply.py --runs $(RUNS) --signoff build/signoff/spcorner/report.json --out reports/low_supply.md
+
+corners-report: $(INSTALLED)
 	mkdir -p $(BUILD)
 	$(PYTHON) tools/corner_report.py --corners corners.toml --out $(BUILD)/corners.md
 	diff reports/corners.md $(BUILD)/corners.md
