@@ -17,7 +17,7 @@ INSTALLED = $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 .PHONY: all merge char frag sample test check check-cells signoff faults pending bench install promote clean \
 	check-energy check-offgrid check-offgrid-delay check-offgrid-energy check-power index-study other-output-load \
 	clock-fall-study reset-history check-index-study step-study mep check-mep kit-histograms corners-report \
-	check-corners-report check-map gates low-supply-report
+	check-corners-report check-map gates low-supply-report check-energy-sign
 
 all: merge
 
@@ -73,8 +73,13 @@ check-cells: $(INSTALLED)
 # The own gates at one corner (CORNER), and at every corner with fragments
 gates: $(INSTALLED)
 	for corner in $(GATE_CORNERS); do \
-		$(MAKE) check-offgrid-delay check-offgrid-energy check-power check-energy check-offgrid CORNER=$$corner || exit 1; \
+		$(MAKE) check-energy-sign check-offgrid-delay check-offgrid-energy check-power check-energy check-offgrid \
+			CORNER=$$corner || exit 1; \
 	done
+
+# The sign of the written energy: a whole cycle less leakage is not below minus 1 % of the cell's largest
+check-energy-sign: $(INSTALLED)
+	$(PYTHON) -m spcorner.energy_sign --lib $(CORNER_LIB)
 
 check-energy: $(INSTALLED)
 	$(PYTHON) -m spcorner.energy_check --corner $(CORNER) --lib $(CORNER_LIB) --build $(BUILD)
