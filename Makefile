@@ -142,11 +142,7 @@ corners-report: $(INSTALLED)
 	$(PYTHON) tools/corner_report.py --corners corners.toml --out reports/corners.md
 
 # The committed corner report must equal one regenerated from corners.toml
-check-# RUNS names the characterisation logs (make char output) whose decks and CPU seconds the report gives
-low-supply-report: $(INSTALLED)
-	$(PYTHON) tools/low_supply.py --runs $(RUNS) --signoff build/signoff/spcorner/report.json --out reports/low_supply.md
-
-corners-report: $(INSTALLED)
+check-corners-report: $(INSTALLED)
 	mkdir -p $(BUILD)
 	$(PYTHON) tools/corner_report.py --corners corners.toml --out $(BUILD)/corners.md
 	diff reports/corners.md $(BUILD)/corners.md
