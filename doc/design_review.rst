@@ -1285,3 +1285,48 @@ built, by running decks both ways.
      - low
      - Not adopted: only failures are filed, and each is filed from a run of its deck alone.
      - ``tests/test_sim.py::test_batch_with_a_failing_run_runs_each_deck_alone``
+
+The four cells at the low supplies
+----------------------------------
+
+Rows L1 to L3 are the repairs that the issue of the low supplies asks for from a run of
+``sg13g2_dfrbp_2`` at tt_0p30V_25C with the search before its rebuild; each is built before the four
+cells are characterised there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - ``sta/offgrid.tcl`` timed a fixed 100 ns clock with a 10 ns high or low time, so at 0.30 V, where
+       the pulse widths are hundreds of ns, OpenSTA reported the high pulse where the gate asked for the
+       low one.
+     - high
+     - The script's period is 100 ns times the corner's delay scale, and the waveform keeps its shares;
+       the power check scales its clock, slews, release and step the same way.
+     - ``tests/test_offgrid.py::test_opensta_times_a_pulse_on_a_clock_scaled_with_the_corner`` (fails
+       on the fixed clock), ``tests/test_power_check.py::test_every_time_of_the_stimulus_scales_with_the_corner``
+   * - L2
+     - Three entries of that run equal the end of their first bracket (the CLK high pulse at the 246 ns
+       slew is 486.687 ns, its prior 442.443 ns plus 10 %), a value that nothing above was run to
+       confirm.
+     - medium
+     - A value with no separation run above it, where the first bracket is not a committed one, is run
+       once just beyond it; a fail there stops the entry as not monotonic. A committed bracket's top is
+       not run again, because the committed value was searched from a wide bracket when it was made;
+       the tt 1.2 V tables whose first search predates this check were not run again.
+     - ``tests/test_constraints.py::test_a_value_on_the_top_of_its_bracket_is_checked_just_beyond_it``,
+       ``test_a_fail_just_beyond_the_top_of_the_bracket_stops_the_entry``,
+       ``test_a_committed_value_on_the_top_of_its_narrow_bracket_is_not_run_again``
+   * - L3
+     - At 0.30 V the subtracted leakage is a large share of the internal energy, and passive energies go
+       below zero; a wrong sign of a whole table would pass unseen.
+     - medium
+     - Values are written as measured; ``make check-energy-sign`` fails a whole cycle below minus 1 %
+       of the cell's largest whole-cell energy, in the gates of every corner (method note, Energy at
+       the low supplies).
+     - ``tests/test_energy_sign.py``
