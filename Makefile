@@ -73,7 +73,7 @@ check-cells: $(INSTALLED)
 # The own gates at one corner (CORNER), and at every corner with fragments
 gates: $(INSTALLED)
 	for corner in $(GATE_CORNERS); do \
-		$(MAKE) check-energy-sign check-offgrid-delay check-offgrid-energy check-power check-energy check-offgrid \
+		$(MAKE) check-map check-energy-sign check-offgrid-delay check-offgrid-energy check-power check-energy check-offgrid \
 			CORNER=$$corner || exit 1; \
 	done
 
@@ -125,9 +125,10 @@ check-offgrid-energy: $(INSTALLED)
 	$(PYTHON) -m spcorner.offgrid_energy --corner $(CORNER) --lib $(CORNER_LIB) \
 		--points tests/cases/energy/offgrid.toml --build $(BUILD) -j $(JOBS)
 
-# Yosys maps designs/map_check.v with our sequential cells and the kit's logic, and OpenSTA times it
+# Yosys maps designs/map_check.v with our sequential cells and the kit's logic, and OpenSTA times it; at a
+# corner below the kit's, designs/map_check_seq.v (no logic) with our library alone
 check-map: $(INSTALLED)
-	$(PYTHON) -m spcorner.map_check --lib $(BUILD)/lib/spcorner_sg13g2_tt_1p20V_25C.lib --build $(BUILD)
+	$(PYTHON) -m spcorner.map_check --corner $(CORNER) --lib $(CORNER_LIB) --build $(BUILD)
 
 # The minimal-energy-point sweep; it rewrites corners.toml and reports/mep.*, then the corner report
 mep: $(INSTALLED)
@@ -150,7 +151,7 @@ check-corners-report: $(INSTALLED)
 check-mep: $(INSTALLED)
 	$(SPCORNER) mep-check -j $(JOBS) --build $(BUILD)
 
-check: install test check-cells check-corners-report sample merge check-map gates check-mep pending
+check: install test check-cells check-corners-report sample merge gates check-mep pending
 	$(MAKE) signoff
 	$(MAKE) kit-histograms
 	$(MAKE) faults

@@ -15,6 +15,11 @@ DESIGN = ROOT / "designs" / "map_check.v"
 YOSYS_SCRIPT = ROOT / "designs" / "map_check.ys.tcl"
 STA_SCRIPT = ROOT / "designs" / "map_check.sta.tcl"
 CORNER, KIT_CORNER = "tt_1p20V_25C", "typ_1p20V_25C"
+# At a corner where the kit gives no Liberty of its logic, a design with no logic maps with ours alone
+SEQUENTIAL_DESIGN = ROOT / "designs" / "map_check_seq.v"
+SEQUENTIAL_YOSYS = ROOT / "designs" / "map_check_seq.ys.tcl"
+SEQUENTIAL_STA = ROOT / "designs" / "map_check_seq.sta.tcl"
+SEQUENTIAL_CELLS = ("sg13g2_dfrbp_2", "sg13g2_dlhrq_1", "sg13g2_dllrq_1", "sg13g2_slgcp_1")
 
 CELL_RE = re.compile(r'^[ \t]*cell\s*\(\s*"?([\w$]+)"?\s*\)\s*\{', re.M)
 STEP_RE = re.compile(r"^(\d+)\. (.*)$")
@@ -190,7 +195,10 @@ def main(argv=None) -> int:
                                                  "kit's logic in Yosys, then time it in OpenSTA.")
     parser.add_argument("--lib", type=Path, required=True, help="our merged library")
     parser.add_argument("--build", type=Path, default=Path("build"))
+    parser.add_argument("--corner", default=CORNER)
     arguments = parser.parse_args(argv)
+    if arguments.corner != CORNER:
+        return sequential(arguments)
     start = time.monotonic()
     passed, failed = [], []
 
@@ -279,6 +287,74 @@ def main(argv=None) -> int:
         return 1
 
     print(f"map_check: {len(passed)} passed, {len(failed)} failed in {time.monotonic() - start:.1f} s")
+    return 1 if failed else 0
+
+
+def sequential(arguments) -> int:
+    """designs/map_check_seq.v, mapped and timed with our library alone at a corner below the kit's."""
+    from .corners import CornerError, load as load_corner
+
+    start = time.monotonic()
+    passed, failed = [], []
+
+    def verdict(ok: bool, line: str):
+        (passed if ok else failed).append(line)
+        print(f"map_check: {'pass' if ok else 'FAIL'}: {line}")
+
+    corner_name = arguments.corner
+    try:
+        for tool in ("yosys", "sta"):
+            if shutil.which(tool) is None:
+                raise MapCheckError(f"{tool} is not on PATH")
+        corner = load_corner(corner_name, ROOT / "corners.toml", open_kit().highest_supply)
+        library = arguments.lib.resolve()
+        if not library.is_file():
+            raise MapCheckError(f"{arguments.lib} does not exist (make merge)")
+        kept = set_aside(list(SEQUENTIAL_CELLS), corner_name, lambda line: print(f"map_check: {line}"),
+                         cell_of=lambda cell: cell)
+        expected = {cell: EXPECTED[cell] for cell in kept}
+        if len(expected) != len(SEQUENTIAL_CELLS):
+            raise MapCheckError(f"{SEQUENTIAL_DESIGN.name} needs every one of {', '.join(SEQUENTIAL_CELLS)} in the "
+                                f"{corner_name} library")
+        folder = (arguments.build / "map" / corner_name).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        mapped = folder / "map_check_seq.v"
+        environment = dict(os.environ, SPCORNER_LIB=str(library), DESIGN=str(SEQUENTIAL_DESIGN), MAPPED=str(mapped),
+                           SPCORNER_SCALE=f"{corner.scale:.9g}")
+
+        log = run(["yosys", "-c", str(SEQUENTIAL_YOSYS)], folder / "yosys.log", environment)
+        problems = yosys_library_warnings(log)
+        verdict(not problems, f"Yosys reads the {corner_name} library (read_liberty, dfflibmap, stat) with no warning"
+                + "".join(f"\n    {line}" for line in problems))
+        placed = instances(mapped.read_text())
+        counts = {}
+        for cell in placed.values():
+            counts[cell] = counts.get(cell, 0) + 1
+        missing = [cell for cell in expected if cell not in counts]
+        others = sorted(cell for cell in counts if cell not in expected)
+        verdict(not missing and not others, f"{SEQUENTIAL_DESIGN.relative_to(ROOT)} mapped to "
+                + ", ".join(f"{counts[cell]} {cell}" for cell in sorted(counts))
+                + (f"; none of {', '.join(missing)}" if missing else "")
+                + (f"; cells not ours: {', '.join(others)}" if others else ""))
+
+        report = run(["sta", "-no_init", "-no_splash", "-exit", str(SEQUENTIAL_STA)], folder / "sta.log", environment)
+        problems = [line.strip() for line in report.splitlines() if STA_PROBLEM_RE.match(line)]
+        verdict(not problems, f"OpenSTA reads the {corner_name} library and the mapped netlist with no warning or error"
+                + "".join(f"\n    {line}" for line in problems))
+        seen = check_types(report, placed)
+        for cell, wanted in expected.items():
+            lacking = [kind for kind in wanted if kind not in seen.get(cell, set())]
+            verdict(not lacking, f"{cell} timed on a clock of {10.0 * corner.scale:g} ns with "
+                    + ", ".join(sorted(seen.get(cell, set())) or ["no check"])
+                    + (f"; no {', '.join(lacking)}" if lacking else ""))
+        pins = list(dict.fromkeys(pulse_width_pins(report)))
+        verdict(bool(pins), f"minimum pulse width checked at {len(pins)} pins")
+        counted, loads = fanout(report, "rst_n")
+        verdict(counted == loads, f"OpenSTA counts {counted} fanout on rst_n, which has {loads} load pins")
+    except (MapCheckError, KitError, CornerError, OSError) as error:
+        print(f"map_check: {error}", file=sys.stderr)
+        return 1
+    print(f"map_check: {corner_name}: {len(passed)} passed, {len(failed)} failed in {time.monotonic() - start:.1f} s")
     return 1 if failed else 0
 
 

@@ -208,3 +208,30 @@ def test_design_whose_every_cell_is_left_out_fails(tmp_path, monkeypatch, capsys
     assert captured.out.count("map_check: left out: 1 point of ") == len(map_check.EXPECTED)
     assert "every cell of the design is left out of the tt_1p20V_25C library" in captured.err
     assert not (tmp_path / "map").exists()
+
+
+# A CORNER BELOW THE KIT'S: THE DESIGN WITH NO LOGIC, OUR LIBRARY ALONE
+
+def test_the_design_without_logic_maps_and_times_with_our_library_alone(tmp_path, capsys):
+    # the committed tt 1.2 V fragments stand in for a low corner's library; the clock scales with its k
+    library = merge_corner("tt_1p20V_25C", tmp_path)
+    assert map_check.main(["--corner", "tt_0p30V_25C", "--lib", str(library), "--build", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "mapped to 2 sg13g2_dfrbp_2, 1 sg13g2_dlhrq_1, 1 sg13g2_dllrq_1, 1 sg13g2_slgcp_1" in out
+    assert "sg13g2_slgcp_1 timed on a clock of 25490 ns with clock gating hold, clock gating setup" in out
+    assert "tt_0p30V_25C: 9 passed, 0 failed" in out
+
+
+def test_a_library_without_a_cell_of_the_design_fails_to_map(tmp_path, capsys):
+    library = merge_corner("tt_1p20V_25C", tmp_path)
+    text, _ = map_check.without_cells(library.read_text(), ["sg13g2_dllrq_1"], library)
+    cut = tmp_path / "cut.lib"
+    cut.write_text(text)
+    assert map_check.main(["--corner", "tt_0p30V_25C", "--lib", str(cut), "--build", str(tmp_path)]) == 1
+    assert "FAIL" in capsys.readouterr().out + ""
+
+
+def test_a_missing_low_corner_library_is_named(tmp_path, capsys):
+    missing = tmp_path / "none.lib"
+    assert map_check.main(["--corner", "tt_0p50V_25C", "--lib", str(missing), "--build", str(tmp_path)]) == 1
+    assert f"{missing} does not exist" in capsys.readouterr().err
