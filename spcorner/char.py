@@ -42,10 +42,11 @@ class LeftOut:
     timing_type: str
     key: str
     reason: str
+    corner: str | None = None       # the one corner it misses at, or None for every corner
 
-    def matches(self, cell: str, arc: dict) -> bool:
+    def matches(self, cell: str, arc: dict, corner: str | None = None) -> bool:
         return (cell, arc.get("pin"), arc.get("related_pin"), arc.get("timing_type")) == \
-            (self.cell, self.pin, self.related_pin, self.timing_type)
+            (self.cell, self.pin, self.related_pin, self.timing_type) and self.corner in (None, corner)
 
     def comment(self) -> str:
         return (f"Left out: {self.timing_type} of {self.pin} against {self.related_pin}, because {self.reason}")
@@ -114,13 +115,13 @@ def set_aside(points: list, corner: str, log=print, cell_of=lambda point: point[
     return kept
 
 
-def left_out(cell: dict) -> list[LeftOut]:
-    return [entry for entry in LEFT_OUT for arc in cell.get("arc", []) if entry.matches(cell.get("name"), arc)]
+def left_out(cell: dict, corner: str | None = None) -> list[LeftOut]:
+    return [entry for entry in LEFT_OUT for arc in cell.get("arc", []) if entry.matches(cell.get("name"), arc, corner)]
 
 
-def without_left_out(cell: dict) -> dict:
-    entries = left_out(cell)
-    arcs = [arc for arc in cell.get("arc", []) if not any(entry.matches(cell["name"], arc) for entry in entries)]
+def without_left_out(cell: dict, corner: str | None = None) -> dict:
+    entries = left_out(cell, corner)
+    arcs = [arc for arc in cell.get("arc", []) if not any(entry.matches(cell["name"], arc, corner) for entry in entries)]
     return dict(cell, arc=arcs) if entries else cell
 
 
@@ -223,7 +224,7 @@ def make_setup(cell_name: str, corner_name: str, root: Path = ROOT, kit=None, wi
     corner = load_corner(corner_name, root / "corners.toml", kit.highest_supply)
     cell = read_cell(cell_name, root / "cells")
     if not with_left_out:
-        cell = without_left_out(cell)
+        cell = without_left_out(cell, corner_name)
     slews, loads = check_grid_for(kit, corner)
     delay_slews, delay_loads = grid_for(kit, corner)
     committed = root / "lib" / corner_name / f"{cell_name}.lib"
@@ -383,7 +384,7 @@ def write_cell(cell_name: str, corner_name: str, build: Path, root: Path = ROOT)
             groups.append(json.loads(path.read_text()))
         except json.JSONDecodeError as error:
             raise CharError(f"{path}: {error}") from None
-    excluded = left_out(cell)
+    excluded = left_out(cell, corner_name)
     comments = [GENERATOR, f"Cell {cell_name} at {corner_name}: tt models of cornerMOSlv.lib, kit netlist sg13g2_stdcell.spice.",
                 *CONVENTIONS, *CRITERIA[cell["kind"]], *constraints.notes(setup.cell),
                 *(entry.comment() for entry in excluded)]

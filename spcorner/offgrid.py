@@ -135,11 +135,20 @@ def check_group(setup, point: dict) -> tuple[CheckGroup, int]:
             if (arc["pin"], arc.get("related_pin", arc["pin"]), arc["timing_type"], table.table) == \
                     (point["pin"], point["related_pin"], point["timing_type"], point["table"]):
                 return group, number
-    for entry in left_out(read_cell(setup.name)):
+    for entry in left_out(read_cell(setup.name), setup.corner.name):
         if (entry.pin, entry.related_pin, entry.timing_type) == (point["pin"], point["related_pin"], point["timing_type"]):
             raise GateError(f"{label(point)} is left out of the library while {entry.key} stands in signoff/pending, "
                             "so the point cannot be judged")
     raise GateError(f"{label(point)} is not a check the description lists")
+
+
+def arc_left_out(point: dict, corner: str, log=print) -> bool:
+    """Whether the point's arc is left out of the corner's library, with a line naming its row."""
+    for entry in left_out(read_cell(point["cell"]), corner):
+        if (entry.pin, entry.related_pin, entry.timing_type) == (point["pin"], point["related_pin"], point["timing_type"]):
+            log(f"left out: {label(point)}, not in the {corner} library (signoff/pending: {entry.key})")
+            return True
+    return False
 
 
 def measure(point: dict, corner: str, library: Path, runner: Runner) -> tuple[float, float]:
@@ -166,7 +175,7 @@ def main(argv=None) -> int:
     try:
         if not args.lib.is_file():
             raise GateError(f"{args.lib} not found")
-        points = set_aside(read_points(args.points), args.corner)
+        points = [point for point in set_aside(read_points(args.points), args.corner) if not arc_left_out(point, args.corner)]
         if not points:
             raise GateError(f"every point of {args.points} is on a cell left out of the {args.corner} library")
         runner = Runner(make_setup(points[0]["cell"], args.corner).kit, args.build / "checks", 1)

@@ -102,3 +102,28 @@ def test_points_of_a_cell_left_out_are_set_aside_with_one_line(monkeypatch):
     assert lines == ["left out: 2 points of sg13g2_sdfbbp_1, not in the library "
                      "(signoff/pending: spcorner:liberty:sg13g2_sdfbbp_1/tt_1p20V_25C/present)"]
     assert set_aside(points, "tt_0p30V_25C", lines.append) == [{"cell": "sg13g2_dfrbp_2"}] and len(lines) == 2
+
+
+def test_an_arc_left_out_at_one_corner_stays_at_the_others(monkeypatch):
+    from spcorner import char
+    entry = char.LeftOut("sg13g2_dlhrq_1", "D", "GATE", "hold_falling", "arcs:sg13g2_dlhrq_1/tt_0p30V_25C/hold/GATE-D",
+                         "misses", corner="tt_0p30V_25C")
+    monkeypatch.setattr(char, "LEFT_OUT", (entry,))
+    slow = [group.name for group in cell_groups(make_setup("sg13g2_dlhrq_1", "tt_0p30V_25C"))]
+    middle = [group.name for group in cell_groups(make_setup("sg13g2_dlhrq_1", "tt_0p50V_25C"))]
+    assert "hold_D" not in slow and "hold_D" in middle
+    assert char.left_out(read_cell("sg13g2_dlhrq_1"), "tt_0p50V_25C") == []
+
+
+def test_the_check_gate_sets_a_point_of_an_arc_left_out_at_its_corner_aside(monkeypatch):
+    from spcorner import char, offgrid
+    entry = char.LeftOut("sg13g2_dlhrq_1", "D", "GATE", "hold_falling", "arcs:sg13g2_dlhrq_1/tt_0p30V_25C/hold/GATE-D",
+                         "misses", corner="tt_0p30V_25C")
+    monkeypatch.setattr(char, "LEFT_OUT", (entry,))
+    point = {"cell": "sg13g2_dlhrq_1", "pin": "D", "related_pin": "GATE", "timing_type": "hold_falling",
+             "table": "fall_constraint", "constrained_slew": 0.13, "related_slew": 0.9}
+    lines = []
+    assert offgrid.arc_left_out(point, "tt_0p30V_25C", lines.append)
+    assert lines == ["left out: sg13g2_dlhrq_1 hold_falling fall_constraint of D against GATE, not in the tt_0p30V_25C "
+                     "library (signoff/pending: arcs:sg13g2_dlhrq_1/tt_0p30V_25C/hold/GATE-D)"]
+    assert not offgrid.arc_left_out(point, "tt_0p50V_25C", lines.append) and len(lines) == 1
