@@ -1285,6 +1285,14 @@ built, by running decks both ways.
      - low
      - Not adopted: only failures are filed, and each is filed from a run of its deck alone.
      - ``tests/test_sim.py::test_batch_with_a_failing_run_runs_each_deck_alone``
+   * - B10
+     - Found while the CI time was cut: the delay gate's direct decks of a flip-flop or the clock gate
+       held a second instance, which serves only the energy split, at half of each deck's cost. A deck
+       of one instance shares no time steps with a second, so its values differ from the
+       characterisation's deck: by up to 0.1 % on delays and 0.4 % on slews at the grid points run.
+     - low
+     - The gate's decks hold the first instance alone; its bound (5 % or 2 ps) is unchanged.
+     - ``tests/test_offgrid_delay.py::test_a_delay_deck_of_one_instance_gives_the_values_of_the_deck_of_two``
 
 The four cells at the low supplies
 ----------------------------------

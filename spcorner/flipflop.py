@@ -120,6 +120,8 @@ class EdgeGroup(Group):
             for edge in ("rise", "fall"):
                 metrics[f"delay_{pin}_{edge}"] = values[f"delay_{pin}_{edge}".lower()] * 1e9
                 metrics[f"slew_{pin}_{edge}"] = values[f"slew_{pin}_{edge}".lower()] * 1e9 * self.setup.slew_scale()
+        if self.delay_only:
+            return metrics
         whole, alone = self.instances(deck.info["load"])
         window = deck.info["window"]
         true = next(pin for pin, positive in self.model.outputs.items() if positive)
@@ -149,7 +151,7 @@ class EdgeGroup(Group):
                 timing.append({"pin": pin, "related_pin": self.model.clock, "timing_type": "rising_edge",
                                "timing_sense": arc.get("timing_sense"), "when": when,
                                "index_1": setup.slews, "index_2": setup.loads, "tables": tables})
-        return {"timing": timing, "internal_power": self.power_entries(grid, chosen)}
+        return {"timing": timing, "internal_power": [] if self.delay_only else self.power_entries(grid, chosen)}
 
     def power_tables(self) -> list[PowerTable]:
         # both outputs' energy of one edge follows the state chosen for the true output's delay, so the
@@ -223,6 +225,8 @@ class AsyncGroup(Group):
         for out in self.model.outputs:
             metrics[f"delay_{out}"] = values[f"delay_{out}".lower()] * 1e9
             metrics[f"slew_{out}"] = values[f"slew_{out}".lower()] * 1e9 * self.setup.slew_scale()
+        if self.delay_only:
+            return metrics
         whole, alone = self.instances(deck.info["load"])
         window, after = deck.info["window"], deck.info["after"]
         true = next(pin for pin, positive in self.model.outputs.items() if positive)
@@ -251,7 +255,7 @@ class AsyncGroup(Group):
             timing.append({"pin": out, "related_pin": self.pin, "timing_type": timing_type,
                            "timing_sense": arc.get("timing_sense"), "when": None,
                            "index_1": setup.slews, "index_2": setup.loads, "tables": tables})
-        return {"timing": timing, "internal_power": self.power_entries(grid, chosen)}
+        return {"timing": timing, "internal_power": [] if self.delay_only else self.power_entries(grid, chosen)}
 
     def power_tables(self) -> list[PowerTable]:
         # energy follows the state chosen for the true output's delay, so the split adds up

@@ -57,6 +57,9 @@ def point_name(point) -> str:
 
 class Group:
     select: tuple = ()
+    # A copy that measures delays and slews only holds X1 alone: X2 serves the energy split, and the
+    # delay gate's direct runs, which read no energy, run without it.
+    delay_only: bool = False
 
     def __init__(self, setup: Testbench, model: FlipFlop):
         self.setup = setup
@@ -73,7 +76,13 @@ class Group:
         true = [pin for pin, positive in self.model.outputs.items() if positive]
         first = {pin: load * 1e-12 for pin in self.model.outputs}
         second = {pin: (load * 1e-12 if pin in true else smallest) for pin in self.model.outputs}
+        if self.delay_only:
+            return [Instance("X1", "vdd1", first)]
         return [Instance("X1", "vdd1", first), Instance("X2", "vdd2", second)]
+
+    @property
+    def names(self) -> tuple:
+        return ("X1",) if self.delay_only else ("X1", "X2")
 
     def point_values(self, point) -> tuple[float, float]:
         """Slew and load of a grid point (i, j) or of an At point."""
@@ -103,17 +112,19 @@ class Group:
     def node(self, pin: str, instance: str = "X1") -> str:
         return f"{pin.lower()}_{instance.lower()}"
 
-    def level_checks(self, measures: Measures, name: str, q: int, at: float, instances=("X1", "X2")) -> list[Check]:
+    def level_checks(self, measures: Measures, name: str, q: int, at: float, instances=None) -> list[Check]:
         checks = []
-        for instance in instances:
+        for instance in instances or self.names:
             for pin, level in self.model.output_levels(q).items():
                 measure = measures.find(f"{name}_{pin}_{instance}".lower(), self.node(pin, instance), at)
                 checks.append(Check(measure, "high" if level else "low"))
         return checks
 
-    def energy_measures(self, measures: Measures, tag: str, start: float, stop: float, instances=("X1", "X2")):
+    def energy_measures(self, measures: Measures, tag: str, start: float, stop: float, instances=None):
+        if self.delay_only:
+            return
         quiet = 0.5 * self.setup.unit
-        for instance in instances:
+        for instance in instances or self.names:
             supply = f"vvdd{instance[1:]}"
             measures.integral(f"q{tag}_{instance}".lower(), supply, start, stop)
             measures.average(f"ib{tag}_{instance}".lower(), supply, start - quiet, start)

@@ -217,6 +217,8 @@ class OutputGroup(Group):
         for tag, edge in (("1", "rise"), ("2", "fall")):
             metrics[f"delay_{edge}"] = values[f"delay_{edge}"] * 1e9
             metrics[f"slew_{edge}"] = values[f"slew_{edge}"] * 1e9 * self.setup.slew_scale()
+            if self.delay_only:
+                continue
             charged = load if edge == "rise" else 0.0
             metrics[f"energy_{edge}"] = PICO * internal_energy(
                 self.setup.corner.vdd, values[f"q{tag}_x1"], window, values[f"ib{tag}_x1"], values[f"ia{tag}_x1"],
@@ -243,7 +245,7 @@ class OutputGroup(Group):
             timing.append({"pin": self.output, "related_pin": self.pin, "timing_type": timing_type,
                            "timing_sense": arc.get("timing_sense"), "when": None,
                            "index_1": setup.slews, "index_2": setup.loads, "tables": tables})
-        return {"timing": timing, "internal_power": self.power_entries(grid, chosen)}
+        return {"timing": timing, "internal_power": [] if self.delay_only else self.power_entries(grid, chosen)}
 
     def power_tables(self) -> list[PowerTable]:
         # each edge's energy follows the state chosen for that edge's delay

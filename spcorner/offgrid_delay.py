@@ -229,7 +229,9 @@ class Plan:
 
     def __init__(self, point: dict, setup, groups: list):
         self.point = point
-        self.group = group_of(groups, point)
+        # a copy that holds X1 alone: the second instance serves the energy split, which this gate reads nothing of
+        self.group = copy.copy(group_of(groups, point))
+        self.group.delay_only = True
         self.slew = round(point["slew"] * setup.corner.scale, 6)
         self.load = point["load"]
         at = At(self.slew, self.load)

@@ -116,3 +116,25 @@ def test_garbled_report_fails(cut, message):
 def test_point_without_timing_type_is_combinational(tmp_path):
     (point,) = read_points(write(tmp_path, POINT.replace('timing_type = "rising_edge"\n', "")))
     assert point["timing_type"] == "combinational"
+
+
+def test_a_delay_deck_of_one_instance_gives_the_values_of_the_deck_of_two(tmp_path):
+    # The gate's decks hold X1 alone; at a grid point they agree with the characterisation's deck of two
+    # instances within 0.5 % (the two share time steps, which moves a slew by up to 0.4 %)
+    import copy
+
+    from spcorner.char import cell_groups, make_setup
+    from spcorner.groups import GridGroup
+    from spcorner.sim import Runner
+
+    setup = make_setup("sg13g2_dfrbp_2", "tt_1p20V_25C")
+    group = next(g.group for g in cell_groups(setup) if isinstance(g, GridGroup) and g.name == "clk")
+    single = copy.copy(group)
+    single.delay_only = True
+    both, alone = group.build(group.variants[0], (3, 4)), single.build(group.variants[0], (3, 4))
+    assert both.text.count(" sg13g2_dfrbp_2\n") == 2 and alone.text.count(" sg13g2_dfrbp_2\n") == 1
+    two, one = Runner(setup.kit, tmp_path).map([both, alone])
+    expected, found = group.evaluate(both, two.values), single.evaluate(alone, one.values)
+    assert set(found) == {key for key in expected if not key.startswith("energy_")}
+    for key, value in found.items():
+        assert value == pytest.approx(expected[key], rel=0.005), key
