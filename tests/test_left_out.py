@@ -28,7 +28,7 @@ def test_every_left_out_row_of_the_pending_list_is_left_out_of_the_library():
 def test_left_out_arcs_are_in_the_descriptions():
     for entry in LEFT_OUT:
         arcs = read_cell(entry.cell).get("arc", [])
-        assert any(entry.matches(entry.cell, arc) for arc in arcs), f"{entry} names no arc of {entry.cell}"
+        assert any(entry.matches(entry.cell, arc, entry.corner) for arc in arcs), f"{entry} names no arc of {entry.cell}"
 
 
 def test_scan_flip_flop_runs_the_non_sequential_hold_alone():
