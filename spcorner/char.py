@@ -133,9 +133,12 @@ def left_out(cell: dict, corner: str | None = None) -> list[LeftOut]:
     return [entry for entry in LEFT_OUT for arc in cell.get("arc", []) if entry.matches(cell.get("name"), arc, corner)]
 
 
-def without_left_out(cell: dict, corner: str | None = None) -> dict:
-    entries = left_out(cell, corner)
-    arcs = [arc for arc in cell.get("arc", []) if not any(entry.matches(cell["name"], arc, corner) for entry in entries)]
+def without_left_out(cell: dict) -> dict:
+    """The cell less the arcs left out at every corner, which are not characterised. An arc left out at one
+    corner is characterised there as the others are (another group may need it, as a recovery's toggled
+    history needs the pin's least pulse) and left out of that corner's fragment by the writer."""
+    entries = [entry for entry in left_out(cell) if entry.corner is None]
+    arcs = [arc for arc in cell.get("arc", []) if not any(entry.matches(cell["name"], arc) for entry in entries)]
     return dict(cell, arc=arcs) if entries else cell
 
 
@@ -238,7 +241,7 @@ def make_setup(cell_name: str, corner_name: str, root: Path = ROOT, kit=None, wi
     corner = load_corner(corner_name, root / "corners.toml", kit.highest_supply)
     cell = read_cell(cell_name, root / "cells")
     if not with_left_out:
-        cell = without_left_out(cell, corner_name)
+        cell = without_left_out(cell)
     slews, loads = check_grid_for(kit, corner)
     delay_slews, delay_loads = grid_for(kit, corner)
     committed = root / "lib" / corner_name / f"{cell_name}.lib"
@@ -404,7 +407,10 @@ def write_cell(cell_name: str, corner_name: str, build: Path, root: Path = ROOT)
                 *(entry.comment() for entry in excluded)]
     text = write_fragment(cell, corner, kit.thresholds, kit.area(cell_name), groups, comments,
                           allow_missing=UNBUILT_TYPES.get(cell["kind"], frozenset()),
-                          left_out={(entry.pin, entry.related_pin, entry.timing_type) for entry in excluded})
+                          left_out={(entry.pin, entry.related_pin, entry.timing_type) for entry in excluded
+                                    if entry.corner is None},
+                          dropped={(entry.pin, entry.related_pin, entry.timing_type) for entry in excluded
+                                   if entry.corner is not None})
     out = build / "frag" / corner_name / f"{cell_name}.lib"
     out.parent.mkdir(parents=True, exist_ok=True)
     write_fragment_file(out, text)

@@ -288,7 +288,8 @@ class Measurements:
 # CELL
 
 class CellWriter:
-    def __init__(self, cell: dict, corner, area: float, groups: list[dict], allow_missing, left_out=frozenset()):
+    def __init__(self, cell: dict, corner, area: float, groups: list[dict], allow_missing, left_out=frozenset(),
+                 dropped=frozenset()):
         self.cell = cell
         self.name = cell.get("name")
         if not isinstance(self.name, str):
@@ -301,6 +302,7 @@ class CellWriter:
         self.pins = self.measured.pins
         self.allow_missing = set(allow_missing)
         self.left_out = set(left_out)       # (pin, related_pin, timing_type) of arcs that miss, never written
+        self.dropped = set(dropped)         # of arcs that miss at this corner alone: measured, not written
         self.power_pin, self.ground_pin = self.supply_pins()
         self.inverse_pairs = inverse_pairs(cell)
         self.slews: dict[str, list[float]] = {name: [] for name in self.pins}
@@ -339,6 +341,9 @@ class CellWriter:
                 if name not in self.pins:
                     raise LibertyError(f"{self.name}: arc {role} {name!r} is not a pin of the cell")
             key = (pin, related_pin, timing_type, arc.get("when"))
+            if key[:3] in self.dropped:
+                used.add(key)
+                continue
             if key[:3] in self.left_out:
                 if key in self.measured.arcs:
                     raise LibertyError(f"{self.name}: arc {arc_label(*key)} is left out but measured in group "
@@ -649,9 +654,10 @@ def library_text(name: str, comments: list[str], body: list[str]) -> str:
 
 
 def write_fragment(cell: dict, corner, header: dict, area: float, groups: list[dict],
-                   comments: list[str] = (), allow_missing=frozenset(), left_out=frozenset()) -> str:
+                   comments: list[str] = (), allow_missing=frozenset(), left_out=frozenset(),
+                   dropped=frozenset()) -> str:
     thresholds = header_lines(header)
-    writer = CellWriter(cell, corner, area, groups, allow_missing, left_out)
+    writer = CellWriter(cell, corner, area, groups, allow_missing, left_out, dropped)
     cell_lines = writer.lines()
     vdd = number(corner.vdd, "corner voltage")
     temp = number(corner.temp, "corner temperature")

@@ -109,9 +109,10 @@ def test_an_arc_left_out_at_one_corner_stays_at_the_others(monkeypatch):
     entry = char.LeftOut("sg13g2_dlhrq_1", "D", "GATE", "hold_falling", "arcs:sg13g2_dlhrq_1/tt_0p30V_25C/hold/GATE-D",
                          "misses", corner="tt_0p30V_25C")
     monkeypatch.setattr(char, "LEFT_OUT", (entry,))
+    # it is characterised at its corner as at the others, and only the writer leaves it out there
     slow = [group.name for group in cell_groups(make_setup("sg13g2_dlhrq_1", "tt_0p30V_25C"))]
-    middle = [group.name for group in cell_groups(make_setup("sg13g2_dlhrq_1", "tt_0p50V_25C"))]
-    assert "hold_D" not in slow and "hold_D" in middle
+    assert "hold_D" in slow
+    assert char.left_out(read_cell("sg13g2_dlhrq_1"), "tt_0p30V_25C") == [entry]
     assert char.left_out(read_cell("sg13g2_dlhrq_1"), "tt_0p50V_25C") == []
 
 

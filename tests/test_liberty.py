@@ -389,3 +389,10 @@ def test_missing_non_sequential_table_is_refused_unless_left_out_by_name():
 def test_left_out_arc_that_was_measured_is_refused():
     with pytest.raises(LibertyError, match=r"arc D from CLK \(setup_rising\) is left out but measured in group checks"):
         fragment(left_out={("D", "CLK", "setup_rising")})
+
+
+def test_an_arc_dropped_at_its_corner_is_measured_and_not_written():
+    # an arc that misses at one corner alone is characterised there as elsewhere, and the writer drops it
+    text = fragment(dropped={("D", "CLK", "setup_rising")})
+    assert "setup_rising" not in text and "hold_rising" in text
+    assert "setup_rising" in fragment()
