@@ -193,6 +193,21 @@ def opensta(library: Path, cell: str, lines: list[str], folder: Path) -> dict:
     return parse_dcalc(output)
 
 
+# OpenSTA holds a table in single precision and prints six decimals, so a printed entry or index value of a
+# slow corner's table (246.232986 for 246.233) differs from the library's text in its seventh digit
+PRINTED_SHARE = 2e-7
+
+
+def close(printed: float, written: float) -> bool:
+    return abs(printed - written) <= max(1.5e-6, PRINTED_SHARE * abs(written))
+
+
+def entry_at(entries: dict, index: tuple) -> float:
+    """The library entry at a printed pair of index values, or NaN where none is that close."""
+    found = [value for (row, column), value in entries.items() if close(index[0], row) and close(index[1], column)]
+    return found[0] if len(found) == 1 else float("nan")
+
+
 def sta_value(arcs: list, point: dict, entries: dict) -> float:
     """OpenSTA's value for the point's table: its report does not name a when or a timing type, so the
     arc is the one whose printed table entries are the library table's own."""
@@ -203,7 +218,7 @@ def sta_value(arcs: list, point: dict, entries: dict) -> float:
         if arc["edge"] != edge or key not in arc or len(arc["tables"]) != 2:
             continue
         printed = arc["tables"][position]
-        if printed and all(abs(value - entries.get(index, float("nan"))) <= 1.5e-6 for index, value in printed.items()):
+        if printed and all(close(value, entry_at(entries, index)) for index, value in printed.items()):
             values.add(arc[key])
     if len(values) != 1:
         raise PointError(f"{'no' if not values else len(values)} arcs of OpenSTA's report hold the library table")

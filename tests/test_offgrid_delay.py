@@ -138,3 +138,14 @@ def test_a_delay_deck_of_one_instance_gives_the_values_of_the_deck_of_two(tmp_pa
     assert set(found) == {key for key in expected if not key.startswith("energy_")}
     for key, value in found.items():
         assert value == pytest.approx(expected[key], rel=0.005), key
+
+
+def test_printed_entries_of_a_slow_corner_match_in_single_precision():
+    from spcorner.offgrid_delay import close, entry_at
+    entries = {(47.4114, 0.108): 916.07, (246.233, 0.108): 1039.45}
+    # OpenSTA printed 246.232986 and 916.070007 for the library's 246.233 and 916.07
+    assert entry_at(entries, (246.232986, 0.108)) == 1039.45
+    assert close(916.070007, 916.07) and not close(0.0310311, 0.0310288)
+    # a value off in its fifth digit is another entry
+    assert not close(916.08, 916.07)
+    assert entry_at(entries, (246.3, 0.108)) != entry_at(entries, (246.3, 0.108))   # NaN
