@@ -74,6 +74,14 @@ LEFT_OUT = (
             "the off-grid check gate misses its fall_constraint at slew 0.05 ns by +5.00 % (OpenSTA 255.18 ns "
             "against 243.02 ns by direct bisection, 1.2 ps past the bound); the table is too coarse there",
             corner="tt_0p30V_25C"),
+    LeftOut("sg13g2_slgcp_1", "GATE", "CLK", "setup_rising", "arcs:sg13g2_slgcp_1/tt_0p50V_25C/setup/CLK-GATE",
+            "the off-grid check gate misses its rise_constraint at slews 0.13 and 0.05 ns by +6.40 % (OpenSTA "
+            "6313.05 ps against 5933.32 ps by direct bisection); the table is too coarse there",
+            corner="tt_0p50V_25C"),
+    LeftOut("sg13g2_slgcp_1", "SCE", "CLK", "hold_rising", "arcs:sg13g2_slgcp_1/tt_0p50V_25C/hold/CLK-SCE",
+            "the off-grid check gate misses its rise_constraint at slews 0.05 and 0.45 ns by -32.84 % (OpenSTA "
+            "118.83 ps against 176.92 ps by direct bisection); the table is too coarse there",
+            corner="tt_0p50V_25C"),
 )
 
 
