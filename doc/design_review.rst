@@ -1338,3 +1338,31 @@ cells are characterised there.
        of the cell's largest whole-cell energy, in the gates of every corner (method note, Energy at
        the low supplies).
      - ``tests/test_energy_sign.py``
+   * - L4
+     - At the low corners the off-grid check gate misses five check tables by 5.00 % to 32.84 %, where
+       the kit's check index scaled by k is too coarse; leaving an arc out of the characterisation there
+       stopped the writer of ``sg13g2_dllrq_1``, whose recovery takes the ``RESET_B`` least pulse from
+       the pulse table left out.
+     - high
+     - Each missed arc is left out of its corner's fragment and stands in ``signoff/pending`` with its
+       measured error; an arc left out at one corner is characterised there and dropped by the writer,
+       and the gate sets its points aside at that corner with a line naming the row.
+     - ``tests/test_left_out.py::test_an_arc_left_out_at_one_corner_stays_at_the_others``,
+       ``test_the_check_gate_sets_a_point_of_an_arc_left_out_at_its_corner_aside``,
+       ``tests/test_liberty.py::test_an_arc_dropped_at_its_corner_is_measured_and_not_written``
+   * - L5
+     - The D hold fall table of ``sg13g2_dfrbp_2`` at tt_0p30V_25C is not monotonic in the clock slew
+       at the largest D slew, and its largest hold rise is 6.7 times the tt 1.2 V value times k.
+     - medium
+     - Traced to the cell for the most part (method note, The low supplies): its input stages switch at
+       56 % to 57 % of the supply at V_near, and the search's entries are each monotonic in the
+       separation. The dip along the last row was not traced further; the table keeps what the cell does.
+     - ``tools/input_threshold.py``; the characterisation run of this work
+   * - L6
+     - At a slow corner OpenSTA's printed table entries and index values differ from the library's in
+       their seventh digit (246.232986 for 246.233), and the delay gate, which finds the arc by its
+       printed entries, failed every point of the latches with "no arcs of OpenSTA's report hold the
+       library table".
+     - high
+     - Printed and written values are matched within 2e-7 of the value, at least 1.5e-6.
+     - ``tests/test_offgrid_delay.py::test_printed_entries_of_a_slow_corner_match_in_single_precision``
