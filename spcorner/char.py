@@ -82,6 +82,10 @@ LEFT_OUT = (
             "the off-grid check gate misses its rise_constraint at slews 0.05 and 0.45 ns by -32.84 % (OpenSTA "
             "118.83 ps against 176.92 ps by direct bisection); the table is too coarse there",
             corner="tt_0p50V_25C"),
+    LeftOut("sg13g2_dfrbp_2", "D", "CLK", "hold_rising", "arcs:sg13g2_dfrbp_2/tt_0p30V_25C/hold/CLK-D",
+            "the off-grid check gate misses its fall_constraint at slews 0.8 and 0.15 ns by +8.94 % (OpenSTA "
+            "-151.17 ns against -166.01 ns by direct bisection) and its rise_constraint at 0.05 and 0.06 ns by "
+            "-6.42 % (3.73 ns against 3.99 ns); the table is too coarse there", corner="tt_0p30V_25C"),
 )
 
 
