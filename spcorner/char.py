@@ -86,6 +86,19 @@ LEFT_OUT = (
             "the off-grid check gate misses its fall_constraint at slews 0.8 and 0.15 ns by +8.94 % (OpenSTA "
             "-151.17 ns against -166.01 ns by direct bisection) and its rise_constraint at 0.05 and 0.06 ns by "
             "-6.42 % (3.73 ns against 3.99 ns); the table is too coarse there", corner="tt_0p30V_25C"),
+    LeftOut("sg13g2_dfrbp_2", "D", "CLK", "setup_rising", "arcs:sg13g2_dfrbp_2/tt_0p50V_25C/setup/CLK-D",
+            "the off-grid check gate misses its fall_constraint at slews 0.0186 and 0.25 ns by +7.21 % (OpenSTA "
+            "-939.89 ps against -1012.92 ps by direct bisection); the table is too coarse there",
+            corner="tt_0p50V_25C"),
+    LeftOut("sg13g2_dfrbp_2", "RESET_B", "CLK", "removal_rising", "arcs:sg13g2_dfrbp_2/tt_0p50V_25C/removal/CLK-RESET_B",
+            "the off-grid check gate misses its rise_constraint at slews 0.1 and 0.7 ns by -12.39 % (OpenSTA "
+            "-438.04 ps against -389.73 ps by direct bisection); the table is too coarse there",
+            corner="tt_0p50V_25C"),
+    # A miss of signoff's arcs check between grid points, which kind models may not leave pending
+    LeftOut("sg13g2_dllrq_1", "Q", "RESET_B", "preset", "arcs:sg13g2_dllrq_1/tt_0p30V_25C/slew/RESET_B-Q/rise",
+            "signoff's arcs check between grid points finds its rise_transition at slew 485 ps and load 17.02 fF "
+            "(times k in slew) 5.6 % above ngspice (137.8 ns against 130.5 ns); the delay index is too coarse there",
+            corner="tt_0p30V_25C"),
 )
 
 

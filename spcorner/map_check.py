@@ -38,8 +38,42 @@ EXPECTED = {
 }
 
 
+# Pins the designs tie off, whose checks OpenSTA cannot report
+TIED = {"sg13g2_slgcp_1": ("SCE",)}
+
+
 class MapCheckError(RuntimeError):
     pass
+
+
+def check_kind(cell: str, timing_type: str) -> str | None:
+    """The kind OpenSTA reports a check of this timing type as on this cell, None for one it names otherwise."""
+    base = timing_type.rsplit("_", 1)[0]
+    if base in ("recovery", "removal"):
+        return base
+    if base not in ("setup", "hold"):
+        return None
+    if cell == "sg13g2_slgcp_1":
+        return f"clock gating {base}"
+    return f"latch {base}" if any(kind.startswith("latch") for kind in EXPECTED.get(cell, ())) else base
+
+
+def expected_at(cells: list, corner: str, log) -> dict:
+    """Each cell's expected check kinds, less those of arcs left out of the corner's library on a pin the
+    design drives, each with a line naming its row."""
+    from .char import left_out, read_cell
+
+    found = {}
+    for cell in cells:
+        kinds = list(EXPECTED[cell])
+        for entry in left_out(read_cell(cell), corner):
+            kind = check_kind(cell, entry.timing_type)
+            if kind in kinds and entry.pin not in TIED.get(cell, ()):
+                kinds.remove(kind)
+                log(f"not expected: {kind} on {cell}, its {entry.timing_type} of {entry.pin} being left out of the "
+                    f"{corner} library (signoff/pending: {entry.key})")
+        found[cell] = tuple(kinds)
+    return found
 
 
 # KIT LOGIC
@@ -214,7 +248,7 @@ def main(argv=None) -> int:
         if not library.is_file():
             raise MapCheckError(f"{arguments.lib} does not exist (make merge)")
         kept = set_aside(list(EXPECTED), CORNER, lambda line: print(f"map_check: {line}"), cell_of=lambda cell: cell)
-        expected = {cell: EXPECTED[cell] for cell in kept}
+        expected = expected_at(kept, CORNER, lambda line: print(f"map_check: {line}"))
         if not expected:
             raise MapCheckError(f"every cell of the design is left out of the {CORNER} library")
         described = sorted(path.stem for path in (ROOT / "cells").glob("*.toml"))
@@ -312,7 +346,7 @@ def sequential(arguments) -> int:
             raise MapCheckError(f"{arguments.lib} does not exist (make merge)")
         kept = set_aside(list(SEQUENTIAL_CELLS), corner_name, lambda line: print(f"map_check: {line}"),
                          cell_of=lambda cell: cell)
-        expected = {cell: EXPECTED[cell] for cell in kept}
+        expected = expected_at(kept, corner_name, lambda line: print(f"map_check: {line}"))
         if len(expected) != len(SEQUENTIAL_CELLS):
             raise MapCheckError(f"{SEQUENTIAL_DESIGN.name} needs every one of {', '.join(SEQUENTIAL_CELLS)} in the "
                                 f"{corner_name} library")

@@ -16,7 +16,9 @@ def test_every_table_left_out_stands_on_the_pending_list_under_its_key():
     rows = pending()
     for entry in LEFT_OUT:
         assert entry.key in rows, f"{entry.key} is left out of the library but not listed in signoff/pending"
-        assert entry.cell in entry.key and entry.timing_type.rsplit("_", 1)[0] in entry.key
+        # a check is keyed by its type, a delay arc as signoff keys its delay or slew item
+        assert entry.cell in entry.key and (entry.timing_type.rsplit("_", 1)[0] in entry.key
+                                            or any(part in entry.key for part in ("/delay/", "/slew/")))
 
 
 def test_every_left_out_row_of_the_pending_list_is_left_out_of_the_library():

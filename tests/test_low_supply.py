@@ -33,15 +33,18 @@ def test_least_and_greatest_in_either_order(monkeypatch, tmp_path, values):
     low = {("c", "d", n): ("delay", value) for n, value in enumerate(values)}
     monkeypatch.setattr(low_supply, "entries", lambda path: low if "tt_0p30V_25C" in str(path) else nominal)
     text = low_supply.report(["tt_0p30V_25C"], ["c"], {}, {}, ["run.log"])
-    assert "| delay | 2 | 1 | 2 | 3 |" in text
+    assert "| delay | 2 | 1 | 2 | 3 | 0.001 | 0 | 0 |" in text
 
 
-def test_fragments_that_differ_in_their_entries_fail():
+def test_an_entry_left_out_at_the_low_corner_is_counted_and_an_extra_one_fails():
     nominal = low_supply.entries(CASES / "nominal.lib")
     low = dict(nominal)
-    low.pop(next(iter(low)))
-    with pytest.raises(low_supply.InputError, match="differ in 1 entries"):
-        low_supply.ratios(nominal, low, "tiny")
+    key = next(key for key, (use, _) in nominal.items() if use == "delay")
+    low.pop(key)
+    by_class, skipped = low_supply.ratios(nominal, low, "tiny")
+    assert skipped.get("delay left out") == 1 and len(by_class["delay"]) == 3
+    with pytest.raises(low_supply.InputError, match="has 1 entries the tt 1.2 V one lacks"):
+        low_supply.ratios(low, nominal, "tiny")
 
 
 def test_missing_or_garbled_inputs_fail(tmp_path):
@@ -69,5 +72,6 @@ def test_runs_and_verdicts_are_counted_per_cell_and_corner(tmp_path):
     report.write_text(json.dumps({"checks": {"arcs": {"items": [
         {"name": "sg13g2_dlhrq_1/tt_0p30V_25C/delay/D-Q/rise", "status": "pass"},
         {"name": "sg13g2_dlhrq_1/tt_1p20V_25C/delay/D-Q/rise", "status": "fail"},
-        {"name": "sg13g2_dlhrq_1/tt_0p30V_25C/energy/Q", "status": "open"}]}}}))
-    assert low_supply.verdicts(report, ["tt_0p30V_25C"]) == {"tt_0p30V_25C": {"arcs": {"pass": 1, "open": 1}}}
+        {"name": "sg13g2_dlhrq_1/tt_0p30V_25C/energy/Q", "status": "fail", "pending": "tool: a row"},
+        {"name": "sg13g2_dlhrq_1/tt_0p30V_25C/slew/D-Q/rise", "status": "fail"}]}}}))
+    assert low_supply.verdicts(report, ["tt_0p30V_25C"]) == {"tt_0p30V_25C": {"arcs": {"pass": 1, "open": 1, "fail": 1}}}

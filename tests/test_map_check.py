@@ -235,3 +235,18 @@ def test_a_missing_low_corner_library_is_named(tmp_path, capsys):
     missing = tmp_path / "none.lib"
     assert map_check.main(["--corner", "tt_0p50V_25C", "--lib", str(missing), "--build", str(tmp_path)]) == 1
     assert f"{missing} does not exist" in capsys.readouterr().err
+
+
+def test_checks_of_arcs_left_out_at_a_corner_are_not_expected_unless_on_a_tied_pin(monkeypatch):
+    entries = (LeftOut := char.LeftOut)("sg13g2_slgcp_1", "GATE", "CLK", "setup_rising", "key of GATE", "misses",
+                                        corner="tt_0p50V_25C"), \
+        LeftOut("sg13g2_slgcp_1", "SCE", "CLK", "hold_rising", "key of SCE", "misses", corner="tt_0p50V_25C")
+    monkeypatch.setattr(char, "LEFT_OUT", entries)
+    lines = []
+    found = map_check.expected_at(["sg13g2_slgcp_1", "sg13g2_dlhrq_1"], "tt_0p50V_25C", lines.append)
+    # GATE's setup goes; SCE's hold does not, because the design ties SCE low and GATE's hold stays
+    assert found == {"sg13g2_slgcp_1": ("clock gating hold",), "sg13g2_dlhrq_1": map_check.EXPECTED["sg13g2_dlhrq_1"]}
+    assert lines == ["not expected: clock gating setup on sg13g2_slgcp_1, its setup_rising of GATE being left out of "
+                     "the tt_0p50V_25C library (signoff/pending: key of GATE)"]
+    assert map_check.expected_at(["sg13g2_slgcp_1"], "tt_0p30V_25C", lines.append)["sg13g2_slgcp_1"] == \
+        map_check.EXPECTED["sg13g2_slgcp_1"]

@@ -93,11 +93,15 @@ def entries(path: Path) -> dict:
 def ratios(nominal: dict, low: dict, where: str) -> dict:
     """Low-corner value over the tt 1.2 V value at the same index point, per class, with the count of check
     entries too near zero at tt 1.2 V to give one."""
-    missing = sorted(set(nominal) ^ set(low))
-    if missing:
-        raise InputError(f"{where}: the two fragments differ in {len(missing)} entries, e.g. {missing[0]}")
+    extra = sorted(set(low) - set(nominal))
+    if extra:
+        raise InputError(f"{where}: the low corner's fragment has {len(extra)} entries the tt 1.2 V one lacks, "
+                         f"e.g. {extra[0]}")
     by_class, skipped = {}, {}
     for key, (use, value) in nominal.items():
+        if key not in low:      # an arc left out of the low corner's library
+            skipped[f"{use} left out"] = skipped.get(f"{use} left out", 0) + 1
+            continue
         other = low[key][1]
         checks = use not in ("delay", "slew", "internal energy", "capacitance", "leakage")
         if (checks and abs(value) < FLOOR_NS) or value == 0:
@@ -138,7 +142,9 @@ def verdicts(report: Path, corners: list[str]) -> dict:
             for corner in corners:
                 if f"/{corner}/" in f"/{item['name']}/":
                     counts = found.setdefault(corner, {}).setdefault(check, {})
-                    counts[item["status"]] = counts.get(item["status"], 0) + 1
+                    # a failed item under a row of signoff/pending is open, not failed
+                    status = "open" if item["status"] == "fail" and item.get("pending") else item["status"]
+                    counts[status] = counts.get(status, 0) + 1
     return found
 
 
@@ -148,13 +154,14 @@ def report(corners: list[str], cells: list[str], runs: dict, signoff: dict, sour
              f"report and the characterisation logs {', '.join(sources)}. Regenerate it, do not edit.", "",
              "The delay scale a table shows is its value at a low corner over the value at tt_1p20V_25C at the same "
              "index point (the slews of the low corner's index are those of tt 1.2 V times k). A check entry whose "
-             f"tt 1.2 V value is under {FLOOR_NS * 1000:g} ps in magnitude gives no ratio and is counted apart. "
+             f"tt 1.2 V value is under {FLOOR_NS * 1000:g} ps in magnitude gives no ratio and is counted apart, and so "
+             "is an entry of an arc left out of the low corner's library (signoff/pending). "
              "Scaling the tt 1.2 V tables by the chain's one k is off by the ratio over k.", ""]
     for corner_name in corners:
         corner = load_corner(corner_name, ROOT / "corners.toml")
         lines += [f"## {corner_name} (k = {corner.scale:g})", "",
-                  "| class | entries | least | median | greatest | median over k | near zero, no ratio |",
-                  "|---|---|---|---|---|---|---|"]
+                  "| class | entries | least | median | greatest | median over k | near zero, no ratio | left out |",
+                  "|---|---|---|---|---|---|---|---|"]
         pooled, near = {}, {}
         for cell in cells:
             nominal = entries(ROOT / "lib" / NOMINAL / f"{cell}.lib")
@@ -166,16 +173,17 @@ def report(corners: list[str], cells: list[str], runs: dict, signoff: dict, sour
                 near[use] = near.get(use, 0) + count
         for use in CLASSES:
             values = pooled.get(use, [])
-            if not values and not near.get(use):
+            if not values and not near.get(use) and not near.get(f"{use} left out"):
                 continue
+            dropped = near.get(f"{use} left out", 0)
             if values:
                 median = statistics.median(values)
                 lines.append(f"| {use} | {len(values)} | {min(values):.4g} | {median:.4g} | {max(values):.4g} | "
-                             f"{median / corner.scale:.3f} | {near.get(use, 0)} |")
+                             f"{median / corner.scale:.3f} | {near.get(use, 0)} | {dropped} |")
             else:
-                lines.append(f"| {use} | 0 | | | | | {near.get(use, 0)} |")
+                lines.append(f"| {use} | 0 | | | | | {near.get(use, 0)} | {dropped} |")
         lines.append("")
-        lines += ["Signoff at this corner, items by check:", "", "| check | passed | failed | open |", "|---|---|---|---|"]
+        lines += ["Signoff at this corner, items by check (open: failed under a row of signoff/pending):", "", "| check | passed | failed | open |", "|---|---|---|---|"]
         for check, counts in sorted(signoff.get(corner_name, {}).items()):
             lines.append(f"| {check} | {counts.get('pass', 0)} | {counts.get('fail', 0)} | {counts.get('open', 0)} |")
         if corner_name not in signoff:

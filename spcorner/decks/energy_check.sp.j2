@@ -26,7 +26,7 @@ meas tran charge_fall INTEG i(vdd) FROM={{ second }} TO={{ second + window }}
 meas tran quiet_before_fall AVG i(vdd) FROM={{ second - quiet }} TO={{ second }}
 meas tran quiet_after_fall AVG i(vdd) FROM={{ second + window - quiet }} TO={{ second + window }}
 meas tran q_high FIND v(q) AT={{ clock_fall }}
-meas tran q_low FIND v(q) AT={{ stop }}
+meas tran q_low FIND v(q) AT={{ stop - quiet }}
 echo "SPCORNER DECK END"
 .endc
 .end
