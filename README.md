@@ -81,6 +81,15 @@ any left out at the corner, and nothing else. A design takes its logic from the 
 `tt_1p20V_25C` is `sg13g2_stdcell_typ_1p20V_25C.lib`. The kit ships no Liberty below 1.08 V, so at
 `tt_0p50V_25C` and `tt_0p30V_25C` the kit's logic has no tables and only our cells can be timed.
 
+At `tt_0p50V_25C` and `tt_0p30V_25C` the library holds `sg13g2_dfrbp_2`, both latches and the clock gate;
+`sg13g2_sdfbbp_1` is not characterised there yet. Some check arcs are left out there because their
+tables miss the off-grid gate (the kit's check index, scaled by the corner's delay scale, is too coarse
+where they bend), and one delay arc because signoff finds it off between grid points. OpenSTA then
+checks nothing for those arcs at that corner, so a design timed there must allow for them by hand:
+`signoff/pending` lists each (keys beginning `arcs:`) with its measured error, and each fragment's header
+names its own. `reports/low_supply.md` gives, per arc class, how far the tables at each low corner are from
+the tt 1.2 V tables scaled by the inverter chain's delay scale.
+
 Our five cells must first be taken out of the kit's Liberty. Two libraries that hold the same cell
 are not merged, and the tools pick one without saying so: OpenSTA links the cell of the library it
 read first, and with the kit's Liberty read first all five of our cells were linked to the kit's
