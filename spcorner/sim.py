@@ -514,18 +514,3 @@ class Runner:
             raise
         pool.shutdown()
         return results
-
-        pool = ThreadPoolExecutor(max_workers=self.jobs)
-        futures = [pool.submit(self.run, deck) for deck in decks]
-        try:
-            for future in futures:
-                results.append(future.result())
-                if progress:
-                    progress(results[-1])
-        except BaseException as error:
-            if isinstance(error, (KeyboardInterrupt, Interrupted)):
-                self.stop()
-            pool.shutdown(wait=True, cancel_futures=True)
-            raise
-        pool.shutdown()
-        return results
