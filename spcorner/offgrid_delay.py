@@ -8,7 +8,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from .char import ROOT, children_cpu, set_aside
+from .char import ROOT, children_cpu, left_out, read_cell, set_aside
 from .corners import CornerError, load as load_corner
 from .grid import Grid, selections, worst
 from .groups import At, GridGroup
@@ -58,6 +58,15 @@ def read_points(path: Path) -> list[dict]:
         if unknown:
             raise GateError(f"{path}: point {number} has unknown keys {', '.join(sorted(unknown))}")
     return points
+
+
+def arc_left_out(point: dict, corner: str, log=print) -> bool:
+    """Whether the point's arc is left out of the corner's library, with a line naming its row."""
+    for entry in left_out(read_cell(point["cell"]), corner):
+        if (entry.pin, entry.related_pin, entry.timing_type) == (point["pin"], point["related_pin"], point["timing_type"]):
+            log(f"left out: {label(point)}, not in the {corner} library (signoff/pending: {entry.key})")
+            return True
+    return False
 
 
 def label(point: dict) -> str:
@@ -291,7 +300,9 @@ def main(argv=None) -> int:
     try:
         load_corner(args.corner, ROOT / "corners.toml")
         library = read_library(args.lib)
-        points = set_aside([point for path in args.points for point in read_points(path)], args.corner)
+        points = [point for point in set_aside([point for path in args.points for point in read_points(path)],
+                                               args.corner)
+                  if not arc_left_out(point, args.corner)]
         if not points:
             raise GateError(f"every point of {', '.join(map(str, args.points))} is on a cell left out of the "
                             f"{args.corner} library")

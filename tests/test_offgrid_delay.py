@@ -149,3 +149,17 @@ def test_printed_entries_of_a_slow_corner_match_in_single_precision():
     # a value off in its fifth digit is another entry
     assert not close(916.08, 916.07)
     assert entry_at(entries, (246.3, 0.108)) != entry_at(entries, (246.3, 0.108))   # NaN
+
+
+def test_a_point_of_a_delay_arc_left_out_at_its_corner_is_set_aside(monkeypatch):
+    from spcorner import char
+    from spcorner.offgrid_delay import arc_left_out
+    entry = char.LeftOut("sg13g2_dllrq_1", "Q", "RESET_B", "preset", "arcs:sg13g2_dllrq_1/tt_0p30V_25C/slew/RESET_B-Q/rise",
+                         "misses", corner="tt_0p30V_25C")
+    monkeypatch.setattr(char, "LEFT_OUT", (entry,))
+    point = {"cell": "sg13g2_dllrq_1", "pin": "Q", "related_pin": "RESET_B", "timing_type": "preset",
+             "table": "rise_transition", "slew": 1.922, "load": 0.002818}
+    lines = []
+    assert arc_left_out(point, "tt_0p30V_25C", lines.append) and len(lines) == 1
+    assert lines[0].startswith("left out: sg13g2_dllrq_1 RESET_B to Q preset rise_transition, not in the tt_0p30V_25C")
+    assert not arc_left_out(point, "tt_0p50V_25C", lines.append) and len(lines) == 1
