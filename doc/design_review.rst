@@ -1346,9 +1346,12 @@ cells are characterised there.
      - high
      - Each missed arc is left out of its corner's fragment and stands in ``signoff/pending`` with its
        measured error; an arc left out at one corner is characterised there and dropped by the writer,
-       and the gate sets its points aside at that corner with a line naming the row.
+       and the check and delay gates set its points aside at that corner with a line naming the row (the
+       CI run of b5587ac failed the 0.30 V delay gate on three points of the ``sg13g2_dllrq_1`` preset
+       arc, left out there after signoff's run, before the delay gate did so).
      - ``tests/test_left_out.py::test_an_arc_left_out_at_one_corner_stays_at_the_others``,
        ``test_the_check_gate_sets_a_point_of_an_arc_left_out_at_its_corner_aside``,
+       ``tests/test_offgrid_delay.py::test_a_point_of_a_delay_arc_left_out_at_its_corner_is_set_aside``,
        ``tests/test_liberty.py::test_an_arc_dropped_at_its_corner_is_measured_and_not_written``
    * - L5
      - The D hold fall table of ``sg13g2_dfrbp_2`` at tt_0p30V_25C is not monotonic in the clock slew
