@@ -12,19 +12,19 @@ CASES = Path(__file__).parent / "cases" / "low_supply"
 
 
 def test_ratios_per_class_and_check_entries_near_zero_set_apart():
-    by_class, skipped = low_supply.ratios(low_supply.entries(CASES / "nominal.lib"),
+    by_class, apart = low_supply.ratios(low_supply.entries(CASES / "nominal.lib"),
                                           low_supply.entries(CASES / "low.lib"), "tiny")
     assert sorted(by_class["delay"]) == pytest.approx([20.0, 25.0, 30.0, 40.0])
     # the 4 ps hold entry is under the 5 ps floor; the others give 30, 20 and 40
-    assert sorted(by_class["hold"]) == pytest.approx([20.0, 30.0, 40.0]) and skipped == {"hold": 1}
+    assert sorted(by_class["hold"]) == pytest.approx([20.0, 30.0, 40.0]) and apart == {"hold": 1}
     assert by_class["capacitance"] == pytest.approx([0.9]) and by_class["leakage"] == pytest.approx([0.25])
 
 
 def test_a_check_entry_just_past_the_floor_gives_a_ratio():
     nominal = {("c", "hold", 0): ("hold", 0.00501), ("c", "hold", 1): ("hold", -0.00499)}
     low = {key: (use, 1.0) for key, (use, _) in nominal.items()}
-    by_class, skipped = low_supply.ratios(nominal, low, "c")
-    assert len(by_class["hold"]) == 1 and skipped == {"hold": 1}
+    by_class, apart = low_supply.ratios(nominal, low, "c")
+    assert len(by_class["hold"]) == 1 and apart == {"hold": 1}
 
 
 @pytest.mark.parametrize("values", [(1.0, 3.0), (3.0, 1.0)], ids=["rising", "falling"])
@@ -41,8 +41,8 @@ def test_an_entry_left_out_at_the_low_corner_is_counted_and_an_extra_one_fails()
     low = dict(nominal)
     key = next(key for key, (use, _) in nominal.items() if use == "delay")
     low.pop(key)
-    by_class, skipped = low_supply.ratios(nominal, low, "tiny")
-    assert skipped.get("delay left out") == 1 and len(by_class["delay"]) == 3
+    by_class, apart = low_supply.ratios(nominal, low, "tiny")
+    assert apart.get("delay left out") == 1 and len(by_class["delay"]) == 3
     with pytest.raises(low_supply.InputError, match="has 1 entries the tt 1.2 V one lacks"):
         low_supply.ratios(low, nominal, "tiny")
 

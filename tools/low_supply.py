@@ -97,18 +97,18 @@ def ratios(nominal: dict, low: dict, where: str) -> dict:
     if extra:
         raise InputError(f"{where}: the low corner's fragment has {len(extra)} entries the tt 1.2 V one lacks, "
                          f"e.g. {extra[0]}")
-    by_class, skipped = {}, {}
+    by_class, apart = {}, {}
     for key, (use, value) in nominal.items():
         if key not in low:      # an arc left out of the low corner's library
-            skipped[f"{use} left out"] = skipped.get(f"{use} left out", 0) + 1
+            apart[f"{use} left out"] = apart.get(f"{use} left out", 0) + 1
             continue
         other = low[key][1]
         checks = use not in ("delay", "slew", "internal energy", "capacitance", "leakage")
         if (checks and abs(value) < FLOOR_NS) or value == 0:
-            skipped[use] = skipped.get(use, 0) + 1
+            apart[use] = apart.get(use, 0) + 1
             continue
         by_class.setdefault(use, []).append(other / value)
-    return by_class, skipped
+    return by_class, apart
 
 
 def read_runs(paths: list[Path]) -> dict:
@@ -166,10 +166,10 @@ def report(corners: list[str], cells: list[str], runs: dict, signoff: dict, sour
         for cell in cells:
             nominal = entries(ROOT / "lib" / NOMINAL / f"{cell}.lib")
             low = entries(ROOT / "lib" / corner_name / f"{cell}.lib")
-            by_class, skipped = ratios(nominal, low, f"{cell} at {corner_name}")
+            by_class, apart = ratios(nominal, low, f"{cell} at {corner_name}")
             for use, values in by_class.items():
                 pooled.setdefault(use, []).extend(values)
-            for use, count in skipped.items():
+            for use, count in apart.items():
                 near[use] = near.get(use, 0) + count
         for use in CLASSES:
             values = pooled.get(use, [])
