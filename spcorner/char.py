@@ -154,6 +154,15 @@ def set_aside(points: list, corner: str, log=print, cell_of=lambda point: point[
     return kept
 
 
+def point_left_out(point: dict, corner: str, name: str, log=print) -> bool:
+    """Whether a gate's point lies on an arc left out of the corner's library, with a line naming its row."""
+    for entry in left_out(read_cell(point["cell"]), corner):
+        if (entry.pin, entry.related_pin, entry.timing_type) == (point["pin"], point["related_pin"], point["timing_type"]):
+            log(f"left out: {name}, not in the {corner} library (signoff/pending: {entry.key})")
+            return True
+    return False
+
+
 def left_out(cell: dict, corner: str | None = None) -> list[LeftOut]:
     return [entry for entry in LEFT_OUT for arc in cell.get("arc", []) if entry.matches(cell.get("name"), arc, corner)]
 

@@ -8,7 +8,6 @@ energy of a related pin in the cell's own tables at the corner; a cycle below mi
 sign or a wrong leakage, and fails.
 """
 import argparse
-import sys
 from pathlib import Path
 
 from .offgrid_energy import GateError, PointError, numbers, read_library, text_of

@@ -8,7 +8,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .char import ROOT, cell_groups, left_out, make_setup, read_cell, set_aside
+from .char import ROOT, cell_groups, left_out, make_setup, point_left_out, read_cell, set_aside
 from .constraints import Bracket, CheckGroup
 from .corners import CornerError
 from .grid import CharError
@@ -143,12 +143,7 @@ def check_group(setup, point: dict) -> tuple[CheckGroup, int]:
 
 
 def arc_left_out(point: dict, corner: str, log=print) -> bool:
-    """Whether the point's arc is left out of the corner's library, with a line naming its row."""
-    for entry in left_out(read_cell(point["cell"]), corner):
-        if (entry.pin, entry.related_pin, entry.timing_type) == (point["pin"], point["related_pin"], point["timing_type"]):
-            log(f"left out: {label(point)}, not in the {corner} library (signoff/pending: {entry.key})")
-            return True
-    return False
+    return point_left_out(point, corner, label(point), log)
 
 
 def measure(point: dict, corner: str, library: Path, runner: Runner) -> tuple[float, float]:

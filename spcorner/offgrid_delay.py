@@ -8,7 +8,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from .char import ROOT, children_cpu, left_out, read_cell, set_aside
+from .char import ROOT, children_cpu, point_left_out, set_aside
 from .corners import CornerError, load as load_corner
 from .grid import Grid, selections, worst
 from .groups import At, GridGroup
@@ -61,12 +61,7 @@ def read_points(path: Path) -> list[dict]:
 
 
 def arc_left_out(point: dict, corner: str, log=print) -> bool:
-    """Whether the point's arc is left out of the corner's library, with a line naming its row."""
-    for entry in left_out(read_cell(point["cell"]), corner):
-        if (entry.pin, entry.related_pin, entry.timing_type) == (point["pin"], point["related_pin"], point["timing_type"]):
-            log(f"left out: {label(point)}, not in the {corner} library (signoff/pending: {entry.key})")
-            return True
-    return False
+    return point_left_out(point, corner, label(point), log)
 
 
 def label(point: dict) -> str:
