@@ -1339,7 +1339,7 @@ cells are characterised there.
        the low supplies).
      - ``tests/test_energy_sign.py``
    * - L4
-     - At the low corners the off-grid check gate misses five check tables by 5.00 % to 32.84 %, where
+     - At the low corners the off-grid check gate misses eight check arcs by 5.00 % to 32.84 %, where
        the kit's check index scaled by k is too coarse; leaving an arc out of the characterisation there
        stopped the writer of ``sg13g2_dllrq_1``, whose recovery takes the ``RESET_B`` least pulse from
        the pulse table left out.
