@@ -64,7 +64,18 @@ def read_points(path: Path) -> list[dict]:
             raise GateError(f"{path}: point {number} has timing type {point['timing_type']}, not a check")
         if point["timing_type"] != "min_pulse_width" and not isinstance(point.get("related_slew"), (float, int)):
             raise GateError(f"{path}: point {number} lacks related_slew")
+        if "corner" in point and not isinstance(point["corner"], str):
+            raise GateError(f"{path}: point {number} names its corner by a {type(point['corner']).__name__}, "
+                            "not a string")
     return points
+
+
+def of_corner(points: list[dict], corner: str, log=print) -> list[dict]:
+    """The points judged at a corner: those that name no corner, and those that name it."""
+    kept = [point for point in points if point.get("corner", corner) == corner]
+    if len(kept) < len(points):
+        log(f"{len(points) - len(kept)} points belong to other corners")
+    return kept
 
 
 def label(point: dict) -> str:
@@ -170,7 +181,8 @@ def main(argv=None) -> int:
     try:
         if not args.lib.is_file():
             raise GateError(f"{args.lib} not found")
-        points = [point for point in set_aside(read_points(args.points), args.corner) if not arc_left_out(point, args.corner)]
+        points = [point for point in set_aside(of_corner(read_points(args.points), args.corner), args.corner)
+                  if not arc_left_out(point, args.corner)]
         if not points:
             raise GateError(f"every point of {args.points} is on a cell left out of the {args.corner} library")
         runner = Runner(make_setup(points[0]["cell"], args.corner).kit, args.build / "checks", 1)

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from spcorner.char import make_setup, read_cell, without_left_out
-from spcorner.offgrid import CHECKS, GateError, check_group, parse_check, read_points, window, within
+from spcorner.offgrid import CHECKS, GateError, check_group, of_corner, parse_check, read_points, window, within
 
 POINTS = Path(__file__).parent / "cases" / "checks" / "offgrid.toml"
 SETUP = """SPCORNER POINT setup D rise
@@ -88,7 +88,8 @@ def test_fixed_points_cover_every_written_check_table():
             if arc.get("timing_type") in CHECKS:
                 expected.update({(cell, arc["pin"], arc["timing_type"], table): 0 for table in arc["tables"]})
     for point in read_points(POINTS):
-        expected[(point["cell"], point["pin"], point["timing_type"], point["table"])] += 1
+        if "corner" not in point:
+            expected[(point["cell"], point["pin"], point["timing_type"], point["table"])] += 1
     assert len(expected) == 35 + 21 and min(expected.values()) >= 1
     # every direct bisection costs CI time, so the cells other than the CI sample have one point a table
     assert all(count == 1 for (cell, *rest), count in expected.items()
@@ -211,3 +212,33 @@ def test_opensta_times_a_pulse_on_a_clock_scaled_with_the_corner(tmp_path):
                  "constrained_slew": 0.5}
         expected = linear([x * scale for x in index], [y * scale for y in values], 0.5 * scale)
         assert sta_check(library, "sg13g2_dfrbp_2", point, scale) == pytest.approx(expected, rel=1e-5)
+
+
+# The points of the check tables that bent between grid points at the low supplies (issue 27's table)
+BENT = {
+    "tt_0p50V_25C": [("sg13g2_dfrbp_2", "D", "hold_rising", "rise_constraint", c, 0.9) for c in (0.25, 0.174, 0.3294)]
+    + [("sg13g2_slgcp_1", "GATE", "hold_rising", "rise_constraint", c, 0.9) for c in (0.174, 0.25)],
+    "tt_0p30V_25C": [("sg13g2_dlhrq_1", "D", "setup_falling", "fall_constraint", c, r)
+                     for c, r in ((0.25, 0.9), (0.3294, 0.9), (0.174, 0.9), (0.25, 0.6408), (0.25, 1.263))]
+    + [("sg13g2_dlhrq_1", "RESET_B", "recovery_falling", "rise_constraint", c, 0.9) for c in (0.25, 0.3294)],
+}
+
+
+@pytest.mark.parametrize("corner", sorted(BENT))
+def test_the_bent_points_are_judged_at_their_corner_only(corner):
+    lines = []
+    kept = of_corner(read_points(POINTS), corner, log=lines.append)
+    named = [(p["cell"], p["pin"], p["timing_type"], p["table"], p["constrained_slew"], p["related_slew"])
+             for p in kept if "corner" in p]
+    assert named == BENT[corner]
+    other = sum(len(points) for name, points in BENT.items() if name != corner)
+    assert lines == [f"{other} points belong to other corners"]
+    assert not [p for p in of_corner(read_points(POINTS), "tt_1p20V_25C", log=lambda _: None) if "corner" in p]
+
+
+def test_a_point_whose_corner_is_not_a_string_fails(tmp_path):
+    path = tmp_path / "points.toml"
+    path.write_text('[[point]]\ncorner = 3\ncell = "sg13g2_dlhrq_1"\npin = "GATE"\nrelated_pin = "GATE"\n'
+                    'timing_type = "min_pulse_width"\ntable = "rise_constraint"\nconstrained_slew = 0.3\n')
+    with pytest.raises(GateError, match="point 1 names its corner"):
+        read_points(path)

@@ -1,6 +1,7 @@
 # Fixed off-grid points of the check gate, one or more per check table. Slews are in ns at a delay
 # scale of 1 and scale with the corner. Across the tables both axes are off the grid, and each axis
-# has points in its last interval (1.263 ns to 2.5074 ns).
+# has points in its last interval (1.263 ns to 2.5074 ns). A point that names a corner is judged at that
+# corner only.
 
 [[point]]
 cell = "sg13g2_dfrbp_2"
@@ -571,3 +572,126 @@ related_pin = "SET_B"
 timing_type = "min_pulse_width"
 table = "fall_constraint"
 constrained_slew = 0.95
+
+# Points inside the intervals where the check tables at the low supplies bent between their grid points
+# (constrained 0.174 to 0.3294 ns, related 0.6408 to 1.263 ns, times k), each judged at its corner only
+
+[[point]]
+corner = "tt_0p50V_25C"
+cell = "sg13g2_dfrbp_2"
+pin = "D"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "rise_constraint"
+constrained_slew = 0.25
+related_slew = 0.9
+
+[[point]]
+corner = "tt_0p50V_25C"
+cell = "sg13g2_dfrbp_2"
+pin = "D"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "rise_constraint"
+constrained_slew = 0.174
+related_slew = 0.9
+
+[[point]]
+corner = "tt_0p50V_25C"
+cell = "sg13g2_dfrbp_2"
+pin = "D"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "rise_constraint"
+constrained_slew = 0.3294
+related_slew = 0.9
+
+[[point]]
+corner = "tt_0p50V_25C"
+cell = "sg13g2_slgcp_1"
+pin = "GATE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "rise_constraint"
+constrained_slew = 0.174
+related_slew = 0.9
+
+[[point]]
+corner = "tt_0p50V_25C"
+cell = "sg13g2_slgcp_1"
+pin = "GATE"
+related_pin = "CLK"
+timing_type = "hold_rising"
+table = "rise_constraint"
+constrained_slew = 0.25
+related_slew = 0.9
+
+[[point]]
+corner = "tt_0p30V_25C"
+cell = "sg13g2_dlhrq_1"
+pin = "D"
+related_pin = "GATE"
+timing_type = "setup_falling"
+table = "fall_constraint"
+constrained_slew = 0.25
+related_slew = 0.9
+
+[[point]]
+corner = "tt_0p30V_25C"
+cell = "sg13g2_dlhrq_1"
+pin = "D"
+related_pin = "GATE"
+timing_type = "setup_falling"
+table = "fall_constraint"
+constrained_slew = 0.3294
+related_slew = 0.9
+
+[[point]]
+corner = "tt_0p30V_25C"
+cell = "sg13g2_dlhrq_1"
+pin = "D"
+related_pin = "GATE"
+timing_type = "setup_falling"
+table = "fall_constraint"
+constrained_slew = 0.174
+related_slew = 0.9
+
+[[point]]
+corner = "tt_0p30V_25C"
+cell = "sg13g2_dlhrq_1"
+pin = "D"
+related_pin = "GATE"
+timing_type = "setup_falling"
+table = "fall_constraint"
+constrained_slew = 0.25
+related_slew = 0.6408
+
+[[point]]
+corner = "tt_0p30V_25C"
+cell = "sg13g2_dlhrq_1"
+pin = "D"
+related_pin = "GATE"
+timing_type = "setup_falling"
+table = "fall_constraint"
+constrained_slew = 0.25
+related_slew = 1.263
+
+[[point]]
+corner = "tt_0p30V_25C"
+cell = "sg13g2_dlhrq_1"
+pin = "RESET_B"
+related_pin = "GATE"
+timing_type = "recovery_falling"
+table = "rise_constraint"
+constrained_slew = 0.25
+related_slew = 0.9
+
+[[point]]
+corner = "tt_0p30V_25C"
+cell = "sg13g2_dlhrq_1"
+pin = "RESET_B"
+related_pin = "GATE"
+timing_type = "recovery_falling"
+table = "rise_constraint"
+constrained_slew = 0.3294
+related_slew = 0.9
