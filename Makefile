@@ -17,7 +17,7 @@ INSTALLED = $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 .PHONY: all merge char frag sample test check check-cells signoff faults pending bench install promote clean \
 	check-energy check-offgrid check-offgrid-delay check-offgrid-energy check-power index-study other-output-load \
 	clock-fall-study reset-history check-index-study step-study mep check-mep kit-histograms corners-report \
-	check-corners-report check-map gates low-supply-report check-energy-sign
+	check-corners-report check-map gates low-supply-report check-energy-sign check-grid-study
 
 all: merge
 
@@ -101,6 +101,11 @@ reset-history: $(INSTALLED)
 # A study of the related-pin index of one scan setup table, not a gate
 check-index-study: $(INSTALLED)
 	$(PYTHON) tools/check_index_study.py -j $(JOBS) --build $(BUILD) --out reports/check_index_study.md
+
+# The study of the check index at one corner (CORNER) against direct bisections inside every interval; it
+# rewrites spcorner/check_index.toml and reports/check_grid_<corner>.md from the tables characterised in BUILD
+check-grid-study: $(INSTALLED)
+	$(PYTHON) tools/check_grid_study.py --corner $(CORNER) -j $(JOBS) --build $(BUILD)
 
 # The largest time step of each arc group, by halving at its worst points; it rewrites spcorner/steps.toml
 step-study: $(INSTALLED)

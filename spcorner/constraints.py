@@ -1,6 +1,7 @@
 import functools
 import re
 import statistics
+import tomllib
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -31,6 +32,8 @@ NON_SEQUENTIAL = ("non_seq_setup_rising", "non_seq_hold_rising")
 # Related-pin slews (ns at a delay scale of 1) added to a group's seven where a study found its table
 # bending inside the last interval (design review G3)
 EXTRA_RELATED_SLEWS = {("sg13g2_sdfbbp_1", "setup_SCD"): (1.8852,)}
+# Both axes of the check groups that the check grid study made denser at a corner
+CHECK_INDEX_FILE = Path(__file__).resolve().parent / "check_index.toml"
 CHECK_PREFIXES = ("setup_", "hold_", "recovery_", "removal_", "non_seq_")
 UNTIMED = ("keep", "settle")    # rules judged without a reference at a relaxed separation
 
@@ -624,6 +627,44 @@ class Table:
     trials: list = field(default_factory=list)
 
 
+def read_check_index(path: Path | None = None) -> dict:
+    """(corner, cell, group) to the constrained and related slews (ns at a delay scale of 1) of the groups
+    the check grid study made denser; a missing file holds none."""
+    path = path or CHECK_INDEX_FILE
+    if not path.is_file():
+        return {}
+    try:
+        groups = tomllib.loads(path.read_text()).get("group", [])
+    except tomllib.TOMLDecodeError as error:
+        raise CharError(f"{path}: {error}") from None
+    found = {}
+    for number, entry in enumerate(groups, 1):
+        key = tuple(entry.get(name) for name in ("corner", "cell", "group"))
+        if not all(isinstance(part, str) for part in key):
+            raise CharError(f"{path}: group {number} lacks its corner, cell or group")
+        axes = []
+        for name in ("constrained", "related"):
+            axis = entry.get(name)
+            if axis is None and name == "related":
+                axes.append(None)
+                continue
+            if (not isinstance(axis, list) or len(axis) < 2
+                    or not all(isinstance(x, (int, float)) and not isinstance(x, bool) and x > 0 for x in axis)
+                    or any(b <= a for a, b in zip(axis, axis[1:]))):
+                raise CharError(f"{path}: group {number} ({' '.join(key)}) needs {name} slews that are positive "
+                                "and rise")
+            axes.append([float(x) for x in axis])
+        if key in found:
+            raise CharError(f"{path}: group {number} ({' '.join(key)}) is listed twice")
+        found[key] = tuple(axes)
+    return found
+
+
+def check_axes(setup, name: str, path: Path | None = None) -> tuple[list, list | None] | None:
+    """A group's two axes at a delay scale of 1 where the check grid study set them, else None."""
+    return read_check_index(path).get((setup.corner.name, setup.name, name))
+
+
 class CheckGroup(SingleGroup):
     """Checks of one constrained pin and timing type, each entry where every trial of its table passes."""
 
@@ -642,6 +683,14 @@ class CheckGroup(SingleGroup):
         # the first interval of the kit's related-pin index.
         extra = [round(slew * setup.corner.scale, 6) for slew in EXTRA_RELATED_SLEWS.get((setup.name, name), ())]
         self.index = [list(setup.slews)] if self.pulse else [list(setup.slews), sorted(set(setup.slews) | set(extra))]
+        # At a corner where the check grid study found the scaled kit slews too coarse, its index stands
+        studied = check_axes(setup, name)
+        if studied is not None:
+            scaled = [[round(slew * setup.corner.scale, 6) for slew in axis] for axis in studied if axis is not None]
+            if len(scaled) != len(self.index):
+                raise CharError(f"{CHECK_INDEX_FILE}: {setup.name} {name} at {setup.corner.name} gives "
+                                f"{len(scaled)} axes, and the group has {len(self.index)}")
+            self.index = scaled
         rows = range(len(self.index[0]))
         self.points = [(i, 0) for i in rows] if self.pulse else [(i, j) for i in rows for j in range(len(self.index[1]))]
         self.load = setup.loads[0]
