@@ -34,6 +34,7 @@ NON_SEQUENTIAL = ("non_seq_setup_rising", "non_seq_hold_rising")
 EXTRA_RELATED_SLEWS = {("sg13g2_sdfbbp_1", "setup_SCD"): (1.8852,)}
 # Both axes of the check groups that the check grid study made denser at a corner
 CHECK_INDEX_FILE = Path(__file__).resolve().parent / "check_index.toml"
+INDEX_MATCH = 1e-5          # share by which a committed index slew may differ from the group's and still be it
 CHECK_PREFIXES = ("setup_", "hold_", "recovery_", "removal_", "non_seq_")
 UNTIMED = ("keep", "settle")    # rules judged without a reference at a relaxed separation
 
@@ -665,6 +666,15 @@ def check_axes(setup, name: str, path: Path | None = None) -> tuple[list, list |
     return read_check_index(path).get((setup.corner.name, setup.name, name))
 
 
+def position(index: list[float], slew: float) -> int | None:
+    """Where a slew stands in an index read from Liberty, which prints 6 significant digits: a slew times k
+    at a low corner, kept to 6 decimals, is read back a few parts in a million off."""
+    for i, value in enumerate(index):
+        if abs(value - slew) <= INDEX_MATCH * abs(slew):
+            return i
+    return None
+
+
 class CheckGroup(SingleGroup):
     """Checks of one constrained pin and timing type, each entry where every trial of its table passes."""
 
@@ -960,11 +970,11 @@ class CheckGroup(SingleGroup):
             return None
         index, values = committed
         slews = self.slews(point)
-        if self.pulse and slews[0] in index[0]:
-            return values[0][index[0].index(slews[0])]
-        if not self.pulse and len(index) == 2 and slews[0] in index[0] and slews[1] in index[1]:
-            return values[index[0].index(slews[0])][index[1].index(slews[1])]
-        return None
+        i = position(index[0], slews[0])
+        if self.pulse:
+            return None if i is None else values[0][i]
+        j = position(index[1], slews[1]) if len(index) == 2 else None
+        return None if i is None or j is None else values[i][j]
 
     def nominal_value(self, t: int, point) -> float | None:
         """The nominal table at a point's slews over the delay scale, times the cell's delay ratio (ns);

@@ -136,3 +136,20 @@ def test_the_library_value_of_a_study_point_is_bilinear_on_a_table_whose_corners
     line = [1.0 + 2 * i + i * i for i in range(len(pulse.index[0]))]
     at = 0.75 * pulse.index[0][-2] + 0.25 * pulse.index[0][-1]
     assert study.read_of(pulse, line)((at, None)) == pytest.approx(0.75 * line[-2] + 0.25 * line[-1], rel=1e-12)
+
+
+def test_a_committed_slew_printed_to_six_digits_is_found_and_one_just_past_the_match_is_not():
+    from spcorner.constraints import INDEX_MATCH, position
+    index = [47.4114, 246.233, 443.526]
+    assert position(index, 246.2334) == 1
+    assert position(index, 246.233 * (1 + 0.9 * INDEX_MATCH)) == 1
+    assert position(index, 246.233 * (1 + 1.1 * INDEX_MATCH)) is None
+    assert position(index, 246.233 * (1 - 1.1 * INDEX_MATCH)) is None
+    assert position(index, 300.0) is None
+
+
+def test_a_low_corner_group_finds_its_committed_entries():
+    group = group_of("sg13g2_dlhrq_1", "tt_0p30V_25C", "setup_D")
+    t = next(t for t, table in enumerate(group.tables) if table.table == "rise_constraint")
+    found = [group.committed_value(t, point) for point in group.points]
+    assert all(value is not None for value in found)
