@@ -1067,6 +1067,34 @@ class CheckGroup(SingleGroup):
         except CharError as error:
             raise CharError(f"{self.cell} {self.name}: {error}") from None
 
+    def holds(self, cases: dict, windows: dict, runner, progress=None) -> dict:
+        """Whether each case's value lies in its window (low, high]: every trial passes at high and one
+        fails at low, the first step of a bisection from that bracket, with the same decks. cases maps a
+        key to its table and slews, windows a key to its two separations (ns)."""
+        probed = [(trial, slews) for t, slews in cases.values() for trial in self.tables[t].trials if trial.rule == "probe"]
+        if probed:
+            self.probe_times.need(probed, runner, progress)
+        pins = {trial.pin for t, _ in cases.values() for trial in self.tables[t].trials if trial.toggled}
+        if pins:
+            if self.pulses is None:
+                raise CharError(f"{self.cell} {self.name}: toggled trials need the least pulses of "
+                                f"{', '.join(sorted(pins))}, and the group has none")
+            self.pulses.need(pins, runner, progress)
+        references = self.references(cases, runner, progress)
+        # a pulse of no width fails without a deck, as in the bisection
+        passes = {(key, k, end): False for key, (t, _) in cases.items() for k in range(len(self.tables[t].trials))
+                  for end in (0, 1) if self.pulse and windows[key][end] <= 0}
+        asked = [(key, k, end) for key, (t, _) in cases.items() for k in range(len(self.tables[t].trials))
+                 for end in (0, 1) if (key, k, end) not in passes]
+        decks = [self.build(self.tables[cases[key][0]].trials[k], cases[key][1], windows[key][end],
+                            self.trial_tag(cases[key][0], k)) for key, k, end in asked]
+        for (key, k, end), result in zip(asked, runner.map(decks, progress)):
+            t = cases[key][0]
+            passes[(key, k, end)] = self.judge(self.tables[t].trials[k], result.values, references.get((key, k)))
+        return {key: all(passes[(key, k, 1)] for k in range(len(self.tables[t].trials)))
+                and not all(passes[(key, k, 0)] for k in range(len(self.tables[t].trials)))
+                for key, (t, _) in cases.items()}
+
     def direct(self, t: int, slews, prior, runner, progress=None) -> float:
         """The check of table t at any slews, searched from prior (a value or a Bracket)."""
         found = self.search({(t, "direct"): (t, slews)}, lambda key, found: prior, runner, progress)

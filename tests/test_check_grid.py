@@ -153,3 +153,53 @@ def test_a_low_corner_group_finds_its_committed_entries():
     t = next(t for t, table in enumerate(group.tables) if table.table == "rise_constraint")
     found = [group.committed_value(t, point) for point in group.points]
     assert all(value is not None for value in found)
+
+
+class Separations:
+    """A runner whose results carry the separation each deck was built at."""
+
+    def __init__(self):
+        self.decks = []
+
+    def map(self, decks, progress=None):
+        from types import SimpleNamespace
+        self.decks += decks
+        return [SimpleNamespace(values=deck) for deck in decks]
+
+
+def thresholds_group(monkeypatch, cell, corner, name, thresholds):
+    """A real group whose trial k passes at a separation at or above thresholds[k]."""
+    group = group_of(cell, corner, name)
+    monkeypatch.setattr(group, "references", lambda cases, runner, progress=None: {})
+    monkeypatch.setattr(group, "build", lambda trial, slews, separation, tag: (trial, separation))
+    trials = [trial for table in group.tables for trial in table.trials]
+    monkeypatch.setattr(group, "judge", lambda trial, values, reference: values[1] >= thresholds[trials.index(trial)])
+    return group
+
+
+@pytest.mark.parametrize("value, held", [(1.0, True), (0.95, False), (1.10, False), (1.05, True), (0.96, True)])
+def test_a_point_holds_where_its_trials_bracket_the_window(monkeypatch, value, held):
+    group = thresholds_group(monkeypatch, "sg13g2_dlhrq_1", "tt_0p30V_25C", "setup_D", [value, value])
+    runner = Separations()
+    cases = {"rise": (0, (1.0, 2.0)), "fall": (1, (1.0, 2.0))}
+    windows = {"rise": (0.95, 1.05), "fall": (0.95, 1.05)}
+    assert group.holds(cases, windows, runner) == {"rise": held, "fall": held}
+    assert len(runner.decks) == 4
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 1.2), (1.2, 1.0)])
+def test_a_trial_failing_at_the_top_of_the_window_misses_in_either_order(monkeypatch, first, second):
+    # sg13g2_dfrbp_2's D hold tables each have two trials (both histories of the outputs)
+    group = group_of("sg13g2_dfrbp_2", "tt_0p30V_25C", "hold_D")
+    assert [len(table.trials) for table in group.tables] == [2, 2]
+    group = thresholds_group(monkeypatch, "sg13g2_dfrbp_2", "tt_0p30V_25C", "hold_D", [first, second, 1.0, 1.0])
+    held = group.holds({"rise": (0, (1.0, 2.0)), "fall": (1, (1.0, 2.0))},
+                       {"rise": (0.95, 1.05), "fall": (0.95, 1.05)}, Separations())
+    assert held == {"rise": False, "fall": True}
+
+
+def test_a_pulse_window_that_reaches_zero_fails_its_low_end_without_a_deck(monkeypatch):
+    group = thresholds_group(monkeypatch, "sg13g2_dlhrq_1", "tt_0p30V_25C", "pulse_GATE", [0.001, 0.001])
+    runner = Separations()
+    assert group.holds({"p": (0, (1.0, None))}, {"p": (-0.004, 0.006)}, runner) == {"p": True}
+    assert [separation for _, separation in runner.decks] == [0.006] * len(group.tables[0].trials)

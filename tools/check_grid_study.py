@@ -120,12 +120,20 @@ def study_group(group: CheckGroup, path: Path, runner) -> tuple[list[dict], list
             key = (t, f"study {n}")
             cases[key] = (t, at)
             library[key] = read(at)
-    found = group.search(cases, lambda key, _: Bracket(*window(library[key])), runner)
+    # Every trial at both ends of the window of direct values that the table value is within the bound of:
+    # where they bracket the value, the point passes; a miss is bisected on from there to its value.
+    windows = {key: window(value) for key, value in library.items()}
+    held = group.holds(cases, windows, runner)
+    missed = {key: cases[key] for key, good in held.items() if not good}
+    found = group.search(missed, lambda key, _: Bracket(*windows[key]), runner) if missed else {}
     rows = []
     for (t, name), (_, at) in cases.items():
         axis, interval, slews = points[int(name.split()[1])]
+        direct = found.get((t, name))
+        # a value bisected to the window's very end (a direct value on the bound) passes
+        good = held[(t, name)] if direct is None else within(library[(t, name)], direct)
         rows.append({"table": t, "axis": axis, "interval": interval, "slews": slews, "library": library[(t, name)],
-                     "direct": found[(t, name)], "pass": within(library[(t, name)], found[(t, name)])})
+                     "direct": direct, "pass": good})
     return rows, denser(axes, rows)
 
 
@@ -164,28 +172,31 @@ def report(corner: str, scale: float, studied: list, version: str, decks: int, s
              "Every check table of the four cells the always-on block maps to, each on the index it was "
              "characterised on, is bisected directly at the mid-point of each interval of its constrained axis at "
              "every related slew, and of each interval of its related axis at every constrained slew, with the "
-             "trials and criterion of its group. Each value is set against bilinear interpolation of the table "
-             "(linear for a pulse table) and judged by the bound of the off-grid check gate, 5 % or 5 ps. A slew "
-             "is added at the mid-point of every interval where any table of the group misses.", "",
+             "trials and criterion of its group, from the window of direct values within the bound of the off-grid "
+             "check gate (5 % or 5 ps) of the table's bilinear interpolation (linear for a pulse table). A point "
+             "passes where every trial passes at the window's top and one fails at its bottom; a miss is bisected "
+             "on to its value. A slew is added at the mid-point of every interval where any table of the group "
+             "misses.", "",
              f"Slews are in ns at a delay scale of 1; at {corner} they are multiplied by k = {scale:.6g}. Checks "
              "are in ns at the corner. The error is (table - direct) / |direct|.", "",
              f"Run: {decks} decks ({simulated} simulated, the rest from the deck cache; {cpu:.0f} CPU seconds for "
              f"those simulated) of the kit netlist with ngspice {version}.", "",
              "## Groups", "",
-             "| cell | group | index | points | misses | worst error | slews added |",
+             "| cell | group | index | points | misses | largest miss | slews added |",
              "|---|---|---|---:|---:|---:|---|"]
     misses = []
     for group, rows, axes, denser in studied:
-        worst = max(rows, key=lambda row: abs(share(row["library"], row["direct"])))
+        failed = [row for row in rows if not row["pass"]]
+        worst = max(failed, key=lambda row: abs(share(row["library"], row["direct"])), default=None)
         size = " by ".join(str(len(axis)) for axis in axes)
         added = []
         for name, old, new in zip(("constrained", "related"), axes, denser):
             extra = sorted(set(new) - set(old))
             if extra:
                 added.append(f"{name} " + ", ".join(f"{x:g}" for x in extra))
-        failed = [row for row in rows if not row["pass"]]
-        lines.append(f"| {group.cell} | {group.name} | {size} | {len(rows)} | {len(failed)} | "
-                     f"{share(worst['library'], worst['direct']) * 100:+.2f} % | {'; '.join(added) or 'none'} |")
+        largest = "within the bound" if worst is None else f"{share(worst['library'], worst['direct']) * 100:+.2f} %"
+        lines.append(f"| {group.cell} | {group.name} | {size} | {len(rows)} | {len(failed)} | {largest} | "
+                     f"{'; '.join(added) or 'none'} |")
         misses += [(group, row) for row in failed]
     lines += ["", "## Misses", ""]
     if not misses:
