@@ -5,6 +5,7 @@ axis where any table of the group misses 5 % or 5 ps at the mid-point of one of 
 gives is written to spcorner/check_index.toml, and the groups so changed are characterised again before the
 next round studies their new halves."""
 import argparse
+import fcntl
 import json
 import sys
 from pathlib import Path
@@ -218,6 +219,7 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="check_grid_study")
     parser.add_argument("--corner", required=True)
     parser.add_argument("--cell", action="append", help="a cell to study (default: the four of the always-on block)")
+    parser.add_argument("--group", action="append", help="a check group to study (default: every one)")
     parser.add_argument("-j", "--jobs", type=int, default=1)
     parser.add_argument("--build", type=Path, default=Path("build"))
     parser.add_argument("--out", type=Path)
@@ -240,6 +242,8 @@ def main(argv=None) -> int:
                 group.ratio = ratio
             runner = runner or Runner(setup.kit, args.build, args.jobs)
             for group in checks:
+                if args.group and group.name not in args.group:
+                    continue
                 rows, denser = study_group(group, folder / f"{group.name}.json", runner)
                 axes = base_axes(group)
                 studied.append((group, rows, axes, denser))
@@ -247,10 +251,16 @@ def main(argv=None) -> int:
                       flush=True)
                 if denser != axes:
                     entries[(args.corner, cell, group.name)] = (denser[0], denser[1] if len(denser) == 2 else None)
+        if not studied:
+            raise StudyError(f"no check group of {', '.join(args.cell or CELLS)} is named {', '.join(args.group)}")
     except (StudyError, CharError, CornerError, KitError, RunFailed, OSError) as error:
         print(f"check grid study: {error}", file=sys.stderr)
         return 1
-    write_index(CHECK_INDEX_FILE, entries)
+    # the other corners' groups as the file holds them now, so that studies of two corners may run together
+    with open(CHECK_INDEX_FILE.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        others = {key: axes for key, axes in read_check_index(CHECK_INDEX_FILE).items() if key[0] != args.corner}
+        write_index(CHECK_INDEX_FILE, {**others, **{key: axes for key, axes in entries.items() if key[0] == args.corner}})
     scale = studied[0][0].setup.corner.scale
     decks = runner.simulated + runner.cached
     out.parent.mkdir(parents=True, exist_ok=True)
