@@ -8,6 +8,7 @@ import argparse
 import fcntl
 import json
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,8 +16,8 @@ sys.path.insert(0, str(ROOT))
 
 from spcorner.char import (NOMINAL_TEMPLATE, CharError, cell_groups, children_cpu, clock_group,  # noqa: E402
                            make_setup, meas_folder, read_ratio)
-from spcorner.constraints import (CHECK_INDEX_FILE, EXTRA_RELATED_SLEWS, Bracket, CheckGroup,  # noqa: E402
-                                  check_axes, read_check_index)
+from spcorner.constraints import (CHECK_INDEX_FILE, EXTRA_RELATED_SLEWS, Bracket, BracketError,  # noqa: E402
+                                  CheckGroup, check_axes, read_check_index)
 from spcorner.corners import CornerError  # noqa: E402
 from spcorner.kit import KitError, ngspice_version  # noqa: E402
 from spcorner.offgrid import window, within  # noqa: E402
@@ -125,16 +126,27 @@ def study_group(group: CheckGroup, path: Path, runner) -> tuple[list[dict], list
     # where they bracket the value, the point passes; a miss is bisected on from there to its value.
     windows = {key: window(value) for key, value in library.items()}
     held = group.holds(cases, windows, runner)
-    missed = {key: cases[key] for key, good in held.items() if not good}
-    found = group.search(missed, lambda key, _: Bracket(*windows[key]), runner) if missed else {}
+    missed = [key for key, good in held.items() if not good]
+    found, unsolved = {}, {}
+
+    def bisect(key):
+        # one search a miss, so that a miss whose bracket cannot be closed stops only itself
+        try:
+            found.update(group.search({key: cases[key]}, lambda _, __: Bracket(*windows[key]), runner))
+        except BracketError as error:
+            unsolved[key] = str(error)
+
+    with ThreadPoolExecutor(max_workers=max(1, runner.jobs)) as pool:
+        list(pool.map(bisect, missed))
     rows = []
     for (t, name), (_, at) in cases.items():
         axis, interval, slews = points[int(name.split()[1])]
         direct = found.get((t, name))
-        # a value bisected to the window's very end (a direct value on the bound) passes
+        # a value bisected to the window's very end (a direct value on the bound) passes; a miss that the
+        # bisection cannot bracket stays a miss, with its reason
         good = held[(t, name)] if direct is None else within(library[(t, name)], direct)
         rows.append({"table": t, "axis": axis, "interval": interval, "slews": slews, "library": library[(t, name)],
-                     "direct": direct, "pass": good})
+                     "direct": direct, "pass": good, "unsolved": unsolved.get((t, name))})
     return rows, denser(axes, rows)
 
 
@@ -188,14 +200,16 @@ def report(corner: str, scale: float, studied: list, version: str, decks: int, s
     misses = []
     for group, rows, axes, denser in studied:
         failed = [row for row in rows if not row["pass"]]
-        worst = max(failed, key=lambda row: abs(share(row["library"], row["direct"])), default=None)
+        worst = max((row for row in failed if row["direct"] is not None),
+                    key=lambda row: abs(share(row["library"], row["direct"])), default=None)
         size = " by ".join(str(len(axis)) for axis in axes)
         added = []
         for name, old, new in zip(("constrained", "related"), axes, denser):
             extra = sorted(set(new) - set(old))
             if extra:
                 added.append(f"{name} " + ", ".join(f"{x:g}" for x in extra))
-        largest = "within the bound" if worst is None else f"{share(worst['library'], worst['direct']) * 100:+.2f} %"
+        largest = ("within the bound" if not failed else "not bracketed" if worst is None
+                   else f"{share(worst['library'], worst['direct']) * 100:+.2f} %")
         lines.append(f"| {group.cell} | {group.name} | {size} | {len(rows)} | {len(failed)} | {largest} | "
                      f"{'; '.join(added) or 'none'} |")
         misses += [(group, row) for row in failed]
@@ -209,9 +223,10 @@ def report(corner: str, scale: float, studied: list, version: str, decks: int, s
             table = group.tables[row["table"]]
             arc = table.arc
             constrained, related = row["slews"]
+            direct, error = (("not bracketed", row["unsolved"]) if row["direct"] is None else
+                             (f"{row['direct']:.6g}", f"{share(row['library'], row['direct']) * 100:+.2f} %"))
             lines.append(f"| {group.cell} | {arc['pin']} {arc['timing_type']} {table.table} | {constrained:g} | "
-                         f"{'' if related is None else f'{related:g}'} | {row['library']:.6g} | {row['direct']:.6g} | "
-                         f"{share(row['library'], row['direct']) * 100:+.2f} % |")
+                         f"{'' if related is None else f'{related:g}'} | {row['library']:.6g} | {direct} | {error} |")
     return "\n".join(lines) + "\n"
 
 
