@@ -271,11 +271,13 @@ def main(argv=None) -> int:
     except (StudyError, CharError, CornerError, KitError, RunFailed, OSError) as error:
         print(f"check grid study: {error}", file=sys.stderr)
         return 1
-    # the other corners' groups as the file holds them now, so that studies of two corners may run together
+    # the groups this run did not study as the file holds them now, so that studies of other cells or
+    # corners may run beside it
+    ours = {(args.corner, group.cell, group.name) for group, *_ in studied}
     with open(CHECK_INDEX_FILE.with_suffix(".lock"), "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        others = {key: axes for key, axes in read_check_index(CHECK_INDEX_FILE).items() if key[0] != args.corner}
-        write_index(CHECK_INDEX_FILE, {**others, **{key: axes for key, axes in entries.items() if key[0] == args.corner}})
+        others = {key: axes for key, axes in read_check_index(CHECK_INDEX_FILE).items() if key not in ours}
+        write_index(CHECK_INDEX_FILE, {**others, **{key: axes for key, axes in entries.items() if key in ours}})
     scale = studied[0][0].setup.corner.scale
     decks = runner.simulated + runner.cached
     out.parent.mkdir(parents=True, exist_ok=True)
