@@ -666,6 +666,25 @@ def check_axes(setup, name: str, path: Path | None = None) -> tuple[list, list |
     return read_check_index(path).get((setup.corner.name, setup.name, name))
 
 
+# THE BOUND OF A CHECK OFF THE GRID
+SHARE, FLOOR_NS = 0.05, 0.005      # 5 % or 5 ps, whichever is larger
+
+
+def within(table: float, direct: float) -> bool:
+    return abs(table - direct) <= max(SHARE * abs(direct), FLOOR_NS)
+
+
+def window(table: float) -> tuple[float, float]:
+    """The direct values that a table value is within the bound of (ns). The share is of the direct value,
+    so the share window is v / 1.05 to v / 0.95 (its ends swap for a negative v); the floor window is
+    v less and more 5 ps; a direct value passes in either, and both hold v."""
+    if table > 0:
+        low, high = table / (1 + SHARE), table / (1 - SHARE)
+    else:
+        low, high = table / (1 - SHARE), table / (1 + SHARE)
+    return min(low, table - FLOOR_NS), max(high, table + FLOOR_NS)
+
+
 def position(index: list[float], slew: float) -> int | None:
     """Where a slew stands in an index read from Liberty, which prints 6 significant digits: a slew times k
     at a low corner, kept to 6 decimals, is read back a few parts in a million off."""
@@ -976,6 +995,22 @@ class CheckGroup(SingleGroup):
         j = position(index[1], slews[1]) if len(index) == 2 else None
         return None if i is None or j is None else values[i][j]
 
+    def committed_between(self, t: int, point) -> float | None:
+        """The committed table read by interpolation at an entry that lies inside its index but on none of
+        its slews (a slew the check grid study added), None elsewhere."""
+        table = self.tables[t]
+        arc = table.arc
+        committed = self.committed.get((arc["pin"], arc.get("related_pin", arc["pin"]), arc["timing_type"], table.table))
+        if committed is None:
+            return None
+        index, values = committed
+        slews = [slew for slew in self.slews(point) if slew is not None]
+        if len(index) != len(slews) or not all(axis[0] <= slew <= axis[-1] for axis, slew in zip(index, slews)):
+            return None
+        if self.pulse:
+            return linear(index[0], values[0], slews[0])
+        return interpolate(index[0], index[1], values, *slews)
+
     def nominal_value(self, t: int, point) -> float | None:
         """The nominal table at a point's slews over the delay scale, times the cell's delay ratio (ns);
         None without a ratio or a nominal table of the same pins, timing type and edge."""
@@ -999,7 +1034,8 @@ class CheckGroup(SingleGroup):
         return self.ratio * interpolate(index[0], index[1], values, constrained / scale, related / scale)
 
     def prior(self, key, found: dict):
-        """The first bracket of an entry, from what is known, in order: the committed entry; an adjacent
+        """The first bracket of an entry, from what is known, in order: the committed entry; the committed
+        table interpolated at an entry inside its index, widened to the off-grid bound's window; an adjacent
         solved entry of the same table moved by the scaled nominal table's step, or, where the entry beyond
         that neighbour is solved too, by the nominal step times the corner's own step over the nominal one
         between those two; with nothing of the table solved, the scaled nominal table at the table's first
@@ -1008,6 +1044,9 @@ class CheckGroup(SingleGroup):
         committed = self.committed_value(t, point)
         if committed is not None:
             return Bracket.below(committed)
+        between = self.committed_between(t, point)
+        if between is not None:
+            return Bracket(*window(between))
         solved = [other for (u, other) in found if u == t and isinstance(other, tuple)]
         adjacent = sorted(other for other in solved if abs(other[0] - point[0]) + abs(other[1] - point[1]) == 1)
         if adjacent:

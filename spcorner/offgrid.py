@@ -9,13 +9,12 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .char import ROOT, cell_groups, left_out, make_setup, point_left_out, read_cell, set_aside
-from .constraints import Bracket, CheckGroup
+from .constraints import FLOOR_NS, SHARE, Bracket, CheckGroup, window, within
 from .corners import CornerError
 from .grid import CharError
 from .kit import KitError
 from .sim import Runner, RunFailed
 
-SHARE, FLOOR_NS = 0.05, 0.005
 CHECKS = {f"{check}_{edge}": check for check in ("setup", "hold", "recovery", "removal") for edge in ("rising", "falling")}
 CHECKS["min_pulse_width"] = "pulse"
 # OpenSTA judges a non-sequential check only with a clock on the related pin, and reports it by this name
@@ -28,21 +27,6 @@ PULSE_RE = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+required pulse width \((high|low
 
 class GateError(RuntimeError):
     pass
-
-
-def within(table: float, direct: float) -> bool:
-    return abs(table - direct) <= max(SHARE * abs(direct), FLOOR_NS)
-
-
-def window(table: float) -> tuple[float, float]:
-    """The direct values that a table value is within the bound of (ns). The share is of the direct value,
-    so the share window is v / 1.05 to v / 0.95 (its ends swap for a negative v); the floor window is
-    v less and more 5 ps; a direct value passes in either, and both hold v."""
-    if table > 0:
-        low, high = table / (1 + SHARE), table / (1 - SHARE)
-    else:
-        low, high = table / (1 - SHARE), table / (1 + SHARE)
-    return min(low, table - FLOOR_NS), max(high, table + FLOOR_NS)
 
 
 # POINTS

@@ -440,10 +440,18 @@ def test_a_new_related_slew_keeps_the_committed_entries_it_shares(checks):
     widened.points = [(i, j) for i in range(7) for j in range(8)]
     assert widened.prior((0, (2, 5)), {}) == Bracket.below(0.25)
     assert widened.prior((0, (2, 7)), {}) == Bracket.below(0.26)
-    # the new column has no committed entry, so it waits for an adjacent neighbour
-    assert widened.prior((0, (2, 6)), {}) is None
-    assert widened.prior((0, (2, 6)), {(0, (0, 6)): 0.31}) is None
-    assert widened.prior((0, (2, 6)), {(0, (1, 6)): 0.31}) == 0.31
+    # the new column has no committed entry: it starts from the committed table read there, in the window
+    # of the off-grid bound (0.25 + 0.01 * 0.5, the new slew in the middle of its interval)
+    from spcorner.constraints import window
+    assert widened.prior((0, (2, 6)), {}) == Bracket(*window(0.255))
+    assert Bracket(*window(0.255)).low == pytest.approx(0.255 / 1.05)
+    # beyond the committed index it waits for an adjacent neighbour
+    beyond = CheckGroup(group.setup, group.model, group.name, group.tables, committed)
+    beyond.index = [beyond.index[0], seven + [3.0]]
+    beyond.points = [(i, j) for i in range(7) for j in range(8)]
+    assert beyond.prior((0, (2, 7)), {}) is None
+    assert beyond.prior((0, (2, 7)), {(0, (0, 7)): 0.31}) is None
+    assert beyond.prior((0, (2, 7)), {(0, (1, 7)): 0.31}) == 0.31
 
 
 def test_the_scan_setup_group_takes_a_related_slew_inside_the_last_interval():
