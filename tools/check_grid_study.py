@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 
 from spcorner.char import (NOMINAL_TEMPLATE, CharError, cell_groups, children_cpu, clock_group,  # noqa: E402
                            make_setup, meas_folder, read_ratio)
-from spcorner.constraints import (CHECK_INDEX_FILE, EXTRA_RELATED_SLEWS, Bracket, BracketError,  # noqa: E402
+from spcorner.constraints import (CHECK_INDEX_FILE, EXTRA_RELATED_SLEWS, Bracket,  # noqa: E402
                                   CheckGroup, check_axes, read_check_index)
 from spcorner.corners import CornerError  # noqa: E402
 from spcorner.kit import KitError, ngspice_version  # noqa: E402
@@ -133,7 +133,7 @@ def study_group(group: CheckGroup, path: Path, runner) -> tuple[list[dict], list
         # one search a miss, so that a miss whose bracket cannot be closed stops only itself
         try:
             found.update(group.search({key: cases[key]}, lambda _, __: Bracket(*windows[key]), runner))
-        except BracketError as error:
+        except CharError as error:      # the search reports a bracket it cannot close as a CharError
             unsolved[key] = str(error)
 
     with ThreadPoolExecutor(max_workers=max(1, runner.jobs)) as pool:
