@@ -64,7 +64,7 @@ def test_a_group_takes_the_studied_index_times_k_at_its_corner_only(tmp_path, mo
     assert group.index == [[round(s * scale, 6) for s in dense], [round(s * scale, 6) for s in related]]
     assert len(group.points) == 8 * 8
     assert study.base_axes(group) == [dense, related]
-    other = group_of("sg13g2_dfrbp_2", "tt_0p30V_25C", "hold_D")
+    other = group_of("sg13g2_dfrbp_2", "tt_0p30V_25C", "hold_D")     # not in the file given
     assert study.base_axes(other) == [KIT, KIT] and len(other.points) == 49
 
 
@@ -148,7 +148,8 @@ def test_a_committed_slew_printed_to_six_digits_is_found_and_one_just_past_the_m
     assert position(index, 300.0) is None
 
 
-def test_a_low_corner_group_finds_its_committed_entries():
+def test_a_low_corner_group_finds_its_committed_entries(tmp_path, monkeypatch):
+    monkeypatch.setattr(constraints, "CHECK_INDEX_FILE", tmp_path / "none.toml")    # the kit's slews times k
     group = group_of("sg13g2_dlhrq_1", "tt_0p30V_25C", "setup_D")
     t = next(t for t, table in enumerate(group.tables) if table.table == "rise_constraint")
     found = [group.committed_value(t, point) for point in group.points]

@@ -481,10 +481,13 @@ def test_garbled_committed_fragment_fails(tmp_path):
 
 # DELAY SCALE
 
-def test_slews_steps_and_windows_scale_with_the_corner_but_resolution_does_not(setup, checks):
+def test_slews_steps_and_windows_scale_with_the_corner_but_resolution_does_not(setup, checks, tmp_path, monkeypatch):
     from dataclasses import replace
 
+    from spcorner import constraints
     from spcorner.corners import parse_name
+
+    monkeypatch.setattr(constraints, "CHECK_INDEX_FILE", tmp_path / "none.toml")    # no studied index
 
     slow = replace(setup, corner=parse_name("tt_0p30V_25C", scale=40.0), slews=[40 * slew for slew in setup.slews])
     nominal = checks["setup_D"]
