@@ -5,6 +5,7 @@ JOBS ?= $(shell nproc)
 CELL ?= sg13g2_dfrbp_2
 CORNER ?= tt_1p20V_25C
 GROUP ?=
+ROUND ?= 1
 SPCORNER = $(PYTHON) -m spcorner
 CELLS = $(basename $(notdir $(wildcard cells/*.toml)))
 # every corner with committed fragments is gated in make check, each against its merged library
@@ -103,9 +104,9 @@ check-index-study: $(INSTALLED)
 	$(PYTHON) tools/check_index_study.py -j $(JOBS) --build $(BUILD) --out reports/check_index_study.md
 
 # The study of the check index at one corner (CORNER) against direct bisections inside every interval; it
-# rewrites spcorner/check_index.toml and reports/check_grid_<corner>.md from the tables characterised in BUILD
+# rewrites spcorner/check_index.toml and reports/check_grid_<corner>_round<ROUND>.md from the tables in BUILD
 check-grid-study: $(INSTALLED)
-	$(PYTHON) tools/check_grid_study.py --corner $(CORNER) -j $(JOBS) --build $(BUILD)
+	$(PYTHON) tools/check_grid_study.py --corner $(CORNER) --round $(ROUND) -j $(JOBS) --build $(BUILD)
 
 # The largest time step of each arc group, by halving at its worst points; it rewrites spcorner/steps.toml
 step-study: $(INSTALLED)
