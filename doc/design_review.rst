@@ -1369,3 +1369,20 @@ cells are characterised there.
      - high
      - Printed and written values are matched within 2e-7 of the value, at least 1.5e-6.
      - ``tests/test_offgrid_delay.py::test_printed_entries_of_a_slow_corner_match_in_single_precision``
+
+Tables between their grid points
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - At V_mid and V_near, check tables bent between grid points, beyond the gate's one point a table.
+     - high
+     - Check grid study; a denser index per group; four arcs still left out.
+     - Twelve gate points; ``tests/test_check_grid.py``

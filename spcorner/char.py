@@ -60,39 +60,24 @@ LEFT_OUT = (
             "a CLK fall near the later release, with the clock then held low, needs 22 to 90 ps more than the "
             "release trials give at the four grid points of the clock-fall study (221.3 ps against 131.25 ps "
             "at the smallest slews), and those trials are not built (design review E1)"),
-    # Misses of the off-grid check gate at the low corners, slews at a delay scale of 1 (times k at the corner)
-    LeftOut("sg13g2_dlhrq_1", "D", "GATE", "hold_falling", "arcs:sg13g2_dlhrq_1/tt_0p50V_25C/hold/GATE-D",
-            "the off-grid check gate misses its rise_constraint at slews 0.45 and 1.9 ns by -8.25 % (OpenSTA "
-            "-1812.70 ps against -1674.59 ps by direct bisection); the table is too coarse there",
-            corner="tt_0p50V_25C"),
-    LeftOut("sg13g2_dlhrq_1", "D", "GATE", "hold_falling", "arcs:sg13g2_dlhrq_1/tt_0p30V_25C/hold/GATE-D",
-            "the off-grid check gate misses its fall_constraint at slews 0.13 and 0.9 ns by -5.57 % (OpenSTA "
-            "216.58 ns against 229.35 ns by direct bisection); the table is too coarse there",
-            corner="tt_0p30V_25C"),
+    # Misses of the off-grid check gate at the low corners after the check grid study, slews at a delay scale
+    # of 1 (times k at the corner)
     LeftOut("sg13g2_dllrq_1", "RESET_B", "RESET_B", "min_pulse_width",
             "arcs:sg13g2_dllrq_1/tt_0p30V_25C/min_pulse_width/RESET_B",
             "the off-grid check gate misses its fall_constraint at slew 0.05 ns by +5.00 % (OpenSTA 255.18 ns "
-            "against 243.02 ns by direct bisection, 1.2 ps past the bound); the table is too coarse there",
-            corner="tt_0p30V_25C"),
-    LeftOut("sg13g2_slgcp_1", "GATE", "CLK", "setup_rising", "arcs:sg13g2_slgcp_1/tt_0p50V_25C/setup/CLK-GATE",
-            "the off-grid check gate misses its rise_constraint at slews 0.13 and 0.05 ns by +6.40 % (OpenSTA "
-            "6313.05 ps against 5933.32 ps by direct bisection); the table is too coarse there",
-            corner="tt_0p50V_25C"),
+            "against 243.02 ns by direct bisection, 1.2 ps past the bound), between the grid points 0.0186 and "
+            "0.0966 ns, whose mid-point the check grid study found within the bound", corner="tt_0p30V_25C"),
     LeftOut("sg13g2_slgcp_1", "SCE", "CLK", "hold_rising", "arcs:sg13g2_slgcp_1/tt_0p50V_25C/hold/CLK-SCE",
-            "the off-grid check gate misses its rise_constraint at slews 0.05 and 0.45 ns by -32.84 % (OpenSTA "
-            "118.83 ps against 176.92 ps by direct bisection); the table is too coarse there",
+            "the off-grid check gate misses its rise_constraint at slews 0.05 and 0.45 ns by -6.81 % (OpenSTA "
+            "164.90 ps against 176.96 ps by direct bisection) on the index of the check grid study's first round",
             corner="tt_0p50V_25C"),
     LeftOut("sg13g2_dfrbp_2", "D", "CLK", "hold_rising", "arcs:sg13g2_dfrbp_2/tt_0p30V_25C/hold/CLK-D",
-            "the off-grid check gate misses its fall_constraint at slews 0.8 and 0.15 ns by +8.94 % (OpenSTA "
-            "-151.17 ns against -166.01 ns by direct bisection) and its rise_constraint at 0.05 and 0.06 ns by "
-            "-6.42 % (3.73 ns against 3.99 ns); the table is too coarse there", corner="tt_0p30V_25C"),
-    LeftOut("sg13g2_dfrbp_2", "D", "CLK", "setup_rising", "arcs:sg13g2_dfrbp_2/tt_0p50V_25C/setup/CLK-D",
-            "the off-grid check gate misses its fall_constraint at slews 0.0186 and 0.25 ns by +7.21 % (OpenSTA "
-            "-939.89 ps against -1012.92 ps by direct bisection); the table is too coarse there",
-            corner="tt_0p50V_25C"),
+            "the off-grid check gate misses its rise_constraint at slews 0.05 and 0.06 ns by -6.90 % (OpenSTA "
+            "3.72 ns against 3.99 ns by direct bisection) on the index of the check grid study's first round",
+            corner="tt_0p30V_25C"),
     LeftOut("sg13g2_dfrbp_2", "RESET_B", "CLK", "removal_rising", "arcs:sg13g2_dfrbp_2/tt_0p50V_25C/removal/CLK-RESET_B",
-            "the off-grid check gate misses its rise_constraint at slews 0.1 and 0.7 ns by -12.39 % (OpenSTA "
-            "-438.04 ps against -389.73 ps by direct bisection); the table is too coarse there",
+            "the off-grid check gate misses its rise_constraint at slews 0.1 and 0.7 ns by -5.70 % (OpenSTA "
+            "-413.58 ps against -391.29 ps by direct bisection) on the index of the check grid study's first round",
             corner="tt_0p50V_25C"),
     # A miss of signoff's arcs check between grid points, which kind models may not leave pending
     LeftOut("sg13g2_dllrq_1", "Q", "RESET_B", "preset", "arcs:sg13g2_dllrq_1/tt_0p30V_25C/slew/RESET_B-Q/rise",

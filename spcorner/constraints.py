@@ -707,9 +707,9 @@ class CheckGroup(SingleGroup):
         self.pulse = tables[0].arc["timing_type"] == "min_pulse_width"
         self.committed = committed
         self.ratio = None             # the cell's delay ratio to the nominal library, from its clock group
-        # Both pins take the seven delay slews. Checks bend too much along either axis for the kit's
-        # four points to interpolate within the off-grid bound, and ordinary clock slews all lie in
-        # the first interval of the kit's related-pin index.
+        # Both pins take the kit's seven delay slews times k, not its four check slews: checks bend too
+        # much along either axis for those to interpolate within the off-grid bound, and ordinary clock
+        # slews all lie in the first interval of the kit's related-pin index.
         extra = [round(slew * setup.corner.scale, 6) for slew in EXTRA_RELATED_SLEWS.get((setup.name, name), ())]
         self.index = [list(setup.slews)] if self.pulse else [list(setup.slews), sorted(set(setup.slews) | set(extra))]
         # At a corner where the check grid study found the scaled kit slews too coarse, its index stands

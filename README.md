@@ -82,13 +82,16 @@ any left out at the corner, and nothing else. A design takes its logic from the 
 `tt_0p50V_25C` and `tt_0p30V_25C` the kit's logic has no tables and only our cells can be timed.
 
 At `tt_0p50V_25C` and `tt_0p30V_25C` the library holds `sg13g2_dfrbp_2`, both latches and the clock gate;
-`sg13g2_sdfbbp_1` is not characterised there yet. Some check arcs are left out there because their
-tables miss the off-grid gate (the kit's check index, scaled by the corner's delay scale, is too coarse
-where they bend), and one delay arc because signoff finds it off between grid points. OpenSTA then
-checks nothing for those arcs at that corner, so a design timed there must allow for them by hand:
-`signoff/pending` lists each (keys beginning `arcs:`) with its measured error, and each fragment's header
-names its own. `reports/low_supply.md` gives, per arc class, how far the tables at each low corner are from
-the tt 1.2 V tables scaled by the inverter chain's delay scale.
+`sg13g2_sdfbbp_1` is not characterised there yet. Their check tables there take a denser index than the
+kit's seven slews, from the check grid study (`make check-grid-study CORNER=... ROUND=...`, written to
+`spcorner/check_index.toml`, reports in `reports/check_grid_*.md`); its last rounds still find points
+between the grid entries that miss 5 % or 5 ps, listed in `signoff/pending`. Four check arcs are left
+out there because their tables miss the off-grid gate on that index, and one delay arc because signoff
+finds it off between grid points. OpenSTA then checks nothing for those arcs at that corner, so a design
+timed there must allow for them by hand: `signoff/pending` lists each (keys beginning `arcs:`) with its
+measured error, and each fragment's header names its own. `reports/low_supply.md` gives, per arc class,
+how far the tables at each low corner are from the tt 1.2 V tables scaled by the inverter chain's delay
+scale.
 
 Our five cells must first be taken out of the kit's Liberty. Two libraries that hold the same cell
 are not merged, and the tools pick one without saying so: OpenSTA links the cell of the library it
@@ -304,7 +307,10 @@ clock fall near the releases (design review E1). `make reset-history` writes `re
 one recovery or removal entry of each kind bisected from the DC start, from a toggled-in reset and from
 both (design review E3). `make check-index-study` writes
 `reports/check_index_study.md`, direct bisections of the scan setup table of `sg13g2_sdfbbp_1` inside
-its last clock-slew interval against the committed table (design review G3).
+its last clock-slew interval against the committed table (design review G3). `make check-grid-study
+CORNER=<corner> ROUND=<n>` studies every check table of the four low-corner cells at the mid-points of
+its intervals against direct bisections and rewrites `spcorner/check_index.toml` and
+`reports/check_grid_<corner>_round<n>.md` (method note, The low supplies).
 
 `signoff/pending` lists every figure not yet met and every part of the specification not built yet.
 Accuracy gates never stand on it. Only a last line of `SIGNOFF PASS` from `signoff` is signed off.
