@@ -216,10 +216,20 @@ def written_tables():
     return found
 
 
-def test_points_name_every_internal_power_table_once():
+# issue 28's points between entries of different side states, after the drawn ones
+STAYING = [("sg13g2_slgcp_1", "GCLK", "CLK", None, "fall_power", 0.05, 0.031),
+           ("sg13g2_dlhrq_1", "Q", "RESET_B", None, "fall_power", 0.05, 0.0025),
+           ("sg13g2_dllrq_1", "Q", "RESET_B", None, "fall_power", 0.05, 0.0025),
+           ("sg13g2_dfrbp_2", "Q", "RESET_B", None, "fall_power", 0.25, 0.015),
+           ("sg13g2_dfrbp_2", "Q_N", "RESET_B", None, "rise_power", 0.25, 0.015)]
+
+
+def test_points_name_every_internal_power_table_once_and_the_staying_points_follow():
     points = read_points(POINTS)
     named = [(point["cell"], point["pin"], point.get("related_pin"), point.get("when"), point["table"])
-             for point in points]
+             for point in points[:-len(STAYING)]]
+    assert [(p["cell"], p["pin"], p.get("related_pin"), p.get("when"), p["table"], p["slew"], p.get("load"))
+            for p in points[-len(STAYING):]] == STAYING
     tables = written_tables()
     assert len(named) == len(set(named))
     assert sorted(named) == sorted(tables)
