@@ -154,8 +154,8 @@ class EdgeGroup(Group):
         return {"timing": timing, "internal_power": [] if self.delay_only else self.power_entries(grid, chosen)}
 
     def power_tables(self) -> list[PowerTable]:
-        # both outputs' energy of one edge follows the state chosen for the true output's delay, so the
-        # split adds up to the whole cell
+        # both outputs' tables of one edge share the true output's delay pick, and so hold one state
+        # together (table_states), and the split adds up to the whole cell
         true = next(pin for pin, positive in self.model.outputs.items() if positive)
         tables = []
         for when in self.power_whens:
@@ -258,7 +258,7 @@ class AsyncGroup(Group):
         return {"timing": timing, "internal_power": [] if self.delay_only else self.power_entries(grid, chosen)}
 
     def power_tables(self) -> list[PowerTable]:
-        # energy follows the state chosen for the true output's delay, so the split adds up
+        # both outputs' tables share the true output's delay pick, and so one state, so the split adds up
         true = next(pin for pin, positive in self.model.outputs.items() if positive)
         after = 1 - self.cases[0][1]
         tables = []

@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from .deck import Instance
-from .grid import CharError, run_grid
+from .grid import CharError, run_grid, selections, worst
 from .sequential import FlipFlop
 from .sim import Check
 from .testbench import Measures, Sequence, Testbench, render
@@ -37,8 +37,9 @@ class At:
 class PowerTable:
     """One internal-power table a group writes, and how a deck's metrics give its value.
 
-    select names the delay whose slowest side state the energy follows, None for a passive table,
-    whose variant is fixed by its when.
+    select names the delay pick of the edge, whose allowed side states the table chooses its one state
+    from (table_states); the tables of one edge share it. None marks a passive table, whose variant is
+    fixed by its when.
     """
     pin: str
     related_pin: str | None
@@ -47,6 +48,34 @@ class PowerTable:
     energy: str
     select: str | None = None
     variant: object = None
+
+
+def edge_energy(group, select: str, metrics: dict) -> float:
+    """The whole cell's energy of one edge: the shares of every table that follows the same select."""
+    return sum(metrics[table.energy] for table in group.power_tables() if table.select == select)
+
+
+def most_energy(group, select: str, energies: dict):
+    """The side state, of those select may choose, whose edge energy is the largest; ties go to the first
+    listed. energies maps a state to its metrics, or to a list of them to be summed."""
+    _, allowed = selections(group)[select]
+    total = {}
+    for state, found in energies.items():
+        if allowed is None or state in allowed:
+            total[state] = sum(edge_energy(group, select, metrics) for metrics in
+                               (found if isinstance(found, list) else [found]))
+    return worst(total)
+
+
+def table_states(group, grid, points) -> dict:
+    """The side state each edge's internal-power tables hold over the whole grid: of the states run on every
+    point, the one whose edge energy summed over the grid is the largest. The tables of one edge (a flip-flop's
+    Q and Q_N shares) follow the same select and so the same state."""
+    states = {}
+    for select in dict.fromkeys(table.select for table in group.power_tables() if table.select is not None):
+        whole = [variant for variant in group.variants if all((variant, point) in grid.values for point in points)]
+        states[select] = most_energy(group, select, {v: [grid.get(v, point) for point in points] for v in whole})
+    return states
 
 
 def point_name(point) -> str:
@@ -97,15 +126,19 @@ class Group:
         return slew, load, ramp, ramp + self.setup.settle(load)
 
     def power_entries(self, grid, chosen) -> list[dict]:
-        """The group's internal-power tables over the grid, each from the state its select delay chose."""
+        """The group's internal-power tables over the grid, each holding one side state over its whole grid:
+        that of table_states, so that interpolation between entries stays within one state."""
         setup = self.setup
         rows, columns = len(setup.slews), len(setup.loads)
+        points = [(i, j) for i in range(rows) for j in range(columns)]
+        states = table_states(self, grid, points)
         entries = {}
         for table in self.power_tables():
             entry = entries.setdefault((table.pin, table.related_pin, table.when), {
                 "pin": table.pin, "related_pin": table.related_pin, "when": table.when,
                 "index_1": setup.slews, "index_2": setup.loads, "tables": {}})
-            pick = lambda i, j: grid.get(chosen[((i, j), table.select)], (i, j))
+            state = states[table.select] if table.select is not None else None
+            pick = lambda i, j: grid.get(state if state is not None else chosen[((i, j), table.select)], (i, j))
             entry["tables"][table.table] = [[pick(i, j)[table.energy] for j in range(columns)] for i in range(rows)]
         return list(entries.values())
 

@@ -248,7 +248,7 @@ class OutputGroup(Group):
         return {"timing": timing, "internal_power": [] if self.delay_only else self.power_entries(grid, chosen)}
 
     def power_tables(self) -> list[PowerTable]:
-        # each edge's energy follows the state chosen for that edge's delay
+        # each edge's energy table holds one state over the grid, of the states its delay may take
         return [PowerTable(self.output, self.pin, None, f"{edge}_power", f"energy_{edge}", f"delay_{edge}")
                 for edge in ("rise", "fall")]
 

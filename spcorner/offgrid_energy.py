@@ -8,8 +8,8 @@ from liberty.parser import parse_liberty
 from .char import cell_groups, children_cpu, make_setup, set_aside
 from .corners import CornerError, load as load_corner
 from .energy_check import FLOOR_PJ, SHARE, within
-from .grid import CharError, selections, worst
-from .groups import At
+from .grid import CharError
+from .groups import At, most_energy
 from .kit import KitError
 from .sim import Runner
 from .table import interpolate, linear
@@ -185,12 +185,9 @@ class Plan:
             if not outcome.measured:
                 raise PointError(f"{deck.name} did not switch ({outcome.reason})")
             metrics[variant] = self.group.evaluate(deck, outcome.values)
-        if self.table.select is None:
-            chosen = self.variants[0]
-        else:
-            metric, allowed = selections(self.group)[self.table.select]
-            chosen = worst({variant: values[metric] for variant, values in metrics.items()
-                            if allowed is None or variant in allowed})
+        # a table holds, over its whole grid, the state whose edge energy is the largest, so the point is
+        # judged in the state that draws the most here
+        chosen = self.variants[0] if self.table.select is None else most_energy(self.group, self.table.select, metrics)
         return metrics[chosen][self.table.energy], chosen
 
 

@@ -349,23 +349,26 @@ def test_q_n_direct_energy_is_the_whole_cell_less_x2(groups):
     assert window > 0
 
 
-@pytest.mark.parametrize("order", [(0.20, 0.30), (0.30, 0.20)])
-def test_direct_takes_the_slowest_side_state_in_either_order(groups, order):
+@pytest.mark.parametrize("order", [(40, 50), (50, 40)])
+def test_direct_takes_the_state_of_the_most_edge_energy_in_either_order_not_the_slowest(groups, order):
     setup = make_setup("sg13g2_dfrbp_2", CORNER)
     point = {"cell": "sg13g2_dfrbp_2", "pin": "Q", "related_pin": "RESET_B", "table": "fall_power",
              "slew": 0.2703, "load": 0.05735}
     plan = Plan(point, setup, groups["sg13g2_dfrbp_2"])
     assert len(plan.variants) == 4
-    delays = {0: 0.1, 1: order[0], 2: order[1], 3: 0.1}
+    vdd = setup.corner.vdd
+    whole = {0: 30, 1: order[0], 2: order[1], 3: 35}     # the cell's energy of the edge, fJ
+    delays = {0: 0.1, 1: 0.1, 2: 0.1, 3: 0.3}            # the state slowest in delay draws little
 
     def values(variant, deck):
-        return {"delay_q": delays[variant] * 1e-9, "q1_x2": -(10 + variant) * 1e-15 / setup.corner.vdd}
+        return {"delay_q": delays[variant] * 1e-9, "q1_x1": -whole[variant] * 1e-15 / vdd,
+                "q1_x2": -(10 + variant) * 1e-15 / vdd}
 
     energy, chosen = plan.value(fake_results(plan, values))
-    slowest = 1 if order[0] > order[1] else 2
-    assert chosen == slowest
+    most = 1 if order[0] > order[1] else 2
+    assert chosen == most
     # X2 charges its Q_N, at the smallest load, as Q falls
-    assert energy == pytest.approx((10 + slowest) * 1e-3 - setup.loads[0] * setup.corner.vdd ** 2)
+    assert energy == pytest.approx((10 + most) * 1e-3 - setup.loads[0] * vdd ** 2)
 
 
 def test_run_that_did_not_switch_or_failed_fails_the_point(groups):
