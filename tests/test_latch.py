@@ -169,8 +169,10 @@ def test_fall_takes_the_slowest_state_in_either_order(name, slowest, middle):
     (timing,) = [entry for entry in data["timing"] if "cell_fall" in entry["tables"]]
     assert timing["tables"]["cell_fall"][6][-1] == pytest.approx(0.206)
     assert timing["tables"]["cell_fall"][0][0] == pytest.approx(0.200)
+    # the energy table holds, of the two states run on the whole grid, the one drawing more (the fake
+    # energy grows with the state's number), whichever is slowest
     power = data["internal_power"][0]["tables"]["fall_power"][0][0]
-    assert power == pytest.approx(1e-2 * (1 + slowest) * 1.2)
+    assert power == pytest.approx(1e-2 * (1 + max(slowest, middle)) * 1.2)
     close = {variant for variant in group.variants if variant[1] in (slowest, middle)}
     full = {deck.info["variant"] for deck in runner.decks if deck.info["point"] == (1, 2)}
     assert full == close and len(close) == 2
@@ -195,8 +197,9 @@ def test_transition_takes_its_own_slowest_state_in_either_order(name, slowest, s
     scale = group.setup.slew_scale()
     assert timing["tables"]["cell_fall"][3][3] == pytest.approx(0.20)
     assert timing["tables"]["fall_transition"][3][3] == pytest.approx(0.08 * scale)
+    # the slowest and the steepest states run the whole grid; the energy table holds the one drawing more
     power = data["internal_power"][0]["tables"]["fall_power"][3][3]
-    assert power == pytest.approx(1e-2 * (1 + slowest) * 1.2)
+    assert power == pytest.approx(1e-2 * (1 + max(slowest, steepest)) * 1.2)
 
 
 def raw_description(name: str) -> dict:
