@@ -1386,3 +1386,9 @@ Tables between their grid points
      - high
      - Check grid study; a denser index per group; four arcs still left out.
      - Twelve gate points; ``tests/test_check_grid.py``
+   * - W2
+     - Power tables took each entry's slowest state; delays differ 0.3 %, energies 80 %, so tables
+       stepped between states.
+     - high
+     - Each table holds its edge's state of most energy over the grid.
+     - Five energy gate points; ``tests/test_grid.py``
