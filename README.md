@@ -80,6 +80,8 @@ cores (`taskset -c 2-7`, clean clone, empty HOME), and on two cores it is over 6
 any left out at the corner, and nothing else. A design takes its logic from the kit's Liberty of the same corner, which at
 `tt_1p20V_25C` is `sg13g2_stdcell_typ_1p20V_25C.lib`. The kit ships no Liberty below 1.08 V, so at
 `tt_0p50V_25C` and `tt_0p30V_25C` the kit's logic has no tables and only our cells can be timed.
+The tables come from the kit's schematic netlists (`sg13g2_stdcell.spice`), which carry no layout
+parasitics, so they leave out the wiring inside each cell.
 
 At `tt_0p50V_25C` and `tt_0p30V_25C` the library holds `sg13g2_dfrbp_2`, both latches and the clock gate;
 `sg13g2_sdfbbp_1` is not characterised there yet. Their check tables there take a denser index than the
