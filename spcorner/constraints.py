@@ -979,12 +979,16 @@ class CheckGroup(SingleGroup):
         """What a trial at a relaxed separation or a wide pulse gives the others to be judged against."""
         return {out: values.get(f"delay_{out}".lower()) for out in self.model.outputs}
 
+    def committed_table(self, t: int):
+        """The committed index and values of table t, None where nothing is committed."""
+        arc = self.tables[t].arc
+        return self.committed.get((arc["pin"], arc.get("related_pin", arc["pin"]), arc["timing_type"],
+                                   self.tables[t].table))
+
     def committed_value(self, t: int, point) -> float | None:
         """The committed table's entry at a point, looked up by slew, so that a table given a new point
         keeps the committed entries it shares."""
-        table = self.tables[t]
-        arc = table.arc
-        committed = self.committed.get((arc["pin"], arc.get("related_pin", arc["pin"]), arc["timing_type"], table.table))
+        committed = self.committed_table(t)
         if committed is None:
             return None
         index, values = committed
@@ -998,9 +1002,7 @@ class CheckGroup(SingleGroup):
     def committed_between(self, t: int, point) -> float | None:
         """The committed table read by interpolation at an entry that lies inside its index but on none of
         its slews (a slew the check grid study added), None elsewhere."""
-        table = self.tables[t]
-        arc = table.arc
-        committed = self.committed.get((arc["pin"], arc.get("related_pin", arc["pin"]), arc["timing_type"], table.table))
+        committed = self.committed_table(t)
         if committed is None:
             return None
         index, values = committed
@@ -1078,8 +1080,9 @@ class CheckGroup(SingleGroup):
         slews = " and ".join(f"{slew:g}" for slew in self.slews(point) if slew is not None)
         return f"{table.table} of {arc['pin']}{against} at slews {slews} ns"
 
-    def search(self, cases: dict, prior_of, runner, progress=None) -> dict:
-        """Bisect every case, all trials of its table at once; cases maps a key to its table and slews."""
+    def prepare(self, cases: dict, runner, progress=None) -> dict:
+        """What the trials of the cases need before any separation is tried: the probe times, the least
+        pulses of toggled pins and the relaxed references, which it returns."""
         probed = [(trial, slews) for t, slews in cases.values() for trial in self.tables[t].trials if trial.rule == "probe"]
         if probed:
             self.probe_times.need(probed, runner, progress)
@@ -1090,6 +1093,11 @@ class CheckGroup(SingleGroup):
                                 f"{', '.join(sorted(pins))}, and the group has none")
             self.pulses.need(pins, runner, progress)
         references = self.references(cases, runner, progress)
+        return references
+
+    def search(self, cases: dict, prior_of, runner, progress=None) -> dict:
+        """Bisect every case, all trials of its table at once; cases maps a key to its table and slews."""
+        references = self.prepare(cases, runner, progress)
 
         def deck(key, k, separation):
             t, slews = cases[key]
@@ -1110,16 +1118,7 @@ class CheckGroup(SingleGroup):
         """Whether each case's value lies in its window (low, high]: every trial passes at high and one
         fails at low, the first step of a bisection from that bracket, with the same decks. cases maps a
         key to its table and slews, windows a key to its two separations (ns)."""
-        probed = [(trial, slews) for t, slews in cases.values() for trial in self.tables[t].trials if trial.rule == "probe"]
-        if probed:
-            self.probe_times.need(probed, runner, progress)
-        pins = {trial.pin for t, _ in cases.values() for trial in self.tables[t].trials if trial.toggled}
-        if pins:
-            if self.pulses is None:
-                raise CharError(f"{self.cell} {self.name}: toggled trials need the least pulses of "
-                                f"{', '.join(sorted(pins))}, and the group has none")
-            self.pulses.need(pins, runner, progress)
-        references = self.references(cases, runner, progress)
+        references = self.prepare(cases, runner, progress)
         # a pulse of no width fails without a deck, as in the bisection
         passes = {(key, k, end): False for key, (t, _) in cases.items() for k in range(len(self.tables[t].trials))
                   for end in (0, 1) if self.pulse and windows[key][end] <= 0}
