@@ -56,14 +56,11 @@ def edge_energy(group, select: str, metrics: dict) -> float:
 
 
 def most_energy(group, select: str, energies: dict):
-    """The side state, of those select may choose, whose edge energy is the largest; ties go to the first
-    listed. energies maps a state to its metrics, or to a list of them to be summed."""
+    """The side state, of those select may choose, whose edge energy summed over its points is the largest;
+    ties go to the first listed. energies maps a state to the metrics of each of its points."""
     _, allowed = selections(group)[select]
-    total = {}
-    for state, found in energies.items():
-        if allowed is None or state in allowed:
-            total[state] = sum(edge_energy(group, select, metrics) for metrics in
-                               (found if isinstance(found, list) else [found]))
+    total = {state: sum(edge_energy(group, select, metrics) for metrics in points)
+             for state, points in energies.items() if allowed is None or state in allowed}
     return worst(total)
 
 
@@ -71,11 +68,10 @@ def table_states(group, grid, points) -> dict:
     """The side state each edge's internal-power tables hold over the whole grid: of the states run on every
     point, the one whose edge energy summed over the grid is the largest. The tables of one edge (a flip-flop's
     Q and Q_N shares) follow the same select and so the same state."""
-    states = {}
-    for select in dict.fromkeys(table.select for table in group.power_tables() if table.select is not None):
-        whole = [variant for variant in group.variants if all((variant, point) in grid.values for point in points)]
-        states[select] = most_energy(group, select, {v: [grid.get(v, point) for point in points] for v in whole})
-    return states
+    whole = {variant: [grid.get(variant, point) for point in points] for variant in group.variants
+             if all((variant, point) in grid.values for point in points)}
+    return {select: most_energy(group, select, whole)
+            for select in dict.fromkeys(table.select for table in group.power_tables() if table.select is not None)}
 
 
 def point_name(point) -> str:

@@ -187,7 +187,8 @@ class Plan:
             metrics[variant] = self.group.evaluate(deck, outcome.values)
         # a table holds, over its whole grid, the state whose edge energy is the largest, so the point is
         # judged in the state that draws the most here
-        chosen = self.variants[0] if self.table.select is None else most_energy(self.group, self.table.select, metrics)
+        chosen = self.variants[0] if self.table.select is None else most_energy(
+            self.group, self.table.select, {variant: [found] for variant, found in metrics.items()})
         return metrics[chosen][self.table.energy], chosen
 
 
