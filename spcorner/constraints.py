@@ -189,7 +189,8 @@ def entry_search(prior, floor: float | None, order: list, least: float = 0.0):
     The first trial of order leads: it runs at both ends of the first bracket, and where the bracket is
     already within the resolution (a committed value) every trial runs at its high end. A trial that fails
     at the high end takes the lead; where the lead passes at the low end, the others run there too, and
-    the first that fails takes the lead. The lead alone is bisected;
+    the first that fails takes the lead; where all pass, every trial runs at each widened low end until
+    one fails, and it takes the lead. The lead alone is bisected;
     then every trial not yet run at the found separation runs there, and the first that fails takes the
     lead above it (from the separation where it failed, or the nearest where it passed). A trial seen to
     pass below a separation where it fails stops the entry: the search takes a trial's verdict to be
@@ -231,6 +232,25 @@ def entry_search(prior, floor: float | None, order: list, least: float = 0.0):
             except StopIteration as stop:
                 return stop.value
 
+    def lowered(low, high):
+        """Every trial passes at the low end, which moves down as a bisection widens, doubling, with every
+        trial run at each new low end: the first to fail there leads, so that a trial whose own threshold
+        lies far below the entry's (the keep trial of a hold) does not carry the widening alone."""
+        width, widenings, decks = max(high - low, least), 0, 0
+        while True:
+            clamped = floor is not None and low - width <= floor
+            if not clamped and widenings == WIDENINGS:
+                raise BracketError(f"no fail down to {low:.6g} ns after {WIDENINGS} widenings")
+            if decks >= BISECTIONS:
+                raise BracketError(f"no fail down to {low:.6g} ns within {BISECTIONS} decks")
+            widenings += not clamped
+            decks += 1
+            low, width = floor + 0.5 * (low - floor) if clamped else low - width, 2 * width
+            verdicts = yield from ask([(trial, low) for trial in order])
+            failing = [trial for trial, passes in zip(order, verdicts) if not passes]
+            if failing:
+                return failing[0]
+
     low, high = first_bracket(prior, floor)
     lead = order[0]
     # a bracket already within the resolution (a committed value) is most likely the answer, so every
@@ -244,7 +264,7 @@ def entry_search(prior, floor: float | None, order: list, least: float = 0.0):
         others = order[1:]
         verdicts = yield from ask([(trial, low) for trial in others])
         failing = [trial for trial, passes in zip(others, verdicts) if not passes]
-        lead = failing[0] if failing else lead
+        lead = failing[0] if failing else (yield from lowered(low, high))
     while True:
         value = yield from led(lead)
         unseen = [trial for trial in order if seen.get((trial, value)) is not True]

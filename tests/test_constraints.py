@@ -205,6 +205,16 @@ def test_a_value_outside_the_first_bracket_is_found_in_either_direction(prior):
     assert len(decks) <= BISECTIONS + 2
 
 
+@pytest.mark.parametrize("thresholds", [(-10.0, 0.2), (0.2, -10.0)])
+def test_a_value_below_the_first_bracket_is_found_by_the_trial_that_fails_first_as_the_low_end_widens(thresholds):
+    # at tt_0p50V_25C a hold's keep trial passed down to -9 ns, 8 widenings of its 23 ps bracket, while the
+    # capture trial bounded the entry at 0.2 ns, just below the bracket
+    value, decks = search_all(thresholds, prior=Bracket(0.223, 0.246))
+    assert 0.2 <= value <= 0.2 + resolution(value)
+    assert min(separation for _, separation in decks) > 0.1
+    assert len(decks) <= 2 * BISECTIONS
+
+
 def test_a_bracket_that_cannot_close_within_its_count_fails_naming_the_entry():
     with pytest.raises(BracketError, match=r"hold of D at slews 0.0186 ns: no pass up to .* after 8 widenings"):
         run_searches({"point": (None, 1)}, lambda key, found: Bracket(0.01, 0.011), lambda key, k, s: (k, s),
