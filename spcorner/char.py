@@ -69,16 +69,13 @@ LEFT_OUT = (
             "0.0966 ns, whose mid-point the check grid study found within the bound", corner="tt_0p30V_25C"),
     LeftOut("sg13g2_slgcp_1", "SCE", "CLK", "hold_rising", "arcs:sg13g2_slgcp_1/tt_0p50V_25C/hold/CLK-SCE",
             "the off-grid check gate misses its rise_constraint at slews 0.05 and 0.45 ns by -6.81 % (OpenSTA "
-            "164.90 ps against 176.96 ps by direct bisection) on the index of the check grid study's first round",
-            corner="tt_0p50V_25C"),
+            "164.90 ps against 176.96 ps by direct bisection) on the index of the check grid study's third round, "
+            "in an interval whose mid-points the study found within the bound", corner="tt_0p50V_25C"),
     LeftOut("sg13g2_dfrbp_2", "D", "CLK", "hold_rising", "arcs:sg13g2_dfrbp_2/tt_0p30V_25C/hold/CLK-D",
             "the off-grid check gate misses its rise_constraint at slews 0.05 and 0.06 ns by -6.90 % (OpenSTA "
-            "3.72 ns against 3.99 ns by direct bisection) on the index of the check grid study's first round",
-            corner="tt_0p30V_25C"),
-    LeftOut("sg13g2_dfrbp_2", "RESET_B", "CLK", "removal_rising", "arcs:sg13g2_dfrbp_2/tt_0p50V_25C/removal/CLK-RESET_B",
-            "the off-grid check gate misses its rise_constraint at slews 0.1 and 0.7 ns by -5.70 % (OpenSTA "
-            "-413.58 ps against -391.29 ps by direct bisection) on the index of the check grid study's first round",
-            corner="tt_0p50V_25C"),
+            "3.72 ns against 3.99 ns by direct bisection) on the index of the check grid study's first round; the "
+            "index of its second round could not be characterised, as the capture trial's verdict is not "
+            "monotonic at slews 0.29055 and 0.174 ns", corner="tt_0p30V_25C"),
     # A miss of signoff's arcs check between grid points, which kind models may not leave pending
     LeftOut("sg13g2_dllrq_1", "Q", "RESET_B", "preset", "arcs:sg13g2_dllrq_1/tt_0p30V_25C/slew/RESET_B-Q/rise",
             "signoff's arcs check between grid points finds its rise_transition at slew 485 ps and load 17.02 fF "

@@ -87,7 +87,7 @@ At `tt_0p50V_25C` and `tt_0p30V_25C` the library holds `sg13g2_dfrbp_2`, both la
 `sg13g2_sdfbbp_1` is not characterised there yet. Their check tables there take a denser index than the
 kit's seven slews, from the check grid study (`make check-grid-study CORNER=... ROUND=...`, written to
 `spcorner/check_index.toml`, reports in `reports/check_grid_*.md`); its last rounds still find points
-between the grid entries that miss 5 % or 5 ps, listed in `signoff/pending`. Four check arcs are left
+between the grid entries that miss 5 % or 5 ps, listed in `signoff/pending`. Three check arcs are left
 out there because their tables miss the off-grid gate on that index, and one delay arc because signoff
 finds it off between grid points. OpenSTA then checks nothing for those arcs at that corner, so a design
 timed there must allow for them by hand: `signoff/pending` lists each (keys beginning `arcs:`) with its
