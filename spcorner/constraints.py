@@ -124,6 +124,18 @@ def first_bracket(prior, floor: float | None) -> tuple[float, float]:
     return low, high
 
 
+def lower_end(low: float, width: float, floor: float | None, widenings: int, decks: int) -> tuple[float, float, int]:
+    """The next low end of a bracket whose low end passed, the next width and the widenings so far: width
+    lower, the width doubling; next to the floor, which fails without simulation, half way down to it, a
+    bisection step counted with the decks and not a widening. Raises where either count is spent."""
+    clamped = floor is not None and low - width <= floor
+    if not clamped and widenings == WIDENINGS:
+        raise BracketError(f"no fail down to {low:.6g} ns after {WIDENINGS} widenings")
+    if decks >= BISECTIONS:
+        raise BracketError(f"no fail down to {low:.6g} ns within {BISECTIONS} decks")
+    return floor + 0.5 * (low - floor) if clamped else low - width, 2 * width, widenings + (not clamped)
+
+
 def between(low: float, high: float, low_passes: bool | None, high_passes: bool | None,
             floor: float | None = None, least: float = 0.0):
     """Bisect one trial between low and high; yields separations and is sent their verdicts.
@@ -152,15 +164,8 @@ def between(low: float, high: float, low_passes: bool | None, high_passes: bool 
         decks += 1
     widenings = 0
     while low_passes:
-        # next to the floor, which fails without simulation, the low end halves its way down: a bisection
-        # step, counted with them, not a widening
-        clamped = floor is not None and low - width <= floor
-        if not clamped and widenings == WIDENINGS:
-            raise BracketError(f"no fail down to {low:.6g} ns after {WIDENINGS} widenings")
-        if decks >= BISECTIONS:
-            raise BracketError(f"no fail down to {low:.6g} ns within {BISECTIONS} decks")
-        widenings += not clamped
-        high, low, width = low, floor + 0.5 * (low - floor) if clamped else low - width, 2 * width
+        high = low
+        low, width, widenings = lower_end(low, width, floor, widenings, decks)
         (low_passes,) = yield [low]
         decks += 1
     while high - low > resolution(high) * (1 + 1e-9):     # the tolerance keeps a committed bracket whole
@@ -238,14 +243,8 @@ def entry_search(prior, floor: float | None, order: list, least: float = 0.0):
         lies far below the entry's (the keep trial of a hold) does not carry the widening alone."""
         width, widenings, decks = max(high - low, least), 0, 0
         while True:
-            clamped = floor is not None and low - width <= floor
-            if not clamped and widenings == WIDENINGS:
-                raise BracketError(f"no fail down to {low:.6g} ns after {WIDENINGS} widenings")
-            if decks >= BISECTIONS:
-                raise BracketError(f"no fail down to {low:.6g} ns within {BISECTIONS} decks")
-            widenings += not clamped
+            low, width, widenings = lower_end(low, width, floor, widenings, decks)
             decks += 1
-            low, width = floor + 0.5 * (low - floor) if clamped else low - width, 2 * width
             verdicts = yield from ask([(trial, low) for trial in order])
             failing = [trial for trial, passes in zip(order, verdicts) if not passes]
             if failing:
