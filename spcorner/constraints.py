@@ -17,6 +17,9 @@ from .testbench import Measures, Sequence, render
 PUSH_OUT = 1.10             # delay at the trial over delay at a relaxed separation or wide pulse
 PROBE_SHARE = 0.10          # a probe edge's delay may be this share short of its settled value
 GLITCH_SHARE = RAIL_SHARE   # share of the swing an output may move while it keeps its value
+KEEP_UNITS = 8.0            # time units after the later checked edge over which a kept or settling output is
+                            # judged, the related pin held: a latch left undecided can resolve 3 to 5 units
+                            # after a clock rise at tt_0p50V_25C, and 16 units move no check beyond 8
 RESOLUTION_NS = 0.0004      # bisection ends within max(0.4 ps, 0.8 % of the value), at every corner
 RESOLUTION_SHARE = 0.008
 BRACKET_SHARE = 0.10        # the first bracket is the prior widened by 10 %
@@ -742,6 +745,7 @@ class CheckGroup(SingleGroup):
         rows = range(len(self.index[0]))
         self.points = [(i, 0) for i in rows] if self.pulse else [(i, j) for i in rows for j in range(len(self.index[1]))]
         self.load = setup.loads[0]
+        self.keep_units = KEEP_UNITS
 
     # GEOMETRY
     def slews(self, point) -> tuple[float, float | None]:
@@ -765,6 +769,11 @@ class CheckGroup(SingleGroup):
         """First prior of a table with nothing committed (ns)."""
         unit = self.setup.unit * 1e9
         return sum(self.ramps(slews)) * 1e9 + 0.1 * unit if self.pulse else 0.1 * unit
+
+    def keep_window(self) -> float:
+        """Time after the later checked edge ends over which a kept or settling output is judged, with the
+        related pin held (s)."""
+        return self.keep_units * self.setup.unit
 
     # DECKS
     def primed(self, trial) -> tuple[Sequence, Measures, list]:
@@ -862,7 +871,7 @@ class CheckGroup(SingleGroup):
             rel_level = trial.start[trial.related]
             timed_pin, timed_rising, timed_start = trial.related, rel_level == 0, rel_start
 
-        stop = end + setup.settle(self.load)
+        stop = end + (self.keep_window() if trial.rule in UNTIMED else setup.settle(self.load))
         if trial.rule == "probe":
             crossings = {trial.pin: con_start + self.crossing(level, con_ramp),
                          trial.related: rel_start + self.crossing(rel_level, rel_ramp)}

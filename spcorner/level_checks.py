@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 
 from .clockgate import ClockGate
-from .constraints import (GLITCH_SHARE, HISTORIES, PUSH_OUT, CheckGroup, LeastPulses, Table, Trial, committed_checks,
+from .constraints import (GLITCH_SHARE, HISTORIES, PUSH_OUT, UNTIMED, CheckGroup, LeastPulses, Table, Trial, committed_checks,
                           settles, toggled_copies)
 from .grid import CharError
 from .latch import Latch
@@ -209,7 +209,7 @@ class LevelCheckGroup(CheckGroup):
             edges = {"constrained": (trial.pin, level == 0, con_start),
                      "related": (trial.related, rel_level == 0, rel_start)}
 
-        stop = end + settle
+        stop = end + (self.keep_window() if trial.rule in UNTIMED else settle)
         for out, out_level in self.model.output_levels(trial.expect).items():
             node, name = self.node(out), out.lower()
             if trial.rule == "keep":

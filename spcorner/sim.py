@@ -28,6 +28,28 @@ ABORT_RE = re.compile(r"timestep too small|aborted|singular matrix|no such vecto
                       r"could ?n[o']t be loaded|error opening|fatal|segmentation", re.I)
 
 
+# ngspice 45 can stop a transient with "Timestep too small" at its very stop time, the last step cut to
+# 1e-21 s or so, while every point before it is computed (a sg13g2_dllrq_1 hold deck at tt_0p50V_25C:
+# the same deck stopped 1 ppm later runs to its end with every measurement the same to the last digit)
+FINAL_STEP_RE = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.I)
+TRAN_RE = re.compile(r"^(tran \S+ )(\S+)(.*)$", re.M)
+FINAL_SHARE = 1e-6      # how close to the stop time an abort counts as one at the stop time, and how much later
+                        # the deck then stops
+
+
+def stopped_later(text: str, output: str) -> str | None:
+    """The deck stopped FINAL_SHARE later, where its one transient stopped with too small a time step at
+    its stop time; else None."""
+    found = FINAL_STEP_RE.search(output)
+    trans = TRAN_RE.findall(text)
+    if not found or len(trans) != 1:
+        return None
+    stop = float(trans[0][1])
+    if abs(float(found.group(1)) - stop) > FINAL_SHARE * stop:
+        return None
+    return TRAN_RE.sub(lambda match: f"{match.group(1)}{stop * (1 + FINAL_SHARE):.9g}{match.group(3)}", text)
+
+
 class RunFailed(RuntimeError):
     def __init__(self, deck: Path, message: str):
         super().__init__(f"{deck}: {message}")
@@ -368,20 +390,27 @@ class Runner:
         result, key, cached = self._cached(deck)
         if result is not None:
             return result
-        folder = self._fresh_folder()
-        path = folder / "deck.sp"
-        path.write_text(deck.text)
-        try:
-            returncode, stdout, stderr = self._ngspice(folder, path.name)
-        except TimeoutError as error:
-            raise self._keep(deck, folder, str(error)) from None
-        output = stdout + "\n" + stderr
-        (folder / "deck.log").write_text(output)
-        try:
-            values = read_values(deck, path, returncode, output)
-            result = classify(deck, path, values)
-        except RunFailed as error:
-            raise self._keep(deck, folder, str(error).split(": ", 1)[1]) from None
+        text = deck.text
+        for attempt in range(2):
+            folder = self._fresh_folder()
+            path = folder / "deck.sp"
+            path.write_text(text)
+            try:
+                returncode, stdout, stderr = self._ngspice(folder, path.name)
+            except TimeoutError as error:
+                raise self._keep(deck, folder, str(error)) from None
+            output = stdout + "\n" + stderr
+            (folder / "deck.log").write_text(output)
+            try:
+                values = read_values(deck, path, returncode, output)
+                result = classify(deck, path, values)
+                break
+            except RunFailed as error:
+                # a transient stopped at its stop time runs once more, stopping a little later
+                later = stopped_later(text, output) if attempt == 0 else None
+                if later is None:
+                    raise self._keep(deck, folder, str(error).split(": ", 1)[1]) from None
+                text = later
         self._store(cached, key, deck, values)
         return result
 
