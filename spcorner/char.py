@@ -12,7 +12,7 @@ from . import clockgate, constraints, flipflop, latch, level_checks
 from .corners import MODEL_RANGE_C, NOMINAL, load as load_corner
 from .grid import CharError
 from .kit import KitError, open_kit
-from .liberty import write_fragment, write_fragment_file
+from .liberty import measured_keys, read_back, without, write_fragment, write_fragment_file
 from .sim import Interrupted, Runner, children_cpu
 from .steps import TABLE as STEPS, load as load_steps
 from .testbench import Testbench
@@ -401,22 +401,34 @@ def read_ratio(path: Path, setup: Testbench) -> float:
     return constraints.delay_ratio(data, setup.nominal, setup.name, setup.corner.scale)
 
 
-def write_cell(cell_name: str, corner_name: str, build: Path, root: Path = ROOT) -> Path:
+def write_cell(cell_name: str, corner_name: str, build: Path, root: Path = ROOT, committed: bool = False) -> Path:
+    """Write a cell's fragment from its measurements in build; with committed, whatever no measurement there
+    gives is read back from the committed fragment, so that groups run again replace their own tables."""
     kit = open_kit()
     corner = load_corner(corner_name, root / "corners.toml", kit.highest_supply)
     cell = read_cell(cell_name, root / "cells")
     setup = make_setup(cell_name, corner_name, root, kit)
     expected = [group.name for group in cell_groups(setup)]
     folder = meas_folder(build, corner_name, cell_name)
-    groups = []
+    groups, missing = [], []
     for name in expected:
         path = folder / f"{name}.json"
         if not path.is_file():
-            raise CharError(f"{cell_name} {corner_name}: measurement {path} is missing (run make char)")
+            missing.append(path)
+            continue
         try:
             groups.append(json.loads(path.read_text()))
         except json.JSONDecodeError as error:
             raise CharError(f"{path}: {error}") from None
+    if missing and not committed:
+        raise CharError(f"{cell_name} {corner_name}: measurement {missing[0]} is missing (run make char)")
+    if missing:
+        source = root / "lib" / corner_name / f"{cell_name}.lib"
+        if not source.is_file():
+            raise CharError(f"{cell_name} {corner_name}: {source} not found, so the {len(missing)} groups without "
+                            f"a measurement in {folder} cannot be read back")
+        fresh = set().union(*(measured_keys(group) for group in groups)) if groups else set()
+        groups.append(without(dict(read_back(source.read_text(), cell_name, source), corner=corner_name), fresh))
     excluded = left_out(cell, corner_name)
     comments = [GENERATOR, f"Cell {cell_name} at {corner_name}: tt models of cornerMOSlv.lib, kit netlist sg13g2_stdcell.spice.",
                 *CONVENTIONS, *CRITERIA[cell["kind"]], *constraints.notes(setup.cell),

@@ -27,6 +27,8 @@ def main(argv=None) -> int:
     write.add_argument("--cell", required=True)
     write.add_argument("--corner", required=True)
     write.add_argument("--build", type=Path, default=Path("build"))
+    write.add_argument("--committed", action="store_true",
+                       help="read what no measurement in the build gives back from the committed fragment")
     merge = commands.add_parser("merge", help="merge each corner's fragments into one library")
     merge.add_argument("--corner", action="append")
     merge.add_argument("--build", type=Path, default=Path("build"))
@@ -63,7 +65,7 @@ def main(argv=None) -> int:
         elif args.command == "promote":
             print(promote(args.cell, args.corner, args.build))
         elif args.command == "write":
-            print(write_cell(args.cell, args.corner, args.build))
+            print(write_cell(args.cell, args.corner, args.build, committed=args.committed))
         elif args.command == "merge":
             for corner in args.corner or corners_with_fragments(args.build):
                 print(merge_corner(corner, args.build))

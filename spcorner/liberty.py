@@ -61,6 +61,11 @@ def number(value, where: str) -> str:
     return "0" if text == "-0" else text
 
 
+def printed(value: float) -> float:
+    """A value as a fragment prints it, read back."""
+    return float(f"{float(value):.6g}")
+
+
 def quoted(text, where: str) -> str:
     if not isinstance(text, str):
         raise LibertyError(f"{where}: {text!r} is not a string")
@@ -555,7 +560,8 @@ class CellWriter:
             fall = measured.get("fall_capacitance")
             number(rise, f"{measured['where']} {name} rise_capacitance")
             number(fall, f"{measured['where']} {name} fall_capacitance")
-            body.append(f"capacitance : {number((rise + fall) / 2, where)};")
+            # the mean of the printed rise and fall, so that the fragment gives its own mean
+            body.append(f"capacitance : {number((printed(rise) + printed(fall)) / 2, where)};")
             body.append(f"rise_capacitance : {number(rise, where)};")
             body.append(f"fall_capacitance : {number(fall, where)};")
             if not self.slews[name]:
@@ -584,7 +590,7 @@ class CellWriter:
         for entry in self.measured.leakage:
             where = f"{entry['where']} leakage"
             value = number(entry.get("value"), where)
-            values.append(entry["value"])
+            values.append(float(value))
             body = [f"value : {value};"]
             if entry.get("when"):
                 body.append(f"when : {self.checked_when(entry['when'], where)};")
@@ -714,3 +720,101 @@ def check_readers(path) -> None:
 
     if problems:
         raise LibertyError(f"{path.name} is not read cleanly\n" + "\n".join(problems))
+
+
+# READING A FRAGMENT BACK
+
+def read_back(text: str, cell: str, where) -> dict:
+    """The measurements a fragment of one cell was written from, as one measurement group: every table,
+    capacitance and leakage it prints, as printed. Writing them again gives the fragment's body."""
+    from liberty.parser import parse_liberty
+
+    try:
+        library = parse_liberty(text)
+    except Exception as error:
+        raise LibertyError(f"{where}: not a Liberty library ({str(error).splitlines()[0]})") from None
+    templates = {}
+    for kind in ("lu_table_template", "power_lut_template"):
+        for template in library.get_groups(kind):
+            templates[str(template.args[0])] = [[float(x) for x in template.get_array(f"index_{n}").flatten()]
+                                                for n in (1, 2) if template.get(f"index_{n}") is not None]
+    cells = [group for group in library.get_groups("cell") if str(group.args[0]).strip('"') == cell]
+    if len(cells) != 1:
+        raise LibertyError(f"{where}: {len(cells)} groups of cell {cell}, not one")
+    found = {name: [] for name in MEASUREMENT_LISTS}
+
+    def text_of(group, name):
+        value = group.get(name)
+        return None if value is None else str(value).strip('"')
+
+    def tables(group, label):
+        entry, index = {}, None
+        for table in group.groups:
+            template = str(table.args[0])
+            if template not in templates:
+                raise LibertyError(f"{where}: {label} uses table template {template}, which the fragment does "
+                                   "not define")
+            if index is not None and templates[template] != index:
+                raise LibertyError(f"{where}: the tables of {label} lie on different indices")
+            index = templates[template]
+            rows = [[float(x) for x in row] for row in table.get_array("values")]
+            entry[table.group_name] = rows[0] if len(index) == 1 else rows
+        if index is None:
+            raise LibertyError(f"{where}: {label} holds no table")
+        return {f"index_{n}": axis for n, axis in enumerate(index, 1)} | {"tables": entry}
+
+    for pin in cells[0].get_groups("pin"):
+        name = str(pin.args[0]).strip('"')
+        for timing in pin.get_groups("timing"):
+            timing_type = text_of(timing, "timing_type")
+            entry = {"pin": name, "related_pin": text_of(timing, "related_pin")}
+            if timing_type:
+                entry["timing_type"] = timing_type
+            if text_of(timing, "when"):
+                entry["when"] = text_of(timing, "when")
+            entry |= tables(timing, f"{name} {timing_type or 'combinational'} from {entry['related_pin']}")
+            found[arc_kind(timing_type or "combinational")].append(entry)
+        for power in pin.get_groups("internal_power"):
+            related = text_of(power, "related_pin")
+            entry = {"pin": name} | ({"related_pin": related} if related else {})
+            if text_of(power, "when"):
+                entry["when"] = text_of(power, "when")
+            entry |= tables(power, f"internal power of {name}")
+            found["internal_power" if related else "passive_power"].append(entry)
+        if pin.get("rise_capacitance") is not None:
+            found["capacitance"].append({"pin": name, "rise_capacitance": float(pin.get("rise_capacitance")),
+                                         "fall_capacitance": float(pin.get("fall_capacitance"))})
+    for leakage in cells[0].get_groups("leakage_power"):
+        entry = {"value": float(leakage.get("value"))}
+        if text_of(leakage, "when"):
+            entry["when"] = text_of(leakage, "when")
+        found["leakage"].append(entry)
+    return {"cell": cell, "group": "committed", **{name: entries for name, entries in found.items() if entries}}
+
+
+def measured_keys(group: dict) -> set:
+    """What a measurement group measures, each as its kind and key: arcs, power, capacitance and leakage."""
+    keys = set()
+    for kind in ("timing", "constraints", "min_pulse_width"):
+        for entry in group.get(kind, []):
+            default = "min_pulse_width" if kind == "min_pulse_width" else "combinational"
+            keys.add(("arc", entry.get("pin"), entry.get("related_pin", entry.get("pin")),
+                      entry.get("timing_type") or default, entry.get("when")))
+    for entry in group.get("internal_power", []):
+        keys.add(("internal_power", entry.get("pin"), entry.get("related_pin"), entry.get("when")))
+    for entry in group.get("passive_power", []):
+        keys.add(("passive_power", entry.get("pin"), entry.get("when")))
+    for entry in group.get("capacitance", []):
+        keys.add(("capacitance", entry.get("pin")))
+    for entry in group.get("leakage", []):
+        keys.add(("leakage", entry.get("when")))
+    return keys
+
+
+def without(group: dict, keys: set) -> dict:
+    """A measurement group less what the keys name."""
+    kept = dict(group)
+    for kind in MEASUREMENT_LISTS:
+        if kind in group:
+            kept[kind] = [entry for entry in group[kind] if not measured_keys({kind: [entry]}) & keys]
+    return kept

@@ -214,10 +214,12 @@ def test_opensta_times_a_pulse_on_a_clock_scaled_with_the_corner(tmp_path):
         assert sta_check(library, "sg13g2_dfrbp_2", point, scale) == pytest.approx(expected, rel=1e-5)
 
 
-# The points of the check tables that bent between grid points at the low supplies (issue 27's table)
+# The points of the check tables that bent between grid points at the low supplies (issue 27's table), and
+# the clock gate's grid entry whose hold a brief keep window made optimistic (issue 33)
 BENT = {
     "tt_0p50V_25C": [("sg13g2_dfrbp_2", "D", "hold_rising", "rise_constraint", c, 0.9) for c in (0.25, 0.174, 0.3294)]
-    + [("sg13g2_slgcp_1", "GATE", "hold_rising", "rise_constraint", c, 0.9) for c in (0.174, 0.25)],
+    + [("sg13g2_slgcp_1", "GATE", "hold_rising", "rise_constraint", c, 0.9) for c in (0.174, 0.25)]
+    + [("sg13g2_slgcp_1", "GATE", "hold_rising", "rise_constraint", 0.174, 0.79635)],
     "tt_0p30V_25C": [("sg13g2_dlhrq_1", "D", "setup_falling", "fall_constraint", c, r)
                      for c, r in ((0.25, 0.9), (0.3294, 0.9), (0.174, 0.9), (0.25, 0.6408), (0.25, 1.263))]
     + [("sg13g2_dlhrq_1", "RESET_B", "recovery_falling", "rise_constraint", c, 0.9) for c in (0.25, 0.3294)],
