@@ -18,7 +18,7 @@ INSTALLED = $(if $(filter $(VENV)/bin/python,$(PYTHON)),$(VENV)/installed)
 .PHONY: all merge char frag sample test check check-cells signoff faults pending bench install promote clean \
 	check-energy check-offgrid check-offgrid-delay check-offgrid-energy check-power index-study other-output-load \
 	clock-fall-study reset-history check-index-study step-study mep check-mep kit-histograms corners-report \
-	check-corners-report check-map gates low-supply-report check-energy-sign check-grid-study
+	check-corners-report check-map gates low-supply-report check-energy-sign check-grid-study keep-window-study
 
 all: merge
 
@@ -95,6 +95,11 @@ other-output-load: $(INSTALLED)
 # A study of the non-sequential setup against a clock fall, not a gate
 clock-fall-study: $(INSTALLED)
 	$(PYTHON) tools/clock_fall_study.py -j $(JOBS) --build $(BUILD) --out reports/non_seq_clock_fall.md
+
+# How long a kept output must be watched: the off-grid check points of tables with keep or settle trials
+# bisected with windows of 2, 8 and 16 time units, from the merged libraries in BUILD; a study, not a gate
+keep-window-study: $(INSTALLED)
+	$(PYTHON) tools/keep_window_study.py -j $(JOBS) --build $(BUILD) --out reports/keep_window.md
 
 reset-history: $(INSTALLED)
 	$(PYTHON) tools/reset_history.py -j $(JOBS) --build $(BUILD) --out reports/reset_history.md

@@ -18,8 +18,7 @@ PUSH_OUT = 1.10             # delay at the trial over delay at a relaxed separat
 PROBE_SHARE = 0.10          # a probe edge's delay may be this share short of its settled value
 GLITCH_SHARE = RAIL_SHARE   # share of the swing an output may move while it keeps its value
 KEEP_UNITS = 8.0            # time units after the later checked edge over which a kept or settling output is
-                            # judged, the related pin held: a latch left undecided can resolve 3 to 5 units
-                            # after a clock rise at tt_0p50V_25C, and 16 units move no check beyond 8
+                            # judged, the related pin held (method note, How long a kept output is watched)
 RESOLUTION_NS = 0.0004      # bisection ends within max(0.4 ps, 0.8 % of the value), at every corner
 RESOLUTION_SHARE = 0.008
 BRACKET_SHARE = 0.10        # the first bracket is the prior widened by 10 %
@@ -43,14 +42,16 @@ UNTIMED = ("keep", "settle")    # rules judged without a reference at a relaxed 
 
 HISTORIES = ("Recovery and removal are tried from two histories of the asserted state, its DC start and its entry by "
              "a toggle whose assertion is held one least pulse of the pin and a settling time before the earlier "
-             "checked edge, and the worse is written. After the toggle a removal trial passes when every output ends within 10 % of its "
-             "rail and, once in that band, neither leaves it nor crosses the threshold again.")
+             "checked edge, and the worse is written. After the toggle a removal trial passes when every output "
+             "ends the keep window within 10 % of its rail and, once in that band, neither leaves it nor crosses "
+             "the threshold again.")
 CRITERIA = (
     "Setup and recovery: a trial passes when every output reaches its new value and its delay from the "
     "related edge is at most 1.10 times its delay at a relaxed separation.",
     "Hold and removal: a trial passes when the stored value is kept and no output moves more than 10 % of "
-    "the swing. Hold is tried again with the outputs starting opposite to the captured value, which they "
-    "must reach within 1.10 times the relaxed delay.",
+    f"the swing over the keep window, {KEEP_UNITS:g} time units ({KEEP_UNITS:g} ns times the corner's delay "
+    "scale) after the later edge ends with the related pin held. Hold is tried again with the outputs starting "
+    "opposite to the captured value, which they must reach within 1.10 times the relaxed delay.",
     "Minimum pulse width: a pulse passes when it has its full effect with a delay at most 1.10 times that of "
     "a wide pulse.",
     HISTORIES,
@@ -61,8 +62,9 @@ CRITERIA = (
 
 NON_SEQUENTIAL_NOTES = (
     "Non-sequential setup and hold: both asynchronous pins start asserted and are released in turn, with the "
-    "clock low and high as trials. A trial passes when every output ends as the pin released last sets it, "
-    "within 10 % of its rail, and once in that band neither leaves it nor crosses the threshold again.",
+    "clock low and high as trials. A trial passes when every output ends the keep window as the pin released "
+    "last sets it, within 10 % of its rail, and once in that band neither leaves it nor crosses the threshold "
+    "again.",
     "Where the data would change the outputs, a probe trial follows the releases with the earliest clock rise "
     "that the recovery tables allow (a clock high at the releases falls as the later one crosses and stays low "
     "for its least low pulse). It passes when every output takes the data with a delay from the probe edge at "

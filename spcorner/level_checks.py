@@ -1,8 +1,8 @@
 from dataclasses import dataclass
 
 from .clockgate import ClockGate
-from .constraints import (GLITCH_SHARE, HISTORIES, PUSH_OUT, UNTIMED, CheckGroup, LeastPulses, Table, Trial, committed_checks,
-                          settles, toggled_copies)
+from .constraints import (GLITCH_SHARE, HISTORIES, KEEP_UNITS, PUSH_OUT, UNTIMED, CheckGroup, LeastPulses, Table,
+                          Trial, committed_checks, settles, toggled_copies)
 from .grid import CharError
 from .latch import Latch
 from .testbench import render
@@ -14,14 +14,17 @@ LATCH_RULES = (
     "Latch setup and recovery: a trial passes when the output keeps the new value after the closing edge and "
     "its delay from the constrained edge is at most 1.10 times its value while the latch is transparent.",
     "Latch hold and removal: a trial passes when the output keeps the old value after the closing edge and "
-    "never moves more than 10 % of the swing.",
+    f"never moves more than 10 % of the swing over the keep window, {KEEP_UNITS:g} time units ({KEEP_UNITS:g} ns "
+    "times the corner's delay scale) after the later edge ends with the related pin held.",
     HISTORIES,
 )
 GATE_RULES = (
     "Clock gate setup and hold against CLK rising: where the enable lets the CLK rise through (a rising enable "
     "at setup, a falling enable at hold), GCLK must pulse to its high rail with CLK-to-GCLK at most 1.10 times "
     "and a width at least 0.90 times their settled-enable values; where it blocks the rise (a falling enable at "
-    "setup, a rising enable at hold), GCLK must stay low and never move more than 10 % of the swing.",
+    "setup, a rising enable at hold), GCLK must stay low and never move more than 10 % of the swing over the "
+    f"keep window, {KEEP_UNITS:g} time units ({KEEP_UNITS:g} ns times the corner's delay scale) after the later "
+    "edge ends with CLK held high.",
 )
 COMMON_RULES = (
     "Minimum pulse width: a pulse is tried in every state in which it leaves a new stored value, and where it "

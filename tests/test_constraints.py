@@ -1003,3 +1003,43 @@ def test_a_fail_just_beyond_the_top_of_the_bracket_stops_the_entry():
 def test_a_committed_value_on_the_top_of_its_narrow_bracket_is_not_run_again():
     value, decks = search_all((0.0299,), prior=Bracket.below(0.030))
     assert value == 0.030 and max(separation for _, separation in decks) == 0.030
+
+
+# THE KEEP WINDOW
+
+def window_ends(text: str) -> tuple[float, dict]:
+    """The end of a deck's last source edge and, by measurement, the time its window closes."""
+    ends = [float(points.split()[-2]) for points in re.findall(r"pwl\((.*?)\+ \)", text.replace("\n", " "))]
+    closes = {}
+    for name, time in re.findall(r"^meas tran (\w+) .*?(?:TO|AT)=([-+0-9.eE]+)", text, re.M):
+        closes[name] = float(time)
+    return max(ends), closes
+
+
+@pytest.mark.parametrize("cell, name", [("sg13g2_dfrbp_2", "hold_D"), ("sg13g2_dfrbp_2", "removal_RESET_B"),
+                                        ("sg13g2_slgcp_1", "hold_GATE"), ("sg13g2_slgcp_1", "setup_GATE"),
+                                        ("sg13g2_dllrq_1", "removal_RESET_B")])
+def test_kept_and_settling_outputs_are_watched_for_the_keep_window_and_the_others_for_a_settling_time(cell, name):
+    setup = make_setup(cell, "tt_1p20V_25C")
+    group = next(group for group in cell_groups(setup) if group.name == name)
+    if group.pulses is not None:
+        group.pulses.found.update({pin: 0.2 for pin in group.pulses.tables})     # a toggle's least pulse (ns)
+    rules = set()
+    for table in group.tables:
+        for k, trial in enumerate(table.trials):
+            deck = group.build(trial, (group.index[0][1], group.index[1][2]), 0.05, f"t{k}")
+            end, closes = window_ends(deck.text)
+            prefix = {"keep": "high_", "settle": "final_"}.get(trial.rule, "final_" if trial.rule == "capture" else "peak_")
+            watched = [time for measure, time in closes.items() if measure.startswith(prefix)]
+            assert watched, f"{trial.rule} trial {k} has no {prefix} measurement"
+            span = constraints.KEEP_UNITS * setup.unit if trial.rule in constraints.UNTIMED else setup.settle(group.load)
+            assert all(time - end == pytest.approx(span, rel=1e-6) for time in watched), (trial.rule, end, watched)
+            rules.add(trial.rule)
+    assert rules & set(constraints.UNTIMED)
+
+
+def test_the_keep_window_is_8_units_and_outlasts_a_settling_time():
+    setup = make_setup("sg13g2_dfrbp_2", "tt_0p50V_25C")
+    group = next(group for group in cell_groups(setup) if group.name == "hold_D")
+    assert constraints.KEEP_UNITS == 8.0
+    assert group.keep_window() == pytest.approx(8 * setup.unit) and group.keep_window() > 3 * setup.settle(group.load)

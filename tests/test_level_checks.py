@@ -311,3 +311,29 @@ def test_relaxed_references_are_shared_only_where_the_related_edge_is_timed(chec
     for trial in trials:
         one = found.reference_slews(trial, (1.263, 0.174))
         assert one == ((found.index[0][0], 0.174) if trial.timed == "related" else (1.263, 0.174))
+
+
+# THE CLOCK GATE'S HOLD WITH CLK HELD HIGH LONG (issue 33)
+
+def test_the_written_clock_gate_hold_keeps_gclk_low_with_clk_held_high_for_20_units(tmp_path):
+    """The rise_constraint entry of the GATE hold at tt_0p50V_25C at slews 0.174 and 0.79635 ns times k, where
+    the hold lies near zero: with CLK held high 20 time units, over twice the keep window, GCLK stays low at
+    the written value, and a GATE rise two resolutions earlier lets a GCLK pulse through."""
+    from spcorner.sim import Runner
+
+    setup = make_setup("sg13g2_slgcp_1", "tt_0p50V_25C")
+    group = next(group for group in cell_groups(setup) if group.name == "hold_GATE")
+    group.keep_units = 20.0
+    t = next(t for t, table in enumerate(group.tables) if table.table == "rise_constraint")
+    point = (group.index[0].index(round(0.174 * setup.corner.scale, 6)),
+             group.index[1].index(round(0.79635 * setup.corner.scale, 6)))
+    written = group.committed_value(t, point)
+    assert written is not None and abs(written) < 1.0
+    (trial,) = group.tables[t].trials
+    assert trial.rule == "keep"
+    runner = Runner(setup.kit, tmp_path)
+    verdicts = []
+    for separation in (written, written - 2 * resolution(written)):
+        result = runner.run(group.build(trial, group.slews(point), separation, "long"))
+        verdicts.append(group.judge(trial, result.values, None))
+    assert verdicts == [True, False]

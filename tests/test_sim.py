@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 import sys
@@ -6,8 +7,8 @@ from pathlib import Path
 import pytest
 
 from spcorner.kit import KIT, STDCELL, Kit, open_kit
-from spcorner.sim import (BATCH_LIMIT, MEASURED, NO_TRANSITION, RUN_MARK, Check, Deck, Result, Runner, RunFailed,
-                          batch_parts, batch_text, parse_output, shape_of, stderr_fits)
+from spcorner.sim import (BATCH_LIMIT, FINAL_SHARE, MEASURED, NO_TRANSITION, RUN_MARK, Check, Deck, Result, Runner,
+                          RunFailed, batch_parts, batch_text, parse_output, shape_of, stderr_fits, stopped_later)
 
 # The .out files are ngspice 45 output of the .sp decks beside them, stdout and stderr joined as Runner
 # joins them. timestep_too_small, no_sentinel, garbled_value and error_line are edited copies of rc_step.out.
@@ -129,6 +130,71 @@ def test_measure_missing_from_output_raises():
 def test_unexpected_error_line_raises():
     with pytest.raises(RunFailed, match=r"unexpected error line: Error: unknown parameter \(tc3\)"):
         parse_output(rc_deck("rc_step.sp"), DECK_PATH, 0, captured("error_line.out"))
+
+
+# A TRANSIENT STOPPED AT ITS STOP TIME
+
+def final_abort(time: float) -> str:
+    return captured("timestep_too_small.out").replace("time = 1.05e-09", f"time = {time:.9g}")
+
+
+def test_an_abort_at_the_stop_time_gives_the_deck_stopped_later():
+    text = captured("rc_step.sp").replace("tran 10p 5n", "tran 10p 5e-09")
+    later = stopped_later(text, final_abort(5e-9))
+    assert later == text.replace("tran 10p 5e-09", f"tran 10p {5e-9 * (1 + FINAL_SHARE):.9g}")
+
+
+@pytest.mark.parametrize("share, again", [(0.5 * FINAL_SHARE, True), (2 * FINAL_SHARE, False)],
+                         ids=["just inside", "just outside"])
+def test_an_abort_before_the_stop_time_is_a_failure(share, again):
+    text = captured("rc_step.sp").replace("tran 10p 5n", "tran 10p 5e-09")
+    for time in (5e-9 * (1 - share), 5e-9 * (1 + share)):
+        assert (stopped_later(text, final_abort(time)) is not None) == again
+
+
+def test_an_abort_in_the_middle_another_failure_or_two_transients_give_no_second_run():
+    text = captured("rc_step.sp").replace("tran 10p 5n", "tran 10p 5e-09")
+    assert stopped_later(text, captured("timestep_too_small.out")) is None       # at 1.05 ns of 5 ns
+    assert stopped_later(text, captured("rc_step.out")) is None
+    assert stopped_later(text, captured("error_line.out")) is None
+    assert stopped_later(text + "tran 10p 5e-09\n", final_abort(5e-9)) is None
+
+
+def stopping_deck():
+    """A hold deck of sg13g2_dllrq_1 at tt_0p50V_25C that ngspice 45 stops at its stop time."""
+    from spcorner.char import make_setup
+    from spcorner.offgrid import check_group
+
+    setup = make_setup("sg13g2_dllrq_1", "tt_0p50V_25C")
+    point = {"pin": "D", "related_pin": "GATE_N", "timing_type": "hold_rising", "table": "rise_constraint"}
+    group, number = check_group(setup, point)
+    group.keep_units = 8.0
+    trial = group.tables[number].trials[0]
+    return group.build(trial, (68.5159, 16.2275), -24.05484, "rise0")
+
+
+def test_a_transient_stopped_at_its_stop_time_runs_once_more_stopping_later(kit, tmp_path):
+    deck = stopping_deck()
+    alone = tmp_path / "alone"
+    kit.stage(alone)
+    (alone / "deck.sp").write_text(deck.text)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=alone, env=kit.environment(), capture_output=True,
+                          text=True)
+    output = done.stdout + done.stderr
+    # the case stands only while the deck still stops at its stop time; else find another
+    assert stopped_later(deck.text, output) is not None, "the deck no longer stops at its stop time"
+    with pytest.raises(RunFailed, match="ngspice exited with 1"):
+        parse_output(deck, DECK_PATH, done.returncode, output)
+    runner = Runner(kit, tmp_path / "build")
+    result = runner.run(deck)
+    assert result.measured and (runner.simulated, runner.cached) == (1, 0)
+    assert runner.run(deck).values == result.values and runner.cached == 1
+    # the same deck stopped 100 ppm later measures the same
+    later = re.sub(r"^(tran \S+ )(\S+)", lambda found: f"{found.group(1)}{float(found.group(2)) * 1.0001:.9g}",
+                   deck.text, flags=re.M)
+    assert later != deck.text
+    other = Runner(kit, tmp_path / "other").run(Deck("later", later, deck.measures, deck.vdd, deck.prime, deck.final))
+    assert other.values == result.values
 
 
 # RUNNER WITH NGSPICE
