@@ -362,6 +362,7 @@ def characterise(cell_name: str, corner_name: str, build: Path, jobs: int = 1, o
                     if isinstance(other, constraints.CheckGroup):
                         other.ratio = ratio
             simulated, cached, fallbacks, cpu = runner.simulated, runner.cached, runner.fallbacks, children_cpu()
+            later = runner.stopped_later
             progress = Progress(f"{cell_name} {corner_name} {group.name}")
             try:
                 data = group.run(runner, progress)
@@ -375,9 +376,10 @@ def characterise(cell_name: str, corner_name: str, build: Path, jobs: int = 1, o
             figures = (runner.simulated - simulated, runner.cached - cached, children_cpu() - cpu)
             if stats is not None:
                 stats[group.name] = figures
-            again = runner.fallbacks - fallbacks
+            again, later = runner.fallbacks - fallbacks, runner.stopped_later - later
             log(f"{cell_name} {corner_name} {group.name}: {figures[0]} simulated ({figures[2]:.1f} CPU s), "
-                f"{figures[1]} cached" + (f", {again} batches run again deck by deck" if again else ""))
+                f"{figures[1]} cached" + (f", {again} batches run again deck by deck" if again else "")
+                + (f", {later} decks run again stopping later, stopped at their stop time" if later else ""))
     except (KeyboardInterrupt, Interrupted):
         done = runner.simulated + runner.cached
         raise Interrupted(f"interrupted, {done} decks done ({runner.cached} of them from the cache); "
@@ -427,8 +429,15 @@ def write_cell(cell_name: str, corner_name: str, build: Path, root: Path = ROOT,
         if not source.is_file():
             raise CharError(f"{cell_name} {corner_name}: {source} not found, so the {len(missing)} groups without "
                             f"a measurement in {folder} cannot be read back")
+        text = source.read_text()
+        # a check table judged over a keep window other than today's is never read back
+        kept = [path.stem for path in missing if path.stem in keeping_groups(setup)]
+        stated = [line for line in (*CRITERIA[cell["kind"]], *constraints.notes(setup.cell)) if "keep window" in line]
+        if kept and not all(f" * {line}\n" in text for line in stated):
+            raise CharError(f"{cell_name} {corner_name}: {source} does not state today's keep window, so the check "
+                            f"tables of {', '.join(kept)} cannot be read back from it; run those groups again")
         fresh = set().union(*(measured_keys(group) for group in groups)) if groups else set()
-        groups.append(without(dict(read_back(source.read_text(), cell_name, source), corner=corner_name), fresh))
+        groups.append(without(dict(read_back(text, cell_name, source), corner=corner_name), fresh))
     excluded = left_out(cell, corner_name)
     comments = [GENERATOR, f"Cell {cell_name} at {corner_name}: tt models of cornerMOSlv.lib, kit netlist sg13g2_stdcell.spice.",
                 *CONVENTIONS, *CRITERIA[cell["kind"]], *constraints.notes(setup.cell),
@@ -443,6 +452,12 @@ def write_cell(cell_name: str, corner_name: str, build: Path, root: Path = ROOT,
     out.parent.mkdir(parents=True, exist_ok=True)
     write_fragment_file(out, text)
     return out
+
+
+def keeping_groups(setup: Testbench) -> set[str]:
+    """The check groups of a cell with a keep or settle trial, which the keep window judges."""
+    return {group.name for group in cell_groups(setup) if isinstance(group, constraints.CheckGroup)
+            and any(trial.rule in constraints.UNTIMED for table in group.tables for trial in table.trials)}
 
 
 def jobs_default() -> int:

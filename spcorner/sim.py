@@ -304,6 +304,7 @@ class Runner:
         self.simulated = 0
         self.cached = 0
         self.fallbacks = 0      # batches whose decks ran again alone
+        self.stopped_later = 0  # decks run again stopping later, their transient stopped at its stop time
         atexit.register(remove_runs, self.runs)
 
     def _environment_key(self) -> str:
@@ -411,6 +412,8 @@ class Runner:
                 if later is None:
                     raise self._keep(deck, folder, str(error).split(": ", 1)[1]) from None
                 text = later
+                with self._lock:
+                    self.stopped_later += 1
         self._store(cached, key, deck, values)
         return result
 

@@ -55,3 +55,52 @@ def test_a_missing_committed_fragment_fails_naming_it(tmp_path):
 def test_a_garbled_fragment_fails_naming_it(text, message):
     with pytest.raises(LibertyError, match=f"frag.lib: .*{message}"):
         read_back(text, "sg13g2_dfrbp_2", Path("frag.lib"))
+
+
+def root_with(tmp_path, cell: str, corner: str, edit) -> Path:
+    """A checkout root whose committed fragment of cell at corner is edited."""
+    root = tmp_path / "root"
+    (root / "lib" / corner).mkdir(parents=True)
+    (root / "cells").symlink_to(ROOT / "cells")
+    (root / "corners.toml").symlink_to(ROOT / "corners.toml")
+    source = ROOT / "lib" / corner / f"{cell}.lib"
+    (root / "lib" / corner / f"{cell}.lib").write_text(edit(source.read_text()))
+    return root
+
+
+def fresh_group(tmp_path, cell, corner, name, entries):
+    folder = meas_folder(tmp_path / "build", corner, cell)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.json").write_text(json.dumps({"cell": cell, "corner": corner, "group": name,
+                                                     "constraints": entries}))
+
+
+def test_check_tables_of_another_keep_window_are_not_read_back(tmp_path):
+    cell, corner = "sg13g2_dfrbp_2", "tt_1p20V_25C"
+    root = root_with(tmp_path, cell, corner, lambda text: text.replace("over the keep window, 8 time units",
+                                                                       "over the keep window, 2 time units"))
+    with pytest.raises(CharError, match="does not state today's keep window, so the check tables of hold_D, "
+                                        "removal_RESET_B cannot be read back"):
+        write_cell(cell, corner, tmp_path / "build", root=root, committed=True)
+    # with both groups run again, the rest reads back
+    old = read_back((root / "lib" / corner / f"{cell}.lib").read_text(), cell, "old")
+    for name, timing_type in (("hold_D", "hold_rising"), ("removal_RESET_B", "removal_rising")):
+        fresh_group(tmp_path, cell, corner, name, [entry for entry in old["constraints"]
+                                                   if entry["timing_type"] == timing_type])
+    assert write_cell(cell, corner, tmp_path / "build", root=root, committed=True).is_file()
+
+
+def test_a_group_run_again_on_another_index_gets_its_own_template(tmp_path):
+    cell, corner = "sg13g2_dfrbp_2", "tt_1p20V_25C"
+    committed = ROOT / "lib" / corner / f"{cell}.lib"
+    old = read_back(committed.read_text(), cell, committed)
+    (hold,) = [entry for entry in old["constraints"] if entry["timing_type"] == "hold_rising"]
+    fewer = dict(hold, index_1=hold["index_1"][:-1],
+                 tables={name: values[:-1] for name, values in hold["tables"].items()})
+    fresh_group(tmp_path, cell, corner, "hold_D", [fewer])
+    written = write_cell(cell, corner, tmp_path / "build", committed=True)
+    new = read_back(written.read_text(), cell, written)
+    assert [entry for entry in new["constraints"] if entry["timing_type"] == "hold_rising"] == [fewer]
+    setup = [entry for entry in new["constraints"] if entry["timing_type"] == "setup_rising"]
+    assert setup == [entry for entry in old["constraints"] if entry["timing_type"] == "setup_rising"]
+    assert written.read_text().count("lu_table_template (constraint_6x7_") == 1

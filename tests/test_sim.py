@@ -160,6 +160,23 @@ def test_an_abort_in_the_middle_another_failure_or_two_transients_give_no_second
     assert stopped_later(text + "tran 10p 5e-09\n", final_abort(5e-9)) is None
 
 
+def test_a_second_stop_at_the_stop_time_fails_and_files_the_deck(kit, tmp_path, monkeypatch):
+    text = captured("rc_step.sp").replace("tran 10p 5n", "tran 10p 5e-09")
+    runner = Runner(kit, tmp_path / "build")
+    stops = []
+
+    def stopped(folder, name):
+        stops.append(re.search(r"^tran \S+ (\S+)", (folder / name).read_text(), re.M).group(1))
+        return 1, final_abort(float(stops[-1])), ""
+
+    monkeypatch.setattr(runner, "_ngspice", stopped)
+    with pytest.raises(RunFailed, match="ngspice exited with 1") as caught:
+        runner.run(rc_deck("rc_step.sp", text=text))
+    assert stops == ["5e-09", f"{5e-9 * (1 + FINAL_SHARE):.9g}"]
+    assert caught.value.deck.is_file() and runner.stopped_later == 1
+    assert (runner.simulated, runner.cached) == (0, 0)
+
+
 def stopping_deck():
     """A hold deck of sg13g2_dllrq_1 at tt_0p50V_25C that ngspice 45 stops at its stop time."""
     from spcorner.char import make_setup
@@ -187,7 +204,7 @@ def test_a_transient_stopped_at_its_stop_time_runs_once_more_stopping_later(kit,
         parse_output(deck, DECK_PATH, done.returncode, output)
     runner = Runner(kit, tmp_path / "build")
     result = runner.run(deck)
-    assert result.measured and (runner.simulated, runner.cached) == (1, 0)
+    assert result.measured and (runner.simulated, runner.cached, runner.stopped_later) == (1, 0, 1)
     assert runner.run(deck).values == result.values and runner.cached == 1
     # the same deck stopped 100 ppm later measures the same
     later = re.sub(r"^(tran \S+ )(\S+)", lambda found: f"{found.group(1)}{float(found.group(2)) * 1.0001:.9g}",
