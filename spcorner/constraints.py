@@ -748,6 +748,7 @@ class CheckGroup(SingleGroup):
         self.points = [(i, 0) for i in rows] if self.pulse else [(i, j) for i in rows for j in range(len(self.index[1]))]
         self.load = setup.loads[0]
         self.keep_units = KEEP_UNITS
+        self.capture_units = None     # a capturing trial's window in time units; None is a settling time
 
     # GEOMETRY
     def slews(self, point) -> tuple[float, float | None]:
@@ -776,6 +777,11 @@ class CheckGroup(SingleGroup):
         """Time after the later checked edge ends over which a kept or settling output is judged, with the
         related pin held (s)."""
         return self.keep_units * self.setup.unit
+
+    def capture_window(self) -> float:
+        """Time after the later checked edge ends at which a capturing trial's outputs are judged (s): a
+        settling time, unless a study sets capture_units."""
+        return self.setup.settle(self.load) if self.capture_units is None else self.capture_units * self.setup.unit
 
     # DECKS
     def primed(self, trial) -> tuple[Sequence, Measures, list]:
@@ -873,7 +879,7 @@ class CheckGroup(SingleGroup):
             rel_level = trial.start[trial.related]
             timed_pin, timed_rising, timed_start = trial.related, rel_level == 0, rel_start
 
-        stop = end + (self.keep_window() if trial.rule in UNTIMED else setup.settle(self.load))
+        stop = end + (self.keep_window() if trial.rule in UNTIMED else self.capture_window())
         if trial.rule == "probe":
             crossings = {trial.pin: con_start + self.crossing(level, con_ramp),
                          trial.related: rel_start + self.crossing(rel_level, rel_ramp)}

@@ -192,7 +192,6 @@ class LevelCheckGroup(CheckGroup):
 
     def build(self, trial: LevelTrial, slews, separation_ns: float, tag: str):
         setup = self.setup
-        settle = setup.settle(self.load)
         sequence, measures, prime = self.primed(trial)
         begin = sequence.time
         timeline = sequence.timeline
@@ -206,13 +205,13 @@ class LevelCheckGroup(CheckGroup):
         else:
             rel_level = trial.start[trial.related]
             if trial.width:
-                back = rel_start + rel_ramp + settle
+                back = rel_start + rel_ramp + self.capture_window()
                 timeline.ramp(trial.related, back, rel_ramp, rel_level)
                 end = max(end, back + rel_ramp)
             edges = {"constrained": (trial.pin, level == 0, con_start),
                      "related": (trial.related, rel_level == 0, rel_start)}
 
-        stop = end + (self.keep_window() if trial.rule in UNTIMED else settle)
+        stop = end + (self.keep_window() if trial.rule in UNTIMED else self.capture_window())
         for out, out_level in self.model.output_levels(trial.expect).items():
             node, name = self.node(out), out.lower()
             if trial.rule == "keep":
