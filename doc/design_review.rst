@@ -1392,3 +1392,91 @@ Tables between their grid points
      - high
      - Each table holds its edge's state of most energy over the grid.
      - Five energy gate points; ``tests/test_grid.py``
+   * - W3
+     - Keep trials watched one settling time; a clock-gate latch resolving 3 to 5 units after CLK rose
+       made the V_mid GATE hold up to 75 ps optimistic.
+     - high
+     - Kept outputs are watched 8 time units.
+     - Two gate points; ``reports/keep_window.md``
+
+Review of the keep window and the read-back
+-------------------------------------------
+
+Rows H1 to H10 come from a review of the keep window and of ``spcorner write --committed``, by a
+reviewer who read the requirements, the plan and the earlier review, and this change's plan alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - Where GCLK must pulse, CLK falls back one settling time after it rises; a latch that resolves
+       later would cut GCLK short under a longer clock, and the trial would not see it.
+     - high
+     - None: with CLK held high for the keep window, no point of the off-grid check gate moves
+       (the clock gate's falling-enable holds and rising-enable setups among them).
+     - ``reports/keep_window.md``, capturing outputs
+   * - H2
+     - A capturing trial reads its final level one settling time after the later edge; an output that
+       reaches its new value and is pulled back later passes.
+     - high
+     - None: with capturing trials judged 8 time units after the later edge, no point of the off-grid
+       check gate moves beyond one resolution at any corner.
+     - ``reports/keep_window.md``, capturing outputs
+   * - H3
+     - Only the output is watched; a storage node left undecided at the end of the window, with the
+       output stage still at its rail, would pass and resolve later.
+     - medium
+     - None: the storage nodes are not named in the cell descriptions; 16 time units move no point
+       beyond 8.
+     - ``reports/keep_window.md``, kept and settling outputs
+   * - H4
+     - A partial rewrite reads check tables back from a fragment judged over another window, under a
+       header that states the new one; a measurement file of an earlier run is taken as current.
+     - high
+     - A group with a keep or settle trial is read back only from a fragment whose header states
+       today's keep window; every such group was characterised again at every corner. Measurement
+       files carry no criteria stamp: a build folder is one run's.
+     - ``tests/test_read_back.py::test_check_tables_of_another_keep_window_are_not_read_back``
+   * - H5
+     - The byte-for-byte test covers only the read-back with nothing fresh: a group run again on
+       another index, or written beside its read-back twin, is not tried.
+     - medium
+     - Fresh entries replace read-back ones by pin, related pin, timing type and when; templates come
+       from the indices written.
+     - ``tests/test_read_back.py`` (a group run again replaces its own tables; one on another index gets its own template)
+   * - H6
+     - The committed prior fails the new criterion where an entry moved, so the search widens up from
+       a bracket one resolution wide.
+     - medium
+     - None: the widening reaches the new entry; the regeneration of this work ended with no entry
+       failed.
+     - The characterisation runs of this work
+   * - H7
+     - The study's points are the gate's, placed for interpolation; equal values at 8 and 16 units
+       there show nothing about the slowest entries.
+     - medium
+     - None beyond the gate's points, which reach the last interval of each axis; the regenerated
+       tables moved by the same tens of ps where the study's points moved.
+     - ``reports/keep_window.md``; ``tests/test_level_checks.py`` (20 units at one grid entry)
+   * - H8
+     - signoff judges check tables by its own criterion, which may watch a shorter time.
+     - medium
+     - None on our side; a miss of signoff would stand as a 'tool:' row.
+     - ``signoff run`` in CI
+   * - H9
+     - The keep window drops the settling time's load term, so above 0.6 pF it would be shorter.
+     - low
+     - None: check trials carry the smallest table load, 1 fF, where a settling time is 2.01 units.
+     - ``tests/test_constraints.py::test_the_keep_window_is_8_units_and_outlasts_a_settling_time``
+   * - H10
+     - The second run of a transient stopped at its stop time hides its cause, and its values are
+       cached under the first deck's text.
+     - low
+     - Every measurement must print in the second run; a second stop fails and files the deck; each
+       group's line counts these decks.
+     - ``tests/test_sim.py`` (the stopping deck of ``sg13g2_dllrq_1``, a second stop)
