@@ -38,8 +38,9 @@ merge: $(INSTALLED)
 char: $(INSTALLED)
 	$(SPCORNER) char --cell $(CELL) --corner $(CORNER) $(if $(GROUP),--group $(GROUP)) -j $(JOBS) --build $(BUILD)
 
+# COMMITTED=1 reads what no measurement in BUILD gives back from the committed fragment
 frag: $(INSTALLED)
-	$(SPCORNER) write --cell $(CELL) --corner $(CORNER) --build $(BUILD)
+	$(SPCORNER) write --cell $(CELL) --corner $(CORNER) --build $(BUILD) $(if $(COMMITTED),--committed)
 
 # The CI sample, characterised afresh
 sample:

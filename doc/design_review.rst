@@ -1384,7 +1384,7 @@ Tables between their grid points
    * - W1
      - At V_mid and V_near, check tables bent between grid points, beyond the gate's one point a table.
      - high
-     - Check grid study, three rounds; a denser index per group; three arcs still left out.
+     - Check grid study, three rounds; a denser index per group; two arcs still left out.
      - Twelve gate points; ``tests/test_check_grid.py``
    * - W2
      - Power tables took each entry's slowest state; delays differ 0.3 %, energies 80 %, so tables

@@ -67,10 +67,6 @@ LEFT_OUT = (
             "the off-grid check gate misses its fall_constraint at slew 0.05 ns by +5.00 % (OpenSTA 255.18 ns "
             "against 243.02 ns by direct bisection, 1.2 ps past the bound), between the grid points 0.0186 and "
             "0.0966 ns, whose mid-point the check grid study found within the bound", corner="tt_0p30V_25C"),
-    LeftOut("sg13g2_slgcp_1", "SCE", "CLK", "hold_rising", "arcs:sg13g2_slgcp_1/tt_0p50V_25C/hold/CLK-SCE",
-            "the off-grid check gate misses its rise_constraint at slews 0.05 and 0.45 ns by -6.81 % (OpenSTA "
-            "164.90 ps against 176.96 ps by direct bisection) on the index of the check grid study's third round, "
-            "in an interval whose mid-points the study found within the bound", corner="tt_0p50V_25C"),
     LeftOut("sg13g2_dfrbp_2", "D", "CLK", "hold_rising", "arcs:sg13g2_dfrbp_2/tt_0p30V_25C/hold/CLK-D",
             "the off-grid check gate misses its rise_constraint at slews 0.05 and 0.06 ns by -6.90 % (OpenSTA "
             "3.72 ns against 3.99 ns by direct bisection) on the index of the check grid study's first round; the "

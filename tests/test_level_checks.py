@@ -337,3 +337,29 @@ def test_the_written_clock_gate_hold_keeps_gclk_low_with_clk_held_high_for_20_un
         result = runner.run(group.build(trial, group.slews(point), separation, "long"))
         verdicts.append(group.judge(trial, result.values, None))
     assert verdicts == [True, False]
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="a listed miss (signoff/pending unbuilt:R7/time-step): at tt_0p50V_25C the GATE hold rise at "
+                          "0.174 and 0.79635 ns times k is -75.9 ps at 0.02 time units, -81.1 ps at 0.01 and -85.6 ps "
+                          "at 0.005, each halving moving it beyond one resolution; the low corners' steps are not "
+                          "studied")
+def test_the_clock_gate_hold_near_zero_stays_within_a_resolution_when_the_step_halves(tmp_path):
+    import dataclasses
+
+    from spcorner.constraints import Bracket
+    from spcorner.sim import Runner
+
+    found = []
+    for units in (None, 0.01):
+        setup = make_setup("sg13g2_slgcp_1", "tt_0p50V_25C")
+        if units:
+            setup = dataclasses.replace(setup, steps=setup.steps.replaced("hold_GATE", units))
+        group = next(group for group in cell_groups(setup) if group.name == "hold_GATE")
+        t = next(t for t, table in enumerate(group.tables) if table.table == "rise_constraint")
+        point = (group.index[0].index(round(0.174 * setup.corner.scale, 6)),
+                 group.index[1].index(round(0.79635 * setup.corner.scale, 6)))
+        written = group.committed_value(t, point)
+        found.append(group.direct(t, group.slews(point), Bracket(written - 0.015, written + 0.005),
+                                  Runner(setup.kit, tmp_path)))
+    assert abs(found[1] - found[0]) <= resolution(max(map(abs, found)))

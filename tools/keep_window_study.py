@@ -63,7 +63,8 @@ def search(point: dict, corner: str, units: float, library: Path, runner: Runner
     group, number = check_group(setup, point)
     group.keep_units, group.capture_units = units, capture
     scale = setup.corner.scale
-    slews = (round(point["constrained_slew"] * scale, 6), round(point["related_slew"] * scale, 6))
+    slews = (round(point["constrained_slew"] * scale, 6),
+             None if group.pulse else round(point["related_slew"] * scale, 6))
     if point_left_out(point, corner, label(point), log=lambda line: None):
         prior = group.guess(slews)
     else:

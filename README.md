@@ -176,7 +176,11 @@ decks once the side states are sampled, so its total can grow during the run.
 
 `make frag` writes the cell's Liberty fragment to `build/frag/<corner>/<cell>.lib`. It needs the
 measurements of every group of the cell, so after `make char ... GROUP=<group>` it refuses, naming
-the first missing group, until the others are measured too. `make promote` copies
+the first missing group, until the others are measured too. `make frag ... COMMITTED=1` instead reads
+every table, capacitance and leakage that no measurement in `build/meas` gives back from the committed
+fragment, as printed, so that a fresh checkout can run some groups again and replace their tables
+alone; a check group with a keep or settle trial is read back only from a fragment whose header states
+today's keep window (`doc/method.rst`, How long a kept output is watched). `make promote` copies
 the fragment to `lib/<corner>/`, where committed fragments live, once the corner still merges with
 it in place. A missing or refused fragment leaves `lib/` as it was. `make merge` leaves out a cell that
 `LEFT_OUT_CELLS` in `spcorner/char.py` names at a corner (none at present), with
