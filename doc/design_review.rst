@@ -1460,8 +1460,9 @@ reviewer who read the requirements, the plan and the earlier review, and this ch
      - The study's points are the gate's, placed for interpolation; equal values at 8 and 16 units
        there show nothing about the slowest entries.
      - medium
-     - None beyond the gate's points, which reach the last interval of each axis; the regenerated
-       tables moved by the same tens of ps where the study's points moved.
+     - None beyond the gate's points, which reach the last interval of each axis. The regenerated tables
+       moved only where the study's points moved: at V_mid the GATE hold rise (109 of 342 entries) and
+       the flip-flop's removal (15 of 96).
      - ``reports/keep_window.md``; ``tests/test_level_checks.py`` (20 units at one grid entry)
    * - H8
      - signoff judges check tables by its own criterion, which may watch a shorter time.
