@@ -313,7 +313,7 @@ def test_relaxed_references_are_shared_only_where_the_related_edge_is_timed(chec
         assert one == ((found.index[0][0], 0.174) if trial.timed == "related" else (1.263, 0.174))
 
 
-# THE CLOCK GATE'S HOLD WITH CLK HELD HIGH LONG (issue 33)
+# THE CLOCK GATE'S HOLD WITH CLK HELD HIGH LONG (DESIGN REVIEW W3)
 
 def test_the_written_clock_gate_hold_keeps_gclk_low_with_clk_held_high_for_20_units(tmp_path):
     """The rise_constraint entry of the GATE hold at tt_0p50V_25C at slews 0.174 and 0.79635 ns times k, where

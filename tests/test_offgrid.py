@@ -215,7 +215,7 @@ def test_opensta_times_a_pulse_on_a_clock_scaled_with_the_corner(tmp_path):
 
 
 # The points of the check tables that bent between grid points at the low supplies (issue 27's table), and
-# the clock gate's grid entry whose hold a brief keep window made optimistic (issue 33)
+# the clock gate's grid entry whose hold a brief keep window made optimistic (design review W3)
 BENT = {
     "tt_0p50V_25C": [("sg13g2_dfrbp_2", "D", "hold_rising", "rise_constraint", c, 0.9) for c in (0.25, 0.174, 0.3294)]
     + [("sg13g2_slgcp_1", "GATE", "hold_rising", "rise_constraint", c, 0.9) for c in (0.174, 0.25)]

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """How long a check trial's outputs must be watched. Part one: the off-grid check gate's points of every check
-table with a keep or settle trial, bisected by the product's search with the keep window at 2 time units (a
-settling time, the window before issue 33), at KEEP_UNITS and at twice KEEP_UNITS. Part two: every point of
+table with a keep or settle trial, bisected by the product's search with the keep window at 2 time units (one
+settling time at the smallest load), at KEEP_UNITS and at twice KEEP_UNITS. Part two: every point of
 the gate as the product builds it, and with its capturing trials too judged KEEP_UNITS after the later edge
 (the clock gate's CLK then held high as long where GCLK must pulse). A point moves where two of its values
 differ by more than the resolution of the larger. A study, not a gate: it exits 1 only when a point cannot be
@@ -24,7 +24,7 @@ from spcorner.sim import RunFailed, Runner  # noqa: E402
 
 COMMAND = "make keep-window-study"
 CORNERS = ("tt_1p20V_25C", "tt_0p50V_25C", "tt_0p30V_25C")
-EARLIER_UNITS = 2.0     # the settling time of the smallest load, the window before issue 33
+EARLIER_UNITS = 2.0     # a settling time at the smallest load, for comparison
 POINTS = ROOT / "tests" / "cases" / "checks" / "offgrid.toml"
 
 

@@ -697,7 +697,7 @@ constrained_slew = 0.3294
 related_slew = 0.9
 
 # A grid entry where the clock gate's hold of a rising enable lies near zero, so that a keep trial watching
-# GCLK too briefly shows as an absolute error above 5 ps (issue 33); with the point at 0.174 and 0.9 above
+# GCLK too briefly shows as an absolute error above 5 ps (design review W3); with the point at 0.174 and 0.9 above
 [[point]]
 corner = "tt_0p50V_25C"
 cell = "sg13g2_slgcp_1"
