@@ -1439,9 +1439,11 @@ reviewer who read the requirements, the plan and the earlier review, and this ch
        header that states the new one; a measurement file of an earlier run is taken as current.
      - high
      - A group with a keep or settle trial is read back only from a fragment whose header states
-       today's keep window; every such group was characterised again at every corner. Measurement
-       files carry no criteria stamp: a build folder is one run's.
-     - ``tests/test_read_back.py::test_check_tables_of_another_keep_window_are_not_read_back``
+       today's keep window, and its measurement file states the window it was judged over, which the
+       writer checks; every such group was characterised again at every corner. The other criteria
+       carry no such stamp.
+     - ``tests/test_read_back.py::test_check_tables_of_another_keep_window_are_not_read_back``,
+       ``tests/test_read_back.py::test_a_measurement_of_another_keep_window_is_refused_naming_it``
    * - H5
      - The byte-for-byte test covers only the read-back with nothing fresh: a group run again on
        another index, or written beside its read-back twin, is not tried.

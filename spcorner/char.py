@@ -350,6 +350,7 @@ def characterise(cell_name: str, corner_name: str, build: Path, jobs: int = 1, o
         log(f"{cell_name} {corner_name}: the clock group {clock.name} runs first, for the check searches' delay ratio")
         groups = [clock, *groups]
     written = []
+    keeping = keeping_groups(setup)
     try:
         for group in groups:
             if isinstance(group, constraints.CheckGroup) and clock is not None:
@@ -365,6 +366,8 @@ def characterise(cell_name: str, corner_name: str, build: Path, jobs: int = 1, o
             finally:
                 progress.close()
             data = {"cell": cell_name, "corner": corner_name, "group": group.name, **data}
+            if group.name in keeping:
+                data["keep_units"] = group.keep_units
             path = folder / f"{group.name}.json"
             write_fragment_file(path, json.dumps(data, indent=1) + "\n")
             written.append(path)
@@ -407,6 +410,7 @@ def write_cell(cell_name: str, corner_name: str, build: Path, root: Path = ROOT,
     cell = read_cell(cell_name, root / "cells")
     setup = make_setup(cell_name, corner_name, root, kit)
     expected = [group.name for group in cell_groups(setup)]
+    keeping = keeping_groups(setup)
     folder = meas_folder(build, corner_name, cell_name)
     groups, missing = [], []
     for name in expected:
@@ -418,6 +422,10 @@ def write_cell(cell_name: str, corner_name: str, build: Path, root: Path = ROOT,
             groups.append(json.loads(path.read_text()))
         except json.JSONDecodeError as error:
             raise CharError(f"{path}: {error}") from None
+        stamp = groups[-1].get("keep_units") if isinstance(groups[-1], dict) else None
+        if name in keeping and stamp != constraints.KEEP_UNITS:
+            window = "no keep window" if stamp is None else f"a keep window of {stamp:g} time units"
+            raise CharError(f"{path} states {window}, not today's {constraints.KEEP_UNITS:g}; run the group again")
     if missing and not committed:
         raise CharError(f"{cell_name} {corner_name}: measurement {missing[0]} is missing (run make char)")
     if missing:
@@ -427,7 +435,7 @@ def write_cell(cell_name: str, corner_name: str, build: Path, root: Path = ROOT,
                             f"a measurement in {folder} cannot be read back")
         text = source.read_text()
         # a check table judged over a keep window other than today's is never read back
-        kept = [path.stem for path in missing if path.stem in keeping_groups(setup)]
+        kept = [path.stem for path in missing if path.stem in keeping]
         stated = [line for line in (*CRITERIA[cell["kind"]], *constraints.notes(setup.cell)) if "keep window" in line]
         if kept and not all(f" * {line}\n" in text for line in stated):
             raise CharError(f"{cell_name} {corner_name}: {source} does not state today's keep window, so the check "

@@ -31,7 +31,7 @@ TEMPLATES = {
 
 MEASUREMENT_LISTS = ("timing", "internal_power", "passive_power", "capacitance", "leakage",
                      "constraints", "min_pulse_width")
-MEASUREMENT_LABELS = ("cell", "corner", "group")
+MEASUREMENT_LABELS = ("cell", "corner", "group", "keep_units")     # keep_units: the keep window it was judged over
 CONSTRAINT_PREFIXES = ("setup_", "hold_", "recovery_", "removal_", "nochange_", "non_seq_", "skew_")
 POWER_TABLES = ("rise_power", "fall_power", "power")
 POWER_PG_TYPES = ("primary_power", "backup_power", "internal_power")

@@ -26,7 +26,7 @@ def test_a_group_run_again_replaces_its_own_tables_and_nothing_else(tmp_path):
     folder = meas_folder(tmp_path, corner, cell)
     folder.mkdir(parents=True)
     (folder / "hold_D.json").write_text(json.dumps({"cell": cell, "corner": corner, "group": "hold_D",
-                                                    "constraints": [fresh]}))
+                                                    "keep_units": 8.0, "constraints": [fresh]}))
     written = write_cell(cell, corner, tmp_path, committed=True)
     new = read_back(written.read_text(), cell, written)
     keys = measured_keys({"constraints": [fresh]})
@@ -72,7 +72,7 @@ def fresh_group(tmp_path, cell, corner, name, entries):
     folder = meas_folder(tmp_path / "build", corner, cell)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.json").write_text(json.dumps({"cell": cell, "corner": corner, "group": name,
-                                                     "constraints": entries}))
+                                                     "keep_units": 8.0, "constraints": entries}))
 
 
 def test_check_tables_of_another_keep_window_are_not_read_back(tmp_path):
@@ -104,3 +104,23 @@ def test_a_group_run_again_on_another_index_gets_its_own_template(tmp_path):
     setup = [entry for entry in new["constraints"] if entry["timing_type"] == "setup_rising"]
     assert setup == [entry for entry in old["constraints"] if entry["timing_type"] == "setup_rising"]
     assert written.read_text().count("lu_table_template (constraint_6x7_") == 1
+
+
+@pytest.mark.parametrize("stamp", [None, 2.0], ids=["no stamp", "another window"])
+def test_a_measurement_of_another_keep_window_is_refused_naming_it(tmp_path, stamp):
+    cell, corner = "sg13g2_dfrbp_2", "tt_1p20V_25C"
+    committed = ROOT / "lib" / corner / f"{cell}.lib"
+    old = read_back(committed.read_text(), cell, committed)
+    folder = meas_folder(tmp_path, corner, cell)
+    folder.mkdir(parents=True)
+    data = {"cell": cell, "corner": corner, "group": "hold_D",
+            "constraints": [entry for entry in old["constraints"] if entry["timing_type"] == "hold_rising"]}
+    if stamp is not None:
+        data["keep_units"] = stamp
+    (folder / "hold_D.json").write_text(json.dumps(data))
+    with pytest.raises(CharError, match=r"hold_D\.json states (no keep window|a keep window of 2 time units), "
+                                        r"not today's 8"):
+        write_cell(cell, corner, tmp_path, committed=True)
+    data["keep_units"] = 8.0
+    (folder / "hold_D.json").write_text(json.dumps(data))
+    assert write_cell(cell, corner, tmp_path, committed=True).read_text() == committed.read_text()

@@ -180,7 +180,9 @@ the first missing group, until the others are measured too. `make frag ... COMMI
 every table, capacitance and leakage that no measurement in `build/meas` gives back from the committed
 fragment, as printed, so that a fresh checkout can run some groups again and replace their tables
 alone; a check group with a keep or settle trial is read back only from a fragment whose header states
-today's keep window (`doc/method.rst`, How long a kept output is watched). `make promote` copies
+today's keep window (`doc/method.rst`, How long a kept output is watched). The measurement of such a
+group states the keep window it was judged over, and `make frag` refuses one of another window, naming
+the file. `make promote` copies
 the fragment to `lib/<corner>/`, where committed fragments live, once the corner still merges with
 it in place. A missing or refused fragment leaves `lib/` as it was. `make merge` leaves out a cell that
 `LEFT_OUT_CELLS` in `spcorner/char.py` names at a corner (none at present), with
