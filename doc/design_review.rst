@@ -1402,8 +1402,8 @@ Tables between their grid points
 Review of the keep window and the read-back
 -------------------------------------------
 
-Rows H1 to H10 come from a review of the keep window and of ``spcorner write --committed``, by a
-reviewer who read the requirements, the plan and the earlier review, and this change's plan alone.
+Rows H1 to H10 come from a review of the keep window and of ``spcorner write --committed`` that read
+the requirements, the plan, the earlier review and this change's plan, and no code.
 
 .. list-table::
    :header-rows: 1
