@@ -1393,8 +1393,8 @@ Tables between their grid points
      - Each table holds its edge's state of most energy over the grid.
      - Five energy gate points; ``tests/test_grid.py``
    * - W3
-     - Keep trials watched one settling time; a clock-gate latch resolving 3 to 5 units after CLK rose
-       made the V_mid GATE hold up to 75 ps optimistic.
+     - Keep trials watched one settling time; a clock-gate latch resolving later let GCLK pulse, so the
+       V_mid GATE hold came out up to 77 ps optimistic.
      - high
      - Kept outputs are watched 8 time units.
      - Two gate points; ``reports/keep_window.md``

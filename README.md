@@ -60,8 +60,9 @@ loads, the CI sample takes 3,530 decks, seeded by the committed fragment. A `.ci
 six cores of the same machine at the same time (`taskset -c 2-7`) in 1,257 s. With the check search at
 the cost of its steps the CI sample takes 1,561 decks, and with the scan flip-flop back in the library
 the gates judge 77 delay, 543 energy and 63 check points: `make check` of ca917c2 took 1,639 s on six
-cores (`taskset -c 2-7`, clean clone, empty HOME), and on two cores it is over 60 minutes
-(`signoff/pending`, `budget:ci/two-cores`).
+cores (`taskset -c 2-7`, clean clone, empty HOME). On two cores (`taskset -c 0,1`, clean clone, empty
+HOME, nothing else running) `make check` of 89faf3d took 2,400 s and 2,621 s in two runs, within the
+60 minutes; the gates at tt 1.2 V take 17.6 minutes of it (`signoff/pending`, `budget:ci/two-cores`).
 
 ## Tools the project needs
 
@@ -313,7 +314,9 @@ each output's delay when the other outputs are lightly loaded. `make clock-fall-
 `reports/non_seq_clock_fall.md`, the non-sequential setup of `sg13g2_sdfbbp_1` against the offset of a
 clock fall near the releases (design review E1). `make reset-history` writes `reports/reset_history.md`,
 one recovery or removal entry of each kind bisected from the DC start, from a toggled-in reset and from
-both (design review E3). `make check-index-study` writes
+both (design review E3). `make keep-window-study` writes `reports/keep_window.md`, the off-grid check
+points with kept outputs watched 2, 8 and 16 time units and with capturing trials judged after 8 (design
+review W3). `make check-index-study` writes
 `reports/check_index_study.md`, direct bisections of the scan setup table of `sg13g2_sdfbbp_1` inside
 its last clock-slew interval against the committed table (design review G3). `make check-grid-study
 CORNER=<corner> ROUND=<n>` studies every check table of the four low-corner cells at the mid-points of
