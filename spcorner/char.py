@@ -350,7 +350,7 @@ def characterise(cell_name: str, corner_name: str, build: Path, jobs: int = 1, o
         log(f"{cell_name} {corner_name}: the clock group {clock.name} runs first, for the check searches' delay ratio")
         groups = [clock, *groups]
     written = []
-    keeping = keeping_groups(setup)
+    keeping = keeping_groups(every)
     try:
         for group in groups:
             if isinstance(group, constraints.CheckGroup) and clock is not None:
@@ -409,8 +409,9 @@ def write_cell(cell_name: str, corner_name: str, build: Path, root: Path = ROOT,
     corner = load_corner(corner_name, root / "corners.toml", kit.highest_supply)
     cell = read_cell(cell_name, root / "cells")
     setup = make_setup(cell_name, corner_name, root, kit)
-    expected = [group.name for group in cell_groups(setup)]
-    keeping = keeping_groups(setup)
+    every = cell_groups(setup)
+    expected = [group.name for group in every]
+    keeping = keeping_groups(every)
     folder = meas_folder(build, corner_name, cell_name)
     groups, missing = [], []
     for name in expected:
@@ -458,9 +459,9 @@ def write_cell(cell_name: str, corner_name: str, build: Path, root: Path = ROOT,
     return out
 
 
-def keeping_groups(setup: Testbench) -> set[str]:
-    """The check groups of a cell with a keep or settle trial, which the keep window judges."""
-    return {group.name for group in cell_groups(setup) if isinstance(group, constraints.CheckGroup)
+def keeping_groups(groups: list) -> set[str]:
+    """The names of the check groups with a keep or settle trial, which the keep window judges."""
+    return {group.name for group in groups if isinstance(group, constraints.CheckGroup)
             and any(trial.rule in constraints.UNTIMED for table in group.tables for trial in table.trials)}
 
 
